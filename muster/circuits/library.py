@@ -1,0 +1,35 @@
+# ==============================================================================
+# library.py  Cell definitions of the muster library
+# ==============================================================================
+
+from muster.circuits.topology import NMOS, PMOS, SUPPLIES, Device, Port, Tie, Topology
+
+# ------------------------------------------------------------------------------
+# Central cells
+# ------------------------------------------------------------------------------
+
+INV_1 = Topology(
+    name="INV_1",
+    ports=[Port("A", "input"), Port("Y", "output")] + SUPPLIES,
+    devices=[
+        Device("MN0", NMOS, "Y", "A", "VSS", 740),
+        Device("MP0", PMOS, "Y", "A", "VDD", 1120),
+    ],
+    function={"Y": "!A"},
+)
+
+TAP = Topology(
+    name="TAP",
+    ports=list(SUPPLIES),
+    ties=[Tie("TN", "ntap1", "VDD"), Tie("TP", "ptap1", "VSS")],
+    role="tap",
+    sites=2,
+)
+
+CELLS = {cell.name: cell for cell in (INV_1, TAP)}
+
+
+def get(name):
+    if name not in CELLS:
+        raise KeyError(f"no cell {name} in the library")
+    return CELLS[name]

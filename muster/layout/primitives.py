@@ -1,0 +1,167 @@
+# ==============================================================================
+# primitives.py  Device, contact, via and tie shapes in nm
+# ==============================================================================
+
+from dataclasses import dataclass, field
+
+from muster.tech import layers as L
+
+
+@dataclass(frozen=True)
+class Box:
+    x0: int
+    y0: int
+    x1: int
+    y1: int
+
+    @property
+    def width(self):
+        return self.x1 - self.x0
+
+    @property
+    def height(self):
+        return self.y1 - self.y0
+
+    def grown(self, dx, dy=None):
+        dy = dx if dy is None else dy
+        return Box(self.x0 - dx, self.y0 - dy, self.x1 + dx, self.y1 + dy)
+
+    def union(self, other):
+        return Box(min(self.x0, other.x0), min(self.y0, other.y0),
+                   max(self.x1, other.x1), max(self.y1, other.y1))
+
+
+@dataclass
+class Shape:
+    layer: tuple
+    box:   Box
+    net:   str = None
+
+
+@dataclass
+class Drawing:
+    """Shapes of one cell, each metal shape tagged with its net."""
+    shapes: list = field(default_factory=list)
+    labels: list = field(default_factory=list)
+
+    def add(self, layer, box, net=None):
+        if box.width <= 0 or box.height <= 0:
+            raise ValueError(f"empty {layer} box {box}")
+        self.shapes.append(Shape(layer, box, net))
+        return box
+
+    def on(self, layer):
+        return [shape for shape in self.shapes if shape.layer == layer]
+
+
+# ------------------------------------------------------------------------------
+# Contacts and vias
+# ------------------------------------------------------------------------------
+
+def contact_count(span, t):
+    """Contacts that fit in a row of the given length."""
+    room = span + t.contact_space
+    return max(0, room // (t.contact + t.contact_space))
+
+
+def contact_column(drawing, x, y0, y1, t, net, count=None):
+    """Contacts centred on x inside Activ from y0 to y1, with their Metal1."""
+    span = (y1 - y0) - 2 * t.contact_activ
+    fits = contact_count(span, t)
+    count = fits if count is None else min(count, fits)
+    if count < 1:
+        raise ValueError(f"no contact fits in Activ of {y1 - y0} nm")
+    used = count * t.contact + (count - 1) * t.contact_space
+    start = y0 + t.contact_activ + (span - used) // 2
+    start -= start % 5
+    half = t.contact // 2
+    boxes = []
+    for k in range(count):
+        y = start + k * (t.contact + t.contact_space)
+        boxes.append(drawing.add(L.CONT, Box(x - half, y, x + half, y + t.contact)))
+    metal = Box(x - t.wire // 2, boxes[0].y0 - t.m1_endcap, x + t.wire // 2, boxes[-1].y1 + t.m1_endcap)
+    drawing.add(L.METAL1, metal, net)
+    return metal
+
+
+def via1(drawing, x, y, t, net, vertical_m1=True):
+    """Via1 with Metal1 and Metal2 enclosure, Metal2 running vertically."""
+    half = t.via // 2
+    cut = drawing.add(L.VIA1, Box(x - half, y - half, x + half, y + half))
+    side, end = t.via_m1, t.via_m1_endcap
+    m1 = cut.grown(side, end) if vertical_m1 else cut.grown(end, side)
+    drawing.add(L.METAL1, m1, net)
+    m2_half = max(t.m2_wire, t.via) // 2
+    m2 = Box(x - m2_half, cut.y0 - t.m2_endcap, x + m2_half, cut.y1 + t.m2_endcap)
+    drawing.add(L.METAL2, m2, net)
+    return m1, m2
+
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+
+def mos_finger(drawing, x, y0, y1, t, gate_net):
+    """Straight GatPoly finger over Activ from y0 to y1, end caps by Gat.c."""
+    half = t.gate_length // 2
+    return drawing.add(L.GATPOLY, Box(x - half, y0 - t.gate_endcap, x + half, y1 + t.gate_endcap), gate_net)
+
+
+def gate_contact(drawing, x, y, t, net):
+    """Contact on a GatPoly pad, with its Metal1 landing."""
+    half = t.contact // 2
+    cut = drawing.add(L.CONT, Box(x - half, y - half, x + half, y + half))
+    pad = drawing.add(L.GATPOLY, cut.grown(t.contact_poly), net)
+    metal = drawing.add(L.METAL1, cut.grown(0, t.m1_endcap), net)
+    return pad, metal
+
+
+def activ(drawing, x0, x1, y0, y1):
+    return drawing.add(L.ACTIV, Box(x0, y0, x1, y1))
+
+
+# ------------------------------------------------------------------------------
+# Ties
+# ------------------------------------------------------------------------------
+
+def tie(drawing, x0, x1, y0, y1, t, net, p_type):
+    """A row of contacts on Activ, ptap1 with pSD or ntap1 without."""
+    box = activ(drawing, x0, x1, y0, y1)
+    span = (x1 - x0) - 2 * t.contact_activ
+    count = contact_count(span, t)
+    if count < 1:
+        raise ValueError("tie too narrow for a contact")
+    used = count * t.contact + (count - 1) * t.contact_space
+    start = x0 + t.contact_activ + (span - used) // 2
+    start -= start % 5
+    yc = (y0 + y1) // 2
+    half = t.contact // 2
+    cuts = [drawing.add(L.CONT, Box(start + k * (t.contact + t.contact_space), yc - half,
+                                    start + k * (t.contact + t.contact_space) + t.contact, yc + half))
+            for k in range(count)]
+    metal = drawing.add(L.METAL1, Box(cuts[0].x0 - t.m1_endcap, cuts[0].y0,
+                                      cuts[-1].x1 + t.m1_endcap, cuts[0].y1), net)
+    if p_type:
+        drawing.add(L.PSD, box.grown(t.psd_ntie))
+    return box, metal
+
+
+# ------------------------------------------------------------------------------
+# Rails, wells and boundary
+# ------------------------------------------------------------------------------
+
+def rails(drawing, width, t):
+    half = t.rail_width // 2
+    drawing.add(L.METAL1, Box(0, -half, width, half), "VSS")
+    drawing.add(L.METAL1, Box(0, t.height - half, width, t.height + half), "VDD")
+
+
+def wells(drawing, width, t, psd=True):
+    """NWell over the PMOS half and pSD over the PMOS row."""
+    drawing.add(L.NWELL, Box(-t.nwell_overhang, t.nwell_y, width + t.nwell_overhang, t.height + t.nwell_overhang))
+    if psd:
+        drawing.add(L.PSD, Box(-t.psd_overhang, t.psd_y, width + t.psd_overhang, t.height))
+
+
+def boundary(drawing, width, t):
+    drawing.add(L.PR_BOUNDARY, Box(0, 0, width, t.height))
