@@ -124,26 +124,13 @@ def activ(drawing, x0, x1, y0, y1):
 # Ties
 # ------------------------------------------------------------------------------
 
-def tie(drawing, x0, x1, y0, y1, t, net, p_type):
-    """A row of contacts on Activ, ptap1 with pSD or ntap1 without."""
-    box = activ(drawing, x0, x1, y0, y1)
-    span = (x1 - x0) - 2 * t.contact_activ
-    count = contact_count(span, t)
-    if count < 1:
-        raise ValueError("tie too narrow for a contact")
-    used = count * t.contact + (count - 1) * t.contact_space
-    start = x0 + t.contact_activ + (span - used) // 2
-    start -= start % 5
-    yc = (y0 + y1) // 2
-    half = t.contact // 2
-    cuts = [drawing.add(L.CONT, Box(start + k * (t.contact + t.contact_space), yc - half,
-                                    start + k * (t.contact + t.contact_space) + t.contact, yc + half))
-            for k in range(count)]
-    metal = drawing.add(L.METAL1, Box(cuts[0].x0 - t.m1_endcap, cuts[0].y0,
-                                      cuts[-1].x1 + t.m1_endcap, cuts[0].y1), net)
+def tie(drawing, box, t, net, p_type):
+    """A column of contacts on Activ, ptap1 inside pSD or ntap1 without."""
+    activ(drawing, box.x0, box.x1, box.y0, box.y1)
+    metal = contact_column(drawing, (box.x0 + box.x1) // 2, box.y0, box.y1, t, net)
     if p_type:
-        drawing.add(L.PSD, box.grown(t.psd_ntie))
-    return box, metal
+        drawing.add(L.PSD, box.grown(t.psd_tie))
+    return metal
 
 
 # ------------------------------------------------------------------------------

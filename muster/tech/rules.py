@@ -74,11 +74,14 @@ TABLE = [
 
     # pSD
     Rule("pSD.a",  "pSD_a",   0.31,  EXTRA,                           2156),
+    Rule("pSD.b",  "pSD_b",   0.31,  EXTRA,                           2159),
     Rule("pSD.c",  "pSD_c",   0.18,  EXTRA,                           2162),
+    Rule("pSD.c1", "pSD_c1",  0.03,  f"{MAIN}/feol/5_10_psd.drc",       34),
     Rule("pSD.d",  "pSD_d",   0.18,  EXTRA,                           2165),
     Rule("pSD.d1", "pSD_d1",  0.03,  EXTRA,                           2168),
     Rule("pSD.i",  "pSD_i",   0.30,  EXTRA,                           2191),
     Rule("pSD.j",  "pSD_j",   0.30,  EXTRA,                           2197),
+    Rule("pSD.k",  "pSD_k",   0.25,  EXTRA,                           2203),
 
     # Latch-up
     Rule("LU.a",   "LU_a",   20.0,   EXTRA,                           2840),

@@ -61,6 +61,9 @@ class Template:
     nwell_overhang:  int
 
     # taps
+    tie_inset:       int
+    tie_width:       int
+    tie_height:      int
     tap_sites:       int
     tap_pitch:       int
     tap_distance:    int
@@ -85,8 +88,7 @@ class Template:
     m2_endcap:       int
     nwell_tie:       int
     nwell_ptie:      int
-    psd_ntie:        int
-    psd_ptie:        int
+    psd_tie:         int
 
     @property
     def nmos_max(self):
@@ -130,6 +132,7 @@ class Template:
             ("GatPoly to cell side",         um(self.poly_margin),     "Gat.b"),
             ("pSD beyond cell side",         um(self.psd_overhang),    "pSD.c"),
             ("NWell beyond cell side",       um(self.nwell_overhang),  "NW.c"),
+            ("tie inset from the rail edge", um(self.tie_inset),       "pSD.b, pSD.c1, Act.b"),
             ("TAP pitch in a row",           um(self.tap_pitch),       "LU.a, LU.b"),
             ("tapcell -distance",            um(self.tap_distance),    "LU.a, LU.b, half the pitch"),
         ]
@@ -190,6 +193,14 @@ def derive(rules=None):
     tap_step  = tap_sites * site
     tap_distance = int((latchup - tap_step // 2) // tap_step) * tap_step
 
+    # ties two contacts high, their pSD clear of a mirrored or abutted copy
+    psd_tie    = nm(r["pSD_c1"])
+    tie_inset  = up(max(nm(r["Act_b"]) / 2, nm(r["pSD_b"]) / 2 + psd_tie))
+    tie_width  = contact + 2 * nm(r["Cnt_c"])
+    tie_height = 2 * contact + nm(r["Cnt_b"]) + 2 * nm(r["Cnt_c"])
+    if (tie_width + 2 * psd_tie) * (tie_height + 2 * psd_tie) < r["pSD_k"] * 1e6:
+        raise TemplateError("ptap1 pSD is below its least area")
+
     activ_margin = up(nm(r["Act_b"]) / 2)
     return Template(
         height=height, site=site, m1_pitch=m1_pitch, m2_pitch=m2_pitch,
@@ -204,6 +215,7 @@ def derive(rules=None):
         poly_margin=up(nm(r["Gat_b"]) / 2),
         psd_overhang=nm(r["pSD_c"]) - activ_margin,
         nwell_overhang=nm(r["NW_c"]),
+        tie_inset=tie_inset, tie_width=tie_width, tie_height=tie_height,
         tap_sites=tap_sites, tap_pitch=2 * tap_distance, tap_distance=tap_distance,
         contact=contact, contact_space=nm(r["Cnt_b"]), contact_activ=nm(r["Cnt_c"]),
         contact_poly=nm(r["Cnt_d"]), contact_gate=nm(r["Cnt_f"]), gate_activ=nm(r["Gat_d"]),
@@ -212,7 +224,7 @@ def derive(rules=None):
         via=nm(r["V1_a"]), via_m1=nm(r["V1_c"]), via_m1_endcap=nm(r["V1_c1"]),
         m2_wire=nm(r["Mn_a"]), m2_endcap=nm(r.named("M2.c1")),
         nwell_tie=nm(r["NW_e"]), nwell_ptie=nm(r["NW_f"]),
-        psd_ntie=nm(r["pSD_d1"]), psd_ptie=nm(r["pSD_d"]),
+        psd_tie=nm(r["pSD_c1"]),
     )
 
 

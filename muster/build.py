@@ -1,0 +1,48 @@
+# ==============================================================================
+# build.py  Writes every view of the listed cells
+# ==============================================================================
+
+import argparse
+import sys
+from pathlib import Path
+
+from muster.circuits import library
+from muster.layout.cell import generate, to_gds
+from muster.views import cdl, lef, verilog
+
+VIEWS = ("gds", "cdl", "lef", "verilog")
+
+
+def build(names, out, views=VIEWS):
+    out = Path(out)
+    for view in views:
+        (out / view).mkdir(parents=True, exist_ok=True)
+    if "lef" in views:
+        (out / "lef" / "site.lef").write_text(lef.site())
+
+    for name in names:
+        topology = library.get(name)
+        layout = generate(topology)
+        if "gds" in views:
+            to_gds(layout, out / "gds" / f"{name}.gds")
+        if "cdl" in views:
+            (out / "cdl" / f"{name}.cdl").write_text(cdl.write(topology))
+        if "lef" in views:
+            (out / "lef" / f"{name}.lef").write_text(lef.macro(topology, layout))
+        if "verilog" in views:
+            (out / "verilog" / f"{name}.v").write_text(verilog.write(topology))
+        print(f"{name:<16} {layout.width / 1000:.2f} x 3.36 um")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="write the views of muster cells")
+    parser.add_argument("cells", nargs="*", help="cells to build, every cell when none is named")
+    parser.add_argument("--out",  default="build")
+    parser.add_argument("--view", action="append", choices=VIEWS)
+    args = parser.parse_args(argv)
+    build(args.cells or list(library.CELLS), args.out, args.view or VIEWS)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

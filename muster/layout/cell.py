@@ -1,0 +1,72 @@
+# ==============================================================================
+# cell.py  Topology to placement, routing and GDS
+# ==============================================================================
+
+from dataclasses import dataclass
+
+import gdstk
+
+from muster.layout import primitives as P
+from muster.layout.placer import place
+from muster.layout.primitives import Box, Drawing
+from muster.layout.router import route
+from muster.tech import layers as L
+from muster.tech.template import TEMPLATE
+
+
+@dataclass
+class Layout:
+    name:      str
+    width:     int
+    drawing:   Drawing
+    pins:      dict       # port -> list of (layer, Box)
+    placement: object
+
+
+# ------------------------------------------------------------------------------
+# Generation
+# ------------------------------------------------------------------------------
+
+def generate(topology, t=TEMPLATE):
+    placement = place(topology, t)
+    drawing = Drawing()
+    width = placement.width
+
+    # frame
+    P.boundary(drawing, width, t)
+    P.rails(drawing, width, t)
+    P.wells(drawing, width, t, psd=topology.role == "logic")
+
+    # devices and wires
+    routing = route(topology, placement, drawing, t)
+
+    # supply pins on the rails
+    pins = dict(routing.pins)
+    half = t.rail_width // 2
+    pins["VSS"] = [(L.METAL1, Box(0, -half, width, half))]
+    pins["VDD"] = [(L.METAL1, Box(0, t.height - half, width, t.height + half))]
+    return Layout(topology.name, width, drawing, pins, placement)
+
+
+# ------------------------------------------------------------------------------
+# GDS
+# ------------------------------------------------------------------------------
+
+def to_gds(layout, path):
+    """Write the cell alone, with pin shapes and text labels on each port."""
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = library.new_cell(layout.name)
+    for shape in layout.drawing.shapes:
+        box = shape.box
+        cell.add(gdstk.rectangle((box.x0 / 1000, box.y0 / 1000), (box.x1 / 1000, box.y1 / 1000),
+                                 layer=shape.layer[0], datatype=shape.layer[1]))
+    for port, shapes in layout.pins.items():
+        for layer, box in shapes:
+            pin = L.PIN_OF[layer]
+            text = L.TEXT_OF[layer]
+            cell.add(gdstk.rectangle((box.x0 / 1000, box.y0 / 1000), (box.x1 / 1000, box.y1 / 1000),
+                                     layer=pin[0], datatype=pin[1]))
+            centre = ((box.x0 + box.x1) / 2000, (box.y0 + box.y1) / 2000)
+            cell.add(gdstk.Label(port, centre, layer=text[0], texttype=text[1]))
+    library.write_gds(str(path))
+    return path

@@ -1,0 +1,5 @@
+// TAP.v  written by muster.views.verilog from the cell topology
+`timescale 1ns/1ps
+
+module TAP ();
+endmodule
