@@ -2,13 +2,13 @@
 # Makefile  Views, tests and sign-off of the muster library
 # ==============================================================================
 
-PYTHON_BASE ?= python3.11
+PYTHON_BASE ?= $(firstword $(wildcard /usr/bin/python3.11) python3.11)
 VENV        := .venv
 PYTHON      := $(VENV)/bin/python
 CELLS       := INV_1 TAP
 SOURCES     := $(shell find muster -name '*.py')
 
-.PHONY: all views check test signoff clean
+.PHONY: all build views check test signoff clean
 
 all: views
 
@@ -65,10 +65,12 @@ views: build $(CELLS:%=cdl/%.cdl) $(CELLS:%=lef/%.lef) lef/site.lef $(CELLS:%=ve
 # ------------------------------------------------------------------------------
 
 test: $(VENV)/ready
-	$(PYTHON) -m pytest -q tests
+	@start=$$(date +%s); $(PYTHON) -m pytest -q -p no:cacheprovider tests || exit $$?; \
+	    echo "time: unit tests $$(( $$(date +%s) - start )) s"
 
 signoff: build
-	signoff run signoff/elff.toml
+	@start=$$(date +%s); signoff run signoff/elff.toml || exit $$?; \
+	    echo "time: signoff run $$(( $$(date +%s) - start )) s"
 
 check: test signoff
 

@@ -16,7 +16,7 @@ MACRO INV_1
     PORT
       LAYER Metal1 ;
         RECT 0.16 1.13 0.32 1.39 ;
-        RECT 0.16 0.76 0.32 2.6 ;
+        RECT 0.135 0.76 0.345 2.6 ;
     END
   END A
   PIN Y
@@ -24,9 +24,9 @@ MACRO INV_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.01 0.37 1.17 0.97 ;
-        RECT 1.01 1.99 1.17 2.93 ;
-        RECT 1.01 0.37 1.305 2.93 ;
+        RECT 1.035 0.37 1.195 0.97 ;
+        RECT 1.035 1.99 1.195 2.93 ;
+        RECT 1.035 0.37 1.305 2.93 ;
     END
   END Y
   PIN VDD
@@ -36,8 +36,8 @@ MACRO INV_1
     PORT
       LAYER Metal1 ;
         RECT 0 3.21 1.44 3.51 ;
-        RECT 0.5 1.99 0.66 2.93 ;
-        RECT 0.5 1.99 0.66 3.36 ;
+        RECT 0.525 1.99 0.685 2.93 ;
+        RECT 0.525 1.99 0.685 3.36 ;
     END
   END VDD
   PIN VSS
@@ -47,8 +47,8 @@ MACRO INV_1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.15 1.44 0.15 ;
-        RECT 0.5 0.37 0.66 0.97 ;
-        RECT 0.5 0 0.66 0.97 ;
+        RECT 0.525 0.37 0.685 0.97 ;
+        RECT 0.525 0 0.685 0.97 ;
     END
   END VSS
 END INV_1

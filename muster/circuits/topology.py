@@ -63,6 +63,10 @@ class Topology:
         return [port.name for port in self.ports if port.direction == "output"]
 
     @property
+    def ports_named(self):
+        return {port.name for port in self.ports}
+
+    @property
     def signal_ports(self):
         return [port.name for port in self.ports if port.use == "signal"]
 

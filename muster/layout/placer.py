@@ -90,7 +90,7 @@ def place(topology, t=TEMPLATE):
     for name in topology.inputs:
         placement.columns.append(Column("pin", x=x, net=name))
         x += t.m2_pitch
-    first_diffusion = x - t.m2_pitch + t.wire // 2 + t.m1_space + t.wire // 2 if topology.inputs else \
+    first_diffusion = x - t.m2_pitch + t.pin_width // 2 + t.m1_space + t.wire // 2 if topology.inputs else \
         t.activ_margin + t.contact_activ + t.contact // 2
 
     # gate pairs with shared diffusion

@@ -92,6 +92,8 @@ def route(topology, placement, drawing, t=TEMPLATE):
             signals.setdefault(net, []).append((x, row, box))
     for net, pieces in signals.items():
         xs = sorted({x for x, _, _ in pieces})
+        if len(pieces) == 1 and net not in topology.ports_named:
+            continue
         if len(xs) != 1 or len(pieces) != 2:
             raise RouterError(net, xs, "needs a channel track, which this router does not draw yet")
         x = xs[0]
@@ -114,7 +116,8 @@ def route(topology, placement, drawing, t=TEMPLATE):
         pad, _ = P.gate_contact(drawing, pin.x, y, t, pin.net)
         strap_half = t.gate_length // 2
         drawing.add(L.GATPOLY, Box(pad.x1 - strap_half, y - strap_half, targets[-1].x, y + strap_half), pin.net)
-        strip = Box(pin.x - half, t.track_y(2) - half, pin.x + half, t.track_y(6) + half)
+        pin_half = t.pin_width // 2
+        strip = Box(pin.x - pin_half, t.track_y(2) - half, pin.x + pin_half, t.track_y(6) + half)
         drawing.add(L.METAL1, strip, pin.net)
         routing.pins.setdefault(pin.net, []).append((L.METAL1, strip))
 

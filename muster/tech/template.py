@@ -37,6 +37,7 @@ class Template:
     tracks:          int
     rail_width:      int
     wire:            int
+    pin_width:       int
 
     # devices
     nmos_bottom:     int
@@ -114,6 +115,7 @@ class Template:
             ("Metal2 track offset",          um(self.m2_offset),       "half the Metal2 pitch"),
             ("rail width",                   um(self.rail_width),      "M1.e width bound, M1.b to track 1"),
             ("signal wire width",            um(self.wire),            "M1.a"),
+            ("Metal1 pin width",             um(self.pin_width),       "V1.a, V1.c"),
             ("NMOS Activ bottom",            um(self.nmos_bottom),     "Gat.c, Gat.b, Act.b across the rail"),
             ("NMOS Activ top",               um(self.nmos_top),        "Cnt.e to the track 3 gate contact"),
             ("NMOS finger width, largest",   um(self.nmos_max),        "the two rows above"),
@@ -205,6 +207,7 @@ def derive(rules=None):
     return Template(
         height=height, site=site, m1_pitch=m1_pitch, m2_pitch=m2_pitch,
         m2_offset=m2_pitch // 2, tracks=8, rail_width=rail_width, wire=wire,
+        pin_width=up(nm(r["V1_a"]) + 2 * nm(r["V1_c"])),
         nmos_bottom=nmos_bottom, nmos_top=nmos_top,
         pmos_bottom=pmos_bottom, pmos_top=pmos_top,
         contact_row_n=contact_row_n, contact_row_p=contact_row_p,
