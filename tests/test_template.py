@@ -83,3 +83,27 @@ def test_document_rows_name_rules():
     rows = TEMPLATE.rows()
     assert all(len(row) == 3 and row[2] for row in rows)
     assert ("tapcell -distance", "19.200", "LU.a, LU.b, half the pitch") in rows
+
+
+# ------------------------------------------------------------------------------
+# Template document
+# ------------------------------------------------------------------------------
+
+def document_rows(text):
+    rows = []
+    for line in text.splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) == 3 and cells[0] not in ("Item",) and not set(cells[0]) <= {"-"}:
+            rows.append(tuple(cells))
+    return rows
+
+
+def test_document_table_equals_derivation():
+    from pathlib import Path
+    text = (Path(__file__).parents[1] / "doc" / "template.md").read_text()
+    assert document_rows(text) == TEMPLATE.rows()
+
+
+def test_document_check_sees_a_changed_value():
+    changed = "| rail width | 0.320 | M1.e width bound, M1.b to track 1 |"
+    assert document_rows(changed) != [row for row in TEMPLATE.rows() if row[0] == "rail width"]

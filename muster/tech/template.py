@@ -109,10 +109,10 @@ class Template:
         """Values in um with their binding rules, for the template document."""
         um = lambda v: f"{v / 1000:.3f}"
         return [
-            ("cell height",                  um(self.height),          "8 x Metal1 pitch"),
-            ("site width",                   um(self.site),            "Metal2 pitch"),
-            ("Metal1 track pitch",           um(self.m1_pitch),        "Metal1 pitch"),
-            ("Metal2 track offset",          um(self.m2_offset),       "half the Metal2 pitch"),
+            ("cell height",                  um(self.height),          "8 x tech LEF Metal1 PITCH"),
+            ("site width",                   um(self.site),            "tech LEF Metal2 PITCH"),
+            ("Metal1 track pitch",           um(self.m1_pitch),        "tech LEF Metal1 PITCH"),
+            ("Metal2 track offset",          um(self.m2_offset),       "half the Metal2 PITCH"),
             ("rail width",                   um(self.rail_width),      "M1.e width bound, M1.b to track 1"),
             ("signal wire width",            um(self.wire),            "M1.a"),
             ("Metal1 pin width",             um(self.pin_width),       "V1.a, V1.c"),

@@ -1,0 +1,171 @@
+==========================
+muster Design Review Table
+==========================
+
+1. Findings of the Plan Review
+==============================
+
+The plan was examined once before any design work, and its eleven findings
+are recorded in the muster-rows Design Review, section 1. The table below
+carries each finding with its failing case, its severity, the fix taken and
+the test or run that covers it in this repository. Where that test or run
+does not exist yet, the row says so, and the part it waits for is a row of
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 26 8 22 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The platform power grid widens the rails.
+     - The platform draws 0.44 um Metal1 followpins over 0.30 um rails, which
+       leaves a wire on track 1 0.12 um from the rail (M1.b needs 0.18 um).
+     - serious
+     - The block flow gets its own power grid script with followpins of the
+       rail width exactly.
+     - Not covered yet. The routed block and its DRC in the routed check do
+       not exist, and ``elff:routed:run`` is pending.
+   * - 2
+     - Inner gates of a stack cannot take a contact at 0.31 um.
+     - A 0.30 um poly pad between two gates at 0.31 um lies 0.095 um from the
+       next poly (Gat.b needs 0.18 um).
+     - serious
+     - The template has a third gate pitch of 0.395 um for gates that each
+       take their own pad.
+     - The derivation is tested in ``tests/test_template.py``
+       (``test_gate_pitches``). The DRC of ELFF_NAND2 and ELFF_MUX2 does not
+       exist yet, because the cells are not drawn.
+   * - 3
+     - Generated views overwrite the committed ones.
+     - A view written in place makes the rebuilt check compare a file with
+       itself.
+     - serious
+     - Every view is built under ``build/``, ``make views`` copies it, and
+       ``[[rebuilt]]`` pairs each committed path with its built path.
+     - The rebuilt check of ``signoff run``, and the fault
+       ``lef_pin_edited``, which lengthens a pin rectangle of the committed
+       INV_1 abstract and is caught by rebuilt.
+   * - 4
+     - The tap distance passed to the flow is doubled.
+     - ``tapcell -distance 38.4`` spaces taps 76.8 um apart and starts rows
+       38.4 um from a tie, beyond LU.b.
+     - moderate
+     - The template gives the in-row pitch of 38.4 um and the flow distance
+       of 19.2 um separately.
+     - The derivation is tested in ``tests/test_template.py``
+       (``test_tap_pitch_and_distance`` and a case just past LU.a and LU.b).
+       The DRC of a routed core wider than 40 um does not exist yet.
+   * - 5
+     - A stored 1 captured again glitches Q.
+     - At CLK rise X1 is still high, so NM3 and the X1 device pull X2 low,
+       and at the slow corner Q dipped for 158 ps.
+     - serious
+     - The X2 pull-down gets a third series device on CLKD.
+     - Not covered yet. The ELFF cells and the glitch bench are not built,
+       and the rows ``elff:spec:mux2_glitch`` and ``elff:spec:nand2_glitch``
+       are pending.
+   * - 6
+     - The window margin holds only at a sharp CLK edge.
+     - The window ratio at the slow corner fell from 1.58 at a 20 ps edge to
+       0.98 at 2.5 ns.
+     - moderate
+     - The window bench runs at the CLK max_transition, which the Liberty
+       sets where the ratio reaches 1.5.
+     - Not covered yet. The window rows are pending, and no Liberty is
+       written.
+   * - 7
+     - The X2 retention search cannot fail.
+     - At the slow corner and 125 C the X2 leakages balance above the PM2
+       trip, so the search would print its own bound as a rate.
+     - moderate
+     - The bench reports the balance level against the trip, and the hand
+       check uses both leakages at that level.
+     - Not covered yet. The retention rows are pending.
+   * - 8
+     - Characterisation does not fit its slot.
+     - 5 x 5 constraint tables with eight-step bisections need about 33,000
+       transients, 107 minutes on 2 cores.
+     - serious
+     - Constraints use a 2 x 2 grid with a fixed six-step bisection in one
+       ngspice process.
+     - Not covered yet. The characterisation engine is not written, and
+       liberty and arcs are pending.
+   * - 9
+     - The padded die as routed block breaks the budget.
+     - A 1.28 mm mock die took 502 s of DRC on 8 cores, and the seal-ring
+       fault would repeat it on one core.
+     - serious
+     - The routed block is the core without pads, and the seal-ring fault is
+       a command fault on the own seal-ring check.
+     - Not covered yet. Neither the core block nor the die exists.
+   * - 10
+     - There is no budget for the 2-core machine.
+     - The plan's figures give about 70 minutes on 2 cores.
+     - serious
+     - Budgets are kept in CPU-minutes, and the 2-core figure is measured
+       under ``taskset -c 0,1``.
+     - The stage wall times that ``.ci/run`` prints, measured on 8 cores and
+       under ``taskset -c 0,1`` for the change that added the first cells.
+   * - 11
+     - Unpaired devices and tight routing.
+     - A device without a same-gate partner takes its own column, which
+       leaves few spare sites in the ELFF cells.
+     - moderate
+     - The placer counts unpaired devices as columns, and the area report
+       prints the spare sites.
+     - Not covered yet. The first placer refuses an unpaired device
+       (``test_unpaired_device_refused``), and the area report is not
+       written.
+
+2. Cases of the Second Review
+=============================
+
+A second reading of the plan and the specification gave the four cases
+below. None was simulated, because each needs a cell or a die part that is
+not built yet. Each case is carried as a rule for the part it concerns and
+stands on ``signoff/pending`` as a ``miss:review`` row until its bench runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - No.
+     - Case
+     - Rule for the part
+     - State
+   * - 1
+     - A slow falling CLK edge discharges X2 and loses a stored 1, because
+       PM0 pulls X1 up while NM3 still conducts and NM5 stays on for four
+       inverter delays.
+     - X1 may recover only after the CLKD device in the X2 pull-down is off.
+       The glitch and retention benches run whole cycles with both CLK edges
+       at the CLK max_transition.
+     - Not built yet. Pending as ``miss:review:clk_fall_x2``.
+   * - 2
+     - With RN held low and the clock running, the evaluation stack still
+       discharges X1 at each CLK rise, so the output pulses.
+     - While RN is asserted, CLKB is held low so that NM2 stays off (for
+       example a NAND with RN as the second delay stage). A bench measures
+       the peak output disturbance with RN low over several CLK rises with F
+       true.
+     - Not built yet. Pending as ``miss:review:reset_clock_running``.
+   * - 3
+     - DOMINO_AND2 modelled as A&B&CLK is a static three-input AND to the
+       mapper, which can place it in ordinary logic, while the cell holds Y
+       until CLK falls.
+     - DOMINO_AND2 is dont_use in every Liberty, its model holds Y until CLK
+       falls, and A and B get setup to CLK rise and hold to CLK fall.
+     - Not built yet. Pending as ``miss:review:domino_static_and``.
+   * - 4
+     - The die's capture chain samples DOMINO_AND2 on the same CLK rise at
+       which Y starts to rise, so it reads 0 for a working cell.
+     - The DOMINO_AND2 under test takes its own clock input, held high
+       across the capture edge of the chain, and the array readout is
+       simulated with A = B = 1 expecting 1.
+     - Not built yet. Pending as ``miss:review:domino_capture``.

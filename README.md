@@ -1,0 +1,45 @@
+# muster-rows
+
+muster-rows is a standard-cell library for IHP SG13G2 built around the
+embedded-logic flip-flop (ELFF), with a test die for a shuttle. Every cell is
+generated in Python 3.11 from a transistor-level topology. The same topology
+writes the CDL schematic, is placed in one NMOS and one PMOS row with shared
+gate columns, and is wired by the library's own router into a GDS drawn with
+gdstk. No kit cell or PCell is used in a layout.
+
+The cells sit on a 3.36 um high row (eight Metal1 tracks of 0.42 um) on the
+0.48 um site `MusterSite`. Row cells have no ties of their own, and the TAP
+cell carries the well and substrate ties at the pitch that the latch-up rules
+allow. The template and its binding rules are given in the muster Row Template
+document (doc/template.md).
+
+Every view is written under `build/`. `make views` copies the built views to
+`cdl/`, `lef/` and `verilog/`, each committed file naming its generator in its
+first line, and the sign-off compares each committed view with a fresh build.
+
+## 1. Commands
+
+The two commands below do all set-up on a fresh clone, including the Python
+virtual environment and its pinned packages.
+
+| Command | Action |
+|---|---|
+| `make` | builds every view under `build/` and copies them to their committed places |
+| `make check` | runs the unit tests and `signoff run signoff/elff.toml` |
+
+`.ci/run` installs what the build uses, builds from source, runs `make check`
+and prints the pending list with the wall time of each stage.
+
+## 2. Sign-off
+
+The project needs the tool `signoff`, which judges the library in the kit's
+DRC and LVS decks, extraction, abstracts, abutment, logic, timing models and
+the specification's benches. Only a last line of SIGNOFF PASS is signed off.
+A last line of SIGNOFF OPEN means that every failing item stands on a row of
+`signoff/pending` with its reason, and the library is not signed off.
+
+## 3. Requirements
+
+The build needs GNU Make, Python 3.11 with venv, the IHP SG13G2 kit under
+`$PDK_ROOT`, and KLayout, Magic, Netgen and ngspice on the path for the
+sign-off.

@@ -1,0 +1,85 @@
+# muster Row Template
+
+## 1. Design
+
+Every muster cell is 3.36 um high, eight Metal1 tracks of 0.42 um, on the
+site `MusterSite` of 0.48 x 3.36 um that `lef/site.lef` defines with SYMMETRY
+Y. Rows alternate in orientation and share their rails. Cell widths are whole
+sites. The values are derived in `muster/tech/template.py` from the rule table
+`muster/tech/rules.py`, which cites the deck line that outputs each rule, and
+from the Metal1 and Metal2 pitches of the kit's technology LEF.
+
+## 2. Tracks and Rails
+
+Metal1 tracks lie at y = 0.42 k um. Track 0 and track 8 carry the VSS and
+VDD rails, which are centred on the cell edges, and signal wires use tracks 1
+to 7. Metal2 tracks lie at x = 0.24 + 0.48 k um, on the site centres. The
+rail is 0.30 um wide, the widest Metal1 that keeps the ordinary spacing of
+M1.b (a wider shape needs the 0.22 um of M1.e). A 0.16 um wire on track 1
+then lies 0.19 um from the rail, inside M1.b. Input pins are Metal1 strips
+0.21 um wide on a Metal2 track from track 2 to track 6, which is the width of
+the flow's Via1 landing (V1.a and V1.c).
+
+## 3. Device Rows
+
+NMOS fingers lie between the VSS rail and the gate contact row on track 3,
+and PMOS fingers between the gate contact row on track 4 and the VDD rail.
+The Activ edge nearest a rail keeps the GatPoly end cap of a mirrored
+neighbour row clear (Gat.c and Gat.b), so a finger is at most 0.77 um wide
+in the NMOS row and 1.19 um in the PMOS row. The NWell and pSD edges lie at
+the middle of the band that NW.c, NW.d, pSD.i and pSD.j allow, and the NWell
+runs to the top edge of the cell.
+
+## 4. Gate Pitch
+
+Gates are straight GatPoly fingers on three pitches. A diffusion contact
+between two gates needs 0.51 um (Gat.a, Cnt.a and Cnt.f). Two gates with no
+contact between them need 0.395 um when each takes its own 0.30 um poly pad,
+and 0.31 um when neither has a pad between them (Gat.b). Gates do not follow
+the site grid, because the contacted pitch exceeds the site.
+
+## 5. Taps
+
+Row cells carry no ties. TAP is two sites wide and carries an ntap1 under VDD
+and a ptap1 under VSS, each with two contacts. The ptap1 pSD lies 0.155 um
+inside every cell edge, so two abutted or mirrored TAP cells keep pSD.b. LU.a
+and LU.b allow 20 um from any device to a tie. TAP cells may therefore lie
+38.4 um apart in a row (80 sites), measured between their centres. The flow's
+`tapcell -distance` argument is 19.2 um, half that pitch, because the command
+spaces taps at twice its distance and starts each row at its distance.
+
+## 6. Values
+
+The table below gives each template value with the rules that bind it. A test
+compares this table with the values that `muster/tech/template.py` derives.
+
+| Item                         | Value (um) | Binding rules                       |
+|------------------------------|------------|-------------------------------------|
+| cell height                  |      3.360 | 8 x tech LEF Metal1 PITCH           |
+| site width                   |      0.480 | tech LEF Metal2 PITCH               |
+| Metal1 track pitch           |      0.420 | tech LEF Metal1 PITCH               |
+| Metal2 track offset          |      0.240 | half the Metal2 PITCH               |
+| rail width                   |      0.300 | M1.e width bound, M1.b to track 1   |
+| signal wire width            |      0.160 | M1.a                                |
+| Metal1 pin width             |      0.210 | V1.a, V1.c                          |
+| NMOS Activ bottom            |      0.270 | Gat.c, Gat.b, Act.b across the rail |
+| NMOS Activ top               |      1.040 | Cnt.e to the track 3 gate contact   |
+| NMOS finger width, largest   |      0.770 | the two rows above                  |
+| PMOS Activ bottom            |      1.900 | Cnt.e to the track 4 gate contact   |
+| PMOS Activ top               |      3.090 | Gat.c, Gat.b, Act.b across the rail |
+| PMOS finger width, largest   |      1.190 | the two rows above                  |
+| NWell edge                   |      1.470 | NW.c, NW.d                          |
+| pSD edge                     |      1.470 | pSD.i, pSD.j, pSD.c, pSD.d          |
+| gate contact row, NMOS side  |      1.260 | Metal1 track 3                      |
+| gate contact row, PMOS side  |      1.680 | Metal1 track 4                      |
+| gate pitch, contact between  |      0.510 | Gat.a, Cnt.a, Cnt.f                 |
+| gate pitch, own pads         |      0.395 | Cnt.a, Cnt.d, Gat.b                 |
+| gate pitch, no contact       |      0.310 | Gat.a, Gat.b                        |
+| Activ to cell side           |      0.105 | Act.b                               |
+| Metal1 to cell side          |      0.090 | M1.b                                |
+| GatPoly to cell side         |      0.090 | Gat.b                               |
+| pSD beyond cell side         |      0.075 | pSD.c                               |
+| NWell beyond cell side       |      0.310 | NW.c                                |
+| tie inset from the rail edge |      0.185 | pSD.b, pSD.c1, Act.b                |
+| TAP pitch in a row           |     38.400 | LU.a, LU.b                          |
+| tapcell -distance            |     19.200 | LU.a, LU.b, half the pitch          |
