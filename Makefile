@@ -6,9 +6,15 @@ PYTHON_BASE ?= $(firstword $(wildcard /usr/bin/python3.11) python3.11)
 VENV        := .venv
 PYTHON      := $(VENV)/bin/python
 CELLS       := INV_1 TAP
-SOURCES     := $(shell find muster -name '*.py')
+LOGIC_CELLS := INV_1
+CORNERS     := typ_1p20V_25C slow_1p08V_125C
+CONFIG      := signoff/elff.toml
 
-.PHONY: all build views check test signoff clean
+LAYOUT_SOURCES := $(shell find muster/tech muster/layout muster/circuits -name '*.py') muster/build.py
+CHAR_SOURCES   := $(shell find muster/char -name '*.py')
+VIEW_SOURCES   := $(shell find muster/views -name '*.py')
+
+.PHONY: all build layout extracted char models views check test signoff clean
 
 all: views
 
@@ -17,33 +23,67 @@ all: views
 # ------------------------------------------------------------------------------
 
 $(VENV)/ready: requirements.txt
+	rm -rf $(VENV)
 	$(PYTHON_BASE) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
 # ------------------------------------------------------------------------------
-# Built views
+# Layout views
 # ------------------------------------------------------------------------------
 
-build/gds/%.gds: $(SOURCES) $(VENV)/ready
+build/gds/%.gds: $(LAYOUT_SOURCES) $(VENV)/ready
 	$(PYTHON) -m muster.build --out build --view gds $*
 
-build/cdl/%.cdl: $(SOURCES) $(VENV)/ready
+build/cdl/%.cdl: $(LAYOUT_SOURCES) muster/views/cdl.py $(VENV)/ready
 	$(PYTHON) -m muster.build --out build --view cdl $*
 
-build/lef/%.lef: $(SOURCES) $(VENV)/ready
+build/lef/%.lef: $(LAYOUT_SOURCES) muster/views/lef.py $(VENV)/ready
 	$(PYTHON) -m muster.build --out build --view lef $*
 
-build/lef/site.lef: $(SOURCES) $(VENV)/ready
+build/lef/site.lef: $(LAYOUT_SOURCES) muster/views/lef.py $(VENV)/ready
 	$(PYTHON) -m muster.build --out build --view lef TAP
 
-build/verilog/%.v: $(SOURCES) $(VENV)/ready
+LAYOUT := $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/cdl/%.cdl) $(CELLS:%=build/lef/%.lef) build/lef/site.lef
+
+layout: $(LAYOUT)
+
+# ------------------------------------------------------------------------------
+# Extraction and characterisation
+# ------------------------------------------------------------------------------
+
+build/extracted/%.spice: build/gds/%.gds build/cdl/%.cdl build/lef/%.lef build/lef/site.lef
+	signoff extract $(CONFIG) $*
+
+extracted: $(CELLS:%=build/extracted/%.spice)
+
+build/char/done: $(CELLS:%=build/extracted/%.spice) $(CHAR_SOURCES) $(LAYOUT_SOURCES)
+	@start=$$(date +%s); $(PYTHON) -m muster.char.engine $(CELLS) || exit $$?; \
+	    echo "time: characterisation $$(( $$(date +%s) - start )) s"
+	touch $@
+
+char: build/char/done
+
+# ------------------------------------------------------------------------------
+# Timing views, models and datasheets
+# ------------------------------------------------------------------------------
+
+LIBS := $(CORNERS:%=build/lib/muster_%.lib)
+
+$(LIBS) &: build/char/done $(VIEW_SOURCES)
+	$(PYTHON) -m muster.views.liberty $(CELLS)
+
+build/verilog/%.v: build/lib/muster_typ_1p20V_25C.lib $(LAYOUT_SOURCES) $(VIEW_SOURCES)
 	$(PYTHON) -m muster.build --out build --view verilog $*
 
-BUILT := $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/cdl/%.cdl) $(CELLS:%=build/lef/%.lef) \
-         build/lef/site.lef $(CELLS:%=build/verilog/%.v)
+build/doc/datasheets/%.md: build/char/done $(VIEW_SOURCES)
+	$(PYTHON) -m muster.views.datasheet --out build/doc/datasheets $*
 
-build: $(BUILT)
+MODELS := $(LIBS) $(CELLS:%=build/verilog/%.v) $(LOGIC_CELLS:%=build/doc/datasheets/%.md)
+
+models: $(MODELS)
+
+build: layout models
 
 # ------------------------------------------------------------------------------
 # Committed views
@@ -55,10 +95,17 @@ cdl/%.cdl: build/cdl/%.cdl
 lef/%.lef: build/lef/%.lef
 	@mkdir -p lef && cp $< $@
 
+lib/%.lib: build/lib/%.lib
+	@mkdir -p lib && cp $< $@
+
 verilog/%.v: build/verilog/%.v
 	@mkdir -p verilog && cp $< $@
 
-views: build $(CELLS:%=cdl/%.cdl) $(CELLS:%=lef/%.lef) lef/site.lef $(CELLS:%=verilog/%.v)
+doc/datasheets/%.md: build/doc/datasheets/%.md
+	@mkdir -p doc/datasheets && cp $< $@
+
+views: build $(CELLS:%=cdl/%.cdl) $(CELLS:%=lef/%.lef) lef/site.lef $(CORNERS:%=lib/muster_%.lib) \
+       $(CELLS:%=verilog/%.v) $(LOGIC_CELLS:%=doc/datasheets/%.md)
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -69,7 +116,7 @@ test: $(VENV)/ready
 	    echo "time: unit tests $$(( $$(date +%s) - start )) s"
 
 signoff: build
-	@start=$$(date +%s); signoff run signoff/elff.toml || exit $$?; \
+	@start=$$(date +%s); signoff run $(CONFIG) || exit $$?; \
 	    echo "time: signoff run $$(( $$(date +%s) - start )) s"
 
 check: test signoff

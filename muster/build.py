@@ -30,7 +30,8 @@ def build(names, out, views=VIEWS):
         if "lef" in views:
             (out / "lef" / f"{name}.lef").write_text(lef.macro(topology, layout))
         if "verilog" in views:
-            (out / "verilog" / f"{name}.v").write_text(verilog.write(topology))
+            typical = out / "lib" / f"muster_{verilog.TYPICAL}.lib"
+            (out / "verilog" / f"{name}.v").write_text(verilog.write(topology, typical))
         print(f"{name:<16} {layout.width / 1000:.2f} x 3.36 um")
 
 

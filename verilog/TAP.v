@@ -1,4 +1,4 @@
-// TAP.v  written by muster.views.verilog from the cell topology
+// TAP.v  written by muster.views.verilog from the cell topology and Liberty
 `timescale 1ns/1ps
 
 module TAP ();

@@ -1,11 +1,18 @@
 # ==============================================================================
-# verilog.py  Functional Verilog models of the cells
+# verilog.py  Verilog models of the cells with specify delays
 # ==============================================================================
 
-def write(topology):
+from muster.char import corners as C
+from muster.views.libread import timing_tables
+
+TYPICAL = "typ_1p20V_25C"
+
+
+def write(topology, liberty=None):
+    """The model; delays come from the typical Liberty at the stated table point."""
     signals = [port for port in topology.ports if port.use == "signal"]
     names = ", ".join(port.name for port in signals)
-    lines = [f"// {topology.name}.v  written by muster.views.verilog from the cell topology",
+    lines = [f"// {topology.name}.v  written by muster.views.verilog from the cell topology and Liberty",
              "`timescale 1ns/1ps",
              "",
              f"module {topology.name} ({names});"]
@@ -13,5 +20,21 @@ def write(topology):
         lines.append(f"    {port.direction} {port.name};")
     for output, expression in topology.function.items():
         lines.append(f"    assign {output} = {expression};")
+
+    # path delays
+    if topology.function:
+        if liberty is None:
+            raise ValueError(f"{topology.name}: the model needs the typical Liberty")
+        tables = timing_tables(liberty, topology.name)
+        i, j = C.CAP_SLEW_INDEX, C.CAP_LOAD_INDEX
+        slew, load = C.SLEWS[i], C.LOADS[j]
+        lines += ["",
+                  f"    // muster_{TYPICAL} at input slew {slew} ns and load {load} pF",
+                  "    specify"]
+        for (related, output), found in sorted(tables.items()):
+            rise = found["cell_rise"][2][i][j]
+            fall = found["cell_fall"][2][i][j]
+            lines.append(f"        ({related} => {output}) = ({rise:.4f}, {fall:.4f});")
+        lines.append("    endspecify")
     lines += ["endmodule", ""]
     return "\n".join(lines)

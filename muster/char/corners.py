@@ -1,0 +1,75 @@
+# ==============================================================================
+# corners.py  Characterisation corners, table grids and model headers
+# ==============================================================================
+
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+
+@dataclass(frozen=True)
+class Corner:
+    name:    str
+    process: str      # tt, ss, ff
+    vdd:     float    # V
+    temp:    float    # C
+
+
+CORNERS = {
+    "typ_1p20V_25C":   Corner("typ_1p20V_25C",   "tt", 1.20,  25),
+    "slow_1p08V_125C": Corner("slow_1p08V_125C", "ss", 1.08, 125),
+}
+
+# ------------------------------------------------------------------------------
+# Table grid for drives _1 and _2
+# ------------------------------------------------------------------------------
+
+# input slew, 20% to 80% (ns), and output load (pF)
+SLEWS    = (0.0186, 0.1, 0.35, 1.0, 2.5)
+LOADS    = (0.001, 0.01, 0.04, 0.12, 0.3)
+SLEW_MAX = 2.5
+LOAD_MAX = 0.3
+
+# slew thresholds of the library, as fractions of the swing
+SLEW_LOW, SLEW_HIGH = 0.2, 0.8
+DELAY_AT = 0.5
+
+# pin capacitance and the datasheet are read at one stated point
+CAP_SLEW_INDEX = 1
+CAP_LOAD_INDEX = 1
+
+
+def full_ramp(slew_ns):
+    """0 to 100% time of a straight ramp with the given 20-80% slew."""
+    return slew_ns / (SLEW_HIGH - SLEW_LOW)
+
+
+def corner(name):
+    if name not in CORNERS:
+        raise KeyError(f"no corner {name}")
+    return CORNERS[name]
+
+
+# ------------------------------------------------------------------------------
+# Models
+# ------------------------------------------------------------------------------
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set")
+    kit = Path(root) / "ihp-sg13g2"
+    if not kit.is_dir():
+        raise RuntimeError(f"no ihp-sg13g2 kit under {root}")
+    return kit
+
+
+def model_lines(c):
+    models = kit_root() / "libs.tech" / "ngspice" / "models"
+    return [f".lib {models / 'cornerMOSlv.lib'} mos_{c.process}"]
+
+
+def spiceinit_text():
+    """The kit's .spiceinit with ngspice held to one thread."""
+    text = (kit_root() / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    return text + "\nset num_threads=1\n"

@@ -1,0 +1,163 @@
+# ==============================================================================
+# engine.py  Characterisation jobs of the cells, results as JSON
+# ==============================================================================
+
+import argparse
+import json
+import re
+import sys
+import time
+from pathlib import Path
+
+from muster.char import corners as C
+from muster.char import deck, measure, pool
+from muster.char.pool import CharError, Job
+from muster.circuits import library, logic
+from muster.layout.placer import place
+from muster.tech.template import TEMPLATE
+
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)((?:\s+\S+)*)\s*$", re.IGNORECASE)
+
+
+def netlist_ports(path, cell):
+    """Port order of the extracted subcircuit, refusing a garbled file."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharError(f"{cell}: extracted netlist {path} is missing")
+    lines = path.read_text(errors="replace").splitlines()
+    heads = [SUBCKT.match(line) for line in lines]
+    heads = [match for match in heads if match and match.group(1) == cell]
+    if len(heads) != 1 or not any(line.strip().lower().startswith(".ends") for line in lines):
+        raise CharError(f"{cell}: {path} holds no complete .subckt {cell}")
+    ports = heads[0].group(2).split()
+    expected = {port.name for port in library.get(cell).ports}
+    if set(ports) != expected:
+        raise CharError(f"{cell}: {path} has ports {ports}, the cell has {sorted(expected)}")
+    return ports
+
+
+# ------------------------------------------------------------------------------
+# Planning
+# ------------------------------------------------------------------------------
+
+def plan(cell, c, netlist, out):
+    """Jobs of one cell at one corner, and how to read their rows back."""
+    topology = library.get(cell)
+    ports = netlist_ports(netlist, cell)
+    netlist = Path(netlist).resolve()
+    folder = Path(out) / c.name / cell
+    jobs, readers = [], []
+    if topology.role != "logic":
+        return jobs, readers
+
+    inputs = topology.inputs
+    for output, expression in topology.function.items():
+        for pin in inputs:
+            for number, (side, sense) in enumerate(logic.sensitising(expression, inputs, pin)):
+                for k, slew in enumerate(C.SLEWS):
+                    text, keys, count = deck.arc_deck(cell, ports, netlist, c, pin, output, side, sense,
+                                                      slew, C.LOADS)
+                    name = f"{cell}/{c.name}/{pin}_{output}_side{number}_slew{k}"
+                    jobs.append(Job(name, folder / f"{pin}_{output}_side{number}_slew{k}", text, keys, count))
+                readers.append(("arc", output, pin, side, sense, len(C.SLEWS)))
+
+    input_states = list(logic.states(inputs))
+    text, keys, count = deck.leakage_deck(cell, ports, netlist, c, input_states)
+    jobs.append(Job(f"{cell}/{c.name}/leakage", folder / "leakage", text, keys, count))
+    readers.append(("leakage", input_states))
+    return jobs, readers
+
+
+def assemble(cell, c, netlist, readers, results):
+    """The cell's JSON record at one corner."""
+    topology = library.get(cell)
+    sites = place(topology).width // TEMPLATE.site
+    record = {"cell": cell, "corner": c.name, "process": c.process, "vdd": c.vdd, "temp": c.temp,
+              "netlist": str(netlist), "sites": sites,
+              "area_um2": round(sites * TEMPLATE.site * TEMPLATE.height * 1e-6, 6),
+              "role": topology.role, "function": dict(topology.function),
+              "ports": [{"name": p.name, "direction": p.direction, "use": p.use} for p in topology.ports],
+              "slews_ns": list(C.SLEWS), "loads_pf": list(C.LOADS),
+              "arcs": [], "pins": {}, "leakage": []}
+    if topology.role != "logic":
+        return record
+    position = 0
+    candidates = {}
+    for reader in readers:
+        if reader[0] == "arc":
+            _, output, pin, side, sense, count = reader
+            rows = results[position:position + count]
+            position += count
+            candidates.setdefault((output, pin), []).append((side, sense, measure.tables(rows, c, sense)))
+        else:
+            rows = results[position]
+            position += 1
+            for state, row in zip(reader[1], rows):
+                record["leakage"].append({"when": state, "power_pw": measure.leakage_power(row, state, c)})
+
+    # the slowest side state stands for each arc
+    for (output, pin), found in candidates.items():
+        point = (C.CAP_SLEW_INDEX, C.CAP_LOAD_INDEX)
+        slowest = lambda entry: max(entry[2]["cell_rise"][point[0]][point[1]],
+                                    entry[2]["cell_fall"][point[0]][point[1]])
+        side, sense, tables = measure.worst(found, key=slowest)
+        record["arcs"].append({"pin": output, "related_pin": pin, "sense": sense, "side": side,
+                               "side_states": len(found), **tables})
+
+        # pin capacitance as charge over swing at the stated point
+        i, j = point
+        cap = record["pins"].setdefault(pin, {})
+        cap["rise_capacitance_pf"] = tables["input_rise_charge"][i][j] / c.vdd * 1e12
+        cap["fall_capacitance_pf"] = tables["input_fall_charge"][i][j] / c.vdd * 1e12
+    return record
+
+
+# ------------------------------------------------------------------------------
+# Stage
+# ------------------------------------------------------------------------------
+
+def characterise(cells, corner_names, extracted, out, count=None):
+    started = time.time()
+    planned = []
+    for name in corner_names:
+        c = C.corner(name)
+        for cell in cells:
+            netlist = Path(extracted) / f"{cell}.spice"
+            jobs, readers = plan(cell, c, netlist, out)
+            planned.append((cell, c, netlist, jobs, readers))
+    jobs = [job for entry in planned for job in entry[3]]
+    results = pool.run(jobs, count)
+
+    position = 0
+    written = []
+    for cell, c, netlist, cell_jobs, readers in planned:
+        rows = results[position:position + len(cell_jobs)]
+        position += len(cell_jobs)
+        record = assemble(cell, c, netlist, readers, rows)
+        path = Path(out) / c.name / f"{cell}.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(record, indent=1))
+        written.append(path)
+    points = sum(job.count for job in jobs)
+    print(f"characterisation: {len(jobs)} jobs, {points} points, {time.time() - started:.1f} s "
+          f"on {count or pool.workers()} workers")
+    return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="characterise muster cells with ngspice")
+    parser.add_argument("cells", nargs="*")
+    parser.add_argument("--corner", action="append", choices=sorted(C.CORNERS))
+    parser.add_argument("--extracted", default="build/extracted")
+    parser.add_argument("--out", default="build/char")
+    args = parser.parse_args(argv)
+    try:
+        characterise(args.cells or list(library.CELLS), args.corner or list(C.CORNERS), args.extracted, args.out)
+    except CharError as error:
+        print(f"characterisation failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,266 @@
+# ==============================================================================
+# liberty.py  Liberty timing and power views from characterisation JSON
+# ==============================================================================
+
+import argparse
+import json
+import math
+import sys
+from pathlib import Path
+
+from muster.char import corners as C
+from muster.char.measure import worst
+
+TEMPLATE_DELAY  = "delay_5x5"
+TEMPLATE_ENERGY = "energy_5x5"
+TABLES = {
+    "cell_rise":       TEMPLATE_DELAY,
+    "rise_transition": TEMPLATE_DELAY,
+    "cell_fall":       TEMPLATE_DELAY,
+    "fall_transition": TEMPLATE_DELAY,
+}
+ENERGY = ("rise_power", "fall_power")
+
+
+class LibertyError(ValueError):
+    """Characterisation results that cannot become a Liberty view."""
+
+
+# ------------------------------------------------------------------------------
+# Reading and checking the results
+# ------------------------------------------------------------------------------
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"{path} is missing")
+    try:
+        record = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise LibertyError(f"{path} cannot be read: {error}") from None
+    for key in ("cell", "corner", "vdd", "temp", "area_um2", "ports", "function", "slews_ns", "loads_pf",
+                "arcs", "pins", "leakage", "role"):
+        if key not in record:
+            raise LibertyError(f"{path} has no {key}")
+    check_index(record["slews_ns"], C.SLEW_MAX, f"{path} input slew")
+    check_index(record["loads_pf"], C.LOAD_MAX, f"{path} load")
+    for arc in record["arcs"]:
+        for name in (*TABLES, *ENERGY):
+            check_table(arc.get(name), len(record["slews_ns"]), len(record["loads_pf"]),
+                        f"{path} {arc.get('related_pin')} {name}", positive=name in TABLES)
+    return record
+
+
+def check_index(values, bound, what):
+    if not values or any(not isinstance(v, (int, float)) or not 0 < v for v in values):
+        raise LibertyError(f"{what} index {values} is not a list of positive numbers")
+    if list(values) != sorted(set(values)):
+        raise LibertyError(f"{what} index {values} does not rise")
+    if values[-1] > bound * (1 + 1e-9):
+        raise LibertyError(f"{what} index {values[-1]} lies past the stated bound {bound}")
+
+
+def check_table(table, rows, columns, what, positive):
+    if not isinstance(table, list) or len(table) != rows or any(len(row) != columns for row in table):
+        raise LibertyError(f"{what} is not a {rows} x {columns} table")
+    for row in table:
+        for value in row:
+            if not isinstance(value, (int, float)) or not math.isfinite(value) or (positive and value <= 0):
+                raise LibertyError(f"{what} holds {value}")
+
+
+# ------------------------------------------------------------------------------
+# Writing
+# ------------------------------------------------------------------------------
+
+def numbers(values):
+    return ", ".join(f"{v:.6g}" for v in values)
+
+
+def table(name, template, values, slews, loads, indent):
+    pad = " " * indent
+    lines = [f"{pad}{name} ({template}) {{",
+             f'{pad}  index_1 ("{numbers(slews)}");',
+             f'{pad}  index_2 ("{numbers(loads)}");',
+             f"{pad}  values ( \\"]
+    rows = [f'{pad}    "{numbers(row)}"' for row in values]
+    lines += [row + (", \\" if k < len(rows) - 1 else " \\") for k, row in enumerate(rows)]
+    lines += [f"{pad}  );", f"{pad}}}"]
+    return lines
+
+
+def when(state):
+    return " & ".join(name if value else f"!{name}" for name, value in state.items()) or "1"
+
+
+def header(name, first):
+    slews, loads = first["slews_ns"], first["loads_pf"]
+    vdd, temp = first["vdd"], first["temp"]
+    lines = [f"/* {name}.lib  written by muster.views.liberty from the characterisation results */",
+             f"library ({name}) {{",
+             "  technology (cmos);",
+             "  delay_model : table_lookup;",
+             '  time_unit : "1ns";',
+             '  voltage_unit : "1V";',
+             '  current_unit : "1uA";',
+             '  leakage_power_unit : "1pW";',
+             '  pulling_resistance_unit : "1kohm";',
+             "  capacitive_load_unit (1, pf);",
+             "  nom_process : 1;",
+             f"  nom_voltage : {vdd};",
+             f"  nom_temperature : {temp};",
+             f"  operating_conditions ({name}) {{",
+             "    process : 1;",
+             f"    voltage : {vdd};",
+             f"    temperature : {temp};",
+             "  }",
+             f"  default_operating_conditions : {name};",
+             f"  voltage_map (VDD, {vdd});",
+             "  voltage_map (VSS, 0);",
+             "  input_threshold_pct_rise : 50;",
+             "  input_threshold_pct_fall : 50;",
+             "  output_threshold_pct_rise : 50;",
+             "  output_threshold_pct_fall : 50;",
+             "  slew_lower_threshold_pct_rise : 20;",
+             "  slew_lower_threshold_pct_fall : 20;",
+             "  slew_upper_threshold_pct_rise : 80;",
+             "  slew_upper_threshold_pct_fall : 80;",
+             "  slew_derate_from_library : 1;",
+             f"  default_max_transition : {C.SLEW_MAX};",
+             "  default_input_pin_cap : 0;",
+             "  default_output_pin_cap : 0;",
+             "  default_inout_pin_cap : 0;",
+             "  default_cell_leakage_power : 0;",
+             "  default_leakage_power_density : 0;",
+             "  default_fanout_load : 1;",
+             f"  lu_table_template ({TEMPLATE_DELAY}) {{",
+             "    variable_1 : input_net_transition;",
+             "    variable_2 : total_output_net_capacitance;",
+             f'    index_1 ("{numbers(slews)}");',
+             f'    index_2 ("{numbers(loads)}");',
+             "  }",
+             f"  power_lut_template ({TEMPLATE_ENERGY}) {{",
+             "    variable_1 : input_transition_time;",
+             "    variable_2 : total_output_net_capacitance;",
+             f'    index_1 ("{numbers(slews)}");',
+             f'    index_2 ("{numbers(loads)}");',
+             "  }"]
+    return lines
+
+
+def cell(record):
+    name = record["cell"]
+    slews, loads = record["slews_ns"], record["loads_pf"]
+    lines = [f"  cell ({name}) {{", f"    area : {record['area_um2']:.6g};"]
+    if record["role"] == "tap":
+        lines += ["    dont_touch : true;", "    dont_use : true;"]
+
+    # supplies and leakage
+    lines += ["    pg_pin (VDD) {", "      voltage_name : VDD;", "      pg_type : primary_power;", "    }",
+              "    pg_pin (VSS) {", "      voltage_name : VSS;", "      pg_type : primary_ground;", "    }"]
+    if record["leakage"]:
+        greatest = worst(record["leakage"], key=lambda entry: entry["power_pw"])
+        lines.append(f"    cell_leakage_power : {greatest['power_pw']:.6g};")
+        for entry in record["leakage"]:
+            lines += ["    leakage_power () {",
+                      f'      when : "{when(entry["when"])}";',
+                      f"      value : {entry['power_pw']:.6g};",
+                      "      related_pg_pin : VDD;",
+                      "    }"]
+
+    # pins
+    for port in record["ports"]:
+        if port["use"] != "signal":
+            continue
+        pin = port["name"]
+        lines += [f"    pin ({pin}) {{",
+                  f"      direction : {port['direction']};",
+                  "      related_power_pin : VDD;",
+                  "      related_ground_pin : VSS;"]
+        if port["direction"] == "input":
+            cap = record["pins"].get(pin)
+            if cap is None:
+                raise LibertyError(f"{name}: input {pin} has no capacitance")
+            rise, fall = cap["rise_capacitance_pf"], cap["fall_capacitance_pf"]
+            lines += [f"      capacitance : {(rise + fall) / 2:.6g};",
+                      f"      rise_capacitance : {rise:.6g};",
+                      f"      fall_capacitance : {fall:.6g};",
+                      f"      max_transition : {C.SLEW_MAX};"]
+        else:
+            lines += [f'      function : "{record["function"][pin]}";',
+                      f"      max_capacitance : {C.LOAD_MAX};"]
+            arcs = [arc for arc in record["arcs"] if arc["pin"] == pin]
+            if not arcs:
+                raise LibertyError(f"{name}: output {pin} has no arc")
+            for arc in arcs:
+                lines += ["      timing () {",
+                          f'        related_pin : "{arc["related_pin"]}";',
+                          f"        timing_sense : {arc['sense']};",
+                          "        timing_type : combinational;"]
+                for table_name, template in TABLES.items():
+                    lines += table(table_name, template, arc[table_name], slews, loads, 8)
+                lines.append("      }")
+            for arc in arcs:
+                lines += ["      internal_power () {",
+                          f'        related_pin : "{arc["related_pin"]}";',
+                          "        related_pg_pin : VDD;"]
+                for table_name in ENERGY:
+                    lines += table(table_name, TEMPLATE_ENERGY, arc[table_name], slews, loads, 8)
+                lines.append("      }")
+        lines.append("    }")
+    lines.append("  }")
+    return lines
+
+
+def library_text(name, records):
+    if not records:
+        raise LibertyError(f"{name}: no cell")
+    first = records[0]
+    for record in records[1:]:
+        for key in ("vdd", "temp", "slews_ns", "loads_pf", "corner"):
+            if record[key] != first[key]:
+                raise LibertyError(f"{name}: {record['cell']} has another {key}")
+    lines = header(name, first)
+    for record in records:
+        lines += cell(record)
+    lines += ["}", ""]
+    return "\n".join(lines)
+
+
+def write(cells, corner_names, results, out):
+    """Every corner's Liberty, written only once all of them are complete."""
+    texts = {}
+    for corner in corner_names:
+        records = [load(Path(results) / corner / f"{cell}.json") for cell in cells]
+        for record in records:
+            if record["corner"] != corner:
+                raise LibertyError(f"{record['cell']}: results of {record['corner']} under {corner}")
+        name = f"muster_{corner}"
+        texts[Path(out) / f"{name}.lib"] = library_text(name, records)
+    Path(out).mkdir(parents=True, exist_ok=True)
+    for path, text in texts.items():
+        temporary = path.with_suffix(".lib.part")
+        temporary.write_text(text)
+        temporary.replace(path)
+    return list(texts)
+
+
+def main(argv=None):
+    from muster.circuits import library
+    parser = argparse.ArgumentParser(description="write the muster Liberty files")
+    parser.add_argument("cells", nargs="*")
+    parser.add_argument("--corner", action="append", choices=sorted(C.CORNERS))
+    parser.add_argument("--results", default="build/char")
+    parser.add_argument("--out", default="build/lib")
+    args = parser.parse_args(argv)
+    try:
+        for path in write(args.cells or list(library.CELLS), args.corner or list(C.CORNERS), args.results, args.out):
+            print(f"wrote {path}")
+    except LibertyError as error:
+        print(f"liberty failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
