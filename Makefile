@@ -111,7 +111,7 @@ views: build $(CELLS:%=cdl/%.cdl) $(CELLS:%=lef/%.lef) lef/site.lef $(CORNERS:%=
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: $(VENV)/ready
+test: $(VENV)/ready extracted
 	@start=$$(date +%s); $(PYTHON) -m pytest -q -p no:cacheprovider tests || exit $$?; \
 	    echo "time: unit tests $$(( $$(date +%s) - start )) s"
 

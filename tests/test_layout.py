@@ -113,7 +113,7 @@ def test_cdl_from_topology():
 def test_views_name_their_generator():
     topology = library.INV_1
     layout = generate(topology)
-    for text in (cdl.write(topology), lef.macro(topology, layout), verilog.write(topology), lef.site()):
+    for text in (cdl.write(topology), lef.macro(topology, layout), verilog.write(library.TAP), lef.site()):
         assert "written by muster.views." in text.splitlines()[0]
 
 
