@@ -94,8 +94,9 @@ does not exist yet, the row says so, and the part it waits for is a row of
      - serious
      - Constraints use a 2 x 2 grid with a fixed six-step bisection in one
        ngspice process.
-     - Not covered yet. The characterisation engine is not written, and
-       liberty and arcs are pending.
+     - Partly covered. The engine sweeps every load of a slew in one ngspice
+       process, and ``.ci/run`` prints the characterisation stage time. The
+       constraint search is not written, because no sequential cell exists.
    * - 9
      - The padded die as routed block breaks the budget.
      - A 1.28 mm mock die took 502 s of DRC on 8 cores, and the seal-ring
@@ -111,7 +112,8 @@ does not exist yet, the row says so, and the part it waits for is a row of
      - Budgets are kept in CPU-minutes, and the 2-core figure is measured
        under ``taskset -c 0,1``.
      - The stage wall times that ``.ci/run`` prints, measured on 8 cores and
-       under ``taskset -c 0,1`` for the change that added the first cells.
+       under ``taskset -c 0,1`` for the changes that added the first cells
+       and their characterisation.
    * - 11
      - Unpaired devices and tight routing.
      - A device without a same-gate partner takes its own column, which

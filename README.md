@@ -13,9 +13,15 @@ cell carries the well and substrate ties at the pitch that the latch-up rules
 allow. The template and its binding rules are given in the muster Row Template
 document (doc/template.md).
 
+The timing and power views come from the project's own ngspice runs on the
+netlist that `signoff extract` writes, at typ_1p20V_25C and slow_1p08V_125C.
+The method is given in the muster Characterisation document
+(doc/characterisation.md).
+
 Every view is written under `build/`. `make views` copies the built views to
-`cdl/`, `lef/` and `verilog/`, each committed file naming its generator in its
-first line, and the sign-off compares each committed view with a fresh build.
+`cdl/`, `lef/`, `lib/`, `verilog/` and `doc/datasheets/`, each committed file
+naming its generator in its first line, and the sign-off compares each
+committed view with a fresh build.
 
 ## 1. Commands
 
