@@ -28,7 +28,7 @@ class Routing:
 # Diffusion columns
 # ------------------------------------------------------------------------------
 
-def row_span(placement, t, p_side, device_width):
+def row_span(t, p_side, device_width):
     """Activ y range of one row for the given finger width."""
     if p_side:
         return t.pmos_bottom, t.pmos_bottom + device_width
@@ -46,8 +46,8 @@ def row_widths(placement):
 def contact_metal(drawing, placement, t):
     """Contact columns of every diffusion column, keyed by (x, row)."""
     widths = row_widths(placement)
-    n_span = row_span(placement, t, False, widths["n"])
-    p_span = row_span(placement, t, True, widths["p"])
+    n_span = row_span(t, False, widths["n"])
+    p_span = row_span(t, True, widths["p"])
     metal = {}
     for column in placement.of("diffusion"):
         metal[(column.x, "n")] = (column.n_net, P.contact_column(drawing, column.x, *n_span, t, column.n_net))
@@ -78,10 +78,8 @@ def route(topology, placement, drawing, t=TEMPLATE):
 
     # supplies to the rails
     for (x, row), (net, box) in metal.items():
-        if net == "VSS" and row == "n":
-            drawing.add(L.METAL1, Box(box.x0, 0, box.x1, box.y1), net)
-        elif net == "VDD" and row == "p":
-            drawing.add(L.METAL1, Box(box.x0, box.y0, box.x1, t.height), net)
+        if (net, row) in (("VSS", "n"), ("VDD", "p")):
+            strap_to_rail(drawing, box, net, t)
         elif net in ("VDD", "VSS"):
             raise RouterError(net, [x], "supply on the far row")
 
@@ -137,10 +135,15 @@ def tie_column(drawing, column, t):
     else:
         y0, y1 = t.height - t.tie_inset - t.tie_height, t.height - t.tie_inset
     box = P.tie(drawing, Box(column.x - half, y0, column.x + half, y1), t, column.net, p_type)
-    if p_type:
-        drawing.add(L.METAL1, Box(box.x0, 0, box.x1, box.y1), column.net)
+    strap_to_rail(drawing, box, column.net, t)
+
+
+def strap_to_rail(drawing, box, net, t):
+    """Metal1 from a contact column to the VSS rail below or the VDD rail above."""
+    if net == "VSS":
+        drawing.add(L.METAL1, Box(box.x0, 0, box.x1, box.y1), net)
     else:
-        drawing.add(L.METAL1, Box(box.x0, box.y0, box.x1, t.height), column.net)
+        drawing.add(L.METAL1, Box(box.x0, box.y0, box.x1, t.height), net)
 
 
 def reach_track(strap, placement, t):
