@@ -22,6 +22,9 @@ def build(names, out, views=VIEWS):
 
     for name in names:
         topology = library.get(name)
+        if views == ("cdl",):
+            (out / "cdl" / f"{name}.cdl").write_text(cdl.write(topology))
+            continue
         layout = generate(topology)
         if "gds" in views:
             to_gds(layout, out / "gds" / f"{name}.gds")
@@ -41,7 +44,7 @@ def main(argv=None):
     parser.add_argument("--out",  default="build")
     parser.add_argument("--view", action="append", choices=VIEWS)
     args = parser.parse_args(argv)
-    build(args.cells or list(library.CELLS), args.out, args.view or VIEWS)
+    build(args.cells or list(library.CELLS), args.out, tuple(args.view or VIEWS))
     return 0
 
 

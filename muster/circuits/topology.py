@@ -41,6 +41,14 @@ class Port:
     use:       str = "signal"
 
 
+@dataclass(frozen=True)
+class Register:
+    """A clocked state IQ (IQN its inverse), as a Liberty ff group."""
+    next_state: str
+    clocked_on: str
+    clear:      str = None
+
+
 @dataclass
 class Topology:
     name:     str
@@ -48,8 +56,9 @@ class Topology:
     devices:  list = field(default_factory=list)
     ties:     list = field(default_factory=list)
     function: dict = field(default_factory=dict)   # output -> Verilog expression
-    role:     str = "logic"                        # logic, tap or fill
+    role:     str = "logic"                        # logic, sequential, tap or fill
     sites:    int = 0                              # fixed width, 0 for the placer's
+    register: Register = None
 
     def port(self, name):
         return next(port for port in self.ports if port.name == name)

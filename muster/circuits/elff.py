@@ -1,0 +1,138 @@
+# ==============================================================================
+# elff.py  Embedded-logic flip-flop builder over an nMOS network
+# ==============================================================================
+
+from dataclasses import dataclass
+
+from muster.circuits.topology import NMOS, PMOS, SUPPLIES, Device, Port, Register, Topology
+
+
+@dataclass(frozen=True)
+class Size:
+    width:  int         # nm
+    length: int = 130   # nm
+
+
+# ------------------------------------------------------------------------------
+# Sizing, 1.2 V sg13_lv
+# ------------------------------------------------------------------------------
+
+# The delay stages and keepers use longer channels because the window and the
+# keeper strength are set by them; every other device is at L = 0.13 um.
+SIZES = {
+    "precharge":     Size(300),
+    "network":       Size(740),
+    "stack":         Size(740),
+    "delay_n":       Size(300, 200),
+    "delay_p":       Size(300, 200),
+    "keeper_n":      Size(300, 200),
+    "keeper_p":      Size(300, 200),
+    "x1_inverter_n": Size(300),
+    "x1_inverter_p": Size(300),
+    "x2_pullup":     Size(300),
+    "x2_pulldown":   Size(300),
+    "write_n":       Size(500),
+    "write_p":       Size(500),
+    "qb_inverter_n": Size(300),
+    "qb_inverter_p": Size(300),
+    "driver_n":      Size(740),
+    "driver_p":      Size(1120),
+}
+
+
+def nmos(name, drain, gate, source, size):
+    return Device(name, NMOS, drain, gate, source, size.width, size.length)
+
+
+def pmos(name, drain, gate, source, size):
+    return Device(name, PMOS, drain, gate, source, size.width, size.length)
+
+
+def inverter(prefix, out, inp, n, p):
+    return [nmos(f"MN{prefix}", out, inp, "VSS", n), pmos(f"MP{prefix}", out, inp, "VDD", p)]
+
+
+def nand(prefix, out, first, second, n, p, inner):
+    """NAND of first and second; first sits next to the output in the stack."""
+    return [nmos(f"MN{prefix}A", out, first, inner, n), nmos(f"MN{prefix}B", inner, second, "VSS", n),
+            pmos(f"MP{prefix}A", out, first, "VDD", p), pmos(f"MP{prefix}B", out, second, "VDD", p)]
+
+
+# ------------------------------------------------------------------------------
+# Builder
+# ------------------------------------------------------------------------------
+
+def elff(name, inputs, network, output, register, reset=True, sizes=SIZES):
+    """An ELFF (reset by RN, NAND keepers) or a DDFF-ELM (inverter keepers).
+
+    network lists the nMOS devices of the logic between X1 and net FOOT.
+    output is "QN" (the driver follows QK) or "Q" (the driver follows QB).
+    """
+    s = sizes
+    ports = [Port(pin, "input") for pin in inputs] + [Port("CLK", "input")]
+    if reset:
+        ports.append(Port("RN", "input"))
+    ports += [Port(output, "output")] + SUPPLIES
+    devices = []
+
+    # precharge, network and evaluation stack
+    devices.append(pmos("PM0", "X1", "CLK", "VDD", s["precharge"]))
+    devices += network
+    devices.append(nmos("NM1", "FOOT", "CLK", "S1", s["stack"]))
+    devices.append(nmos("NM2", "S1", "CLKB", "VSS", s["stack"]))
+
+    # clock delay to CLKB and CLKD
+    devices += inverter("D0", "CLKI", "CLK", s["delay_n"], s["delay_p"])
+    if reset:
+        devices += nand("D1", "CLKN", "CLKI", "RN", s["delay_n"], s["delay_p"], "D1")
+    else:
+        devices += inverter("D1", "CLKN", "CLKI", s["delay_n"], s["delay_p"])
+    devices += inverter("D2", "CLKB", "CLKN", s["delay_n"], s["delay_p"])
+    devices += inverter("D3", "CLKD", "CLKB", s["delay_n"], s["delay_p"])
+
+    # X1 keeper
+    devices += inverter("K1", "X1B", "X1", s["x1_inverter_n"], s["x1_inverter_p"])
+    if reset:
+        devices += nand("K2", "X1", "X1B", "RN", s["keeper_n"], s["keeper_p"], "K2")
+    else:
+        devices += inverter("K2", "X1", "X1B", s["keeper_n"], s["keeper_p"])
+
+    # X2 stage, decided after the window
+    devices.append(pmos("PM1", "X2", "X1", "VDD", s["x2_pullup"]))
+    devices.append(nmos("NM3", "X2", "CLK", "X3", s["x2_pulldown"]))
+    devices.append(nmos("NM5", "X3", "CLKD", "X4", s["x2_pulldown"]))
+    devices.append(nmos("NM6", "X4", "X1", "VSS", s["x2_pulldown"]))
+
+    # output stage and QB keeper
+    devices.append(pmos("PM2", "QB", "X2", "VDD", s["write_p"]))
+    devices.append(nmos("NM4", "QB", "X1B", "VSS", s["write_n"]))
+    devices += inverter("K3", "QK", "QB", s["qb_inverter_n"], s["qb_inverter_p"])
+    if reset:
+        devices += nand("K4", "QB", "QK", "RN", s["keeper_n"], s["keeper_p"], "K4")
+    else:
+        devices += inverter("K4", "QB", "QK", s["keeper_n"], s["keeper_p"])
+
+    # output driver
+    devices += inverter("O", output, "QK" if output == "QN" else "QB", s["driver_n"], s["driver_p"])
+    function = {output: "IQN" if output == "QN" else "IQ"}
+    return Topology(name=name, ports=ports, devices=devices, function=function, role="sequential",
+                    register=register)
+
+
+# ------------------------------------------------------------------------------
+# Cells
+# ------------------------------------------------------------------------------
+
+def nand2_network(sizes=SIZES):
+    return [nmos("MNA", "X1", "A", "N1", sizes["network"]),
+            nmos("MNB", "N1", "B", "FOOT", sizes["network"])]
+
+
+def elff_nand2(sizes=SIZES):
+    return elff("ELFF_NAND2", ["A", "B"], nand2_network(sizes), "QN",
+                Register("A&B", "CLK", "!RN"), reset=True, sizes=sizes)
+
+
+def ddff_elm_nand2(sizes=SIZES):
+    return elff("DDFF_ELM_NAND2", ["A", "B"], nand2_network(sizes), "QN",
+                Register("A&B", "CLK", None), reset=False, sizes=sizes)
