@@ -20,21 +20,21 @@ class Size:
 # The delay stages and keepers use longer channels because the window and the
 # keeper strength are set by them; every other device is at L = 0.13 um.
 SIZES = {
-    "precharge":     Size(300),
-    "network":       Size(740),
-    "stack":         Size(740),
-    "delay_n":       Size(300, 200),
-    "delay_p":       Size(300, 200),
-    "keeper_n":      Size(300, 200),
-    "keeper_p":      Size(300, 200),
+    "precharge":     Size(600),
+    "network":       Size(770),
+    "stack":         Size(770),
+    "delay_n":       Size(300, 350),
+    "delay_p":       Size(1000, 350),
+    "keeper_n":      Size(300),
+    "keeper_p":      Size(300, 350),
     "x1_inverter_n": Size(300),
-    "x1_inverter_p": Size(300),
+    "x1_inverter_p": Size(1000),
     "x2_pullup":     Size(300),
-    "x2_pulldown":   Size(300),
-    "write_n":       Size(500),
-    "write_p":       Size(500),
-    "qb_inverter_n": Size(300),
-    "qb_inverter_p": Size(300),
+    "x2_pulldown":   Size(400),
+    "write_n":       Size(300),
+    "write_p":       Size(700),
+    "qb_inverter_n": Size(500),
+    "qb_inverter_p": Size(800),
     "driver_n":      Size(740),
     "driver_p":      Size(1120),
 }
@@ -76,10 +76,10 @@ def elff(name, inputs, network, output, register, reset=True, sizes=SIZES):
     devices = []
 
     # precharge, network and evaluation stack
-    devices.append(pmos("PM0", "X1", "CLK", "VDD", s["precharge"]))
+    devices.append(pmos("MPM0", "X1", "CLK", "VDD", s["precharge"]))
     devices += network
-    devices.append(nmos("NM1", "FOOT", "CLK", "S1", s["stack"]))
-    devices.append(nmos("NM2", "S1", "CLKB", "VSS", s["stack"]))
+    devices.append(nmos("MNM1", "FOOT", "CLK", "S1", s["stack"]))
+    devices.append(nmos("MNM2", "S1", "CLKB", "VSS", s["stack"]))
 
     # clock delay to CLKB and CLKD
     devices += inverter("D0", "CLKI", "CLK", s["delay_n"], s["delay_p"])
@@ -98,14 +98,14 @@ def elff(name, inputs, network, output, register, reset=True, sizes=SIZES):
         devices += inverter("K2", "X1", "X1B", s["keeper_n"], s["keeper_p"])
 
     # X2 stage, decided after the window
-    devices.append(pmos("PM1", "X2", "X1", "VDD", s["x2_pullup"]))
-    devices.append(nmos("NM3", "X2", "CLK", "X3", s["x2_pulldown"]))
-    devices.append(nmos("NM5", "X3", "CLKD", "X4", s["x2_pulldown"]))
-    devices.append(nmos("NM6", "X4", "X1", "VSS", s["x2_pulldown"]))
+    devices.append(pmos("MPM1", "X2", "X1", "VDD", s["x2_pullup"]))
+    devices.append(nmos("MNM3", "X2", "CLK", "X3", s["x2_pulldown"]))
+    devices.append(nmos("MNM5", "X3", "CLKD", "X4", s["x2_pulldown"]))
+    devices.append(nmos("MNM6", "X4", "X1", "VSS", s["x2_pulldown"]))
 
     # output stage and QB keeper
-    devices.append(pmos("PM2", "QB", "X2", "VDD", s["write_p"]))
-    devices.append(nmos("NM4", "QB", "X1B", "VSS", s["write_n"]))
+    devices.append(pmos("MPM2", "QB", "X2", "VDD", s["write_p"]))
+    devices.append(nmos("MNM4", "QB", "X1B", "VSS", s["write_n"]))
     devices += inverter("K3", "QK", "QB", s["qb_inverter_n"], s["qb_inverter_p"])
     if reset:
         devices += nand("K4", "QB", "QK", "RN", s["keeper_n"], s["keeper_p"], "K4")

@@ -7,9 +7,9 @@ from dataclasses import dataclass
 import gdstk
 
 from muster.layout import primitives as P
-from muster.layout.placer import place
+from muster.layout.placer import placements
 from muster.layout.primitives import Box, Drawing
-from muster.layout.router import route
+from muster.layout.router import RouterError, route
 from muster.tech import layers as L
 from muster.tech.template import TEMPLATE
 
@@ -28,17 +28,27 @@ class Layout:
 # ------------------------------------------------------------------------------
 
 def generate(topology, t=TEMPLATE):
-    placement = place(topology, t)
+    """The narrowest placement that routes; the first placement's error otherwise."""
+    failure = None
+    for placement in placements(topology, t):
+        try:
+            return draw(topology, placement, t)
+        except RouterError as error:
+            failure = failure or error
+    raise failure
+
+
+def draw(topology, placement, t):
     drawing = Drawing()
     width = placement.width
+
+    # devices and wires
+    routing = route(topology, placement, drawing, t)
 
     # frame
     P.boundary(drawing, width, t)
     P.rails(drawing, width, t)
-    P.wells(drawing, width, t, psd=topology.role == "logic")
-
-    # devices and wires
-    routing = route(topology, placement, drawing, t)
+    P.wells(drawing, width, t, psd=topology.role in ("logic", "sequential"))
 
     # supply pins on the rails
     pins = dict(routing.pins)

@@ -1,121 +1,317 @@
 # ==============================================================================
-# placer.py  Gate columns and diffusion columns of one cell
+# placer.py  Gate columns, diffusion sharing and breaks of one cell
 # ==============================================================================
 
 from dataclasses import dataclass, field
 
+from muster.layout.primitives import Box
 from muster.tech.template import TEMPLATE
+
+BEAM = 96          # orders kept at each step of the search
+ROWS = ("n", "p")
 
 
 class PlacementError(ValueError):
     """A topology the placer cannot arrange in the template."""
 
 
-@dataclass
+@dataclass(frozen=True)
 class Column:
-    """One column of the cell, left to right.
+    """One gate column: a device in either row or both, on one gate net."""
+    net:    str
+    n:      object = None
+    p:      object = None
 
-    kind is "pin" (an input pin with its gate pad), "diffusion" (a source or
-    drain contact column of each row), "gate" (one GatPoly finger across both
-    rows) or "tie" (a well or substrate tie under its rail).
-    """
-    kind:   str
-    x:      int = 0
-    n_net:  str = None
-    p_net:  str = None
-    net:    str = None
-    n_device: object = None
-    p_device: object = None
+    @property
+    def length(self):
+        return (self.n or self.p).length
+
+    def device(self, row):
+        return self.n if row == "n" else self.p
+
+
+@dataclass
+class Gate:
+    x:      int
+    column: Column
+
+    @property
+    def net(self):
+        return self.column.net
+
+
+@dataclass
+class Node:
+    """A source or drain region of one row; contacted unless the net is private to it."""
+    x:         int
+    net:       str
+    row:       str
+    contacted: bool
 
 
 @dataclass
 class Placement:
-    name:    str
-    columns: list = field(default_factory=list)
-    width:   int = 0
-    n_activ: list = field(default_factory=list)   # (x0, x1) per NMOS diffusion strip
-    p_activ: list = field(default_factory=list)
+    name:   str
+    width:  int = 0
+    gates:  list = field(default_factory=list)
+    nodes:  list = field(default_factory=list)
+    activ:  list = field(default_factory=list)    # (row, Box, device)
+    ties:   list = field(default_factory=list)    # (x, Tie) of a tap cell
 
-    def of(self, kind):
-        return [column for column in self.columns if column.kind == kind]
+    def contacts(self, row=None):
+        return [node for node in self.nodes if node.contacted and (row is None or node.row == row)]
 
 
 # ------------------------------------------------------------------------------
-# Pairing
+# Columns
 # ------------------------------------------------------------------------------
 
-def pairs(topology):
-    """NMOS and PMOS devices that share a gate, in the netlist's order."""
-    nmos = [d for d in topology.devices if not d.is_p]
-    pmos = [d for d in topology.devices if d.is_p]
+def columns(topology):
+    """Pair each NMOS with a PMOS of the same gate and length, leaving the rest alone."""
+    groups = {}
+    for device in topology.devices:
+        key = (device.gate, device.length)
+        groups.setdefault(key, ([], []))[device.is_p].append(device)
+
     found = []
-    for n in nmos:
-        partner = next((p for p in pmos if p.gate == n.gate), None)
-        if partner is None:
-            raise PlacementError(f"{topology.name}: {n.name} has no PMOS partner on {n.gate}")
-        pmos.remove(partner)
-        found.append((n, partner))
-    if pmos:
-        raise PlacementError(f"{topology.name}: {pmos[0].name} has no NMOS partner on {pmos[0].gate}")
+    for (net, _), (nmos, pmos) in groups.items():
+        pmos = list(pmos)
+        for n in nmos:
+            shared = lambda p: len({n.drain, n.source} & {p.drain, p.source} - {"VDD", "VSS"})
+            partner = max(pmos, key=shared, default=None)
+            if partner is not None:
+                pmos.remove(partner)
+            found.append(Column(net, n, partner))
+        found += [Column(net, None, p) for p in pmos]
     return found
 
 
-def oriented(n, p, left_n, left_p):
-    """The pair's (left, right) diffusion nets, flipped to share with the left."""
-    n_sides = [(n.source, n.drain), (n.drain, n.source)]
-    p_sides = [(p.source, p.drain), (p.drain, p.source)]
-    best = None
-    for ns in n_sides:
-        for ps in p_sides:
-            score = (ns[0] == left_n) + (ps[0] == left_p)
-            if best is None or score > best[0]:
-                best = (score, ns, ps)
-    return best[1], best[2]
+def private_nets(topology):
+    """Nets that join exactly two diffusions of one row and nothing else."""
+    ports = topology.ports_named
+    gates = {device.gate for device in topology.devices}
+    ends = {}
+    for device in topology.devices:
+        for net in (device.drain, device.source):
+            ends.setdefault(net, []).append(device.is_p)
+    return {net for net, rows in ends.items()
+            if len(rows) == 2 and rows[0] == rows[1] and net not in ports and net not in gates}
+
+
+# ------------------------------------------------------------------------------
+# Pitches
+# ------------------------------------------------------------------------------
+
+class Pitches:
+    """Centre-to-centre distances between gates, from the template."""
+
+    def __init__(self, t):
+        self.t = t
+        self.end = t.contact // 2 + t.contact_activ
+        self.pad = t.contact // 2 + t.contact_poly
+
+    def to_contact(self, length):
+        return length // 2 + self.t.contact_gate + self.t.contact // 2
+
+    def contacted(self, left, right):
+        return self.to_contact(left) + self.to_contact(right)
+
+    def plain(self, left, right):
+        return max(self.pad + self.t.gate_space + right // 2, left // 2 + self.t.gate_space + self.pad)
+
+    def broken(self, left, right):
+        return self.to_contact(left) + 2 * self.end + self.t.activ_space + self.to_contact(right)
+
+    def first(self, length):
+        return self.t.activ_margin + self.end + self.to_contact(length)
+
+    def last(self, length):
+        return self.to_contact(length) + self.end + self.t.activ_margin
+
+
+# ------------------------------------------------------------------------------
+# Order search
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class State:
+    x:      int
+    length: int
+    breaks: int
+    order:  tuple     # (column index, n flipped, p flipped)
+    rows:   tuple     # per row: (right net, gate x, length) or None
+    cut:    int = 0   # most nets open across one gap so far
+    split:  int = 0   # private nets whose two diffusions are not shared
+
+
+def sides(device, flipped):
+    return (device.drain, device.source) if flipped else (device.source, device.drain)
+
+
+def step(state, index, column, flips, pitch, private):
+    """The state after appending one column with the given orientations."""
+    x = state.x + pitch.plain(state.length, column.length) if state.order else 0
+    breaks, split = state.breaks, state.split
+    rows = list(state.rows)
+    for k, row in enumerate(ROWS):
+        device = column.device(row)
+        if device is None:
+            continue
+        left, _ = sides(device, flips[k])
+        last = rows[k]
+        if last is None:
+            x = max(x, pitch.first(device.length))
+            split += left in private
+        elif last[0] == left:
+            share = pitch.plain if left in private else pitch.contacted
+            x = max(x, last[1] + share(last[2], device.length))
+        else:
+            x = max(x, last[1] + pitch.broken(last[2], device.length))
+            breaks += 1
+            split += (last[0] in private) + (left in private)
+    for k, row in enumerate(ROWS):
+        device = column.device(row)
+        if device is not None:
+            rows[k] = (sides(device, flips[k])[1], x, device.length)
+    return State(x, column.length, breaks, state.order + ((index, flips[0], flips[1]),), tuple(rows), state.cut,
+                 split)
+
+
+FLIPS = ((False, False), (False, True), (True, False), (True, True))
+
+
+def touched(column, private):
+    """Signal nets a column brings to the channel."""
+    nets = {column.net}
+    for device in (column.n, column.p):
+        if device is not None:
+            nets |= {device.drain, device.source}
+    return nets - {"VDD", "VSS"} - private
+
+
+def open_nets(used, touches, totals):
+    counts = {}
+    for index in used:
+        for net in touches[index]:
+            counts[net] = counts.get(net, 0) + 1
+    return sum(1 for net, count in counts.items() if count < totals[net])
+
+
+def search(cols, pitch, private, beam_width=BEAM):
+    """Column orders along Euler paths of both rows, narrowest and least crowded first."""
+    touches = [touched(column, private) for column in cols]
+    totals = {}
+    for nets in touches:
+        for net in nets:
+            totals[net] = totals.get(net, 0) + 1
+    beam = [State(0, 0, 0, (), (None, None))]
+    for _ in cols:
+        grown = {}
+        for state in beam:
+            used = {entry[0] for entry in state.order}
+            for index, column in enumerate(cols):
+                if index in used:
+                    continue
+                cut = max(state.cut, open_nets(used | {index}, touches, totals))
+                for flips in FLIPS:
+                    if (column.n is None and flips[0]) or (column.p is None and flips[1]):
+                        continue
+                    new = step(state, index, column, flips, pitch, private)
+                    new = State(new.x, new.length, new.breaks, new.order, new.rows, cut, new.split)
+                    key = (frozenset(used | {index}),
+                           tuple(None if r is None else (r[0], r[2], new.x - r[1]) for r in new.rows))
+                    if key not in grown or rank(new) < rank(grown[key]):
+                        grown[key] = new
+        beam = sorted(grown.values(), key=rank)[:beam_width]
+    return beam
+
+
+CUT_WEIGHT = 300   # nm of cell width traded for one net less across a gap
+
+
+def rank(state):
+    return (state.split, state.x + CUT_WEIGHT * state.cut, state.breaks, state.order)
 
 
 # ------------------------------------------------------------------------------
 # Placement
 # ------------------------------------------------------------------------------
 
-def place(topology, t=TEMPLATE):
+def layout_order(topology, state, cols, pitch, private, t):
+    """Gate positions, diffusion nodes and Activ of one column order."""
     placement = Placement(topology.name)
-    if topology.role == "tap":
-        placement.width = topology.sites * t.site
-        for tie in topology.ties:
-            placement.columns.append(Column("tie", x=placement.width // 2, net=tie.net, n_device=tie))
-        return placement
+    replay = State(0, 0, 0, (), (None, None))
+    open_rows = {row: None for row in ROWS}      # row -> (node, device, gate x)
+    n_base, p_top = t.nmos_bottom, t.pmos_top
 
-    # input pin columns on the left
-    x = t.m2_offset
-    for name in topology.inputs:
-        placement.columns.append(Column("pin", x=x, net=name))
-        x += t.m2_pitch
-    first_diffusion = x - t.m2_pitch + t.pin_width // 2 + t.m1_space + t.wire // 2 if topology.inputs else \
-        t.activ_margin + t.contact_activ + t.contact // 2
+    def activ(row, device, x0, x1):
+        y0, y1 = (n_base, n_base + device.width) if row == "n" else (p_top - device.width, p_top)
+        placement.activ.append((row, Box(x0, y0, x1, y1), device))
 
-    # gate pairs with shared diffusion
-    x = first_diffusion
-    left_n = left_p = None
-    strip_start = None
-    for n, p in pairs(topology):
-        ns, ps = oriented(n, p, left_n, left_p)
-        shares = ns[0] == left_n and ps[0] == left_p
-        if not shares:
-            if strip_start is not None:
-                raise PlacementError(f"{topology.name}: diffusion break before {n.name} is not drawn yet")
-            placement.columns.append(Column("diffusion", x=x, n_net=ns[0], p_net=ps[0]))
-            strip_start = x
-        x += t.pitch_contacted // 2
-        placement.columns.append(Column("gate", x=x, net=n.gate, n_device=n, p_device=p))
-        x += t.pitch_contacted // 2
-        placement.columns.append(Column("diffusion", x=x, n_net=ns[1], p_net=ps[1]))
-        left_n, left_p = ns[1], ps[1]
+    for index, n_flip, p_flip in state.order:
+        column = cols[index]
+        replay = step(replay, index, column, (n_flip, p_flip), pitch, private)
+        x = replay.x
+        placement.gates.append(Gate(x, column))
+        for k, row in enumerate(ROWS):
+            device = column.device(row)
+            if device is None:
+                continue
+            left, right = sides(device, (n_flip, p_flip)[k])
+            last = open_rows[row]
+            if last is not None and last[0].net == left:
+                node = last[0]
+                if not node.contacted:
+                    node.x = (last[2] + x) // 2 // 5 * 5
+                start = node.x
+                activ(row, last[1], last[3], start)
+            else:
+                if last is not None:
+                    close(placement, last, pitch, activ)
+                node = Node(x - pitch.to_contact(device.length), left, row, True)
+                placement.nodes.append(node)
+                start = node.x - pitch.end
+            right_node = Node(x + pitch.to_contact(device.length), right, row, right not in private)
+            placement.nodes.append(right_node)
+            open_rows[row] = (right_node, device, x, start)
 
-    # Activ strips and width
-    reach = t.contact // 2 + t.contact_activ
-    strip = (strip_start - reach, x + reach)
-    placement.n_activ.append(strip)
-    placement.p_activ.append(strip)
-    edge = max(strip[1] + t.activ_margin, x + t.wire // 2 + t.m1_space)
+    for row in ROWS:
+        if open_rows[row] is not None:
+            close(placement, open_rows[row], pitch, activ)
+
+    # width in whole sites
+    edge = max(node.x for node in placement.nodes) + pitch.end + t.activ_margin
     placement.width = -(-edge // t.site) * t.site
+    for node in placement.nodes:
+        if not node.contacted and node.net not in private:
+            raise PlacementError(f"{topology.name}: net {node.net} left without a contact")
     return placement
+
+
+def close(placement, last, pitch, activ):
+    """End a diffusion strip at its last node, which must carry a contact."""
+    node, device, _, start = last
+    if not node.contacted:
+        node.contacted = True
+    activ(node.row, device, start, node.x + pitch.end)
+
+
+def placements(topology, t=TEMPLATE, count=8):
+    """The narrowest placements of a cell, best first."""
+    if topology.role == "tap":
+        placement = Placement(topology.name, width=topology.sites * t.site)
+        placement.ties = [(placement.width // 2, tie) for tie in topology.ties]
+        return [placement]
+    if not topology.devices:
+        raise PlacementError(f"{topology.name}: no devices")
+    cols = columns(topology)
+    pitch = Pitches(t)
+    private = private_nets(topology)
+    found = []
+    for state in search(cols, pitch, private)[:count]:
+        found.append(layout_order(topology, state, cols, pitch, private, t))
+    return found
+
+
+def place(topology, t=TEMPLATE):
+    return placements(topology, t, count=1)[0]

@@ -63,6 +63,7 @@ TABLE = [
     Rule("M2.a",   "Mn_a",    0.20,  f"{MAIN}/beol/5_17_metaln.drc",    41),
     Rule("M2.b",   "Mn_b",    0.21,  f"{MAIN}/beol/5_17_metaln.drc",    48),
     Rule("M2.c1",  None,      0.05,  EXTRA,                           2335),
+    Rule("M2.d",   "Mn_d",    0.144, EXTRA,                           2338),
 
     # NWell
     Rule("NW.a",   "NW_a",    0.62,  EXTRA,                           2024),

@@ -87,6 +87,10 @@ class Template:
     via_m1_endcap:   int
     m2_wire:         int
     m2_endcap:       int
+    m2_space:        int
+    via_space:       int
+    m1_area:         int      # nm2
+    m2_area:         int      # nm2
     nwell_tie:       int
     nwell_ptie:      int
     psd_tie:         int
@@ -120,7 +124,7 @@ class Template:
             ("NMOS Activ top",               um(self.nmos_top),        "Cnt.e to the track 3 gate contact"),
             ("NMOS finger width, largest",   um(self.nmos_max),        "the two rows above"),
             ("PMOS Activ bottom",            um(self.pmos_bottom),     "Cnt.e to the track 4 gate contact"),
-            ("PMOS Activ top",               um(self.pmos_top),        "Gat.c, Gat.b, Act.b across the rail"),
+            ("PMOS Activ top",               um(self.pmos_top),        "pSD.i to the cell top, Gat.c, Act.b"),
             ("PMOS finger width, largest",   um(self.pmos_max),        "the two rows above"),
             ("NWell edge",                   um(self.nwell_y),         "NW.c, NW.d"),
             ("pSD edge",                     um(self.psd_y),           "pSD.i, pSD.j, pSD.c, pSD.d"),
@@ -168,7 +172,7 @@ def derive(rules=None):
     nmos_top    = contact_row_n - contact // 2 - nm(r["Cnt_e"])
     pmos_bottom = contact_row_p + contact // 2 + nm(r["Cnt_e"])
     nmos_bottom = up(across_rail)
-    pmos_top    = height - nmos_bottom
+    pmos_top    = min(height - nmos_bottom, height - nm(r["pSD_i"]))
     if pmos_bottom - pad // 2 - contact_row_p < 0 or nmos_top <= nmos_bottom or pmos_top <= pmos_bottom:
         raise TemplateError("device rows do not fit between the rails")
 
@@ -226,6 +230,8 @@ def derive(rules=None):
         activ_space=nm(r["Act_b"]), m1_space=nm(r["M1_b"]), m1_endcap=nm(r["M1_c1"]),
         via=nm(r["V1_a"]), via_m1=nm(r["V1_c"]), via_m1_endcap=nm(r["V1_c1"]),
         m2_wire=nm(r["Mn_a"]), m2_endcap=nm(r.named("M2.c1")),
+        m2_space=nm(r["Mn_b"]), via_space=nm(r["V1_b"]),
+        m1_area=int(round(r["M1_d"] * 1e6)), m2_area=int(round(r["Mn_d"] * 1e6)),
         nwell_tie=nm(r["NW_e"]), nwell_ptie=nm(r["NW_f"]),
         psd_tie=nm(r["pSD_c1"]),
     )

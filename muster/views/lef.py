@@ -6,7 +6,7 @@ from muster.tech import layers as L
 from muster.tech.template import TEMPLATE
 
 USE = {"signal": "SIGNAL", "power": "POWER", "ground": "GROUND"}
-CLASS = {"logic": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
+CLASS = {"logic": "CORE", "sequential": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
 
 
 def um(value):

@@ -1,0 +1,282 @@
+# ==============================================================================
+# maze.py  Negotiated maze routing on Metal1 and Metal2
+# ==============================================================================
+
+import heapq
+from dataclasses import dataclass, field
+
+from muster.layout.channel import RouterError
+
+ITERATIONS = 60       # negotiation rounds before the router gives up
+TRACKS     = (2, 3, 4, 5, 6)
+
+
+@dataclass
+class Costs:
+    """Path costs per nm and per step, and the negotiation schedule."""
+    metal1:   float = 1.0
+    metal1_v: float = 1200.0
+    metal2:   float = 1.6
+    metal2_v: float = 500.0
+    via:      float = 700.0
+    node:     float = 300.0    # base cost of taking a node, which sharing multiplies
+    present:  float = 0.6      # first weight of a shared node
+    growth:   float = 1.6      # its growth per round
+    history:  float = 0.4      # weight added to a node each round it is shared
+
+
+@dataclass
+class Spacing:
+    """Shape half widths along a track and the spacings between nets, in nm."""
+    metal1: int = 180       # M1.b
+    metal2: int = 210       # M2.b
+    wire1:  int = 80
+    wire2:  int = 100
+    contact: int = 130      # gate contact Metal1 with its end caps
+    via:    int = 145       # Via1 pad with its end caps
+    pad:    int = 510       # gate pads on neighbouring tracks
+
+
+@dataclass
+class Net:
+    name:      str
+    terminals: list          # each a list of candidate nodes
+    route:     set = field(default_factory=set)
+    edges:     set = field(default_factory=set)
+    reached:   dict = field(default_factory=dict)   # terminal index -> node
+
+
+class Grid:
+    """Metal1 nodes on every terminal and Metal2 track, Metal2 nodes on the Metal2 tracks.
+
+    A node is (layer, x, track). Layer 1 is Metal1, layer 2 Metal2, and
+    layer 0 marks a gate pad, which only its own net may take.
+    """
+
+    def __init__(self, xs, centres, bottoms, tops, gates, spacing):
+        self.x1 = sorted(set(xs) | set(centres))
+        self.x2 = sorted(set(centres))
+        self.bottoms, self.tops, self.gates = set(bottoms), set(tops), set(gates)
+        self.spacing = spacing
+
+    def neighbours(self, node):
+        layer, x, k = node
+        found = []
+        if layer == 1:
+            if k == 1:
+                return [((1, x, 2), "v1")]
+            if k == 7:
+                return [((1, x, 6), "v1")]
+            i = self.x1.index(x)
+            for j in (i - 1, i + 1):
+                if 0 <= j < len(self.x1):
+                    found.append(((1, self.x1[j], k), "h1"))
+            for j in (k - 1, k + 1):
+                if j in TRACKS:
+                    found.append(((1, x, j), "v1"))
+            if k == 2 and x in self.bottoms:
+                found.append(((1, x, 1), "v1"))
+            if k == 6 and x in self.tops:
+                found.append(((1, x, 7), "v1"))
+            if x in self.x2 and x not in self.gates:
+                found.append(((2, x, k), "via"))
+        else:
+            i = self.x2.index(x)
+            for j in (i - 1, i + 1):
+                if 0 <= j < len(self.x2):
+                    found.append(((2, self.x2[j], k), "h2"))
+            for j in (k - 1, k + 1):
+                if j in TRACKS:
+                    found.append(((2, x, j), "v2"))
+            if x not in self.gates:
+                found.append(((1, x, k), "via"))
+        return found
+
+    def line(self, layer):
+        return self.x1 if layer == 1 else self.x2
+
+    def reach(self, layer, half):
+        """Nodes of a track that a shape of this half width keeps other nets from."""
+        space = self.spacing
+        least = space.wire1 if layer == 1 else space.wire2
+        return half + least + (space.metal1 if layer == 1 else space.metal2)
+
+
+def halves(net, grid):
+    """Half width along its track of each node a net holds, gate pads apart."""
+    space = grid.spacing
+    found = {}
+    for node in net.route:
+        found[node] = space.wire1 if node[0] == 1 else space.wire2
+    for a, b, kind in net.edges:
+        if kind == "via":
+            found[a] = found[b] = space.via
+    for node in net.reached.values():
+        if node[0] == 1 and node[1] in grid.gates and 2 <= node[2] <= 6:
+            found[node] = max(found.get(node, 0), space.contact)
+            found[(0,) + node[1:]] = 0
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Search
+# ------------------------------------------------------------------------------
+
+def step_cost(kind, a, b, costs):
+    if kind == "h1":
+        return costs.metal1 * abs(a[1] - b[1])
+    if kind == "h2":
+        return costs.metal2 * abs(a[1] - b[1])
+    return {"v1": costs.metal1_v, "v2": costs.metal2_v, "via": costs.via}[kind]
+
+
+def congestion(node, net, holders, history, weight):
+    others = set()
+    for other in holders.get(node, ()):
+        if other != net:
+            others.add(other)
+    return (1 + history.get(node, 0)) * (1 + weight * len(others))
+
+
+def entry(node, net, grid, holders, history, weight, costs, target):
+    """What taking a node costs, its gate pad included where a contact lands."""
+    cost = costs.node * congestion(node, net, holders, history, weight)
+    if target and node[0] == 1 and node[1] in grid.gates:
+        cost += costs.node * congestion((0,) + node[1:], net, holders, history, weight)
+    return cost
+
+
+def search(grid, sources, targets, net, holders, owned, history, weight, costs, fresh):
+    """Cheapest path from any source to any target, with pad use for gates."""
+    best = {node: (entry(node, net, grid, holders, history, weight, costs, True) if fresh else 0.0)
+            for node in sources}
+    came = {}
+    queue = [(best[node], node) for node in sorted(sources)]
+    heapq.heapify(queue)
+    while queue:
+        cost, node = heapq.heappop(queue)
+        if cost > best.get(node, float("inf")):
+            continue
+        if node in targets:
+            path = [node]
+            while path[-1] in came:
+                path.append(came[path[-1]][0])
+            return path[::-1], came
+        for after, kind in grid.neighbours(node):
+            if owned.get(after, net) != net:
+                continue
+            extra = step_cost(kind, node, after, costs) + \
+                entry(after, net, grid, holders, history, weight, costs, after in targets)
+            total = cost + extra
+            if total < best.get(after, float("inf")):
+                best[after] = total
+                came[after] = (node, kind)
+                heapq.heappush(queue, (total, after))
+    return None, came
+
+
+def route_net(grid, net, holders, owned, history, weight, costs):
+    """A tree from the first terminal to each other terminal in turn."""
+    net.route, net.edges, net.reached = set(), set(), {}
+    waiting = list(range(len(net.terminals)))
+    first = waiting.pop(0)
+    tree = set(net.terminals[first])
+    while waiting:
+        targets = {node: index for index in waiting for node in net.terminals[index]}
+        path, came = search(grid, tree, targets, net.name, holders, owned, history, weight, costs,
+                            first not in net.reached)
+        if path is None:
+            return False
+        index = targets[path[-1]]
+        net.reached[index] = path[-1]
+        if first not in net.reached:
+            net.reached[first] = path[0]
+            tree = set()
+        for a, b in zip(path, path[1:]):
+            net.edges.add((a, b, came[b][1]))
+        tree |= set(path)
+        waiting.remove(index)
+    if first not in net.reached:
+        net.reached[first] = next(iter(tree & set(net.terminals[first])))
+    keep = {node for a, b, _ in net.edges for node in (a, b)} | set(net.reached.values())
+    net.route = keep
+    return True
+
+
+def held(net, grid):
+    """Every node the net holds, gate pads included."""
+    return set(halves(net, grid))
+
+
+def too_close(a, half_a, b, half_b, grid):
+    if a[0] != b[0]:
+        return False
+    if a[0] == 0:
+        return abs(a[1] - b[1]) < grid.spacing.pad and abs(a[2] - b[2]) <= 1
+    if a[2] != b[2] or a[2] in (1, 7):
+        return False
+    space = grid.spacing.metal1 if a[0] == 1 else grid.spacing.metal2
+    return abs(a[1] - b[1]) < half_a + half_b + space
+
+
+def clashes(nets, grid):
+    """Nodes where two nets come closer than the spacing allows."""
+    shapes = []
+    for net in nets:
+        shapes += [(node, half, net.name) for node, half in halves(net, grid).items()]
+    by_line = {}
+    for node, half, name in shapes:
+        by_line.setdefault((node[0], node[2] if node[0] else 0), []).append((node, half, name))
+    found = {}
+    for line in by_line.values():
+        for i, (a, half_a, name_a) in enumerate(line):
+            for b, half_b, name_b in line[i + 1:]:
+                if name_a != name_b and too_close(a, half_a, b, half_b, grid):
+                    found.setdefault(a, set()).update((name_a, name_b))
+                    found.setdefault(b, set()).update((name_a, name_b))
+    return None, found
+
+
+def negotiate(grid, nets, owned, costs=None):
+    """PathFinder rounds until no two nets share a node or its surroundings."""
+    costs = costs or Costs()
+    history, weight = {}, costs.present
+    order = sorted(nets, key=lambda net: -len(net.terminals))
+    for _ in range(ITERATIONS):
+        for net in order:
+            holders = spread(nets, net, grid)
+            if not route_net(grid, net, holders, owned, history, weight, costs):
+                raise RouterError(net.name, sorted({node[1] for t in net.terminals for node in t}),
+                                  "no path on Metal1 or Metal2")
+        _, found = clashes(nets, grid)
+        if not found:
+            return nets
+        for node in found:
+            history[node] = history.get(node, 0) + costs.history
+        weight *= costs.growth
+    worst = max(found, key=lambda node: len(found[node]))
+    raise RouterError(sorted(found[worst])[0], [worst[1]], f"still shared after {ITERATIONS} rounds")
+
+
+def spread(nets, current, grid):
+    """For each node, the other nets whose shapes it would come too close to."""
+    holders = {}
+    for net in nets:
+        if net is current:
+            continue
+        for node, half in halves(net, grid).items():
+            layer, x, k = node
+            if layer == 0:
+                for x2 in grid.gates:
+                    if abs(x2 - x) < grid.spacing.pad:
+                        for k2 in (k - 1, k, k + 1):
+                            holders.setdefault((0, x2, k2), set()).add(net.name)
+                continue
+            holders.setdefault(node, set()).add(net.name)
+            if k in (1, 7):
+                continue
+            reach = grid.reach(layer, half)
+            for x2 in grid.line(layer):
+                if abs(x2 - x) < reach:
+                    holders.setdefault((layer, x2, k), set()).add(net.name)
+    return holders

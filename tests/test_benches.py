@@ -1,0 +1,200 @@
+# ==============================================================================
+# test_benches.py  X2 retention of the ELFF_NAND2 bench against leakage
+# ==============================================================================
+
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from muster.char import corners as C
+from muster.circuits import elff
+
+ROOT  = Path(__file__).parents[1]
+BENCH = ROOT / "benches" / "elff_nand2.sp"
+SLOW  = "slow_1p08V_125C"
+
+# A factor of 2 in either leakage must show, so the two currents at the
+# reported balance may differ by at most this ratio.
+AGREE = 1.4
+
+FIGURE = re.compile(r"^\s*([\w()]+)\s*=\s*(\S+)\s*$")
+
+
+class BenchError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def subcircuit(topology):
+    ports = " ".join(port.name for port in topology.ports)
+    lines = [f".subckt {topology.name} {ports}"]
+    for d in topology.devices:
+        lines.append(f"X{d.name} {d.drain} {d.gate} {d.source} {d.bulk} {d.model} "
+                     f"w={d.width}n l={d.length}n")
+    lines.append(".ends")
+    return lines
+
+
+def header(corner):
+    return [f"* {corner.name}", *C.model_lines(corner), f".temp {corner.temp}",
+            f".param vdd={corner.vdd}", ".option seed=1", *subcircuit(elff.elff_nand2())]
+
+
+def ngspice(folder, lines):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(C.spiceinit_text())
+    (folder / "run.sp").write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise BenchError(f"ngspice failed in {folder}")
+    return done.stdout
+
+
+def figures(text, names):
+    """The named figures of a bench log, each printed once as name = number."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in names:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"{match.group(1)} is not a number: {match.group(2)}")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"the bench printed no {', '.join(missing)}")
+    return found
+
+
+def agrees(upward, downward):
+    if upward <= 0 or downward <= 0:
+        raise BenchError("a leakage current is not positive")
+    ratio = max(upward / downward, downward / upward)
+    return ratio <= AGREE
+
+
+def retention_time(capacitance, swing, current):
+    """Time for a leakage current to move a node through swing."""
+    if current <= 0:
+        return math.inf
+    return capacitance * swing / current
+
+
+# ------------------------------------------------------------------------------
+# Leakage and capacitance of X2 by operating point
+# ------------------------------------------------------------------------------
+
+def leakages(folder, corner, level):
+    """Current of the off PM1 into X2 and of the NM3-NM5-NM6 stack out of it."""
+    s = elff.SIZES
+    up, down = s["x2_pullup"], s["x2_pulldown"]
+    lines = [f"* X2 leakage at {level} V", *C.model_lines(corner), f".temp {corner.temp}",
+             f"vvdd  vdd  0  {corner.vdd}",
+             f"vup   up   0  {level}",
+             f"vdown down 0  {level}",
+             f"xpm1  up   vdd vdd vdd sg13_lv_pmos w={up.width}n l={up.length}n",
+             f"xnm3  down 0   x3  0   sg13_lv_nmos w={down.width}n l={down.length}n",
+             f"xnm5  x3   0   x4  0   sg13_lv_nmos w={down.width}n l={down.length}n",
+             f"xnm6  x4   vdd 0   0   sg13_lv_nmos w={down.width}n l={down.length}n",
+             ".control", "op", "print i(vup) i(vdown)", ".endc", ".end"]
+    text = ngspice(folder, lines)
+    found = figures(text, ["i(vup)", "i(vdown)"])
+    return found["i(vup)"], -found["i(vdown)"]
+
+
+def x2_capacitance(folder, corner):
+    """X2 node capacitance of a resting cell, from its reactance at 1 GHz."""
+    lines = [*header(corner),
+             "vvdd vdd 0 {vdd}",
+             "xcell 0 0 0 vdd qn vdd 0 ELFF_NAND2",
+             "iprobe 0 xcell.x2 dc 0 ac 1",
+             ".control", "ac lin 1 1e9 1e9", "print abs(v(xcell.x2))", ".endc", ".end"]
+    text = ngspice(folder, lines)
+    match = re.search(r"abs\(v\(xcell\.x2\)\)\s*=\s*(\S+)", text)
+    if not match:
+        raise BenchError("the capacitance run printed no reactance")
+    return 1 / (2 * math.pi * 1e9 * float(match.group(1)))
+
+
+@pytest.fixture(scope="module")
+def slow_bench(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("bench")
+    body = BENCH.read_text().splitlines()[1:]
+    text = ngspice(folder, header(C.corner(SLOW)) + body)
+    return text, figures(text, ["balance_level", "trip_level", "min_clock_khz"])
+
+
+# ------------------------------------------------------------------------------
+# Hand check of the bench
+# ------------------------------------------------------------------------------
+
+def test_leakages_balance_where_the_bench_says(slow_bench, tmp_path):
+    _, found = slow_bench
+    upward, downward = leakages(tmp_path, C.corner(SLOW), found["balance_level"])
+    assert agrees(upward, downward), f"PM1 {upward:.3e} A against stack {downward:.3e} A"
+
+
+def test_balance_above_trip_is_stated_as_a_bound(slow_bench, tmp_path):
+    text, found = slow_bench
+    corner = C.corner(SLOW)
+    capacitance = x2_capacitance(tmp_path, corner)
+    assert 0.5e-15 < capacitance < 20e-15
+    if found["balance_level"] > found["trip_level"]:
+        assert "X2 holds indefinitely" in text
+        assert "search bound and not a measured rate" in text
+        assert found["min_clock_khz"] == pytest.approx(0.5)
+    else:
+        _, downward = leakages(tmp_path / "trip", corner, found["trip_level"])
+        hand = retention_time(capacitance, corner.vdd - found["trip_level"], downward)
+        bench = 1 / (2 * found["min_clock_khz"] * 1e3)
+        assert max(hand / bench, bench / hand) <= 2
+
+
+def test_balance_off_by_a_factor_of_two_is_caught(slow_bench, tmp_path):
+    _, found = slow_bench
+    corner = C.corner(SLOW)
+    level = found["balance_level"]
+    upward, downward = leakages(tmp_path, corner, level)
+    assert not agrees(upward, 2 * downward)
+    assert not agrees(2 * upward, downward)
+
+
+@pytest.mark.parametrize("ratio, expected", [(1.39, True), (1.41, False)])
+def test_agreement_limit(ratio, expected):
+    assert agrees(ratio * 1e-12, 1e-12) is expected
+    assert agrees(1e-12, ratio * 1e-12) is expected
+
+
+def test_retention_time_of_a_decaying_node():
+    assert retention_time(2e-15, 0.5, 1e-12) == pytest.approx(1e-3)
+    assert retention_time(2e-15, 0.5, -1e-12) == math.inf
+
+
+# ------------------------------------------------------------------------------
+# Failing inputs
+# ------------------------------------------------------------------------------
+
+def test_missing_figure_fails():
+    with pytest.raises(BenchError, match="no trip_level"):
+        figures("balance_level = 1.06\nmin_clock_khz = 0.5\n", ["balance_level", "trip_level"])
+
+
+def test_garbled_figure_fails():
+    with pytest.raises(BenchError, match="not a number"):
+        figures("balance_level = 1.0x6\ntrip_level = 0.29\n", ["balance_level", "trip_level"])
+
+
+def test_zero_leakage_fails():
+    with pytest.raises(BenchError, match="not positive"):
+        agrees(0.0, 1e-12)
+
+
+def test_failed_run_fails(tmp_path):
+    with pytest.raises(BenchError, match="ngspice failed"):
+        ngspice(tmp_path, ["* broken", "xnone a b nosuchcell", ".end"])

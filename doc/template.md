@@ -66,7 +66,7 @@ compares this table with the values that `muster/tech/template.py` derives.
 | NMOS Activ top               |      1.040 | Cnt.e to the track 3 gate contact   |
 | NMOS finger width, largest   |      0.770 | the two rows above                  |
 | PMOS Activ bottom            |      1.900 | Cnt.e to the track 4 gate contact   |
-| PMOS Activ top               |      3.090 | Gat.c, Gat.b, Act.b across the rail |
+| PMOS Activ top               |      3.060 | pSD.i to the cell top, Gat.c, Act.b |
 | PMOS finger width, largest   |      1.190 | the two rows above                  |
 | NWell edge                   |      1.470 | NW.c, NW.d                          |
 | pSD edge                     |      1.470 | pSD.i, pSD.j, pSD.c, pSD.d          |

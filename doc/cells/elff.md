@@ -1,0 +1,158 @@
+# ELFF_NAND2 and DDFF_ELM_NAND2
+
+## 1. Circuit
+
+ELFF_NAND2 is an embedded-logic flip-flop that captures A & B at the rising
+edge of CLK and drives QN with the inverse of the stored value. RN is an
+active-low asynchronous reset that forces QN high. DDFF_ELM_NAND2 is the same
+circuit with cross-coupled inverter pairs in place of the NAND keepers and no
+reset. It is the paper's baseline and is kept for comparison.
+
+The ports are listed in the table below.
+
+| Port | Direction | Function |
+|---|---|---|
+| A, B | input | data, captured as A & B |
+| CLK | input | rising-edge clock |
+| RN | input | asynchronous reset, active low (ELFF_NAND2 only) |
+| QN | output | inverse of the stored value |
+| VDD, VSS | supply | 1.2 V and ground |
+
+The devices and their sizes are given in the table below. Every device is
+sg13_lv. Names follow the ELFF paper where it names them, and the size names
+are the keys of the sizing table in the cell builder.
+
+| Part | Devices | Size key | W / L (um) |
+|---|---|---|---|
+| precharge of X1 | PM0, gate CLK | precharge | 0.60 / 0.13 |
+| logic network | MNA, MNB in series | network | 0.77 / 0.13 |
+| evaluation stack | NM1 gate CLK, NM2 gate CLKB | stack | 0.77 / 0.13 |
+| clock delay, nMOS | MND0, MND1A, MND1B, MND2, MND3 | delay_n | 0.30 / 0.35 |
+| clock delay, pMOS | MPD0, MPD1A, MPD1B, MPD2, MPD3 | delay_p | 1.00 / 0.35 |
+| X1 inverter | MNK1, MPK1 | x1_inverter_n, x1_inverter_p | 0.30 / 0.13, 1.00 / 0.13 |
+| keepers, nMOS | MNK2A, MNK2B, MNK4A, MNK4B | keeper_n | 0.30 / 0.13 |
+| keepers, pMOS | MPK2A, MPK2B, MPK4A, MPK4B | keeper_p | 0.30 / 0.35 |
+| X2 pull-up | PM1, gate X1 | x2_pullup | 0.30 / 0.13 |
+| X2 pull-down | NM3 gate CLK, NM5 gate CLKD, NM6 gate X1 | x2_pulldown | 0.40 / 0.13 |
+| QB pull-up | PM2, gate X2 | write_p | 0.70 / 0.13 |
+| QB pull-down | NM4, gate X1B | write_n | 0.30 / 0.13 |
+| QB inverter | MNK3, MPK3 | qb_inverter_n, qb_inverter_p | 0.50 / 0.13, 0.80 / 0.13 |
+| output driver | MNO, MPO | driver_n, driver_p | 0.74 / 0.13, 1.12 / 0.13 |
+
+The clock delay is an inverter from CLK, a NAND of that inverter's output
+with RN, and two more inverters, which give CLKB and CLKD. In DDFF_ELM_NAND2
+the NAND is an inverter and MND1B and MPD1B are absent. ELFF_NAND2 has 35
+devices and DDFF_ELM_NAND2 has 29.
+
+## 2. Operation
+
+While CLK is low, PM0 precharges X1. When CLK rises, NM1 turns on while CLKB
+is still high, and if A and B are both 1 the network discharges X1 through the
+stack. X1B then rises, NM4 pulls QB low, and QN falls. PM1 holds X2 high for
+the rest of the evaluation phase. CLKB falls three stage delays after CLK,
+which closes the evaluation window. If the network does not conduct, X1 stays
+high, and once CLKD rises one stage after the window has closed, NM3, NM5 and
+NM6 pull X2 low. PM2 then raises QB and QN rises. When CLK falls, X1 is
+precharged again and X2 floats at the level it was given.
+
+The reading of the ELFF paper (Section 3) and of the DDFF description in the
+current-mode signalling paper (Section II) is as follows. The latching occurs
+in the 1-1 overlap of CLK and CLKB, X1 is pseudo-dynamic and held by its
+keeper, and X2 is purely dynamic during the precharge phase. The paper's
+reset pulls X1 high and Q low through NAND keepers. The paper's figures are
+not in the copy, so the clock delay chain and the X2 pull-down are this
+library's reading. The pull-down of X2 has a third series device on CLKD so
+that X2 is decided only after the window has closed. Without it a stored 1
+captured again glitches QN, because X2 is pulled low at the CLK rise before X1
+has fallen. The NAND with RN in the clock delay holds CLKB low in reset, so
+the network never fights the reset keeper while CLK runs.
+
+## 3. Sizing
+
+The sizes were found by ngspice simulation on the schematic at
+typ_1p20V_25C (mos_tt, 1.20 V, 25 C) and slow_1p08V_125C (mos_ss, 1.08 V,
+125 C). Delays are taken at 50% and slews from 20% to 80%, with 5 fF on QN.
+
+The window ratio is the time from the CLK rise to the CLKB fall over the time
+from the CLK rise to the X1B rise, with A and B at 1. It falls as the CLK
+edge slows, because NM1 turns on and PM0 turns off only late in the ramp. The
+ratio of ELFF_NAND2 with the final sizes is given below. Each value comes from
+an ngspice run of one CLK rise on the schematic cell at the corner named, with
+A and B at 1 and 5 fF on QN.
+
+| CLK slew (ns) | typ_1p20V_25C | slow_1p08V_125C |
+|---|---|---|
+| 0.02 | 2.11 | 2.09 |
+| 0.2 | 1.75 | 1.81 |
+| 0.35 | 1.60 | 1.69 |
+| 0.5 | 1.48 | 1.59 |
+
+The choices follow from these sweeps:
+
+- The delay stages are at L = 0.35 um. At 0.30 / 0.35 um on both sides the
+  window was 280 ps at typ_1p20V_25C with a 0.2 ns edge, a ratio of 1.48.
+  Widening the pMOS of the delay stages to 1.00 um loads each stage and raised
+  the window to 339 ps (ratio 1.75).
+- The keeper pMOS are at L = 0.35 um, because MPK2A fights the discharge of X1.
+  With every keeper device at L = 0.13 um the ratio fell to 1.24 at 0.2 ns.
+  The keeper nMOS stay at L = 0.13 um, which changed the ratio by under 0.02.
+- PM0 is 0.60 um wide. At 0.30 um it could not lift X1 against the inverter
+  keeper of DDFF_ELM_NAND2, which held X1 at 0.35 V through the precharge
+  phase and lost every later capture.
+- The X1 inverter pMOS is 1.00 um, which raises the inverter's threshold and
+  moves the X1B rise earlier. NM4 stays at 0.30 um to keep X1B lightly loaded.
+- The network and stack are at the layout limit of 0.77 um.
+- The QB inverter (0.50 / 0.80 um), PM2 (0.70 um) and the X2 pull-down
+  (0.40 um) shorten the CLK-to-QN path. At 0.30 / 0.30, 0.50 and 0.30 um (and
+  PM0 at 0.30 um) the delays were 345 ps (fall) and 600 ps (rise) in a capture
+  run at typ_1p20V_25C with a 0.1 ns CLK edge, and 298 ps and 569 ps with the
+  final sizes.
+- The output driver keeps the drive of the kit's sg13g2_dfrbp_1 output stage.
+
+The CLK max_transition is set to 0.35 ns, the largest of 0.2, 0.35, 0.5 and
+1.0 ns at which the window ratio reaches 1.5 at both corners.
+
+## 4. Results
+
+The figures of ELFF_NAND2 in the table below were printed by the signoff
+bench elff_nand2 (CLK at 0.35 ns) run in ngspice on the schematic at each
+corner. CLK-to-QN is measured with a 0.35 ns CLK edge.
+
+| Figure | typ_1p20V_25C | slow_1p08V_125C | Limit |
+|---|---|---|---|
+| window ratio (window_margin) | 1.64 | 1.74 | at least 1.5 |
+| CLK to QN, falling (ps) | 375 | 559 | |
+| CLK to QN, rising (ps) | 639 | 982 | |
+| chain hold margin (ps) | 132 | 213 | positive |
+| QN excursion on a repeated capture (qn_glitch_frac) | 0.011 | 0.010 | at most 0.10 |
+| QN after reset inside the window (reset_qn_frac) | 1.00 | 1.00 | at least 0.90 |
+| X2 leakage balance (V) | 1.184 | 1.062 | |
+| PM2 trip level of X2 (V) | 0.320 | 0.286 | |
+| lowest clock rate (min_clock_khz) | bound 0.5 | bound 0.5 | at most 1000 kHz |
+
+The X2 leakage balance lies above the PM2 trip at both corners, so X2 holds
+a stored 1 for any CLK-low time and the bench prints its search bound of
+0.5 kHz (1 ms of CLK low) as a bound, not as a measured rate. At the balance
+level the off PM1 and the NM3-NM5-NM6 stack carry equal currents, as the
+operating points of the two paths in the bench tests confirm.
+
+The chain hold margin is the smaller of two separations in a two-cell chain.
+The first is from the X1B rise of the second cell to the QN fall of the first.
+The second is from the CLKB fall of the second cell to the QN rise of the
+first.
+
+When RN falls inside the window after X1 has already discharged (150 ps and
+300 ps after the CLK rise), the 1 is captured first and QN stays low until the
+reset reaches QB. At slow_1p08V_125C, QN was still at 0.2 V 1.5 ns after the
+CLK rise, because QB is raised only through MPK4B at L = 0.35 um. The bench
+therefore reads QN from the next CLK rise on, with RN held low and CLK running.
+
+DDFF_ELM_NAND2 with the same sizes reached a window ratio of 1.72
+(typ_1p20V_25C) and 1.78 (slow_1p08V_125C) with a 0.2 ns CLK edge. Its
+CLK-to-QN delays with a 0.1 ns edge were 292 ps and 612 ps at typ_1p20V_25C
+and 459 ps and 946 ps at slow_1p08V_125C (fall and rise), with correct
+capture in one cell and in a two-cell chain.
+
+## 5. Layout
+
+The layout is described by the generator's placement and routing.
