@@ -5,7 +5,7 @@
 PYTHON_BASE ?= $(firstword $(wildcard /usr/bin/python3.11) python3.11)
 VENV        := .venv
 PYTHON      := $(VENV)/bin/python
-CELLS       := INV_1 TAP
+CELLS       := INV_1 TAP ELFF_NAND2 DDFF_ELM_NAND2
 LOGIC_CELLS := INV_1
 CORNERS     := typ_1p20V_25C slow_1p08V_125C
 CONFIG      := signoff/elff.toml

@@ -13,7 +13,6 @@ from muster.char import corners as C
 from muster.char import deck, measure, pool
 from muster.char.pool import CharError, Job
 from muster.circuits import library, logic
-from muster.layout.placer import place
 from muster.tech.template import TEMPLATE
 
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)((?:\s+\S+)*)\s*$", re.IGNORECASE)
@@ -68,10 +67,21 @@ def plan(cell, c, netlist, out):
     return jobs, readers
 
 
+def drawn_width(netlist, cell):
+    """The cell's width in nm from the LEF built beside its extraction."""
+    path = Path(netlist).parent.parent / "lef" / f"{cell}.lef"
+    if not path.is_file():
+        raise CharError(f"{cell}: no LEF at {path} to give the drawn width")
+    match = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", path.read_text(), re.M)
+    if match is None:
+        raise CharError(f"{cell}: {path} has no SIZE line")
+    return int(round(float(match.group(1)) * 1000))
+
+
 def assemble(cell, c, netlist, readers, results):
     """The cell's JSON record at one corner."""
     topology = library.get(cell)
-    sites = place(topology).width // TEMPLATE.site
+    sites = drawn_width(netlist, cell) // TEMPLATE.site
     record = {"cell": cell, "corner": c.name, "process": c.process, "vdd": c.vdd, "temp": c.temp,
               "netlist": str(netlist), "sites": sites,
               "area_um2": round(sites * TEMPLATE.site * TEMPLATE.height * 1e-6, 6),
@@ -79,6 +89,9 @@ def assemble(cell, c, netlist, readers, results):
               "ports": [{"name": p.name, "direction": p.direction, "use": p.use} for p in topology.ports],
               "slews_ns": list(C.SLEWS), "loads_pf": list(C.LOADS),
               "arcs": [], "pins": {}, "leakage": []}
+    if topology.register is not None:
+        record["register"] = {"next_state": topology.register.next_state,
+                              "clocked_on": topology.register.clocked_on, "clear": topology.register.clear}
     if topology.role != "logic":
         return record
     position = 0

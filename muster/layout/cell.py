@@ -27,14 +27,19 @@ class Layout:
 # Generation
 # ------------------------------------------------------------------------------
 
+SPREADS    = (0, 120, 240)   # nm added to every gate pitch when a cell does not route
+CANDIDATES = 3               # placements tried at each spread
+
+
 def generate(topology, t=TEMPLATE):
     """The narrowest placement that routes; the first placement's error otherwise."""
     failure = None
-    for placement in placements(topology, t):
-        try:
-            return draw(topology, placement, t)
-        except RouterError as error:
-            failure = failure or error
+    for spread in SPREADS:
+        for placement in placements(topology, t, count=CANDIDATES, spread=spread):
+            try:
+                return draw(topology, placement, t)
+            except RouterError as error:
+                failure = failure or error
     raise failure
 
 

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 
 from muster.layout.channel import RouterError
 
-ITERATIONS = 60       # negotiation rounds before the router gives up
+ITERATIONS = 150      # negotiation rounds before the router gives up
 TRACKS     = (2, 3, 4, 5, 6)
 
 
@@ -21,8 +21,8 @@ class Costs:
     via:      float = 700.0
     node:     float = 300.0    # base cost of taking a node, which sharing multiplies
     present:  float = 0.6      # first weight of a shared node
-    growth:   float = 1.6      # its growth per round
-    history:  float = 0.4      # weight added to a node each round it is shared
+    growth:   float = 1.15     # its growth per round
+    history:  float = 1.0      # weight added to a node each round it is shared
 
 
 @dataclass
@@ -44,6 +44,8 @@ class Net:
     route:     set = field(default_factory=set)
     edges:     set = field(default_factory=set)
     reached:   dict = field(default_factory=dict)   # terminal index -> node
+    pin:       int = None    # index of the terminal that places the pin
+    span:      tuple = None  # (track, x0, x1) of the pin's Metal1 strip
 
 
 class Grid:
@@ -55,7 +57,8 @@ class Grid:
 
     def __init__(self, xs, centres, bottoms, tops, gates, spacing):
         self.x1 = sorted(set(xs) | set(centres))
-        self.x2 = sorted(set(centres))
+        self.centres = sorted(set(centres))
+        self.x2 = self.centres[1:-1]
         self.bottoms, self.tops, self.gates = set(bottoms), set(tops), set(gates)
         self.spacing = spacing
 
@@ -111,10 +114,13 @@ def halves(net, grid):
     for a, b, kind in net.edges:
         if kind == "via":
             found[a] = found[b] = space.via
-    for node in net.reached.values():
-        if node[0] == 1 and node[1] in grid.gates and 2 <= node[2] <= 6:
+    for index, node in net.reached.items():
+        if node[0] == 1 and node[1] in grid.gates and 2 <= node[2] <= 6 and index != net.pin:
             found[node] = max(found.get(node, 0), space.contact)
             found[(0,) + node[1:]] = 0
+    if net.span is not None:
+        k, x0, x1 = net.span
+        found[(1, x0, k)] = found[(1, x1, k)] = space.via
     return found
 
 
@@ -130,24 +136,45 @@ def step_cost(kind, a, b, costs):
     return {"v1": costs.metal1_v, "v2": costs.metal2_v, "via": costs.via}[kind]
 
 
-def congestion(node, net, holders, history, weight):
+def congestion(node, net, holders, history, weight, half, grid):
+    """How many other nets a shape of this half width at the node comes too close to."""
+    layer, x, k = node
     others = set()
-    for other in holders.get(node, ()):
-        if other != net:
-            others.add(other)
+    if layer == 0:
+        for x2, k2, name in holders.get("pads", ()):
+            if name != net and abs(x2 - x) < grid.spacing.pad and abs(k2 - k) <= 1:
+                others.add(name)
+    else:
+        space = grid.spacing.metal1 if layer == 1 else grid.spacing.metal2
+        for x2, half2, name in holders.get((layer, k), ()):
+            if name != net and (k in (1, 7) and x2 == x or k not in (1, 7) and abs(x2 - x) < half + half2 + space):
+                others.add(name)
     return (1 + history.get(node, 0)) * (1 + weight * len(others))
 
 
-def entry(node, net, grid, holders, history, weight, costs, target):
+def entry(node, net, grid, holders, history, weight, costs, target, via=False):
     """What taking a node costs, its gate pad included where a contact lands."""
-    cost = costs.node * congestion(node, net, holders, history, weight)
+    space = grid.spacing
+    if via:
+        half = space.via
+    elif target and node[0] == 1 and node[1] in grid.gates:
+        half = space.contact
+    else:
+        half = space.wire1 if node[0] == 1 else space.wire2
+    cost = costs.node * congestion(node, net, holders, history, weight, half, grid)
     if target and node[0] == 1 and node[1] in grid.gates:
-        cost += costs.node * congestion((0,) + node[1:], net, holders, history, weight)
+        cost += costs.node * congestion((0,) + node[1:], net, holders, history, weight, 0, grid)
     return cost
 
 
-def search(grid, sources, targets, net, holders, owned, history, weight, costs, fresh):
-    """Cheapest path from any source to any target, with pad use for gates."""
+def strip_nodes(grid, node):
+    _, x, k = node
+    right = grid.centres[grid.centres.index(x) + 1]
+    return [(1, x2, k) for x2 in grid.x1 if x < x2 <= right]
+
+
+def search(grid, sources, targets, net, holders, owned, history, weight, costs, fresh, pins=()):
+    """Cheapest path from any source to any target, with pad use for gates and pin strips."""
     best = {node: (entry(node, net, grid, holders, history, weight, costs, True) if fresh else 0.0)
             for node in sources}
     came = {}
@@ -166,7 +193,10 @@ def search(grid, sources, targets, net, holders, owned, history, weight, costs, 
             if owned.get(after, net) != net:
                 continue
             extra = step_cost(kind, node, after, costs) + \
-                entry(after, net, grid, holders, history, weight, costs, after in targets)
+                entry(after, net, grid, holders, history, weight, costs, after in targets, kind == "via")
+            if after in pins:
+                extra += sum(entry(other, net, grid, holders, history, weight, costs, False)
+                             for other in strip_nodes(grid, after))
             total = cost + extra
             if total < best.get(after, float("inf")):
                 best[after] = total
@@ -183,8 +213,9 @@ def route_net(grid, net, holders, owned, history, weight, costs):
     tree = set(net.terminals[first])
     while waiting:
         targets = {node: index for index in waiting for node in net.terminals[index]}
+        pins = set(net.terminals[net.pin]) if net.pin in waiting else set()
         path, came = search(grid, tree, targets, net.name, holders, owned, history, weight, costs,
-                            first not in net.reached)
+                            first not in net.reached, pins)
         if path is None:
             return False
         index = targets[path[-1]]
@@ -198,9 +229,20 @@ def route_net(grid, net, holders, owned, history, weight, costs):
         waiting.remove(index)
     if first not in net.reached:
         net.reached[first] = next(iter(tree & set(net.terminals[first])))
+    if net.pin is not None:
+        pin_strip(grid, net)
     keep = {node for a, b, _ in net.edges for node in (a, b)} | set(net.reached.values())
     net.route = keep
     return True
+
+
+def pin_strip(grid, net):
+    """Metal1 along the pin's track from its Metal2 track to the next one."""
+    start = net.reached[net.pin]
+    line = [start] + strip_nodes(grid, start)
+    for a, b in zip(line, line[1:]):
+        net.edges.add((a, b, "h1"))
+    net.span = (start[2], start[1], line[-1][1])
 
 
 def held(net, grid):
@@ -238,12 +280,17 @@ def clashes(nets, grid):
 
 
 def negotiate(grid, nets, owned, costs=None):
-    """PathFinder rounds until no two nets share a node or its surroundings."""
+    """PathFinder rounds until no two nets share a node or its surroundings.
+
+    The first round routes every net. Later rounds rip up and route again
+    only the nets that still clash, in an order that turns each round.
+    """
     costs = costs or Costs()
     history, weight = {}, costs.present
-    order = sorted(nets, key=lambda net: -len(net.terminals))
-    for _ in range(ITERATIONS):
-        for net in order:
+    order = sorted(nets, key=lambda net: (-len(net.terminals), net.name))
+    waiting = list(order)
+    for round_ in range(ITERATIONS):
+        for net in waiting:
             holders = spread(nets, net, grid)
             if not route_net(grid, net, holders, owned, history, weight, costs):
                 raise RouterError(net.name, sorted({node[1] for t in net.terminals for node in t}),
@@ -254,29 +301,23 @@ def negotiate(grid, nets, owned, costs=None):
         for node in found:
             history[node] = history.get(node, 0) + costs.history
         weight *= costs.growth
+        names = {name for pair in found.values() for name in pair}
+        waiting = [net for net in order if net.name in names]
+        turn = round_ % len(waiting)
+        waiting = waiting[turn:] + waiting[:turn]
     worst = max(found, key=lambda node: len(found[node]))
     raise RouterError(sorted(found[worst])[0], [worst[1]], f"still shared after {ITERATIONS} rounds")
 
 
 def spread(nets, current, grid):
-    """For each node, the other nets whose shapes it would come too close to."""
-    holders = {}
+    """The other nets' shapes by track: (x, half width, net), and their gate pads."""
+    holders = {"pads": []}
     for net in nets:
         if net is current:
             continue
-        for node, half in halves(net, grid).items():
-            layer, x, k = node
+        for (layer, x, k), half in halves(net, grid).items():
             if layer == 0:
-                for x2 in grid.gates:
-                    if abs(x2 - x) < grid.spacing.pad:
-                        for k2 in (k - 1, k, k + 1):
-                            holders.setdefault((0, x2, k2), set()).add(net.name)
-                continue
-            holders.setdefault(node, set()).add(net.name)
-            if k in (1, 7):
-                continue
-            reach = grid.reach(layer, half)
-            for x2 in grid.line(layer):
-                if abs(x2 - x) < reach:
-                    holders.setdefault((layer, x2, k), set()).add(net.name)
+                holders["pads"].append((x, k, net.name))
+            else:
+                holders.setdefault((layer, k), []).append((x, half, net.name))
     return holders

@@ -24,7 +24,7 @@ class Column:
 
     @property
     def length(self):
-        return (self.n or self.p).length
+        return max(device.length for device in (self.n, self.p) if device is not None)
 
     def device(self, row):
         return self.n if row == "n" else self.p
@@ -67,14 +67,13 @@ class Placement:
 # ------------------------------------------------------------------------------
 
 def columns(topology):
-    """Pair each NMOS with a PMOS of the same gate and length, leaving the rest alone."""
+    """Pair each NMOS with a PMOS of the same gate, leaving the rest alone."""
     groups = {}
     for device in topology.devices:
-        key = (device.gate, device.length)
-        groups.setdefault(key, ([], []))[device.is_p].append(device)
+        groups.setdefault(device.gate, ([], []))[device.is_p].append(device)
 
     found = []
-    for (net, _), (nmos, pmos) in groups.items():
+    for net, (nmos, pmos) in groups.items():
         pmos = list(pmos)
         for n in nmos:
             shared = lambda p: len({n.drain, n.source} & {p.drain, p.source} - {"VDD", "VSS"})
@@ -103,21 +102,42 @@ def private_nets(topology):
 # ------------------------------------------------------------------------------
 
 class Pitches:
-    """Centre-to-centre distances between gates, from the template."""
+    """Centre-to-centre distances between gates, from the template, plus any spread."""
 
-    def __init__(self, t):
+    def __init__(self, t, spread=0):
         self.t = t
+        self.spread = spread
         self.end = t.contact // 2 + t.contact_activ
         self.pad = t.contact // 2 + t.contact_poly
 
     def to_contact(self, length):
-        return length // 2 + self.t.contact_gate + self.t.contact // 2
+        return length // 2 + self.t.contact_gate + self.t.contact // 2 + self.spread // 2
 
     def contacted(self, left, right):
         return self.to_contact(left) + self.to_contact(right)
 
     def plain(self, left, right):
-        return max(self.pad + self.t.gate_space + right // 2, left // 2 + self.t.gate_space + self.pad)
+        return max(self.pad + self.t.gate_space + right // 2, left // 2 + self.t.gate_space + self.pad) + \
+            self.spread
+
+    def beside(self, left, right):
+        """Two gates whose pads may sit on one track."""
+        return max(self.plain(left, right), 2 * self.pad + self.t.gate_space)
+
+    def tracks(self, column):
+        """Gate contact tracks the column's own Activ leaves free."""
+        t = self.t
+        reach = self.pad + t.gate_activ
+        low, high = 2, 6
+        if column.n is not None:
+            low = -(-(t.nmos_bottom + column.n.width + reach) // t.m1_pitch)
+        if column.p is not None:
+            high = (t.pmos_top - column.p.width - reach) // t.m1_pitch
+        return set(range(low, high + 1))
+
+    def apart(self, left, right):
+        """Whether two neighbouring gates can take pads two tracks apart."""
+        return any(abs(a - b) >= 2 for a in self.tracks(left) for b in self.tracks(right))
 
     def broken(self, left, right):
         return self.to_contact(left) + 2 * self.end + self.t.activ_space + self.to_contact(right)
@@ -125,8 +145,9 @@ class Pitches:
     def first(self, length):
         return self.t.activ_margin + self.end + self.to_contact(length)
 
-    def last(self, length):
-        return self.to_contact(length) + self.end + self.t.activ_margin
+    def stepped(self, left, right):
+        """Shared uncontacted diffusion between fingers of unequal width (Act.c, Gat.d)."""
+        return left // 2 + self.t.activ_extension + self.t.gate_activ + right // 2 + self.spread
 
 
 # ------------------------------------------------------------------------------
@@ -137,9 +158,10 @@ class Pitches:
 class State:
     x:      int
     length: int
+    column: object
     breaks: int
     order:  tuple     # (column index, n flipped, p flipped)
-    rows:   tuple     # per row: (right net, gate x, length) or None
+    rows:   tuple     # per row: (right net, gate x, length, column) or None
     cut:    int = 0   # most nets open across one gap so far
     split:  int = 0   # private nets whose two diffusions are not shared
 
@@ -150,7 +172,10 @@ def sides(device, flipped):
 
 def step(state, index, column, flips, pitch, private):
     """The state after appending one column with the given orientations."""
-    x = state.x + pitch.plain(state.length, column.length) if state.order else 0
+    x = 0
+    if state.order:
+        near = pitch.plain if pitch.apart(state.column, column) else pitch.beside
+        x = state.x + near(state.length, column.length)
     breaks, split = state.breaks, state.split
     rows = list(state.rows)
     for k, row in enumerate(ROWS):
@@ -163,8 +188,10 @@ def step(state, index, column, flips, pitch, private):
             x = max(x, pitch.first(device.length))
             split += left in private
         elif last[0] == left:
-            share = pitch.plain if left in private else pitch.contacted
+            share = pitch.plain if left in private and pitch.apart(last[3], column) else pitch.contacted
             x = max(x, last[1] + share(last[2], device.length))
+            if last[3].device(row).width != device.width:
+                x = max(x, last[1] + pitch.stepped(last[2], device.length))
         else:
             x = max(x, last[1] + pitch.broken(last[2], device.length))
             breaks += 1
@@ -172,9 +199,9 @@ def step(state, index, column, flips, pitch, private):
     for k, row in enumerate(ROWS):
         device = column.device(row)
         if device is not None:
-            rows[k] = (sides(device, flips[k])[1], x, device.length)
-    return State(x, column.length, breaks, state.order + ((index, flips[0], flips[1]),), tuple(rows), state.cut,
-                 split)
+            rows[k] = (sides(device, flips[k])[1], x, device.length, column)
+    return State(x, column.length, column, breaks, state.order + ((index, flips[0], flips[1]),), tuple(rows),
+                 state.cut, split)
 
 
 FLIPS = ((False, False), (False, True), (True, False), (True, True))
@@ -204,7 +231,7 @@ def search(cols, pitch, private, beam_width=BEAM):
     for nets in touches:
         for net in nets:
             totals[net] = totals.get(net, 0) + 1
-    beam = [State(0, 0, 0, (), (None, None))]
+    beam = [State(0, 0, None, 0, (), (None, None))]
     for _ in cols:
         grown = {}
         for state in beam:
@@ -217,9 +244,9 @@ def search(cols, pitch, private, beam_width=BEAM):
                     if (column.n is None and flips[0]) or (column.p is None and flips[1]):
                         continue
                     new = step(state, index, column, flips, pitch, private)
-                    new = State(new.x, new.length, new.breaks, new.order, new.rows, cut, new.split)
+                    new = State(new.x, new.length, new.column, new.breaks, new.order, new.rows, cut, new.split)
                     key = (frozenset(used | {index}),
-                           tuple(None if r is None else (r[0], r[2], new.x - r[1]) for r in new.rows))
+                           tuple(None if r is None else (r[0], r[2], new.x - r[1], id(r[3])) for r in new.rows))
                     if key not in grown or rank(new) < rank(grown[key]):
                         grown[key] = new
         beam = sorted(grown.values(), key=rank)[:beam_width]
@@ -240,7 +267,7 @@ def rank(state):
 def layout_order(topology, state, cols, pitch, private, t):
     """Gate positions, diffusion nodes and Activ of one column order."""
     placement = Placement(topology.name)
-    replay = State(0, 0, 0, (), (None, None))
+    replay = State(0, 0, None, 0, (), (None, None))
     open_rows = {row: None for row in ROWS}      # row -> (node, device, gate x)
     n_base, p_top = t.nmos_bottom, t.pmos_top
 
@@ -263,7 +290,7 @@ def layout_order(topology, state, cols, pitch, private, t):
                 node = last[0]
                 if not node.contacted:
                     node.x = (last[2] + x) // 2 // 5 * 5
-                start = node.x
+                start = step_at(node, last[1], last[2], device, x, t)
                 activ(row, last[1], last[3], start)
             else:
                 if last is not None:
@@ -288,6 +315,15 @@ def layout_order(topology, state, cols, pitch, private, t):
     return placement
 
 
+def step_at(node, left, left_x, right, right_x, t):
+    """Where a shared diffusion changes width: Act.c beyond the wider finger."""
+    if left.width > right.width:
+        return left_x + left.length // 2 + t.activ_extension
+    if right.width > left.width:
+        return right_x - right.length // 2 - t.activ_extension
+    return node.x
+
+
 def close(placement, last, pitch, activ):
     """End a diffusion strip at its last node, which must carry a contact."""
     node, device, _, start = last
@@ -296,8 +332,8 @@ def close(placement, last, pitch, activ):
     activ(node.row, device, start, node.x + pitch.end)
 
 
-def placements(topology, t=TEMPLATE, count=8):
-    """The narrowest placements of a cell, best first."""
+def placements(topology, t=TEMPLATE, count=8, spread=0):
+    """The narrowest placements of a cell, best first, with the gates spread apart if asked."""
     if topology.role == "tap":
         placement = Placement(topology.name, width=topology.sites * t.site)
         placement.ties = [(placement.width // 2, tie) for tie in topology.ties]
@@ -305,7 +341,7 @@ def placements(topology, t=TEMPLATE, count=8):
     if not topology.devices:
         raise PlacementError(f"{topology.name}: no devices")
     cols = columns(topology)
-    pitch = Pitches(t)
+    pitch = Pitches(t, spread)
     private = private_nets(topology)
     found = []
     for state in search(cols, pitch, private)[:count]:

@@ -112,7 +112,7 @@ def gate_contact(drawing, x, y, t, net):
     half = t.contact // 2
     cut = drawing.add(L.CONT, Box(x - half, y - half, x + half, y + half))
     pad = drawing.add(L.GATPOLY, cut.grown(t.contact_poly), net)
-    metal = drawing.add(L.METAL1, cut.grown(0, t.m1_endcap), net)
+    metal = drawing.add(L.METAL1, cut.grown(t.m1_endcap, 0), net)
     return pad, metal
 
 
@@ -148,6 +148,10 @@ def wells(drawing, width, t, psd=True):
     drawing.add(L.NWELL, Box(-t.nwell_overhang, t.nwell_y, width + t.nwell_overhang, t.height + t.nwell_overhang))
     if psd:
         drawing.add(L.PSD, Box(-t.psd_overhang, t.psd_y, width + t.psd_overhang, t.height))
+    else:
+        # A band along the VDD edge keeps the row's pSD whole across a TAP,
+        # so no neighbour across the rail meets a gap or a neck.
+        drawing.add(L.PSD, Box(-t.psd_overhang, t.height - t.psd_band, width + t.psd_overhang, t.height))
 
 
 def boundary(drawing, width, t):

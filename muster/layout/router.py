@@ -4,6 +4,8 @@
 
 from dataclasses import dataclass, field
 
+import gdstk
+
 from muster.layout import channel as C
 from muster.layout import maze as M
 from muster.layout import primitives as P
@@ -89,6 +91,28 @@ def finger_box(gate, placement, t, pad_y=None, pad_half=0):
     return Box(gate.x - half, y0, gate.x + half, y1)
 
 
+def draw_gate(drawing, gate, placement, t, tracks):
+    """Each row's finger at its own length, joined at the shorter one, and the pads."""
+    pad_half = t.contact // 2 + t.contact_poly
+    spans = rows_of(gate, placement, t)
+    lengths = []
+    low, high = [], []
+    for row, (y0, y1) in spans.items():
+        length = gate.column.device(row).length
+        lengths.append(length)
+        low.append(y0 - t.gate_endcap)
+        high.append(y1 + t.gate_endcap)
+        drawing.add(L.GATPOLY, Box(gate.x - length // 2, y0 - t.gate_endcap, gate.x + length // 2,
+                                   y1 + t.gate_endcap), gate.net)
+    for k in tracks:
+        y = t.track_y(k)
+        low.append(y - pad_half)
+        high.append(y + pad_half)
+        P.gate_contact(drawing, gate.x, y, t, gate.net)
+    half = min(lengths) // 2
+    drawing.add(L.GATPOLY, Box(gate.x - half, min(low), gate.x + half, max(high)), gate.net)
+
+
 def overlaps(a, b):
     return a.x0 < b.x1 and b.x0 < a.x1 and a.y0 < b.y1 and b.y0 < a.y1
 
@@ -149,12 +173,7 @@ def route(topology, placement, drawing, t=TEMPLATE):
                          if ("gate", gate.x) in channel.style[i] and subnet.net == gate.net})
         if not tracks:
             raise RouterError(gate.net, [gate.x], "gate on no trunk")
-        finger = finger_box(gate, placement, t)
-        for k in tracks:
-            y = t.track_y(k)
-            finger = Box(finger.x0, min(finger.y0, y - pad_half), finger.x1, max(finger.y1, y + pad_half))
-            P.gate_contact(drawing, gate.x, y, t, gate.net)
-        drawing.add(L.GATPOLY, finger, gate.net)
+        draw_gate(drawing, gate, placement, t, sorted(tracks))
 
     # supplies to the rails
     for node in supplies:
@@ -273,7 +292,7 @@ def tie_column(drawing, x, tie, t):
     if p_type:
         y0, y1 = t.tie_inset, t.tie_inset + t.tie_height
     else:
-        y0, y1 = t.height - t.tie_inset - t.tie_height, t.height - t.tie_inset
+        y0, y1 = t.ntap_top - t.tie_height, t.ntap_top
     box = P.tie(drawing, Box(x - half, y0, x + half, y1), t, tie.net, p_type)
     strap_to_rail(drawing, box, tie.net, t)
 
@@ -320,9 +339,15 @@ def route_maze(topology, placement, drawing, found, supplies, t):
             owned[candidates[0]] = terminal.net
         nets.setdefault(terminal.net, M.Net(terminal.net, [])).terminals.append(candidates)
     for net in nets.values():
-        if len(net.terminals) < 2 and net.name not in topology.ports_named:
+        if net.name in topology.signal_ports:
+            net.pin = len(net.terminals)
+            net.terminals.append([(1, c, k) for c in centres[:-1] for k in SIGNAL_TRACKS])
+        elif len(net.terminals) < 2:
             raise RouterError(net.name, [c[1] for c in net.terminals[0]], "a single terminal that is no pin")
-    routed = M.negotiate(grid, [net for net in nets.values() if len(net.terminals) > 1], owned)
+    for port in topology.signal_ports:
+        if port not in nets:
+            raise RouterError(port, [], "no pin shape")
+    routed = M.negotiate(grid, list(nets.values()), owned)
 
     # devices and gate contacts
     for _, box, _ in placement.activ:
@@ -330,22 +355,14 @@ def route_maze(topology, placement, drawing, found, supplies, t):
     pad_half = t.contact // 2 + t.contact_poly
     contacts = {}
     for net in routed:
-        for node in net.reached.values():
-            if node[1] in grid.gates and 2 <= node[2] <= 6:
+        for index, node in net.reached.items():
+            if index != net.pin and node[1] in grid.gates and 2 <= node[2] <= 6:
                 contacts.setdefault(node[1], set()).add(node[2])
-    single = {net.name: net for net in nets.values() if len(net.terminals) == 1}
-    for name, net in single.items():
-        contacts.setdefault(net.terminals[0][0][1], set()).add(net.terminals[0][len(net.terminals[0]) // 2][2])
     for gate in placement.gates:
         tracks = contacts.get(gate.x)
         if not tracks:
             raise RouterError(gate.net, [gate.x], "gate on no route")
-        finger = finger_box(gate, placement, t)
-        for k in sorted(tracks):
-            y = t.track_y(k)
-            finger = Box(finger.x0, min(finger.y0, y - pad_half), finger.x1, max(finger.y1, y + pad_half))
-            P.gate_contact(drawing, gate.x, y, t, gate.net)
-        drawing.add(L.GATPOLY, finger, gate.net)
+        draw_gate(drawing, gate, placement, t, sorted(tracks))
 
     # supplies and diffusion contacts
     for node in supplies:
@@ -358,14 +375,17 @@ def route_maze(topology, placement, drawing, found, supplies, t):
     for net in routed:
         draw_net(drawing, net, t)
 
+    fill_notches(drawing, L.METAL1, t.m1_space)
+    fill_notches(drawing, L.METAL2, t.m2_space)
+    fill_area(drawing, t, placement.width)
+
     # pins
+    via_half = (t.via + 2 * t.via_m1_endcap) // 2
     for port in topology.signal_ports:
-        if port in single:
-            x, k = single[port].terminals[0][0][1], sorted(contacts[single[port].terminals[0][0][1]])[0]
-            runs = [(k, x, x)]
-        else:
-            runs = horizontal_runs(nets[port], t)
-        routing.pins[port] = [(L.METAL1, pin_shape(drawing, port, runs, routed, grid, centres, t))]
+        k, x0, x1 = nets[port].span
+        y, half = t.track_y(k), t.pin_width // 2
+        pin = drawing.add(L.METAL1, Box(x0 - via_half, y - half, x1 + via_half, y + half), port)
+        routing.pins[port] = [(L.METAL1, pin)]
     return routing
 
 
@@ -390,38 +410,71 @@ def draw_net(drawing, net, t):
                     net.name)
 
 
-def horizontal_runs(net, t):
-    """Metal1 stretches (track, x0, x1) of a net along one track."""
-    runs = []
-    for a, b, kind in net.edges:
-        if kind == "h1":
-            runs.append((a[2], min(a[1], b[1]), max(a[1], b[1])))
-    for layer, x, k in net.route:
-        if layer == 1 and 2 <= k <= 6:
-            runs.append((k, x, x))
-    merged = []
-    for k, x0, x1 in sorted(runs):
-        if merged and merged[-1][0] == k and x0 <= merged[-1][2]:
-            merged[-1] = (k, merged[-1][1], max(merged[-1][2], x1))
-        else:
-            merged.append((k, x0, x1))
-    return merged
+# ------------------------------------------------------------------------------
+# Least Metal1 area
+# ------------------------------------------------------------------------------
+
+def pieces(boxes):
+    """Groups of touching boxes."""
+    groups = []
+    for box in boxes:
+        joined = [g for g in groups if any(touch(box, other) for other in g)]
+        merged = [box] + [b for g in joined for b in g]
+        groups = [g for g in groups if g not in joined] + [merged]
+    return groups
 
 
-def pin_shape(drawing, port, runs, routed, grid, centres, t):
-    """A 0.21 um Metal1 strip over two Metal2 tracks, on a stretch of the net."""
-    via_half = (t.via + 2 * t.via_m1_endcap) // 2
-    foreign = [(node[2], node[1]) for net in routed if net.name != port for node in net.route if node[0] == 1]
-    room = t.m1_space + via_half
-    for k, x0, x1 in sorted(runs, key=lambda run: run[1] - run[2]):
-        for left, right in zip(centres, centres[1:]):
-            a, b = min(x0, left - via_half), max(x1, right + via_half)
-            if b - a > (x1 - x0) + 2 * t.site + 2 * via_half:
+def touch(a, b):
+    return a.x0 <= b.x1 and b.x0 <= a.x1 and a.y0 <= b.y1 and b.y0 <= a.y1
+
+
+def area(boxes):
+    shapes = [gdstk.rectangle((b.x0, b.y0), (b.x1, b.y1)) for b in boxes]
+    return sum(polygon.area() for polygon in gdstk.boolean(shapes, [], "or"))
+
+
+def fill_notches(drawing, layer, space):
+    """Bridge gaps under the spacing rule between two shapes of one net."""
+    shapes = [shape for shape in drawing.shapes if shape.layer == layer and shape.net not in (None, "VDD", "VSS")]
+    bridges = []
+    for i, a in enumerate(shapes):
+        for b in shapes[i + 1:]:
+            if a.net != b.net or touch(a.box, b.box):
                 continue
-            if a < t.metal_margin or b > centres[-1] + t.site // 2 - t.metal_margin:
+            p, q = a.box, b.box
+            y0, y1 = max(p.y0, q.y0), min(p.y1, q.y1)
+            x0, x1 = max(p.x0, q.x0), min(p.x1, q.x1)
+            if y1 > y0 and 0 < max(p.x0, q.x0) - min(p.x1, q.x1) < space:
+                bridges.append((a.net, Box(min(p.x1, q.x1), y0, max(p.x0, q.x0), y1)))
+            elif x1 > x0 and 0 < max(p.y0, q.y0) - min(p.y1, q.y1) < space:
+                bridges.append((a.net, Box(x0, min(p.y1, q.y1), x1, max(p.y0, q.y0))))
+    for net, box in bridges:
+        drawing.add(layer, box, net)
+
+
+def fill_area(drawing, t, width):
+    """Lengthen each Metal1 piece under M1.d along its widest band where it is free."""
+    metal = [shape for shape in drawing.shapes if shape.layer == L.METAL1]
+    for net in sorted({shape.net for shape in metal if shape.net not in ("VDD", "VSS")}):
+        own = [shape.box for shape in metal if shape.net == net]
+        foreign = [shape.box for shape in metal if shape.net != net]
+        for piece in pieces(own):
+            short = t.m1_area - area(piece)
+            if short <= 0:
                 continue
-            if any(j == k and a - room < x < b + room for j, x in foreign):
-                continue
-            half = t.pin_width // 2
-            return drawing.add(L.METAL1, Box(a, t.track_y(k) - half, b, t.track_y(k) + half), port)
-    raise RouterError(port, [x0 for _, x0, _ in runs], "no room for a pin over two Metal2 tracks")
+            band = max(piece, key=lambda b: (b.width, b.height))
+            x0, x1 = band.x0, band.x1
+            for left, right in ((0, 1), (1, 0), (1, 1)):
+                grown = None
+                for step in range(5, 800, 5):
+                    box = Box(x0 - left * step, band.y0, x1 + right * step, band.y1)
+                    if box.x0 < t.metal_margin or box.x1 > width - t.metal_margin or any(touch(box.grown(t.m1_space - 1), other) for other in foreign):
+                        break
+                    if area(piece + [box]) >= t.m1_area:
+                        grown = box
+                        break
+                if grown is not None:
+                    drawing.add(L.METAL1, grown, net)
+                    break
+            else:
+                raise RouterError(net, [x0, x1], "a Metal1 piece under M1.d with no room to grow")

@@ -59,10 +59,12 @@ class Template:
     metal_margin:    int
     poly_margin:     int
     psd_overhang:    int
+    psd_band:        int      # pSD band of TAP along its VDD edge
     nwell_overhang:  int
 
     # taps
     tie_inset:       int
+    ntap_top:        int
     tie_width:       int
     tie_height:      int
     tap_sites:       int
@@ -80,6 +82,7 @@ class Template:
     gate_endcap:     int
     gate_space:      int
     activ_space:     int
+    activ_extension: int
     m1_space:        int
     m1_endcap:       int
     via:             int
@@ -137,6 +140,8 @@ class Template:
             ("Metal1 to cell side",          um(self.metal_margin),    "M1.b"),
             ("GatPoly to cell side",         um(self.poly_margin),     "Gat.b"),
             ("pSD beyond cell side",         um(self.psd_overhang),    "pSD.c"),
+            ("TAP pSD band at the VDD edge", um(self.psd_band),        "pSD.a"),
+            ("TAP ntap top",                 um(self.ntap_top),        "pSD.d below that band"),
             ("NWell beyond cell side",       um(self.nwell_overhang),  "NW.c"),
             ("tie inset from the rail edge", um(self.tie_inset),       "pSD.b, pSD.c1, Act.b"),
             ("TAP pitch in a row",           um(self.tap_pitch),       "LU.a, LU.b"),
@@ -221,13 +226,15 @@ def derive(rules=None):
         metal_margin=up(nm(r["M1_b"]) / 2),
         poly_margin=up(nm(r["Gat_b"]) / 2),
         psd_overhang=nm(r["pSD_c"]) - activ_margin,
+        psd_band=nm(r["pSD_a"]),
+        ntap_top=down(height - nm(r["pSD_a"]) - nm(r["pSD_d"])),
         nwell_overhang=nm(r["NW_c"]),
         tie_inset=tie_inset, tie_width=tie_width, tie_height=tie_height,
         tap_sites=tap_sites, tap_pitch=2 * tap_distance, tap_distance=tap_distance,
         contact=contact, contact_space=nm(r["Cnt_b"]), contact_activ=nm(r["Cnt_c"]),
         contact_poly=nm(r["Cnt_d"]), contact_gate=nm(r["Cnt_f"]), gate_activ=nm(r["Gat_d"]),
         gate_length=gate_length, gate_endcap=nm(r["Gat_c"]), gate_space=nm(r["Gat_b"]),
-        activ_space=nm(r["Act_b"]), m1_space=nm(r["M1_b"]), m1_endcap=nm(r["M1_c1"]),
+        activ_space=nm(r["Act_b"]), activ_extension=nm(r["Act_c"]), m1_space=nm(r["M1_b"]), m1_endcap=nm(r["M1_c1"]),
         via=nm(r["V1_a"]), via_m1=nm(r["V1_c"]), via_m1_endcap=nm(r["V1_c1"]),
         m2_wire=nm(r["Mn_a"]), m2_endcap=nm(r.named("M2.c1")),
         m2_space=nm(r["Mn_b"]), via_space=nm(r["V1_b"]),

@@ -154,6 +154,14 @@ def cell(record):
     lines = [f"  cell ({name}) {{", f"    area : {record['area_um2']:.6g};"]
     if record["role"] == "tap":
         lines += ["    dont_touch : true;", "    dont_use : true;"]
+    register = record.get("register")
+    if register is not None:
+        lines += ['    ff (IQ, IQN) {',
+                  f'      next_state : "{register["next_state"]}";',
+                  f'      clocked_on : "{register["clocked_on"]}";']
+        if register["clear"]:
+            lines.append(f'      clear : "{register["clear"]}";')
+        lines.append("    }")
 
     # supplies and leakage
     lines += ["    pg_pin (VDD) {", "      voltage_name : VDD;", "      pg_type : primary_power;", "    }",
@@ -177,7 +185,10 @@ def cell(record):
                   f"      direction : {port['direction']};",
                   "      related_power_pin : VDD;",
                   "      related_ground_pin : VSS;"]
-        if port["direction"] == "input":
+        if port["direction"] == "input" and register is not None:
+            if pin == register["clocked_on"]:
+                lines.append("      clock : true;")
+        elif port["direction"] == "input":
             cap = record["pins"].get(pin)
             if cap is None:
                 raise LibertyError(f"{name}: input {pin} has no capacitance")
@@ -190,7 +201,7 @@ def cell(record):
             lines += [f'      function : "{record["function"][pin]}";',
                       f"      max_capacitance : {C.LOAD_MAX};"]
             arcs = [arc for arc in record["arcs"] if arc["pin"] == pin]
-            if not arcs:
+            if not arcs and register is None:
                 raise LibertyError(f"{name}: output {pin} has no arc")
             for arc in arcs:
                 lines += ["      timing () {",

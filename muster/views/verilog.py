@@ -8,6 +8,21 @@ from muster.views.libread import timing_tables
 TYPICAL = "typ_1p20V_25C"
 
 
+def register(flop):
+    """IQ on the clock's rising edge, cleared while the clear expression holds."""
+    lines = ["    reg IQ;", "    wire IQN = !IQ;"]
+    if flop.clear:
+        level = flop.clear.lstrip("!")
+        edge = "negedge" if flop.clear.startswith("!") else "posedge"
+        lines += [f"    always @(posedge {flop.clocked_on} or {edge} {level})",
+                  f"        if ({flop.clear}) IQ <= 1'b0;",
+                  f"        else IQ <= {flop.next_state};"]
+    else:
+        lines += [f"    always @(posedge {flop.clocked_on})",
+                  f"        IQ <= {flop.next_state};"]
+    return lines
+
+
 def write(topology, liberty=None):
     """The model; delays come from the typical Liberty at the stated table point."""
     signals = [port for port in topology.ports if port.use == "signal"]
@@ -18,11 +33,13 @@ def write(topology, liberty=None):
              f"module {topology.name} ({names});"]
     for port in signals:
         lines.append(f"    {port.direction} {port.name};")
+    if topology.register is not None:
+        lines += register(topology.register)
     for output, expression in topology.function.items():
         lines.append(f"    assign {output} = {expression};")
 
     # path delays
-    if topology.function:
+    if topology.function and topology.register is None:
         if liberty is None:
             raise ValueError(f"{topology.name}: the model needs the typical Liberty")
         tables = timing_tables(liberty, topology.name)

@@ -79,6 +79,8 @@ compares this table with the values that `muster/tech/template.py` derives.
 | Metal1 to cell side          |      0.090 | M1.b                                |
 | GatPoly to cell side         |      0.090 | Gat.b                               |
 | pSD beyond cell side         |      0.075 | pSD.c                               |
+| TAP pSD band at the VDD edge |      0.310 | pSD.a                               |
+| TAP ntap top                 |      2.870 | pSD.d below that band               |
 | NWell beyond cell side       |      0.310 | NW.c                                |
 | tie inset from the rail edge |      0.185 | pSD.b, pSD.c1, Act.b                |
 | TAP pitch in a row           |     38.400 | LU.a, LU.b                          |
