@@ -15,8 +15,8 @@ MACRO INV_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.16 1.13 0.32 1.39 ;
-        RECT 0.135 0.76 0.345 2.6 ;
+        RECT 0.38 1.6 0.64 1.76 ;
+        RECT 0.095 1.575 0.865 1.785 ;
     END
   END A
   PIN Y
@@ -24,9 +24,15 @@ MACRO INV_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.035 0.37 1.195 0.97 ;
-        RECT 1.035 1.99 1.195 2.93 ;
-        RECT 1.035 0.37 1.305 2.93 ;
+        RECT 0.575 2.415 1.345 2.625 ;
+        RECT 0.635 0.34 0.895 0.5 ;
+        RECT 0.685 0.34 0.845 0.92 ;
+        RECT 0.62 0.735 0.91 0.945 ;
+        RECT 0.62 2.415 0.91 2.625 ;
+        RECT 0.635 2.83 0.895 2.99 ;
+        RECT 0.685 2.44 0.845 2.99 ;
+      LAYER Metal2 ;
+        RECT 0.665 0.695 0.865 2.665 ;
     END
   END Y
   PIN VDD
@@ -35,9 +41,9 @@ MACRO INV_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
+        RECT 0.125 2.83 0.385 2.99 ;
+        RECT 0.125 2.83 0.385 3.36 ;
         RECT 0 3.21 1.44 3.51 ;
-        RECT 0.525 1.99 0.685 2.93 ;
-        RECT 0.525 1.99 0.685 3.36 ;
     END
   END VDD
   PIN VSS
@@ -46,9 +52,9 @@ MACRO INV_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
+        RECT 0.125 0.34 0.385 0.5 ;
+        RECT 0.125 0 0.385 0.5 ;
         RECT 0 -0.15 1.44 0.15 ;
-        RECT 0.525 0.37 0.685 0.97 ;
-        RECT 0.525 0 0.685 0.97 ;
     END
   END VSS
 END INV_1

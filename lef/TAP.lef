@@ -16,9 +16,9 @@ MACRO TAP
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
+        RECT 0.4 2.25 0.56 2.85 ;
+        RECT 0.4 2.25 0.56 3.36 ;
         RECT 0 3.21 0.96 3.51 ;
-        RECT 0.4 2.555 0.56 3.155 ;
-        RECT 0.4 2.555 0.56 3.36 ;
     END
   END VDD
   PIN VSS
@@ -27,9 +27,9 @@ MACRO TAP
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.15 0.96 0.15 ;
         RECT 0.4 0.205 0.56 0.805 ;
         RECT 0.4 0 0.56 0.805 ;
+        RECT 0 -0.15 0.96 0.15 ;
     END
   END VSS
 END TAP

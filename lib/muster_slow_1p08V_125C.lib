@@ -72,9 +72,9 @@ library (muster_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00325043;
-      rise_capacitance : 0.00325264;
-      fall_capacitance : 0.00324821;
+      capacitance : 0.00291697;
+      rise_capacitance : 0.00291879;
+      fall_capacitance : 0.00291516;
       max_transition : 2.5;
     }
     pin (Y) {
@@ -91,44 +91,44 @@ library (muster_slow_1p08V_125C) {
           index_1 ("0.0186, 0.1, 0.35, 1, 2.5");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.026153, 0.0662027, 0.196007, 0.541136, 1.31744", \
-            "0.055498, 0.102517, 0.232789, 0.578223, 1.35465", \
-            "0.0958127, 0.194714, 0.347009, 0.692474, 1.46905", \
-            "0.140492, 0.321124, 0.602909, 0.991147, 1.76736", \
-            "0.182021, 0.468759, 0.953213, 1.60933, 2.45762" \
+            "0.0263447, 0.0663529, 0.196148, 0.541274, 1.31758", \
+            "0.0558885, 0.102686, 0.232939, 0.578364, 1.35479", \
+            "0.0966778, 0.195064, 0.347173, 0.692624, 1.46919", \
+            "0.142081, 0.321832, 0.6032, 0.991298, 1.76749", \
+            "0.184567, 0.470003, 0.953782, 1.60959, 2.45778" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.1, 0.35, 1, 2.5");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0178623, 0.0734434, 0.258736, 0.752864, 1.86465", \
-            "0.0347411, 0.0760507, 0.258752, 0.752853, 1.86464", \
-            "0.079615, 0.134354, 0.270751, 0.752909, 1.86463", \
-            "0.154938, 0.262347, 0.41897, 0.787064, 1.86466", \
-            "0.282834, 0.466538, 0.746377, 1.11337, 1.95382" \
+            "0.0182056, 0.0737898, 0.259082, 0.75321, 1.865", \
+            "0.0350191, 0.0763849, 0.259098, 0.753199, 1.86499", \
+            "0.0801902, 0.134594, 0.271075, 0.753258, 1.86498", \
+            "0.155956, 0.262798, 0.419216, 0.787387, 1.86501", \
+            "0.284534, 0.467364, 0.746782, 1.11361, 1.95414" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.1, 0.35, 1, 2.5");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0243194, 0.0583153, 0.168556, 0.461791, 1.12141", \
-            "0.0538377, 0.0957935, 0.206397, 0.499849, 1.15954", \
-            "0.0975456, 0.188033, 0.323922, 0.617109, 1.27681", \
-            "0.153636, 0.321555, 0.579406, 0.924271, 1.58278", \
-            "0.221533, 0.493205, 0.941486, 1.54102, 2.29283" \
+            "0.0244789, 0.058439, 0.168673, 0.461906, 1.12152", \
+            "0.0541862, 0.0959329, 0.206521, 0.499966, 1.15966", \
+            "0.0983479, 0.188344, 0.324056, 0.617233, 1.27693", \
+            "0.155218, 0.322208, 0.57967, 0.9244, 1.5829", \
+            "0.22399, 0.494371, 0.942014, 1.54126, 2.29296" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.1, 0.35, 1, 2.5");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0141988, 0.0585011, 0.206189, 0.600032, 1.48618", \
-            "0.0305229, 0.0619031, 0.2062, 0.600029, 1.48617", \
-            "0.0739815, 0.119595, 0.221497, 0.600081, 1.48621", \
-            "0.148769, 0.242226, 0.371723, 0.64394, 1.48623", \
-            "0.27713, 0.444615, 0.683175, 0.984299, 1.60005" \
+            "0.0144759, 0.0587764, 0.206465, 0.600309, 1.48645", \
+            "0.0307596, 0.0621675, 0.206473, 0.600306, 1.48645", \
+            "0.0745203, 0.119806, 0.221751, 0.600361, 1.48648", \
+            "0.149835, 0.242663, 0.37194, 0.644196, 1.48651", \
+            "0.278735, 0.445368, 0.683508, 0.9845, 1.6003" \
           );
         }
       }
@@ -139,22 +139,22 @@ library (muster_slow_1p08V_125C) {
           index_1 ("0.0186, 0.1, 0.35, 1, 2.5");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0032255, 0.00343647, 0.00344561, 0.00349292, 0.00348711", \
-            "0.00312206, 0.0032426, 0.00338445, 0.0034497, 0.00347247", \
-            "0.00333442, 0.00326, 0.00328905, 0.00337588, 0.00343039", \
-            "0.00424054, 0.00381174, 0.00351287, 0.00341197, 0.00342274", \
-            "0.00674672, 0.0057142, 0.00471395, 0.00403176, 0.00369343" \
+            "0.0031148, 0.00332026, 0.00332813, 0.0033752, 0.00336831", \
+            "0.00301146, 0.00312931, 0.00326835, 0.00333198, 0.00335475", \
+            "0.00322221, 0.00314733, 0.00317458, 0.00325924, 0.00331267", \
+            "0.00412438, 0.00369899, 0.00340001, 0.00329857, 0.0033061", \
+            "0.00662401, 0.00559907, 0.00460098, 0.00391836, 0.00357787" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.1, 0.35, 1, 2.5");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "-0.000479995, -0.000295117, -0.000269179, -0.00023973, -0.000237663", \
-            "-0.00061467, -0.000465041, -0.000326758, -0.000269912, -0.000246518", \
-            "-0.000392748, -0.000466117, -0.00040493, -0.000314342, -0.000270426", \
-            "0.000552112, 0.000126665, -0.000176785, -0.00026558, -0.000261013", \
-            "0.00311003, 0.00213904, 0.00111707, 0.000403684, 5.18443e-05" \
+            "-0.000304397, -0.000125268, -0.000100324, -7.1081e-05, -6.90977e-05", \
+            "-0.000438674, -0.000292277, -0.000156771, -0.000100849, -7.77596e-05", \
+            "-0.000218398, -0.000291837, -0.00023286, -0.000144229, -0.000101216", \
+            "0.000722763, 0.000300555, -3.06712e-06, -9.36973e-05, -9.07381e-05", \
+            "0.00327553, 0.00231106, 0.00129103, 0.000577093, 0.000223669" \
           );
         }
       }
@@ -171,6 +171,88 @@ library (muster_slow_1p08V_125C) {
     pg_pin (VSS) {
       voltage_name : VSS;
       pg_type : primary_ground;
+    }
+  }
+  cell (ELFF_NAND2) {
+    area : 54.8352;
+    ff (IQ, IQN) {
+      next_state : "A&B";
+      clocked_on : "CLK";
+      clear : "!RN";
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      clock : true;
+    }
+    pin (RN) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (QN) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "IQN";
+      max_capacitance : 0.3;
+    }
+  }
+  cell (DDFF_ELM_NAND2) {
+    area : 46.7712;
+    ff (IQ, IQN) {
+      next_state : "A&B";
+      clocked_on : "CLK";
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      clock : true;
+    }
+    pin (QN) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "IQN";
+      max_capacitance : 0.3;
     }
   }
 }

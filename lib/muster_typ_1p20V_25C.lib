@@ -72,9 +72,9 @@ library (muster_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00336865;
-      rise_capacitance : 0.00337078;
-      fall_capacitance : 0.00336652;
+      capacitance : 0.0030352;
+      rise_capacitance : 0.00303695;
+      fall_capacitance : 0.00303346;
       max_transition : 2.5;
     }
     pin (Y) {
@@ -91,44 +91,44 @@ library (muster_typ_1p20V_25C) {
           index_1 ("0.0186, 0.1, 0.35, 1, 2.5");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0190714, 0.0447134, 0.12769, 0.347985, 0.843399", \
-            "0.0400939, 0.079341, 0.162741, 0.383276, 0.878814", \
-            "0.0645746, 0.144373, 0.270566, 0.492237, 0.987766", \
-            "0.0896915, 0.224515, 0.454688, 0.773808, 1.27219", \
-            "0.108592, 0.31298, 0.682267, 1.22516, 1.92109" \
+            "0.0191964, 0.0448136, 0.127781, 0.348073, 0.843486", \
+            "0.0404299, 0.0794643, 0.162841, 0.383366, 0.878895", \
+            "0.0653313, 0.144678, 0.270687, 0.492337, 0.987861", \
+            "0.0908972, 0.225089, 0.454957, 0.773926, 1.27228", \
+            "0.11037, 0.313898, 0.682742, 1.2254, 1.92122" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.1, 0.35, 1, 2.5");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0117001, 0.0472807, 0.167164, 0.486867, 1.2062", \
-            "0.0297854, 0.0560696, 0.167187, 0.486863, 1.20619", \
-            "0.0645787, 0.114006, 0.200169, 0.487198, 1.20623", \
-            "0.123628, 0.213315, 0.355892, 0.580089, 1.21176", \
-            "0.229842, 0.371687, 0.61392, 0.94746, 1.44313" \
+            "0.0119037, 0.0475063, 0.167388, 0.487091, 1.20642", \
+            "0.0300513, 0.0562621, 0.167412, 0.487087, 1.20641", \
+            "0.0650227, 0.114224, 0.200342, 0.487423, 1.20646", \
+            "0.124537, 0.213738, 0.356087, 0.580273, 1.21197", \
+            "0.231135, 0.372376, 0.614269, 0.947651, 1.44332" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.1, 0.35, 1, 2.5");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0176819, 0.0381116, 0.104102, 0.279431, 0.673769", \
-            "0.0394053, 0.0739459, 0.141004, 0.31648, 0.710877", \
-            "0.0681086, 0.140619, 0.251856, 0.43078, 0.825077", \
-            "0.10463, 0.230931, 0.438698, 0.71995, 1.12327", \
-            "0.149249, 0.345104, 0.68757, 1.17489, 1.78781" \
+            "0.01778, 0.038188, 0.104173, 0.279501, 0.673838", \
+            "0.0397152, 0.0740524, 0.14108, 0.316549, 0.710947", \
+            "0.0687361, 0.140885, 0.251965, 0.430857, 0.825142", \
+            "0.105751, 0.231471, 0.438931, 0.720059, 1.12335", \
+            "0.150947, 0.345995, 0.687999, 1.1751, 1.78791" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.1, 0.35, 1, 2.5");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.00892636, 0.0351164, 0.124152, 0.361597, 0.895846", \
-            "0.0257862, 0.045096, 0.124184, 0.361605, 0.895839", \
-            "0.0593848, 0.0996894, 0.162299, 0.363669, 0.895895", \
-            "0.118255, 0.195403, 0.309477, 0.469473, 0.909705", \
-            "0.225678, 0.353512, 0.555717, 0.819501, 1.16994" \
+            "0.00907833, 0.0352829, 0.124318, 0.361763, 0.896013", \
+            "0.0259758, 0.0452364, 0.12435, 0.36177, 0.896006", \
+            "0.0597311, 0.0999214, 0.16242, 0.363831, 0.896061", \
+            "0.118914, 0.19576, 0.309647, 0.469605, 0.909866", \
+            "0.226837, 0.354102, 0.555996, 0.819656, 1.17006" \
           );
         }
       }
@@ -139,22 +139,22 @@ library (muster_typ_1p20V_25C) {
           index_1 ("0.0186, 0.1, 0.35, 1, 2.5");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.00393868, 0.0042789, 0.00427688, 0.00439678, 0.0043839", \
-            "0.00398369, 0.00402607, 0.00419229, 0.00430666, 0.00435877", \
-            "0.00476266, 0.00440779, 0.00421809, 0.00423437, 0.00429918", \
-            "0.00730031, 0.00628713, 0.00532796, 0.00472004, 0.00448161", \
-            "0.013779, 0.0118061, 0.0093504, 0.00726924, 0.00588803" \
+            "0.0038034, 0.00413646, 0.00413232, 0.00425157, 0.0042387", \
+            "0.00384625, 0.00388723, 0.00405009, 0.00416146, 0.00421357", \
+            "0.00462203, 0.00426859, 0.00407805, 0.00409158, 0.00415518", \
+            "0.00715214, 0.00614625, 0.005189, 0.00458084, 0.00434121", \
+            "0.0136229, 0.0116606, 0.00920988, 0.00713005, 0.00574763" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.1, 0.35, 1, 2.5");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "-0.000817911, -0.000512999, -0.000482178, -0.000411388, -0.000416347", \
-            "-0.00083937, -0.000745737, -0.00056583, -0.000471212, -0.000432174", \
-            "-9.51231e-05, -0.000432209, -0.000552677, -0.000504014, -0.000458104", \
-            "0.0024278, 0.00138483, 0.000446163, -7.96886e-05, -0.000280687", \
-            "0.00888693, 0.00684627, 0.00432856, 0.00229362, 0.00101819" \
+            "-0.000599561, -0.000302475, -0.000273439, -0.00020316, -0.000208242", \
+            "-0.00062286, -0.000531297, -0.000355066, -0.000262063, -0.000223706", \
+            "0.000117237, -0.000217134, -0.000339091, -0.00029306, -0.000248651", \
+            "0.00263374, 0.00159788, 0.000660928, 0.000133649, -6.94878e-05", \
+            "0.0090844, 0.00705482, 0.00454236, 0.00250822, 0.00123147" \
           );
         }
       }
@@ -171,6 +171,88 @@ library (muster_typ_1p20V_25C) {
     pg_pin (VSS) {
       voltage_name : VSS;
       pg_type : primary_ground;
+    }
+  }
+  cell (ELFF_NAND2) {
+    area : 54.8352;
+    ff (IQ, IQN) {
+      next_state : "A&B";
+      clocked_on : "CLK";
+      clear : "!RN";
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      clock : true;
+    }
+    pin (RN) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (QN) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "IQN";
+      max_capacitance : 0.3;
+    }
+  }
+  cell (DDFF_ELM_NAND2) {
+    area : 46.7712;
+    ff (IQ, IQN) {
+      next_state : "A&B";
+      clocked_on : "CLK";
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      clock : true;
+    }
+    pin (QN) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "IQN";
+      max_capacitance : 0.3;
     }
   }
 }

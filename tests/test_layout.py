@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_layout.py  Placement, routing and views of the first cells
+# test_layout.py  Placement, routing and views of the generated cells
 # ==============================================================================
 
 import re
@@ -8,60 +8,152 @@ import gdstk
 import pytest
 
 from muster.circuits import library
+from muster.layout import channel as C
 from muster.layout.cell import generate, to_gds
-from muster.layout.placer import PlacementError, place
+from muster.layout.channel import RouterError, Terminal
+from muster.layout.placer import Pitches, place, placements
 from muster.layout.primitives import Box, Drawing
-from muster.layout.router import RouterError
 from muster.tech import layers as L
+from muster.tech.template import TEMPLATE
 from muster.views import cdl, lef, verilog
 from tests.cases import topologies
+
+
+def rows_of(placement, row):
+    return [node for node in placement.nodes if node.row == row]
+
+
+def strips(placement, row):
+    """Activ x spans of one row, touching boxes merged."""
+    spans = sorted((box.x0, box.x1) for r, box, _ in placement.activ if r == row)
+    merged = []
+    for x0, x1 in spans:
+        if merged and x0 <= merged[-1][1]:
+            merged[-1] = (merged[-1][0], max(merged[-1][1], x1))
+        else:
+            merged.append((x0, x1))
+    return merged
 
 
 # ------------------------------------------------------------------------------
 # Placement
 # ------------------------------------------------------------------------------
 
-def test_inverter_columns():
+def test_inverter_places_one_gate_between_its_diffusions():
     placement = place(library.INV_1)
-    assert [column.kind for column in placement.columns] == ["pin", "diffusion", "gate", "diffusion"]
-    assert [column.x for column in placement.columns] == [240, 605, 860, 1115]
+    assert [gate.x for gate in placement.gates] == [510]
+    assert [(n.net, n.x) for n in rows_of(placement, "n")] == [("VSS", 255), ("Y", 765)]
+    assert [(n.net, n.x) for n in rows_of(placement, "p")] == [("VDD", 255), ("Y", 765)]
     assert placement.width == 1440
-
-
-def test_inverter_source_faces_the_pin():
-    _, source, _, drain = place(library.INV_1).columns
-    assert (source.n_net, source.p_net) == ("VSS", "VDD")
-    assert (drain.n_net, drain.p_net) == ("Y", "Y")
 
 
 def test_tap_is_two_sites():
     placement = place(library.TAP)
     assert placement.width == 960
-    assert sorted(column.net for column in placement.of("tie")) == ["VDD", "VSS"]
+    assert sorted(tie.net for _, tie in placement.ties) == ["VDD", "VSS"]
 
 
-def test_unpaired_device_refused():
-    with pytest.raises(PlacementError, match="MN1 has no PMOS partner on E"):
-        place(topologies.UNPAIRED)
+def test_nand_shares_diffusion_along_both_rows():
+    placement = place(topologies.NAND2)
+    assert len(placement.gates) == 2
+    assert len(strips(placement, "n")) == 1 and len(strips(placement, "p")) == 1
+    middle = [node for node in rows_of(placement, "n") if node.net == "mid"]
+    assert len(middle) == 1 and not middle[0].contacted
+
+
+def test_stack_of_narrow_gates_takes_the_padded_pitch():
+    # each gate takes its own pad, two tracks apart, with no contact between
+    placement = place(topologies.NARROW_STACK)
+    first, second = placement.gates
+    assert second.x - first.x == TEMPLATE.pitch_padded == 395
+
+
+def test_stack_of_wide_gates_keeps_pads_side_by_side():
+    # 0.74 and 1.12 um fingers leave tracks 3 and 4 only, so pads cannot sit two tracks apart
+    wide = Pitches(TEMPLATE)
+    column = placements(topologies.NAND2, count=1)[0].gates[0].column
+    assert wide.tracks(column) == {3, 4} and not wide.apart(column, column)
+    assert wide.beside(130, 130) == 480
+
+
+def test_unpaired_device_takes_a_column_of_its_own():
+    placement = place(topologies.UNPAIRED)
+    alone = [gate for gate in placement.gates if gate.column.p is None]
+    assert [gate.net for gate in alone] == ["E"]
+    assert len(placement.gates) == 2
+
+
+def test_diffusion_breaks_where_no_path_continues():
+    placement = place(topologies.THREE_INVERTERS)
+    n_strips = strips(placement, "n")
+    assert len(n_strips) == 2
+    assert n_strips[1][0] - n_strips[0][1] >= TEMPLATE.activ_space
+
+
+def test_spread_widens_every_pitch():
+    tight, wide = place(topologies.NAND2), placements(topologies.NAND2, spread=120, count=1)[0]
+    assert wide.gates[1].x - wide.gates[0].x == tight.gates[1].x - tight.gates[0].x + 120
+    assert Pitches(TEMPLATE, 120).contacted(130, 130) == 630
+
+
+def test_placement_refuses_an_empty_cell():
+    with pytest.raises(ValueError, match="no devices"):
+        place(topologies.EMPTY)
 
 
 # ------------------------------------------------------------------------------
-# Routing
+# Channel router
 # ------------------------------------------------------------------------------
 
-def test_diffusion_break_refused():
-    with pytest.raises(PlacementError, match="diffusion break before MN1"):
-        place(topologies.NAND2)
+def gate(net, x, tracks=(2, 3, 4, 5, 6)):
+    return Terminal(net, x, "gate", tracks)
 
 
-def test_output_on_two_columns_names_the_net():
+def test_one_net_more_than_the_tracks_fails_naming_it():
+    rules = C.Rules(tracks=(2, 3), m2_tracks=())
+    nets = [gate("a", 0), gate("a", 5100), gate("b", 1020), gate("b", 6120), gate("c", 2040), gate("c", 7140)]
     with pytest.raises(RouterError) as caught:
-        generate(topologies.NOR2)
-    assert caught.value.net == "Y"
-    assert "at columns [1595, 2105]" in str(caught.value)
+        C.assign(nets, rules)
+    assert caught.value.net == "c" and caught.value.columns == [2040, 7140]
+    assert "needs a track more than the 2 Metal1 and 0 Metal2 tracks" in str(caught.value)
+    routed = C.assign(nets[:4], rules)
+    assert sorted(routed.track.values()) == [2, 3]
 
 
-def test_port_without_shape_names_the_port():
+def test_cyclic_constraint_routes_with_a_dogleg():
+    rules = C.Rules(tracks=(2, 3, 4, 5, 6), m2_tracks=())
+    nets = [Terminal("a", 0, "top"), Terminal("b", 0, "bottom"),
+            Terminal("a", 1530, "bottom"),
+            Terminal("b", 3060, "top"), Terminal("a", 3060, "bottom")]
+    whole = C.subnets(nets, rules, doglegs=False)
+    assert C.cycle(len(whole), C.vertical(whole, rules)) is not None
+    routed = C.assign(nets, rules)
+    tracks = {(s.net, s.terminals[0].x): routed.track[i] for i, s in enumerate(routed.subnets)}
+    assert tracks[("a", 0)] > tracks[("b", 0)] > tracks[("a", 1530)]
+
+
+def test_empty_net_list_fails():
+    with pytest.raises(RouterError, match="empty net list"):
+        C.assign([])
+
+
+@pytest.mark.parametrize("terminal", [Terminal("a", 0, "middle"), Terminal("a", "0", "top"),
+                                      Terminal("", 0, "top"), ("a", 0, "top"), Terminal("a", 0, "gate", ())])
+def test_garbled_net_list_fails(terminal):
+    with pytest.raises(RouterError):
+        C.assign([terminal, Terminal("a", 1020, "bottom")])
+
+
+def test_single_terminal_that_is_no_pin_fails():
+    with pytest.raises(RouterError, match="a single terminal that is no pin"):
+        C.assign([gate("a", 0), gate("b", 1020), gate("b", 2040)])
+
+
+# ------------------------------------------------------------------------------
+# Generated cells
+# ------------------------------------------------------------------------------
+
+def test_port_without_a_device_names_the_port():
     with pytest.raises(RouterError, match="net Z not routed"):
         generate(topologies.FLOATING)
 
@@ -71,13 +163,20 @@ def test_empty_box_refused():
         Drawing().add(L.METAL1, Box(0, 0, 0, 100))
 
 
-def test_inverter_pins_reach_metal2_tracks():
-    layout = generate(library.INV_1)
-    for port in ("A", "Y"):
+@pytest.mark.parametrize("name", ["INV_1", "ELFF_NAND2"])
+def test_pins_reach_two_metal2_tracks(name):
+    layout = generate(library.get(name))
+    tracks = [TEMPLATE.m2_track_x(k) for k in range(layout.width // TEMPLATE.site)]
+    for port in library.get(name).signal_ports:
         (_, box), = layout.pins[port]
-        tracks = [240 + 480 * k for k in range(3)]
         # the flow's Via1_YX lands a 0.21 um wide Metal1 pad
-        assert any(box.x0 <= x - 105 and x + 105 <= box.x1 for x in tracks), port
+        reached = [x for x in tracks if box.x0 <= x - 105 and x + 105 <= box.x1]
+        assert len(reached) >= 2 and box.height >= TEMPLATE.pin_width, port
+
+
+def test_dense_cell_uses_metal2():
+    layout = generate(library.ELFF_NAND2)
+    assert layout.drawing.on(L.METAL2) and layout.drawing.on(L.VIA1)
 
 
 # ------------------------------------------------------------------------------
@@ -93,12 +192,12 @@ def lef_rects(text):
     return found
 
 
-@pytest.mark.parametrize("name", ["INV_1", "TAP"])
+@pytest.mark.parametrize("name", ["INV_1", "TAP", "DDFF_ELM_NAND2"])
 def test_lef_covers_every_metal_shape(name):
     topology = library.get(name)
     layout = generate(topology)
     rects = lef_rects(lef.macro(topology, layout))
-    for shape in layout.drawing.on(L.METAL1):
+    for shape in layout.drawing.on(L.METAL1) + layout.drawing.on(L.METAL2):
         assert any(r.x0 <= shape.box.x0 and r.y0 <= shape.box.y0 and r.x1 >= shape.box.x1 and r.y1 >= shape.box.y1
                    for r in rects), shape
 
@@ -110,11 +209,25 @@ def test_cdl_from_topology():
     assert "MP0 Y A VDD VDD sg13_lv_pmos w=1120.00n l=130.00n ng=1" in text
 
 
+def test_cdl_names_every_device_as_a_mosfet():
+    # ngspice reads a name's first letter as the element type
+    for line in cdl.write(library.ELFF_NAND2).splitlines()[2:-1]:
+        assert line.startswith("M"), line
+
+
 def test_views_name_their_generator():
     topology = library.INV_1
     layout = generate(topology)
     for text in (cdl.write(topology), lef.macro(topology, layout), verilog.write(library.TAP), lef.site()):
         assert "written by muster.views." in text.splitlines()[0]
+
+
+def test_register_model_clears_and_captures():
+    text = verilog.write(library.ELFF_NAND2)
+    assert "always @(posedge CLK or negedge RN)" in text
+    assert "if (!RN) IQ <= 1'b0;" in text and "else IQ <= A&B;" in text
+    assert "assign QN = IQN;" in text
+    assert "negedge" not in verilog.write(library.DDFF_ELM_NAND2)
 
 
 def test_site_lef():

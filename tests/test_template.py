@@ -20,7 +20,7 @@ def test_grid():
 
 def test_finger_widths():
     assert TEMPLATE.nmos_max == 770
-    assert TEMPLATE.pmos_max == 1190
+    assert TEMPLATE.pmos_max == 1160
 
 
 def test_gate_pitches():

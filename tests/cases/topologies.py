@@ -1,10 +1,10 @@
 # ==============================================================================
-# topologies.py  Cell topologies that the first router must refuse
+# topologies.py  Small cell topologies for the placer and router tests
 # ==============================================================================
 
 from muster.circuits.topology import NMOS, PMOS, SUPPLIES, Device, Port, Topology
 
-# diffusion break, as the pairs come in netlist order
+# two-input NAND with wide fingers
 NAND2 = Topology(
     name="NAND2",
     ports=[Port("A", "input"), Port("B", "input"), Port("Y", "output")] + SUPPLIES,
@@ -17,7 +17,7 @@ NAND2 = Topology(
     function={"Y": "!(A & B)"},
 )
 
-# output on two columns, which needs a channel track
+# two-input NOR
 NOR2 = Topology(
     name="NOR2",
     ports=[Port("A", "input"), Port("B", "input"), Port("Y", "output")] + SUPPLIES,
@@ -52,3 +52,35 @@ FLOATING = Topology(
     ],
     function={"Y": "!A", "Z": "!A"},
 )
+
+# series pairs in both rows, fingers narrow enough for pads two tracks apart
+NARROW_STACK = Topology(
+    name="NARROW_STACK",
+    ports=[Port("A", "input"), Port("B", "input"), Port("Y", "output")] + SUPPLIES,
+    devices=[
+        Device("MN0", NMOS, "Y",   "A", "mid", 300),
+        Device("MN1", NMOS, "mid", "B", "VSS", 300),
+        Device("MP0", PMOS, "Y",   "A", "top", 300),
+        Device("MP1", PMOS, "top", "B", "VDD", 300),
+    ],
+    function={"Y": "!(A | B)"},
+)
+
+# three inverters on one VSS, which no single Euler path covers
+THREE_INVERTERS = Topology(
+    name="THREE_INVERTERS",
+    ports=[Port("A", "input"), Port("B", "input"), Port("C", "input"),
+           Port("X", "output"), Port("Y", "output"), Port("Z", "output")] + SUPPLIES,
+    devices=[
+        Device("MN0", NMOS, "X", "A", "VSS", 740),
+        Device("MN1", NMOS, "Y", "B", "VSS", 740),
+        Device("MN2", NMOS, "Z", "C", "VSS", 740),
+        Device("MP0", PMOS, "X", "A", "VDD", 1120),
+        Device("MP1", PMOS, "Y", "B", "VDD", 1120),
+        Device("MP2", PMOS, "Z", "C", "VDD", 1120),
+    ],
+    function={"X": "!A", "Y": "!B", "Z": "!C"},
+)
+
+# no devices at all
+EMPTY = Topology(name="EMPTY", ports=list(SUPPLIES))

@@ -24,9 +24,11 @@ the flow's Via1 landing (V1.a and V1.c).
 
 NMOS fingers lie between the VSS rail and the gate contact row on track 3,
 and PMOS fingers between the gate contact row on track 4 and the VDD rail.
-The Activ edge nearest a rail keeps the GatPoly end cap of a mirrored
-neighbour row clear (Gat.c and Gat.b), so a finger is at most 0.77 um wide
-in the NMOS row and 1.19 um in the PMOS row. The NWell and pSD edges lie at
+The NMOS Activ edge nearest the rail keeps the GatPoly end cap of a mirrored
+neighbour row clear (Gat.c and Gat.b). The PMOS Activ stops 0.30 um below the
+cell top, so that the pSD of a lone cell encloses every PFET gate (pSD.i). A
+finger is therefore at most 0.77 um wide in the NMOS row and 1.16 um in the
+PMOS row. The NWell and pSD edges lie at
 the middle of the band that NW.c, NW.d, pSD.i and pSD.j allow, and the NWell
 runs to the top edge of the cell.
 
@@ -67,7 +69,7 @@ compares this table with the values that `muster/tech/template.py` derives.
 | NMOS finger width, largest   |      0.770 | the two rows above                  |
 | PMOS Activ bottom            |      1.900 | Cnt.e to the track 4 gate contact   |
 | PMOS Activ top               |      3.060 | pSD.i to the cell top, Gat.c, Act.b |
-| PMOS finger width, largest   |      1.190 | the two rows above                  |
+| PMOS finger width, largest   |      1.160 | the two rows above                  |
 | NWell edge                   |      1.470 | NW.c, NW.d                          |
 | pSD edge                     |      1.470 | pSD.i, pSD.j, pSD.c, pSD.d          |
 | gate contact row, NMOS side  |      1.260 | Metal1 track 3                      |

@@ -19,23 +19,24 @@ The ports are listed in the table below.
 | VDD, VSS | supply | 1.2 V and ground |
 
 The devices and their sizes are given in the table below. Every device is
-sg13_lv. Names follow the ELFF paper where it names them, and the size names
-are the keys of the sizing table in the cell builder.
+sg13_lv. Names are the ELFF paper's, with an M in front where the paper names the
+device (MPM0 is the paper's PM0), and the size names are the keys of the
+sizing table in the cell builder.
 
 | Part | Devices | Size key | W / L (um) |
 |---|---|---|---|
-| precharge of X1 | PM0, gate CLK | precharge | 0.60 / 0.13 |
+| precharge of X1 | MPM0, gate CLK | precharge | 0.60 / 0.13 |
 | logic network | MNA, MNB in series | network | 0.77 / 0.13 |
-| evaluation stack | NM1 gate CLK, NM2 gate CLKB | stack | 0.77 / 0.13 |
+| evaluation stack | MNM1 gate CLK, MNM2 gate CLKB | stack | 0.77 / 0.13 |
 | clock delay, nMOS | MND0, MND1A, MND1B, MND2, MND3 | delay_n | 0.30 / 0.35 |
 | clock delay, pMOS | MPD0, MPD1A, MPD1B, MPD2, MPD3 | delay_p | 1.00 / 0.35 |
 | X1 inverter | MNK1, MPK1 | x1_inverter_n, x1_inverter_p | 0.30 / 0.13, 1.00 / 0.13 |
 | keepers, nMOS | MNK2A, MNK2B, MNK4A, MNK4B | keeper_n | 0.30 / 0.13 |
 | keepers, pMOS | MPK2A, MPK2B, MPK4A, MPK4B | keeper_p | 0.30 / 0.35 |
-| X2 pull-up | PM1, gate X1 | x2_pullup | 0.30 / 0.13 |
-| X2 pull-down | NM3 gate CLK, NM5 gate CLKD, NM6 gate X1 | x2_pulldown | 0.40 / 0.13 |
-| QB pull-up | PM2, gate X2 | write_p | 0.70 / 0.13 |
-| QB pull-down | NM4, gate X1B | write_n | 0.30 / 0.13 |
+| X2 pull-up | MPM1, gate X1 | x2_pullup | 0.30 / 0.13 |
+| X2 pull-down | MNM3 gate CLK, MNM5 gate CLKD, MNM6 gate X1 | x2_pulldown | 0.40 / 0.13 |
+| QB pull-up | MPM2, gate X2 | write_p | 0.70 / 0.13 |
+| QB pull-down | MNM4, gate X1B | write_n | 0.30 / 0.13 |
 | QB inverter | MNK3, MPK3 | qb_inverter_n, qb_inverter_p | 0.50 / 0.13, 0.80 / 0.13 |
 | output driver | MNO, MPO | driver_n, driver_p | 0.74 / 0.13, 1.12 / 0.13 |
 
@@ -46,13 +47,13 @@ devices and DDFF_ELM_NAND2 has 29.
 
 ## 2. Operation
 
-While CLK is low, PM0 precharges X1. When CLK rises, NM1 turns on while CLKB
+While CLK is low, MPM0 precharges X1. When CLK rises, MNM1 turns on while CLKB
 is still high, and if A and B are both 1 the network discharges X1 through the
-stack. X1B then rises, NM4 pulls QB low, and QN falls. PM1 holds X2 high for
+stack. X1B then rises, MNM4 pulls QB low, and QN falls. MPM1 holds X2 high for
 the rest of the evaluation phase. CLKB falls three stage delays after CLK,
 which closes the evaluation window. If the network does not conduct, X1 stays
-high, and once CLKD rises one stage after the window has closed, NM3, NM5 and
-NM6 pull X2 low. PM2 then raises QB and QN rises. When CLK falls, X1 is
+high, and once CLKD rises one stage after the window has closed, MNM3, MNM5 and
+MNM6 pull X2 low. MPM2 then raises QB and QN rises. When CLK falls, X1 is
 precharged again and X2 floats at the level it was given.
 
 The reading of the ELFF paper (Section 3) and of the DDFF description in the
@@ -75,7 +76,7 @@ typ_1p20V_25C (mos_tt, 1.20 V, 25 C) and slow_1p08V_125C (mos_ss, 1.08 V,
 
 The window ratio is the time from the CLK rise to the CLKB fall over the time
 from the CLK rise to the X1B rise, with A and B at 1. It falls as the CLK
-edge slows, because NM1 turns on and PM0 turns off only late in the ramp. The
+edge slows, because MNM1 turns on and MPM0 turns off only late in the ramp. The
 ratio of ELFF_NAND2 with the final sizes is given below. Each value comes from
 an ngspice run of one CLK rise on the schematic cell at the corner named, with
 A and B at 1 and 5 fF on QN.
@@ -96,15 +97,15 @@ The choices follow from these sweeps:
 - The keeper pMOS are at L = 0.35 um, because MPK2A fights the discharge of X1.
   With every keeper device at L = 0.13 um the ratio fell to 1.24 at 0.2 ns.
   The keeper nMOS stay at L = 0.13 um, which changed the ratio by under 0.02.
-- PM0 is 0.60 um wide. At 0.30 um it could not lift X1 against the inverter
+- MPM0 is 0.60 um wide. At 0.30 um it could not lift X1 against the inverter
   keeper of DDFF_ELM_NAND2, which held X1 at 0.35 V through the precharge
   phase and lost every later capture.
 - The X1 inverter pMOS is 1.00 um, which raises the inverter's threshold and
-  moves the X1B rise earlier. NM4 stays at 0.30 um to keep X1B lightly loaded.
+  moves the X1B rise earlier. MNM4 stays at 0.30 um to keep X1B lightly loaded.
 - The network and stack are at the layout limit of 0.77 um.
-- The QB inverter (0.50 / 0.80 um), PM2 (0.70 um) and the X2 pull-down
+- The QB inverter (0.50 / 0.80 um), MPM2 (0.70 um) and the X2 pull-down
   (0.40 um) shorten the CLK-to-QN path. At 0.30 / 0.30, 0.50 and 0.30 um (and
-  PM0 at 0.30 um) the delays were 345 ps (fall) and 600 ps (rise) in a capture
+  MPM0 at 0.30 um) the delays were 345 ps (fall) and 600 ps (rise) in a capture
   run at typ_1p20V_25C with a 0.1 ns CLK edge, and 298 ps and 569 ps with the
   final sizes.
 - The output driver keeps the drive of the kit's sg13g2_dfrbp_1 output stage.
@@ -127,13 +128,13 @@ corner. CLK-to-QN is measured with a 0.35 ns CLK edge.
 | QN excursion on a repeated capture (qn_glitch_frac) | 0.011 | 0.010 | at most 0.10 |
 | QN after reset inside the window (reset_qn_frac) | 1.00 | 1.00 | at least 0.90 |
 | X2 leakage balance (V) | 1.184 | 1.062 | |
-| PM2 trip level of X2 (V) | 0.320 | 0.286 | |
+| MPM2 trip level of X2 (V) | 0.320 | 0.286 | |
 | lowest clock rate (min_clock_khz) | bound 0.5 | bound 0.5 | at most 1000 kHz |
 
-The X2 leakage balance lies above the PM2 trip at both corners, so X2 holds
+The X2 leakage balance lies above the MPM2 trip at both corners, so X2 holds
 a stored 1 for any CLK-low time and the bench prints its search bound of
 0.5 kHz (1 ms of CLK low) as a bound, not as a measured rate. At the balance
-level the off PM1 and the NM3-NM5-NM6 stack carry equal currents, as the
+level the off MPM1 and the MNM3-MNM5-MNM6 stack carry equal currents, as the
 operating points of the two paths in the bench tests confirm.
 
 The chain hold margin is the smaller of two separations in a two-cell chain.
