@@ -2,7 +2,11 @@
 # test_layout.py  Placement, routing and views of the generated cells
 # ==============================================================================
 
+import os
 import re
+import subprocess
+import sys
+from pathlib import Path
 
 import gdstk
 import pytest
@@ -17,6 +21,8 @@ from muster.tech import layers as L
 from muster.tech.template import TEMPLATE
 from muster.views import cdl, lef, verilog
 from tests.cases import topologies
+
+ROOT = Path(__file__).parents[1]
 
 
 def rows_of(placement, row):
@@ -242,3 +248,15 @@ def test_gds_labels_every_port(tmp_path):
     labels = {(label.text, label.layer, label.texttype) for label in cell.labels}
     assert labels == {(port, 8, 25) for port in ("A", "Y", "VDD", "VSS")}
     assert sum(1 for p in cell.polygons if (p.layer, p.datatype) == (8, 2)) == 4
+
+
+def test_layout_does_not_depend_on_hash_order(tmp_path):
+    # a set iterated in hash order once made the committed LEF differ from a fresh build
+    texts = []
+    for seed in ("1", "2"):
+        out = tmp_path / seed
+        env = dict(os.environ, PYTHONHASHSEED=seed)
+        subprocess.run([sys.executable, "-m", "muster.build", "--out", str(out), "--view", "lef", "DDFF_ELM_NAND2"],
+                       check=True, env=env, cwd=ROOT, capture_output=True)
+        texts.append((out / "lef" / "DDFF_ELM_NAND2.lef").read_text())
+    assert texts[0] == texts[1]

@@ -43,7 +43,7 @@ class Rules:
     m2_half:    int = 100     # half a Metal2 wire
     landing:    int = 215     # half the Metal1 landing under a gate's Via1
     via_pitch:  int = 410     # Via1 to Via1 of one net on one track
-    pad_gap:    int = 510     # gate pads closer than this need two tracks between
+    pad_gap:    int = 480     # gate pads closer than this need two tracks between
     least:      int = 720     # shortest trunk
     pins:       tuple = ()    # nets whose trunk or landing is their pin
     centres:    tuple = ()    # Metal2 track x where the flow reaches a pin

@@ -34,7 +34,7 @@ class Spacing:
     wire2:  int = 100
     contact: int = 130      # gate contact Metal1 with its end caps
     via:    int = 145       # Via1 pad with its end caps
-    pad:    int = 510       # gate pads on neighbouring tracks
+    pad:    int = 480       # gate pads closer than this on neighbouring tracks (Gat.b)
 
 
 @dataclass
@@ -228,7 +228,7 @@ def route_net(grid, net, holders, owned, history, weight, costs):
         tree |= set(path)
         waiting.remove(index)
     if first not in net.reached:
-        net.reached[first] = next(iter(tree & set(net.terminals[first])))
+        net.reached[first] = min(tree & set(net.terminals[first]))
     if net.pin is not None:
         pin_strip(grid, net)
     keep = {node for a, b, _ in net.edges for node in (a, b)} | set(net.reached.values())

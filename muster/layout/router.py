@@ -33,7 +33,7 @@ def rules_for(t, width, pins):
         tracks=SIGNAL_TRACKS, m2_tracks=SIGNAL_TRACKS, space=t.m1_space, m2_space=t.m2_space,
         via_half=(t.via + 2 * t.via_m1_endcap) // 2, branch=t.wire // 2, m2_half=t.m2_wire // 2,
         landing=-(-landing // 10) * 5, via_pitch=t.via + t.via_space,
-        pad_gap=2 * (t.contact // 2 + t.contact_poly) + t.gate_space + t.gate_length,
+        pad_gap=2 * (t.contact // 2 + t.contact_poly) + t.gate_space,
         least=max(-(-t.m1_area // t.wire), -(-t.m2_area // t.m2_wire)),
         pins=tuple(pins), centres=tuple(t.m2_track_x(k) for k in range(width // t.site)),
     )
@@ -391,13 +391,13 @@ def route_maze(topology, placement, drawing, found, supplies, t):
 
 def draw_net(drawing, net, t):
     half1, half2 = t.wire // 2, t.m2_wire // 2
-    for layer, x, k in net.route:
+    for layer, x, k in sorted(net.route):
         y = track_y((layer, x, k), t)
         if layer == 1:
             drawing.add(L.METAL1, Box(x - half1, y - half1, x + half1, y + half1), net.name)
         else:
             drawing.add(L.METAL2, Box(x - half2, y - half2, x + half2, y + half2), net.name)
-    for a, b, kind in net.edges:
+    for a, b, kind in sorted(net.edges):
         (xa, ya), (xb, yb) = (a[1], track_y(a, t)), (b[1], track_y(b, t))
         if kind == "via":
             via(drawing, a[1], ya, t, net.name)
@@ -462,7 +462,7 @@ def fill_area(drawing, t, width):
             short = t.m1_area - area(piece)
             if short <= 0:
                 continue
-            band = max(piece, key=lambda b: (b.width, b.height))
+            band = max(piece, key=lambda b: (b.width, b.height, -b.x0, -b.y0))
             x0, x1 = band.x0, band.x1
             for left, right in ((0, 1), (1, 0), (1, 1)):
                 grown = None

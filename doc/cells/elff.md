@@ -156,4 +156,58 @@ capture in one cell and in a two-cell chain.
 
 ## 5. Layout
 
-The layout is described by the generator's placement and routing.
+The cells are placed and routed by the library's generator on the 3.36 um
+template. The placer pairs each NMOS with a PMOS on the same gate, and a
+device with no partner takes a column of its own. A column may pair fingers
+of different length, since each row's finger is drawn at its own length and
+the two are joined at the shorter one. A beam search orders the columns so
+that neighbouring fingers share diffusion along Euler paths of both rows,
+inserts a diffusion break where no path continues, and keeps the two devices
+of every internal stack node side by side without a contact. Gates with no
+contact between them sit 0.395 um apart where their pads can take tracks two
+apart, and 0.48 um apart where both pads must share one track.
+
+The channel router of the library has two Metal1 and Metal2 layers of five
+tracks each and fits INV_1, but neither ELFF cell. The channel density of
+ELFF_NAND2 is eight nets at its narrowest placement. Both cells are therefore
+routed by the negotiated maze search of the generator. It routes every net on
+a grid of Metal1 nodes at each terminal and Metal2 track and Metal2 nodes at
+the inner Metal2 tracks, and repeats the nets that still come too close to
+each other, with a growing cost on shared nodes, for at most 150 rounds.
+When no placement routes, every gate pitch is widened by 0.12 um and the
+search starts again.
+
+The drawn cells are given in the table below, from `make layout` and
+`signoff run signoff/elff.toml`.
+
+| Cell | Gate columns | Width (um) | Sites | Area (um2) | Limit (um2) |
+|---|---|---|---|---|---|
+| ELFF_NAND2 | 21 | 16.32 | 34 | 54.835 | 44.906 |
+| DDFF_ELM_NAND2 | 18 | 13.92 | 29 | 46.771 | none |
+
+ELFF_NAND2 routes only with the gate pitches widened by 0.12 um, and misses
+its area goal by 7 sites. The miss stands as a pending row with the measured
+area. Both cells are clean in the kit's DRC deck, match their schematics in
+LVS and abut in rows, and the node X2 has a single poly contact at the gate
+of MPM2.
+
+## 6. Results on the Extracted Cell
+
+The figures in the table below were printed by `signoff sim
+signoff/elff.toml elff_nand2` on the netlist of `signoff extract` at each
+corner, with CLK at 0.35 ns.
+
+| Figure | typ_1p20V_25C | slow_1p08V_125C | Limit |
+|---|---|---|---|
+| window ratio (window_margin) | 1.60 | 1.70 | at least 1.5 |
+| CLK to QN, falling (ps) | 483 | 743 | |
+| CLK to QN, rising (ps) | 794 | 1246 | |
+| chain hold margin (ps) | 203 | 339 | positive |
+| QN excursion on a repeated capture (qn_glitch_frac) | 0.0046 | 0.0054 | at most 0.10 |
+| QN after reset inside the window (reset_qn_frac) | 1.00 | 1.00 | at least 0.90 |
+| X2 leakage balance (V) | 1.185 | 1.062 | |
+| MPM2 trip level of X2 (V) | 0.320 | 0.286 | |
+
+The wiring of the drawn cell slows CLK to QN by about 30% against the
+schematic, and the window ratio at the typical corner is 1.60, close to its
+limit of 1.5.
