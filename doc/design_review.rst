@@ -39,8 +39,13 @@ does not exist yet, the row says so, and the part it waits for is a row of
      - The template has a third gate pitch of 0.395 um for gates that each
        take their own pad.
      - The derivation is tested in ``tests/test_template.py``
-       (``test_gate_pitches``). The DRC of ELFF_NAND2 and ELFF_MUX2 does not
-       exist yet, because the cells are not drawn.
+       (``test_gate_pitches``). The placer takes 0.395 um only where both
+       pads can sit two tracks apart (``test_stack_of_narrow_gates_takes_the_padded_pitch``)
+       and 0.48 um where the fingers leave one track pair
+       (``test_stack_of_wide_gates_keeps_pads_side_by_side``). ELFF_NAND2 and
+       DDFF_ELM_NAND2 route only with every pitch widened by 0.12 um, so
+       their stacks sit 0.515 um apart, and both pass the drc check of
+       ``signoff run signoff/elff.toml``. ELFF_MUX2 is not drawn yet.
    * - 3
      - Generated views overwrite the committed ones.
      - A view written in place makes the rebuilt check compare a file with
@@ -67,9 +72,12 @@ does not exist yet, the row says so, and the part it waits for is a row of
        and at the slow corner Q dipped for 158 ps.
      - serious
      - The X2 pull-down gets a third series device on CLKD.
-     - Not covered yet. The ELFF cells and the glitch bench are not built,
-       and the rows ``elff:spec:mux2_glitch`` and ``elff:spec:nand2_glitch``
-       are pending.
+     - ELFF_NAND2 has MNM5 on CLKD in the X2 pull-down. The bench
+       ``elff_nand2`` on the extracted cell, run by ``signoff run``, gives
+       a QN excursion of 0.0046 (typ_1p20V_25C) and 0.0054
+       (slow_1p08V_125C) of VDD in one cell and a two-cell chain, against
+       the row nand2_glitch of 0.10. The ELFF_MUX2 rows and the ELFF_MUX4
+       hold loop wait for those cells.
    * - 6
      - The window margin holds only at a sharp CLK edge.
      - The window ratio at the slow corner fell from 1.58 at a 20 ps edge to
@@ -77,8 +85,12 @@ does not exist yet, the row says so, and the part it waits for is a row of
      - moderate
      - The window bench runs at the CLK max_transition, which the Liberty
        sets where the ratio reaches 1.5.
-     - Not covered yet. The window rows are pending, and no Liberty is
-       written.
+     - The bench ``elff_nand2`` runs with CLK at 0.35 ns, the largest slew
+       of 0.2, 0.35, 0.5 and 1.0 ns at which the schematic reaches 1.5 at
+       both corners. On the extracted cell the ratio is 1.60
+       (typ_1p20V_25C) and 1.70 (slow_1p08V_125C), and nand2_window passes.
+       The Liberty does not yet set the CLK max_transition, which comes with
+       the sequential characterisation.
    * - 7
      - The X2 retention search cannot fail.
      - At the slow corner and 125 C the X2 leakages balance above the PM2
@@ -86,7 +98,14 @@ does not exist yet, the row says so, and the part it waits for is a row of
      - moderate
      - The bench reports the balance level against the trip, and the hand
        check uses both leakages at that level.
-     - Not covered yet. The retention rows are pending.
+     - The bench ``elff_nand2`` prints the balance level of X2 (1.062 V at
+       slow_1p08V_125C) against the MPM2 trip (0.286 V), states that X2
+       holds indefinitely, and prints its search bound of 0.5 kHz as a
+       bound. ``tests/test_benches.py`` checks the two leakage currents at
+       that level against each other (``test_leakages_balance_where_the_bench_says``,
+       ``test_balance_off_by_a_factor_of_two_is_caught``) and the retention
+       time of a decaying node from C x dV / I
+       (``test_retention_time_of_a_decaying_node``).
    * - 8
      - Characterisation does not fit its slot.
      - 5 x 5 constraint tables with eight-step bisections need about 33,000
@@ -121,9 +140,12 @@ does not exist yet, the row says so, and the part it waits for is a row of
      - moderate
      - The placer counts unpaired devices as columns, and the area report
        prints the spare sites.
-     - Not covered yet. The first placer refuses an unpaired device
-       (``test_unpaired_device_refused``), and the area report is not
-       written.
+     - The placer gives an unpaired device a column of its own
+       (``test_unpaired_device_takes_a_column_of_its_own``). ELFF_NAND2 has
+       21 gate columns and is 34 sites wide, against 27 sites for its goal,
+       and the goals check of ``signoff run`` lists the miss with the
+       measured 54.835 um2. The area report with spare sites is not written
+       yet.
 
 2. Cases of the Second Review
 =============================
