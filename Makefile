@@ -32,14 +32,12 @@ $(VENV)/ready: requirements.txt
 # Layout views
 # ------------------------------------------------------------------------------
 
-build/gds/%.gds: $(LAYOUT_SOURCES) $(VENV)/ready
-	$(PYTHON) -m muster.build --out build --view gds $*
+# one pattern rule with two targets, so each cell is placed and routed once
+build/gds/%.gds build/lef/%.lef: $(LAYOUT_SOURCES) muster/views/lef.py $(VENV)/ready
+	$(PYTHON) -m muster.build --out build --view gds --view lef $*
 
 build/cdl/%.cdl: $(LAYOUT_SOURCES) muster/views/cdl.py $(VENV)/ready
 	$(PYTHON) -m muster.build --out build --view cdl $*
-
-build/lef/%.lef: $(LAYOUT_SOURCES) muster/views/lef.py $(VENV)/ready
-	$(PYTHON) -m muster.build --out build --view lef $*
 
 build/lef/site.lef: $(LAYOUT_SOURCES) muster/views/lef.py $(VENV)/ready
 	$(PYTHON) -m muster.build --out build --view lef TAP

@@ -22,10 +22,7 @@ def build(names, out, views=VIEWS):
 
     for name in names:
         topology = library.get(name)
-        if views == ("cdl",):
-            (out / "cdl" / f"{name}.cdl").write_text(cdl.write(topology))
-            continue
-        layout = generate(topology)
+        layout = generate(topology) if {"gds", "lef"} & set(views) else None
         if "gds" in views:
             to_gds(layout, out / "gds" / f"{name}.gds")
         if "cdl" in views:
@@ -35,7 +32,8 @@ def build(names, out, views=VIEWS):
         if "verilog" in views:
             typical = out / "lib" / f"muster_{verilog.TYPICAL}.lib"
             (out / "verilog" / f"{name}.v").write_text(verilog.write(topology, typical))
-        print(f"{name:<16} {layout.width / 1000:.2f} x 3.36 um")
+        if layout is not None:
+            print(f"{name:<16} {layout.width / 1000:.2f} x 3.36 um")
 
 
 def main(argv=None):

@@ -84,28 +84,9 @@ def contact_column(drawing, x, y0, y1, t, net, count=None):
     return metal
 
 
-def via1(drawing, x, y, t, net, vertical_m1=True):
-    """Via1 with Metal1 and Metal2 enclosure, Metal2 running vertically."""
-    half = t.via // 2
-    cut = drawing.add(L.VIA1, Box(x - half, y - half, x + half, y + half))
-    side, end = t.via_m1, t.via_m1_endcap
-    m1 = cut.grown(side, end) if vertical_m1 else cut.grown(end, side)
-    drawing.add(L.METAL1, m1, net)
-    m2_half = max(t.m2_wire, t.via) // 2
-    m2 = Box(x - m2_half, cut.y0 - t.m2_endcap, x + m2_half, cut.y1 + t.m2_endcap)
-    drawing.add(L.METAL2, m2, net)
-    return m1, m2
-
-
 # ------------------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------------------
-
-def mos_finger(drawing, x, y0, y1, t, gate_net):
-    """Straight GatPoly finger over Activ from y0 to y1, end caps by Gat.c."""
-    half = t.gate_length // 2
-    return drawing.add(L.GATPOLY, Box(x - half, y0 - t.gate_endcap, x + half, y1 + t.gate_endcap), gate_net)
-
 
 def gate_contact(drawing, x, y, t, net):
     """Contact on a GatPoly pad, with its Metal1 landing."""

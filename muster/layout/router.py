@@ -58,12 +58,12 @@ def gate_tracks(gate, placement, t, tracks):
     for k in tracks:
         y = t.track_y(k)
         pad = Box(gate.x - pad_half, y - pad_half, gate.x + pad_half, y + pad_half).grown(t.gate_activ)
-        finger = finger_box(gate, placement, t, y, pad_half)
+        poly = [box.grown(t.gate_activ) for box in poly_boxes(gate, placement, t, [k])]
         clear = True
         for _, box, device in placement.activ:
             if overlaps(pad, box):
                 clear = False
-            if id(device) not in own and overlaps(finger.grown(t.gate_activ), box):
+            if id(device) not in own and any(overlaps(part, box) for part in poly):
                 clear = False
         if clear:
             allowed.append(k)
@@ -80,37 +80,42 @@ def rows_of(gate, placement, t):
     return spans
 
 
-def finger_box(gate, placement, t, pad_y=None, pad_half=0):
-    """GatPoly of a column over its rows, with end caps, out to its pad."""
-    half = gate.column.length // 2
-    spans = rows_of(gate, placement, t)
-    y0 = min(low for low, _ in spans.values()) - t.gate_endcap
-    y1 = max(high for _, high in spans.values()) + t.gate_endcap
-    if pad_y is not None:
-        y0, y1 = min(y0, pad_y - pad_half), max(y1, pad_y + pad_half)
-    return Box(gate.x - half, y0, gate.x + half, y1)
-
-
-def draw_gate(drawing, gate, placement, t, tracks):
-    """Each row's finger at its own length, joined at the shorter one, and the pads."""
+def poly_boxes(gate, placement, t, tracks):
+    """Each row's finger at its own length with end caps, and a joint at the shorter length out to the pads."""
     pad_half = t.contact // 2 + t.contact_poly
     spans = rows_of(gate, placement, t)
-    lengths = []
-    low, high = [], []
+    boxes, lengths, low, high = [], [], [], []
     for row, (y0, y1) in spans.items():
         length = gate.column.device(row).length
         lengths.append(length)
         low.append(y0 - t.gate_endcap)
         high.append(y1 + t.gate_endcap)
-        drawing.add(L.GATPOLY, Box(gate.x - length // 2, y0 - t.gate_endcap, gate.x + length // 2,
-                                   y1 + t.gate_endcap), gate.net)
+        boxes.append(Box(gate.x - length // 2, y0 - t.gate_endcap, gate.x + length // 2, y1 + t.gate_endcap))
     for k in tracks:
-        y = t.track_y(k)
-        low.append(y - pad_half)
-        high.append(y + pad_half)
-        P.gate_contact(drawing, gate.x, y, t, gate.net)
+        low.append(t.track_y(k) - pad_half)
+        high.append(t.track_y(k) + pad_half)
     half = min(lengths) // 2
-    drawing.add(L.GATPOLY, Box(gate.x - half, min(low), gate.x + half, max(high)), gate.net)
+    boxes.append(Box(gate.x - half, min(low), gate.x + half, max(high)))
+    return boxes
+
+
+def draw_devices(drawing, placement, contacts, t):
+    """Activ of every row and each gate with its contacts, given by gate x."""
+    for _, box, _ in placement.activ:
+        P.activ(drawing, box.x0, box.x1, box.y0, box.y1)
+    for gate in placement.gates:
+        tracks = contacts.get(gate.x)
+        if not tracks:
+            raise RouterError(gate.net, [gate.x], "gate with no contact")
+        draw_gate(drawing, gate, placement, t, sorted(tracks))
+
+
+def draw_gate(drawing, gate, placement, t, tracks):
+    """The gate's poly and a contact on each of its tracks."""
+    for box in poly_boxes(gate, placement, t, tracks):
+        drawing.add(L.GATPOLY, box, gate.net)
+    for k in tracks:
+        P.gate_contact(drawing, gate.x, t.track_y(k), t, gate.net)
 
 
 def overlaps(a, b):
@@ -165,15 +170,12 @@ def route(topology, placement, drawing, t=TEMPLATE):
             raise RouterError(subnet.net, [m.x for m in subnet.terminals], "trunk beyond the cell side")
 
     # devices
-    for _, box, _ in placement.activ:
-        P.activ(drawing, box.x0, box.x1, box.y0, box.y1)
-    pad_half = t.contact // 2 + t.contact_poly
-    for gate in placement.gates:
-        tracks = sorted({channel.style[i][("gate", gate.x)] for i, subnet in enumerate(channel.subnets)
-                         if ("gate", gate.x) in channel.style[i] and subnet.net == gate.net})
-        if not tracks:
-            raise RouterError(gate.net, [gate.x], "gate on no trunk")
-        draw_gate(drawing, gate, placement, t, sorted(tracks))
+    contacts = {}
+    for i, subnet in enumerate(channel.subnets):
+        for (side, x), style in channel.style[i].items():
+            if side == "gate":
+                contacts.setdefault(x, set()).add(style)
+    draw_devices(drawing, placement, contacts, t)
 
     # supplies to the rails
     for node in supplies:
@@ -350,19 +352,12 @@ def route_maze(topology, placement, drawing, found, supplies, t):
     routed = M.negotiate(grid, list(nets.values()), owned)
 
     # devices and gate contacts
-    for _, box, _ in placement.activ:
-        P.activ(drawing, box.x0, box.x1, box.y0, box.y1)
-    pad_half = t.contact // 2 + t.contact_poly
     contacts = {}
     for net in routed:
         for index, node in net.reached.items():
             if index != net.pin and node[1] in grid.gates and 2 <= node[2] <= 6:
                 contacts.setdefault(node[1], set()).add(node[2])
-    for gate in placement.gates:
-        tracks = contacts.get(gate.x)
-        if not tracks:
-            raise RouterError(gate.net, [gate.x], "gate on no route")
-        draw_gate(drawing, gate, placement, t, sorted(tracks))
+    draw_devices(drawing, placement, contacts, t)
 
     # supplies and diffusion contacts
     for node in supplies:
