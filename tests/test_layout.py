@@ -2,6 +2,7 @@
 # test_layout.py  Placement, routing and views of the generated cells
 # ==============================================================================
 
+import functools
 import os
 import re
 import subprocess
@@ -23,6 +24,12 @@ from muster.views import cdl, lef, verilog
 from tests.cases import topologies
 
 ROOT = Path(__file__).parents[1]
+
+
+@functools.lru_cache(maxsize=None)
+def drawn(name):
+    """Each library cell is placed and routed once for the whole module."""
+    return generate(library.get(name))
 
 
 def rows_of(placement, row):
@@ -171,7 +178,7 @@ def test_empty_box_refused():
 
 @pytest.mark.parametrize("name", ["INV_1", "ELFF_NAND2"])
 def test_pins_reach_two_metal2_tracks(name):
-    layout = generate(library.get(name))
+    layout = drawn(name)
     tracks = [TEMPLATE.m2_track_x(k) for k in range(layout.width // TEMPLATE.site)]
     for port in library.get(name).signal_ports:
         (_, box), = layout.pins[port]
@@ -181,7 +188,7 @@ def test_pins_reach_two_metal2_tracks(name):
 
 
 def test_dense_cell_uses_metal2():
-    layout = generate(library.ELFF_NAND2)
+    layout = drawn("ELFF_NAND2")
     assert layout.drawing.on(L.METAL2) and layout.drawing.on(L.VIA1)
 
 
@@ -201,7 +208,7 @@ def lef_rects(text):
 @pytest.mark.parametrize("name", ["INV_1", "TAP", "DDFF_ELM_NAND2"])
 def test_lef_covers_every_metal_shape(name):
     topology = library.get(name)
-    layout = generate(topology)
+    layout = drawn(name)
     rects = lef_rects(lef.macro(topology, layout))
     for shape in layout.drawing.on(L.METAL1) + layout.drawing.on(L.METAL2):
         assert any(r.x0 <= shape.box.x0 and r.y0 <= shape.box.y0 and r.x1 >= shape.box.x1 and r.y1 >= shape.box.y1
