@@ -35,6 +35,8 @@ SIZES = {
     "write_p":       Size(700),
     "qb_inverter_n": Size(500),
     "qb_inverter_p": Size(800),
+    "select_n":      Size(300),
+    "select_p":      Size(300),
     "driver_n":      Size(740),
     "driver_p":      Size(1120),
 }
@@ -136,3 +138,18 @@ def elff_nand2(sizes=SIZES):
 def ddff_elm_nand2(sizes=SIZES):
     return elff("DDFF_ELM_NAND2", ["A", "B"], nand2_network(sizes), "QN",
                 Register("A&B", "CLK", None), reset=False, sizes=sizes)
+
+
+def mux2_network(sizes=SIZES):
+    """D0 under the inverted select, D1 under S, and the local select inverter."""
+    return [nmos("MND0", "X1", "D0", "N0", sizes["network"]),
+            nmos("MNS0", "N0", "SB", "FOOT", sizes["network"]),
+            nmos("MND1", "X1", "D1", "N1", sizes["network"]),
+            nmos("MNS1", "N1", "S", "FOOT", sizes["network"]),
+            nmos("MNSI", "SB", "S", "VSS", sizes["select_n"]),
+            pmos("MPSI", "SB", "S", "VDD", sizes["select_p"])]
+
+
+def elff_mux2(sizes=SIZES):
+    return elff("ELFF_MUX2", ["D0", "D1", "S"], mux2_network(sizes), "Q",
+                Register("(S&D1)|(!S&D0)", "CLK", "!RN"), reset=True, sizes=sizes)

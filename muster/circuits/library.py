@@ -2,7 +2,7 @@
 # library.py  Cell definitions of the muster library
 # ==============================================================================
 
-from muster.circuits.elff import ddff_elm_nand2, elff_nand2
+from muster.circuits.elff import ddff_elm_nand2, elff_mux2, elff_nand2
 from muster.circuits.topology import NMOS, PMOS, SUPPLIES, Device, Port, Tie, Topology
 
 # ------------------------------------------------------------------------------
@@ -29,8 +29,9 @@ TAP = Topology(
 
 ELFF_NAND2     = elff_nand2()
 DDFF_ELM_NAND2 = ddff_elm_nand2()
+ELFF_MUX2      = elff_mux2()
 
-CELLS = {cell.name: cell for cell in (INV_1, TAP, ELFF_NAND2, DDFF_ELM_NAND2)}
+CELLS = {cell.name: cell for cell in (INV_1, TAP, ELFF_NAND2, DDFF_ELM_NAND2, ELFF_MUX2)}
 
 
 def get(name):
