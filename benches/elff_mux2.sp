@@ -1,0 +1,220 @@
+* elff_mux2.sp  ELFF_MUX2 window, retention, glitch and reset
+* ==============================================================================
+
+* CLK runs at the pin's max_transition (0.35 ns, 20% to 80%) with a period of
+* 4 ns, and every data change falls in the CLK-low phase.
+.param slew = 0.35n
+.param ramp = {slew / 0.6}
+.param half = {vdd / 2}
+
+* ------------------------------------------------------------------------------
+* Stimulus
+* ------------------------------------------------------------------------------
+
+vvdd  vdd  0  {vdd}
+
+* CLK rises at 1 + 4k ns for k = 0 to 7
+vclk  clk  0  pulse(0 {vdd} 1n {ramp} {ramp} {2n - ramp} 4n 8)
+
+* A is 1 for cycles 0 to 2 and 7, and 0 for cycles 3 to 6
+va    a    0  pwl(0 {vdd} 11.5n {vdd} 11.56n 0 27.5n 0 27.56n {vdd})
+vrn   rn   0  {vdd}
+
+* ------------------------------------------------------------------------------
+* Window
+* ------------------------------------------------------------------------------
+
+* Both data inputs are 1, so the unselected branch adds its inner node to the
+* X1 discharge. xwin0 evaluates through MNS0, whose gate SB comes from the
+* local select inverter, and xwin1 through MNS1.
+xwin0  vdd  vdd  0    clk  rn  qwin0  vdd  0  ELFF_MUX2
+xwin1  vdd  vdd  vdd  clk  rn  qwin1  vdd  0  ELFF_MUX2
+cwin0  qwin0  0  5f
+cwin1  qwin1  0  5f
+
+* ------------------------------------------------------------------------------
+* Capture, glitch and chain
+* ------------------------------------------------------------------------------
+
+* one cell on D0, and one on D1 with D0 held at the inverse
+vab   ab   0  pwl(0 0 11.5n 0 11.56n {vdd} 27.5n {vdd} 27.56n 0)
+xdut   a    0    0    clk  rn  q    vdd  0  ELFF_MUX2
+xdut1  ab   a    vdd  clk  rn  qd1  vdd  0  ELFF_MUX2
+cdut   q    0  5f
+cdut1  qd1  0  5f
+
+* two-cell chain, Q of the first driving D0 of the second
+xfirst   a   0  0  clk  rn  q1  vdd  0  ELFF_MUX2
+xsecond  q1  0  0  clk  rn  q2  vdd  0  ELFF_MUX2
+csecond  q2  0  5f
+
+* ------------------------------------------------------------------------------
+* Reset inside the window
+* ------------------------------------------------------------------------------
+
+* RN falls 50, 150 and 300 ps after the CLK rise of cycle 1 and stays low
+* while CLK runs. Cells r1 to r3 hold a 1 on D0 beforehand, cells r4 to r6
+* hold a 0 and capture a 1 on D1 (D1 is low for cycle 0).
+vrn1  rn1  0  pwl(0 {vdd} {5.05n + ramp / 2} {vdd} {5.10n + ramp / 2} 0)
+vrn2  rn2  0  pwl(0 {vdd} {5.15n + ramp / 2} {vdd} {5.20n + ramp / 2} 0)
+vrn3  rn3  0  pwl(0 {vdd} {5.30n + ramp / 2} {vdd} {5.35n + ramp / 2} 0)
+vb0   b0   0  pwl(0 0 3.5n 0 3.56n {vdd})
+
+xr1  vdd  0   0    clk  rn1  qr1  vdd  0  ELFF_MUX2
+xr2  vdd  0   0    clk  rn2  qr2  vdd  0  ELFF_MUX2
+xr3  vdd  0   0    clk  rn3  qr3  vdd  0  ELFF_MUX2
+xr4  0    b0  vdd  clk  rn1  qr4  vdd  0  ELFF_MUX2
+xr5  0    b0  vdd  clk  rn2  qr5  vdd  0  ELFF_MUX2
+xr6  0    b0  vdd  clk  rn3  qr6  vdd  0  ELFF_MUX2
+cr1  qr1  0  5f
+cr2  qr2  0  5f
+cr3  qr3  0  5f
+cr4  qr4  0  5f
+cr5  qr5  0  5f
+cr6  qr6  0  5f
+
+* ------------------------------------------------------------------------------
+* X2 retention
+* ------------------------------------------------------------------------------
+
+* xbalance rests with CLK low, so its X2 settles where the off PM1 and the
+* NM3-NM5-NM6 stack leak equally. xtrip has X2 forced by vtrip, and the sweep
+* finds the level at which PM2 overcomes the QB keeper.
+xbalance  0  0  0  0  vdd  qbal   vdd  0  ELFF_MUX2
+xtrip     0  0  0  0  vdd  qtrip  vdd  0  ELFF_MUX2
+vtrip     xtrip.x2  0  {vdd}
+.nodeset  v(xtrip.qb)=0  v(xtrip.qk)={vdd}
+
+* xhold captures a 1 at 1 ns and then sees CLK low up to the search bound
+vclkh  clkh  0  pwl(0 0 1n 0 {1n + ramp} {vdd} 3n {vdd} {3n + ramp} 0)
+xhold  vdd  0  0  clkh  vdd  qhold  vdd  0  ELFF_MUX2
+
+.option method=gear
+
+.control
+set noaskquit
+
+* ngspice has no two-argument max and min
+define larger(x, y) (x + y + abs(x - y)) / 2
+define smaller(x, y) (x + y - abs(x - y)) / 2
+
+* supply and thresholds
+op
+let supply  = v(vdd)
+let halfway = supply / 2
+set supply  = $&supply
+set halfway = $&halfway
+
+* PM2 trip and leakage balance
+dc vtrip 1.3 0 -0.5m
+meas dc trip_level when v(xtrip.qb)=$halfway rise=1
+meas dc balance_level find v(xbalance.x2) at=1.0
+set trip_level = $&trip_level
+set balance_level = $&balance_level
+
+* ------------------------------------------------------------------------------
+* Window, glitch, chain and reset transient
+* ------------------------------------------------------------------------------
+
+tran 2p 34n 0 10p
+
+* window of cycle 1, the smaller of the two select paths
+meas tran t_clk    when v(clk)=$halfway rise=2
+meas tran t_clkb0  when v(xwin0.clkb)=$halfway fall=2
+meas tran t_x1b0   when v(xwin0.x1b)=$halfway rise=1 from=4.9n
+meas tran t_clkb1  when v(xwin1.clkb)=$halfway fall=2
+meas tran t_x1b1   when v(xwin1.x1b)=$halfway rise=1 from=4.9n
+let window_d0 = (t_clkb0 - t_clk) / (t_x1b0 - t_clk)
+let window_d1 = (t_clkb1 - t_clk) / (t_x1b1 - t_clk)
+let window_margin = smaller(window_d0, window_d1)
+
+* CLK to Q, falling at cycle 3 and rising at cycle 7
+meas tran t_clk3  when v(clk)=$halfway rise=4
+meas tran t_clk7  when v(clk)=$halfway rise=8
+meas tran t_fall  when v(q)=$halfway fall=1 from=13n
+meas tran t_rise  when v(q)=$halfway rise=1 from=29n
+let clk_q_fall_ps = (t_fall - t_clk3) * 1e12
+let clk_q_rise_ps = (t_rise - t_clk7) * 1e12
+
+* capture through D1 as a function check
+meas tran t_d1fall when v(qd1)=$halfway fall=1 from=13n
+meas tran t_d1rise when v(qd1)=$halfway rise=1 from=29n
+let clk_q_d1_fall_ps = (t_d1fall - t_clk3) * 1e12
+let clk_q_d1_rise_ps = (t_d1rise - t_clk7) * 1e12
+
+* a stored 1 captured again, one cell on each input and the chain
+meas tran lo_one   min v(q)   from=5n  to=13n
+meas tran lo_d1    min v(qd1) from=5n  to=13n
+meas tran lo_first min v(q1)  from=5n  to=13n
+meas tran lo_sec   min v(q2)  from=9n  to=17n
+let glitch = ($supply - lo_one) / $supply
+let glitch = larger(glitch, ($supply - lo_d1) / $supply)
+let glitch = larger(glitch, ($supply - lo_first) / $supply)
+let q_glitch_frac = larger(glitch, ($supply - lo_sec) / $supply)
+
+* chain hold, the first cell's Q against the second cell's capture
+meas tran t_x1b3   when v(xsecond.x1b)=$halfway rise=1 from=12.9n
+meas tran t_q1fall when v(q1)=$halfway fall=1 from=13n
+meas tran t_clkb7  when v(xsecond.clkb)=$halfway fall=8
+meas tran t_q1rise when v(q1)=$halfway rise=1 from=29n
+let chain_hold_margin_ps = smaller(t_q1fall - t_x1b3, t_q1rise - t_clkb7) * 1e12
+
+* Reset, from the next CLK rise to the end. Where RN falls after X1 has
+* discharged, the 1 is captured first and Q stays high until the reset
+* reaches QB, so the level is read a cycle on.
+meas tran qr1max max v(qr1) from=9n to=34n
+meas tran qr2max max v(qr2) from=9n to=34n
+meas tran qr3max max v(qr3) from=9n to=34n
+meas tran qr4max max v(qr4) from=9n to=34n
+meas tran qr5max max v(qr5) from=9n to=34n
+meas tran qr6max max v(qr6) from=9n to=34n
+let reset = larger(qr1max, qr2max)
+let reset = larger(reset, qr3max)
+let reset = larger(reset, qr4max)
+let reset = larger(reset, qr5max)
+let reset_q_frac = larger(reset, qr6max) / $supply
+
+print window_d0 window_d1
+print window_margin
+print clk_q_fall_ps clk_q_rise_ps
+print clk_q_d1_fall_ps clk_q_d1_rise_ps
+print chain_hold_margin_ps
+print q_glitch_frac
+print reset_q_frac
+
+* ------------------------------------------------------------------------------
+* X2 retention search
+* ------------------------------------------------------------------------------
+
+* The search runs to 1 ms of CLK low, a bound of 0.5 kHz. Where the balance
+* lies above the trip no CLK-low time fails, so the bound is printed and said
+* to be one.
+let bound_khz = 1 / (2 * 1e-3) / 1e3
+if $balance_level > $trip_level
+  echo X2 holds indefinitely, its leakage balance lies above the PM2 trip
+  echo min_clock_khz below is the search bound and not a measured rate
+  let min_clock_khz = bound_khz
+else
+  tran 1n 1m
+  meas tran x2_lowest min v(xhold.x2) from=4n to=1m
+  if x2_lowest > $trip_level
+    echo X2 stays above the PM2 trip up to the search bound
+    echo min_clock_khz below is the search bound and not a measured rate
+    let min_clock_khz = bound_khz
+  else
+    meas tran t_low  when v(clkh)=$halfway fall=1
+    meas tran t_lost when v(xhold.x2)=$trip_level fall=1
+    let min_clock_khz = 1 / (2 * (t_lost - t_low)) / 1e3
+  end
+end
+
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
+
+echo balance_level = $balance_level
+echo trip_level = $trip_level
+print min_clock_khz
+.endc
+
+.end

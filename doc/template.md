@@ -16,21 +16,23 @@ VDD rails, which are centred on the cell edges, and signal wires use tracks 1
 to 7. Metal2 tracks lie at x = 0.24 + 0.48 k um, on the site centres. The
 rail is 0.30 um wide, the widest Metal1 that keeps the ordinary spacing of
 M1.b (a wider shape needs the 0.22 um of M1.e). A 0.16 um wire on track 1
-then lies 0.19 um from the rail, inside M1.b. Input pins are Metal1 strips
-0.21 um wide on a Metal2 track from track 2 to track 6, which is the width of
-the flow's Via1 landing (V1.a and V1.c).
+then lies 0.19 um from the rail, inside M1.b. Every signal pin is a Metal1
+strip 0.21 um high on one of tracks 2 to 6, reaching over two neighbouring
+Metal2 tracks, so the flow has two access points and 0.21 um is the width of
+its Via1 landing (V1.a and V1.c).
 
 ## 3. Device Rows
 
-NMOS fingers lie between the VSS rail and the gate contact row on track 3,
-and PMOS fingers between the gate contact row on track 4 and the VDD rail.
-The NMOS Activ edge nearest the rail keeps the GatPoly end cap of a mirrored
-neighbour row clear (Gat.c and Gat.b). The PMOS Activ stops 0.30 um below the
-cell top, so that the pSD of a lone cell encloses every PFET gate (pSD.i). A
-finger is therefore at most 0.77 um wide in the NMOS row and 1.16 um in the
-PMOS row. The NWell and pSD edges lie at
-the middle of the band that NW.c, NW.d, pSD.i and pSD.j allow, and the NWell
-runs to the top edge of the cell.
+NMOS fingers start at the Activ edge nearest the VSS rail, and PMOS fingers
+end at the Activ edge nearest the VDD rail. The NMOS edge keeps the GatPoly
+end cap of a mirrored neighbour row clear (Gat.c and Gat.b). The PMOS Activ
+stops 0.30 um below the cell top, so that the pSD of a lone cell encloses
+every PFET gate (pSD.i). A finger is at most 0.77 um wide in the NMOS row and
+1.16 um in the PMOS row, where its gate contact can still take track 3 or
+track 4. Diffusion contacts sit on track 1 in the NMOS row and 0.15 um inside
+the PMOS Activ top, so that any finger of 0.30 um or more holds one. The NWell
+and pSD edges lie at the middle of the band that NW.c, NW.d, pSD.i and pSD.j
+allow, and the NWell runs to the top edge of the cell.
 
 ## 4. Gate Pitch
 
@@ -43,7 +45,9 @@ the site grid, because the contacted pitch exceeds the site.
 ## 5. Taps
 
 Row cells carry no ties. TAP is two sites wide and carries an ntap1 under VDD
-and a ptap1 under VSS, each with two contacts. The ptap1 pSD lies 0.155 um
+and a ptap1 under VSS, each with two contacts. A pSD band 0.31 um high runs
+along the VDD edge of TAP, so the pSD of a row stays whole where a TAP meets
+cells across the rail, and the ntap1 ends 0.18 um below that band (pSD.d). The ptap1 pSD lies 0.155 um
 inside every cell edge, so two abutted or mirrored TAP cells keep pSD.b. LU.a
 and LU.b allow 20 um from any device to a tie. TAP cells may therefore lie
 38.4 um apart in a row (80 sites), measured between their centres. The flow's
