@@ -305,8 +305,9 @@ def negotiate(grid, nets, owned, costs=None):
         waiting = [net for net in order if net.name in names]
         turn = round_ % len(waiting)
         waiting = waiting[turn:] + waiting[:turn]
-    worst = max(found, key=lambda node: len(found[node]))
-    raise RouterError(sorted(found[worst])[0], [worst[1]], f"still shared after {ITERATIONS} rounds")
+    worst = max(found, key=lambda node: (len(found[node]), node))
+    raise RouterError(sorted(found[worst])[0], sorted({node[1] for node in found}),
+                      f"still shared after {ITERATIONS} rounds")
 
 
 def spread(nets, current, grid):
