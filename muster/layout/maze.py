@@ -95,15 +95,6 @@ class Grid:
                 found.append(((1, x, k), "via"))
         return found
 
-    def line(self, layer):
-        return self.x1 if layer == 1 else self.x2
-
-    def reach(self, layer, half):
-        """Nodes of a track that a shape of this half width keeps other nets from."""
-        space = self.spacing
-        least = space.wire1 if layer == 1 else space.wire2
-        return half + least + (space.metal1 if layer == 1 else space.metal2)
-
 
 def halves(net, grid):
     """Half width along its track of each node a net holds, gate pads apart."""

@@ -1,4 +1,4 @@
-# ELFF_NAND2 and DDFF_ELM_NAND2
+# ELFF_NAND2, DDFF_ELM_NAND2 and ELFF_MUX2
 
 ## 1. Circuit
 
@@ -211,3 +211,118 @@ corner, with CLK at 0.35 ns.
 The wiring of the drawn cell slows CLK to QN by about 30% against the
 schematic, and the window ratio at the typical corner is 1.60, close to its
 limit of 1.5.
+
+## 7. ELFF_MUX2
+
+### 7.1 Circuit
+
+ELFF_MUX2 captures S ? D1 : D0 at the rising edge of CLK and drives Q with
+the stored value. RN is an active-low asynchronous reset that forces Q low.
+The cell is the ELFF of Section 1 with a two-way multiplexer as its logic
+network, and its output driver follows QB instead of QK.
+
+The ports are listed in the table below.
+
+| Port | Direction | Function |
+|---|---|---|
+| D0, D1 | input | data, D0 captured while S is 0 and D1 while S is 1 |
+| S | input | select |
+| CLK | input | rising-edge clock |
+| RN | input | asynchronous reset, active low |
+| Q | output | stored value |
+| VDD, VSS | supply | 1.2 V and ground |
+
+The network has two branches in parallel between X1 and FOOT. MND0 (gate D0)
+sits above MNS0 (gate SB), and MND1 (gate D1) above MNS1 (gate S). SB is made
+inside the cell by the select inverter MNSI and MPSI, so the cell needs no
+inverted select from outside. The devices of the network are given in the
+table below. All other devices and their sizes are those of ELFF_NAND2 in
+Section 1, which gives the cell 39 devices.
+
+| Part | Devices | Size key | W / L (um) |
+|---|---|---|---|
+| D0 branch | MND0 gate D0, MNS0 gate SB | network | 0.77 / 0.13 |
+| D1 branch | MND1 gate D1, MNS1 gate S | network | 0.77 / 0.13 |
+| select inverter, nMOS | MNSI | select_n | 0.30 / 0.13 |
+| select inverter, pMOS | MPSI | select_p | 0.30 / 0.13 |
+
+The netlist written by the cell builder gives two nodes the name D1 (the D1
+pin and the inner node of the clock-delay NAND) and two devices the name
+MND0 (the D0 network device and the nMOS of the first clock-delay
+inverter). ngspice rejects that netlist because of the repeated device name,
+and the shared node would tie the D1 pin into the clock delay. The figures
+of this section were therefore taken on the built netlist with the NAND's
+inner node renamed DI and the inverter's nMOS renamed MNC0. The builder
+must separate these names before the layout is drawn.
+
+### 7.2 Select Inverter
+
+With S held, the select inverter only sets the level of SB, so it does not
+enter the window, the glitch, the reset or the retention of X2. It sets how
+much earlier than D0 the select must settle. A fall of S enables the D0
+branch through a rise of SB, and a rise of S must pull SB low before X1 has
+been committed, or the D0 branch discharges X1 together with the D1 branch.
+
+Both devices are at the minimum of 0.30 / 0.13 um. The setup and hold times
+with these sizes are given in the table below. Each comes from ngspice
+capture runs of one schematic cell with a 0.35 ns CLK edge, a 0.1 ns data
+edge and 5 fF on Q, in which the data edge was bisected to within 3 ps. A
+negative setup time means that the input may still change after the CLK
+rise.
+
+| Figure | typ_1p20V_25C | slow_1p08V_125C |
+|---|---|---|
+| S to SB, falling (ps) | 48 | 68 |
+| S to SB, rising (ps) | 58 | 79 |
+| setup of D0, rising (ps) | -273 | -398 |
+| setup of S, falling (ps) | -211 | -314 |
+| setup of S, rising (ps) | -179 | -252 |
+| hold of D0, rising (ps) | 275 | 411 |
+| hold of S, falling (ps) | 214 | 315 |
+
+Every select edge may still come after the CLK rise. A wider MPSI of 0.60 um
+moved the falling-S setup by 21 ps (typ_1p20V_25C) and 25 ps
+(slow_1p08V_125C), and a wider MNSI of 0.50 um moved the rising-S setup by
+5 ps at slow_1p08V_125C. Neither gain pays for the larger S pin load and area.
+
+### 7.3 Results on the Schematic
+
+The figures in the table below were printed by the signoff bench elff_mux2
+(CLK at 0.35 ns) run in ngspice on the schematic at each corner. The window
+ratio is the smaller of the two select paths, each with D0 and D1 at 1, so
+that the unselected branch adds its inner node to the discharge of X1.
+CLK-to-Q is measured with a 0.35 ns CLK edge.
+
+| Figure | typ_1p20V_25C | slow_1p08V_125C | Limit |
+|---|---|---|---|
+| window ratio, D0 path through SB | 1.49 | 1.57 | |
+| window ratio, D1 path | 1.50 | 1.58 | |
+| window ratio (window_margin) | 1.49 | 1.57 | at least 1.5 |
+| CLK to Q, falling (ps) | 620 | 950 | |
+| CLK to Q, rising (ps) | 374 | 562 | |
+| chain hold margin (chain_hold_margin_ps) | -27 | -41 | at least 10 ps |
+| Q excursion on a repeated 1 (q_glitch_frac) | 0.012 | 0.010 | at most 0.10 |
+| Q after reset inside the window (reset_q_frac) | 0.00001 | 0.00002 | at most 0.10 |
+| X2 leakage balance (V) | 1.184 | 1.062 | |
+| MPM2 trip level of X2 (V) | 0.320 | 0.286 | |
+| lowest clock rate (min_clock_khz) | bound 0.5 | bound 0.5 | at most 1000 kHz |
+
+The window ratio misses its limit at typ_1p20V_25C. The two drains on X1 and
+the inner node of the unselected branch slow the discharge of X1 against
+ELFF_NAND2, whose ratio is 1.64 at the same corner.
+
+The chain hold margin misses its limit at both corners. It is the smaller of
+two separations in a two-cell chain, Q of the first cell driving D0 of the
+second. The first is from the X1B rise of the second cell to the Q fall of
+the first, and the second is from the CLKB fall of the second cell to the Q
+rise of the first. The second separation is the negative one. Q rises only
+two stages after X1B, through MNM4 and the output driver, so it reaches the
+second cell before that cell's window has closed. ELFF_NAND2 has one more
+inverter on this path. In a run of the same bench with X1 of the second cell
+probed, X1 fell to 0.87 V (typ_1p20V_25C) and 0.81 V (slow_1p08V_125C) and
+recovered, and the second cell kept its 0.
+
+The X2 stage and the QB keeper are those of ELFF_NAND2, and the balance and
+trip levels agree with Section 4 to the last digit shown. The balance lies
+above the trip at both corners, so the bench prints its search bound of
+0.5 kHz as a bound.
