@@ -267,3 +267,12 @@ def test_layout_does_not_depend_on_hash_order(tmp_path):
                        check=True, env=env, cwd=ROOT, capture_output=True)
         texts.append((out / "lef" / "DDFF_ELM_NAND2.lef").read_text())
     assert texts[0] == texts[1]
+
+
+@pytest.mark.parametrize("name", sorted(library.CELLS))
+def test_device_names_are_unique_and_inputs_drive_only_gates(name):
+    topology = library.get(name)
+    names = [device.name for device in topology.devices]
+    assert len(names) == len(set(names))
+    diffusions = {net for device in topology.devices for net in (device.drain, device.source)}
+    assert not diffusions & set(topology.inputs)

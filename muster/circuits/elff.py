@@ -84,13 +84,13 @@ def elff(name, inputs, network, output, register, reset=True, sizes=SIZES):
     devices.append(nmos("MNM2", "S1", "CLKB", "VSS", s["stack"]))
 
     # clock delay to CLKB and CLKD
-    devices += inverter("D0", "CLKI", "CLK", s["delay_n"], s["delay_p"])
+    devices += inverter("C0", "CLKI", "CLK", s["delay_n"], s["delay_p"])
     if reset:
-        devices += nand("D1", "CLKN", "CLKI", "RN", s["delay_n"], s["delay_p"], "D1")
+        devices += nand("C1", "CLKN", "CLKI", "RN", s["delay_n"], s["delay_p"], "C1")
     else:
-        devices += inverter("D1", "CLKN", "CLKI", s["delay_n"], s["delay_p"])
-    devices += inverter("D2", "CLKB", "CLKN", s["delay_n"], s["delay_p"])
-    devices += inverter("D3", "CLKD", "CLKB", s["delay_n"], s["delay_p"])
+        devices += inverter("C1", "CLKN", "CLKI", s["delay_n"], s["delay_p"])
+    devices += inverter("C2", "CLKB", "CLKN", s["delay_n"], s["delay_p"])
+    devices += inverter("C3", "CLKD", "CLKB", s["delay_n"], s["delay_p"])
 
     # X1 keeper
     devices += inverter("K1", "X1B", "X1", s["x1_inverter_n"], s["x1_inverter_p"])

@@ -28,8 +28,8 @@ sizing table in the cell builder.
 | precharge of X1 | MPM0, gate CLK | precharge | 0.60 / 0.13 |
 | logic network | MNA, MNB in series | network | 0.77 / 0.13 |
 | evaluation stack | MNM1 gate CLK, MNM2 gate CLKB | stack | 0.77 / 0.13 |
-| clock delay, nMOS | MND0, MND1A, MND1B, MND2, MND3 | delay_n | 0.30 / 0.35 |
-| clock delay, pMOS | MPD0, MPD1A, MPD1B, MPD2, MPD3 | delay_p | 1.00 / 0.35 |
+| clock delay, nMOS | MNC0, MNC1A, MNC1B, MNC2, MNC3 | delay_n | 0.30 / 0.35 |
+| clock delay, pMOS | MPC0, MPC1A, MPC1B, MPC2, MPC3 | delay_p | 1.00 / 0.35 |
 | X1 inverter | MNK1, MPK1 | x1_inverter_n, x1_inverter_p | 0.30 / 0.13, 1.00 / 0.13 |
 | keepers, nMOS | MNK2A, MNK2B, MNK4A, MNK4B | keeper_n | 0.30 / 0.13 |
 | keepers, pMOS | MPK2A, MPK2B, MPK4A, MPK4B | keeper_p | 0.30 / 0.35 |
@@ -42,7 +42,7 @@ sizing table in the cell builder.
 
 The clock delay is an inverter from CLK, a NAND of that inverter's output
 with RN, and two more inverters, which give CLKB and CLKD. In DDFF_ELM_NAND2
-the NAND is an inverter and MND1B and MPD1B are absent. ELFF_NAND2 has 35
+the NAND is an inverter and MNC1B and MPC1B are absent. ELFF_NAND2 has 35
 devices and DDFF_ELM_NAND2 has 29.
 
 ## 2. Operation
@@ -246,14 +246,11 @@ Section 1, which gives the cell 39 devices.
 | select inverter, nMOS | MNSI | select_n | 0.30 / 0.13 |
 | select inverter, pMOS | MPSI | select_p | 0.30 / 0.13 |
 
-The netlist written by the cell builder gives two nodes the name D1 (the D1
-pin and the inner node of the clock-delay NAND) and two devices the name
-MND0 (the D0 network device and the nMOS of the first clock-delay
-inverter). ngspice rejects that netlist because of the repeated device name,
-and the shared node would tie the D1 pin into the clock delay. The figures
-of this section were therefore taken on the built netlist with the NAND's
-inner node renamed DI and the inverter's nMOS renamed MNC0. The builder
-must separate these names before the layout is drawn.
+The clock-delay devices are named MNC0 to MNC3 and MPC0 to MPC3, and the
+inner node of the clock-delay NAND is C1, so that no device or node of the
+network (MND0, D1) shares a name with them. The figures of this section were
+taken on a netlist with the same devices and nodes, written before that
+renaming and renamed to these names for the runs.
 
 ### 7.2 Select Inverter
 
