@@ -34,6 +34,11 @@ LOAD_MAX = 0.3
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 DELAY_AT = 0.5
 
+# constraints of sequential cells: data (or RN) slew by CLK slew (ns)
+CONSTRAINT_SLEWS = (0.0186, 0.35)
+PULSE_SLEW       = 0.0186
+CLOCK_MAX        = 0.35
+
 # pin capacitance and the datasheet are read at one stated point
 CAP_SLEW_INDEX = 1
 CAP_LOAD_INDEX = 1

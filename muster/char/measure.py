@@ -70,3 +70,65 @@ def tables(rows_by_slew, c, sense):
         for name in out:
             out[name].append(line[name])
     return out
+
+
+# ------------------------------------------------------------------------------
+# Sequential cells
+# ------------------------------------------------------------------------------
+
+def bisection(row, what):
+    """The shortest passing separation (ns) of one search, or an error."""
+    if row["broken"]:
+        raise ValueError(f"{what}: {int(row['broken'])} trials could not be judged")
+    if not row["passhigh"]:
+        raise ValueError(f"{what}: fails even at {row['high'] * 1e9:.4g} ns, the safe end of the search")
+    if row["passlow"]:
+        raise ValueError(f"{what}: works already at {row['low'] * 1e9:.4g} ns, the failing end of the search")
+    return row["high"] * 1e9
+
+
+def edge_energy(row, k, c, load_pf, rising):
+    """Energy (pJ) of one output edge: supply charge less leakage and, on a rise, the load's CV2."""
+    leak = -c.vdd * row[f"i{k}"]
+    energy = -c.vdd * row[f"q{k}"] - leak * row["span"]
+    if rising:
+        energy -= load_pf * 1e-12 * c.vdd * c.vdd
+    return energy * 1e12
+
+
+def clock_tables(rows_by_slew, c):
+    """CLK-to-output tables; the slower of the two output rises and of the two falls stands."""
+    out = {name: [] for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition",
+                                 "rise_power", "fall_power")}
+    for rows in rows_by_slew:
+        line = {name: [] for name in out}
+        for row, load in zip(rows, C.LOADS):
+            if abs(row["load"] - load * 1e-12) > 1e-18:
+                raise ValueError(f"point for load {row['load']} where {load} pF was asked")
+            fall = worst((1, 3), key=lambda k: row[f"d{k}"])
+            rise = worst((2, 4), key=lambda k: row[f"d{k}"])
+            line["cell_fall"].append(row[f"d{fall}"] * 1e9)
+            line["fall_transition"].append(row[f"s{fall}"] * 1e9)
+            line["fall_power"].append(edge_energy(row, fall, c, load, False))
+            line["cell_rise"].append(row[f"d{rise}"] * 1e9)
+            line["rise_transition"].append(row[f"s{rise}"] * 1e9)
+            line["rise_power"].append(edge_energy(row, rise, c, load, True))
+        for name in out:
+            out[name].append(line[name])
+    return out
+
+
+def clear_tables(rows_by_slew, c):
+    """Tables of the output rise that the clear pin forces."""
+    out = {name: [] for name in ("cell_rise", "rise_transition", "rise_power")}
+    for rows in rows_by_slew:
+        line = {name: [] for name in out}
+        for row, load in zip(rows, C.LOADS):
+            if abs(row["load"] - load * 1e-12) > 1e-18:
+                raise ValueError(f"point for load {row['load']} where {load} pF was asked")
+            line["cell_rise"].append(row["d1"] * 1e9)
+            line["rise_transition"].append(row["s1"] * 1e9)
+            line["rise_power"].append(edge_energy(row, 1, c, load, True))
+        for name in out:
+            out[name].append(line[name])
+    return out

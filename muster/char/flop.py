@@ -1,0 +1,363 @@
+# ==============================================================================
+# flop.py  ngspice decks of the sequential cells
+# ==============================================================================
+
+from dataclasses import dataclass, field
+
+from muster.char import corners as C
+from muster.char.deck import SETTLE, START, header, instance, supplies
+
+# each phase of CLK leaves the output time to settle
+PHASE_BASE  = 3e-9     # s
+PHASE_LOAD  = 1e4      # s per F of load
+LEAD        = 1e-9     # s before the first CLK edge
+DATA_SLEW   = 0.1      # ns, data edges away from the constraint
+
+# bisection
+STEPS       = 6
+FAR         = 2e-9     # s, separation of the reference trial
+GROWTH      = 1.1      # largest clock-to-output delay over the reference
+RAIL_SHARE  = 0.1      # settled output within this share of the swing
+STEP        = 5e-12    # s, largest time step
+
+
+def pwl(name, points, vdd):
+    """A source from (time, level) points; a time may be an expression in sep."""
+    parts = []
+    for time, level in points:
+        moment = f"{{{time}}}" if isinstance(time, str) else f"{time:.6e}"
+        parts.append(f"{moment} {vdd if level else 0}")
+    return f"v{name.lower()} {name.lower()} 0 pwl({' '.join(parts)})"
+
+
+def edge(time, ramp, before, after):
+    """Points of one straight edge whose 50% point is at time."""
+    if isinstance(time, str):
+        return [(f"{time} - {ramp / 2:.6e}", before), (f"{time} + {ramp / 2:.6e}", after)]
+    return [(time - ramp / 2, before), (time + ramp / 2, after)]
+
+
+def waveform(start_level, edges):
+    """pwl points from a start level and a list of (time, ramp, level) edges."""
+    points, level = [(0.0, start_level)], start_level
+    for time, ramp, after in edges:
+        if after == level:
+            continue
+        points += edge(time, ramp, level, after)
+        level = after
+    return points
+
+
+def slew_measure(name, output, direction, vdd, after):
+    low, high = vdd * C.SLEW_LOW, vdd * C.SLEW_HIGH
+    first, second = (low, high) if direction == "rise" else (high, low)
+    return (f"meas tran {name} trig v({output}) val={first:.4f} {direction}=1 td={after:.6e} "
+            f"targ v({output}) val={second:.4f} {direction}=1 td={after:.6e}")
+
+
+def delay_measure(name, at, output, direction, vdd):
+    return (f"meas tran {name} trig at={at:.6e} "
+            f"targ v({output}) val={vdd * C.DELAY_AT:.4f} {direction}=1 td={at:.6e}")
+
+
+# ------------------------------------------------------------------------------
+# Pin capacitance
+# ------------------------------------------------------------------------------
+
+def capacitance_deck(cell, ports, netlist, c, register, inputs):
+    """Each input rises and falls in turn at the stated slew, the others held."""
+    ramp = C.full_ramp(C.SLEWS[C.CAP_SLEW_INDEX]) * 1e-9
+    hold = PHASE_BASE
+    rest = {pin: 1 for pin in inputs}
+    rest[register.clocked_on] = 0
+    lines = header(f"{cell} pin capacitance, {c.name}", c, netlist)
+    lines.append(instance(ports).replace("DUT", cell))
+    lines += supplies(c)
+    output = [p for p in ports if p not in inputs and p not in ("VDD", "VSS")][0].lower()
+    lines.append(f"cload {output} 0 {C.LOADS[C.CAP_LOAD_INDEX] * 1e-12:.6e}")
+    windows = {}
+    for number, pin in enumerate(inputs):
+        begin = START + number * 2 * hold
+        first = 1 - rest[pin]
+        points = waveform(rest[pin], [(begin + ramp / 2, ramp, first), (begin + hold + ramp / 2, ramp, rest[pin])])
+        lines.append(pwl(pin, points, c.vdd))
+        windows[pin] = (begin - SETTLE, begin + hold - SETTLE, begin + 2 * hold - SETTLE, first)
+    stop = START + len(inputs) * 2 * hold
+    lines += [".control", f"tran {STEP:.4e} {stop:.6e}"]
+    fields = []
+    for pin, (t1, t2, t3, first) in windows.items():
+        p = pin.lower()
+        lines += [f"meas tran q1_{p} integ i(v{p}) from={t1:.6e} to={t2:.6e}",
+                  f"meas tran q2_{p} integ i(v{p}) from={t2:.6e} to={t3:.6e}"]
+        rise, fall = ("q1", "q2") if first else ("q2", "q1")
+        fields.append((pin, rise, fall))
+    echo = " ".join(f"{rise}_{pin.lower()}=$&{rise}_{pin.lower()} {fall}_{pin.lower()}=$&{fall}_{pin.lower()}"
+                    for pin, rise, fall in fields)
+    lines += [f"echo RESULT {echo}", ".endc", ".end"]
+    keys = [f"{name}_{pin.lower()}" for pin, rise, fall in fields for name in (rise, fall)]
+    order = {pin: (f"{rise}_{pin.lower()}", f"{fall}_{pin.lower()}") for pin, rise, fall in fields}
+    return "\n".join(lines) + "\n", keys, 1, order
+
+
+# ------------------------------------------------------------------------------
+# CLK and RN to the output over the loads at one slew
+# ------------------------------------------------------------------------------
+
+def clock_arc_deck(cell, ports, netlist, c, register, data, output, slew_ns, loads_pf):
+    """Five CLK rises capture 0, 1, 0 (first data pin low), 1, 0 (second pin low).
+
+    The output falls at the second and fourth rise and rises at the third and
+    fifth; the slower of the two rises stands for the arc.
+    """
+    vdd, y = c.vdd, output.lower()
+    clock = register.clocked_on
+    ramp = C.full_ramp(slew_ns) * 1e-9
+    data_ramp = C.full_ramp(DATA_SLEW) * 1e-9
+    lines = header(f"{cell} {clock} to {output} at {slew_ns} ns, {c.name}", c, netlist)
+    lines += [f".param cl={loads_pf[0] * 1e-12:.6e}", instance(ports).replace("DUT", cell)]
+    lines += supplies(c)
+    lines.append(f"cload {y} 0 {{cl}}")
+    for pin in ports:
+        if pin not in (*data, clock, "VDD", "VSS", output):
+            lines.append(f"v{pin.lower()} {pin.lower()} 0 {vdd}")
+
+    # a timeline for the largest load serves every load
+    phase = PHASE_BASE + 1.5 * ramp + PHASE_LOAD * loads_pf[-1] * 1e-12
+    rises = [START + LEAD + k * 2 * phase for k in range(5)]
+    clock_edges = []
+    for time in rises:
+        clock_edges += [(time, ramp, 1), (time + phase, ramp, 0)]
+    lines.append(pwl(clock, waveform(0, clock_edges), vdd))
+    first, second = data
+    levels = {first: [0, 1, 0, 1, 1], second: [1, 1, 1, 1, 0]}
+    for pin in data:
+        changes = [(rises[k] - phase, data_ramp, level) for k, level in enumerate(levels[pin]) if k]
+        lines.append(pwl(pin, waveform(levels[pin][0], changes), vdd))
+    stop = rises[-1] + 2 * phase
+
+    lines += [".control",
+              f"foreach load {' '.join(f'{l * 1e-12:.6e}' for l in loads_pf)}",
+              "  alterparam cl = $load",
+              "  reset",
+              f"  tran {STEP:.4e} {stop:.6e}"]
+    names = []
+    for k, direction in ((1, "fall"), (2, "rise"), (3, "fall"), (4, "rise")):
+        at = rises[k]
+        lines += ["  " + delay_measure(f"d{k}", at, y, direction, vdd),
+                  "  " + slew_measure(f"s{k}", y, direction, vdd, at),
+                  f"  meas tran q{k} integ i(vvdd) from={at - ramp / 2 - SETTLE:.6e} to={at + phase - ramp / 2 - SETTLE:.6e}",
+                  f"  meas tran i{k} find i(vvdd) at={at - ramp / 2 - SETTLE:.6e}"]
+        names += [f"d{k}", f"s{k}", f"q{k}", f"i{k}"]
+    lines += [f"  echo RESULT load=$load span={phase:.6e} " + " ".join(f"{n}=$&{n}" for n in names),
+              "end", ".endc", ".end"]
+    return "\n".join(lines) + "\n", ["load", "span", *names], len(loads_pf)
+
+
+def clear_arc_deck(cell, ports, netlist, c, register, data, output, slew_ns, loads_pf):
+    """A stored 1 cleared by RN falling with CLK low; the output rises."""
+    vdd, y = c.vdd, output.lower()
+    clock, clear = register.clocked_on, register.clear.lstrip("!")
+    ramp = C.full_ramp(slew_ns) * 1e-9
+    clock_ramp = C.full_ramp(DATA_SLEW) * 1e-9
+    lines = header(f"{cell} {clear} to {output} at {slew_ns} ns, {c.name}", c, netlist)
+    lines += [f".param cl={loads_pf[0] * 1e-12:.6e}", instance(ports).replace("DUT", cell)]
+    lines += supplies(c)
+    lines.append(f"cload {y} 0 {{cl}}")
+    for pin in data:
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 {vdd}")
+    phase = PHASE_BASE + 1.5 * ramp + PHASE_LOAD * loads_pf[-1] * 1e-12
+    capture = START + LEAD
+    falls = capture + 2 * phase
+    lines.append(pwl(clock, waveform(0, [(capture, clock_ramp, 1), (capture + phase, clock_ramp, 0)]), vdd))
+    lines.append(pwl(clear, waveform(1, [(falls, ramp, 0), (falls + 2 * phase, ramp, 1)]), vdd))
+    stop = falls + 2 * phase - ramp
+
+    lines += [".control",
+              f"foreach load {' '.join(f'{l * 1e-12:.6e}' for l in loads_pf)}",
+              "  alterparam cl = $load",
+              "  reset",
+              f"  tran {STEP:.4e} {stop:.6e}",
+              "  " + delay_measure("d1", falls, y, "rise", vdd),
+              "  " + slew_measure("s1", y, "rise", vdd, falls),
+              f"  meas tran q1 integ i(vvdd) from={falls - ramp / 2 - SETTLE:.6e} to={stop - SETTLE:.6e}",
+              f"  meas tran i1 find i(vvdd) at={falls - ramp / 2 - SETTLE:.6e}",
+              f"  meas tran i2 find i(vvdd) at={stop - SETTLE:.6e}",
+              f"  echo RESULT load=$load span={stop - falls + ramp / 2:.6e} d1=$&d1 s1=$&s1 q1=$&q1 i1=$&i1 i2=$&i2",
+              "end", ".endc", ".end"]
+    return "\n".join(lines) + "\n", ["load", "span", "d1", "s1", "q1", "i1", "i2"], len(loads_pf)
+
+
+# ------------------------------------------------------------------------------
+# Constraints by bisection
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Trial:
+    """One constraint: stimulus with separation sep, and what the output must do.
+
+    expect is "rise" or "fall" (the output must cross within the grown
+    reference delay of at) or "high" or "low" (the output must stay there).
+    """
+    kind:    str
+    sources: dict               # pin -> pwl points
+    at:      float              # s, 50% point of the judged input edge
+    stop:    float              # s
+    expect:  str
+    low:     float              # s, separation expected to fail
+    high:    float              # s, separation expected to pass
+    far:     float = FAR        # s, reference separation
+    step:    float = 5e-12      # s
+    fixed:   dict = field(default_factory=dict)
+
+
+def trial_deck(cell, ports, netlist, c, output, trial):
+    """A reference trial, both ends of the range and a fixed bisection."""
+    vdd, y = c.vdd, output.lower()
+    mid, rail = vdd * C.DELAY_AT, vdd * RAIL_SHARE
+    lines = header(f"{cell} {trial.kind}, {c.name}", c, netlist)
+    lines += [f".param sep={trial.far:.6e}", instance(ports).replace("DUT", cell)]
+    lines += supplies(c)
+    for pin, level in trial.fixed.items():
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 {vdd if level else 0}")
+    for pin, points in trial.sources.items():
+        lines.append(pwl(pin, points, vdd))
+    lines.append(f"cload {y} 0 {C.LOADS[C.CAP_LOAD_INDEX] * 1e-12:.6e}")
+
+    # the verdict of one trial at separation $&sep into vector pass
+    if trial.expect in ("rise", "fall"):
+        late = "gt" if trial.expect == "rise" else "lt"
+        settled = f"(vend gt {vdd - rail:.4f})" if trial.expect == "rise" else f"(vend lt {rail:.4f})"
+        judge = ["  let verdict = -1",
+                 f"  meas tran vcheck find v({y}) at=$&limit",
+                 f"  meas tran vend find v({y}) at={trial.stop - SETTLE:.6e}",
+                 f"  let verdict = (vcheck {late} {mid:.4f}) & {settled}"]
+    else:
+        extreme, compare = ("min", f"gt {vdd - rail:.4f}") if trial.expect == "high" else ("max", f"lt {rail:.4f}")
+        judge = ["  let verdict = -1",
+                 f"  meas tran vext {extreme} v({y}) from={trial.at - 0.5e-9:.6e} to={trial.stop - SETTLE:.6e}",
+                 f"  let verdict = vext {compare}"]
+
+    # Vectors made while a transient plot is current vanish with the next
+    # run, so the search state is kept in the const plot.
+    def run(value):
+        return [f"  let sep = {value}",
+                "  alterparam sep = $&sep",
+                "  reset",
+                f"  tran {trial.step:.4e} {trial.stop:.6e}",
+                *judge,
+                "  set outcome = $&verdict",
+                "  setplot const",
+                "  let pass = $outcome",
+                "  if pass lt 0",
+                "    let broken = broken + 1",
+                "  end"]
+
+    lines += [".control", "let broken = 0"]
+    if trial.expect in ("rise", "fall"):
+        lines += [f"alterparam sep = {trial.far:.6e}",
+                  "reset",
+                  f"tran {trial.step:.4e} {trial.stop:.6e}",
+                  delay_measure("delay", trial.at, y, trial.expect, vdd),
+                  "set found = $&delay",
+                  "setplot const",
+                  "let reference = $found",
+                  f"let limit = {trial.at:.6e} + {GROWTH} * reference"]
+    else:
+        lines.append("let reference = 0")
+    lines += run(f"{trial.high:.6e}") + ["  let passhigh = pass"]
+    lines += run(f"{trial.low:.6e}") + ["  let passlow = pass"]
+    lines += [f"let low = {trial.low:.6e}",
+              f"let high = {trial.high:.6e}",
+              "let count = 0",
+              f"while count < {STEPS}"]
+    lines += run("(low + high) / 2")
+    lines += ["  if pass", "    let high = sep", "  else", "    let low = sep", "  end",
+              "  let count = count + 1",
+              "end",
+              "echo RESULT reference=$&reference broken=$&broken passhigh=$&passhigh passlow=$&passlow "
+              "low=$&low high=$&high",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n", ["reference", "broken", "passhigh", "passlow", "low", "high"], 1
+
+
+# ------------------------------------------------------------------------------
+# Trials of each constraint
+# ------------------------------------------------------------------------------
+
+# search ranges of the separation (s), as (fails, passes)
+RANGES = {
+    "setup":       (-0.6e-9,  0.2e-9),
+    "hold":        ( 0.0,     0.8e-9),
+    "recovery":    ( 0.1e-9,  0.9e-9),
+    "removal":     (-1.0e-9,  0.0),
+    "clock_high":  ( 0.1e-9,  1.3e-9),
+    "clock_low":   ( 0.1e-9,  1.3e-9),
+    "clear_low":   ( 0.1e-9,  1.3e-9),
+}
+
+
+def timeline(clock_ramp, data_ramp):
+    phase = PHASE_BASE + clock_ramp + data_ramp
+    first = START + LEAD + clock_ramp / 2
+    return phase, first, first + 2 * phase
+
+
+def data_trial(kind, register, data, pin, direction, data_slew, clock_slew, reset_pin):
+    """Setup or hold of one data pin for its rising or falling edge."""
+    clock = register.clocked_on
+    clock_ramp, data_ramp = C.full_ramp(clock_slew) * 1e-9, C.full_ramp(data_slew) * 1e-9
+    phase, first, second = timeline(clock_ramp, data_ramp)
+    clock_points = waveform(0, [(first, clock_ramp, 1), (first + phase, clock_ramp, 0), (second, clock_ramp, 1)])
+    final = 1 if direction == "rise" else 0
+    if kind == "setup":
+        captured = final
+        points = waveform(1 - final, [(f"{second:.6e} - sep", data_ramp, final)])
+    else:
+        captured = 1 - final
+        points = waveform(final, [(first + phase, data_ramp, captured), (f"{second:.6e} + sep", data_ramp, final)])
+    fixed = {other: 1 for other in data if other != pin}
+    if reset_pin:
+        fixed[reset_pin] = 1
+    low, high = RANGES[kind]
+    return Trial(f"{kind} {pin} {direction}", {clock: clock_points, pin: points}, second, second + phase,
+                 "fall" if captured else "rise", low, high, fixed=fixed)
+
+
+def clear_trial(kind, register, data, reset_pin, reset_slew, clock_slew):
+    """Recovery or removal of the clear pin against the CLK rise."""
+    clock = register.clocked_on
+    clock_ramp, reset_ramp = C.full_ramp(clock_slew) * 1e-9, C.full_ramp(reset_slew) * 1e-9
+    phase, first, second = timeline(clock_ramp, reset_ramp)
+    clock_points = waveform(0, [(first, clock_ramp, 1), (first + phase, clock_ramp, 0), (second, clock_ramp, 1)])
+    release = f"{second:.6e} - sep" if kind == "recovery" else f"{second:.6e} + sep"
+    points = waveform(0, [(release, reset_ramp, 1)])
+    low, high = RANGES[kind]
+    return Trial(f"{kind} {reset_pin}", {clock: clock_points, reset_pin: points}, second, second + phase,
+                 "fall" if kind == "recovery" else "high", low, high, fixed={pin: 1 for pin in data})
+
+
+def pulse_trial(kind, register, data, reset_pin, captured, clock_slew):
+    """Shortest CLK high or low pulse, or RN low pulse, that still works."""
+    clock, pin = register.clocked_on, data[0]
+    ramp = C.full_ramp(clock_slew) * 1e-9
+    data_ramp = C.full_ramp(DATA_SLEW) * 1e-9
+    phase, first, second = timeline(ramp, data_ramp)
+    fixed = {other: 1 for other in data if other != pin}
+    if reset_pin and kind != "clear_low":
+        fixed[reset_pin] = 1
+    low, high = RANGES[kind]
+    expect = "fall" if captured else "rise"
+    if kind == "clock_high":
+        clock_points = waveform(0, [(first, ramp, 1), (first + phase, ramp, 0), (second, ramp, 1),
+                                    (f"{second:.6e} + sep", ramp, 0)])
+        sources = {clock: clock_points, pin: waveform(1 - captured, [(first + phase, data_ramp, captured)])}
+    elif kind == "clock_low":
+        clock_points = waveform(0, [(first, ramp, 1), (f"{second:.6e} - sep", ramp, 0), (second, ramp, 1)])
+        sources = {clock: clock_points, pin: waveform(1 - captured, [(first + 1.5e-9, data_ramp, captured)])}
+    else:
+        fixed[pin] = 1
+        sources = {clock: waveform(0, [(first, ramp, 1), (first + phase, ramp, 0)]),
+                   reset_pin: waveform(1, [(second, ramp, 0), (f"{second:.6e} + sep", ramp, 1)])}
+        expect = "rise"
+    return Trial(f"{kind} {'1' if captured else '0'}", sources, second, second + phase, expect, low, high,
+                 far=phase / 2, fixed=fixed)
