@@ -39,9 +39,14 @@ CONSTRAINT_SLEWS = (0.0186, 0.35)
 PULSE_SLEW       = 0.0186
 CLOCK_MAX        = 0.35
 
+# CLK-to-output tables end at the CLK max_transition, because at the typical
+# corner a 2.5 ns CLK edge closes the window before X1 can fall.
+CLOCK_SLEWS      = (0.0186, 0.05, 0.1, 0.2, 0.35)
+
 # pin capacitance and the datasheet are read at one stated point
-CAP_SLEW_INDEX = 1
-CAP_LOAD_INDEX = 1
+CAP_SLEW_INDEX   = 1
+CAP_LOAD_INDEX   = 1
+CONSTRAINT_INDEX = 0
 
 
 def full_ramp(slew_ns):

@@ -10,7 +10,7 @@ import time
 from pathlib import Path
 
 from muster.char import corners as C
-from muster.char import deck, measure, pool
+from muster.char import deck, measure, pool, sequential
 from muster.char.pool import CharError, Job
 from muster.circuits import library, logic
 from muster.tech.template import TEMPLATE
@@ -46,6 +46,8 @@ def plan(cell, c, netlist, out):
     netlist = Path(netlist).resolve()
     folder = Path(out) / c.name / cell
     jobs, readers = [], []
+    if topology.role == "sequential":
+        return sequential.plan(cell, topology, c, ports, netlist, folder)
     if topology.role != "logic":
         return jobs, readers
 
@@ -92,6 +94,8 @@ def assemble(cell, c, netlist, readers, results):
     if topology.register is not None:
         record["register"] = {"next_state": topology.register.next_state,
                               "clocked_on": topology.register.clocked_on, "clear": topology.register.clear}
+    if topology.role == "sequential":
+        return sequential.assemble(record, topology, c, readers, results)
     if topology.role != "logic":
         return record
     position = 0
@@ -152,8 +156,13 @@ def characterise(cells, corner_names, extracted, out, count=None):
         path.write_text(json.dumps(record, indent=1))
         written.append(path)
     points = sum(job.count for job in jobs)
-    print(f"characterisation: {len(jobs)} jobs, {points} points, {time.time() - started:.1f} s "
-          f"on {count or pool.workers()} workers")
+    trials = {}
+    for path in written:
+        record = json.loads(path.read_text())
+        trials[record["corner"]] = trials.get(record["corner"], 0) + record.get("trials", 0)
+    per_corner = ", ".join(f"{name} {value}" for name, value in trials.items())
+    print(f"characterisation: {len(jobs)} jobs, {points} points, bisection trials {per_corner}, "
+          f"{time.time() - started:.1f} s on {count or pool.workers()} workers")
     return written
 
 

@@ -87,6 +87,15 @@ def bisection(row, what):
     return row["high"] * 1e9
 
 
+def worse_edge(tables):
+    """Entry by entry, the greater of the rising and falling data constraints."""
+    edges = list(tables.values())
+    if not edges:
+        raise ValueError("no data edge to choose from")
+    return [[worst(edge[i][j] for edge in edges) for j in range(len(edges[0][i]))]
+            for i in range(len(edges[0]))]
+
+
 def edge_energy(row, k, c, load_pf, rising):
     """Energy (pJ) of one output edge: supply charge less leakage and, on a rise, the load's CV2."""
     leak = -c.vdd * row[f"i{k}"]

@@ -11,8 +11,9 @@ from pathlib import Path
 from muster.char import corners as C
 from muster.char.measure import worst
 
-TEMPLATE_DELAY  = "delay_5x5"
-TEMPLATE_ENERGY = "energy_5x5"
+TEMPLATE_DELAY      = "delay_5x5"
+TEMPLATE_ENERGY     = "energy_5x5"
+TEMPLATE_CONSTRAINT = "constraint_2x2"
 TABLES = {
     "cell_rise":       TEMPLATE_DELAY,
     "rise_transition": TEMPLATE_DELAY,
@@ -45,10 +46,48 @@ def load(path):
     check_index(record["slews_ns"], C.SLEW_MAX, f"{path} input slew")
     check_index(record["loads_pf"], C.LOAD_MAX, f"{path} load")
     for arc in record["arcs"]:
-        for name in (*TABLES, *ENERGY):
-            check_table(arc.get(name), len(record["slews_ns"]), len(record["loads_pf"]),
+        if "slews_ns" in arc:
+            check_index(arc["slews_ns"], C.SLEW_MAX, f"{path} {arc.get('related_pin')} slew")
+        for name in arc_tables(arc):
+            check_table(arc.get(name), len(arc.get("slews_ns", record["slews_ns"])), len(record["loads_pf"]),
                         f"{path} {arc.get('related_pin')} {name}", positive=name in TABLES)
+    if record.get("register") is not None:
+        check_sequential(record, path)
     return record
+
+
+def arc_tables(arc):
+    """Tables an arc must carry; a preset or clear arc has one output edge."""
+    kind = arc.get("timing_type", "combinational")
+    if kind == "preset":
+        return ("cell_rise", "rise_transition", "rise_power")
+    if kind == "clear":
+        return ("cell_fall", "fall_transition", "fall_power")
+    return (*TABLES, *ENERGY)
+
+
+def check_sequential(record, path):
+    for key in ("constraint_slews_ns", "constraints", "pulse_widths"):
+        if key not in record:
+            raise LibertyError(f"{path} has no {key}")
+    size = len(record["constraint_slews_ns"])
+    check_index(record["constraint_slews_ns"], C.SLEW_MAX, f"{path} constraint slew")
+    register = record["register"]
+    data = [p["name"] for p in record["ports"] if p["direction"] == "input" and p["use"] == "signal"
+            and p["name"] not in (register["clocked_on"], (register["clear"] or "").lstrip("!"))]
+    kinds = {(entry["pin"], entry["timing_type"]) for entry in record["constraints"]}
+    for pin in data:
+        for kind in ("setup_rising", "hold_rising"):
+            if (pin, kind) not in kinds:
+                raise LibertyError(f"{path} has no {kind} of {pin}")
+    for entry in record["constraints"]:
+        check_table(entry.get("worst"), size, size, f"{path} {entry['pin']} {entry['timing_type']}", positive=False)
+    for kind in ("clock_high", "clock_low") + (("clear_low",) if register["clear"] else ()):
+        width = record["pulse_widths"].get(kind, {}).get("width_ns")
+        if not isinstance(width, (int, float)) or not 0 < width < 100:
+            raise LibertyError(f"{path} has no {kind} pulse width")
+    if not any(arc.get("timing_type") == "rising_edge" for arc in record["arcs"]):
+        raise LibertyError(f"{path} has no {register['clocked_on']} arc")
 
 
 def check_index(values, bound, what):
@@ -139,6 +178,12 @@ def header(name, first):
              f'    index_1 ("{numbers(slews)}");',
              f'    index_2 ("{numbers(loads)}");',
              "  }",
+             f"  lu_table_template ({TEMPLATE_CONSTRAINT}) {{",
+             "    variable_1 : constrained_pin_transition;",
+             "    variable_2 : related_pin_transition;",
+             f'    index_1 ("{numbers(C.CONSTRAINT_SLEWS)}");',
+             f'    index_2 ("{numbers(C.CONSTRAINT_SLEWS)}");',
+             "  }",
              f"  power_lut_template ({TEMPLATE_ENERGY}) {{",
              "    variable_1 : input_transition_time;",
              "    variable_2 : total_output_net_capacitance;",
@@ -185,18 +230,20 @@ def cell(record):
                   f"      direction : {port['direction']};",
                   "      related_power_pin : VDD;",
                   "      related_ground_pin : VSS;"]
-        if port["direction"] == "input" and register is not None:
-            if pin == register["clocked_on"]:
-                lines.append("      clock : true;")
-        elif port["direction"] == "input":
+        if port["direction"] == "input":
             cap = record["pins"].get(pin)
             if cap is None:
                 raise LibertyError(f"{name}: input {pin} has no capacitance")
             rise, fall = cap["rise_capacitance_pf"], cap["fall_capacitance_pf"]
+            clock = register is not None and pin == register["clocked_on"]
+            if clock:
+                lines.append("      clock : true;")
             lines += [f"      capacitance : {(rise + fall) / 2:.6g};",
                       f"      rise_capacitance : {rise:.6g};",
                       f"      fall_capacitance : {fall:.6g};",
-                      f"      max_transition : {C.SLEW_MAX};"]
+                      f"      max_transition : {C.CLOCK_MAX if clock else C.SLEW_MAX};"]
+            if register is not None:
+                lines += constraint_groups(record, pin)
         else:
             lines += [f'      function : "{record["function"][pin]}";',
                       f"      max_capacitance : {C.LOAD_MAX};"]
@@ -207,19 +254,53 @@ def cell(record):
                 lines += ["      timing () {",
                           f'        related_pin : "{arc["related_pin"]}";',
                           f"        timing_sense : {arc['sense']};",
-                          "        timing_type : combinational;"]
+                          f"        timing_type : {arc.get('timing_type', 'combinational')};"]
                 for table_name, template in TABLES.items():
-                    lines += table(table_name, template, arc[table_name], slews, loads, 8)
+                    if table_name in arc_tables(arc):
+                        lines += table(table_name, template, arc[table_name], arc.get("slews_ns", slews), loads, 8)
                 lines.append("      }")
             for arc in arcs:
                 lines += ["      internal_power () {",
                           f'        related_pin : "{arc["related_pin"]}";',
                           "        related_pg_pin : VDD;"]
                 for table_name in ENERGY:
-                    lines += table(table_name, TEMPLATE_ENERGY, arc[table_name], slews, loads, 8)
+                    if table_name in arc_tables(arc):
+                        lines += table(table_name, TEMPLATE_ENERGY, arc[table_name], arc.get("slews_ns", slews),
+                                       loads, 8)
                 lines.append("      }")
         lines.append("    }")
     lines.append("  }")
+    return lines
+
+
+def constraint_groups(record, pin):
+    """Setup, hold, recovery, removal and pulse width groups of one input."""
+    slews = record["constraint_slews_ns"]
+    register = record["register"]
+    lines = []
+    for entry in record["constraints"]:
+        if entry["pin"] != pin:
+            continue
+        lines += ["      timing () {",
+                  f'        related_pin : "{entry["related_pin"]}";',
+                  f"        timing_type : {entry['timing_type']};"]
+        edges = ("rise_constraint",) if entry["timing_type"].startswith(("recovery", "removal")) else \
+                ("rise_constraint", "fall_constraint")
+        for edge in edges:
+            lines += table(edge, TEMPLATE_CONSTRAINT, entry["worst"], slews, slews, 8)
+        lines.append("      }")
+    widths = record["pulse_widths"]
+    groups = []
+    if pin == register["clocked_on"]:
+        groups = [("rise_constraint", widths["clock_high"]["width_ns"]),
+                  ("fall_constraint", widths["clock_low"]["width_ns"])]
+    elif register["clear"] and pin == register["clear"].lstrip("!"):
+        groups = [("fall_constraint", widths["clear_low"]["width_ns"])]
+    if groups:
+        lines += ["      timing () {", f'        related_pin : "{pin}";', "        timing_type : min_pulse_width;"]
+        for edge, width in groups:
+            lines += [f"        {edge} (scalar) {{", f'          values ("{width:.6g}");', "        }"]
+        lines.append("      }")
     return lines
 
 

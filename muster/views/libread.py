@@ -10,6 +10,14 @@ class LibertyReadError(ValueError):
     """A Liberty file that lacks the cell or table asked for."""
 
 
+DELAYS = {
+    "combinational": ("cell_rise", "cell_fall", "rise_transition", "fall_transition"),
+    "rising_edge":   ("cell_rise", "cell_fall", "rise_transition", "fall_transition"),
+    "preset":        ("cell_rise", "rise_transition"),
+    "clear":         ("cell_fall", "fall_transition"),
+}
+
+
 def block(text, opener):
     """Text of the group that starts with opener, braces balanced."""
     start = text.find(opener)
@@ -51,11 +59,43 @@ def timing_tables(path, cell):
         for timing_match in re.finditer(r"timing \(\)", pin_body):
             timing = block(pin_body[timing_match.start():], "timing ()")
             related = re.search(r'related_pin : "(\w+)"', timing).group(1)
+            kind = re.search(r"timing_type : (\w+);", timing)
+            kind = kind.group(1) if kind else "combinational"
+            if kind not in DELAYS:
+                continue
             tables = {}
-            for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            for name in DELAYS[kind]:
                 group = block(timing, f"{name} (")
                 if group is None:
                     raise LibertyReadError(f"{cell} {related} to {pin_match.group(1)} has no {name}")
                 tables[name] = (index(group, 1), index(group, 2), values(group))
             found[(related, pin_match.group(1))] = tables
+    return found
+
+
+def constraints(path, cell):
+    """(pin, related pin, timing type) -> {rise_constraint, fall_constraint: tables or scalars}."""
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyReadError(f"{path} is missing")
+    body = block(path.read_text(), f"cell ({cell})")
+    if body is None:
+        raise LibertyReadError(f"{path} has no cell {cell}")
+    found = {}
+    for pin_match in re.finditer(r"pin \((\w+)\)", body):
+        pin_body = block(body[pin_match.start():], f"pin ({pin_match.group(1)})")
+        for timing_match in re.finditer(r"timing \(\)", pin_body):
+            timing = block(pin_body[timing_match.start():], "timing ()")
+            kind = re.search(r"timing_type : (\w+);", timing).group(1)
+            if kind in DELAYS:
+                continue
+            related = re.search(r'related_pin : "(\w+)"', timing).group(1)
+            tables = {}
+            for name in ("rise_constraint", "fall_constraint"):
+                group = block(timing, f"{name} (")
+                if group is not None:
+                    tables[name] = values(group)
+            if not tables:
+                raise LibertyReadError(f"{cell} {kind} of {pin_match.group(1)} has no table")
+            found[(pin_match.group(1), related, kind)] = tables
     return found

@@ -3,7 +3,7 @@
 # ==============================================================================
 
 from muster.char import corners as C
-from muster.views.libread import timing_tables
+from muster.views.libread import constraints, timing_tables
 
 TYPICAL = "typ_1p20V_25C"
 
@@ -20,6 +20,40 @@ def register(flop):
     else:
         lines += [f"    always @(posedge {flop.clocked_on})",
                   f"        IQ <= {flop.next_state};"]
+    return lines
+
+
+def register_specify(topology, liberty):
+    """Clocked paths and checks from the typical Liberty at the stated points."""
+    flop = topology.register
+    clock = flop.clocked_on
+    i, j = C.CAP_SLEW_INDEX, C.CAP_LOAD_INDEX
+    k = C.CONSTRAINT_INDEX
+    slew, load = C.CLOCK_SLEWS[i], C.LOADS[j]
+    checked = C.CONSTRAINT_SLEWS[k]
+    lines = [f"    // muster_{TYPICAL}: paths at input slew {slew} ns (CLK) or {C.SLEWS[i]} ns (RN) and load",
+             f"    // {load} pF, checks at {checked} ns on both pins, pulse widths at {C.PULSE_SLEW} ns",
+             "    specify"]
+    for (related, output), found in sorted(timing_tables(liberty, topology.name).items()):
+        if related == clock:
+            rise, fall = found["cell_rise"][2][i][j], found["cell_fall"][2][i][j]
+            lines.append(f"        ({related} => {output}) = ({rise:.4f}, {fall:.4f});")
+        else:
+            rise = found["cell_rise"][2][i][j]
+            lines.append(f"        ({related} => {output}) = ({rise:.4f}, {rise:.4f});")
+    for (pin, related, kind), tables in sorted(constraints(liberty, topology.name).items()):
+        if kind == "min_pulse_width":
+            for name, edge in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):
+                if name in tables:
+                    lines.append(f"        $width({edge} {pin}, {tables[name][0][0]:.4f});")
+            continue
+        value = tables["rise_constraint"][k][k]
+        task = {"setup_rising": f"$setup({pin}, posedge {related}",
+                "hold_rising": f"$hold(posedge {related}, {pin}",
+                "recovery_rising": f"$recovery(posedge {pin}, posedge {related}",
+                "removal_rising": f"$removal(posedge {pin}, posedge {related}"}[kind]
+        lines.append(f"        {task}, {value:.4f});")
+    lines.append("    endspecify")
     return lines
 
 
@@ -53,5 +87,9 @@ def write(topology, liberty=None):
             fall = found["cell_fall"][2][i][j]
             lines.append(f"        ({related} => {output}) = ({rise:.4f}, {fall:.4f});")
         lines.append("    endspecify")
+    if topology.register is not None:
+        if liberty is None:
+            raise ValueError(f"{topology.name}: the model needs the typical Liberty")
+        lines += [""] + register_specify(topology, liberty)
     lines += ["endmodule", ""]
     return "\n".join(lines)
