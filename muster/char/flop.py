@@ -154,7 +154,7 @@ def clock_arc_deck(cell, ports, netlist, c, register, data, output, slew_ns, loa
 
 
 def clear_arc_deck(cell, ports, netlist, c, register, data, output, slew_ns, loads_pf):
-    """A stored 1 cleared by RN falling with CLK low; the output rises."""
+    """A stored 1 cleared by RN falling with CLK high; the output rises."""
     vdd, y = c.vdd, output.lower()
     clock, clear = register.clocked_on, register.clear.lstrip("!")
     ramp = C.full_ramp(slew_ns) * 1e-9
@@ -168,7 +168,8 @@ def clear_arc_deck(cell, ports, netlist, c, register, data, output, slew_ns, loa
     phase = PHASE_BASE + 1.5 * ramp + PHASE_LOAD * loads_pf[-1] * 1e-12
     capture = START + LEAD
     falls = capture + 2 * phase
-    lines.append(pwl(clock, waveform(0, [(capture, clock_ramp, 1), (capture + phase, clock_ramp, 0)]), vdd))
+    # CLK stays high, the slower side state of the clear
+    lines.append(pwl(clock, waveform(0, [(capture, clock_ramp, 1)]), vdd))
     lines.append(pwl(clear, waveform(1, [(falls, ramp, 0), (falls + 2 * phase, ramp, 1)]), vdd))
     stop = falls + 2 * phase - ramp
 
@@ -356,7 +357,7 @@ def pulse_trial(kind, register, data, reset_pin, captured, clock_slew):
         sources = {clock: clock_points, pin: waveform(1 - captured, [(first + 1.5e-9, data_ramp, captured)])}
     else:
         fixed[pin] = 1
-        sources = {clock: waveform(0, [(first, ramp, 1), (first + phase, ramp, 0)]),
+        sources = {clock: waveform(0, [(first, ramp, 1)]),
                    reset_pin: waveform(1, [(second, ramp, 0), (f"{second:.6e} + sep", ramp, 1)])}
         expect = "rise"
     return Trial(f"{kind} {'1' if captured else '0'}", sources, second, second + phase, expect, low, high,

@@ -134,7 +134,7 @@ def assemble(record, topology, c, readers, results):
                                "timing_type": "preset",
                                **measure.clear_tables([clear_rows[k] for k in range(len(C.SLEWS))], c)})
 
-    # the worse of the rising and falling data stands for both
+    # each data edge keeps its table; the worse of the two serves the Verilog checks
     size = len(C.CONSTRAINT_SLEWS)
     record["constraint_slews_ns"] = list(C.CONSTRAINT_SLEWS)
     record["constraints"] = []

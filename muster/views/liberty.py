@@ -287,7 +287,10 @@ def constraint_groups(record, pin):
         edges = ("rise_constraint",) if entry["timing_type"].startswith(("recovery", "removal")) else \
                 ("rise_constraint", "fall_constraint")
         for edge in edges:
-            lines += table(edge, TEMPLATE_CONSTRAINT, entry["worst"], slews, slews, 8)
+            values = entry["edges"].get(edge.split("_")[0])
+            if values is None:
+                raise LibertyError(f"{record['cell']}: {entry['timing_type']} of {pin} has no {edge}")
+            lines += table(edge, TEMPLATE_CONSTRAINT, values, slews, slews, 8)
         lines.append("      }")
     widths = record["pulse_widths"]
     groups = []

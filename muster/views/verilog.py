@@ -47,7 +47,8 @@ def register_specify(topology, liberty):
                 if name in tables:
                     lines.append(f"        $width({edge} {pin}, {tables[name][0][0]:.4f});")
             continue
-        value = tables["rise_constraint"][k][k]
+        # the worse of the rising and falling data
+        value = max(table[k][k] for table in tables.values())
         task = {"setup_rising": f"$setup({pin}, posedge {related}",
                 "hold_rising": f"$hold(posedge {related}, {pin}",
                 "recovery_rising": f"$recovery(posedge {pin}, posedge {related}",
