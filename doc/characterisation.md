@@ -38,7 +38,61 @@ Leakage is read in every input state from the supply and the input drivers
 together, because gate leakage flows from the drivers. The cell's leakage
 figure is the greatest state.
 
-## 4. Runs
+## 4. Sequential Cells
+
+ELFF_NAND2 and DDFF_ELM_NAND2 are characterised from CLK (and from RN, where
+present) to QN. The CLK-to-output tables are 5 x 5 over CLK slew and load. The
+CLK slew index ends at the pin's max_transition of 0.35 ns, because at the
+typical corner a 2.5 ns CLK edge closes the window before X1 falls and nothing
+is captured. Each CLK table point captures 0, 1, 0, 1, 0 in turn, the 0 once
+through A and once through B, and the slower of each output edge stands. The
+RN-to-QN tables hold the output rise over RN slew and load, with CLK high,
+which is the slower state.
+
+Setup, hold, recovery and removal are found on a 2 by 2 grid of data (or RN)
+slew and CLK slew, both 0.0186 and 0.35 ns. A constraint is the shortest
+separation, between the 50% points, at which QN is right and its
+clock-to-output delay is at most 1.1 times that of the same edge with the data
+2 ns away. Removal is the shortest release after the CLK rise that leaves QN
+within 10% of VDD throughout. Each search is one ngspice process: a reference
+run, a run at each end of the range, and a fixed bisection of six steps. The
+range ends must fail and pass, so a boundary outside the range, or a run that
+cannot be judged, stops the stage. The ranges are given in the table below,
+with a resolution of 1/64 of their span.
+
+| Constraint | Range (ns) |
+|---|---|
+| setup | -0.6 to 0.2 |
+| hold | 0 to 0.8 |
+| recovery | 0.1 to 0.9 |
+| removal | -1.0 to 0 |
+| pulse widths | 0.1 to 1.3 |
+
+Setup and hold are found for the rising and the falling data edge, and the
+Liberty keeps both. The Verilog checks take the worse of the two. Pulse widths
+are found at a CLK and RN slew of 0.0186 ns with either stored level, and the
+worse stands. Pin capacitance is found for every input, CLK and RN included,
+as for the combinational cells, and leakage in every input state with CLK low.
+
+## 5. Sequential Results
+
+The figures below come from `make char` on three workers, at an input slew of
+0.1 ns and a load of 0.01 pF for the delays, and at data and CLK slews of
+0.0186 ns for the constraints (ns). Setup and hold are given for the rising
+and the falling data edge of A. Both cells store through the same network, so
+B differs from A by at most one bisection step.
+
+| Cell | Corner | CLK to QN rise | CLK to QN fall | RN to QN | Setup A | Hold A | Recovery | Removal | CLK high | CLK low | RN low |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ELFF_NAND2 | typ_1p20V_25C | 0.736 | 0.419 | 0.631 | -0.050 / -0.113 | 0.212 / 0.150 | 0.338 | -0.234 | 0.513 | 0.419 | 0.438 |
+| ELFF_NAND2 | slow_1p08V_125C | 1.180 | 0.682 | 0.996 | -0.075 / -0.188 | 0.338 / 0.238 | 0.562 | -0.422 | 0.831 | 0.681 | 0.681 |
+| DDFF_ELM_NAND2 | typ_1p20V_25C | 0.767 | 0.389 | none | -0.050 / -0.125 | 0.212 / 0.163 | none | none | 0.513 | 0.325 | none |
+| DDFF_ELM_NAND2 | slow_1p08V_125C | 1.211 | 0.632 | none | -0.075 / -0.200 | 0.325 / 0.250 | none | none | 0.812 | 0.513 | none |
+
+The run took 212 jobs with 394 table points and 729 bisection trials at each
+corner, in 602 s of wall time for the whole stage.
+
+## 6. Runs
 
 Each job is one single-threaded ngspice process in its own folder under
 `build/char/CORNER/CELL/JOB/`, with the kit's .spiceinit. A job sweeps every
@@ -47,10 +101,13 @@ The pool runs as many jobs at once as the process may use cores. Every run
 stops after a fixed count of points. The results are written as JSON, and the
 Liberty, Verilog and datasheet writers read only those files.
 
-## 5. Failures
+## 7. Failures
 
 The stage stops with a message naming the job when the netlist is missing or
 incomplete, when ngspice is missing or exits with an error, or when a point
-lacks a measurement. The Liberty writer refuses a missing or truncated result
-file, a table of the wrong size, and an index past its stated bound. It
-writes no Liberty file unless every corner is complete.
+lacks a measurement. A constraint search stops it as well when its safe end
+fails, when its failing end already works, or when a trial cannot be judged,
+so no search bound is ever written as a constraint. The Liberty writer refuses
+a missing or truncated result file, a table of the wrong size, an index past
+its stated bound, and a clocked cell without its constraints or pulse widths.
+It writes no Liberty file unless every corner is complete.
