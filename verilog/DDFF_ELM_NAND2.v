@@ -11,4 +11,16 @@ module DDFF_ELM_NAND2 (A, B, CLK, QN);
     always @(posedge CLK)
         IQ <= A&B;
     assign QN = IQN;
+
+    // muster_typ_1p20V_25C: paths at input slew 0.05 ns (CLK) or 0.1 ns (RN) and load
+    // 0.01 pF, checks at 0.0186 ns on both pins, pulse widths at 0.0186 ns
+    specify
+        (CLK => QN) = (0.7512, 0.3735);
+        $hold(posedge CLK, A, 0.2125);
+        $setup(A, posedge CLK, -0.0500);
+        $hold(posedge CLK, B, 0.2000);
+        $setup(B, posedge CLK, -0.0375);
+        $width(posedge CLK, 0.5125);
+        $width(negedge CLK, 0.3250);
+    endspecify
 endmodule

@@ -13,4 +13,20 @@ module ELFF_NAND2 (A, B, CLK, RN, QN);
         if (!RN) IQ <= 1'b0;
         else IQ <= A&B;
     assign QN = IQN;
+
+    // muster_typ_1p20V_25C: paths at input slew 0.05 ns (CLK) or 0.1 ns (RN) and load
+    // 0.01 pF, checks at 0.0186 ns on both pins, pulse widths at 0.0186 ns
+    specify
+        (CLK => QN) = (0.7200, 0.4032);
+        (RN => QN) = (0.6310, 0.6310);
+        $hold(posedge CLK, A, 0.2125);
+        $setup(A, posedge CLK, -0.0500);
+        $hold(posedge CLK, B, 0.2125);
+        $setup(B, posedge CLK, -0.0375);
+        $width(posedge CLK, 0.5125);
+        $width(negedge CLK, 0.4188);
+        $recovery(posedge RN, posedge CLK, 0.3375);
+        $removal(posedge RN, posedge CLK, -0.2344);
+        $width(negedge RN, 0.4375);
+    endspecify
 endmodule
