@@ -89,8 +89,8 @@ does not exist yet, the row says so, and the part it waits for is a row of
        of 0.2, 0.35, 0.5 and 1.0 ns at which the schematic reaches 1.5 at
        both corners. On the extracted cell the ratio is 1.60
        (typ_1p20V_25C) and 1.70 (slow_1p08V_125C), and nand2_window passes.
-       The Liberty does not yet set the CLK max_transition, which comes with
-       the sequential characterisation.
+       The Liberty sets the CLK max_transition of both cells to 0.35 ns, and
+       the liberty and arcs checks of ``signoff run`` pass for them.
    * - 7
      - The X2 retention search cannot fail.
      - At the slow corner and 125 C the X2 leakages balance above the PM2
@@ -113,9 +113,13 @@ does not exist yet, the row says so, and the part it waits for is a row of
      - serious
      - Constraints use a 2 x 2 grid with a fixed six-step bisection in one
        ngspice process.
-     - Partly covered. The engine sweeps every load of a slew in one ngspice
-       process, and ``.ci/run`` prints the characterisation stage time. The
-       constraint search is not written, because no sequential cell exists.
+     - The engine finds setup, hold, recovery and removal of ELFF_NAND2 and
+       DDFF_ELM_NAND2 on a 2 x 2 grid with a fixed six-step bisection inside
+       one ngspice process, and ``tests/test_sequential.py`` tests the
+       bisection at the ends of its range. ``.ci/run`` prints the stage time.
+       The stage now holds 212 jobs and 729 bisection trials per corner,
+       which took 602 s on 3 workers, so the 2-core figure has to be
+       measured again before ELFF_MUX2 joins.
    * - 9
      - The padded die as routed block breaks the budget.
      - A 1.28 mm mock die took 502 s of DRC on 8 cores, and the seal-ring
