@@ -236,11 +236,15 @@ def test_views_name_their_generator():
 
 
 def test_register_model_clears_and_captures():
-    text = verilog.write(library.ELFF_NAND2)
+    typical = ROOT / "lib" / "muster_typ_1p20V_25C.lib"
+    text = verilog.write(library.ELFF_NAND2, typical)
     assert "always @(posedge CLK or negedge RN)" in text
     assert "if (!RN) IQ <= 1'b0;" in text and "else IQ <= A&B;" in text
     assert "assign QN = IQN;" in text
-    assert "negedge" not in verilog.write(library.DDFF_ELM_NAND2)
+    for check in ("$setup(A, posedge CLK", "$hold(posedge CLK, B", "$recovery(posedge RN", "$width(negedge RN"):
+        assert check in text, check
+    plain = verilog.write(library.DDFF_ELM_NAND2, typical)
+    assert "always @(posedge CLK)\n" in plain and "input RN" not in plain and "negedge RN" not in plain
 
 
 def test_site_lef():
