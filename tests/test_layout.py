@@ -14,6 +14,7 @@ import pytest
 
 from muster.circuits import library
 from muster.layout import channel as C
+from muster.layout import router
 from muster.layout.cell import generate, to_gds
 from muster.layout.channel import RouterError, Terminal
 from muster.layout.placer import Pitches, place, placements
@@ -190,6 +191,47 @@ def test_pins_reach_two_metal2_tracks(name):
 def test_dense_cell_uses_metal2():
     layout = drawn("ELFF_NAND2")
     assert layout.drawing.on(L.METAL2) and layout.drawing.on(L.VIA1)
+
+
+# ------------------------------------------------------------------------------
+# Poly and Metal1 repairs
+# ------------------------------------------------------------------------------
+
+PAD_HALF = TEMPLATE.contact // 2 + TEMPLATE.contact_poly
+
+
+@pytest.mark.parametrize("gap, closed", [(50, True), (TEMPLATE.gate_space - 5, True),
+                                         (TEMPLATE.gate_space, False)])
+def test_gap_between_pad_and_wider_finger(gap, closed):
+    y = 1680
+    above = Box(1000, y + PAD_HALF + gap, 1350, 3240)
+    below = Box(1000, 90, 1350, y - PAD_HALF - gap)
+    for finger, fill in ((above, Box(1025, y + PAD_HALF, 1325, above.y0)),
+                         (below, Box(1025, below.y1, 1325, y - PAD_HALF))):
+        assert router.pad_notches(1175, y, [finger], TEMPLATE) == ([fill] if closed else [])
+
+
+def test_area_fill_counts_pieces_grown_before_it():
+    # A can grow only to the right and B only to the left; B's growth keeps
+    # M1.b to A as drawn but not to A once grown, so the fill must give up.
+    drawing = Drawing()
+    drawing.add(L.METAL1, Box(90, 1180, 380, 1340), "A")
+    drawing.add(L.METAL1, Box(1000, 1180, 1310, 1340), "B")
+    with pytest.raises(RouterError, match="net B not routed"):
+        router.fill_area(drawing, TEMPLATE, 1400)
+
+
+@pytest.mark.parametrize("name", ["DDFF_ELM_NAND2", "ELFF_MUX2"])
+def test_metal1_keeps_its_space_to_the_pins(name):
+    layout = drawn(name)
+    for port, shapes in layout.pins.items():
+        for _, pin in shapes:
+            for shape in layout.drawing.on(L.METAL1):
+                if shape.net in (port, "VDD", "VSS"):
+                    continue
+                apart = max(shape.box.x0 - pin.x1, pin.x0 - shape.box.x1, shape.box.y0 - pin.y1,
+                            pin.y0 - shape.box.y1)
+                assert apart >= TEMPLATE.m1_space, (port, shape)
 
 
 # ------------------------------------------------------------------------------

@@ -27,7 +27,7 @@ class Layout:
 # Generation
 # ------------------------------------------------------------------------------
 
-SPREADS    = (0, 120, 240)   # nm added to every gate pitch when a cell does not route
+SPREADS    = (0, 20, 40, 80, 120, 240)   # nm added to every gate pitch when a cell does not route
 CANDIDATES = 3               # placements tried at each spread
 
 

@@ -9,6 +9,7 @@ from muster.layout.channel import RouterError
 
 ITERATIONS = 150      # negotiation rounds before the router gives up
 TRACKS     = (2, 3, 4, 5, 6)
+M2_TRACKS  = (1, 2, 3, 4, 5, 6, 7)   # Metal2 also runs over the diffusion contact rows
 
 
 @dataclass
@@ -89,9 +90,9 @@ class Grid:
                 if 0 <= j < len(self.x2):
                     found.append(((2, self.x2[j], k), "h2"))
             for j in (k - 1, k + 1):
-                if j in TRACKS:
+                if j in M2_TRACKS:
                     found.append(((2, x, j), "v2"))
-            if x not in self.gates:
+            if x not in self.gates and k in TRACKS:
                 found.append(((1, x, k), "via"))
         return found
 
@@ -138,7 +139,8 @@ def congestion(node, net, holders, history, weight, half, grid):
     else:
         space = grid.spacing.metal1 if layer == 1 else grid.spacing.metal2
         for x2, half2, name in holders.get((layer, k), ()):
-            if name != net and (k in (1, 7) and x2 == x or k not in (1, 7) and abs(x2 - x) < half + half2 + space):
+            row = layer == 1 and k in (1, 7)
+            if name != net and (row and x2 == x or not row and abs(x2 - x) < half + half2 + space):
                 others.add(name)
     return (1 + history.get(node, 0)) * (1 + weight * len(others))
 
@@ -246,7 +248,7 @@ def too_close(a, half_a, b, half_b, grid):
         return False
     if a[0] == 0:
         return abs(a[1] - b[1]) < grid.spacing.pad and abs(a[2] - b[2]) <= 1
-    if a[2] != b[2] or a[2] in (1, 7):
+    if a[2] != b[2] or a[0] == 1 and a[2] in (1, 7):
         return False
     space = grid.spacing.metal1 if a[0] == 1 else grid.spacing.metal2
     return abs(a[1] - b[1]) < half_a + half_b + space

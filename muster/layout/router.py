@@ -112,10 +112,29 @@ def draw_devices(drawing, placement, contacts, t):
 
 def draw_gate(drawing, gate, placement, t, tracks):
     """The gate's poly and a contact on each of its tracks."""
-    for box in poly_boxes(gate, placement, t, tracks):
+    boxes = poly_boxes(gate, placement, t, tracks)
+    for box in boxes:
         drawing.add(L.GATPOLY, box, gate.net)
     for k in tracks:
         P.gate_contact(drawing, gate.x, t.track_y(k), t, gate.net)
+        for box in pad_notches(gate.x, t.track_y(k), boxes, t):
+            drawing.add(L.GATPOLY, box, gate.net)
+
+
+def pad_notches(x, y, boxes, t):
+    """Poly closing a gap under Gat.b between a contact pad and its own wider finger."""
+    half = t.contact // 2 + t.contact_poly
+    pad = Box(x - half, y - half, x + half, y + half)
+    found = []
+    for box in boxes:
+        x0, x1 = max(pad.x0, box.x0), min(pad.x1, box.x1)
+        if x1 <= x0:
+            continue
+        if 0 < box.y0 - pad.y1 < t.gate_space:
+            found.append(Box(x0, pad.y1, x1, box.y0))
+        elif 0 < pad.y0 - box.y1 < t.gate_space:
+            found.append(Box(x0, box.y1, x1, pad.y0))
+    return found
 
 
 def overlaps(a, b):
@@ -312,7 +331,9 @@ def strap_to_rail(drawing, box, net, t):
 # ------------------------------------------------------------------------------
 
 def track_y(node, t):
-    _, _, k = node
+    layer, _, k = node
+    if layer == 2:
+        return t.track_y(k)
     if k == 1:
         return contact_y("n", t)
     if k == 7:
@@ -370,17 +391,17 @@ def route_maze(topology, placement, drawing, found, supplies, t):
     for net in routed:
         draw_net(drawing, net, t)
 
-    fill_notches(drawing, L.METAL1, t.m1_space)
-    fill_notches(drawing, L.METAL2, t.m2_space)
-    fill_area(drawing, t, placement.width)
-
-    # pins
+    # pins, drawn before the area fill so that the fill keeps M1.b to them
     via_half = (t.via + 2 * t.via_m1_endcap) // 2
     for port in topology.signal_ports:
         k, x0, x1 = nets[port].span
         y, half = t.track_y(k), t.pin_width // 2
         pin = drawing.add(L.METAL1, Box(x0 - via_half, y - half, x1 + via_half, y + half), port)
         routing.pins[port] = [(L.METAL1, pin)]
+
+    fill_notches(drawing, L.METAL1, t.m1_space)
+    fill_notches(drawing, L.METAL2, t.m2_space)
+    fill_area(drawing, t, placement.width)
     return routing
 
 
@@ -451,6 +472,8 @@ def fill_area(drawing, t, width):
     """Lengthen each Metal1 piece under M1.d along its widest band where it is free."""
     metal = [shape for shape in drawing.shapes if shape.layer == L.METAL1]
     for net in sorted({shape.net for shape in metal if shape.net not in ("VDD", "VSS")}):
+        # other nets' pieces grown earlier in this loop count as well
+        metal = [shape for shape in drawing.shapes if shape.layer == L.METAL1]
         own = [shape.box for shape in metal if shape.net == net]
         foreign = [shape.box for shape in metal if shape.net != net]
         for piece in pieces(own):
