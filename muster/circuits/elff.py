@@ -42,6 +42,21 @@ SIZES = {
 }
 
 
+# ELFF_MUX2 only (doc/cells/elff.md, Section 7.3). Its output driver follows
+# QB, so Q rises two stages after X1B and reaches the next cell's D0 inside
+# that cell's window. The slower MNM4 and driver pMOS delay that rise, the
+# longer delay nMOS lengthen the window and the narrower MPM0 and wider X1
+# inverter pMOS shorten the discharge of X1 that the window is measured by.
+MUX2_SIZES = {
+    **SIZES,
+    "precharge":     Size(400),
+    "delay_n":       Size(300, 410),
+    "x1_inverter_p": Size(1160),
+    "write_n":       Size(300, 450),
+    "driver_p":      Size(1120, 300),
+}
+
+
 def nmos(name, drain, gate, source, size):
     return Device(name, NMOS, drain, gate, source, size.width, size.length)
 
@@ -140,7 +155,7 @@ def ddff_elm_nand2(sizes=SIZES):
                 Register("A&B", "CLK", None), reset=False, sizes=sizes)
 
 
-def mux2_network(sizes=SIZES):
+def mux2_network(sizes=MUX2_SIZES):
     """D0 under the inverted select, D1 under S, and the local select inverter."""
     return [nmos("MND0", "X1", "D0", "N0", sizes["network"]),
             nmos("MNS0", "N0", "SB", "FOOT", sizes["network"]),
@@ -150,6 +165,6 @@ def mux2_network(sizes=SIZES):
             pmos("MPSI", "SB", "S", "VDD", sizes["select_p"])]
 
 
-def elff_mux2(sizes=SIZES):
+def elff_mux2(sizes=MUX2_SIZES):
     return elff("ELFF_MUX2", ["D0", "D1", "S"], mux2_network(sizes), "Q",
                 Register("(S&D1)|(!S&D0)", "CLK", "!RN"), reset=True, sizes=sizes)
