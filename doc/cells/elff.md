@@ -236,8 +236,11 @@ The network has two branches in parallel between X1 and FOOT. MND0 (gate D0)
 sits above MNS0 (gate SB), and MND1 (gate D1) above MNS1 (gate S). SB is made
 inside the cell by the select inverter MNSI and MPSI, so the cell needs no
 inverted select from outside. The devices of the network are given in the
-table below. All other devices and their sizes are those of ELFF_NAND2 in
-Section 1, which gives the cell 39 devices.
+table below, with the five devices or groups whose sizes differ from
+ELFF_NAND2. All other devices and their sizes are those of ELFF_NAND2 in
+Section 1, which gives the cell 39 devices. The sizes are the keys of
+MUX2_SIZES in the cell builder, which is SIZES with the five changed keys, so
+ELFF_NAND2 and DDFF_ELM_NAND2 keep theirs. Section 7.3 gives the reasons.
 
 | Part | Devices | Size key | W / L (um) |
 |---|---|---|---|
@@ -245,6 +248,11 @@ Section 1, which gives the cell 39 devices.
 | D1 branch | MND1 gate D1, MNS1 gate S | network | 0.77 / 0.13 |
 | select inverter, nMOS | MNSI | select_n | 0.30 / 0.13 |
 | select inverter, pMOS | MPSI | select_p | 0.30 / 0.13 |
+| precharge of X1 | MPM0, gate CLK | precharge | 0.40 / 0.13 (ELFF_NAND2 0.60 / 0.13) |
+| clock delay, nMOS | MNC0, MNC1A, MNC1B, MNC2, MNC3 | delay_n | 0.30 / 0.41 (0.30 / 0.35) |
+| X1 inverter, pMOS | MPK1 | x1_inverter_p | 1.16 / 0.13 (1.00 / 0.13) |
+| QB pull-down | MNM4, gate X1B | write_n | 0.30 / 0.45 (0.30 / 0.13) |
+| output driver, pMOS | MPO | driver_p | 1.12 / 0.30 (1.12 / 0.13) |
 
 The clock-delay devices are named MNC0 to MNC3 and MPC0 to MPC3, and the
 inner node of the clock-delay NAND is C1, so that no device or node of the
@@ -277,6 +285,10 @@ rise.
 | hold of D0, rising (ps) | 275 | 411 |
 | hold of S, falling (ps) | 214 | 315 |
 
+These figures were taken with the sizes of ELFF_NAND2, before the resizing
+of Section 7.3, whose longer window moves the hold times up and the setup
+times down. They have not been taken again.
+
 Every select edge may still come after the CLK rise. A wider MPSI of 0.60 um
 moved the falling-S setup by 21 ps (typ_1p20V_25C) and 25 ps
 (slow_1p08V_125C), and a wider MNSI of 0.50 um moved the rising-S setup by
@@ -285,41 +297,94 @@ moved the falling-S setup by 21 ps (typ_1p20V_25C) and 25 ps
 ### 7.3 Results on the Schematic
 
 The figures in the table below were printed by the signoff bench elff_mux2
-(CLK at 0.35 ns) run in ngspice on the schematic at each corner. The window
-ratio is the smaller of the two select paths, each with D0 and D1 at 1, so
-that the unselected branch adds its inner node to the discharge of X1.
-CLK-to-Q is measured with a 0.35 ns CLK edge.
+(CLK at 0.35 ns) run in ngspice on the schematic at each corner. The deck
+was run as tests/test_benches.py runs the ELFF_NAND2 bench: the corner's
+model line, `.temp`, `.param vdd` and `.option seed=1`, then the subcircuit
+of build/cdl/ELFF_MUX2.cdl (from `python -m muster.build --out build --view
+cdl ELFF_MUX2`, with each M line read as an X line of the kit's subcircuit
+models), then the deck without its title line. The window ratio is the
+smaller of the two select paths, each with D0 and D1 at 1, so that the
+unselected branch adds its inner node to the discharge of X1. CLK-to-Q is
+measured with a 0.35 ns CLK edge. The first two columns are the ELFF_NAND2
+sizes (commit 46b4d4a) and the last two the MUX2_SIZES of Section 7.1 (branch
+mux2-sizing), each run in full at both corners.
 
-| Figure | typ_1p20V_25C | slow_1p08V_125C | Limit |
-|---|---|---|---|
-| window ratio, D0 path through SB | 1.49 | 1.57 | |
-| window ratio, D1 path | 1.50 | 1.58 | |
-| window ratio (window_margin) | 1.49 | 1.57 | at least 1.5 |
-| CLK to Q, falling (ps) | 620 | 950 | |
-| CLK to Q, rising (ps) | 374 | 562 | |
-| chain hold margin (chain_hold_margin_ps) | -27 | -41 | at least 10 ps |
-| Q excursion on a repeated 1 (q_glitch_frac) | 0.012 | 0.010 | at most 0.10 |
-| Q after reset inside the window (reset_q_frac) | 0.00001 | 0.00002 | at most 0.10 |
-| X2 leakage balance (V) | 1.184 | 1.062 | |
-| MPM2 trip level of X2 (V) | 0.320 | 0.286 | |
-| lowest clock rate (min_clock_khz) | bound 0.5 | bound 0.5 | at most 1000 kHz |
+| Figure | typ, old sizes | slow, old sizes | typ | slow | Limit |
+|---|---|---|---|---|---|
+| window ratio, D0 path through SB | 1.49 | 1.57 | 1.59 | 1.68 | |
+| window ratio, D1 path | 1.50 | 1.58 | 1.59 | 1.69 | |
+| window ratio (window_margin) | 1.49 | 1.57 | 1.59 | 1.68 | at least 1.5 |
+| CLK to Q, falling (ps) | 620 | 950 | 674 | 1033 | |
+| CLK to Q, rising (ps) | 374 | 562 | 492 | 773 | |
+| chain hold margin (chain_hold_margin_ps) | -27 | -41 | 48 | 99 | at least 10 ps |
+| Q excursion on a repeated 1 (q_glitch_frac) | 0.012 | 0.010 | 0.023 | 0.020 | at most 0.10 |
+| Q after reset inside the window (reset_q_frac) | 0.00001 | 0.00002 | 0.00001 | 0.00002 | at most 0.10 |
+| X2 leakage balance (V) | 1.184 | 1.062 | 1.184 | 1.062 | |
+| MPM2 trip level of X2 (V) | 0.320 | 0.286 | 0.320 | 0.286 | |
+| lowest clock rate (min_clock_khz) | bound 0.5 | bound 0.5 | bound 0.5 | bound 0.5 | at most 1000 kHz |
 
-The window ratio misses its limit at typ_1p20V_25C. The two drains on X1 and
-the inner node of the unselected branch slow the discharge of X1 against
-ELFF_NAND2, whose ratio is 1.64 at the same corner.
+typ is typ_1p20V_25C and slow is slow_1p08V_125C. With the new sizes every
+row passes at both corners. The X2 stage and the QB keeper are those of
+ELFF_NAND2, and the balance and trip levels agree with Section 4 to the last
+digit shown. The balance lies above the trip at both corners, so the bench
+prints its search bound of 0.5 kHz as a bound.
 
-The chain hold margin misses its limit at both corners. It is the smaller of
-two separations in a two-cell chain, Q of the first cell driving D0 of the
-second. The first is from the X1B rise of the second cell to the Q fall of
-the first, and the second is from the CLKB fall of the second cell to the Q
-rise of the first. The second separation is the negative one. Q rises only
-two stages after X1B, through MNM4 and the output driver, so it reaches the
-second cell before that cell's window has closed. ELFF_NAND2 has one more
-inverter on this path. In a run of the same bench with X1 of the second cell
-probed, X1 fell to 0.87 V (typ_1p20V_25C) and 0.81 V (slow_1p08V_125C) and
-recovered, and the second cell kept its 0.
+With the ELFF_NAND2 sizes two rows missed. The window ratio was 1.49 at
+typ_1p20V_25C, because the two drains on X1 and the inner node of the
+unselected branch slow the discharge of X1 against ELFF_NAND2 (1.64 at the
+same corner). The chain hold margin was negative at both corners. It is the
+smaller of two separations in a two-cell chain, Q of the first cell driving
+D0 of the second. The first is from the X1B rise of the second cell to the Q
+fall of the first, and the second is from the CLKB fall of the second cell
+to the Q rise of the first. The second separation was the negative one. Q
+rises only two stages after X1B, through MNM4 and the output driver, so it
+reached the second cell before that cell's window had closed. ELFF_NAND2 has
+one more inverter on this path. X1 of the second cell fell to 0.87 V
+(typ_1p20V_25C) and 0.81 V (slow_1p08V_125C) and recovered, and the second
+cell kept its 0.
 
-The X2 stage and the QB keeper are those of ELFF_NAND2, and the balance and
-trip levels agree with Section 4 to the last digit shown. The balance lies
-above the trip at both corners, so the bench prints its search bound of
-0.5 kHz as a bound.
+The hold separation is the Q rise less the window, and the Q rise is the X1
+discharge plus the delay from X1B to Q. A ratio of r and a margin of m
+therefore need an X1B-to-Q delay of at least (r - 1) times the discharge plus
+m. With the old sizes that delay was about 105 ps (typ_1p20V_25C) against a
+discharge of 269 ps, so the window and the hold cannot both be met by the
+clock delay alone. Each size below was chosen from single changes against
+the old sizes, run with the bench at both corners.
+
+- MNM4 at L = 0.45 um and the driver pMOS MPO at L = 0.30 um slow the QB
+  fall and the Q rise, and nothing else in the window. MNM4 at L = 0.25 um
+  added 15 ps (typ_1p20V_25C) and 30 ps (slow_1p08V_125C) to the margin for a
+  ratio loss of 0.013 from its larger gate on X1B. MPO at L = 0.20 um added
+  18 ps and 26 ps with no change in the ratio, and at 0.30 um it added 39 ps
+  and 58 ps. The delay is split between the two so that MNM4 stays well
+  above the QB keeper pMOS, and MPO keeps most of the output drive.
+- The clock-delay nMOS at L = 0.41 um lengthen the window. Moving from
+  0.35 um to 0.40 um raised the ratio by 0.044 (typ_1p20V_25C) and the
+  margin fell by 4 ps. Narrowing the delay pMOS to 0.70 um shortened the
+  window, lowered the ratio by 0.135 and raised the margin by 36 ps.
+- The X1 inverter pMOS at 1.16 um, the PMOS finger limit, raises the
+  inverter threshold and moves X1B earlier. At 0.60 um the ratio fell by
+  0.05.
+- MPM0 at 0.40 um loads X1 less and fights the discharge less during the
+  slow CLK rise, which raised the ratio by 0.018 (0.30 um: 0.031). MPM0 must
+  still lift X1 past the X1 inverter's threshold against the X1 keeper nMOS
+  stack when CLK falls after a captured 1. In a DC run of MPM0 against the
+  two keeper nMOS, X1 reached 0.78 V (mos_tt) and 0.79 V (mos_ss, 1.08 V,
+  125 C) at 0.40 um against an inverter threshold of 0.65 V and 0.59 V, but
+  only 0.62 V and 0.60 V at 0.30 um. At 0.30 / 0.20 um the bench's resting
+  cells held X1 low with CLK low and the run failed, so 0.40 um is the
+  narrowest width kept.
+- Two changes were tried and not kept. MNS0 and MNS1 above MND0 and MND1
+  moved the unselected branch's inner node from X1 to FOOT and lowered the
+  ratio by 0.03. An X2 pull-down of 0.30 um raised the ratio by 0.014 but
+  made Q rise earlier and fall later.
+
+The cost is in CLK-to-Q. The rise is 118 ps (typ_1p20V_25C) and 211 ps
+(slow_1p08V_125C) later, and the fall is 54 ps and 83 ps later, from the
+longer window and the larger MPO gate on QB. The rise stays below the fall
+at both corners. MPO at L = 0.30 um has about half the drive of the old
+driver pMOS, so the rising output slew of Q is larger at a given load.
+Q glitches by 0.023 of VDD on a repeated 1, against 0.012 before. The select
+inverter, the X2 stage, the keepers and the reset path are unchanged in
+size, and the cell keeps its 39 devices. The longer delay and MNM4 channels
+widen their columns in the layout, which has not been redrawn.
