@@ -348,8 +348,8 @@ discharge plus the delay from X1B to Q. A ratio of r and a margin of m
 therefore need an X1B-to-Q delay of at least (r - 1) times the discharge plus
 m. With the old sizes that delay was about 105 ps (typ_1p20V_25C) against a
 discharge of 269 ps, so the window and the hold cannot both be met by the
-clock delay alone. Each size below was chosen from single changes against
-the old sizes, run with the bench at both corners.
+clock delay alone. Each size below was chosen from single changes and
+then combinations of them, each run with the bench at both corners.
 
 - MNM4 at L = 0.45 um and the driver pMOS MPO at L = 0.30 um slow the QB
   fall and the Q rise, and nothing else in the window. MNM4 at L = 0.25 um
@@ -358,10 +358,12 @@ the old sizes, run with the bench at both corners.
   18 ps and 26 ps with no change in the ratio, and at 0.30 um it added 39 ps
   and 58 ps. The delay is split between the two so that MNM4 stays well
   above the QB keeper pMOS, and MPO keeps most of the output drive.
-- The clock-delay nMOS at L = 0.41 um lengthen the window. Moving from
-  0.35 um to 0.40 um raised the ratio by 0.044 (typ_1p20V_25C) and the
-  margin fell by 4 ps. Narrowing the delay pMOS to 0.70 um shortened the
-  window, lowered the ratio by 0.135 and raised the margin by 36 ps.
+- The clock-delay nMOS at L = 0.41 um lengthen the window. With the other
+  final sizes, moving them from 0.40 um to 0.41 um raised the ratio by 0.018
+  (typ_1p20V_25C) and 0.020 (slow_1p08V_125C) and lowered the margin by
+  5 ps and 7 ps. Against the old sizes, narrowing the delay pMOS to 0.70 um
+  shortened the window, lowered the ratio by 0.135 and raised the margin by
+  36 ps (typ_1p20V_25C), about 2.7 ps of margin for each 0.01 of ratio.
 - The X1 inverter pMOS at 1.16 um, the PMOS finger limit, raises the
   inverter threshold and moves X1B earlier. At 0.60 um the ratio fell by
   0.05.
@@ -382,8 +384,9 @@ the old sizes, run with the bench at both corners.
 The cost is in CLK-to-Q. The rise is 118 ps (typ_1p20V_25C) and 211 ps
 (slow_1p08V_125C) later, and the fall is 54 ps and 83 ps later, from the
 longer window and the larger MPO gate on QB. The rise stays below the fall
-at both corners. MPO at L = 0.30 um has about half the drive of the old
-driver pMOS, so the rising output slew of Q is larger at a given load.
+at both corners. MPO at L = 0.30 um has less drive than the old driver
+pMOS, so the rising output slew of Q is larger at a given load; the Q
+output tables have not been characterised with these sizes.
 Q glitches by 0.023 of VDD on a repeated 1, against 0.012 before. The select
 inverter, the X2 stage, the keepers and the reset path are unchanged in
 size, and the cell keeps its 39 devices. The longer delay and MNM4 channels
