@@ -7,6 +7,8 @@ VENV        := .venv
 PYTHON      := $(VENV)/bin/python
 CELLS       := INV_1 TAP ELFF_NAND2 DDFF_ELM_NAND2
 LOGIC_CELLS := INV_1
+FLOP_CELLS  := ELFF_NAND2 DDFF_ELM_NAND2
+DATASHEETS  := $(LOGIC_CELLS) $(FLOP_CELLS)
 CORNERS     := typ_1p20V_25C slow_1p08V_125C
 CONFIG      := signoff/elff.toml
 
@@ -77,7 +79,7 @@ build/verilog/%.v: build/lib/muster_typ_1p20V_25C.lib $(LAYOUT_SOURCES) $(VIEW_S
 build/doc/datasheets/%.md: build/char/done $(VIEW_SOURCES)
 	$(PYTHON) -m muster.views.datasheet --out build/doc/datasheets $*
 
-MODELS := $(LIBS) $(CELLS:%=build/verilog/%.v) $(LOGIC_CELLS:%=build/doc/datasheets/%.md)
+MODELS := $(LIBS) $(CELLS:%=build/verilog/%.v) $(DATASHEETS:%=build/doc/datasheets/%.md)
 
 models: $(MODELS)
 
@@ -103,7 +105,7 @@ doc/datasheets/%.md: build/doc/datasheets/%.md
 	@mkdir -p doc/datasheets && cp $< $@
 
 views: build $(CELLS:%=cdl/%.cdl) $(CELLS:%=lef/%.lef) lef/site.lef $(CORNERS:%=lib/muster_%.lib) \
-       $(CELLS:%=verilog/%.v) $(LOGIC_CELLS:%=doc/datasheets/%.md)
+       $(CELLS:%=verilog/%.v) $(DATASHEETS:%=doc/datasheets/%.md)
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -10,7 +10,7 @@ import time
 from pathlib import Path
 
 from muster.char import corners as C
-from muster.char import deck, measure, pool, sequential
+from muster.char import deck, measure, pool, retention, sequential
 from muster.char.pool import CharError, Job
 from muster.circuits import library, logic
 from muster.tech.template import TEMPLATE
@@ -47,7 +47,8 @@ def plan(cell, c, netlist, out):
     folder = Path(out) / c.name / cell
     jobs, readers = [], []
     if topology.role == "sequential":
-        return sequential.plan(cell, topology, c, ports, netlist, folder)
+        jobs, readers = sequential.plan(cell, topology, c, ports, netlist, folder)
+        return retention.plan(cell, topology, c, ports, netlist, folder, jobs, readers)
     if topology.role != "logic":
         return jobs, readers
 
@@ -95,7 +96,8 @@ def assemble(cell, c, netlist, readers, results):
         record["register"] = {"next_state": topology.register.next_state,
                               "clocked_on": topology.register.clocked_on, "clear": topology.register.clear}
     if topology.role == "sequential":
-        return sequential.assemble(record, topology, c, readers, results)
+        record = sequential.assemble(record, topology, c, readers[:-1], results[:-1])
+        return retention.assemble(record, c, readers, results)
     if topology.role != "logic":
         return record
     position = 0

@@ -19,6 +19,8 @@ def run_name(record):
 
 def write(cell, results, corner_names):
     records = [load(Path(results) / corner / f"{cell}.json") for corner in corner_names]
+    if records[0]["role"] == "sequential":
+        return clocked(cell, records)
     first = records[0]
     i, j = C.CAP_SLEW_INDEX, C.CAP_LOAD_INDEX
     slew, load_pf = C.SLEWS[i], C.LOADS[j]
@@ -33,22 +35,7 @@ def write(cell, results, corner_names):
     else:
         lines.append("The cell has no logic function.")
     lines += ["", f"The cell is {first['sites']} sites wide, {first['area_um2']:.4f} um2.", ""]
-
-    # pins
-    lines += ["## 2. Pins", "", "The cell has the pins below.", "",
-              "| Pin | Direction | Use |", "|---|---|---|"]
-    lines += [f"| {port['name']} | {port['direction']} | {port['use']} |" for port in first["ports"]]
-    inputs = [port["name"] for port in first["ports"] if port["direction"] == "input"]
-    if inputs:
-        lines += ["", "Input capacitance is charge over swing at the point of section 3.", "",
-                  "| Pin | Corner | Rise capacitance (fF) | Fall capacitance (fF) | Run |",
-                  "|---|---|---|---|---|"]
-        for pin in inputs:
-            for record in records:
-                cap = record["pins"][pin]
-                lines.append(f"| {pin} | {record['corner']} | {cap['rise_capacitance_pf'] * 1000:.3f} | "
-                             f"{cap['fall_capacitance_pf'] * 1000:.3f} | {run_name(record)} |")
-    lines.append("")
+    lines += pin_lines(records, 2)
 
     # delay and energy
     lines += ["## 3. Delay and Energy", "",
@@ -66,10 +53,34 @@ def write(cell, results, corner_names):
     if not first["arcs"]:
         lines.append("| none | | | | | | |")
     lines.append("")
+    lines += leakage_lines(records, 4)
+    return "\n".join(lines)
 
-    # leakage
-    lines += ["## 4. Leakage", "", "Leakage power in each input state is given below.", "",
-              "| State | Corner | Leakage (pW) | Run |", "|---|---|---|---|"]
+
+def pin_lines(records, number):
+    first = records[0]
+    lines = [f"## {number}. Pins", "", "The cell has the pins below.", "",
+             "| Pin | Direction | Use |", "|---|---|---|"]
+    lines += [f"| {port['name']} | {port['direction']} | {port['use']} |" for port in first["ports"]]
+    inputs = [port["name"] for port in first["ports"] if port["direction"] == "input"]
+    if inputs:
+        lines += ["", f"Input capacitance is charge over swing at the point of section {number + 1}.", "",
+                  "| Pin | Corner | Rise capacitance (fF) | Fall capacitance (fF) | Run |",
+                  "|---|---|---|---|---|"]
+        for pin in inputs:
+            for record in records:
+                cap = record["pins"].get(pin)
+                if cap is None:
+                    raise LibertyError(f"{record['cell']}, {record['corner']}: input {pin} has no capacitance")
+                lines.append(f"| {pin} | {record['corner']} | {cap['rise_capacitance_pf'] * 1000:.3f} | "
+                             f"{cap['fall_capacitance_pf'] * 1000:.3f} | {run_name(record)} |")
+    lines.append("")
+    return lines
+
+
+def leakage_lines(records, number):
+    lines = [f"## {number}. Leakage", "", "Leakage power in each input state is given below.", "",
+             "| State | Corner | Leakage (pW) | Run |", "|---|---|---|---|"]
     for record in records:
         for entry in record["leakage"]:
             state = " ".join(f"{k}={v}" for k, v in entry["when"].items())
@@ -77,10 +88,181 @@ def write(cell, results, corner_names):
         if record["leakage"]:
             greatest = worst(record["leakage"], key=lambda entry: entry["power_pw"])
             lines.append(f"| greatest | {record['corner']} | {greatest['power_pw']:.1f} | {run_name(record)} |")
-    if not first["leakage"]:
+    if not records[0]["leakage"]:
         lines.append("| none | | | |")
     lines.append("")
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# Clocked cells
+# ------------------------------------------------------------------------------
+
+RETENTION_CORNER = "slow_1p08V_125C"
+
+# output edge that each arc type gives
+EDGES = {"rising_edge": ("rise", "fall"), "preset": ("rise",), "clear": ("fall",)}
+
+CHECKS = (("setup_rising", "Setup"), ("hold_rising", "Hold"), ("recovery_rising", "Recovery"),
+          ("removal_rising", "Removal"))
+PULSES = (("clock_high", "high"), ("clock_low", "low"), ("clear_low", "low"))
+
+
+def index_of(values, value, what):
+    for k, entry in enumerate(values):
+        if abs(entry - value) <= 1e-9 * max(1.0, abs(value)):
+            return k
+    raise LibertyError(f"{what} has no point at {value}")
+
+
+def level(edge):
+    return "high" if edge == "rise" else "low"
+
+
+def clocked_checks(record):
+    """Sections a clocked cell's datasheet needs beyond the Liberty view."""
+    where = f"{record['cell']}, {record['corner']}"
+    retention = record.get("retention")
+    if not isinstance(retention, dict):
+        raise LibertyError(f"{where} has no retention")
+    for key in ("balance_v", "trip_v", "holds", "span_ns", "min_clock_khz", "fall_ns"):
+        if key not in retention:
+            raise LibertyError(f"{where} retention has no {key}")
+    if retention["holds"] != (retention["balance_v"] > retention["trip_v"]):
+        raise LibertyError(f"{where} retention verdict disagrees with its balance and trip levels")
+    if not retention["holds"] and not (retention["min_clock_khz"] or 0) > 0:
+        raise LibertyError(f"{where} retention has no lowest clock rate")
+    for arc in record["arcs"]:
+        if arc.get("timing_type") not in EDGES:
+            raise LibertyError(f"{where} arc from {arc.get('related_pin')} has timing type {arc.get('timing_type')}")
+
+
+def clocked(cell, records):
+    """Datasheet of a register cell: function, pins, timing, retention."""
+    for record in records:
+        clocked_checks(record)
+    first = records[0]
+    register = first["register"]
+    clock = register["clocked_on"]
+    reset = register["clear"].lstrip("!") if register["clear"] else None
+    output, expression = next(iter(first["function"].items()))
+    inverted = expression.strip() == "IQN"
+    slew, load_pf = C.SLEWS[C.CAP_SLEW_INDEX], C.LOADS[C.CAP_LOAD_INDEX]
+    j = index_of(first["loads_pf"], load_pf, f"{cell} load index")
+    reset_arc = next((arc for arc in first["arcs"] if arc["related_pin"] == reset), None)
+    lines = [f"<!-- {cell}.md  written by muster.views.datasheet from the characterisation results -->",
+             f"# {cell} Datasheet", ""]
+
+    # function
+    value = "the inverse of the stored value" if inverted else "the stored value"
+    lines += ["## 1. Function", "",
+              f"The register stores {register['next_state']} at the rising edge of {clock}, and the output "
+              f"{output} is {value} ({expression})."]
+    if reset:
+        if reset_arc is None:
+            raise LibertyError(f"{cell}: no arc from {reset}")
+        if reset_arc["timing_type"] not in ("preset", "clear"):
+            raise LibertyError(f"{cell}: the {reset} arc has timing type {reset_arc['timing_type']}")
+        edge, = EDGES[reset_arc["timing_type"]]
+        if (edge == "rise") != inverted:
+            raise LibertyError(f"{cell}: a {reset_arc['timing_type']} arc contradicts {output} = {expression}")
+        active = "low" if register["clear"].startswith("!") else "high"
+        lines[-1] += (f" {reset} is an asynchronous clear, active {active}. It sets the stored value to 0 "
+                      f"whatever {clock} does, so {output} goes {level(edge)}.")
+    else:
+        lines[-1] += " The cell has no clear."
+    lines += ["", f"The cell is {first['sites']} sites wide, {first['area_um2']:.4f} um2.", ""]
+    lines += pin_lines(records, 2)
+
+    # delay, slew and energy
+    lines += ["## 3. Delay and Energy", "",
+              f"Delays, slews and energies are read at an input slew of {slew} ns and a load of {load_pf} pF. "
+              f"For each output edge, {clock} to {output} gives the slower of two captures."]
+    if reset:
+        lines[-1] += f" {reset} to {output} is the edge that the clear forces."
+    lines[-1] += (" Energy is internal energy per output edge, from the supply less leakage and, on a rise, "
+                  "the load's charge.")
+    lines += ["",
+              "| Arc | Output edge | Corner | Delay (ps) | Slew (ps) | Energy (fJ) | Run |",
+              "|---|---|---|---|---|---|---|"]
+    for record in records:
+        for arc in record["arcs"]:
+            i = index_of(arc.get("slews_ns", record["slews_ns"]), slew, f"{cell} {arc['related_pin']} slew index")
+            for edge in EDGES[arc["timing_type"]]:
+                lines.append(f"| {arc['related_pin']} to {arc['pin']} | {edge} | {record['corner']} | "
+                             f"{arc[f'cell_{edge}'][i][j] * 1000:.1f} | "
+                             f"{arc[f'{edge}_transition'][i][j] * 1000:.1f} | "
+                             f"{arc[f'{edge}_power'][i][j] * 1000:.3f} | {run_name(record)} |")
+    lines.append("")
+
+    # setup, hold, recovery and removal
+    k = C.CONSTRAINT_INDEX
+    slews = first["constraint_slews_ns"]
+    against = f"recovery and removal of {reset} to the {clock} rise" if reset else ""
+    lines += ["## 4. Timing Checks", "",
+              f"Setup and hold of each data pin are taken to the rising edge of {clock}"
+              + (f", and {against}." if reset else ".")
+              + f" The Liberty view holds each check as a {len(slews)} x {len(slews)} table over the input slew "
+              f"and the {clock} slew ({' and '.join(f'{value} ns' for value in slews)}), with the rising and "
+              "falling data edges apart. The table below gives the worse data edge with both slews at "
+              f"{slews[k]} ns. A negative time means that the input may change after the {clock} rise.",
+              "", "| Check | Pin | Corner | Time (ps) | Run |", "|---|---|---|---|---|"]
+    for kind, title in CHECKS:
+        for record in records:
+            for entry in record["constraints"]:
+                if entry["timing_type"] == kind:
+                    lines.append(f"| {title} | {entry['pin']} | {record['corner']} | "
+                                 f"{entry['worst'][k][k] * 1000:.1f} | {run_name(record)} |")
+    lines.append("")
+
+    # pulse widths
+    edge_slew = first["pulse_widths"].get("slew_ns")
+    lines += ["## 5. Pulse Widths", "",
+              f"The minimum pulse widths below are found with {edge_slew} ns edges. "
+              f"The {clock} widths are the worse of a stored 0 and a stored 1.", "",
+              "| Pulse | Pin | Corner | Width (ps) | Run |", "|---|---|---|---|---|"]
+    for kind, phase in PULSES:
+        for record in records:
+            width = record["pulse_widths"].get(kind)
+            if width is not None:
+                lines.append(f"| {phase} | {width['pin']} | {record['corner']} | {width['width_ns'] * 1000:.1f} | "
+                             f"{run_name(record)} |")
+    lines.append("")
+    lines += leakage_lines(records, 6)
+    lines += retention_lines(cell, records, clock, 7)
     return "\n".join(lines)
+
+
+def retention_lines(cell, records, clock, number):
+    span = records[0]["retention"]["span_ns"] / 1e6
+    lines = [f"## {number}. X2 Retention", "",
+             f"While {clock} is low, X2 floats and holds a stored 1 only by its leakages, the off MPM1 pulling "
+             "towards VDD and the MNM3, MNM5 and MNM6 stack towards VSS. The leakage balance is the level "
+             f"that X2 reaches after {span:g} ms of {clock} low from a stored 1. The trip level is the X2 level "
+             "at which MPM2 drives QB past mid-rail against the QB keeper. Both are given below for each "
+             "corner.", "",
+             "| Corner | X2 leakage balance (V) | MPM2 trip level (V) | Lowest clock rate | Run |",
+             "|---|---|---|---|---|"]
+    for record in records:
+        entry = record["retention"]
+        rate = "none" if entry["holds"] else f"{entry['min_clock_khz']:.3g} kHz"
+        lines.append(f"| {record['corner']} | {entry['balance_v']:.3f} | {entry['trip_v']:.3f} | {rate} | "
+                     f"{run_name(record)} |")
+    slow = next((record for record in records if record["corner"] == RETENTION_CORNER), None)
+    if slow is None:
+        raise LibertyError(f"{cell}: no results at {RETENTION_CORNER} for the lowest clock rate")
+    entry = slow["retention"]
+    lines.append("")
+    if entry["holds"]:
+        lines.append(f"At {RETENTION_CORNER} the X2 leakage balance of {entry['balance_v']:.3f} V lies above "
+                     f"the MPM2 trip level of {entry['trip_v']:.3f} V, so X2 holds a stored 1 with {clock} "
+                     "stopped low and the cell has no lowest clock rate.")
+    else:
+        lines.append(f"At {RETENTION_CORNER} X2 falls from VDD to the MPM2 trip level of {entry['trip_v']:.3f} V "
+                     f"in {entry['fall_ns'] / 1000:.3g} us of {clock} low, so the lowest clock rate at 50% duty "
+                     f"is {entry['min_clock_khz']:.3g} kHz.")
+    lines.append("")
+    return lines
 
 
 def main(argv=None):

@@ -1,0 +1,155 @@
+# ==============================================================================
+# test_datasheet.py  Datasheets of clocked cells from written records
+# ==============================================================================
+
+import json
+
+import pytest
+
+from muster.char import corners as C
+from muster.views import datasheet
+from muster.views.liberty import LibertyError
+
+CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
+
+
+def grid(base, slews):
+    """A table whose entry [i][j] is base + i / 10 + j / 100."""
+    return [[base + i / 10 + j / 100 for j in range(len(C.LOADS))] for i in range(len(slews))]
+
+
+def arc(pin, related, kind, slews, base):
+    edges = {"rising_edge": ("rise", "fall"), "preset": ("rise",), "clear": ("fall",)}[kind]
+    entry = {"pin": pin, "related_pin": related, "timing_type": kind, "slews_ns": list(slews)}
+    for number, edge in enumerate(edges):
+        entry[f"cell_{edge}"] = grid(base + number, slews)
+        entry[f"{edge}_transition"] = grid(base / 10 + number, slews)
+        entry[f"{edge}_power"] = grid(base / 1000, slews)
+    return entry
+
+
+def record(corner, output="QN", clear_type="preset", holds=True):
+    inputs = ["A", "B", "CLK", "RN"]
+    constraints = []
+    for number, (pin, kind) in enumerate([("A", "setup_rising"), ("A", "hold_rising"), ("B", "setup_rising"),
+                                          ("B", "hold_rising"), ("RN", "recovery_rising"),
+                                          ("RN", "removal_rising")]):
+        edges = {"rise": [[0.1 * number, 0.5], [0.5, 0.5]], "fall": [[0.1 * number + 0.02, 0.5], [0.5, 0.5]]}
+        constraints.append({"pin": pin, "related_pin": "CLK", "timing_type": kind, "edges": edges,
+                            "worst": [[0.1 * number + 0.02, 0.5], [0.5, 0.5]]})
+    retention = {"balance_v": 1.062, "trip_v": 0.286, "holds": True, "span_ns": 1e7, "fall_ns": None,
+                 "min_clock_khz": None}
+    if not holds:
+        retention = {"balance_v": 0.1, "trip_v": 0.286, "holds": False, "span_ns": 1e7, "fall_ns": 2.5e5,
+                     "min_clock_khz": 2.0}
+    return {"cell": "FLOP", "corner": corner, "vdd": 1.08, "temp": 125, "netlist": "build/extracted/FLOP.spice",
+            "sites": 34, "area_um2": 54.8352, "role": "sequential",
+            "function": {output: "IQN" if output == "QN" else "IQ"},
+            "ports": [{"name": pin, "direction": "input", "use": "signal"} for pin in inputs]
+                     + [{"name": output, "direction": "output", "use": "signal"},
+                        {"name": "VDD", "direction": "inout", "use": "power"},
+                        {"name": "VSS", "direction": "inout", "use": "ground"}],
+            "register": {"next_state": "A&B", "clocked_on": "CLK", "clear": "!RN"},
+            "slews_ns": list(C.SLEWS), "loads_pf": list(C.LOADS),
+            "arcs": [arc(output, "CLK", "rising_edge", C.CLOCK_SLEWS, 0.4), arc(output, "RN", clear_type, C.SLEWS, 0.7)],
+            "pins": {pin: {"rise_capacitance_pf": 0.002, "fall_capacitance_pf": 0.0021} for pin in inputs},
+            "leakage": [{"when": {"A": 0, "CLK": 0}, "power_pw": 300.0}, {"when": {"A": 1, "CLK": 0}, "power_pw": 450.0}],
+            "constraint_slews_ns": list(C.CONSTRAINT_SLEWS), "constraints": constraints,
+            "pulse_widths": {"slew_ns": C.PULSE_SLEW, "clock_high": {"pin": "CLK", "width_ns": 0.513},
+                             "clock_low": {"pin": "CLK", "width_ns": 0.419},
+                             "clear_low": {"pin": "RN", "width_ns": 0.438}},
+            "trials": 10, "retention": retention}
+
+
+def render(tmp_path, change=lambda entry: entry, **options):
+    for corner in CORNERS:
+        (tmp_path / corner).mkdir(exist_ok=True)
+        (tmp_path / corner / "FLOP.json").write_text(json.dumps(change(record(corner, **options))))
+    return datasheet.write("FLOP", tmp_path, list(CORNERS))
+
+
+def row(text, start):
+    found = [line for line in text.splitlines() if line.startswith(start)]
+    assert len(found) == 1, f"{start!r} found {len(found)} times"
+    return [cell.strip() for cell in found[0].strip("|").split("|")]
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def test_clocked_record_renders(tmp_path):
+    text = render(tmp_path)
+    assert text.splitlines()[0].startswith("<!-- FLOP.md  written by muster.views.datasheet")
+    assert "stores A&B at the rising edge of CLK" in text
+    assert "so QN goes high" in text
+
+    # CLK at 0.1 ns is the third CLK slew, RN at 0.1 ns the second input slew; 0.01 pF is the second load
+    assert row(text, "| CLK to QN | rise | slow_1p08V_125C")[3:6] == ["610.0", "250.0", "210.400"]
+    assert row(text, "| CLK to QN | fall | typ_1p20V_25C")[3] == "1610.0"
+    assert row(text, "| RN to QN | rise | slow_1p08V_125C")[3] == "810.0"
+    assert "| RN to QN | fall" not in text
+
+    # worse data edge at the first grid point
+    assert row(text, "| Setup | A | typ_1p20V_25C")[3] == "20.0"
+    assert row(text, "| Hold | B | slow_1p08V_125C")[3] == "320.0"
+    assert row(text, "| Removal | RN | slow_1p08V_125C")[3] == "520.0"
+    assert row(text, "| high | CLK | typ_1p20V_25C")[3] == "513.0"
+    assert row(text, "| low | RN | slow_1p08V_125C")[3] == "438.0"
+    assert row(text, "| greatest | slow_1p08V_125C")[2] == "450.0"
+    assert row(text, "| A | slow_1p08V_125C")[2:4] == ["2.000", "2.100"]
+
+    # retention
+    assert row(text, "| slow_1p08V_125C | 1.062")[1:4] == ["1.062", "0.286", "none"]
+    assert "balance of 1.062 V lies above the MPM2 trip level of 0.286 V" in text
+    assert "X2 holds a stored 1 with CLK stopped low" in text
+    for number, title in enumerate(["Function", "Pins", "Delay and Energy", "Timing Checks", "Pulse Widths",
+                                    "Leakage", "X2 Retention"], start=1):
+        assert f"## {number}. {title}" in text
+
+
+def test_clear_with_output_falling(tmp_path):
+    text = render(tmp_path, output="Q", clear_type="clear")
+    assert "output Q is the stored value (IQ)" in text
+    assert "so Q goes low" in text
+    assert row(text, "| RN to Q | fall | slow_1p08V_125C")[3] == "810.0"
+    assert "| RN to Q | rise" not in text
+
+
+def test_leaking_x2_gives_a_clock_rate(tmp_path):
+    text = render(tmp_path, holds=False)
+    assert "in 250 us of CLK low, so the lowest clock rate at 50% duty is 2 kHz" in text
+    assert row(text, "| slow_1p08V_125C | 0.100")[3] == "2 kHz"
+
+
+# ------------------------------------------------------------------------------
+# Missing or contradicting sections
+# ------------------------------------------------------------------------------
+
+def without(key):
+    def change(entry):
+        del entry[key]
+        return entry
+    return change
+
+
+@pytest.mark.parametrize("key, message", [
+    ("retention", "has no retention"),
+    ("pulse_widths", "has no pulse_widths"),
+    ("constraints", "has no constraints"),
+    ("arcs", "has no arcs"),
+])
+def test_record_missing_a_section_fails(tmp_path, key, message):
+    with pytest.raises(LibertyError, match=message):
+        render(tmp_path, change=without(key))
+
+
+def test_preset_on_a_true_output_fails(tmp_path):
+    with pytest.raises(LibertyError, match="contradicts Q = IQ"):
+        render(tmp_path, output="Q", clear_type="preset")
+
+
+def test_missing_record_stops_the_writer(tmp_path):
+    (tmp_path / CORNERS[0]).mkdir()
+    (tmp_path / CORNERS[0] / "FLOP.json").write_text(json.dumps(record(CORNERS[0])))
+    assert datasheet.main(["--results", str(tmp_path), "--out", str(tmp_path / "out"), "FLOP"]) == 1
