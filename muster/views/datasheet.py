@@ -236,11 +236,11 @@ def clocked(cell, records):
 def retention_lines(cell, records, clock, number):
     span = records[0]["retention"]["span_ns"] / 1e6
     lines = [f"## {number}. X2 Retention", "",
-             f"While {clock} is low, X2 floats and holds a stored 1 only by its leakages, the off MPM1 pulling "
-             "towards VDD and the MNM3, MNM5 and MNM6 stack towards VSS. The leakage balance is the level "
-             f"that X2 reaches after {span:g} ms of {clock} low from a stored 1. The trip level is the X2 level "
-             "at which MPM2 drives QB past mid-rail against the QB keeper. Both are given below for each "
-             "corner.", "",
+             f"While {clock} is low, X2 floats with a stored 1 and is moved only by leakage, through the off "
+             "MPM1 towards VDD and through the MNM3, MNM5 and MNM6 stack towards VSS. The leakage balance is "
+             f"the level that X2 reaches after {span:g} ms of {clock} low from a stored 1. The trip level is "
+             "the X2 level at which MPM2 drives QB past mid-rail against the QB keeper. Both are given below "
+             "for each corner.", "",
              "| Corner | X2 leakage balance (V) | MPM2 trip level (V) | Lowest clock rate | Run |",
              "|---|---|---|---|---|"]
     for record in records:
