@@ -1,0 +1,97 @@
+<!-- DDFF_ELM_NAND2.md  written by muster.views.datasheet from the characterisation results -->
+# DDFF_ELM_NAND2 Datasheet
+
+## 1. Function
+
+The register stores A&B at the rising edge of CLK, and the output QN is the inverse of the stored value (IQN). The cell has no clear.
+
+The cell is 29 sites wide, 46.7712 um2.
+
+## 2. Pins
+
+The cell has the pins below.
+
+| Pin | Direction | Use |
+|---|---|---|
+| A | input | signal |
+| B | input | signal |
+| CLK | input | signal |
+| QN | output | signal |
+| VDD | inout | power |
+| VSS | inout | ground |
+
+Input capacitance is charge over swing at the point of section 3.
+
+| Pin | Corner | Rise capacitance (fF) | Fall capacitance (fF) | Run |
+|---|---|---|---|---|
+| A | typ_1p20V_25C | 1.003 | 1.050 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| A | slow_1p08V_125C | 1.000 | 1.040 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| B | typ_1p20V_25C | 0.915 | 0.938 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| B | slow_1p08V_125C | 0.915 | 0.943 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK | typ_1p20V_25C | 10.468 | 10.349 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK | slow_1p08V_125C | 10.106 | 9.987 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+
+## 3. Delay and Energy
+
+Delays, slews and energies are read at an input slew of 0.1 ns and a load of 0.01 pF. For each output edge, CLK to QN gives the slower of two captures. Energy is internal energy per output edge, from the supply less leakage and, on a rise, the load's charge.
+
+| Arc | Output edge | Corner | Delay (ps) | Slew (ps) | Energy (fJ) | Run |
+|---|---|---|---|---|---|---|
+| CLK to QN | rise | typ_1p20V_25C | 767.3 | 55.2 | 50.173 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK to QN | fall | typ_1p20V_25C | 389.0 | 45.0 | 45.705 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK to QN | rise | slow_1p08V_125C | 1210.9 | 85.8 | 38.856 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK to QN | fall | slow_1p08V_125C | 631.8 | 73.4 | 38.113 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+
+## 4. Timing Checks
+
+Setup and hold of each data pin are taken to the rising edge of CLK. The Liberty view holds each check as a 2 x 2 table over the input slew and the CLK slew (0.0186 ns and 0.35 ns), with the rising and falling data edges apart. The table below gives the worse data edge with both slews at 0.0186 ns. A negative time means that the input may change after the CLK rise.
+
+| Check | Pin | Corner | Time (ps) | Run |
+|---|---|---|---|---|
+| Setup | A | typ_1p20V_25C | -50.0 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| Setup | B | typ_1p20V_25C | -37.5 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| Setup | A | slow_1p08V_125C | -75.0 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| Setup | B | slow_1p08V_125C | -62.5 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| Hold | A | typ_1p20V_25C | 212.5 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| Hold | B | typ_1p20V_25C | 200.0 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| Hold | A | slow_1p08V_125C | 325.0 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| Hold | B | slow_1p08V_125C | 312.5 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+
+## 5. Pulse Widths
+
+The minimum pulse widths below are found with 0.0186 ns edges. The CLK widths are the worse of a stored 0 and a stored 1.
+
+| Pulse | Pin | Corner | Width (ps) | Run |
+|---|---|---|---|---|
+| high | CLK | typ_1p20V_25C | 512.5 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| high | CLK | slow_1p08V_125C | 812.5 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| low | CLK | typ_1p20V_25C | 325.0 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| low | CLK | slow_1p08V_125C | 512.5 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+
+## 6. Leakage
+
+Leakage power in each input state is given below.
+
+| State | Corner | Leakage (pW) | Run |
+|---|---|---|---|
+| A=0 B=0 CLK=0 | typ_1p20V_25C | 562.0 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| A=0 B=1 CLK=0 | typ_1p20V_25C | 566.6 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| A=1 B=0 CLK=0 | typ_1p20V_25C | 563.5 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| A=1 B=1 CLK=0 | typ_1p20V_25C | 576.6 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| greatest | typ_1p20V_25C | 576.6 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| A=0 B=0 CLK=0 | slow_1p08V_125C | 2675.4 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| A=0 B=1 CLK=0 | slow_1p08V_125C | 2690.0 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| A=1 B=0 CLK=0 | slow_1p08V_125C | 2689.1 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| A=1 B=1 CLK=0 | slow_1p08V_125C | 2774.6 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| greatest | slow_1p08V_125C | 2774.6 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+
+## 7. X2 Retention
+
+While CLK is low, X2 floats with a stored 1 and is moved only by leakage, through the off MPM1 towards VDD and through the MNM3, MNM5 and MNM6 stack towards VSS. The leakage balance is the level that X2 reaches after 10 ms of CLK low from a stored 1. The trip level is the X2 level at which MPM2 drives QB past mid-rail against the QB keeper. Both are given below for each corner.
+
+| Corner | X2 leakage balance (V) | MPM2 trip level (V) | Lowest clock rate | Run |
+|---|---|---|---|---|
+| typ_1p20V_25C | 1.181 | 0.150 | none | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| slow_1p08V_125C | 1.062 | 0.147 | none | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+
+At slow_1p08V_125C the X2 leakage balance of 1.062 V lies above the MPM2 trip level of 0.147 V, so X2 holds a stored 1 with CLK stopped low and the cell has no lowest clock rate.

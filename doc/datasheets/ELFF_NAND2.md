@@ -1,0 +1,116 @@
+<!-- ELFF_NAND2.md  written by muster.views.datasheet from the characterisation results -->
+# ELFF_NAND2 Datasheet
+
+## 1. Function
+
+The register stores A&B at the rising edge of CLK, and the output QN is the inverse of the stored value (IQN). RN is an asynchronous clear, active low. It sets the stored value to 0 whatever CLK does, so QN goes high.
+
+The cell is 34 sites wide, 54.8352 um2.
+
+## 2. Pins
+
+The cell has the pins below.
+
+| Pin | Direction | Use |
+|---|---|---|
+| A | input | signal |
+| B | input | signal |
+| CLK | input | signal |
+| RN | input | signal |
+| QN | output | signal |
+| VDD | inout | power |
+| VSS | inout | ground |
+
+Input capacitance is charge over swing at the point of section 3.
+
+| Pin | Corner | Rise capacitance (fF) | Fall capacitance (fF) | Run |
+|---|---|---|---|---|
+| A | typ_1p20V_25C | 1.150 | 1.196 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| A | slow_1p08V_125C | 1.147 | 1.186 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| B | typ_1p20V_25C | 0.899 | 0.923 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| B | slow_1p08V_125C | 0.899 | 0.927 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK | typ_1p20V_25C | 12.191 | 10.979 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK | slow_1p08V_125C | 11.829 | 10.617 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| RN | typ_1p20V_25C | 10.386 | 11.396 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| RN | slow_1p08V_125C | 9.964 | 10.972 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+
+## 3. Delay and Energy
+
+Delays, slews and energies are read at an input slew of 0.1 ns and a load of 0.01 pF. For each output edge, CLK to QN gives the slower of two captures. RN to QN is the edge that the clear forces. Energy is internal energy per output edge, from the supply less leakage and, on a rise, the load's charge.
+
+| Arc | Output edge | Corner | Delay (ps) | Slew (ps) | Energy (fJ) | Run |
+|---|---|---|---|---|---|---|
+| CLK to QN | rise | typ_1p20V_25C | 736.3 | 56.5 | 42.887 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK to QN | fall | typ_1p20V_25C | 418.6 | 46.7 | 48.001 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| RN to QN | rise | typ_1p20V_25C | 631.0 | 55.8 | 55.846 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK to QN | rise | slow_1p08V_125C | 1180.1 | 87.8 | 34.002 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK to QN | fall | slow_1p08V_125C | 681.9 | 76.1 | 39.093 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| RN to QN | rise | slow_1p08V_125C | 996.0 | 87.0 | 45.147 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+
+## 4. Timing Checks
+
+Setup and hold of each data pin are taken to the rising edge of CLK, and recovery and removal of RN to the CLK rise. The Liberty view holds each check as a 2 x 2 table over the input slew and the CLK slew (0.0186 ns and 0.35 ns), with the rising and falling data edges apart. The table below gives the worse data edge with both slews at 0.0186 ns. A negative time means that the input may change after the CLK rise.
+
+| Check | Pin | Corner | Time (ps) | Run |
+|---|---|---|---|---|
+| Setup | A | typ_1p20V_25C | -50.0 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| Setup | B | typ_1p20V_25C | -37.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| Setup | A | slow_1p08V_125C | -75.0 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| Setup | B | slow_1p08V_125C | -62.5 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| Hold | A | typ_1p20V_25C | 212.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| Hold | B | typ_1p20V_25C | 212.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| Hold | A | slow_1p08V_125C | 337.5 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| Hold | B | slow_1p08V_125C | 325.0 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| Recovery | RN | typ_1p20V_25C | 337.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| Recovery | RN | slow_1p08V_125C | 562.5 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| Removal | RN | typ_1p20V_25C | -234.4 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| Removal | RN | slow_1p08V_125C | -421.9 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+
+## 5. Pulse Widths
+
+The minimum pulse widths below are found with 0.0186 ns edges. The CLK widths are the worse of a stored 0 and a stored 1.
+
+| Pulse | Pin | Corner | Width (ps) | Run |
+|---|---|---|---|---|
+| high | CLK | typ_1p20V_25C | 512.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| high | CLK | slow_1p08V_125C | 831.2 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| low | CLK | typ_1p20V_25C | 418.7 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| low | CLK | slow_1p08V_125C | 681.2 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| low | RN | typ_1p20V_25C | 437.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| low | RN | slow_1p08V_125C | 681.2 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+
+## 6. Leakage
+
+Leakage power in each input state is given below.
+
+| State | Corner | Leakage (pW) | Run |
+|---|---|---|---|
+| A=0 B=0 CLK=0 RN=0 | typ_1p20V_25C | 562.2 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| A=0 B=0 CLK=0 RN=1 | typ_1p20V_25C | 653.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| A=0 B=1 CLK=0 RN=0 | typ_1p20V_25C | 563.8 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| A=0 B=1 CLK=0 RN=1 | typ_1p20V_25C | 658.1 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| A=1 B=0 CLK=0 RN=0 | typ_1p20V_25C | 562.6 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| A=1 B=0 CLK=0 RN=1 | typ_1p20V_25C | 655.0 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| A=1 B=1 CLK=0 RN=0 | typ_1p20V_25C | 564.3 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| A=1 B=1 CLK=0 RN=1 | typ_1p20V_25C | 668.1 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| greatest | typ_1p20V_25C | 668.1 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| A=0 B=0 CLK=0 RN=0 | slow_1p08V_125C | 2846.1 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| A=0 B=0 CLK=0 RN=1 | slow_1p08V_125C | 2969.0 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| A=0 B=1 CLK=0 RN=0 | slow_1p08V_125C | 2852.0 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| A=0 B=1 CLK=0 RN=1 | slow_1p08V_125C | 2983.6 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| A=1 B=0 CLK=0 RN=0 | slow_1p08V_125C | 2852.0 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| A=1 B=0 CLK=0 RN=1 | slow_1p08V_125C | 2982.7 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| A=1 B=1 CLK=0 RN=0 | slow_1p08V_125C | 2865.8 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| A=1 B=1 CLK=0 RN=1 | slow_1p08V_125C | 3068.2 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| greatest | slow_1p08V_125C | 3068.2 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+
+## 7. X2 Retention
+
+While CLK is low, X2 floats with a stored 1 and is moved only by leakage, through the off MPM1 towards VDD and through the MNM3, MNM5 and MNM6 stack towards VSS. The leakage balance is the level that X2 reaches after 10 ms of CLK low from a stored 1. The trip level is the X2 level at which MPM2 drives QB past mid-rail against the QB keeper. Both are given below for each corner.
+
+| Corner | X2 leakage balance (V) | MPM2 trip level (V) | Lowest clock rate | Run |
+|---|---|---|---|---|
+| typ_1p20V_25C | 1.181 | 0.320 | none | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| slow_1p08V_125C | 1.062 | 0.286 | none | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+
+At slow_1p08V_125C the X2 leakage balance of 1.062 V lies above the MPM2 trip level of 0.286 V, so X2 holds a stored 1 with CLK stopped low and the cell has no lowest clock rate.
