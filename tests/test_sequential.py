@@ -13,7 +13,7 @@ from muster.char import corners as C
 from muster.char import engine, flop, measure, pool, sequential
 from muster.char.pool import CharError, Job
 from muster.circuits import library
-from muster.views import liberty
+from muster.views import liberty, verilog
 from muster.views.liberty import LibertyError
 
 ROOT      = Path(__file__).parents[1]
@@ -80,6 +80,180 @@ def test_worse_data_edge_stands(order):
 
 
 # ------------------------------------------------------------------------------
+# Stimulus from the register function and the output polarity
+# ------------------------------------------------------------------------------
+
+MUX2 = flop.Flop.of(library.get("ELFF_MUX2"))
+NAND2 = flop.Flop.of(library.get(CELL))
+
+
+def test_polarity_from_the_function():
+    assert (MUX2.output, MUX2.inverted, MUX2.data) == ("Q", False, ("D0", "D1", "S"))
+    assert (NAND2.output, NAND2.inverted, NAND2.data) == ("QN", True, ("A", "B"))
+
+
+def test_mux2_side_states():
+    # D0 decides with S low, D1 with S high, whatever the other data pin; S
+    # decides only when D0 and D1 differ, and its sense follows D1.
+    assert MUX2.sides("D0") == [({"D1": 0, "S": 0}, "positive_unate"), ({"D1": 1, "S": 0}, "positive_unate")]
+    assert MUX2.sides("D1") == [({"D0": 0, "S": 1}, "positive_unate"), ({"D0": 1, "S": 1}, "positive_unate")]
+    assert MUX2.sides("S") == [({"D0": 0, "D1": 1}, "positive_unate"), ({"D0": 1, "D1": 0}, "negative_unate")]
+    assert NAND2.sides("A") == [({"B": 1}, "positive_unate")]
+
+
+# Q follows the captured level, QN its inverse. With D0 = 1 and D1 = 0 a
+# rising S selects the 0, so Q falls on the setup trial; the hold trial
+# captures the level before the edge.
+EXPECTED = [
+    (MUX2,  "D0", {"D1": 0, "S": 0}, "setup", "rise", "rise"),
+    (MUX2,  "D0", {"D1": 1, "S": 0}, "setup", "fall", "fall"),
+    (MUX2,  "D0", {"D1": 1, "S": 0}, "hold",  "rise", "fall"),
+    (MUX2,  "D1", {"D0": 1, "S": 1}, "setup", "fall", "fall"),
+    (MUX2,  "D1", {"D0": 0, "S": 1}, "hold",  "fall", "rise"),
+    (MUX2,  "S",  {"D0": 0, "D1": 1}, "setup", "rise", "rise"),
+    (MUX2,  "S",  {"D0": 0, "D1": 1}, "setup", "fall", "fall"),
+    (MUX2,  "S",  {"D0": 1, "D1": 0}, "setup", "rise", "fall"),
+    (MUX2,  "S",  {"D0": 1, "D1": 0}, "setup", "fall", "rise"),
+    (MUX2,  "S",  {"D0": 0, "D1": 1}, "hold",  "rise", "fall"),
+    (MUX2,  "S",  {"D0": 1, "D1": 0}, "hold",  "rise", "rise"),
+    (MUX2,  "S",  {"D0": 1, "D1": 0}, "hold",  "fall", "fall"),
+    (NAND2, "A",  {"B": 1},           "setup", "rise", "fall"),
+    (NAND2, "B",  {"A": 1},           "hold",  "rise", "rise"),
+]
+
+
+@pytest.mark.parametrize("ff, pin, side, kind, direction, output", EXPECTED)
+def test_expected_output_per_pin_and_edge(ff, pin, side, kind, direction, output):
+    trial = flop.data_trial(kind, ff, pin, side, direction, C.CONSTRAINT_SLEWS[0], C.CONSTRAINT_SLEWS[0])
+    assert trial.expect == output
+    assert trial.fixed == {**side, "RN": 1}
+    first_level = trial.sources[pin][0][1]
+    assert first_level == (0 if (kind == "setup") == (direction == "rise") else 1)
+
+
+def test_select_pin_constrained_at_both_levels(tmp_path):
+    topology = library.get("ELFF_MUX2")
+    jobs, _ = sequential.plan("ELFF_MUX2", topology, C.corner(TYPICAL), [port.name for port in topology.ports],
+                              tmp_path / "ELFF_MUX2.spice", tmp_path)
+    names = {job.folder.name for job in jobs}
+    for number in (0, 1):
+        for kind in ("setup", "hold"):
+            for direction in ("rise", "fall"):
+                assert f"{kind}_S_side{number}_{direction}_01" in names
+    assert len([name for name in names if name.startswith(("setup_", "hold_"))]) == 3 * 2 * 2 * 2 * 4
+
+
+def test_clock_arc_captures_0_1_0_1_0():
+    # 0, 1, 0 through D0 with S low, then 1, 0 through D1 with S high
+    states = MUX2.capture_states()
+    assert [MUX2.stored(state) for state in states] == [0, 1, 0, 1, 0]
+    assert [state["S"] for state in states] == [0, 0, 0, 1, 1]
+    assert flop.output_edges(MUX2) == [(1, "rise"), (2, "fall"), (3, "rise"), (4, "fall")]
+    assert [(state["A"], state["B"]) for state in NAND2.capture_states()] == [(0, 1), (1, 1), (0, 1), (1, 1), (1, 0)]
+    assert flop.output_edges(NAND2) == [(1, "fall"), (2, "rise"), (3, "fall"), (4, "rise")]
+
+
+def test_clear_arc_of_q_and_qn():
+    assert sequential.clear_arc(MUX2) == ("clear", "positive_unate")
+    assert sequential.clear_arc(NAND2) == ("preset", "negative_unate")
+    assert (MUX2.edge(0), NAND2.edge(0)) == ("fall", "rise")
+
+
+@pytest.mark.parametrize("ff, recovery, removal, clear_low", [(MUX2, "rise", "low", "fall"),
+                                                              (NAND2, "fall", "high", "rise")])
+def test_clear_trials_of_q_and_qn(ff, recovery, removal, clear_low):
+    slew = C.CONSTRAINT_SLEWS[0]
+    assert flop.clear_trial("recovery", ff, slew, slew).expect == recovery
+    assert flop.clear_trial("removal", ff, slew, slew).expect == removal
+    assert flop.pulse_trial("clear_low", ff, 1, slew).expect == clear_low
+    assert ff.stored(flop.clear_trial("recovery", ff, slew, slew).fixed) == 1
+
+
+def test_pulse_trials_store_either_level():
+    for stored, output in ((0, "fall"), (1, "rise")):
+        trial = flop.pulse_trial("clock_high", MUX2, stored, C.PULSE_SLEW)
+        assert trial.expect == output and trial.fixed == {"D1": 0, "S": 0, "RN": 1}
+        assert trial.sources["D0"][-1][1] == stored
+
+
+# ------------------------------------------------------------------------------
+# Assembly and views of a Q output
+# ------------------------------------------------------------------------------
+
+def uniform_results(cell, tmp_path):
+    """Jobs, readers and rows of uniform values for one cell, with no simulation."""
+    topology = library.get(cell)
+    jobs, readers = sequential.plan(cell, topology, C.corner(TYPICAL), [port.name for port in topology.ports],
+                                    tmp_path / f"{cell}.spice", tmp_path)
+    results = []
+    for job in jobs:
+        rows = [{key: 1e-10 for key in job.keys} for _ in range(job.count)]
+        for row, load in zip(rows, C.LOADS):
+            row["load"] = load * 1e-12
+            if "passhigh" in row:
+                row.update(broken=0.0, passhigh=1.0, passlow=0.0)
+        results.append(rows)
+    return jobs, readers, results
+
+
+def assembled(cell, tmp_path):
+    """The record that assembly makes from uniform rows."""
+    topology = library.get(cell)
+    c = C.corner(TYPICAL)
+    _, readers, results = uniform_results(cell, tmp_path)
+    record = {"cell": cell, "corner": TYPICAL, "process": c.process, "vdd": c.vdd, "temp": c.temp,
+              "sites": 1, "area_um2": 1.0, "role": topology.role, "function": dict(topology.function),
+              "ports": [{"name": p.name, "direction": p.direction, "use": p.use} for p in topology.ports],
+              "slews_ns": list(C.SLEWS), "loads_pf": list(C.LOADS), "arcs": [], "pins": {}, "leakage": [],
+              "register": {"next_state": topology.register.next_state,
+                           "clocked_on": topology.register.clocked_on, "clear": topology.register.clear}}
+    return sequential.assemble(record, topology, c, readers, results)
+
+
+def test_q_output_gets_a_clear_arc(tmp_path):
+    record = assembled("ELFF_MUX2", tmp_path)
+    arc, = [arc for arc in record["arcs"] if arc["related_pin"] == "RN"]
+    assert (arc["timing_type"], arc["sense"]) == ("clear", "positive_unate")
+    assert "cell_fall" in arc and "cell_rise" not in arc
+    select = [entry for entry in record["constraints"] if entry["pin"] == "S"]
+    assert sorted(entry["timing_type"] for entry in select) == ["hold_rising", "setup_rising"]
+    assert all(entry["side_states"] == 2 and set(entry["edges"]) == {"rise", "fall"} for entry in select)
+
+    text = "\n".join(liberty.cell(record))
+    assert 'ff (IQ, IQN) {' in text and 'clear : "!RN";' in text and 'function : "IQ";' in text
+    assert "timing_type : clear;" in text and "timing_type : preset;" not in text
+    assert "fall_power (energy_5x5)" in text
+
+
+def test_verilog_of_a_q_output(tmp_path):
+    path = tmp_path / "muster_typ_1p20V_25C.lib"
+    path.write_text(liberty.library_text("muster_typ_1p20V_25C", [assembled("ELFF_MUX2", tmp_path)]))
+    text = verilog.write(library.get("ELFF_MUX2"), path)
+    assert "assign Q = IQ;" in text and "else IQ <= (S&D1)|(!S&D0);" in text
+    assert "(RN => Q) = (0.1000, 0.1000);" in text and "(CLK => Q) = (0.1000, 0.1000);" in text
+    for check in ("$setup(S, posedge CLK", "$hold(posedge CLK, S", "$setup(D0, posedge CLK", "$hold(posedge CLK, D1",
+                  "$recovery(posedge RN", "$removal(posedge RN", "$width(posedge CLK", "$width(negedge RN"):
+        assert check in text, check
+
+
+def test_clear_arc_against_the_polarity_refused(tmp_path):
+    record = assembled("ELFF_MUX2", tmp_path)
+    arc, = [arc for arc in record["arcs"] if arc["related_pin"] == "RN"]
+    arc.update(timing_type="preset", sense="negative_unate", cell_rise=arc.pop("cell_fall"),
+               rise_transition=arc.pop("fall_transition"), rise_power=arc.pop("fall_power"))
+    path = tmp_path / "ELFF_MUX2.json"
+    path.write_text(json.dumps(record))
+    with pytest.raises(LibertyError, match="Q = IQ needs one clear arc from RN, not preset"):
+        liberty.load(path)
+
+
+def test_clock_tables_need_both_output_edges():
+    row = {"load": C.LOADS[0] * 1e-12, "span": 1e-9, **{f"{name}{k}": 1e-10 for name in "dsqi" for k in (1, 2)}}
+    with pytest.raises(ValueError, match="nothing to choose from"):
+        measure.clock_tables([[row]], C.corner(TYPICAL), [(1, "rise"), (2, "rise")])
+
+
+# ------------------------------------------------------------------------------
 # Failing inputs
 # ------------------------------------------------------------------------------
 
@@ -95,6 +269,20 @@ def test_garbled_netlist_fails(tmp_path):
     (folder / f"{CELL}.spice").write_text(text[: len(text) // 2])
     with pytest.raises(CharError, match=f"no complete .subckt {CELL}"):
         engine.characterise([CELL], [TYPICAL], folder, tmp_path / "char")
+
+
+def test_missing_mux2_netlist_fails(tmp_path):
+    with pytest.raises(CharError, match="ELFF_MUX2: extracted netlist .* is missing"):
+        engine.characterise(["ELFF_MUX2"], [TYPICAL], tmp_path / "none", tmp_path / "char")
+
+
+def test_failed_constraint_search_fails(tmp_path):
+    jobs, readers, results = uniform_results("ELFF_MUX2", tmp_path)
+    position = next(k for k, job in enumerate(jobs) if job.folder.name == "setup_S_side1_fall_01")
+    results[position][0]["passhigh"] = 0.0
+    record = {"pins": {}, "leakage": [], "arcs": []}
+    with pytest.raises(CharError, match="setup_S_side1_fall_01: fails even at 0.1 ns"):
+        sequential.assemble(record, library.get("ELFF_MUX2"), C.corner(TYPICAL), readers, results)
 
 
 def test_record_without_constraints_refused(tmp_path):
@@ -153,8 +341,8 @@ def test_setup_against_a_plain_deck(tmp_path):
     c = C.corner(TYPICAL)
     topology = library.get(CELL)
     ports = engine.netlist_ports(EXTRACTED / f"{CELL}.spice", CELL)
-    data, _, reset = sequential.pins(topology)
-    trial = flop.data_trial("setup", topology.register, data, "A", "rise", C.SLEWS[0], C.SLEWS[0], reset)
+    ff = flop.Flop.of(topology)
+    trial = flop.data_trial("setup", ff, "A", {"B": 1}, "rise", C.SLEWS[0], C.SLEWS[0])
     text, keys, count = flop.trial_deck(CELL, ports, (EXTRACTED / f"{CELL}.spice").resolve(), c, "QN", trial)
     row, = run_job("setup", text, keys, count, tmp_path / "engine")
     setup = measure.bisection(row, "setup")
@@ -173,9 +361,8 @@ def test_clock_to_output_against_a_plain_deck(tmp_path):
     c = C.corner(TYPICAL)
     topology = library.get(CELL)
     ports = engine.netlist_ports(EXTRACTED / f"{CELL}.spice", CELL)
-    data, _, _ = sequential.pins(topology)
     text, keys, count = flop.clock_arc_deck(CELL, ports, (EXTRACTED / f"{CELL}.spice").resolve(), c,
-                                            topology.register, data, "QN", C.SLEWS[0], [0.01])
+                                            flop.Flop.of(topology), C.SLEWS[0], [0.01])
     row, = run_job("clock", text, keys, count, tmp_path / "engine")
     fall = plain_delay(tmp_path, "fall", 2.0)
     assert row["d1"] * 1e9 == pytest.approx(fall, rel=0.05)

@@ -12,7 +12,7 @@ module DDFF_ELM_NAND2 (A, B, CLK, QN);
         IQ <= A&B;
     assign QN = IQN;
 
-    // muster_typ_1p20V_25C: paths at input slew 0.05 ns (CLK) or 0.1 ns (RN) and load
+    // muster_typ_1p20V_25C: paths at input slew 0.05 ns (CLK) and load
     // 0.01 pF, checks at 0.0186 ns on both pins, pulse widths at 0.0186 ns
     specify
         (CLK => QN) = (0.7512, 0.3735);

@@ -6,6 +6,8 @@ from dataclasses import dataclass, field
 
 from muster.char import corners as C
 from muster.char.deck import SETTLE, START, header, instance, supplies
+from muster.circuits import logic
+from muster.circuits.topology import Register
 
 # each phase of CLK leaves the output time to settle
 PHASE_BASE  = 3e-9     # s
@@ -100,48 +102,143 @@ def capacitance_deck(cell, ports, netlist, c, register, inputs):
 
 
 # ------------------------------------------------------------------------------
+# Register, data states and output polarity
+# ------------------------------------------------------------------------------
+
+# IQ captured at the five CLK rises of the clock arc deck
+CAPTURES = (0, 1, 0, 1, 0)
+
+
+@dataclass(frozen=True)
+class Flop:
+    """The register of a clocked cell and the output that follows it."""
+    register: Register
+    data:     tuple     # data pins in port order
+    output:   str
+    inverted: bool      # the output follows IQN
+
+    @classmethod
+    def of(cls, topology):
+        register = topology.register
+        reset = register.clear.lstrip("!") if register.clear else None
+        data = tuple(pin for pin in topology.inputs if pin not in (register.clocked_on, reset))
+        output, = topology.outputs
+        polarity = topology.function[output]
+        if polarity not in ("IQ", "IQN"):
+            raise ValueError(f"{topology.name}: output {output} follows {polarity!r}, neither IQ nor IQN")
+        return cls(register, data, output, polarity == "IQN")
+
+    @property
+    def clock(self):
+        return self.register.clocked_on
+
+    @property
+    def reset(self):
+        return self.register.clear.lstrip("!") if self.register.clear else None
+
+    def sides(self, pin):
+        """Side states of the other data pins in which pin decides IQ, with the sense."""
+        return logic.sensitising(self.register.next_state, list(self.data), pin)
+
+    def stored(self, state):
+        """IQ that a CLK rise captures from one data state."""
+        return int(logic.compile_function(self.register.next_state, list(self.data))(state))
+
+    def through(self, pin, side, stored):
+        """The data state, in port order, in which pin sets IQ to stored."""
+        for level in (0, 1):
+            state = {**side, pin: level}
+            if self.stored(state) == stored:
+                return {name: state[name] for name in self.data}
+        raise ValueError(f"{pin} cannot store {stored} with {side}")
+
+    def level(self, stored):
+        """Output level for a stored IQ."""
+        return 1 - stored if self.inverted else stored
+
+    def edge(self, stored):
+        """Output edge when IQ becomes stored."""
+        return "rise" if self.level(stored) else "fall"
+
+    def steady(self, stored):
+        """Output level that must last while IQ keeps stored."""
+        return "high" if self.level(stored) else "low"
+
+    def capture_states(self):
+        """Data states of CAPTURES, three through the first data pin and two through the second."""
+        first = self.data[0]
+        second = self.data[1] if len(self.data) > 1 else first
+        first_side, _ = self.sides(first)[0]
+        second_side, _ = self.sides(second)[0]
+        pins = (first, first, first, second, second)
+        sides = (first_side, first_side, first_side, second_side, second_side)
+        return [self.through(pin, side, stored) for pin, side, stored in zip(pins, sides, CAPTURES)]
+
+    def one_state(self):
+        """The data state that stores 1 through the first data pin."""
+        side, _ = self.sides(self.data[0])[0]
+        return self.through(self.data[0], side, 1)
+
+
+# ------------------------------------------------------------------------------
 # CLK and RN to the output over the loads at one slew
 # ------------------------------------------------------------------------------
 
-def clock_arc_deck(cell, ports, netlist, c, register, data, output, slew_ns, loads_pf):
-    """Five CLK rises capture 0, 1, 0 (first data pin low), 1, 0 (second pin low).
-
-    The output falls at the second and fourth rise and rises at the third and
-    fifth; the slower of the two rises stands for the arc.
-    """
-    vdd, y = c.vdd, output.lower()
-    clock = register.clocked_on
-    ramp = C.full_ramp(slew_ns) * 1e-9
-    data_ramp = C.full_ramp(DATA_SLEW) * 1e-9
-    lines = header(f"{cell} {clock} to {output} at {slew_ns} ns, {c.name}", c, netlist)
+def arc_opening(cell, title, ports, netlist, c, output, ramp, loads_pf):
+    """Header, instance, supplies and load of a deck swept over loads_pf, and its phase."""
+    lines = header(f"{cell} {title}, {c.name}", c, netlist)
     lines += [f".param cl={loads_pf[0] * 1e-12:.6e}", instance(ports).replace("DUT", cell)]
     lines += supplies(c)
-    lines.append(f"cload {y} 0 {{cl}}")
-    for pin in ports:
-        if pin not in (*data, clock, "VDD", "VSS", output):
-            lines.append(f"v{pin.lower()} {pin.lower()} 0 {vdd}")
+    lines.append(f"cload {output.lower()} 0 {{cl}}")
 
     # a timeline for the largest load serves every load
     phase = PHASE_BASE + 1.5 * ramp + PHASE_LOAD * loads_pf[-1] * 1e-12
-    rises = [START + LEAD + k * 2 * phase for k in range(5)]
+    return lines, phase
+
+
+def load_sweep(loads_pf, stop):
+    return [".control",
+            f"foreach load {' '.join(f'{l * 1e-12:.6e}' for l in loads_pf)}",
+            "  alterparam cl = $load",
+            "  reset",
+            f"  tran {STEP:.4e} {stop:.6e}"]
+
+
+def output_edges(ff):
+    """(capture, output edge) of the CLK rises after the first."""
+    return [(k, ff.edge(CAPTURES[k])) for k in range(1, len(CAPTURES))]
+
+
+def clock_arc_deck(cell, ports, netlist, c, ff, slew_ns, loads_pf):
+    """Five CLK rises capture 0, 1, 0 through the first data pin and 1, 0 through the second.
+
+    Each output edge occurs twice; the slower of the two stands for the arc.
+    """
+    vdd, y = c.vdd, ff.output.lower()
+    clock = ff.clock
+    ramp = C.full_ramp(slew_ns) * 1e-9
+    data_ramp = C.full_ramp(DATA_SLEW) * 1e-9
+    lines, phase = arc_opening(cell, f"{clock} to {ff.output} at {slew_ns} ns", ports, netlist, c,
+                               ff.output, ramp, loads_pf)
+    for pin in ports:
+        if pin not in (*ff.data, clock, "VDD", "VSS", ff.output):
+            lines.append(f"v{pin.lower()} {pin.lower()} 0 {vdd}")
+
+    rises = [START + LEAD + k * 2 * phase for k in range(len(CAPTURES))]
     clock_edges = []
     for time in rises:
         clock_edges += [(time, ramp, 1), (time + phase, ramp, 0)]
     lines.append(pwl(clock, waveform(0, clock_edges), vdd))
-    first, second = data
-    levels = {first: [0, 1, 0, 1, 1], second: [1, 1, 1, 1, 0]}
-    for pin in data:
-        changes = [(rises[k] - phase, data_ramp, level) for k, level in enumerate(levels[pin]) if k]
-        lines.append(pwl(pin, waveform(levels[pin][0], changes), vdd))
+    states = ff.capture_states()
+    for pin in ff.data:
+        levels = [state[pin] for state in states]
+        changes = [(rises[k] - phase, data_ramp, level) for k, level in enumerate(levels) if k]
+        lines.append(pwl(pin, waveform(levels[0], changes), vdd))
     stop = rises[-1] + 2 * phase
 
-    lines += [".control",
-              f"foreach load {' '.join(f'{l * 1e-12:.6e}' for l in loads_pf)}",
-              "  alterparam cl = $load",
-              "  reset",
-              f"  tran {STEP:.4e} {stop:.6e}"]
+    lines += load_sweep(loads_pf, stop)
     names = []
-    for k, direction in ((1, "fall"), (2, "rise"), (3, "fall"), (4, "rise")):
+    for k, direction in output_edges(ff):
         at = rises[k]
         lines += ["  " + delay_measure(f"d{k}", at, y, direction, vdd),
                   "  " + slew_measure(f"s{k}", y, direction, vdd, at),
@@ -153,19 +250,17 @@ def clock_arc_deck(cell, ports, netlist, c, register, data, output, slew_ns, loa
     return "\n".join(lines) + "\n", ["load", "span", *names], len(loads_pf)
 
 
-def clear_arc_deck(cell, ports, netlist, c, register, data, output, slew_ns, loads_pf):
-    """A stored 1 cleared by RN falling with CLK high; the output rises."""
-    vdd, y = c.vdd, output.lower()
-    clock, clear = register.clocked_on, register.clear.lstrip("!")
+def clear_arc_deck(cell, ports, netlist, c, ff, slew_ns, loads_pf):
+    """A stored 1 cleared by RN falling with CLK high."""
+    vdd, y = c.vdd, ff.output.lower()
+    clock, clear = ff.clock, ff.reset
+    direction = ff.edge(0)
     ramp = C.full_ramp(slew_ns) * 1e-9
     clock_ramp = C.full_ramp(DATA_SLEW) * 1e-9
-    lines = header(f"{cell} {clear} to {output} at {slew_ns} ns, {c.name}", c, netlist)
-    lines += [f".param cl={loads_pf[0] * 1e-12:.6e}", instance(ports).replace("DUT", cell)]
-    lines += supplies(c)
-    lines.append(f"cload {y} 0 {{cl}}")
-    for pin in data:
-        lines.append(f"v{pin.lower()} {pin.lower()} 0 {vdd}")
-    phase = PHASE_BASE + 1.5 * ramp + PHASE_LOAD * loads_pf[-1] * 1e-12
+    lines, phase = arc_opening(cell, f"{clear} to {ff.output} at {slew_ns} ns", ports, netlist, c,
+                               ff.output, ramp, loads_pf)
+    for pin, level in ff.one_state().items():
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 {vdd if level else 0}")
     capture = START + LEAD
     falls = capture + 2 * phase
     # CLK stays high, the slower side state of the clear
@@ -173,13 +268,9 @@ def clear_arc_deck(cell, ports, netlist, c, register, data, output, slew_ns, loa
     lines.append(pwl(clear, waveform(1, [(falls, ramp, 0), (falls + 2 * phase, ramp, 1)]), vdd))
     stop = falls + 2 * phase - ramp
 
-    lines += [".control",
-              f"foreach load {' '.join(f'{l * 1e-12:.6e}' for l in loads_pf)}",
-              "  alterparam cl = $load",
-              "  reset",
-              f"  tran {STEP:.4e} {stop:.6e}",
-              "  " + delay_measure("d1", falls, y, "rise", vdd),
-              "  " + slew_measure("s1", y, "rise", vdd, falls),
+    lines += load_sweep(loads_pf, stop)
+    lines += ["  " + delay_measure("d1", falls, y, direction, vdd),
+              "  " + slew_measure("s1", y, direction, vdd, falls),
               f"  meas tran q1 integ i(vvdd) from={falls - ramp / 2 - SETTLE:.6e} to={stop - SETTLE:.6e}",
               f"  meas tran i1 find i(vvdd) at={falls - ramp / 2 - SETTLE:.6e}",
               f"  meas tran i2 find i(vvdd) at={stop - SETTLE:.6e}",
@@ -303,62 +394,66 @@ def timeline(clock_ramp, data_ramp):
     return phase, first, first + 2 * phase
 
 
-def data_trial(kind, register, data, pin, direction, data_slew, clock_slew, reset_pin):
-    """Setup or hold of one data pin for its rising or falling edge."""
-    clock = register.clocked_on
+def data_trial(kind, ff, pin, side, direction, data_slew, clock_slew):
+    """Setup or hold of one data pin, in one side state, for its rising or falling edge."""
+    clock = ff.clock
     clock_ramp, data_ramp = C.full_ramp(clock_slew) * 1e-9, C.full_ramp(data_slew) * 1e-9
     phase, first, second = timeline(clock_ramp, data_ramp)
     clock_points = waveform(0, [(first, clock_ramp, 1), (first + phase, clock_ramp, 0), (second, clock_ramp, 1)])
     final = 1 if direction == "rise" else 0
     if kind == "setup":
-        captured = final
+        judged = final
         points = waveform(1 - final, [(f"{second:.6e} - sep", data_ramp, final)])
     else:
-        captured = 1 - final
-        points = waveform(final, [(first + phase, data_ramp, captured), (f"{second:.6e} + sep", data_ramp, final)])
-    fixed = {other: 1 for other in data if other != pin}
-    if reset_pin:
-        fixed[reset_pin] = 1
+        judged = 1 - final
+        points = waveform(final, [(first + phase, data_ramp, judged), (f"{second:.6e} + sep", data_ramp, final)])
+    fixed = dict(side)
+    if ff.reset:
+        fixed[ff.reset] = 1
     low, high = RANGES[kind]
-    return Trial(f"{kind} {pin} {direction}", {clock: clock_points, pin: points}, second, second + phase,
-                 "fall" if captured else "rise", low, high, fixed=fixed)
+    state = " ".join(f"{name}={level}" for name, level in side.items())
+    return Trial(f"{kind} {pin} {direction} {state}".strip(), {clock: clock_points, pin: points}, second,
+                 second + phase, ff.edge(ff.stored({**side, pin: judged})), low, high, fixed=fixed)
 
 
-def clear_trial(kind, register, data, reset_pin, reset_slew, clock_slew):
-    """Recovery or removal of the clear pin against the CLK rise."""
-    clock = register.clocked_on
+def clear_trial(kind, ff, reset_slew, clock_slew):
+    """Recovery or removal of the clear pin against the CLK rise, a 1 waiting at the data pins."""
+    clock, reset = ff.clock, ff.reset
     clock_ramp, reset_ramp = C.full_ramp(clock_slew) * 1e-9, C.full_ramp(reset_slew) * 1e-9
     phase, first, second = timeline(clock_ramp, reset_ramp)
     clock_points = waveform(0, [(first, clock_ramp, 1), (first + phase, clock_ramp, 0), (second, clock_ramp, 1)])
     release = f"{second:.6e} - sep" if kind == "recovery" else f"{second:.6e} + sep"
     points = waveform(0, [(release, reset_ramp, 1)])
     low, high = RANGES[kind]
-    return Trial(f"{kind} {reset_pin}", {clock: clock_points, reset_pin: points}, second, second + phase,
-                 "fall" if kind == "recovery" else "high", low, high, fixed={pin: 1 for pin in data})
+    expect = ff.edge(1) if kind == "recovery" else ff.steady(0)
+    return Trial(f"{kind} {reset}", {clock: clock_points, reset: points}, second, second + phase,
+                 expect, low, high, fixed=ff.one_state())
 
 
-def pulse_trial(kind, register, data, reset_pin, captured, clock_slew):
+def pulse_trial(kind, ff, stored, clock_slew):
     """Shortest CLK high or low pulse, or RN low pulse, that still works."""
-    clock, pin = register.clocked_on, data[0]
+    clock, reset, pin = ff.clock, ff.reset, ff.data[0]
+    side, _ = ff.sides(pin)[0]
     ramp = C.full_ramp(clock_slew) * 1e-9
     data_ramp = C.full_ramp(DATA_SLEW) * 1e-9
     phase, first, second = timeline(ramp, data_ramp)
-    fixed = {other: 1 for other in data if other != pin}
-    if reset_pin and kind != "clear_low":
-        fixed[reset_pin] = 1
+    fixed = dict(side)
+    if reset and kind != "clear_low":
+        fixed[reset] = 1
     low, high = RANGES[kind]
-    expect = "fall" if captured else "rise"
+    expect = ff.edge(stored)
+    before, after = ff.through(pin, side, 1 - stored)[pin], ff.through(pin, side, stored)[pin]
     if kind == "clock_high":
         clock_points = waveform(0, [(first, ramp, 1), (first + phase, ramp, 0), (second, ramp, 1),
                                     (f"{second:.6e} + sep", ramp, 0)])
-        sources = {clock: clock_points, pin: waveform(1 - captured, [(first + phase, data_ramp, captured)])}
+        sources = {clock: clock_points, pin: waveform(before, [(first + phase, data_ramp, after)])}
     elif kind == "clock_low":
         clock_points = waveform(0, [(first, ramp, 1), (f"{second:.6e} - sep", ramp, 0), (second, ramp, 1)])
-        sources = {clock: clock_points, pin: waveform(1 - captured, [(first + 1.5e-9, data_ramp, captured)])}
+        sources = {clock: clock_points, pin: waveform(before, [(first + 1.5e-9, data_ramp, after)])}
     else:
-        fixed[pin] = 1
+        fixed[pin] = ff.through(pin, side, 1)[pin]
         sources = {clock: waveform(0, [(first, ramp, 1)]),
-                   reset_pin: waveform(1, [(second, ramp, 0), (f"{second:.6e} + sep", ramp, 1)])}
-        expect = "rise"
-    return Trial(f"{kind} {'1' if captured else '0'}", sources, second, second + phase, expect, low, high,
+                   reset: waveform(1, [(second, ramp, 0), (f"{second:.6e} + sep", ramp, 1)])}
+        expect = ff.edge(0)
+    return Trial(f"{kind} {stored}", sources, second, second + phase, expect, low, high,
                  far=phase / 2, fixed=fixed)

@@ -105,8 +105,10 @@ def edge_energy(row, k, c, load_pf, rising):
     return energy * 1e12
 
 
-def clock_tables(rows_by_slew, c):
-    """CLK-to-output tables; the slower of the two output rises and of the two falls stands."""
+def clock_tables(rows_by_slew, c, edges):
+    """CLK-to-output tables from (capture, output edge) pairs; the slower rise and the slower fall stand."""
+    rises = [k for k, edge in edges if edge == "rise"]
+    falls = [k for k, edge in edges if edge == "fall"]
     out = {name: [] for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition",
                                  "rise_power", "fall_power")}
     for rows in rows_by_slew:
@@ -114,8 +116,8 @@ def clock_tables(rows_by_slew, c):
         for row, load in zip(rows, C.LOADS):
             if abs(row["load"] - load * 1e-12) > 1e-18:
                 raise ValueError(f"point for load {row['load']} where {load} pF was asked")
-            fall = worst((1, 3), key=lambda k: row[f"d{k}"])
-            rise = worst((2, 4), key=lambda k: row[f"d{k}"])
+            fall = worst(falls, key=lambda k: row[f"d{k}"])
+            rise = worst(rises, key=lambda k: row[f"d{k}"])
             line["cell_fall"].append(row[f"d{fall}"] * 1e9)
             line["fall_transition"].append(row[f"s{fall}"] * 1e9)
             line["fall_power"].append(edge_energy(row, fall, c, load, False))
@@ -127,17 +129,21 @@ def clock_tables(rows_by_slew, c):
     return out
 
 
-def clear_tables(rows_by_slew, c):
-    """Tables of the output rise that the clear pin forces."""
-    out = {name: [] for name in ("cell_rise", "rise_transition", "rise_power")}
+def clear_tables(rows_by_slew, c, edge):
+    """Tables of the output edge that the clear pin forces."""
+    rising = edge == "rise"
+    names = ("cell_rise", "rise_transition", "rise_power") if rising else \
+            ("cell_fall", "fall_transition", "fall_power")
+    out = {name: [] for name in names}
     for rows in rows_by_slew:
         line = {name: [] for name in out}
         for row, load in zip(rows, C.LOADS):
             if abs(row["load"] - load * 1e-12) > 1e-18:
                 raise ValueError(f"point for load {row['load']} where {load} pF was asked")
-            line["cell_rise"].append(row["d1"] * 1e9)
-            line["rise_transition"].append(row["s1"] * 1e9)
-            line["rise_power"].append(edge_energy(row, 1, c, load, True))
+            delay, slew, energy = names
+            line[delay].append(row["d1"] * 1e9)
+            line[slew].append(row["s1"] * 1e9)
+            line[energy].append(edge_energy(row, 1, c, load, rising))
         for name in out:
             out[name].append(line[name])
     return out

@@ -12,10 +12,8 @@ EDGES = ("rise", "fall")
 
 def pins(topology):
     """Data pins, the clock and the clear pin (None without reset)."""
-    register = topology.register
-    reset = register.clear.lstrip("!") if register.clear else None
-    data = [pin for pin in topology.inputs if pin not in (register.clocked_on, reset)]
-    return data, register.clocked_on, reset
+    ff = flop.Flop.of(topology)
+    return list(ff.data), ff.clock, ff.reset
 
 
 def leakage_states(topology):
@@ -30,9 +28,8 @@ def leakage_states(topology):
 
 def plan(cell, topology, c, ports, netlist, folder):
     """Jobs of one clocked cell at one corner, and one reader for each job."""
-    register = topology.register
-    data, clock, reset = pins(topology)
-    output, = topology.outputs
+    ff = flop.Flop.of(topology)
+    clock, reset, output = ff.clock, ff.reset, ff.output
     jobs, readers = [], []
 
     def add(name, text, keys, count, reader):
@@ -40,7 +37,7 @@ def plan(cell, topology, c, ports, netlist, folder):
         readers.append(reader)
 
     # capacitance and leakage
-    text, keys, count, order = flop.capacitance_deck(cell, ports, netlist, c, register, topology.inputs)
+    text, keys, count, order = flop.capacitance_deck(cell, ports, netlist, c, ff.register, topology.inputs)
     add("capacitance", text, keys, count, ("capacitance", order))
     states = leakage_states(topology)
     text, keys, count = deck.leakage_deck(cell, ports, netlist, c, states)
@@ -48,36 +45,38 @@ def plan(cell, topology, c, ports, netlist, folder):
 
     # CLK and RN to the output
     for k, slew in enumerate(C.CLOCK_SLEWS):
-        text, keys, count = flop.clock_arc_deck(cell, ports, netlist, c, register, data, output, slew, C.LOADS)
+        text, keys, count = flop.clock_arc_deck(cell, ports, netlist, c, ff, slew, C.LOADS)
         add(f"{clock}_{output}_slew{k}", text, keys, count, ("clock", output, clock, k))
     if reset:
         for k, slew in enumerate(C.SLEWS):
-            text, keys, count = flop.clear_arc_deck(cell, ports, netlist, c, register, data, output, slew, C.LOADS)
+            text, keys, count = flop.clear_arc_deck(cell, ports, netlist, c, ff, slew, C.LOADS)
             add(f"{reset}_{output}_slew{k}", text, keys, count, ("clear", output, reset, k))
 
-    # setup, hold, recovery and removal on the constraint grid
+    # setup and hold in every side state of each data pin, recovery and removal
     grid = [(i, j) for i in range(len(C.CONSTRAINT_SLEWS)) for j in range(len(C.CONSTRAINT_SLEWS))]
     trials = []
-    for pin in data:
-        for kind in ("setup", "hold"):
-            for direction in EDGES:
-                for i, j in grid:
-                    trial = flop.data_trial(kind, register, data, pin, direction, C.CONSTRAINT_SLEWS[i],
-                                            C.CONSTRAINT_SLEWS[j], reset)
-                    trials.append((f"{kind}_{pin}_{direction}_{i}{j}", trial, (kind, pin, direction, i, j)))
+    for pin in ff.data:
+        for number, (side, _) in enumerate(ff.sides(pin)):
+            for kind in ("setup", "hold"):
+                for direction in EDGES:
+                    for i, j in grid:
+                        trial = flop.data_trial(kind, ff, pin, side, direction, C.CONSTRAINT_SLEWS[i],
+                                                C.CONSTRAINT_SLEWS[j])
+                        trials.append((f"{kind}_{pin}_side{number}_{direction}_{i}{j}", trial,
+                                       (kind, pin, direction, i, j)))
     if reset:
         for kind in ("recovery", "removal"):
             for i, j in grid:
-                trial = flop.clear_trial(kind, register, data, reset, C.CONSTRAINT_SLEWS[i], C.CONSTRAINT_SLEWS[j])
+                trial = flop.clear_trial(kind, ff, C.CONSTRAINT_SLEWS[i], C.CONSTRAINT_SLEWS[j])
                 trials.append((f"{kind}_{reset}_{i}{j}", trial, (kind, reset, "rise", i, j)))
 
     # pulse widths, each with either stored level
-    for kind, pin in (("clock_high", clock), ("clock_low", clock)):
-        for captured in (0, 1):
-            trial = flop.pulse_trial(kind, register, data, reset, captured, C.PULSE_SLEW)
-            trials.append((f"{kind}_{captured}", trial, (kind, pin, captured, 0, 0)))
+    for kind in ("clock_high", "clock_low"):
+        for stored in (0, 1):
+            trial = flop.pulse_trial(kind, ff, stored, C.PULSE_SLEW)
+            trials.append((f"{kind}_{stored}", trial, (kind, clock, stored, 0, 0)))
     if reset:
-        trial = flop.pulse_trial("clear_low", register, data, reset, 1, C.PULSE_SLEW)
+        trial = flop.pulse_trial("clear_low", ff, 1, C.PULSE_SLEW)
         trials.append(("clear_low_1", trial, ("clear_low", reset, 1, 0, 0)))
 
     for name, trial, key in trials:
@@ -94,10 +93,15 @@ TYPES = {"setup": "setup_rising", "hold": "hold_rising", "recovery": "recovery_r
          "removal": "removal_rising"}
 
 
+def clear_arc(ff):
+    """Timing type and sense of the clear pin's arc: Q falls, QN rises."""
+    return ("preset", "negative_unate") if ff.inverted else ("clear", "positive_unate")
+
+
 def assemble(record, topology, c, readers, results):
     """Fill the record's pins, leakage, arcs, constraints and pulse widths."""
-    data, clock, reset = pins(topology)
-    output, = topology.outputs
+    ff = flop.Flop.of(topology)
+    clock, reset, output = ff.clock, ff.reset, ff.output
     clock_rows, clear_rows, found, pulses = {}, {}, {}, {}
     trials = 0
     for reader, rows in zip(readers, results):
@@ -122,25 +126,30 @@ def assemble(record, topology, c, readers, results):
             trials += 3 + flop.STEPS
             kind, pin, level, i, j = key
             if kind in TYPES:
-                found.setdefault((kind, pin), {}).setdefault(level, {})[(i, j)] = value
+                found.setdefault((kind, pin), {}).setdefault(level, {}).setdefault((i, j), []).append(value)
             else:
                 pulses.setdefault((kind, pin), []).append(value)
 
     record["arcs"].append({"pin": output, "related_pin": clock, "sense": "non_unate",
                            "timing_type": "rising_edge", "slews_ns": list(C.CLOCK_SLEWS),
-                           **measure.clock_tables([clock_rows[k] for k in range(len(C.CLOCK_SLEWS))], c)})
+                           **measure.clock_tables([clock_rows[k] for k in range(len(C.CLOCK_SLEWS))], c,
+                                                      flop.output_edges(ff))})
     if reset:
-        record["arcs"].append({"pin": output, "related_pin": reset, "sense": "negative_unate",
-                               "timing_type": "preset",
-                               **measure.clear_tables([clear_rows[k] for k in range(len(C.SLEWS))], c)})
+        timing_type, sense = clear_arc(ff)
+        record["arcs"].append({"pin": output, "related_pin": reset, "sense": sense, "timing_type": timing_type,
+                               **measure.clear_tables([clear_rows[k] for k in range(len(C.SLEWS))], c,
+                                                      ff.edge(0))})
 
-    # each data edge keeps its table; the worse of the two serves the Verilog checks
+    # Each data edge keeps its own table, with the worst side state at each
+    # point. The worse of the two edges serves the Verilog checks.
     size = len(C.CONSTRAINT_SLEWS)
     record["constraint_slews_ns"] = list(C.CONSTRAINT_SLEWS)
     record["constraints"] = []
     for (kind, pin), by_edge in found.items():
-        tables = {edge: [[by_edge[edge][(i, j)] for j in range(size)] for i in range(size)] for edge in by_edge}
+        tables = {edge: [[measure.worst(by_edge[edge][(i, j)]) for j in range(size)] for i in range(size)]
+                  for edge in by_edge}
         record["constraints"].append({"pin": pin, "related_pin": clock, "timing_type": TYPES[kind],
+                                      "side_states": len(ff.sides(pin)) if pin in ff.data else 1,
                                       "edges": tables, "worst": measure.worse_edge(tables)})
     record["pulse_widths"] = {"slew_ns": C.PULSE_SLEW}
     for (kind, pin), values in pulses.items():

@@ -88,6 +88,15 @@ def check_sequential(record, path):
             raise LibertyError(f"{path} has no {kind} pulse width")
     if not any(arc.get("timing_type") == "rising_edge" for arc in record["arcs"]):
         raise LibertyError(f"{path} has no {register['clocked_on']} arc")
+    clear = (register["clear"] or "").lstrip("!")
+    if clear:
+        for pin, polarity in record["function"].items():
+            expected = {"IQ": "clear", "IQN": "preset"}.get(polarity)
+            kinds = [arc.get("timing_type") for arc in record["arcs"] if arc["pin"] == pin
+                     and arc["related_pin"] == clear]
+            if expected is None or kinds != [expected]:
+                raise LibertyError(f"{path} {pin} = {polarity} needs one {expected} arc from {clear}, "
+                                   f"not {', '.join(map(str, kinds)) or 'none'}")
 
 
 def check_index(values, bound, what):

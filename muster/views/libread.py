@@ -44,58 +44,54 @@ def index(group, number):
     return [float(v) for v in found.group(1).split(",")]
 
 
-def timing_tables(path, cell):
-    """(related pin, output pin) -> {table name: (index_1, index_2, values)}."""
-    path = Path(path)
-    if not path.is_file():
-        raise LibertyReadError(f"{path} is missing")
-    text = path.read_text()
-    body = block(text, f"cell ({cell})")
-    if body is None:
-        raise LibertyReadError(f"{path} has no cell {cell}")
-    found = {}
-    for pin_match in re.finditer(r"pin \((\w+)\)", body):
-        pin_body = block(body[pin_match.start():], f"pin ({pin_match.group(1)})")
-        for timing_match in re.finditer(r"timing \(\)", pin_body):
-            timing = block(pin_body[timing_match.start():], "timing ()")
-            related = re.search(r'related_pin : "(\w+)"', timing).group(1)
-            kind = re.search(r"timing_type : (\w+);", timing)
-            kind = kind.group(1) if kind else "combinational"
-            if kind not in DELAYS:
-                continue
-            tables = {}
-            for name in DELAYS[kind]:
-                group = block(timing, f"{name} (")
-                if group is None:
-                    raise LibertyReadError(f"{cell} {related} to {pin_match.group(1)} has no {name}")
-                tables[name] = (index(group, 1), index(group, 2), values(group))
-            found[(related, pin_match.group(1))] = tables
-    return found
-
-
-def constraints(path, cell):
-    """(pin, related pin, timing type) -> {rise_constraint, fall_constraint: tables or scalars}."""
+def timing_groups(path, cell):
+    """(pin, related pin, timing type, group text) of every timing group of one cell."""
     path = Path(path)
     if not path.is_file():
         raise LibertyReadError(f"{path} is missing")
     body = block(path.read_text(), f"cell ({cell})")
     if body is None:
         raise LibertyReadError(f"{path} has no cell {cell}")
-    found = {}
     for pin_match in re.finditer(r"pin \((\w+)\)", body):
-        pin_body = block(body[pin_match.start():], f"pin ({pin_match.group(1)})")
+        pin = pin_match.group(1)
+        pin_body = block(body[pin_match.start():], f"pin ({pin})")
         for timing_match in re.finditer(r"timing \(\)", pin_body):
             timing = block(pin_body[timing_match.start():], "timing ()")
-            kind = re.search(r"timing_type : (\w+);", timing).group(1)
-            if kind in DELAYS:
-                continue
-            related = re.search(r'related_pin : "(\w+)"', timing).group(1)
-            tables = {}
-            for name in ("rise_constraint", "fall_constraint"):
-                group = block(timing, f"{name} (")
-                if group is not None:
-                    tables[name] = values(group)
-            if not tables:
-                raise LibertyReadError(f"{cell} {kind} of {pin_match.group(1)} has no table")
-            found[(pin_match.group(1), related, kind)] = tables
+            related = re.search(r'related_pin : "(\w+)"', timing)
+            if related is None:
+                raise LibertyReadError(f"{cell}: a timing group of {pin} has no related_pin")
+            kind = re.search(r"timing_type : (\w+);", timing)
+            yield pin, related.group(1), kind.group(1) if kind else "combinational", timing
+
+
+def timing_tables(path, cell):
+    """(related pin, output pin) -> {table name: (index_1, index_2, values)}."""
+    found = {}
+    for pin, related, kind, timing in timing_groups(path, cell):
+        if kind not in DELAYS:
+            continue
+        tables = {}
+        for name in DELAYS[kind]:
+            group = block(timing, f"{name} (")
+            if group is None:
+                raise LibertyReadError(f"{cell} {related} to {pin} has no {name}")
+            tables[name] = (index(group, 1), index(group, 2), values(group))
+        found[(related, pin)] = tables
+    return found
+
+
+def constraints(path, cell):
+    """(pin, related pin, timing type) -> {rise_constraint, fall_constraint: tables or scalars}."""
+    found = {}
+    for pin, related, kind, timing in timing_groups(path, cell):
+        if kind in DELAYS:
+            continue
+        tables = {}
+        for name in ("rise_constraint", "fall_constraint"):
+            group = block(timing, f"{name} (")
+            if group is not None:
+                tables[name] = values(group)
+        if not tables:
+            raise LibertyReadError(f"{cell} {kind} of {pin} has no table")
+        found[(pin, related, kind)] = tables
     return found

@@ -31,7 +31,8 @@ def register_specify(topology, liberty):
     k = C.CONSTRAINT_INDEX
     slew, load = C.CLOCK_SLEWS[i], C.LOADS[j]
     checked = C.CONSTRAINT_SLEWS[k]
-    lines = [f"    // muster_{TYPICAL}: paths at input slew {slew} ns (CLK) or {C.SLEWS[i]} ns (RN) and load",
+    clear = f" or {C.SLEWS[i]} ns ({flop.clear.lstrip('!')})" if flop.clear else ""
+    lines = [f"    // muster_{TYPICAL}: paths at input slew {slew} ns ({clock}){clear} and load",
              f"    // {load} pF, checks at {checked} ns on both pins, pulse widths at {C.PULSE_SLEW} ns",
              "    specify"]
     for (related, output), found in sorted(timing_tables(liberty, topology.name).items()):
@@ -39,8 +40,10 @@ def register_specify(topology, liberty):
             rise, fall = found["cell_rise"][2][i][j], found["cell_fall"][2][i][j]
             lines.append(f"        ({related} => {output}) = ({rise:.4f}, {fall:.4f});")
         else:
-            rise = found["cell_rise"][2][i][j]
-            lines.append(f"        ({related} => {output}) = ({rise:.4f}, {rise:.4f});")
+            # the clear arc has one output edge, a rise on QN or a fall on Q
+            edge, = (name for name in ("cell_rise", "cell_fall") if name in found)
+            delay = found[edge][2][i][j]
+            lines.append(f"        ({related} => {output}) = ({delay:.4f}, {delay:.4f});")
     for (pin, related, kind), tables in sorted(constraints(liberty, topology.name).items()):
         if kind == "min_pulse_width":
             for name, edge in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):

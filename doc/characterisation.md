@@ -41,24 +41,39 @@ figure is the greatest state.
 ## 4. Sequential Cells
 
 ELFF_NAND2 and DDFF_ELM_NAND2 are characterised from CLK (and from RN, where
-present) to QN. The CLK-to-output tables are 5 x 5 over CLK slew and load. The
-CLK slew index ends at the pin's max_transition of 0.35 ns, because at the
-typical corner a 2.5 ns CLK edge closes the window before X1 falls and nothing
-is captured. Each CLK table point captures 0, 1, 0, 1, 0 in turn, the 0 once
-through A and once through B, and the slower of each output edge stands. The
-RN-to-QN tables hold the output rise over RN slew and load, with CLK high,
-which is the slower state.
+present) to QN, and ELFF_MUX2 from CLK and RN to Q. The output follows IQ or
+IQN as the cell's function states, and every expected output edge or level
+below is derived from the stored value and that polarity. The CLK-to-output
+tables are 5 x 5 over CLK slew and load. The CLK slew index ends at the pin's
+max_transition of 0.35 ns, because at the typical corner a 2.5 ns CLK edge
+closes the window before X1 falls and nothing is captured. Each CLK table
+point captures 0, 1, 0, 1, 0 in turn, and the slower of each output edge
+stands. The first three values are captured through the first data pin and
+the last two through the second, each in its first side state (A with B high
+and B with A high in the NAND2 cells, D0 with S low and D1 with S high in
+ELFF_MUX2).
+
+The RN tables hold the output edge that the reset forces, over RN slew and
+load, with CLK high, which is the slower state. The Liberty ff group of every
+ELFF cell states clear "!RN", and the RN arc of each output is given in the
+table below.
+
+| Output | Function | RN forces | Timing type | Sense | Tables |
+|---|---|---|---|---|---|
+| QN | IQN | rise | preset | negative_unate | cell_rise, rise_transition, rise_power |
+| Q | IQ | fall | clear | positive_unate | cell_fall, fall_transition, fall_power |
 
 Setup, hold, recovery and removal are found on a 2 by 2 grid of data (or RN)
 slew and CLK slew, both 0.0186 and 0.35 ns. A constraint is the shortest
-separation, between the 50% points, at which QN is right and its
+separation, between the 50% points, at which the output is right and its
 clock-to-output delay is at most 1.1 times that of the same edge with the data
-2 ns away. Removal is the shortest release after the CLK rise that leaves QN
-within 10% of VDD throughout. Each search is one ngspice process: a reference
-run, a run at each end of the range, and a fixed bisection of six steps. The
-range ends must fail and pass, so a boundary outside the range, or a run that
-cannot be judged, stops the stage. The ranges are given in the table below,
-with a resolution of 1/64 of their span.
+2 ns away. Recovery and removal are found with data that store a 1. Removal is
+the shortest release after the CLK rise that leaves the output within 10% of
+VDD of its cleared level (VDD for QN, VSS for Q) throughout. Each search is
+one ngspice process: a reference run, a run at each end of the range, and a
+fixed bisection of six steps. The range ends must fail and pass, so a boundary
+outside the range, or a run that cannot be judged, stops the stage. The ranges
+are given in the table below, with a resolution of 1/64 of their span.
 
 | Constraint | Range (ns) |
 |---|---|
@@ -68,9 +83,29 @@ with a resolution of 1/64 of their span.
 | removal | -1.0 to 0 |
 | pulse widths | 0.1 to 1.3 |
 
-Setup and hold are found for the rising and the falling data edge, and the
-Liberty keeps both. The Verilog checks take the worse of the two. Pulse widths
-are found at a CLK and RN slew of 0.0186 ns with either stored level, and the
+The side states of a data pin are the levels of the other data pins in which
+the pin decides the stored value, taken from the register function. Setup and
+hold are found for the rising and the falling edge of every data pin in each
+of its side states, and at each grid point the largest value over the side
+states stands for that edge. The Liberty keeps the rising and the falling
+table, and the Verilog checks take the worse of the two. The side states of
+ELFF_MUX2 are given in the table below.
+
+| Pin | Side states | Sense |
+|---|---|---|
+| D0 | S = 0 with D1 = 0, and S = 0 with D1 = 1 | positive_unate |
+| D1 | S = 1 with D0 = 0, and S = 1 with D0 = 1 | positive_unate |
+| S | D0 = 0, D1 = 1 | positive_unate |
+| S | D0 = 1, D1 = 0 | negative_unate |
+
+S is a select pin, because it decides the stored value with either sense. In
+its first side state a rise of S stores a 1, and in its second a 0, so each
+edge of S is constrained for either stored level. D0 and D1 are searched in
+both states of the unselected data pin, because a high unselected pin adds its
+branch's inner node to X1.
+
+Pulse widths are found at a CLK and RN slew of 0.0186 ns with either stored
+level, captured through the first data pin in its first side state, and the
 worse stands. Pin capacitance is found for every input, CLK and RN included,
 as for the combinational cells, and leakage in every input state with CLK low.
 
@@ -109,5 +144,6 @@ lacks a measurement. A constraint search stops it as well when its safe end
 fails, when its failing end already works, or when a trial cannot be judged,
 so no search bound is ever written as a constraint. The Liberty writer refuses
 a missing or truncated result file, a table of the wrong size, an index past
-its stated bound, and a clocked cell without its constraints or pulse widths.
+its stated bound, a clocked cell without its constraints or pulse widths, and
+an RN arc whose timing type does not match the output's polarity.
 It writes no Liberty file unless every corner is complete.
