@@ -5,9 +5,9 @@
 PYTHON_BASE ?= $(firstword $(wildcard /usr/bin/python3.11) python3.11)
 VENV        := .venv
 PYTHON      := $(VENV)/bin/python
-CELLS       := INV_1 TAP ELFF_NAND2 DDFF_ELM_NAND2
+CELLS       := INV_1 TAP ELFF_NAND2 DDFF_ELM_NAND2 ELFF_MUX2
 LOGIC_CELLS := INV_1
-FLOP_CELLS  := ELFF_NAND2 DDFF_ELM_NAND2
+FLOP_CELLS  := ELFF_NAND2 DDFF_ELM_NAND2 ELFF_MUX2
 DATASHEETS  := $(LOGIC_CELLS) $(FLOP_CELLS)
 CORNERS     := typ_1p20V_25C slow_1p08V_125C
 CONFIG      := signoff/elff.toml

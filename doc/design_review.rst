@@ -42,10 +42,10 @@ does not exist yet, the row says so, and the part it waits for is a row of
        (``test_gate_pitches``). The placer takes 0.395 um only where both
        pads can sit two tracks apart (``test_stack_of_narrow_gates_takes_the_padded_pitch``)
        and 0.48 um where the fingers leave one track pair
-       (``test_stack_of_wide_gates_keeps_pads_side_by_side``). ELFF_NAND2 and
-       DDFF_ELM_NAND2 route only with every pitch widened by 0.12 um, so
-       their stacks sit 0.515 um apart, and both pass the drc check of
-       ``signoff run signoff/elff.toml``. ELFF_MUX2 is not drawn yet.
+       (``test_stack_of_wide_gates_keeps_pads_side_by_side``). ELFF_NAND2,
+       DDFF_ELM_NAND2 and ELFF_MUX2 route with every pitch widened by 20 nm,
+       so their stacks sit 0.415 um apart, and all three pass the drc check
+       of ``signoff run signoff/elff.toml``.
    * - 3
      - Generated views overwrite the committed ones.
      - A view written in place makes the rebuilt check compare a file with
@@ -74,10 +74,11 @@ does not exist yet, the row says so, and the part it waits for is a row of
      - The X2 pull-down gets a third series device on CLKD.
      - ELFF_NAND2 has MNM5 on CLKD in the X2 pull-down. The bench
        ``elff_nand2`` on the extracted cell, run by ``signoff run``, gives
-       a QN excursion of 0.0046 (typ_1p20V_25C) and 0.0054
+       a QN excursion of 0.0055 (typ_1p20V_25C) and 0.0046
        (slow_1p08V_125C) of VDD in one cell and a two-cell chain, against
-       the row nand2_glitch of 0.10. The ELFF_MUX2 rows and the ELFF_MUX4
-       hold loop wait for those cells.
+       the row nand2_glitch of 0.10. The bench ``elff_mux2`` gives a Q
+       excursion of 0.011 at both corners, alone and in a two-cell chain,
+       against mux2_glitch. The ELFF_MUX4 hold loop waits for that cell.
    * - 6
      - The window margin holds only at a sharp CLK edge.
      - The window ratio at the slow corner fell from 1.58 at a 20 ps edge to
@@ -85,12 +86,13 @@ does not exist yet, the row says so, and the part it waits for is a row of
      - moderate
      - The window bench runs at the CLK max_transition, which the Liberty
        sets where the ratio reaches 1.5.
-     - The bench ``elff_nand2`` runs with CLK at 0.35 ns, the largest slew
-       of 0.2, 0.35, 0.5 and 1.0 ns at which the schematic reaches 1.5 at
-       both corners. On the extracted cell the ratio is 1.60
-       (typ_1p20V_25C) and 1.70 (slow_1p08V_125C), and nand2_window passes.
-       The Liberty sets the CLK max_transition of both cells to 0.35 ns, and
-       the liberty and arcs checks of ``signoff run`` pass for them.
+     - The benches ``elff_nand2`` and ``elff_mux2`` run with CLK at
+       0.35 ns. On the extracted cells the ratio is 1.62 and 1.64
+       (typ_1p20V_25C) and 1.71 and 1.72 (slow_1p08V_125C), and
+       nand2_window and mux2_window pass. At 0.5 ns the extracted ratios are
+       1.51 and 1.55 at typ_1p20V_25C, which leaves too little room, so the
+       Liberty sets the CLK max_transition of the three ELFF cells to
+       0.35 ns. The liberty and arcs checks of ``signoff run`` pass for them.
    * - 7
      - The X2 retention search cannot fail.
      - At the slow corner and 125 C the X2 leakages balance above the PM2
@@ -113,13 +115,13 @@ does not exist yet, the row says so, and the part it waits for is a row of
      - serious
      - Constraints use a 2 x 2 grid with a fixed six-step bisection in one
        ngspice process.
-     - The engine finds setup, hold, recovery and removal of ELFF_NAND2 and
-       DDFF_ELM_NAND2 on a 2 x 2 grid with a fixed six-step bisection inside
-       one ngspice process, and ``tests/test_sequential.py`` tests the
-       bisection at the ends of its range. ``.ci/run`` prints the stage time.
-       The stage now holds 212 jobs and 729 bisection trials per corner,
-       which took 602 s on 3 workers, so the 2-core figure has to be
-       measured again before ELFF_MUX2 joins.
+     - The engine finds setup, hold, recovery and removal of ELFF_NAND2,
+       DDFF_ELM_NAND2 and ELFF_MUX2 on a 2 x 2 grid with a fixed six-step
+       bisection inside one ngspice process, and ``tests/test_sequential.py``
+       tests the bisection at the ends of its range. ``.ci/run`` prints the
+       stage time. The stage now holds 460 jobs and 1710 bisection trials
+       per corner (981 of them for ELFF_MUX2, whose select pin is
+       constrained for both stored levels), which took 630 s on 8 workers.
    * - 9
      - The padded die as routed block breaks the budget.
      - A 1.28 mm mock die took 502 s of DRC on 8 cores, and the seal-ring
@@ -146,10 +148,11 @@ does not exist yet, the row says so, and the part it waits for is a row of
        prints the spare sites.
      - The placer gives an unpaired device a column of its own
        (``test_unpaired_device_takes_a_column_of_its_own``). ELFF_NAND2 has
-       21 gate columns and is 34 sites wide, against 27 sites for its goal,
-       and the goals check of ``signoff run`` lists the miss with the
-       measured 54.835 um2. The area report with spare sites is not written
-       yet.
+       21 gate columns and is 32 sites wide, against 27 sites for its goal,
+       and ELFF_MUX2 has 24 columns and is 37 sites wide, against 32 sites.
+       The goals check of ``signoff run`` lists both misses with the
+       measured 51.610 um2 and 59.674 um2. The area report with spare sites
+       is not written yet.
 
 2. Cases of the Second Review
 =============================

@@ -180,7 +180,7 @@ library (muster_slow_1p08V_125C) {
     }
   }
   cell (ELFF_NAND2) {
-    area : 54.8352;
+    area : 51.6096;
     ff (IQ, IQN) {
       next_state : "A&B";
       clocked_on : "CLK";
@@ -194,54 +194,54 @@ library (muster_slow_1p08V_125C) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 3068.15;
+    cell_leakage_power : 3372.99;
     leakage_power () {
       when : "!A & !B & !CLK & !RN";
-      value : 2846.08;
+      value : 3273.77;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & !B & !CLK & RN";
-      value : 2968.97;
+      value : 3273.86;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & !CLK & !RN";
-      value : 2852.02;
+      value : 3279.7;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & !CLK & RN";
-      value : 2983.61;
+      value : 3288.48;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & !CLK & !RN";
-      value : 2852;
+      value : 3279.66;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & !CLK & RN";
-      value : 2982.71;
+      value : 3287.57;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & !CLK & !RN";
-      value : 2865.8;
+      value : 3293.44;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & !CLK & RN";
-      value : 3068.15;
+      value : 3372.99;
       related_pg_pin : VDD;
     }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00116621;
-      rise_capacitance : 0.00114651;
-      fall_capacitance : 0.00118591;
+      capacitance : 0.00109036;
+      rise_capacitance : 0.00106994;
+      fall_capacitance : 0.00111079;
       max_transition : 2.5;
       timing () {
         related_pin : "CLK";
@@ -250,7 +250,7 @@ library (muster_slow_1p08V_125C) {
           index_1 ("0.0186, 0.35");
           index_2 ("0.0186, 0.35");
           values ( \
-            "-0.075, -0.2", \
+            "-0.0875, -0.2", \
             "0.0625, -0.0625" \
           );
         }
@@ -258,8 +258,8 @@ library (muster_slow_1p08V_125C) {
           index_1 ("0.0186, 0.35");
           index_2 ("0.0186, 0.35");
           values ( \
-            "-0.1875, -0.3", \
-            "-0.3375, -0.45" \
+            "-0.2125, -0.325", \
+            "-0.3625, -0.475" \
           );
         }
       }
@@ -270,16 +270,16 @@ library (muster_slow_1p08V_125C) {
           index_1 ("0.0186, 0.35");
           index_2 ("0.0186, 0.35");
           values ( \
-            "0.3375, 0.45", \
-            "0.2125, 0.325" \
+            "0.3875, 0.4875", \
+            "0.25, 0.3625" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.0186, 0.35");
           index_2 ("0.0186, 0.35");
           values ( \
-            "0.2375, 0.35", \
-            "0.4, 0.5" \
+            "0.2625, 0.375", \
+            "0.425, 0.5375" \
           );
         }
       }
@@ -288,327 +288,9 @@ library (muster_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.000913144;
-      rise_capacitance : 0.000898788;
-      fall_capacitance : 0.0009275;
-      max_transition : 2.5;
-      timing () {
-        related_pin : "CLK";
-        timing_type : setup_rising;
-        rise_constraint (constraint_2x2) {
-          index_1 ("0.0186, 0.35");
-          index_2 ("0.0186, 0.35");
-          values ( \
-            "-0.0625, -0.175", \
-            "0.075, -0.05" \
-          );
-        }
-        fall_constraint (constraint_2x2) {
-          index_1 ("0.0186, 0.35");
-          index_2 ("0.0186, 0.35");
-          values ( \
-            "-0.175, -0.2875", \
-            "-0.3125, -0.425" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "CLK";
-        timing_type : hold_rising;
-        rise_constraint (constraint_2x2) {
-          index_1 ("0.0186, 0.35");
-          index_2 ("0.0186, 0.35");
-          values ( \
-            "0.325, 0.4375", \
-            "0.2, 0.3125" \
-          );
-        }
-        fall_constraint (constraint_2x2) {
-          index_1 ("0.0186, 0.35");
-          index_2 ("0.0186, 0.35");
-          values ( \
-            "0.225, 0.3375", \
-            "0.375, 0.4875" \
-          );
-        }
-      }
-    }
-    pin (CLK) {
-      direction : input;
-      related_power_pin : VDD;
-      related_ground_pin : VSS;
-      clock : true;
-      capacitance : 0.0112232;
-      rise_capacitance : 0.0118293;
-      fall_capacitance : 0.0106171;
-      max_transition : 0.35;
-      timing () {
-        related_pin : "CLK";
-        timing_type : min_pulse_width;
-        rise_constraint (scalar) {
-          values ("0.83125");
-        }
-        fall_constraint (scalar) {
-          values ("0.68125");
-        }
-      }
-    }
-    pin (RN) {
-      direction : input;
-      related_power_pin : VDD;
-      related_ground_pin : VSS;
-      capacitance : 0.0104677;
-      rise_capacitance : 0.0099637;
-      fall_capacitance : 0.0109717;
-      max_transition : 2.5;
-      timing () {
-        related_pin : "CLK";
-        timing_type : recovery_rising;
-        rise_constraint (constraint_2x2) {
-          index_1 ("0.0186, 0.35");
-          index_2 ("0.0186, 0.35");
-          values ( \
-            "0.5625, 0.45", \
-            "0.625, 0.5125" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "CLK";
-        timing_type : removal_rising;
-        rise_constraint (constraint_2x2) {
-          index_1 ("0.0186, 0.35");
-          index_2 ("0.0186, 0.35");
-          values ( \
-            "-0.421875, -0.3125", \
-            "-0.484375, -0.390625" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "RN";
-        timing_type : min_pulse_width;
-        fall_constraint (scalar) {
-          values ("0.68125");
-        }
-      }
-    }
-    pin (QN) {
-      direction : output;
-      related_power_pin : VDD;
-      related_ground_pin : VSS;
-      function : "IQN";
-      max_capacitance : 0.3;
-      timing () {
-        related_pin : "CLK";
-        timing_sense : non_unate;
-        timing_type : rising_edge;
-        cell_rise (delay_5x5) {
-          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
-          index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
-          values ( \
-            "1.10938, 1.15586, 1.28765, 1.63345, 2.40996", \
-            "1.11772, 1.1642, 1.29601, 1.6418, 2.41831", \
-            "1.13363, 1.18012, 1.31191, 1.65771, 2.43421", \
-            "1.16914, 1.21562, 1.34741, 1.69321, 2.46971", \
-            "1.22227, 1.26876, 1.40055, 1.74635, 2.52285" \
-          );
-        }
-        rise_transition (delay_5x5) {
-          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
-          index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
-          values ( \
-            "0.0392927, 0.0877845, 0.268561, 0.762133, 1.87387", \
-            "0.0393679, 0.0877957, 0.268563, 0.76213, 1.87387", \
-            "0.0393799, 0.0878073, 0.268565, 0.762132, 1.87387", \
-            "0.0392461, 0.0877935, 0.26855, 0.762129, 1.87388", \
-            "0.0393797, 0.0878046, 0.268565, 0.762131, 1.87387" \
-          );
-        }
-        cell_fall (delay_5x5) {
-          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
-          index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
-          values ( \
-            "0.609346, 0.652334, 0.766051, 1.06032, 1.72052", \
-            "0.621577, 0.664572, 0.77828, 1.07255, 1.73274", \
-            "0.638899, 0.681896, 0.795599, 1.08987, 1.75006", \
-            "0.671747, 0.714743, 0.828454, 1.12272, 1.78292", \
-            "0.723226, 0.766215, 0.879929, 1.1742, 1.8344" \
-          );
-        }
-        fall_transition (delay_5x5) {
-          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
-          index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
-          values ( \
-            "0.0365858, 0.0761492, 0.217932, 0.610582, 1.49667", \
-            "0.0365346, 0.0761344, 0.21794, 0.610581, 1.49667", \
-            "0.0365283, 0.0761096, 0.217942, 0.610578, 1.49667", \
-            "0.036521, 0.0761266, 0.217939, 0.61058, 1.49667", \
-            "0.0365315, 0.0761072, 0.217935, 0.610581, 1.49668" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "RN";
-        timing_sense : negative_unate;
-        timing_type : preset;
-        cell_rise (delay_5x5) {
-          index_1 ("0.0186, 0.1, 0.35, 1, 2.5");
-          index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
-          values ( \
-            "0.915253, 0.961254, 1.09281, 1.43831, 2.2147", \
-            "0.950029, 0.99602, 1.1276, 1.47309, 2.24947", \
-            "1.06078, 1.10678, 1.23834, 1.58384, 2.36022", \
-            "1.35477, 1.40076, 1.53234, 1.87784, 2.65422", \
-            "1.97082, 2.01684, 2.14837, 2.49387, 3.27026" \
-          );
-        }
-        rise_transition (delay_5x5) {
-          index_1 ("0.0186, 0.1, 0.35, 1, 2.5");
-          index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
-          values ( \
-            "0.0376309, 0.0869954, 0.268436, 0.762103, 1.87386", \
-            "0.0376185, 0.0870124, 0.268446, 0.762103, 1.87386", \
-            "0.0375832, 0.0869772, 0.26844, 0.762125, 1.87387", \
-            "0.0376088, 0.0870082, 0.268447, 0.762126, 1.87387", \
-            "0.0376957, 0.0869933, 0.268418, 0.762123, 1.87387" \
-          );
-        }
-      }
-      internal_power () {
-        related_pin : "CLK";
-        related_pg_pin : VDD;
-        rise_power (energy_5x5) {
-          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
-          index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
-          values ( \
-            "0.0342687, 0.0344402, 0.0346359, 0.0347386, 0.0313885", \
-            "0.0340554, 0.0342266, 0.0344221, 0.0345249, 0.0313637", \
-            "0.0338301, 0.0340025, 0.0341984, 0.0343016, 0.0314094", \
-            "0.0337262, 0.033897, 0.0340925, 0.0341952, 0.0317652", \
-            "0.0335637, 0.0337332, 0.0339282, 0.0340308, 0.0321613" \
-          );
-        }
-        fall_power (energy_5x5) {
-          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
-          index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
-          values ( \
-            "0.0394979, 0.0396766, 0.0398542, 0.0399937, 0.0400792", \
-            "0.0392088, 0.0393869, 0.0395626, 0.0397008, 0.0397862", \
-            "0.038913, 0.0390928, 0.0392683, 0.0394062, 0.0394918", \
-            "0.0386768, 0.0388539, 0.0390303, 0.0391692, 0.0392546", \
-            "0.0386254, 0.0388014, 0.0389782, 0.0391176, 0.0392032" \
-          );
-        }
-      }
-      internal_power () {
-        related_pin : "RN";
-        related_pg_pin : VDD;
-        rise_power (energy_5x5) {
-          index_1 ("0.0186, 0.1, 0.35, 1, 2.5");
-          index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
-          values ( \
-            "0.0451638, 0.0453702, 0.045549, 0.0456072, 0.0456181", \
-            "0.0449359, 0.0451473, 0.045327, 0.0453857, 0.0453967", \
-            "0.0449387, 0.0451413, 0.0453196, 0.0453784, 0.0453892", \
-            "0.0448605, 0.045075, 0.045255, 0.0453142, 0.0453264", \
-            "0.0453043, 0.0455221, 0.0457032, 0.0457633, 0.0457768" \
-          );
-        }
-      }
-    }
-  }
-  cell (DDFF_ELM_NAND2) {
-    area : 46.7712;
-    ff (IQ, IQN) {
-      next_state : "A&B";
-      clocked_on : "CLK";
-    }
-    pg_pin (VDD) {
-      voltage_name : VDD;
-      pg_type : primary_power;
-    }
-    pg_pin (VSS) {
-      voltage_name : VSS;
-      pg_type : primary_ground;
-    }
-    cell_leakage_power : 2774.58;
-    leakage_power () {
-      when : "!A & !B & !CLK";
-      value : 2675.4;
-      related_pg_pin : VDD;
-    }
-    leakage_power () {
-      when : "!A & B & !CLK";
-      value : 2690.04;
-      related_pg_pin : VDD;
-    }
-    leakage_power () {
-      when : "A & !B & !CLK";
-      value : 2689.15;
-      related_pg_pin : VDD;
-    }
-    leakage_power () {
-      when : "A & B & !CLK";
-      value : 2774.58;
-      related_pg_pin : VDD;
-    }
-    pin (A) {
-      direction : input;
-      related_power_pin : VDD;
-      related_ground_pin : VSS;
-      capacitance : 0.00101969;
-      rise_capacitance : 0.000999657;
-      fall_capacitance : 0.00103971;
-      max_transition : 2.5;
-      timing () {
-        related_pin : "CLK";
-        timing_type : setup_rising;
-        rise_constraint (constraint_2x2) {
-          index_1 ("0.0186, 0.35");
-          index_2 ("0.0186, 0.35");
-          values ( \
-            "-0.075, -0.2", \
-            "0.0625, -0.0625" \
-          );
-        }
-        fall_constraint (constraint_2x2) {
-          index_1 ("0.0186, 0.35");
-          index_2 ("0.0186, 0.35");
-          values ( \
-            "-0.2, -0.3125", \
-            "-0.35, -0.4625" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "CLK";
-        timing_type : hold_rising;
-        rise_constraint (constraint_2x2) {
-          index_1 ("0.0186, 0.35");
-          index_2 ("0.0186, 0.35");
-          values ( \
-            "0.325, 0.4375", \
-            "0.2, 0.3125" \
-          );
-        }
-        fall_constraint (constraint_2x2) {
-          index_1 ("0.0186, 0.35");
-          index_2 ("0.0186, 0.35");
-          values ( \
-            "0.25, 0.3625", \
-            "0.425, 0.525" \
-          );
-        }
-      }
-    }
-    pin (B) {
-      direction : input;
-      related_power_pin : VDD;
-      related_ground_pin : VSS;
-      capacitance : 0.000928712;
-      rise_capacitance : 0.000914794;
-      fall_capacitance : 0.00094263;
+      capacitance : 0.00106834;
+      rise_capacitance : 0.00104979;
+      fall_capacitance : 0.0010869;
       max_transition : 2.5;
       timing () {
         related_pin : "CLK";
@@ -625,8 +307,8 @@ library (muster_slow_1p08V_125C) {
           index_1 ("0.0186, 0.35");
           index_2 ("0.0186, 0.35");
           values ( \
-            "-0.1875, -0.3125", \
-            "-0.325, -0.4375" \
+            "-0.2, -0.3125", \
+            "-0.3375, -0.45" \
           );
         }
       }
@@ -637,8 +319,8 @@ library (muster_slow_1p08V_125C) {
           index_1 ("0.0186, 0.35");
           index_2 ("0.0186, 0.35");
           values ( \
-            "0.3125, 0.425", \
-            "0.1875, 0.3" \
+            "0.375, 0.475", \
+            "0.2375, 0.35" \
           );
         }
         fall_constraint (constraint_2x2) {
@@ -656,18 +338,58 @@ library (muster_slow_1p08V_125C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       clock : true;
-      capacitance : 0.0100463;
-      rise_capacitance : 0.0101057;
-      fall_capacitance : 0.00998694;
+      capacitance : 0.011146;
+      rise_capacitance : 0.0112148;
+      fall_capacitance : 0.0110771;
       max_transition : 0.35;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("0.8125");
+          values ("0.94375");
         }
         fall_constraint (scalar) {
-          values ("0.5125");
+          values ("0.71875");
+        }
+      }
+    }
+    pin (RN) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0153538;
+      rise_capacitance : 0.0151985;
+      fall_capacitance : 0.0155091;
+      max_transition : 2.5;
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.35");
+          index_2 ("0.0186, 0.35");
+          values ( \
+            "0.6125, 0.4875", \
+            "0.6625, 0.5375" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.35");
+          index_2 ("0.0186, 0.35");
+          values ( \
+            "-0.4375, -0.34375", \
+            "-0.484375, -0.390625" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RN";
+        timing_type : min_pulse_width;
+        fall_constraint (scalar) {
+          values ("0.71875");
         }
       }
     }
@@ -685,44 +407,71 @@ library (muster_slow_1p08V_125C) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "1.14208, 1.18739, 1.31862, 1.6642, 2.44064", \
-            "1.15, 1.19531, 1.32654, 1.67211, 2.44856", \
-            "1.16564, 1.21094, 1.34217, 1.68775, 2.46419", \
-            "1.20124, 1.24656, 1.37778, 1.72336, 2.4998", \
-            "1.25545, 1.30076, 1.43199, 1.77757, 2.55401" \
+            "1.17876, 1.22432, 1.35581, 1.70166, 2.47845", \
+            "1.18606, 1.23162, 1.36311, 1.70896, 2.48575", \
+            "1.20087, 1.24643, 1.37792, 1.72377, 2.50056", \
+            "1.23519, 1.28075, 1.41224, 1.75809, 2.53488", \
+            "1.28919, 1.33474, 1.46623, 1.81208, 2.58887" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0367332, 0.0858081, 0.267392, 0.761173, 1.87294", \
-            "0.036747, 0.0858419, 0.267392, 0.76117, 1.87294", \
-            "0.0367619, 0.0858312, 0.267393, 0.761172, 1.87294", \
-            "0.0366598, 0.085819, 0.267381, 0.761168, 1.87294", \
-            "0.0367208, 0.0858382, 0.267392, 0.761169, 1.87294" \
+            "0.0386623, 0.0880474, 0.269644, 0.763408, 1.87516", \
+            "0.0387644, 0.088048, 0.269654, 0.76341, 1.87516", \
+            "0.0386869, 0.088055, 0.269649, 0.763405, 1.87516", \
+            "0.0386805, 0.088042, 0.269647, 0.763408, 1.87516", \
+            "0.0386875, 0.0880551, 0.269649, 0.763405, 1.87516" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.561837, 0.603464, 0.716522, 1.01101, 1.67136", \
-            "0.573255, 0.614879, 0.727931, 1.02241, 1.68276", \
-            "0.590194, 0.631815, 0.744861, 1.03933, 1.69968", \
-            "0.623791, 0.665408, 0.77845, 1.07292, 1.73326", \
-            "0.676571, 0.718199, 0.831242, 1.1257, 1.78605" \
+            "0.571305, 0.613476, 0.727284, 1.02217, 1.68285", \
+            "0.581536, 0.623702, 0.737501, 1.03237, 1.69305", \
+            "0.59738, 0.639541, 0.753328, 1.04818, 1.70885", \
+            "0.630202, 0.672356, 0.786133, 1.08097, 1.74163", \
+            "0.682931, 0.725089, 0.838859, 1.13368, 1.79433" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0334718, 0.0734102, 0.216512, 0.609593, 1.4957", \
-            "0.0334706, 0.0734056, 0.216516, 0.609593, 1.4957", \
-            "0.0335055, 0.0734061, 0.216518, 0.609592, 1.4957", \
-            "0.0335314, 0.0734053, 0.216521, 0.609592, 1.4957", \
-            "0.0334827, 0.0734387, 0.216522, 0.609594, 1.4957" \
+            "0.0358888, 0.0761211, 0.218875, 0.611741, 1.49787", \
+            "0.0359075, 0.0761501, 0.21887, 0.61174, 1.49788", \
+            "0.0359651, 0.076158, 0.218862, 0.611743, 1.49788", \
+            "0.0359856, 0.0761543, 0.218857, 0.611744, 1.49788", \
+            "0.0359074, 0.0761053, 0.218875, 0.611743, 1.49788" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RN";
+        timing_sense : negative_unate;
+        timing_type : preset;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.1, 0.35, 1, 2.5");
+          index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
+          values ( \
+            "0.9757, 1.02113, 1.15279, 1.49905, 2.27617", \
+            "1.00679, 1.05221, 1.18388, 1.53013, 2.30725", \
+            "1.11213, 1.15755, 1.28921, 1.63547, 2.41259", \
+            "1.40175, 1.44716, 1.57883, 1.92509, 2.7022", \
+            "2.02895, 2.07434, 2.20593, 2.5521, 3.32921" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.1, 0.35, 1, 2.5");
+          index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
+          values ( \
+            "0.0375085, 0.0875286, 0.269567, 0.763389, 1.87515", \
+            "0.0374441, 0.0875186, 0.269598, 0.763404, 1.87515", \
+            "0.0375052, 0.087532, 0.269609, 0.76341, 1.87515", \
+            "0.0374485, 0.0875198, 0.269598, 0.76341, 1.87516", \
+            "0.037518, 0.0874943, 0.26961, 0.763411, 1.87516" \
           );
         }
       }
@@ -733,22 +482,701 @@ library (muster_slow_1p08V_125C) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0391847, 0.0393217, 0.0394707, 0.0395382, 0.0360455", \
-            "0.0389531, 0.0390901, 0.039239, 0.0393071, 0.036012", \
-            "0.038719, 0.0388564, 0.0390055, 0.0390731, 0.0360599", \
-            "0.0385637, 0.0387006, 0.0388495, 0.0389179, 0.0363831", \
-            "0.0384013, 0.038538, 0.0386867, 0.0387553, 0.0367994" \
+            "0.03256, 0.0327375, 0.032907, 0.0330122, 0.0293704", \
+            "0.0323437, 0.0325213, 0.0326908, 0.0327964, 0.0293663", \
+            "0.0321252, 0.0323028, 0.0324725, 0.0325783, 0.0294485", \
+            "0.0320199, 0.0321974, 0.0323669, 0.0324725, 0.0298524", \
+            "0.0318584, 0.032036, 0.0322054, 0.0323105, 0.0302995" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0386253, 0.038823, 0.0390096, 0.0391877, 0.0393012", \
-            "0.038244, 0.0384414, 0.0386274, 0.0388045, 0.0389175", \
-            "0.0379153, 0.0381125, 0.038298, 0.0384743, 0.0385869", \
-            "0.0377503, 0.0379473, 0.0381322, 0.0383074, 0.0384195", \
-            "0.0378305, 0.0380269, 0.0382111, 0.0383855, 0.0384973" \
+            "0.0409823, 0.0412009, 0.0414389, 0.0416784, 0.0418423", \
+            "0.0405715, 0.0407891, 0.0410252, 0.0412624, 0.0414251", \
+            "0.0402157, 0.0404329, 0.0406672, 0.0409019, 0.0410634", \
+            "0.0400351, 0.0402516, 0.0404844, 0.040716, 0.0408761", \
+            "0.0401237, 0.04034, 0.0405721, 0.0408014, 0.0409596" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "RN";
+        related_pg_pin : VDD;
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.1, 0.35, 1, 2.5");
+          index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
+          values ( \
+            "0.0468553, 0.0470954, 0.0473019, 0.0474641, 0.0475797", \
+            "0.0464747, 0.0467285, 0.0469367, 0.047099, 0.0472137", \
+            "0.0463062, 0.0465339, 0.0467398, 0.0469011, 0.0470167", \
+            "0.0460606, 0.0463222, 0.0465314, 0.0466937, 0.0468096", \
+            "0.0461729, 0.0464455, 0.0466479, 0.0467967, 0.0469137" \
+          );
+        }
+      }
+    }
+  }
+  cell (DDFF_ELM_NAND2) {
+    area : 43.5456;
+    ff (IQ, IQN) {
+      next_state : "A&B";
+      clocked_on : "CLK";
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    cell_leakage_power : 3072.68;
+    leakage_power () {
+      when : "!A & !B & !CLK";
+      value : 2973.54;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!A & B & !CLK";
+      value : 2988.17;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "A & !B & !CLK";
+      value : 2987.26;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "A & B & !CLK";
+      value : 3072.68;
+      related_pg_pin : VDD;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0010972;
+      rise_capacitance : 0.00107671;
+      fall_capacitance : 0.00111769;
+      max_transition : 2.5;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.35");
+          index_2 ("0.0186, 0.35");
+          values ( \
+            "-0.0625, -0.1875", \
+            "0.0875, -0.05" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.35");
+          index_2 ("0.0186, 0.35");
+          values ( \
+            "-0.175, -0.2875", \
+            "-0.325, -0.4375" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.35");
+          index_2 ("0.0186, 0.35");
+          values ( \
+            "0.4, 0.5125", \
+            "0.275, 0.3875" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.35");
+          index_2 ("0.0186, 0.35");
+          values ( \
+            "0.2125, 0.325", \
+            "0.375, 0.4875" \
+          );
+        }
+      }
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.000991097;
+      rise_capacitance : 0.000972639;
+      fall_capacitance : 0.00100956;
+      max_transition : 2.5;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.35");
+          index_2 ("0.0186, 0.35");
+          values ( \
+            "-0.05, -0.175", \
+            "0.1, -0.0375" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.35");
+          index_2 ("0.0186, 0.35");
+          values ( \
+            "-0.1625, -0.275", \
+            "-0.3, -0.4125" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.35");
+          index_2 ("0.0186, 0.35");
+          values ( \
+            "0.3875, 0.5", \
+            "0.2625, 0.375" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.35");
+          index_2 ("0.0186, 0.35");
+          values ( \
+            "0.2, 0.3125", \
+            "0.3625, 0.4625" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      clock : true;
+      capacitance : 0.00996389;
+      rise_capacitance : 0.0100237;
+      fall_capacitance : 0.00990407;
+      max_transition : 0.35;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (scalar) {
+          values ("0.86875");
+        }
+        fall_constraint (scalar) {
+          values ("0.53125");
+        }
+      }
+    }
+    pin (QN) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "IQN";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
+          index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
+          values ( \
+            "1.15606, 1.20058, 1.3313, 1.67647, 2.45267", \
+            "1.16342, 1.20793, 1.33865, 1.68382, 2.46002", \
+            "1.17828, 1.2228, 1.35352, 1.69869, 2.47489", \
+            "1.21273, 1.25725, 1.38797, 1.73313, 2.50934", \
+            "1.2672, 1.31173, 1.44244, 1.78761, 2.56382" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
+          index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
+          values ( \
+            "0.0346647, 0.0841822, 0.266299, 0.760234, 1.87201", \
+            "0.034817, 0.0841488, 0.266288, 0.760232, 1.87201", \
+            "0.0346731, 0.0842016, 0.266319, 0.760235, 1.87201", \
+            "0.0347433, 0.0841591, 0.2663, 0.76024, 1.87201", \
+            "0.0346598, 0.0841832, 0.266299, 0.760234, 1.87201" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
+          index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
+          values ( \
+            "0.482523, 0.523133, 0.635187, 0.92899, 1.58898", \
+            "0.494009, 0.534613, 0.64666, 0.940457, 1.60044", \
+            "0.511001, 0.551604, 0.663645, 0.957433, 1.61741", \
+            "0.544931, 0.58554, 0.697575, 0.991354, 1.65133", \
+            "0.598035, 0.63865, 0.750685, 1.04445, 1.70443" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
+          index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
+          values ( \
+            "0.0315884, 0.0716457, 0.215258, 0.608537, 1.49465", \
+            "0.0315615, 0.071652, 0.215256, 0.608539, 1.49465", \
+            "0.0315681, 0.071656, 0.215253, 0.60854, 1.49465", \
+            "0.0315933, 0.071656, 0.215246, 0.608542, 1.49465", \
+            "0.0316288, 0.0716306, 0.21526, 0.608535, 1.49465" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        related_pg_pin : VDD;
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
+          index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
+          values ( \
+            "0.0353756, 0.0354855, 0.0355839, 0.0355949, 0.0320212", \
+            "0.035162, 0.0352718, 0.0353703, 0.0353818, 0.0320111", \
+            "0.0349398, 0.0350497, 0.0351483, 0.0351599, 0.0320776", \
+            "0.0348043, 0.0349142, 0.0350128, 0.0350242, 0.0324311", \
+            "0.0346531, 0.0347631, 0.0348616, 0.0348727, 0.0328639" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
+          index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
+          values ( \
+            "0.0347397, 0.0348932, 0.034977, 0.0350481, 0.0351025", \
+            "0.0343801, 0.0345334, 0.0346162, 0.0346862, 0.0347401", \
+            "0.0340679, 0.034221, 0.0343031, 0.0343717, 0.0344251", \
+            "0.0339264, 0.0340794, 0.0341608, 0.0342276, 0.0342806", \
+            "0.0340303, 0.0341832, 0.0342641, 0.0343295, 0.0343816" \
+          );
+        }
+      }
+    }
+  }
+  cell (ELFF_MUX2) {
+    area : 59.6736;
+    ff (IQ, IQN) {
+      next_state : "(S&D1)|(!S&D0)";
+      clocked_on : "CLK";
+      clear : "!RN";
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    cell_leakage_power : 4471.42;
+    leakage_power () {
+      when : "!D0 & !D1 & !S & !CLK & !RN";
+      value : 4349.95;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!D0 & !D1 & !S & !CLK & RN";
+      value : 4318.4;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!D0 & !D1 & S & !CLK & !RN";
+      value : 4418.98;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!D0 & !D1 & S & !CLK & RN";
+      value : 4387.43;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!D0 & D1 & !S & !CLK & !RN";
+      value : 4351.3;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!D0 & D1 & !S & !CLK & RN";
+      value : 4321.73;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!D0 & D1 & S & !CLK & !RN";
+      value : 4432.84;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!D0 & D1 & S & !CLK & RN";
+      value : 4470.92;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "D0 & !D1 & !S & !CLK & !RN";
+      value : 4363.82;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "D0 & !D1 & !S & !CLK & RN";
+      value : 4401.9;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "D0 & !D1 & S & !CLK & !RN";
+      value : 4420.31;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "D0 & !D1 & S & !CLK & RN";
+      value : 4390.75;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "D0 & D1 & !S & !CLK & !RN";
+      value : 4364.3;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "D0 & D1 & !S & !CLK & RN";
+      value : 4402.4;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "D0 & D1 & S & !CLK & !RN";
+      value : 4433.32;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "D0 & D1 & S & !CLK & RN";
+      value : 4471.42;
+      related_pg_pin : VDD;
+    }
+    pin (D0) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00111131;
+      rise_capacitance : 0.00111132;
+      fall_capacitance : 0.00111131;
+      max_transition : 2.5;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.35");
+          index_2 ("0.0186, 0.35");
+          values ( \
+            "-0.125, -0.25", \
+            "0.0125, -0.1125" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.35");
+          index_2 ("0.0186, 0.35");
+          values ( \
+            "-0.225, -0.35", \
+            "-0.375, -0.5" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.35");
+          index_2 ("0.0186, 0.35");
+          values ( \
+            "0.45, 0.5625", \
+            "0.325, 0.4375" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.35");
+          index_2 ("0.0186, 0.35");
+          values ( \
+            "0.2875, 0.4", \
+            "0.45, 0.5625" \
+          );
+        }
+      }
+    }
+    pin (D1) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00119765;
+      rise_capacitance : 0.00116533;
+      fall_capacitance : 0.00122996;
+      max_transition : 2.5;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.35");
+          index_2 ("0.0186, 0.35");
+          values ( \
+            "-0.1125, -0.25", \
+            "0.025, -0.1125" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.35");
+          index_2 ("0.0186, 0.35");
+          values ( \
+            "-0.225, -0.3375", \
+            "-0.375, -0.4875" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.35");
+          index_2 ("0.0186, 0.35");
+          values ( \
+            "0.45, 0.5625", \
+            "0.325, 0.4375" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.35");
+          index_2 ("0.0186, 0.35");
+          values ( \
+            "0.275, 0.4", \
+            "0.4375, 0.5625" \
+          );
+        }
+      }
+    }
+    pin (S) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00395316;
+      rise_capacitance : 0.00394432;
+      fall_capacitance : 0.00396199;
+      max_transition : 2.5;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.35");
+          index_2 ("0.0186, 0.35");
+          values ( \
+            "-0.125, -0.2625", \
+            "1.29247e-17, -0.125" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.35");
+          index_2 ("0.0186, 0.35");
+          values ( \
+            "0.025, -0.1", \
+            "0.1625, 0.05" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.35");
+          index_2 ("0.0186, 0.35");
+          values ( \
+            "0.45, 0.5625", \
+            "0.325, 0.4375" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.35");
+          index_2 ("0.0186, 0.35");
+          values ( \
+            "0.3125, 0.425", \
+            "0.4, 0.525" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      clock : true;
+      capacitance : 0.0119151;
+      rise_capacitance : 0.0120497;
+      fall_capacitance : 0.0117805;
+      max_transition : 0.35;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (scalar) {
+          values ("1.0375");
+        }
+        fall_constraint (scalar) {
+          values ("0.79375");
+        }
+      }
+    }
+    pin (RN) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0128558;
+      rise_capacitance : 0.0129088;
+      fall_capacitance : 0.0128029;
+      max_transition : 2.5;
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.35");
+          index_2 ("0.0186, 0.35");
+          values ( \
+            "0.6625, 0.5375", \
+            "0.7125, 0.5875" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.35");
+          index_2 ("0.0186, 0.35");
+          values ( \
+            "-0.46875, -0.375", \
+            "-0.515625, -0.421875" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RN";
+        timing_type : min_pulse_width;
+        fall_constraint (scalar) {
+          values ("0.86875");
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "IQ";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
+          index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
+          values ( \
+            "0.723928, 0.843665, 1.13584, 1.90082, 3.62187", \
+            "0.73694, 0.856738, 1.1489, 1.91391, 3.63498", \
+            "0.756213, 0.876045, 1.16821, 1.93325, 3.65434", \
+            "0.79068, 0.910534, 1.20273, 1.96779, 3.68891", \
+            "0.84131, 0.961138, 1.25338, 2.01847, 3.73961" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
+          index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
+          values ( \
+            "0.124886, 0.201083, 0.577352, 1.63176, 4.00804", \
+            "0.124879, 0.20108, 0.577308, 1.63176, 4.00805", \
+            "0.124934, 0.201125, 0.577266, 1.63176, 4.00804", \
+            "0.124931, 0.201091, 0.577261, 1.63176, 4.00804", \
+            "0.124884, 0.201055, 0.577296, 1.63176, 4.00805" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
+          index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
+          values ( \
+            "1.23357, 1.29034, 1.4089, 1.70266, 2.35858", \
+            "1.24066, 1.29744, 1.41601, 1.70976, 2.36613", \
+            "1.25515, 1.31193, 1.43048, 1.72424, 2.38124", \
+            "1.28907, 1.34583, 1.46439, 1.75814, 2.41614", \
+            "1.34395, 1.40071, 1.51927, 1.81301, 2.47197" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
+          index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
+          values ( \
+            "0.0513518, 0.0899567, 0.220163, 0.609705, 1.49577", \
+            "0.051321, 0.0899872, 0.220157, 0.609713, 1.49577", \
+            "0.0513528, 0.0900094, 0.220171, 0.609714, 1.49577", \
+            "0.0513586, 0.0899898, 0.220189, 0.609707, 1.49577", \
+            "0.0513583, 0.0899945, 0.22019, 0.609718, 1.49577" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RN";
+        timing_sense : positive_unate;
+        timing_type : clear;
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.1, 0.35, 1, 2.5");
+          index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
+          values ( \
+            "1.03108, 1.08148, 1.19826, 1.49203, 2.14435", \
+            "1.06248, 1.11287, 1.22965, 1.52342, 2.17752", \
+            "1.16613, 1.21652, 1.33332, 1.62711, 2.28448", \
+            "1.45277, 1.50317, 1.62002, 1.91382, 2.57347", \
+            "2.10541, 2.15602, 2.27286, 2.56646, 3.2263" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.1, 0.35, 1, 2.5");
+          index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
+          values ( \
+            "0.0390847, 0.0844825, 0.218653, 0.608897, 1.49497", \
+            "0.0390217, 0.0845273, 0.218695, 0.608911, 1.49498", \
+            "0.0390442, 0.0845175, 0.218702, 0.608908, 1.49497", \
+            "0.0390263, 0.084502, 0.218691, 0.608911, 1.49497", \
+            "0.0388741, 0.0843024, 0.218633, 0.608909, 1.49497" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        related_pg_pin : VDD;
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
+          index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
+          values ( \
+            "0.0463909, 0.0463955, 0.0464603, 0.046066, -0.0217839", \
+            "0.046096, 0.0461013, 0.0461684, 0.0457954, -0.0207586", \
+            "0.0458063, 0.045813, 0.0458818, 0.0455402, -0.0189401", \
+            "0.0456185, 0.0456264, 0.045697, 0.0454089, -0.0149479", \
+            "0.0455865, 0.0455939, 0.0456662, 0.0454412, -0.00909014" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
+          index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
+          values ( \
+            "0.0331641, 0.0333522, 0.033507, 0.033562, 0.0270457", \
+            "0.0329574, 0.0331453, 0.0333, 0.0333548, 0.0272098", \
+            "0.0327433, 0.0329312, 0.0330859, 0.0331404, 0.0275501", \
+            "0.0325971, 0.0327851, 0.0329396, 0.0329938, 0.0283836", \
+            "0.0324466, 0.0326346, 0.0327892, 0.0328429, 0.0294022" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "RN";
+        related_pg_pin : VDD;
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.1, 0.35, 1, 2.5");
+          index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
+          values ( \
+            "0.0461521, 0.0462904, 0.0463204, 0.0463784, 0.0314357", \
+            "0.0457853, 0.0459245, 0.0459552, 0.0460147, 0.0335162", \
+            "0.0455095, 0.0456479, 0.0456808, 0.0457443, 0.0385604", \
+            "0.0452705, 0.0454123, 0.0454538, 0.0455195, 0.0438775", \
+            "0.0457023, 0.0458857, 0.0459439, 0.045977, 0.0459551" \
           );
         }
       }

@@ -180,7 +180,7 @@ library (muster_typ_1p20V_25C) {
     }
   }
   cell (ELFF_NAND2) {
-    area : 54.8352;
+    area : 51.6096;
     ff (IQ, IQN) {
       next_state : "A&B";
       clocked_on : "CLK";
@@ -194,54 +194,54 @@ library (muster_typ_1p20V_25C) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 668.063;
+    cell_leakage_power : 780.007;
     leakage_power () {
       when : "!A & !B & !CLK & !RN";
-      value : 562.218;
+      value : 633.751;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & !B & !CLK & RN";
-      value : 653.521;
+      value : 765.467;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & !CLK & !RN";
-      value : 563.779;
+      value : 635.312;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & !CLK & RN";
-      value : 658.056;
+      value : 770.002;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & !CLK & !RN";
-      value : 562.65;
+      value : 634.183;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & !CLK & RN";
-      value : 654.965;
+      value : 766.91;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & !CLK & !RN";
-      value : 564.296;
+      value : 635.829;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & !CLK & RN";
-      value : 668.063;
+      value : 780.007;
       related_pg_pin : VDD;
     }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00117282;
-      rise_capacitance : 0.00114955;
-      fall_capacitance : 0.00119608;
+      capacitance : 0.00109722;
+      rise_capacitance : 0.0010732;
+      fall_capacitance : 0.00112123;
       max_transition : 2.5;
       timing () {
         related_pin : "CLK";
@@ -251,55 +251,6 @@ library (muster_typ_1p20V_25C) {
           index_2 ("0.0186, 0.35");
           values ( \
             "-0.05, -0.15", \
-            "0.1125, -0.0125" \
-          );
-        }
-        fall_constraint (constraint_2x2) {
-          index_1 ("0.0186, 0.35");
-          index_2 ("0.0186, 0.35");
-          values ( \
-            "-0.1125, -0.2125", \
-            "-0.25, -0.35" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "CLK";
-        timing_type : hold_rising;
-        rise_constraint (constraint_2x2) {
-          index_1 ("0.0186, 0.35");
-          index_2 ("0.0186, 0.35");
-          values ( \
-            "0.2125, 0.3125", \
-            "0.1, 0.1875" \
-          );
-        }
-        fall_constraint (constraint_2x2) {
-          index_1 ("0.0186, 0.35");
-          index_2 ("0.0186, 0.35");
-          values ( \
-            "0.15, 0.25", \
-            "0.3125, 0.4" \
-          );
-        }
-      }
-    }
-    pin (B) {
-      direction : input;
-      related_power_pin : VDD;
-      related_ground_pin : VSS;
-      capacitance : 0.000910938;
-      rise_capacitance : 0.0008988;
-      fall_capacitance : 0.000923075;
-      max_transition : 2.5;
-      timing () {
-        related_pin : "CLK";
-        timing_type : setup_rising;
-        rise_constraint (constraint_2x2) {
-          index_1 ("0.0186, 0.35");
-          index_2 ("0.0186, 0.35");
-          values ( \
-            "-0.0375, -0.125", \
             "0.1125, 1.29247e-17" \
           );
         }
@@ -307,8 +258,8 @@ library (muster_typ_1p20V_25C) {
           index_1 ("0.0186, 0.35");
           index_2 ("0.0186, 0.35");
           values ( \
-            "-0.1125, -0.2125", \
-            "-0.2375, -0.325" \
+            "-0.125, -0.2375", \
+            "-0.275, -0.3625" \
           );
         }
       }
@@ -319,277 +270,8 @@ library (muster_typ_1p20V_25C) {
           index_1 ("0.0186, 0.35");
           index_2 ("0.0186, 0.35");
           values ( \
-            "0.2125, 0.3", \
-            "0.0875, 0.1875" \
-          );
-        }
-        fall_constraint (constraint_2x2) {
-          index_1 ("0.0186, 0.35");
-          index_2 ("0.0186, 0.35");
-          values ( \
-            "0.1375, 0.2375", \
-            "0.3, 0.375" \
-          );
-        }
-      }
-    }
-    pin (CLK) {
-      direction : input;
-      related_power_pin : VDD;
-      related_ground_pin : VSS;
-      clock : true;
-      capacitance : 0.0115848;
-      rise_capacitance : 0.0121906;
-      fall_capacitance : 0.0109791;
-      max_transition : 0.35;
-      timing () {
-        related_pin : "CLK";
-        timing_type : min_pulse_width;
-        rise_constraint (scalar) {
-          values ("0.5125");
-        }
-        fall_constraint (scalar) {
-          values ("0.41875");
-        }
-      }
-    }
-    pin (RN) {
-      direction : input;
-      related_power_pin : VDD;
-      related_ground_pin : VSS;
-      capacitance : 0.0108911;
-      rise_capacitance : 0.010386;
-      fall_capacitance : 0.0113962;
-      max_transition : 2.5;
-      timing () {
-        related_pin : "CLK";
-        timing_type : recovery_rising;
-        rise_constraint (constraint_2x2) {
-          index_1 ("0.0186, 0.35");
-          index_2 ("0.0186, 0.35");
-          values ( \
-            "0.3375, 0.2375", \
-            "0.4, 0.3125" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "CLK";
-        timing_type : removal_rising;
-        rise_constraint (constraint_2x2) {
-          index_1 ("0.0186, 0.35");
-          index_2 ("0.0186, 0.35");
-          values ( \
-            "-0.234375, -0.171875", \
-            "-0.296875, -0.234375" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "RN";
-        timing_type : min_pulse_width;
-        fall_constraint (scalar) {
-          values ("0.4375");
-        }
-      }
-    }
-    pin (QN) {
-      direction : output;
-      related_power_pin : VDD;
-      related_ground_pin : VSS;
-      function : "IQN";
-      max_capacitance : 0.3;
-      timing () {
-        related_pin : "CLK";
-        timing_sense : non_unate;
-        timing_type : rising_edge;
-        cell_rise (delay_5x5) {
-          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
-          index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
-          values ( \
-            "0.681337, 0.711204, 0.795399, 1.01611, 1.51164", \
-            "0.690203, 0.720049, 0.804239, 1.02495, 1.52049", \
-            "0.706425, 0.736263, 0.82046, 1.04117, 1.53671", \
-            "0.739072, 0.768908, 0.853112, 1.07382, 1.56935", \
-            "0.778129, 0.807989, 0.892186, 1.11289, 1.60843" \
-          );
-        }
-        rise_transition (delay_5x5) {
-          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
-          index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
-          values ( \
-            "0.0252905, 0.0565033, 0.173279, 0.492569, 1.21186", \
-            "0.0254199, 0.0564824, 0.17328, 0.492576, 1.21186", \
-            "0.0254492, 0.0564723, 0.173284, 0.492575, 1.21187", \
-            "0.0254574, 0.0564647, 0.173287, 0.492572, 1.21187", \
-            "0.0253897, 0.0564738, 0.173284, 0.492567, 1.21187" \
-          );
-        }
-        cell_fall (delay_5x5) {
-          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
-          index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
-          values ( \
-            "0.365807, 0.392472, 0.461081, 0.637106, 1.03179", \
-            "0.37656, 0.403225, 0.471829, 0.647852, 1.04253", \
-            "0.391911, 0.418562, 0.487165, 0.663192, 1.05787", \
-            "0.423025, 0.449687, 0.518293, 0.694321, 1.089", \
-            "0.469878, 0.496524, 0.565109, 0.741126, 1.13581" \
-          );
-        }
-        fall_transition (delay_5x5) {
-          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
-          index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
-          values ( \
-            "0.0228209, 0.0467752, 0.131742, 0.368151, 0.902344", \
-            "0.0228174, 0.0467767, 0.13175, 0.368154, 0.90233", \
-            "0.0228888, 0.0467391, 0.131756, 0.368162, 0.902343", \
-            "0.0227918, 0.0467474, 0.131735, 0.368157, 0.902348", \
-            "0.0229045, 0.0467521, 0.131759, 0.368162, 0.902345" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "RN";
-        timing_sense : negative_unate;
-        timing_type : preset;
-        cell_rise (delay_5x5) {
-          index_1 ("0.0186, 0.1, 0.35, 1, 2.5");
-          index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
-          values ( \
-            "0.567556, 0.59704, 0.681085, 0.901587, 1.39705", \
-            "0.601578, 0.631044, 0.715096, 0.935598, 1.43106", \
-            "0.709997, 0.739465, 0.823515, 1.04402, 1.53948", \
-            "0.992886, 1.02237, 1.10641, 1.32692, 1.82238", \
-            "1.4684, 1.49793, 1.58196, 1.80239, 2.29776" \
-          );
-        }
-        rise_transition (delay_5x5) {
-          index_1 ("0.0186, 0.1, 0.35, 1, 2.5");
-          index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
-          values ( \
-            "0.024128, 0.0558411, 0.173185, 0.492532, 1.21186", \
-            "0.0241137, 0.0558406, 0.173195, 0.492551, 1.21186", \
-            "0.0241071, 0.0558462, 0.173194, 0.492569, 1.21187", \
-            "0.0239464, 0.0559032, 0.173182, 0.492572, 1.21187", \
-            "0.0242866, 0.0559273, 0.173149, 0.492404, 1.21176" \
-          );
-        }
-      }
-      internal_power () {
-        related_pin : "CLK";
-        related_pg_pin : VDD;
-        rise_power (energy_5x5) {
-          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
-          index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
-          values ( \
-            "0.0435046, 0.043717, 0.0439741, 0.0441159, 0.0440793", \
-            "0.0431082, 0.043307, 0.043561, 0.0437018, 0.0436706", \
-            "0.0426877, 0.0428867, 0.0431409, 0.0432819, 0.0432588", \
-            "0.0426752, 0.0428863, 0.0431432, 0.0432845, 0.0432776", \
-            "0.0428329, 0.0430311, 0.0432845, 0.0434263, 0.043435" \
-          );
-        }
-        fall_power (energy_5x5) {
-          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
-          index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
-          values ( \
-            "0.0490116, 0.0492538, 0.0494992, 0.0496805, 0.0497811", \
-            "0.0481954, 0.0484236, 0.0486642, 0.0488446, 0.0489455", \
-            "0.0477681, 0.0480008, 0.0482431, 0.0484249, 0.0485263", \
-            "0.0479679, 0.0482095, 0.0484565, 0.0486399, 0.0487415", \
-            "0.0486914, 0.0489206, 0.0491548, 0.049332, 0.0494344" \
-          );
-        }
-      }
-      internal_power () {
-        related_pin : "RN";
-        related_pg_pin : VDD;
-        rise_power (energy_5x5) {
-          index_1 ("0.0186, 0.1, 0.35, 1, 2.5");
-          index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
-          values ( \
-            "0.056683, 0.0566071, 0.0568828, 0.0569803, 0.0570053", \
-            "0.0562691, 0.0558463, 0.0561645, 0.0562803, 0.0563114", \
-            "0.0565339, 0.0567855, 0.0570215, 0.0571026, 0.0571218", \
-            "0.0564237, 0.0557889, 0.0561317, 0.0562579, 0.0562926", \
-            "0.0586074, 0.0576195, 0.0580052, 0.0581536, 0.0581966" \
-          );
-        }
-      }
-    }
-  }
-  cell (DDFF_ELM_NAND2) {
-    area : 46.7712;
-    ff (IQ, IQN) {
-      next_state : "A&B";
-      clocked_on : "CLK";
-    }
-    pg_pin (VDD) {
-      voltage_name : VDD;
-      pg_type : primary_power;
-    }
-    pg_pin (VSS) {
-      voltage_name : VSS;
-      pg_type : primary_ground;
-    }
-    cell_leakage_power : 576.585;
-    leakage_power () {
-      when : "!A & !B & !CLK";
-      value : 562.045;
-      related_pg_pin : VDD;
-    }
-    leakage_power () {
-      when : "!A & B & !CLK";
-      value : 566.58;
-      related_pg_pin : VDD;
-    }
-    leakage_power () {
-      when : "A & !B & !CLK";
-      value : 563.489;
-      related_pg_pin : VDD;
-    }
-    leakage_power () {
-      when : "A & B & !CLK";
-      value : 576.585;
-      related_pg_pin : VDD;
-    }
-    pin (A) {
-      direction : input;
-      related_power_pin : VDD;
-      related_ground_pin : VSS;
-      capacitance : 0.00102625;
-      rise_capacitance : 0.00100263;
-      fall_capacitance : 0.00104986;
-      max_transition : 2.5;
-      timing () {
-        related_pin : "CLK";
-        timing_type : setup_rising;
-        rise_constraint (constraint_2x2) {
-          index_1 ("0.0186, 0.35");
-          index_2 ("0.0186, 0.35");
-          values ( \
-            "-0.05, -0.15", \
-            "0.125, -0.0125" \
-          );
-        }
-        fall_constraint (constraint_2x2) {
-          index_1 ("0.0186, 0.35");
-          index_2 ("0.0186, 0.35");
-          values ( \
-            "-0.125, -0.225", \
-            "-0.2625, -0.35" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "CLK";
-        timing_type : hold_rising;
-        rise_constraint (constraint_2x2) {
-          index_1 ("0.0186, 0.35");
-          index_2 ("0.0186, 0.35");
-          values ( \
-            "0.2125, 0.3", \
-            "0.1, 0.1875" \
+            "0.2375, 0.3375", \
+            "0.1125, 0.2125" \
           );
         }
         fall_constraint (constraint_2x2) {
@@ -606,9 +288,9 @@ library (muster_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00092655;
-      rise_capacitance : 0.000914875;
-      fall_capacitance : 0.000938225;
+      capacitance : 0.00106673;
+      rise_capacitance : 0.00105068;
+      fall_capacitance : 0.00108278;
       max_transition : 2.5;
       timing () {
         related_pin : "CLK";
@@ -625,8 +307,8 @@ library (muster_typ_1p20V_25C) {
           index_1 ("0.0186, 0.35");
           index_2 ("0.0186, 0.35");
           values ( \
-            "-0.1125, -0.225", \
-            "-0.2375, -0.3375" \
+            "-0.125, -0.225", \
+            "-0.25, -0.35" \
           );
         }
       }
@@ -637,8 +319,8 @@ library (muster_typ_1p20V_25C) {
           index_1 ("0.0186, 0.35");
           index_2 ("0.0186, 0.35");
           values ( \
-            "0.2, 0.3", \
-            "0.0875, 0.1875" \
+            "0.225, 0.325", \
+            "0.1125, 0.2125" \
           );
         }
         fall_constraint (constraint_2x2) {
@@ -656,18 +338,58 @@ library (muster_typ_1p20V_25C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       clock : true;
-      capacitance : 0.0104088;
-      rise_capacitance : 0.0104682;
-      fall_capacitance : 0.0103494;
+      capacitance : 0.0115313;
+      rise_capacitance : 0.0115999;
+      fall_capacitance : 0.0114628;
       max_transition : 0.35;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("0.5125");
+          values ("0.56875");
         }
         fall_constraint (scalar) {
-          values ("0.325");
+          values ("0.4375");
+        }
+      }
+    }
+    pin (RN) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.015801;
+      rise_capacitance : 0.0156447;
+      fall_capacitance : 0.0159573;
+      max_transition : 2.5;
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.35");
+          index_2 ("0.0186, 0.35");
+          values ( \
+            "0.3625, 0.2625", \
+            "0.4125, 0.3125" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.35");
+          index_2 ("0.0186, 0.35");
+          values ( \
+            "-0.25, -0.1875", \
+            "-0.296875, -0.234375" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RN";
+        timing_type : min_pulse_width;
+        fall_constraint (scalar) {
+          values ("0.45625");
         }
       }
     }
@@ -685,44 +407,71 @@ library (muster_typ_1p20V_25C) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.713521, 0.742573, 0.82639, 1.04696, 1.54249", \
-            "0.722093, 0.751178, 0.834977, 1.05556, 1.55108", \
-            "0.738257, 0.767337, 0.851136, 1.07171, 1.56724", \
-            "0.771491, 0.800569, 0.884368, 1.10495, 1.60047", \
-            "0.811391, 0.840468, 0.924267, 1.14485, 1.64037" \
+            "0.719605, 0.74881, 0.832796, 1.05356, 1.54928", \
+            "0.72772, 0.756944, 0.840929, 1.06169, 1.55741", \
+            "0.74331, 0.772528, 0.85651, 1.07727, 1.573", \
+            "0.776503, 0.805719, 0.8897, 1.11046, 1.60619", \
+            "0.819269, 0.848467, 0.932461, 1.15322, 1.64894" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0238145, 0.0551484, 0.17255, 0.491947, 1.21128", \
-            "0.0236271, 0.0552546, 0.172539, 0.491957, 1.21128", \
-            "0.0236419, 0.0552427, 0.172546, 0.491957, 1.21128", \
-            "0.023643, 0.0552388, 0.172547, 0.491956, 1.21128", \
-            "0.0236433, 0.0552348, 0.172548, 0.491956, 1.21128" \
+            "0.0249503, 0.0566537, 0.173999, 0.493432, 1.21273", \
+            "0.0249698, 0.056667, 0.173997, 0.493427, 1.21273", \
+            "0.0247835, 0.0566767, 0.173984, 0.493432, 1.21273", \
+            "0.0248063, 0.0566747, 0.173987, 0.493432, 1.21273", \
+            "0.0250823, 0.0566265, 0.174007, 0.493428, 1.21272" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.337503, 0.363255, 0.43134, 0.60746, 1.00223", \
-            "0.347776, 0.373543, 0.441625, 0.617741, 1.0125", \
-            "0.363262, 0.389031, 0.457106, 0.633221, 1.02798", \
-            "0.395433, 0.42119, 0.489257, 0.665373, 1.06013", \
-            "0.442746, 0.468511, 0.536582, 0.712687, 1.10745" \
+            "0.343634, 0.36975, 0.438362, 0.614743, 1.0097", \
+            "0.353008, 0.379132, 0.447743, 0.624108, 1.01906", \
+            "0.367907, 0.394032, 0.462633, 0.638988, 1.03394", \
+            "0.399894, 0.426003, 0.494595, 0.670942, 1.06588", \
+            "0.446883, 0.47301, 0.541607, 0.717938, 1.11287" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0209503, 0.0450441, 0.13078, 0.367512, 0.90174", \
-            "0.0210469, 0.0450641, 0.13079, 0.367538, 0.901738", \
-            "0.0210803, 0.0450345, 0.130794, 0.367542, 0.901738", \
-            "0.0209811, 0.0449371, 0.130782, 0.36755, 0.901741", \
-            "0.0210499, 0.0450643, 0.130788, 0.367538, 0.901738" \
+            "0.0226044, 0.0467657, 0.132313, 0.368894, 0.903109", \
+            "0.0225129, 0.0467883, 0.132293, 0.368891, 0.903112", \
+            "0.0225519, 0.0467876, 0.132312, 0.368888, 0.90311", \
+            "0.0226027, 0.0467694, 0.132315, 0.368893, 0.903108", \
+            "0.0225592, 0.0468025, 0.132304, 0.368884, 0.903112" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RN";
+        timing_sense : negative_unate;
+        timing_type : preset;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.1, 0.35, 1, 2.5");
+          index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
+          values ( \
+            "0.603601, 0.632682, 0.716788, 0.937776, 1.4337", \
+            "0.63423, 0.66334, 0.747436, 0.968422, 1.46433", \
+            "0.73892, 0.768019, 0.852126, 1.07311, 1.56902", \
+            "1.0214, 1.05048, 1.13459, 1.35556, 1.85148", \
+            "1.51087, 1.53998, 1.62396, 1.84469, 2.34044" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.1, 0.35, 1, 2.5");
+          index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
+          values ( \
+            "0.0240768, 0.0562151, 0.173922, 0.493398, 1.21272", \
+            "0.0239676, 0.0562624, 0.173958, 0.493423, 1.21272", \
+            "0.0241027, 0.0561992, 0.173972, 0.493427, 1.21273", \
+            "0.0240777, 0.0562142, 0.173973, 0.49343, 1.21272", \
+            "0.0240544, 0.0563016, 0.173849, 0.493159, 1.21257" \
           );
         }
       }
@@ -733,22 +482,701 @@ library (muster_typ_1p20V_25C) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0514049, 0.0515648, 0.0517587, 0.0518618, 0.0518139", \
-            "0.0507181, 0.0508724, 0.0510649, 0.0511673, 0.0511265", \
-            "0.0500241, 0.0501732, 0.0503643, 0.0504669, 0.0504356", \
-            "0.0501027, 0.0502555, 0.0504473, 0.0505497, 0.050534", \
-            "0.0499171, 0.0500695, 0.0502616, 0.0503644, 0.0503655" \
+            "0.0415463, 0.0417582, 0.0419855, 0.0421341, 0.0421413", \
+            "0.0410381, 0.0412501, 0.0414774, 0.0416262, 0.0416406", \
+            "0.0406253, 0.0408377, 0.0410651, 0.0412143, 0.0412383", \
+            "0.0405841, 0.0407954, 0.0410225, 0.0411705, 0.0412113", \
+            "0.0406836, 0.0408952, 0.0411224, 0.0412709, 0.0413284" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0490329, 0.0493011, 0.0495582, 0.0497858, 0.0499206", \
-            "0.0469551, 0.0472074, 0.0474596, 0.047685, 0.0478184", \
-            "0.0454593, 0.0457045, 0.0459528, 0.0461762, 0.0463089", \
-            "0.046873, 0.0471239, 0.0473747, 0.0475977, 0.0477299", \
-            "0.0472747, 0.0475271, 0.0477762, 0.0479977, 0.04813" \
+            "0.05079, 0.0510742, 0.0513954, 0.0516997, 0.051896", \
+            "0.0500255, 0.0503088, 0.0506265, 0.0509271, 0.0511209", \
+            "0.0495875, 0.0498684, 0.050184, 0.0504809, 0.0506731", \
+            "0.0497648, 0.0500466, 0.0503606, 0.0506533, 0.0508432", \
+            "0.0505469, 0.050827, 0.0511406, 0.0514292, 0.0516158" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "RN";
+        related_pg_pin : VDD;
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.1, 0.35, 1, 2.5");
+          index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
+          values ( \
+            "0.058293, 0.0584914, 0.0588628, 0.059098, 0.0592515", \
+            "0.0571865, 0.0572914, 0.0577671, 0.0580274, 0.0581896", \
+            "0.0580795, 0.0583669, 0.0586409, 0.0588516, 0.0589956", \
+            "0.0566328, 0.056678, 0.0572139, 0.0574859, 0.057652", \
+            "0.0574797, 0.0574209, 0.0580377, 0.0583046, 0.0584768" \
+          );
+        }
+      }
+    }
+  }
+  cell (DDFF_ELM_NAND2) {
+    area : 43.5456;
+    ff (IQ, IQN) {
+      next_state : "A&B";
+      clocked_on : "CLK";
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    cell_leakage_power : 661.165;
+    leakage_power () {
+      when : "!A & !B & !CLK";
+      value : 646.624;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!A & B & !CLK";
+      value : 651.159;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "A & !B & !CLK";
+      value : 648.067;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "A & B & !CLK";
+      value : 661.165;
+      related_pg_pin : VDD;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00110411;
+      rise_capacitance : 0.00108007;
+      fall_capacitance : 0.00112815;
+      max_transition : 2.5;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.35");
+          index_2 ("0.0186, 0.35");
+          values ( \
+            "-0.0375, -0.1375", \
+            "0.125, 1.29247e-17" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.35");
+          index_2 ("0.0186, 0.35");
+          values ( \
+            "-0.1, -0.2125", \
+            "-0.2375, -0.3375" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.35");
+          index_2 ("0.0186, 0.35");
+          values ( \
+            "0.25, 0.35", \
+            "0.1375, 0.225" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.35");
+          index_2 ("0.0186, 0.35");
+          values ( \
+            "0.1375, 0.2375", \
+            "0.3125, 0.4" \
+          );
+        }
+      }
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0009895;
+      rise_capacitance : 0.000973567;
+      fall_capacitance : 0.00100543;
+      max_transition : 2.5;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.35");
+          index_2 ("0.0186, 0.35");
+          values ( \
+            "-0.0375, -0.125", \
+            "0.125, 0.0125" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.35");
+          index_2 ("0.0186, 0.35");
+          values ( \
+            "-0.1, -0.2", \
+            "-0.225, -0.3125" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.35");
+          index_2 ("0.0186, 0.35");
+          values ( \
+            "0.2375, 0.3375", \
+            "0.125, 0.225" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.35");
+          index_2 ("0.0186, 0.35");
+          values ( \
+            "0.125, 0.225", \
+            "0.2875, 0.375" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      clock : true;
+      capacitance : 0.0103495;
+      rise_capacitance : 0.0104091;
+      fall_capacitance : 0.0102898;
+      max_transition : 0.35;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (scalar) {
+          values ("0.53125");
+        }
+        fall_constraint (scalar) {
+          values ("0.34375");
+        }
+      }
+    }
+    pin (QN) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "IQN";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
+          index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
+          values ( \
+            "0.717506, 0.746074, 0.829548, 1.04988, 1.54525", \
+            "0.72566, 0.754201, 0.837698, 1.05803, 1.55339", \
+            "0.741291, 0.769838, 0.853325, 1.07365, 1.56902", \
+            "0.774778, 0.803324, 0.886808, 1.10714, 1.60251", \
+            "0.818292, 0.846867, 0.930338, 1.15067, 1.64604" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
+          index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
+          values ( \
+            "0.0225568, 0.054257, 0.171914, 0.491425, 1.21075", \
+            "0.0225433, 0.0541639, 0.171934, 0.491418, 1.21076", \
+            "0.0226041, 0.0542057, 0.171922, 0.491423, 1.21075", \
+            "0.0225985, 0.0541938, 0.17192, 0.491423, 1.21075", \
+            "0.0224962, 0.0542658, 0.17192, 0.49143, 1.21076" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
+          index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
+          values ( \
+            "0.291552, 0.316675, 0.384072, 0.559783, 0.95434", \
+            "0.301881, 0.327005, 0.394392, 0.5701, 0.964656", \
+            "0.317509, 0.342623, 0.410008, 0.585706, 0.980262", \
+            "0.349716, 0.374809, 0.442198, 0.617888, 1.01244", \
+            "0.394981, 0.420078, 0.487464, 0.663148, 1.0577" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
+          index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
+          values ( \
+            "0.019986, 0.0439816, 0.130016, 0.366912, 0.901134", \
+            "0.0200225, 0.0439314, 0.130004, 0.36691, 0.901134", \
+            "0.0199496, 0.0439034, 0.129992, 0.366904, 0.901134", \
+            "0.0196971, 0.0439553, 0.130013, 0.366912, 0.901131", \
+            "0.0197645, 0.0439364, 0.130009, 0.366911, 0.901132" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        related_pg_pin : VDD;
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
+          index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
+          values ( \
+            "0.0457926, 0.0459139, 0.046048, 0.0460817, 0.0459905", \
+            "0.0459465, 0.0460694, 0.0462041, 0.0462378, 0.046155", \
+            "0.0459383, 0.0460676, 0.0462034, 0.0462379, 0.0461636", \
+            "0.0454368, 0.0455617, 0.0456971, 0.0457304, 0.0456728", \
+            "0.0451287, 0.0452499, 0.0453839, 0.0454169, 0.0453761" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
+          index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
+          values ( \
+            "0.0421576, 0.0423425, 0.0424565, 0.0425521, 0.0426192", \
+            "0.0424185, 0.0426096, 0.0427238, 0.0428179, 0.0428845", \
+            "0.0421369, 0.0423346, 0.0424482, 0.0425405, 0.0426064", \
+            "0.0415271, 0.0417153, 0.0418267, 0.0419162, 0.0419812", \
+            "0.043149, 0.0433508, 0.0434642, 0.0435519, 0.0436154" \
+          );
+        }
+      }
+    }
+  }
+  cell (ELFF_MUX2) {
+    area : 59.6736;
+    ff (IQ, IQN) {
+      next_state : "(S&D1)|(!S&D0)";
+      clocked_on : "CLK";
+      clear : "!RN";
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    cell_leakage_power : 909.734;
+    leakage_power () {
+      when : "!D0 & !D1 & !S & !CLK & !RN";
+      value : 731.231;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!D0 & !D1 & !S & !CLK & RN";
+      value : 886.936;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!D0 & !D1 & S & !CLK & !RN";
+      value : 743.693;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!D0 & !D1 & S & !CLK & RN";
+      value : 899.398;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!D0 & D1 & !S & !CLK & !RN";
+      value : 731.066;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!D0 & D1 & !S & !CLK & RN";
+      value : 886.774;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!D0 & D1 & S & !CLK & !RN";
+      value : 744.591;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!D0 & D1 & S & !CLK & RN";
+      value : 909.734;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "D0 & !D1 & !S & !CLK & !RN";
+      value : 732.128;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "D0 & !D1 & !S & !CLK & RN";
+      value : 897.271;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "D0 & !D1 & S & !CLK & !RN";
+      value : 743.528;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "D0 & !D1 & S & !CLK & RN";
+      value : 899.236;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "D0 & D1 & !S & !CLK & !RN";
+      value : 731.962;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "D0 & D1 & !S & !CLK & RN";
+      value : 897.105;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "D0 & D1 & S & !CLK & !RN";
+      value : 744.424;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "D0 & D1 & S & !CLK & RN";
+      value : 909.567;
+      related_pg_pin : VDD;
+    }
+    pin (D0) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00111736;
+      rise_capacitance : 0.00111738;
+      fall_capacitance : 0.00111734;
+      max_transition : 2.5;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.35");
+          index_2 ("0.0186, 0.35");
+          values ( \
+            "-0.075, -0.1875", \
+            "0.075, -0.0375" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.35");
+          index_2 ("0.0186, 0.35");
+          values ( \
+            "-0.1375, -0.25", \
+            "-0.275, -0.3875" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.35");
+          index_2 ("0.0186, 0.35");
+          values ( \
+            "0.275, 0.3875", \
+            "0.1625, 0.2625" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.35");
+          index_2 ("0.0186, 0.35");
+          values ( \
+            "0.175, 0.2875", \
+            "0.35, 0.4375" \
+          );
+        }
+      }
+    }
+    pin (D1) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00120464;
+      rise_capacitance : 0.00116977;
+      fall_capacitance : 0.00123951;
+      max_transition : 2.5;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.35");
+          index_2 ("0.0186, 0.35");
+          values ( \
+            "-0.0625, -0.175", \
+            "0.0875, -0.0375" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.35");
+          index_2 ("0.0186, 0.35");
+          values ( \
+            "-0.1375, -0.2375", \
+            "-0.275, -0.375" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.35");
+          index_2 ("0.0186, 0.35");
+          values ( \
+            "0.275, 0.3875", \
+            "0.1625, 0.2625" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.35");
+          index_2 ("0.0186, 0.35");
+          values ( \
+            "0.175, 0.275", \
+            "0.3375, 0.4375" \
+          );
+        }
+      }
+    }
+    pin (S) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00399789;
+      rise_capacitance : 0.00399063;
+      fall_capacitance : 0.00400514;
+      max_transition : 2.5;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.35");
+          index_2 ("0.0186, 0.35");
+          values ( \
+            "-0.075, -0.1875", \
+            "0.0625, -0.05" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.35");
+          index_2 ("0.0186, 0.35");
+          values ( \
+            "0.0125, -0.0875", \
+            "0.1375, 0.05" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.35");
+          index_2 ("0.0186, 0.35");
+          values ( \
+            "0.2875, 0.3875", \
+            "0.1625, 0.275" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.35");
+          index_2 ("0.0186, 0.35");
+          values ( \
+            "0.1875, 0.3", \
+            "0.3125, 0.4" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      clock : true;
+      capacitance : 0.0123132;
+      rise_capacitance : 0.0124455;
+      fall_capacitance : 0.0121808;
+      max_transition : 0.35;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (scalar) {
+          values ("0.625");
+        }
+        fall_constraint (scalar) {
+          values ("0.475");
+        }
+      }
+    }
+    pin (RN) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0133132;
+      rise_capacitance : 0.0133652;
+      fall_capacitance : 0.0132613;
+      max_transition : 2.5;
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.35");
+          index_2 ("0.0186, 0.35");
+          values ( \
+            "0.3875, 0.2875", \
+            "0.45, 0.3375" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.35");
+          index_2 ("0.0186, 0.35");
+          values ( \
+            "-0.265625, -0.1875", \
+            "-0.328125, -0.25" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RN";
+        timing_type : min_pulse_width;
+        fall_constraint (scalar) {
+          values ("0.55");
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "IQ";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
+          index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
+          values ( \
+            "0.423479, 0.497144, 0.688101, 1.18865, 2.3145", \
+            "0.435472, 0.509179, 0.70015, 1.20072, 2.32659", \
+            "0.452006, 0.525727, 0.716715, 1.21731, 2.34319", \
+            "0.483067, 0.55678, 0.747793, 1.2484, 2.37431", \
+            "0.529153, 0.60284, 0.793858, 1.29448, 2.42041" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
+          index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
+          values ( \
+            "0.0727573, 0.128115, 0.381255, 1.08019, 2.65479", \
+            "0.0727307, 0.128108, 0.381229, 1.08018, 2.6548", \
+            "0.0727332, 0.128107, 0.381222, 1.08018, 2.6548", \
+            "0.0727481, 0.128109, 0.381247, 1.08019, 2.6548", \
+            "0.0727443, 0.128107, 0.381248, 1.08018, 2.6548" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
+          index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
+          values ( \
+            "0.752248, 0.788003, 0.859908, 1.03565, 1.43024", \
+            "0.76019, 0.795932, 0.867852, 1.04359, 1.43818", \
+            "0.775595, 0.811328, 0.883239, 1.05898, 1.45356", \
+            "0.809438, 0.845166, 0.917081, 1.09282, 1.48739", \
+            "0.856506, 0.892265, 0.96418, 1.13992, 1.53447" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
+          index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
+          values ( \
+            "0.0332084, 0.0559701, 0.133486, 0.367665, 0.901789", \
+            "0.0332685, 0.0560239, 0.133473, 0.36764, 0.901791", \
+            "0.0332041, 0.055999, 0.133474, 0.367657, 0.901788", \
+            "0.033193, 0.056017, 0.133476, 0.367652, 0.901789", \
+            "0.0332744, 0.0559811, 0.133494, 0.36766, 0.901792" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RN";
+        timing_sense : positive_unate;
+        timing_type : clear;
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.1, 0.35, 1, 2.5");
+          index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
+          values ( \
+            "0.643055, 0.674452, 0.745127, 0.92081, 1.31519", \
+            "0.673492, 0.704903, 0.775573, 0.951266, 1.34569", \
+            "0.776246, 0.807651, 0.878341, 1.05405, 1.44853", \
+            "1.05903, 1.09048, 1.1612, 1.33688, 1.73138", \
+            "1.59026, 1.62247, 1.69349, 1.86919, 2.2638" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.1, 0.35, 1, 2.5");
+          index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
+          values ( \
+            "0.0243977, 0.05202, 0.132377, 0.367101, 0.901281", \
+            "0.0242073, 0.0520063, 0.132388, 0.367114, 0.901288", \
+            "0.0242633, 0.052024, 0.132377, 0.367119, 0.901288", \
+            "0.024177, 0.0519466, 0.132374, 0.367126, 0.901288", \
+            "0.0251197, 0.0525303, 0.132666, 0.367428, 0.901494" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        related_pg_pin : VDD;
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
+          index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
+          values ( \
+            "0.0573732, 0.0574126, 0.0575219, 0.0574696, 0.041452", \
+            "0.0569638, 0.0570058, 0.0571188, 0.0570703, 0.0415879", \
+            "0.0566666, 0.0567113, 0.0568275, 0.0567825, 0.0421461", \
+            "0.0566536, 0.0566982, 0.0568159, 0.0567735, 0.04372", \
+            "0.0569469, 0.0569907, 0.0571085, 0.0570689, 0.0460829" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
+          index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
+          values ( \
+            "0.0423954, 0.0425892, 0.0427897, 0.04287, 0.0425131", \
+            "0.0420863, 0.0422797, 0.0424802, 0.0425603, 0.042238", \
+            "0.0418175, 0.042015, 0.0422165, 0.0422962, 0.0420235", \
+            "0.0417486, 0.0419421, 0.0421425, 0.0422215, 0.0420283", \
+            "0.0416128, 0.0418075, 0.0420081, 0.0420868, 0.0419757" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "RN";
+        related_pg_pin : VDD;
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.1, 0.35, 1, 2.5");
+          index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
+          values ( \
+            "0.0582851, 0.0583753, 0.0584393, 0.058509, 0.057671", \
+            "0.057749, 0.0577168, 0.0577911, 0.0578666, 0.0572382", \
+            "0.057336, 0.0575425, 0.0576058, 0.0576797, 0.0574366", \
+            "0.0574346, 0.0573295, 0.0574299, 0.0575054, 0.0575155", \
+            "0.0591817, 0.0590181, 0.059163, 0.0591981, 0.0592148" \
           );
         }
       }

@@ -147,7 +147,7 @@ def test_record_missing_a_section_fails(tmp_path, key, message):
 
 
 def test_preset_on_a_true_output_fails(tmp_path):
-    with pytest.raises(LibertyError, match="contradicts Q = IQ"):
+    with pytest.raises(LibertyError, match="Q = IQ needs one clear arc from RN, not preset"):
         render(tmp_path, output="Q", clear_type="preset")
 
 

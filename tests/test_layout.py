@@ -14,7 +14,7 @@ import pytest
 
 from muster.circuits import library
 from muster.layout import channel as C
-from muster.layout import router
+from muster.layout import placer, router
 from muster.layout.cell import generate, to_gds
 from muster.layout.channel import RouterError, Terminal
 from muster.layout.placer import Pitches, place, placements
@@ -113,6 +113,29 @@ def test_spread_widens_every_pitch():
 def test_placement_refuses_an_empty_cell():
     with pytest.raises(ValueError, match="no devices"):
         place(topologies.EMPTY)
+
+
+@pytest.mark.parametrize("starts, ends, expected", [
+    ((("X1", 100), ("X2", 300)), (("X1", 500),), 400 + 600),
+    ((("X1", 100), ("X2", 300)), (("X2", 700),), 800 + 400),
+    ((), (), 0),
+])
+def test_span_reaches_the_last_column_while_a_net_is_open(starts, ends, expected):
+    state = placer.State(900, 130, None, 0, (), (None, None), starts=starts, ends=ends)
+    assert placer.span(state) == expected
+
+
+def test_critical_nets_are_kept_short():
+    topology = library.get("ELFF_MUX2")
+    cols, pitch, private = placer.columns(topology), Pitches(TEMPLATE), placer.private_nets(topology)
+
+    def reach(critical):
+        state = placer.search(cols, pitch, private, frozenset(critical))[0]
+        placement = placer.layout_order(topology, state, cols, pitch, private, TEMPLATE)
+        xs = [g.x for g in placement.gates if g.net == "X1"] + [n.x for n in placement.nodes if n.net == "X1"]
+        return max(xs) - min(xs)
+
+    assert reach(topology.critical) < reach(())
 
 
 # ------------------------------------------------------------------------------

@@ -15,12 +15,12 @@ module DDFF_ELM_NAND2 (A, B, CLK, QN);
     // muster_typ_1p20V_25C: paths at input slew 0.05 ns (CLK) and load
     // 0.01 pF, checks at 0.0186 ns on both pins, pulse widths at 0.0186 ns
     specify
-        (CLK => QN) = (0.7512, 0.3735);
-        $hold(posedge CLK, A, 0.2125);
-        $setup(A, posedge CLK, -0.0500);
-        $hold(posedge CLK, B, 0.2000);
+        (CLK => QN) = (0.7542, 0.3270);
+        $hold(posedge CLK, A, 0.2500);
+        $setup(A, posedge CLK, -0.0375);
+        $hold(posedge CLK, B, 0.2375);
         $setup(B, posedge CLK, -0.0375);
-        $width(posedge CLK, 0.5125);
-        $width(negedge CLK, 0.3250);
+        $width(posedge CLK, 0.5312);
+        $width(negedge CLK, 0.3438);
     endspecify
 endmodule

@@ -23,7 +23,7 @@ SIZES = {
     "precharge":     Size(600),
     "network":       Size(770),
     "stack":         Size(770),
-    "delay_n":       Size(300, 350),
+    "delay_n":       Size(300, 450),
     "delay_p":       Size(1000, 350),
     "keeper_n":      Size(300),
     "keeper_p":      Size(300, 350),
@@ -42,7 +42,7 @@ SIZES = {
 }
 
 
-# ELFF_MUX2 only (doc/cells/elff.md, Section 7.3). Its output driver follows
+# ELFF_MUX2 only. Its output driver follows
 # QB, so Q rises two stages after X1B and reaches the next cell's D0 inside
 # that cell's window. The slower MNM4 and driver pMOS delay that rise, the
 # longer delay nMOS lengthen the window and the narrower MPM0 and wider X1
@@ -50,7 +50,7 @@ SIZES = {
 MUX2_SIZES = {
     **SIZES,
     "precharge":     Size(400),
-    "delay_n":       Size(300, 410),
+    "delay_n":       Size(300, 500),
     "x1_inverter_p": Size(1160),
     "write_n":       Size(300, 450),
     "driver_p":      Size(1120, 300),
@@ -133,7 +133,7 @@ def elff(name, inputs, network, output, register, reset=True, sizes=SIZES):
     devices += inverter("O", output, "QK" if output == "QN" else "QB", s["driver_n"], s["driver_p"])
     function = {output: "IQN" if output == "QN" else "IQ"}
     return Topology(name=name, ports=ports, devices=devices, function=function, role="sequential",
-                    register=register)
+                    register=register, critical=("X1", "X2"))
 
 
 # ------------------------------------------------------------------------------

@@ -59,6 +59,7 @@ class Topology:
     role:     str = "logic"                        # logic, sequential, tap or fill
     sites:    int = 0                              # fixed width, 0 for the placer's
     register: Register = None
+    critical: tuple = ()                           # dynamic nets the placer keeps short
 
     def port(self, name):
         return next(port for port in self.ports if port.name == name)

@@ -164,6 +164,8 @@ class State:
     rows:   tuple     # per row: (right net, gate x, length, column) or None
     cut:    int = 0   # most nets open across one gap so far
     split:  int = 0   # private nets whose two diffusions are not shared
+    starts: tuple = ()  # (net, x) where each critical net was first touched
+    ends:   tuple = ()  # (net, x) where each critical net was last touched
 
 
 def sides(device, flipped):
@@ -224,7 +226,18 @@ def open_nets(used, touches, totals):
     return sum(1 for net, count in counts.items() if count < totals[net])
 
 
-def search(cols, pitch, private, beam_width=BEAM):
+def spans(state, index, x, touches, totals, critical):
+    """First and last x of each critical net once the column at index is placed at x."""
+    starts, ends = dict(state.starts), dict(state.ends)
+    used = {entry[0] for entry in state.order} | {index}
+    for net in critical & touches[index]:
+        starts.setdefault(net, x)
+        if sum(net in touches[i] for i in used) == totals[net]:
+            ends[net] = x
+    return tuple(sorted(starts.items())), tuple(sorted(ends.items()))
+
+
+def search(cols, pitch, private, critical=frozenset(), beam_width=BEAM):
     """Column orders along Euler paths of both rows, narrowest and least crowded first."""
     touches = [touched(column, private) for column in cols]
     totals = {}
@@ -244,7 +257,9 @@ def search(cols, pitch, private, beam_width=BEAM):
                     if (column.n is None and flips[0]) or (column.p is None and flips[1]):
                         continue
                     new = step(state, index, column, flips, pitch, private)
-                    new = State(new.x, new.length, new.column, new.breaks, new.order, new.rows, cut, new.split)
+                    starts, ends = spans(state, index, new.x, touches, totals, critical)
+                    new = State(new.x, new.length, new.column, new.breaks, new.order, new.rows, cut, new.split,
+                                starts, ends)
                     key = (frozenset(used | {index}),
                            tuple(None if r is None else (r[0], r[2], new.x - r[1], id(r[3])) for r in new.rows))
                     if key not in grown or rank(new) < rank(grown[key]):
@@ -253,11 +268,18 @@ def search(cols, pitch, private, beam_width=BEAM):
     return beam
 
 
-CUT_WEIGHT = 300   # nm of cell width traded for one net less across a gap
+CUT_WEIGHT  = 300   # nm of cell width traded for one net less across a gap
+SPAN_WEIGHT = 0.5   # nm of cell width traded for one nm less of a critical net
+
+
+def span(state):
+    """Length of the critical nets so far, an open net reaching to the last column."""
+    ends = dict(state.ends)
+    return sum(ends.get(net, state.x) - x for net, x in state.starts)
 
 
 def rank(state):
-    return (state.split, state.x + CUT_WEIGHT * state.cut, state.breaks, state.order)
+    return (state.split, state.x + CUT_WEIGHT * state.cut + SPAN_WEIGHT * span(state), state.breaks, state.order)
 
 
 # ------------------------------------------------------------------------------
@@ -344,7 +366,7 @@ def placements(topology, t=TEMPLATE, count=8, spread=0):
     pitch = Pitches(t, spread)
     private = private_nets(topology)
     found = []
-    for state in search(cols, pitch, private)[:count]:
+    for state in search(cols, pitch, private, frozenset(topology.critical))[:count]:
         found.append(layout_order(topology, state, cols, pitch, private, t))
     return found
 

@@ -159,13 +159,8 @@ def clocked(cell, records):
               f"The register stores {register['next_state']} at the rising edge of {clock}, and the output "
               f"{output} is {value} ({expression})."]
     if reset:
-        if reset_arc is None:
-            raise LibertyError(f"{cell}: no arc from {reset}")
-        if reset_arc["timing_type"] not in ("preset", "clear"):
-            raise LibertyError(f"{cell}: the {reset} arc has timing type {reset_arc['timing_type']}")
+        # the record loader has refused an RN arc that does not match the output
         edge, = EDGES[reset_arc["timing_type"]]
-        if (edge == "rise") != inverted:
-            raise LibertyError(f"{cell}: a {reset_arc['timing_type']} arc contradicts {output} = {expression}")
         active = "low" if register["clear"].startswith("!") else "high"
         lines[-1] += (f" {reset} is an asynchronous clear, active {active}. It sets the stored value to 0 "
                       f"whatever {clock} does, so {output} goes {level(edge)}.")

@@ -1,0 +1,35 @@
+// ELFF_MUX2.v  written by muster.views.verilog from the cell topology and Liberty
+`timescale 1ns/1ps
+
+module ELFF_MUX2 (D0, D1, S, CLK, RN, Q);
+    input D0;
+    input D1;
+    input S;
+    input CLK;
+    input RN;
+    output Q;
+    reg IQ;
+    wire IQN = !IQ;
+    always @(posedge CLK or negedge RN)
+        if (!RN) IQ <= 1'b0;
+        else IQ <= (S&D1)|(!S&D0);
+    assign Q = IQ;
+
+    // muster_typ_1p20V_25C: paths at input slew 0.05 ns (CLK) or 0.1 ns (RN) and load
+    // 0.01 pF, checks at 0.0186 ns on both pins, pulse widths at 0.0186 ns
+    specify
+        (CLK => Q) = (0.5092, 0.7959);
+        (RN => Q) = (0.7049, 0.7049);
+        $width(posedge CLK, 0.6250);
+        $width(negedge CLK, 0.4750);
+        $hold(posedge CLK, D0, 0.2750);
+        $setup(D0, posedge CLK, -0.0750);
+        $hold(posedge CLK, D1, 0.2750);
+        $setup(D1, posedge CLK, -0.0625);
+        $recovery(posedge RN, posedge CLK, 0.3875);
+        $removal(posedge RN, posedge CLK, -0.2656);
+        $width(negedge RN, 0.5500);
+        $hold(posedge CLK, S, 0.2875);
+        $setup(S, posedge CLK, 0.0125);
+    endspecify
+endmodule

@@ -111,21 +111,26 @@ as for the combinational cells, and leakage in every input state with CLK low.
 
 ## 5. Sequential Results
 
-The figures below come from `make char` on three workers, at an input slew of
+The figures below come from `make char` on eight workers, at an input slew of
 0.1 ns and a load of 0.01 pF for the delays, and at data and CLK slews of
 0.0186 ns for the constraints (ns). Setup and hold are given for the rising
-and the falling data edge of A. Both cells store through the same network, so
-B differs from A by at most one bisection step.
+and the falling data edge of the first data pin (A, or D0 of ELFF_MUX2). The
+output is QN for the NAND2 cells and Q for ELFF_MUX2.
 
-| Cell | Corner | CLK to QN rise | CLK to QN fall | RN to QN | Setup A | Hold A | Recovery | Removal | CLK high | CLK low | RN low |
+| Cell | Corner | CLK to output rise | CLK to output fall | RN to output | Setup | Hold | Recovery | Removal | CLK high | CLK low | RN low |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ELFF_NAND2 | typ_1p20V_25C | 0.736 | 0.419 | 0.631 | -0.050 / -0.113 | 0.212 / 0.150 | 0.338 | -0.234 | 0.513 | 0.419 | 0.438 |
-| ELFF_NAND2 | slow_1p08V_125C | 1.180 | 0.682 | 0.996 | -0.075 / -0.188 | 0.338 / 0.238 | 0.562 | -0.422 | 0.831 | 0.681 | 0.681 |
-| DDFF_ELM_NAND2 | typ_1p20V_25C | 0.767 | 0.389 | none | -0.050 / -0.125 | 0.212 / 0.163 | none | none | 0.513 | 0.325 | none |
-| DDFF_ELM_NAND2 | slow_1p08V_125C | 1.211 | 0.632 | none | -0.075 / -0.200 | 0.325 / 0.250 | none | none | 0.812 | 0.513 | none |
+| ELFF_NAND2 | typ_1p20V_25C | 0.773 | 0.394 | 0.663 | -0.050 / -0.125 | 0.238 / 0.163 | 0.362 | -0.250 | 0.569 | 0.438 | 0.456 |
+| ELFF_NAND2 | slow_1p08V_125C | 1.246 | 0.640 | 1.052 | -0.087 / -0.212 | 0.388 / 0.263 | 0.613 | -0.438 | 0.944 | 0.719 | 0.719 |
+| DDFF_ELM_NAND2 | typ_1p20V_25C | 0.770 | 0.343 | none | -0.037 / -0.100 | 0.250 / 0.137 | none | none | 0.531 | 0.344 | none |
+| DDFF_ELM_NAND2 | slow_1p08V_125C | 1.223 | 0.552 | none | -0.062 / -0.175 | 0.400 / 0.212 | none | none | 0.869 | 0.531 | none |
+| ELFF_MUX2 | typ_1p20V_25C | 0.526 | 0.811 | 0.705 | -0.075 / -0.137 | 0.275 / 0.175 | 0.388 | -0.266 | 0.625 | 0.475 | 0.550 |
+| ELFF_MUX2 | slow_1p08V_125C | 0.876 | 1.312 | 1.113 | -0.125 / -0.225 | 0.450 / 0.287 | 0.663 | -0.469 | 1.038 | 0.794 | 0.869 |
 
-The run took 212 jobs with 394 table points and 729 bisection trials at each
-corner, in 602 s of wall time for the whole stage.
+The RN arc of the NAND2 cells is the QN rise and that of ELFF_MUX2 the Q
+fall. The run took 460 jobs with 752 table points over both corners, and
+1710 bisection trials at each corner (405 for ELFF_NAND2, 324 for
+DDFF_ELM_NAND2 and 981 for ELFF_MUX2), in 630 s of wall time for the whole
+stage on eight workers.
 
 ## 6. Runs
 

@@ -28,7 +28,7 @@ sizing table in the cell builder.
 | precharge of X1 | MPM0, gate CLK | precharge | 0.60 / 0.13 |
 | logic network | MNA, MNB in series | network | 0.77 / 0.13 |
 | evaluation stack | MNM1 gate CLK, MNM2 gate CLKB | stack | 0.77 / 0.13 |
-| clock delay, nMOS | MNC0, MNC1A, MNC1B, MNC2, MNC3 | delay_n | 0.30 / 0.35 |
+| clock delay, nMOS | MNC0, MNC1A, MNC1B, MNC2, MNC3 | delay_n | 0.30 / 0.45 |
 | clock delay, pMOS | MPC0, MPC1A, MPC1B, MPC2, MPC3 | delay_p | 1.00 / 0.35 |
 | X1 inverter | MNK1, MPK1 | x1_inverter_n, x1_inverter_p | 0.30 / 0.13, 1.00 / 0.13 |
 | keepers, nMOS | MNK2A, MNK2B, MNK4A, MNK4B | keeper_n | 0.30 / 0.13 |
@@ -110,10 +110,32 @@ The choices follow from these sweeps:
   final sizes.
 - The output driver keeps the drive of the kit's sg13g2_dfrbp_1 output stage.
 
-The CLK max_transition is set to 0.35 ns, the largest of 0.2, 0.35, 0.5 and
-1.0 ns at which the window ratio reaches 1.5 at both corners.
+The sweeps above were run with the delay nMOS at L = 0.35 um. The drawn
+cell of Section 5 adds about 1 fF of wiring to X1B and less to CLKB, and at
+L = 0.35 um its extracted window ratio was 1.47 at typ_1p20V_25C. The delay
+nMOS were therefore lengthened to L = 0.45 um, chosen on the extracted cell
+(Section 6) with the chain hold margin as the counterweight.
+
+The window ratio of the extracted cells with the final sizes is given in the
+table below for three CLK edges. Each value was printed by the cell's bench
+deck (elff_nand2 or elff_mux2), run in ngspice at each corner on the netlist
+of `signoff extract` with only the deck's slew parameter changed.
+
+| CLK slew (ns) | ELFF_NAND2 typ | ELFF_NAND2 slow | ELFF_MUX2 typ | ELFF_MUX2 slow |
+|---|---|---|---|---|
+| 0.2 | 1.76 | 1.81 | 1.74 | 1.80 |
+| 0.35 | 1.62 | 1.71 | 1.64 | 1.72 |
+| 0.5 | 1.51 | 1.62 | 1.55 | 1.65 |
+
+The CLK max_transition is set to 0.35 ns. The ratio still reaches 1.5 at
+0.5 ns, but only by 0.01 for ELFF_NAND2 at typ_1p20V_25C, which leaves no
+room for the mismatch samples and for the spread between placements of the
+generator, so the Liberty keeps the smaller slew.
 
 ## 4. Results
+
+The figures of this section were taken on the schematic with the delay nMOS
+at L = 0.35 um, before the change described at the end of Section 3.
 
 The figures of ELFF_NAND2 in the table below were printed by the signoff
 bench elff_nand2 (CLK at 0.35 ns) run in ngspice on the schematic at each
@@ -165,7 +187,11 @@ that neighbouring fingers share diffusion along Euler paths of both rows,
 inserts a diffusion break where no path continues, and keeps the two devices
 of every internal stack node side by side without a contact. Gates with no
 contact between them sit 0.395 um apart where their pads can take tracks two
-apart, and 0.48 um apart where both pads must share one track.
+apart, and 0.48 um apart where both pads must share one track. The dynamic
+nodes X1 and X2 are kept short. The search adds the length each of them
+spans so far to the width of an order, at half the weight of the width, so
+that a column order which strings X1 along the cell loses to a slightly wider
+one that gathers it.
 
 The channel router of the library has two Metal1 and Metal2 layers of five
 tracks each and fits INV_1, but neither ELFF cell. The channel density of
@@ -174,43 +200,48 @@ routed by the negotiated maze search of the generator. It routes every net on
 a grid of Metal1 nodes at each terminal and Metal2 track and Metal2 nodes at
 the inner Metal2 tracks, and repeats the nets that still come too close to
 each other, with a growing cost on shared nodes, for at most 150 rounds.
-When no placement routes, every gate pitch is widened by 0.12 um and the
-search starts again.
+Metal2 also runs along the two diffusion contact rows, where Metal1 is taken
+by the contacts, but takes no Via1 there. The three best placements are tried
+in turn. When none routes, every gate pitch is widened by 20, 40, 80, 120 and
+then 240 nm and the placements are tried again.
 
 The drawn cells are given in the table below, from `make layout` and
 `signoff run signoff/elff.toml`.
 
-| Cell | Gate columns | Width (um) | Sites | Area (um2) | Limit (um2) |
-|---|---|---|---|---|---|
-| ELFF_NAND2 | 21 | 16.32 | 34 | 54.835 | 44.906 |
-| DDFF_ELM_NAND2 | 18 | 13.92 | 29 | 46.771 | none |
+| Cell | Devices | Gate columns | Width (um) | Sites | Area (um2) | Limit (um2) |
+|---|---|---|---|---|---|---|
+| ELFF_NAND2 | 35 | 21 | 15.36 | 32 | 51.610 | 44.906 |
+| DDFF_ELM_NAND2 | 29 | 18 | 12.96 | 27 | 43.546 | none |
+| ELFF_MUX2 | 39 | 24 | 17.76 | 37 | 59.674 | 53.071 |
 
-ELFF_NAND2 routes only with the gate pitches widened by 0.12 um, and misses
-its area goal by 7 sites. The miss stands as a pending row with the measured
-area. Both cells are clean in the kit's DRC deck, match their schematics in
-LVS and abut in rows, and the node X2 has a single poly contact at the gate
-of MPM2.
+Each cell routes at its first placement once the gate pitches are widened by
+20 nm, after its three placements at the narrowest pitches have failed. At
+the narrowest pitches the placements are 31 (ELFF_NAND2) and 36 (ELFF_MUX2)
+sites wide, so neither area goal can be met by routing alone. ELFF_NAND2
+misses its goal by 5 sites and ELFF_MUX2 by 4, and each miss stands as a
+pending row with the measured area. The cells are clean in the kit's DRC
+deck, match their schematics in LVS and abut in rows, and the node X2 has a
+single poly contact at the gate of MPM2.
 
 ## 6. Results on the Extracted Cell
 
-The figures in the table below were printed by `signoff sim
-signoff/elff.toml elff_nand2` on the netlist of `signoff extract` at each
-corner, with CLK at 0.35 ns.
+The figures in the table below were printed by the bench elff_nand2 in
+`signoff run signoff/elff.toml` (spec) on the netlist of `signoff extract` at
+each corner, with CLK at 0.35 ns and the delay nMOS at L = 0.45 um.
 
 | Figure | typ_1p20V_25C | slow_1p08V_125C | Limit |
 |---|---|---|---|
-| window ratio (window_margin) | 1.60 | 1.70 | at least 1.5 |
-| CLK to QN, falling (ps) | 483 | 743 | |
-| CLK to QN, rising (ps) | 794 | 1246 | |
-| chain hold margin (ps) | 203 | 339 | positive |
-| QN excursion on a repeated capture (qn_glitch_frac) | 0.0046 | 0.0054 | at most 0.10 |
+| window ratio (window_margin) | 1.62 | 1.71 | at least 1.5 |
+| CLK to QN, falling (ps) | 460 | 703 | |
+| CLK to QN, rising (ps) | 835 | 1312 | |
+| chain hold margin (ps) | 170 | 282 | positive |
+| QN excursion on a repeated capture (qn_glitch_frac) | 0.0055 | 0.0046 | at most 0.10 |
 | QN after reset inside the window (reset_qn_frac) | 1.00 | 1.00 | at least 0.90 |
 | X2 leakage balance (V) | 1.185 | 1.062 | |
 | MPM2 trip level of X2 (V) | 0.320 | 0.286 | |
 
-The wiring of the drawn cell slows CLK to QN by about 30% against the
-schematic, and the window ratio at the typical corner is 1.60, close to its
-limit of 1.5.
+The wiring of the drawn cell and the longer delay nMOS slow the CLK-to-QN
+rise by about 30% against the schematic of Section 4.
 
 ## 7. ELFF_MUX2
 
@@ -240,7 +271,8 @@ table below, with the five devices or groups whose sizes differ from
 ELFF_NAND2. All other devices and their sizes are those of ELFF_NAND2 in
 Section 1, which gives the cell 39 devices. The sizes are the keys of
 MUX2_SIZES in the cell builder, which is SIZES with the five changed keys, so
-ELFF_NAND2 and DDFF_ELM_NAND2 keep theirs. Section 7.3 gives the reasons.
+ELFF_NAND2 and DDFF_ELM_NAND2 keep theirs. Sections 7.3 and 7.4 give the
+reasons.
 
 | Part | Devices | Size key | W / L (um) |
 |---|---|---|---|
@@ -249,7 +281,7 @@ ELFF_NAND2 and DDFF_ELM_NAND2 keep theirs. Section 7.3 gives the reasons.
 | select inverter, nMOS | MNSI | select_n | 0.30 / 0.13 |
 | select inverter, pMOS | MPSI | select_p | 0.30 / 0.13 |
 | precharge of X1 | MPM0, gate CLK | precharge | 0.40 / 0.13 (ELFF_NAND2 0.60 / 0.13) |
-| clock delay, nMOS | MNC0, MNC1A, MNC1B, MNC2, MNC3 | delay_n | 0.30 / 0.41 (0.30 / 0.35) |
+| clock delay, nMOS | MNC0, MNC1A, MNC1B, MNC2, MNC3 | delay_n | 0.30 / 0.50 (0.30 / 0.45) |
 | X1 inverter, pMOS | MPK1 | x1_inverter_p | 1.16 / 0.13 (1.00 / 0.13) |
 | QB pull-down | MNM4, gate X1B | write_n | 0.30 / 0.45 (0.30 / 0.13) |
 | output driver, pMOS | MPO | driver_p | 1.12 / 0.30 (1.12 / 0.13) |
@@ -306,8 +338,9 @@ models), then the deck without its title line. The window ratio is the
 smaller of the two select paths, each with D0 and D1 at 1, so that the
 unselected branch adds its inner node to the discharge of X1. CLK-to-Q is
 measured with a 0.35 ns CLK edge. The first two columns are the ELFF_NAND2
-sizes (commit 46b4d4a) and the last two the MUX2_SIZES of Section 7.1 (branch
-mux2-sizing), each run in full at both corners.
+sizes of that time (delay nMOS at L = 0.35 um) and the last two the
+MUX2_SIZES of that time, with the delay nMOS at L = 0.41 um, each run in full
+at both corners. Section 7.4 gives the final sizes on the extracted cell.
 
 | Figure | typ, old sizes | slow, old sizes | typ | slow | Limit |
 |---|---|---|---|---|---|
@@ -385,9 +418,44 @@ The cost is in CLK-to-Q. The rise is 118 ps (typ_1p20V_25C) and 211 ps
 (slow_1p08V_125C) later, and the fall is 54 ps and 83 ps later, from the
 longer window and the larger MPO gate on QB. The rise stays below the fall
 at both corners. MPO at L = 0.30 um has less drive than the old driver
-pMOS, so the rising output slew of Q is larger at a given load; the Q
-output tables have not been characterised with these sizes.
-Q glitches by 0.023 of VDD on a repeated 1, against 0.012 before. The select
-inverter, the X2 stage, the keepers and the reset path are unchanged in
-size, and the cell keeps its 39 devices. The longer delay and MNM4 channels
-widen their columns in the layout, which has not been redrawn.
+pMOS, so the rising output slew of Q is larger at a given load. Q glitches
+by 0.023 of VDD on a repeated 1, against 0.012 before. The select inverter,
+the X2 stage, the keepers and the reset path are unchanged in size, and the
+cell keeps its 39 devices.
+
+### 7.4 Results on the Extracted Cell
+
+The drawn cell (Section 5) has 3.8 fF of extracted wiring capacitance on
+X1, as ELFF_NAND2 has. A first drawn cell, whose placement strung X1 over
+7.9 um, had 6.8 fF on X1 and an extracted window ratio of 1.24 at
+typ_1p20V_25C. The placer now keeps X1 and X2 short (Section 5), and the
+delay nMOS were lengthened from 0.41 um to 0.50 um on the extracted cell. A
+placement drawn with 0.45 um gave a ratio of 1.52 at typ_1p20V_25C, which
+leaves little room for the mismatch row, and the hold margin at 0.50 um
+still passes.
+
+The figures in the table below were printed by the signoff bench elff_mux2
+in `signoff run signoff/elff.toml` (spec) on the netlist of `signoff extract`
+at each corner, with CLK at 0.35 ns.
+
+| Figure | typ_1p20V_25C | slow_1p08V_125C | Limit |
+|---|---|---|---|
+| window ratio, D0 path through SB | 1.64 | 1.72 | |
+| window ratio, D1 path | 1.64 | 1.73 | |
+| window ratio (window_margin) | 1.64 | 1.72 | at least 1.5 |
+| lowest window ratio of 30 mismatch samples | 1.57 | not run | at least 1.2 |
+| CLK to Q, falling (ps) | 876 | 1373 | |
+| CLK to Q, rising (ps) | 566 | 903 | |
+| chain hold margin (chain_hold_margin_ps) | 38 | 88 | at least 10 ps |
+| Q excursion on a repeated 1 (q_glitch_frac) | 0.011 | 0.011 | at most 0.10 |
+| Q after reset inside the window (reset_q_frac) | 0.0001 | 0.0002 | at most 0.10 |
+| X2 leakage balance (V) | 1.185 | 1.062 | |
+| MPM2 trip level of X2 (V) | 0.320 | 0.286 | |
+| lowest clock rate (min_clock_khz) | bound 0.5 | bound 0.5 | at most 1000 kHz |
+
+Every row passes. signoff ran the 30 mismatch samples at typ_1p20V_25C
+only. The X2 leakage balance lies above the MPM2 trip at both
+corners, so X2 holds a stored 1 with CLK stopped low and the bench prints its
+search bound. The datasheet of the cell gives the same levels from the
+characterisation's own retention run.
+

@@ -5,7 +5,7 @@
 
 The register stores A&B at the rising edge of CLK, and the output QN is the inverse of the stored value (IQN). The cell has no clear.
 
-The cell is 29 sites wide, 46.7712 um2.
+The cell is 27 sites wide, 43.5456 um2.
 
 ## 2. Pins
 
@@ -24,12 +24,12 @@ Input capacitance is charge over swing at the point of section 3.
 
 | Pin | Corner | Rise capacitance (fF) | Fall capacitance (fF) | Run |
 |---|---|---|---|---|
-| A | typ_1p20V_25C | 1.003 | 1.050 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| A | slow_1p08V_125C | 1.000 | 1.040 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| B | typ_1p20V_25C | 0.915 | 0.938 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| B | slow_1p08V_125C | 0.915 | 0.943 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| CLK | typ_1p20V_25C | 10.468 | 10.349 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| CLK | slow_1p08V_125C | 10.106 | 9.987 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| A | typ_1p20V_25C | 1.080 | 1.128 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| A | slow_1p08V_125C | 1.077 | 1.118 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| B | typ_1p20V_25C | 0.974 | 1.005 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| B | slow_1p08V_125C | 0.973 | 1.010 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK | typ_1p20V_25C | 10.409 | 10.290 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK | slow_1p08V_125C | 10.024 | 9.904 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
 
 ## 3. Delay and Energy
 
@@ -37,10 +37,10 @@ Delays, slews and energies are read at an input slew of 0.1 ns and a load of 0.0
 
 | Arc | Output edge | Corner | Delay (ps) | Slew (ps) | Energy (fJ) | Run |
 |---|---|---|---|---|---|---|
-| CLK to QN | rise | typ_1p20V_25C | 767.3 | 55.2 | 50.173 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| CLK to QN | fall | typ_1p20V_25C | 389.0 | 45.0 | 45.705 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| CLK to QN | rise | slow_1p08V_125C | 1210.9 | 85.8 | 38.856 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| CLK to QN | fall | slow_1p08V_125C | 631.8 | 73.4 | 38.113 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK to QN | rise | typ_1p20V_25C | 769.8 | 54.2 | 46.068 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK to QN | fall | typ_1p20V_25C | 342.6 | 43.9 | 42.335 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK to QN | rise | slow_1p08V_125C | 1222.8 | 84.2 | 35.050 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK to QN | fall | slow_1p08V_125C | 551.6 | 71.7 | 34.221 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
 
 ## 4. Timing Checks
 
@@ -48,14 +48,14 @@ Setup and hold of each data pin are taken to the rising edge of CLK. The Liberty
 
 | Check | Pin | Corner | Time (ps) | Run |
 |---|---|---|---|---|
-| Setup | A | typ_1p20V_25C | -50.0 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| Setup | A | typ_1p20V_25C | -37.5 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
 | Setup | B | typ_1p20V_25C | -37.5 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| Setup | A | slow_1p08V_125C | -75.0 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| Setup | B | slow_1p08V_125C | -62.5 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| Hold | A | typ_1p20V_25C | 212.5 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| Hold | B | typ_1p20V_25C | 200.0 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| Hold | A | slow_1p08V_125C | 325.0 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| Hold | B | slow_1p08V_125C | 312.5 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| Setup | A | slow_1p08V_125C | -62.5 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| Setup | B | slow_1p08V_125C | -50.0 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| Hold | A | typ_1p20V_25C | 250.0 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| Hold | B | typ_1p20V_25C | 237.5 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| Hold | A | slow_1p08V_125C | 400.0 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| Hold | B | slow_1p08V_125C | 387.5 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
 
 ## 5. Pulse Widths
 
@@ -63,10 +63,10 @@ The minimum pulse widths below are found with 0.0186 ns edges. The CLK widths ar
 
 | Pulse | Pin | Corner | Width (ps) | Run |
 |---|---|---|---|---|
-| high | CLK | typ_1p20V_25C | 512.5 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| high | CLK | slow_1p08V_125C | 812.5 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| low | CLK | typ_1p20V_25C | 325.0 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| low | CLK | slow_1p08V_125C | 512.5 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| high | CLK | typ_1p20V_25C | 531.2 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| high | CLK | slow_1p08V_125C | 868.8 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| low | CLK | typ_1p20V_25C | 343.8 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| low | CLK | slow_1p08V_125C | 531.2 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
 
 ## 6. Leakage
 
@@ -74,16 +74,16 @@ Leakage power in each input state is given below.
 
 | State | Corner | Leakage (pW) | Run |
 |---|---|---|---|
-| A=0 B=0 CLK=0 | typ_1p20V_25C | 562.0 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| A=0 B=1 CLK=0 | typ_1p20V_25C | 566.6 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| A=1 B=0 CLK=0 | typ_1p20V_25C | 563.5 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| A=1 B=1 CLK=0 | typ_1p20V_25C | 576.6 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| greatest | typ_1p20V_25C | 576.6 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| A=0 B=0 CLK=0 | slow_1p08V_125C | 2675.4 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| A=0 B=1 CLK=0 | slow_1p08V_125C | 2690.0 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| A=1 B=0 CLK=0 | slow_1p08V_125C | 2689.1 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| A=1 B=1 CLK=0 | slow_1p08V_125C | 2774.6 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| greatest | slow_1p08V_125C | 2774.6 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| A=0 B=0 CLK=0 | typ_1p20V_25C | 646.6 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| A=0 B=1 CLK=0 | typ_1p20V_25C | 651.2 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| A=1 B=0 CLK=0 | typ_1p20V_25C | 648.1 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| A=1 B=1 CLK=0 | typ_1p20V_25C | 661.2 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| greatest | typ_1p20V_25C | 661.2 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| A=0 B=0 CLK=0 | slow_1p08V_125C | 2973.5 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| A=0 B=1 CLK=0 | slow_1p08V_125C | 2988.2 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| A=1 B=0 CLK=0 | slow_1p08V_125C | 2987.3 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| A=1 B=1 CLK=0 | slow_1p08V_125C | 3072.7 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| greatest | slow_1p08V_125C | 3072.7 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
 
 ## 7. X2 Retention
 

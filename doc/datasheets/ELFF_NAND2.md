@@ -5,7 +5,7 @@
 
 The register stores A&B at the rising edge of CLK, and the output QN is the inverse of the stored value (IQN). RN is an asynchronous clear, active low. It sets the stored value to 0 whatever CLK does, so QN goes high.
 
-The cell is 34 sites wide, 54.8352 um2.
+The cell is 32 sites wide, 51.6096 um2.
 
 ## 2. Pins
 
@@ -25,14 +25,14 @@ Input capacitance is charge over swing at the point of section 3.
 
 | Pin | Corner | Rise capacitance (fF) | Fall capacitance (fF) | Run |
 |---|---|---|---|---|
-| A | typ_1p20V_25C | 1.150 | 1.196 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| A | slow_1p08V_125C | 1.147 | 1.186 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| B | typ_1p20V_25C | 0.899 | 0.923 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| B | slow_1p08V_125C | 0.899 | 0.927 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| CLK | typ_1p20V_25C | 12.191 | 10.979 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| CLK | slow_1p08V_125C | 11.829 | 10.617 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| RN | typ_1p20V_25C | 10.386 | 11.396 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| RN | slow_1p08V_125C | 9.964 | 10.972 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| A | typ_1p20V_25C | 1.073 | 1.121 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| A | slow_1p08V_125C | 1.070 | 1.111 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| B | typ_1p20V_25C | 1.051 | 1.083 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| B | slow_1p08V_125C | 1.050 | 1.087 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK | typ_1p20V_25C | 11.600 | 11.463 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK | slow_1p08V_125C | 11.215 | 11.077 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| RN | typ_1p20V_25C | 15.645 | 15.957 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| RN | slow_1p08V_125C | 15.199 | 15.509 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
 
 ## 3. Delay and Energy
 
@@ -40,12 +40,12 @@ Delays, slews and energies are read at an input slew of 0.1 ns and a load of 0.0
 
 | Arc | Output edge | Corner | Delay (ps) | Slew (ps) | Energy (fJ) | Run |
 |---|---|---|---|---|---|---|
-| CLK to QN | rise | typ_1p20V_25C | 736.3 | 56.5 | 42.887 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| CLK to QN | fall | typ_1p20V_25C | 418.6 | 46.7 | 48.001 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| RN to QN | rise | typ_1p20V_25C | 631.0 | 55.8 | 55.846 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| CLK to QN | rise | slow_1p08V_125C | 1180.1 | 87.8 | 34.002 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| CLK to QN | fall | slow_1p08V_125C | 681.9 | 76.1 | 39.093 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| RN to QN | rise | slow_1p08V_125C | 996.0 | 87.0 | 45.147 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK to QN | rise | typ_1p20V_25C | 772.5 | 56.7 | 40.838 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK to QN | fall | typ_1p20V_25C | 394.0 | 46.8 | 49.868 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| RN to QN | rise | typ_1p20V_25C | 663.3 | 56.3 | 57.291 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK to QN | rise | slow_1p08V_125C | 1246.4 | 88.1 | 32.303 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK to QN | fall | slow_1p08V_125C | 639.5 | 76.2 | 40.433 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| RN to QN | rise | slow_1p08V_125C | 1052.2 | 87.5 | 46.729 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
 
 ## 4. Timing Checks
 
@@ -55,16 +55,16 @@ Setup and hold of each data pin are taken to the rising edge of CLK, and recover
 |---|---|---|---|---|
 | Setup | A | typ_1p20V_25C | -50.0 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
 | Setup | B | typ_1p20V_25C | -37.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| Setup | A | slow_1p08V_125C | -75.0 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| Setup | A | slow_1p08V_125C | -87.5 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
 | Setup | B | slow_1p08V_125C | -62.5 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| Hold | A | typ_1p20V_25C | 212.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| Hold | B | typ_1p20V_25C | 212.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| Hold | A | slow_1p08V_125C | 337.5 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| Hold | B | slow_1p08V_125C | 325.0 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| Recovery | RN | typ_1p20V_25C | 337.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| Recovery | RN | slow_1p08V_125C | 562.5 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| Removal | RN | typ_1p20V_25C | -234.4 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| Removal | RN | slow_1p08V_125C | -421.9 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| Hold | A | typ_1p20V_25C | 237.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| Hold | B | typ_1p20V_25C | 225.0 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| Hold | A | slow_1p08V_125C | 387.5 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| Hold | B | slow_1p08V_125C | 375.0 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| Recovery | RN | typ_1p20V_25C | 362.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| Recovery | RN | slow_1p08V_125C | 612.5 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| Removal | RN | typ_1p20V_25C | -250.0 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| Removal | RN | slow_1p08V_125C | -437.5 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
 
 ## 5. Pulse Widths
 
@@ -72,12 +72,12 @@ The minimum pulse widths below are found with 0.0186 ns edges. The CLK widths ar
 
 | Pulse | Pin | Corner | Width (ps) | Run |
 |---|---|---|---|---|
-| high | CLK | typ_1p20V_25C | 512.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| high | CLK | slow_1p08V_125C | 831.2 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| low | CLK | typ_1p20V_25C | 418.7 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| low | CLK | slow_1p08V_125C | 681.2 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| low | RN | typ_1p20V_25C | 437.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| low | RN | slow_1p08V_125C | 681.2 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| high | CLK | typ_1p20V_25C | 568.8 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| high | CLK | slow_1p08V_125C | 943.8 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| low | CLK | typ_1p20V_25C | 437.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| low | CLK | slow_1p08V_125C | 718.8 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| low | RN | typ_1p20V_25C | 456.2 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| low | RN | slow_1p08V_125C | 718.8 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
 
 ## 6. Leakage
 
@@ -85,24 +85,24 @@ Leakage power in each input state is given below.
 
 | State | Corner | Leakage (pW) | Run |
 |---|---|---|---|
-| A=0 B=0 CLK=0 RN=0 | typ_1p20V_25C | 562.2 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| A=0 B=0 CLK=0 RN=1 | typ_1p20V_25C | 653.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| A=0 B=1 CLK=0 RN=0 | typ_1p20V_25C | 563.8 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| A=0 B=1 CLK=0 RN=1 | typ_1p20V_25C | 658.1 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| A=1 B=0 CLK=0 RN=0 | typ_1p20V_25C | 562.6 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| A=1 B=0 CLK=0 RN=1 | typ_1p20V_25C | 655.0 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| A=1 B=1 CLK=0 RN=0 | typ_1p20V_25C | 564.3 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| A=1 B=1 CLK=0 RN=1 | typ_1p20V_25C | 668.1 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| greatest | typ_1p20V_25C | 668.1 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| A=0 B=0 CLK=0 RN=0 | slow_1p08V_125C | 2846.1 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| A=0 B=0 CLK=0 RN=1 | slow_1p08V_125C | 2969.0 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| A=0 B=1 CLK=0 RN=0 | slow_1p08V_125C | 2852.0 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| A=0 B=1 CLK=0 RN=1 | slow_1p08V_125C | 2983.6 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| A=1 B=0 CLK=0 RN=0 | slow_1p08V_125C | 2852.0 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| A=1 B=0 CLK=0 RN=1 | slow_1p08V_125C | 2982.7 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| A=1 B=1 CLK=0 RN=0 | slow_1p08V_125C | 2865.8 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| A=1 B=1 CLK=0 RN=1 | slow_1p08V_125C | 3068.2 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| greatest | slow_1p08V_125C | 3068.2 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| A=0 B=0 CLK=0 RN=0 | typ_1p20V_25C | 633.8 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| A=0 B=0 CLK=0 RN=1 | typ_1p20V_25C | 765.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| A=0 B=1 CLK=0 RN=0 | typ_1p20V_25C | 635.3 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| A=0 B=1 CLK=0 RN=1 | typ_1p20V_25C | 770.0 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| A=1 B=0 CLK=0 RN=0 | typ_1p20V_25C | 634.2 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| A=1 B=0 CLK=0 RN=1 | typ_1p20V_25C | 766.9 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| A=1 B=1 CLK=0 RN=0 | typ_1p20V_25C | 635.8 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| A=1 B=1 CLK=0 RN=1 | typ_1p20V_25C | 780.0 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| greatest | typ_1p20V_25C | 780.0 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| A=0 B=0 CLK=0 RN=0 | slow_1p08V_125C | 3273.8 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| A=0 B=0 CLK=0 RN=1 | slow_1p08V_125C | 3273.9 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| A=0 B=1 CLK=0 RN=0 | slow_1p08V_125C | 3279.7 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| A=0 B=1 CLK=0 RN=1 | slow_1p08V_125C | 3288.5 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| A=1 B=0 CLK=0 RN=0 | slow_1p08V_125C | 3279.7 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| A=1 B=0 CLK=0 RN=1 | slow_1p08V_125C | 3287.6 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| A=1 B=1 CLK=0 RN=0 | slow_1p08V_125C | 3293.4 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| A=1 B=1 CLK=0 RN=1 | slow_1p08V_125C | 3373.0 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| greatest | slow_1p08V_125C | 3373.0 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
 
 ## 7. X2 Retention
 

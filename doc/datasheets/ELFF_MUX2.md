@@ -1,0 +1,139 @@
+<!-- ELFF_MUX2.md  written by muster.views.datasheet from the characterisation results -->
+# ELFF_MUX2 Datasheet
+
+## 1. Function
+
+The register stores (S&D1)|(!S&D0) at the rising edge of CLK, and the output Q is the stored value (IQ). RN is an asynchronous clear, active low. It sets the stored value to 0 whatever CLK does, so Q goes low.
+
+The cell is 37 sites wide, 59.6736 um2.
+
+## 2. Pins
+
+The cell has the pins below.
+
+| Pin | Direction | Use |
+|---|---|---|
+| D0 | input | signal |
+| D1 | input | signal |
+| S | input | signal |
+| CLK | input | signal |
+| RN | input | signal |
+| Q | output | signal |
+| VDD | inout | power |
+| VSS | inout | ground |
+
+Input capacitance is charge over swing at the point of section 3.
+
+| Pin | Corner | Rise capacitance (fF) | Fall capacitance (fF) | Run |
+|---|---|---|---|---|
+| D0 | typ_1p20V_25C | 1.117 | 1.117 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| D0 | slow_1p08V_125C | 1.111 | 1.111 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| D1 | typ_1p20V_25C | 1.170 | 1.240 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| D1 | slow_1p08V_125C | 1.165 | 1.230 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| S | typ_1p20V_25C | 3.991 | 4.005 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| S | slow_1p08V_125C | 3.944 | 3.962 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK | typ_1p20V_25C | 12.445 | 12.181 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK | slow_1p08V_125C | 12.050 | 11.780 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| RN | typ_1p20V_25C | 13.365 | 13.261 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| RN | slow_1p08V_125C | 12.909 | 12.803 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+
+## 3. Delay and Energy
+
+Delays, slews and energies are read at an input slew of 0.1 ns and a load of 0.01 pF. For each output edge, CLK to Q gives the slower of two captures. RN to Q is the edge that the clear forces. Energy is internal energy per output edge, from the supply less leakage and, on a rise, the load's charge.
+
+| Arc | Output edge | Corner | Delay (ps) | Slew (ps) | Energy (fJ) | Run |
+|---|---|---|---|---|---|---|
+| CLK to Q | rise | typ_1p20V_25C | 525.7 | 128.1 | 56.711 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK to Q | fall | typ_1p20V_25C | 811.3 | 56.0 | 42.015 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| RN to Q | fall | typ_1p20V_25C | 704.9 | 52.0 | 57.717 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK to Q | rise | slow_1p08V_125C | 876.0 | 201.1 | 45.813 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK to Q | fall | slow_1p08V_125C | 1311.9 | 90.0 | 32.931 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| RN to Q | fall | slow_1p08V_125C | 1112.9 | 84.5 | 45.924 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+
+## 4. Timing Checks
+
+Setup and hold of each data pin are taken to the rising edge of CLK, and recovery and removal of RN to the CLK rise. The Liberty view holds each check as a 2 x 2 table over the input slew and the CLK slew (0.0186 ns and 0.35 ns), with the rising and falling data edges apart. The table below gives the worse data edge with both slews at 0.0186 ns. A negative time means that the input may change after the CLK rise.
+
+| Check | Pin | Corner | Time (ps) | Run |
+|---|---|---|---|---|
+| Setup | D0 | typ_1p20V_25C | -75.0 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| Setup | D1 | typ_1p20V_25C | -62.5 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| Setup | S | typ_1p20V_25C | 12.5 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| Setup | D0 | slow_1p08V_125C | -125.0 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| Setup | D1 | slow_1p08V_125C | -112.5 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| Setup | S | slow_1p08V_125C | 25.0 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| Hold | D0 | typ_1p20V_25C | 275.0 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| Hold | D1 | typ_1p20V_25C | 275.0 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| Hold | S | typ_1p20V_25C | 287.5 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| Hold | D0 | slow_1p08V_125C | 450.0 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| Hold | D1 | slow_1p08V_125C | 450.0 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| Hold | S | slow_1p08V_125C | 450.0 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| Recovery | RN | typ_1p20V_25C | 387.5 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| Recovery | RN | slow_1p08V_125C | 662.5 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| Removal | RN | typ_1p20V_25C | -265.6 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| Removal | RN | slow_1p08V_125C | -468.7 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+
+## 5. Pulse Widths
+
+The minimum pulse widths below are found with 0.0186 ns edges. The CLK widths are the worse of a stored 0 and a stored 1.
+
+| Pulse | Pin | Corner | Width (ps) | Run |
+|---|---|---|---|---|
+| high | CLK | typ_1p20V_25C | 625.0 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| high | CLK | slow_1p08V_125C | 1037.5 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| low | CLK | typ_1p20V_25C | 475.0 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| low | CLK | slow_1p08V_125C | 793.8 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| low | RN | typ_1p20V_25C | 550.0 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| low | RN | slow_1p08V_125C | 868.8 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+
+## 6. Leakage
+
+Leakage power in each input state is given below.
+
+| State | Corner | Leakage (pW) | Run |
+|---|---|---|---|
+| D0=0 D1=0 S=0 CLK=0 RN=0 | typ_1p20V_25C | 731.2 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| D0=0 D1=0 S=0 CLK=0 RN=1 | typ_1p20V_25C | 886.9 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| D0=0 D1=0 S=1 CLK=0 RN=0 | typ_1p20V_25C | 743.7 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| D0=0 D1=0 S=1 CLK=0 RN=1 | typ_1p20V_25C | 899.4 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| D0=0 D1=1 S=0 CLK=0 RN=0 | typ_1p20V_25C | 731.1 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| D0=0 D1=1 S=0 CLK=0 RN=1 | typ_1p20V_25C | 886.8 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| D0=0 D1=1 S=1 CLK=0 RN=0 | typ_1p20V_25C | 744.6 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| D0=0 D1=1 S=1 CLK=0 RN=1 | typ_1p20V_25C | 909.7 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| D0=1 D1=0 S=0 CLK=0 RN=0 | typ_1p20V_25C | 732.1 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| D0=1 D1=0 S=0 CLK=0 RN=1 | typ_1p20V_25C | 897.3 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| D0=1 D1=0 S=1 CLK=0 RN=0 | typ_1p20V_25C | 743.5 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| D0=1 D1=0 S=1 CLK=0 RN=1 | typ_1p20V_25C | 899.2 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| D0=1 D1=1 S=0 CLK=0 RN=0 | typ_1p20V_25C | 732.0 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| D0=1 D1=1 S=0 CLK=0 RN=1 | typ_1p20V_25C | 897.1 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| D0=1 D1=1 S=1 CLK=0 RN=0 | typ_1p20V_25C | 744.4 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| D0=1 D1=1 S=1 CLK=0 RN=1 | typ_1p20V_25C | 909.6 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| greatest | typ_1p20V_25C | 909.7 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| D0=0 D1=0 S=0 CLK=0 RN=0 | slow_1p08V_125C | 4349.9 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| D0=0 D1=0 S=0 CLK=0 RN=1 | slow_1p08V_125C | 4318.4 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| D0=0 D1=0 S=1 CLK=0 RN=0 | slow_1p08V_125C | 4419.0 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| D0=0 D1=0 S=1 CLK=0 RN=1 | slow_1p08V_125C | 4387.4 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| D0=0 D1=1 S=0 CLK=0 RN=0 | slow_1p08V_125C | 4351.3 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| D0=0 D1=1 S=0 CLK=0 RN=1 | slow_1p08V_125C | 4321.7 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| D0=0 D1=1 S=1 CLK=0 RN=0 | slow_1p08V_125C | 4432.8 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| D0=0 D1=1 S=1 CLK=0 RN=1 | slow_1p08V_125C | 4470.9 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| D0=1 D1=0 S=0 CLK=0 RN=0 | slow_1p08V_125C | 4363.8 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| D0=1 D1=0 S=0 CLK=0 RN=1 | slow_1p08V_125C | 4401.9 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| D0=1 D1=0 S=1 CLK=0 RN=0 | slow_1p08V_125C | 4420.3 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| D0=1 D1=0 S=1 CLK=0 RN=1 | slow_1p08V_125C | 4390.8 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| D0=1 D1=1 S=0 CLK=0 RN=0 | slow_1p08V_125C | 4364.3 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| D0=1 D1=1 S=0 CLK=0 RN=1 | slow_1p08V_125C | 4402.4 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| D0=1 D1=1 S=1 CLK=0 RN=0 | slow_1p08V_125C | 4433.3 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| D0=1 D1=1 S=1 CLK=0 RN=1 | slow_1p08V_125C | 4471.4 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| greatest | slow_1p08V_125C | 4471.4 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+
+## 7. X2 Retention
+
+While CLK is low, X2 floats with a stored 1 and is moved only by leakage, through the off MPM1 towards VDD and through the MNM3, MNM5 and MNM6 stack towards VSS. The leakage balance is the level that X2 reaches after 10 ms of CLK low from a stored 1. The trip level is the X2 level at which MPM2 drives QB past mid-rail against the QB keeper. Both are given below for each corner.
+
+| Corner | X2 leakage balance (V) | MPM2 trip level (V) | Lowest clock rate | Run |
+|---|---|---|---|---|
+| typ_1p20V_25C | 1.181 | 0.320 | none | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| slow_1p08V_125C | 1.062 | 0.286 | none | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+
+At slow_1p08V_125C the X2 leakage balance of 1.062 V lies above the MPM2 trip level of 0.286 V, so X2 holds a stored 1 with CLK stopped low and the cell has no lowest clock rate.
