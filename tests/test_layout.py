@@ -14,7 +14,7 @@ import pytest
 
 from muster.circuits import library
 from muster.layout import channel as C
-from muster.layout import placer, router
+from muster.layout import maze, placer, router
 from muster.layout.cell import generate, to_gds
 from muster.layout.channel import RouterError, Terminal
 from muster.layout.placer import Pitches, place, placements
@@ -232,6 +232,25 @@ def test_gap_between_pad_and_wider_finger(gap, closed):
     for finger, fill in ((above, Box(1025, y + PAD_HALF, 1325, above.y0)),
                          (below, Box(1025, below.y1, 1325, y - PAD_HALF))):
         assert router.pad_notches(1175, y, [finger], TEMPLATE) == ([fill] if closed else [])
+
+
+def test_metal2_runs_over_the_contact_rows_without_vias():
+    grid = maze.Grid([500], [240, 720, 1200, 1680], [500], [500], [], maze.Spacing())
+    down = dict(grid.neighbours((2, 720, 2)))
+    assert down[(2, 720, 1)] == "v2" and down[(1, 720, 2)] == "via"
+    row = dict(grid.neighbours((2, 720, 1)))
+    assert row == {(2, 1200, 1): "h2", (2, 720, 2): "v2"}
+    assert (2, 720, 7) in dict(grid.neighbours((2, 720, 6)))
+
+
+def test_metal2_on_a_contact_row_keeps_its_space():
+    spacing = maze.Spacing()
+    grid = maze.Grid([], [240, 720, 1200, 1680], [], [], [], spacing)
+    a, b = maze.Net("A", []), maze.Net("B", [])
+    a.route, b.route = {(2, 720, 1)}, {(2, 1200, 1)}
+    assert not maze.clashes([a, b], grid)[1]
+    b.route = {(2, 720 + 2 * spacing.wire2 + spacing.metal2 - 1, 1)}
+    assert maze.clashes([a, b], grid)[1]
 
 
 def test_area_fill_counts_pieces_grown_before_it():
