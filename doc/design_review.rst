@@ -137,8 +137,13 @@ does not exist yet, the row says so, and the part it waits for is a row of
      - Budgets are kept in CPU-minutes, and the 2-core figure is measured
        under ``taskset -c 0,1``.
      - The stage wall times that ``.ci/run`` prints, measured on 8 cores and
-       under ``taskset -c 0,1`` for the changes that added the first cells
-       and their characterisation.
+       under ``taskset -c 0,1``. With ELFF_NAND2, DDFF_ELM_NAND2 and
+       ELFF_MUX2 characterised, a clean clone took 1155 s on 8 cores
+       (characterisation 613 s, check 495 s) and 3494 s under
+       ``taskset -c 0,1`` (characterisation 2271 s, check 1167 s). The
+       2-core run ends less than two minutes inside the 60-minute limit, so
+       the next cell needs a cheaper characterisation or sign-off before it
+       joins.
    * - 11
      - Unpaired devices and tight routing.
      - A device without a same-gate partner takes its own column, which

@@ -319,7 +319,9 @@ rise.
 
 These figures were taken with the sizes of ELFF_NAND2, before the resizing
 of Section 7.3, whose longer window moves the hold times up and the setup
-times down. They have not been taken again.
+times down. They have not been taken again on the schematic. The setup and
+hold times of the drawn cell, from the characterisation of its extracted
+netlist, are given in the ELFF_MUX2 Datasheet, section 4.
 
 Every select edge may still come after the CLK rise. A wider MPSI of 0.60 um
 moved the falling-S setup by 21 ps (typ_1p20V_25C) and 25 ps
