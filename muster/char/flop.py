@@ -120,8 +120,7 @@ class Flop:
     @classmethod
     def of(cls, topology):
         register = topology.register
-        reset = register.clear.lstrip("!") if register.clear else None
-        data = tuple(pin for pin in topology.inputs if pin not in (register.clocked_on, reset))
+        data = tuple(pin for pin in topology.inputs if pin not in (register.clocked_on, register.clear_pin))
         output, = topology.outputs
         polarity = topology.function[output]
         if polarity not in ("IQ", "IQN"):
@@ -134,7 +133,7 @@ class Flop:
 
     @property
     def reset(self):
-        return self.register.clear.lstrip("!") if self.register.clear else None
+        return self.register.clear_pin
 
     def sides(self, pin):
         """Side states of the other data pins in which pin decides IQ, with the sense."""

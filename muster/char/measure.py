@@ -134,13 +134,13 @@ def clear_tables(rows_by_slew, c, edge):
     rising = edge == "rise"
     names = ("cell_rise", "rise_transition", "rise_power") if rising else \
             ("cell_fall", "fall_transition", "fall_power")
+    delay, slew, energy = names
     out = {name: [] for name in names}
     for rows in rows_by_slew:
         line = {name: [] for name in out}
         for row, load in zip(rows, C.LOADS):
             if abs(row["load"] - load * 1e-12) > 1e-18:
                 raise ValueError(f"point for load {row['load']} where {load} pF was asked")
-            delay, slew, energy = names
             line[delay].append(row["d1"] * 1e9)
             line[slew].append(row["s1"] * 1e9)
             line[energy].append(edge_energy(row, 1, c, load, rising))

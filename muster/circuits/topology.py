@@ -48,6 +48,11 @@ class Register:
     clocked_on: str
     clear:      str = None
 
+    @property
+    def clear_pin(self):
+        """The pin named by the clear expression, or None."""
+        return self.clear.lstrip("!") if self.clear else None
+
 
 @dataclass
 class Topology:

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from muster.char import corners as C
 from muster.char.measure import worst
-from muster.views.liberty import LibertyError, load
+from muster.views.liberty import LibertyError, clear_pin, load
 
 RUN = "make char"
 
@@ -144,7 +144,7 @@ def clocked(cell, records):
     first = records[0]
     register = first["register"]
     clock = register["clocked_on"]
-    reset = register["clear"].lstrip("!") if register["clear"] else None
+    reset = clear_pin(register)
     output, expression = next(iter(first["function"].items()))
     inverted = expression.strip() == "IQN"
     slew, load_pf = C.SLEWS[C.CAP_SLEW_INDEX], C.LOADS[C.CAP_LOAD_INDEX]

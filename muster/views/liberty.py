@@ -66,6 +66,11 @@ def arc_tables(arc):
     return (*TABLES, *ENERGY)
 
 
+def clear_pin(register):
+    """The pin named by a record's clear expression, or None."""
+    return (register["clear"] or "").lstrip("!") or None
+
+
 def check_sequential(record, path):
     for key in ("constraint_slews_ns", "constraints", "pulse_widths"):
         if key not in record:
@@ -74,7 +79,7 @@ def check_sequential(record, path):
     check_index(record["constraint_slews_ns"], C.SLEW_MAX, f"{path} constraint slew")
     register = record["register"]
     data = [p["name"] for p in record["ports"] if p["direction"] == "input" and p["use"] == "signal"
-            and p["name"] not in (register["clocked_on"], (register["clear"] or "").lstrip("!"))]
+            and p["name"] not in (register["clocked_on"], clear_pin(register))]
     kinds = {(entry["pin"], entry["timing_type"]) for entry in record["constraints"]}
     for pin in data:
         for kind in ("setup_rising", "hold_rising"):
@@ -88,7 +93,7 @@ def check_sequential(record, path):
             raise LibertyError(f"{path} has no {kind} pulse width")
     if not any(arc.get("timing_type") == "rising_edge" for arc in record["arcs"]):
         raise LibertyError(f"{path} has no {register['clocked_on']} arc")
-    clear = (register["clear"] or "").lstrip("!")
+    clear = clear_pin(register)
     if clear:
         for pin, polarity in record["function"].items():
             expected = {"IQ": "clear", "IQN": "preset"}.get(polarity)
@@ -306,7 +311,7 @@ def constraint_groups(record, pin):
     if pin == register["clocked_on"]:
         groups = [("rise_constraint", widths["clock_high"]["width_ns"]),
                   ("fall_constraint", widths["clock_low"]["width_ns"])]
-    elif register["clear"] and pin == register["clear"].lstrip("!"):
+    elif pin == clear_pin(register):
         groups = [("fall_constraint", widths["clear_low"]["width_ns"])]
     if groups:
         lines += ["      timing () {", f'        related_pin : "{pin}";', "        timing_type : min_pulse_width;"]

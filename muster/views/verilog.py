@@ -12,7 +12,7 @@ def register(flop):
     """IQ on the clock's rising edge, cleared while the clear expression holds."""
     lines = ["    reg IQ;", "    wire IQN = !IQ;"]
     if flop.clear:
-        level = flop.clear.lstrip("!")
+        level = flop.clear_pin
         edge = "negedge" if flop.clear.startswith("!") else "posedge"
         lines += [f"    always @(posedge {flop.clocked_on} or {edge} {level})",
                   f"        if ({flop.clear}) IQ <= 1'b0;",
@@ -31,7 +31,7 @@ def register_specify(topology, liberty):
     k = C.CONSTRAINT_INDEX
     slew, load = C.CLOCK_SLEWS[i], C.LOADS[j]
     checked = C.CONSTRAINT_SLEWS[k]
-    clear = f" or {C.SLEWS[i]} ns ({flop.clear.lstrip('!')})" if flop.clear else ""
+    clear = f" or {C.SLEWS[i]} ns ({flop.clear_pin})" if flop.clear else ""
     lines = [f"    // muster_{TYPICAL}: paths at input slew {slew} ns ({clock}){clear} and load",
              f"    // {load} pF, checks at {checked} ns on both pins, pulse widths at {C.PULSE_SLEW} ns",
              "    specify"]
