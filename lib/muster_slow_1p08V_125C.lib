@@ -179,6 +179,19 @@ library (muster_slow_1p08V_125C) {
       pg_type : primary_ground;
     }
   }
+  cell (FILL1) {
+    area : 1.6128;
+    dont_touch : true;
+    dont_use : true;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+  }
   cell (ELFF_NAND2) {
     area : 51.6096;
     ff (IQ, IQN) {

@@ -67,6 +67,15 @@ def test_tap_is_two_sites():
     assert sorted(tie.net for _, tie in placement.ties) == ["VDD", "VSS"]
 
 
+def test_filler_is_one_site_of_rails_and_wells():
+    layout = drawn("FILL1")
+    assert layout.width == 480
+    assert not layout.drawing.on(L.ACTIV) and not layout.drawing.on(L.GATPOLY)
+    assert layout.drawing.on(L.NWELL) and layout.drawing.on(L.PSD)
+    assert sorted(layout.pins) == ["VDD", "VSS"]
+    assert "CLASS CORE SPACER ;" in lef.macro(library.FILL1, layout)
+
+
 def test_nand_shares_diffusion_along_both_rows():
     placement = place(topologies.NAND2)
     assert len(placement.gates) == 2
@@ -289,7 +298,7 @@ def lef_rects(text):
     return found
 
 
-@pytest.mark.parametrize("name", ["INV_1", "TAP", "DDFF_ELM_NAND2"])
+@pytest.mark.parametrize("name", ["INV_1", "TAP", "FILL1", "DDFF_ELM_NAND2"])
 def test_lef_covers_every_metal_shape(name):
     topology = library.get(name)
     layout = drawn(name)

@@ -27,11 +27,18 @@ TAP = Topology(
     sites=2,
 )
 
+FILL1 = Topology(
+    name="FILL1",
+    ports=list(SUPPLIES),
+    role="fill",
+    sites=1,
+)
+
 ELFF_NAND2     = elff_nand2()
 DDFF_ELM_NAND2 = ddff_elm_nand2()
 ELFF_MUX2      = elff_mux2()
 
-CELLS = {cell.name: cell for cell in (INV_1, TAP, ELFF_NAND2, DDFF_ELM_NAND2, ELFF_MUX2)}
+CELLS = {cell.name: cell for cell in (INV_1, TAP, FILL1, ELFF_NAND2, DDFF_ELM_NAND2, ELFF_MUX2)}
 
 
 def get(name):

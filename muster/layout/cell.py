@@ -53,7 +53,7 @@ def draw(topology, placement, t):
     # frame
     P.boundary(drawing, width, t)
     P.rails(drawing, width, t)
-    P.wells(drawing, width, t, psd=topology.role in ("logic", "sequential"))
+    P.wells(drawing, width, t, psd=topology.role != "tap")
 
     # supply pins on the rails
     pins = dict(routing.pins)

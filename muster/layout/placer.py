@@ -356,7 +356,7 @@ def close(placement, last, pitch, activ):
 
 def placements(topology, t=TEMPLATE, count=8, spread=0):
     """The narrowest placements of a cell, best first, with the gates spread apart if asked."""
-    if topology.role == "tap":
+    if topology.role in ("tap", "fill"):
         placement = Placement(topology.name, width=topology.sites * t.site)
         placement.ties = [(placement.width // 2, tie) for tie in topology.ties]
         return [placement]

@@ -211,7 +211,7 @@ def cell(record):
     name = record["cell"]
     slews, loads = record["slews_ns"], record["loads_pf"]
     lines = [f"  cell ({name}) {{", f"    area : {record['area_um2']:.6g};"]
-    if record["role"] == "tap":
+    if record["role"] in ("tap", "fill"):
         lines += ["    dont_touch : true;", "    dont_use : true;"]
     register = record.get("register")
     if register is not None:
