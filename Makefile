@@ -15,8 +15,10 @@ CONFIG      := signoff/elff.toml
 LAYOUT_SOURCES := $(shell find muster/tech muster/layout muster/circuits -name '*.py') muster/build.py
 CHAR_SOURCES   := $(shell find muster/char -name '*.py')
 VIEW_SOURCES   := $(shell find muster/views -name '*.py')
+REPORT_SOURCES := $(shell find muster/reports -name '*.py') muster/circuits/elff.py
+KIT_LEF        := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 
-.PHONY: all build layout extracted char models views check test signoff clean
+.PHONY: all build layout reports extracted char models views check test signoff clean
 
 all: views
 
@@ -47,6 +49,18 @@ build/lef/site.lef: $(LAYOUT_SOURCES) muster/views/lef.py $(VENV)/ready
 LAYOUT := $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/cdl/%.cdl) $(CELLS:%=build/lef/%.lef) build/lef/site.lef
 
 layout: $(LAYOUT)
+
+# ------------------------------------------------------------------------------
+# Area and transistor reports
+# ------------------------------------------------------------------------------
+
+REPORT_INPUTS := $(FLOP_CELLS:%=build/gds/%.gds) $(FLOP_CELLS:%=build/lef/%.lef) \
+                 $(FLOP_CELLS:%=build/cdl/%.cdl) build/lef/site.lef
+
+build/doc/area.md: $(REPORT_INPUTS) $(REPORT_SOURCES) signoff/pending $(KIT_LEF) $(VENV)/ready
+	$(PYTHON) -m muster.reports.area --cdl build/cdl --out $@ $(FLOP_CELLS)
+
+reports: build/doc/area.md
 
 # ------------------------------------------------------------------------------
 # Extraction and characterisation
@@ -83,7 +97,7 @@ MODELS := $(LIBS) $(CELLS:%=build/verilog/%.v) $(DATASHEETS:%=build/doc/datashee
 
 models: $(MODELS)
 
-build: layout models
+build: layout models reports
 
 # ------------------------------------------------------------------------------
 # Committed views
@@ -104,8 +118,11 @@ verilog/%.v: build/verilog/%.v
 doc/datasheets/%.md: build/doc/datasheets/%.md
 	@mkdir -p doc/datasheets && cp $< $@
 
+doc/area.md: build/doc/area.md
+	@mkdir -p doc && cp $< $@
+
 views: build $(CELLS:%=cdl/%.cdl) $(CELLS:%=lef/%.lef) lef/site.lef $(CORNERS:%=lib/muster_%.lib) \
-       $(CELLS:%=verilog/%.v) $(DATASHEETS:%=doc/datasheets/%.md)
+       $(CELLS:%=verilog/%.v) $(DATASHEETS:%=doc/datasheets/%.md) doc/area.md
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
