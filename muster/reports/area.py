@@ -17,7 +17,7 @@ import gdstk
 from muster.reports import transistors
 from muster.tech import layers as L
 
-KIT      = "ihp-sg13g2 0.3.0"
+KIT      = "ihp-sg13g2"
 KIT_LEF  = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 SITE     = "MusterSite"
 LIMIT    = Fraction(3, 4)

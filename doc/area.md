@@ -3,7 +3,7 @@
 
 ## 1. Area
 
-Every ELFF cell must be at most 75% of the area of the kit's equivalent pair, a kit gate of the same function beside sg13g2_dfrbp_1. A cell's area is the SIZE of its built LEF. The prBoundary of its built GDS is measured again, and the two must agree to the nm. The kit areas are the SIZE lines of the kit LEF of ihp-sg13g2 0.3.0 as installed ($PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef), whose cells are 3.78 um high. DDFF_ELM_NAND2 is the DDFF-ELM baseline and has no area target, so its ratio is given for comparison only.
+Every ELFF cell must be at most 75% of the area of the kit's equivalent pair, a kit gate of the same function beside sg13g2_dfrbp_1. A cell's area is the SIZE of its built LEF. The prBoundary of its built GDS is measured again, and the two must agree to the nm. The kit areas are the SIZE lines of the kit LEF of ihp-sg13g2 as installed ($PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef), whose cells are 3.78 um high. DDFF_ELM_NAND2 is the DDFF-ELM baseline and has no area target, so its ratio is given for comparison only.
 
 The figures of this document were made by `make reports`, which runs `python -m muster.reports.area --cdl build/cdl --out build/doc/area.md ELFF_NAND2 DDFF_ELM_NAND2 ELFF_MUX2`.
 
