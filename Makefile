@@ -18,7 +18,7 @@ VIEW_SOURCES   := $(shell find muster/views -name '*.py')
 REPORT_SOURCES := $(shell find muster/reports -name '*.py') muster/circuits/elff.py
 KIT_LEF        := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 
-.PHONY: all build layout reports extracted char models views check test signoff clean
+.PHONY: all build layout reports extracted char models views block check test signoff clean
 
 all: views
 
@@ -125,6 +125,31 @@ views: build $(CELLS:%=cdl/%.cdl) $(CELLS:%=lef/%.lef) lef/site.lef $(CORNERS:%=
        $(CELLS:%=verilog/%.v) $(DATASHEETS:%=doc/datasheets/%.md) doc/area.md
 
 # ------------------------------------------------------------------------------
+# Core block
+# ------------------------------------------------------------------------------
+
+FLOW_HOME    ?= /opt/orfs/flow
+BLOCK_CORES  ?= 2
+BLOCK_DIR    := build/block/results/ihp-sg13g2/muster_core/base
+BLOCK_INPUTS := $(wildcard die/*.mk die/*.tcl die/*.sdc die/rtl/*.v)
+FLOW         := $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/die/config.mk \
+                WORK_HOME=$(CURDIR)/build/block NUM_CORES=$(BLOCK_CORES)
+
+# The resize and clock steps run the project's own Tcl in the flow's setting,
+# because the flow's own steps need a buffer that the library lacks.
+$(BLOCK_DIR)/6_final.gds: $(LAYOUT) $(CORNERS:%=lib/muster_%.lib) $(BLOCK_INPUTS)
+	rm -rf build/block
+	@start=$$(date +%s); \
+	$(FLOW) 3_3_place_gp && \
+	$(FLOW) run RUN_SCRIPT=$(CURDIR)/die/resize.tcl RUN_LOG_NAME_STEM=3_4_place_resized && \
+	$(FLOW) place && \
+	$(FLOW) run RUN_SCRIPT=$(CURDIR)/die/clock.tcl RUN_LOG_NAME_STEM=4_1_cts && \
+	$(FLOW) finish || exit $$?; \
+	echo "time: block flow $$(( $$(date +%s) - start )) s"
+
+block: $(BLOCK_DIR)/6_final.gds
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
@@ -132,7 +157,7 @@ test: $(VENV)/ready extracted
 	@start=$$(date +%s); $(PYTHON) -m pytest -q -p no:cacheprovider tests || exit $$?; \
 	    echo "time: unit tests $$(( $$(date +%s) - start )) s"
 
-signoff: build
+signoff: build block
 	@start=$$(date +%s); signoff run $(CONFIG) || exit $$?; \
 	    echo "time: signoff run $$(( $$(date +%s) - start )) s"
 

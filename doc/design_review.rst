@@ -29,8 +29,11 @@ does not exist yet, the row says so, and the part it waits for is a row of
      - serious
      - The block flow gets its own power grid script with followpins of the
        rail width exactly.
-     - Not covered yet. The routed block and its DRC in the routed check do
-       not exist, and ``elff:routed:run`` is pending.
+     - ``die/pdn.tcl`` draws 0.30 um Metal1 followpins and meets them with a
+       Metal3 and Metal4 ring beyond the row ends, so no via stack lands
+       inside a row. The routed check of ``signoff run signoff/elff.toml``
+       runs the kit DRC deck on the routed core block and finds no
+       violation.
    * - 2
      - Inner gates of a stack cannot take a contact at 0.31 um.
      - A 0.30 um poly pad between two gates at 0.31 um lies 0.095 um from the
@@ -65,7 +68,9 @@ does not exist yet, the row says so, and the part it waits for is a row of
        of 19.2 um separately.
      - The derivation is tested in ``tests/test_template.py``
        (``test_tap_pitch_and_distance`` and a case just past LU.a and LU.b).
-       The DRC of a routed core wider than 40 um does not exist yet.
+       The routed core block is 96 um wide, ``die/tapcell.tcl`` places TAP
+       with ``tapcell -distance 19.2``, and the kit DRC deck, LU.a and LU.b
+       included, finds no violation in it in the routed check.
    * - 5
      - A stored 1 captured again glitches Q.
      - At CLK rise X1 is still high, so NM3 and the X1 device pull X2 low,
@@ -129,7 +134,11 @@ does not exist yet, the row says so, and the part it waits for is a row of
      - serious
      - The routed block is the core without pads, and the seal-ring fault is
        a command fault on the own seal-ring check.
-     - Not covered yet. Neither the core block nor the die exists.
+     - The routed block of ``signoff/elff.toml`` is the core block of
+       ``die/config.mk``, with no pads, and its DRC and LVS in the routed
+       check take seconds. The padded die and the seal-ring fault do not
+       exist yet and stand on ``todo:die:pad_ring``, ``todo:die:seal_ring``
+       and ``todo:fault:sealring_gap``.
    * - 10
      - There is no budget for the 2-core machine.
      - The plan's figures give about 70 minutes on 2 cores.
@@ -154,10 +163,12 @@ does not exist yet, the row says so, and the part it waits for is a row of
      - The placer gives an unpaired device a column of its own
        (``test_unpaired_device_takes_a_column_of_its_own``). ELFF_NAND2 has
        21 gate columns and is 32 sites wide, against 27 sites for its goal,
-       and ELFF_MUX2 has 24 columns and is 37 sites wide, against 32 sites.
+       and ELFF_MUX2 has 24 columns and is 38 sites wide, against 32 sites.
        The goals check of ``signoff run`` lists both misses with the
-       measured 51.610 um2 and 59.674 um2. The area report with spare sites
-       is not written yet.
+       measured 51.610 um2 and 61.286 um2. ELFF_MUX2 grew to 38 sites when
+       every pin took a Metal2 stub for the block router. The area report
+       (muster Area and Transistor Count, section 2) prints the spare sites
+       of each cell, -5 for ELFF_NAND2 and -6 for ELFF_MUX2.
 
 2. Cases of the Second Review
 =============================

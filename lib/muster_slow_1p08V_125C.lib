@@ -210,7 +210,7 @@ library (muster_slow_1p08V_125C) {
     cell_leakage_power : 3372.99;
     leakage_power () {
       when : "!A & !B & !CLK & !RN";
-      value : 3273.77;
+      value : 3273.76;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -252,9 +252,9 @@ library (muster_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00109036;
-      rise_capacitance : 0.00106994;
-      fall_capacitance : 0.00111079;
+      capacitance : 0.00147923;
+      rise_capacitance : 0.00145878;
+      fall_capacitance : 0.00149968;
       max_transition : 2.5;
       timing () {
         related_pin : "CLK";
@@ -263,16 +263,16 @@ library (muster_slow_1p08V_125C) {
           index_1 ("0.0186, 0.35");
           index_2 ("0.0186, 0.35");
           values ( \
-            "-0.0875, -0.2", \
-            "0.0625, -0.0625" \
+            "-0.075, -0.2", \
+            "0.075, -0.0625" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.0186, 0.35");
           index_2 ("0.0186, 0.35");
           values ( \
-            "-0.2125, -0.325", \
-            "-0.3625, -0.475" \
+            "-0.1875, -0.3125", \
+            "-0.3375, -0.45" \
           );
         }
       }
@@ -291,8 +291,8 @@ library (muster_slow_1p08V_125C) {
           index_1 ("0.0186, 0.35");
           index_2 ("0.0186, 0.35");
           values ( \
-            "0.2625, 0.375", \
-            "0.425, 0.5375" \
+            "0.2375, 0.35", \
+            "0.4, 0.5125" \
           );
         }
       }
@@ -301,9 +301,9 @@ library (muster_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00106834;
-      rise_capacitance : 0.00104979;
-      fall_capacitance : 0.0010869;
+      capacitance : 0.000986861;
+      rise_capacitance : 0.000968213;
+      fall_capacitance : 0.00100551;
       max_transition : 2.5;
       timing () {
         related_pin : "CLK";
@@ -313,15 +313,15 @@ library (muster_slow_1p08V_125C) {
           index_2 ("0.0186, 0.35");
           values ( \
             "-0.0625, -0.1875", \
-            "0.075, -0.05" \
+            "0.0875, -0.05" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.0186, 0.35");
           index_2 ("0.0186, 0.35");
           values ( \
-            "-0.2, -0.3125", \
-            "-0.3375, -0.45" \
+            "-0.1875, -0.3", \
+            "-0.325, -0.4375" \
           );
         }
       }
@@ -332,16 +332,16 @@ library (muster_slow_1p08V_125C) {
           index_1 ("0.0186, 0.35");
           index_2 ("0.0186, 0.35");
           values ( \
-            "0.375, 0.475", \
-            "0.2375, 0.35" \
+            "0.375, 0.4875", \
+            "0.25, 0.35" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.0186, 0.35");
           index_2 ("0.0186, 0.35");
           values ( \
-            "0.25, 0.3625", \
-            "0.4, 0.5125" \
+            "0.2375, 0.3375", \
+            "0.3875, 0.4875" \
           );
         }
       }
@@ -351,15 +351,15 @@ library (muster_slow_1p08V_125C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       clock : true;
-      capacitance : 0.011146;
-      rise_capacitance : 0.0112148;
-      fall_capacitance : 0.0110771;
+      capacitance : 0.0107158;
+      rise_capacitance : 0.0107686;
+      fall_capacitance : 0.0106631;
       max_transition : 0.35;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("0.94375");
+          values ("0.8875");
         }
         fall_constraint (scalar) {
           values ("0.71875");
@@ -370,9 +370,9 @@ library (muster_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0153538;
-      rise_capacitance : 0.0151985;
-      fall_capacitance : 0.0155091;
+      capacitance : 0.0122578;
+      rise_capacitance : 0.0118232;
+      fall_capacitance : 0.0126923;
       max_transition : 2.5;
       timing () {
         related_pin : "CLK";
@@ -381,8 +381,8 @@ library (muster_slow_1p08V_125C) {
           index_1 ("0.0186, 0.35");
           index_2 ("0.0186, 0.35");
           values ( \
-            "0.6125, 0.4875", \
-            "0.6625, 0.5375" \
+            "0.625, 0.5", \
+            "0.675, 0.55" \
           );
         }
       }
@@ -393,8 +393,8 @@ library (muster_slow_1p08V_125C) {
           index_1 ("0.0186, 0.35");
           index_2 ("0.0186, 0.35");
           values ( \
-            "-0.4375, -0.34375", \
-            "-0.484375, -0.390625" \
+            "-0.453125, -0.34375", \
+            "-0.5, -0.40625" \
           );
         }
       }
@@ -402,7 +402,7 @@ library (muster_slow_1p08V_125C) {
         related_pin : "RN";
         timing_type : min_pulse_width;
         fall_constraint (scalar) {
-          values ("0.71875");
+          values ("0.68125");
         }
       }
     }
@@ -420,44 +420,44 @@ library (muster_slow_1p08V_125C) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "1.17876, 1.22432, 1.35581, 1.70166, 2.47845", \
-            "1.18606, 1.23162, 1.36311, 1.70896, 2.48575", \
-            "1.20087, 1.24643, 1.37792, 1.72377, 2.50056", \
-            "1.23519, 1.28075, 1.41224, 1.75809, 2.53488", \
-            "1.28919, 1.33474, 1.46623, 1.81208, 2.58887" \
+            "1.12152, 1.16573, 1.29651, 1.64186, 2.41837", \
+            "1.1288, 1.173, 1.30378, 1.64914, 2.42564", \
+            "1.14364, 1.18785, 1.31863, 1.66398, 2.44049", \
+            "1.17809, 1.22229, 1.35308, 1.69843, 2.47494", \
+            "1.23225, 1.27645, 1.40724, 1.75258, 2.52909" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0386623, 0.0880474, 0.269644, 0.763408, 1.87516", \
-            "0.0387644, 0.088048, 0.269654, 0.76341, 1.87516", \
-            "0.0386869, 0.088055, 0.269649, 0.763405, 1.87516", \
-            "0.0386805, 0.088042, 0.269647, 0.763408, 1.87516", \
-            "0.0386875, 0.0880551, 0.269649, 0.763405, 1.87516" \
+            "0.038268, 0.0879788, 0.270174, 0.764014, 1.87579", \
+            "0.0382273, 0.087987, 0.270179, 0.764015, 1.87579", \
+            "0.0382942, 0.087956, 0.270169, 0.764012, 1.87579", \
+            "0.0382369, 0.0879856, 0.270189, 0.764014, 1.87579", \
+            "0.0382889, 0.0879661, 0.270181, 0.764013, 1.87579" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.571305, 0.613476, 0.727284, 1.02217, 1.68285", \
-            "0.581536, 0.623702, 0.737501, 1.03237, 1.69305", \
-            "0.59738, 0.639541, 0.753328, 1.04818, 1.70885", \
-            "0.630202, 0.672356, 0.786133, 1.08097, 1.74163", \
-            "0.682931, 0.725089, 0.838859, 1.13368, 1.79433" \
+            "0.545699, 0.586156, 0.698982, 0.993784, 1.65444", \
+            "0.556474, 0.596927, 0.709742, 1.00453, 1.66518", \
+            "0.572815, 0.613265, 0.72607, 1.02085, 1.68149", \
+            "0.606001, 0.646448, 0.759243, 1.05401, 1.71465", \
+            "0.658808, 0.699241, 0.81204, 1.1068, 1.76743" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0358888, 0.0761211, 0.218875, 0.611741, 1.49787", \
-            "0.0359075, 0.0761501, 0.21887, 0.61174, 1.49788", \
-            "0.0359651, 0.076158, 0.218862, 0.611743, 1.49788", \
-            "0.0359856, 0.0761543, 0.218857, 0.611744, 1.49788", \
-            "0.0359074, 0.0761053, 0.218875, 0.611743, 1.49788" \
+            "0.0350828, 0.0752902, 0.218634, 0.611762, 1.49789", \
+            "0.0351259, 0.0752834, 0.218636, 0.611762, 1.49789", \
+            "0.0351546, 0.0752747, 0.218638, 0.611761, 1.49789", \
+            "0.0351665, 0.0752693, 0.218639, 0.611761, 1.49789", \
+            "0.0351905, 0.0752713, 0.218635, 0.611759, 1.49789" \
           );
         }
       }
@@ -469,22 +469,22 @@ library (muster_slow_1p08V_125C) {
           index_1 ("0.0186, 0.1, 0.35, 1, 2.5");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.9757, 1.02113, 1.15279, 1.49905, 2.27617", \
-            "1.00679, 1.05221, 1.18388, 1.53013, 2.30725", \
-            "1.11213, 1.15755, 1.28921, 1.63547, 2.41259", \
-            "1.40175, 1.44716, 1.57883, 1.92509, 2.7022", \
-            "2.02895, 2.07434, 2.20593, 2.5521, 3.32921" \
+            "0.890206, 0.9343, 1.06543, 1.41156, 2.18877", \
+            "0.924083, 0.968176, 1.09929, 1.44542, 2.22263", \
+            "1.0331, 1.0772, 1.20831, 1.55444, 2.33163", \
+            "1.32553, 1.36962, 1.50073, 1.84687, 2.62403", \
+            "1.93575, 1.97985, 2.11088, 2.45689, 3.23402" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.1, 0.35, 1, 2.5");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0375085, 0.0875286, 0.269567, 0.763389, 1.87515", \
-            "0.0374441, 0.0875186, 0.269598, 0.763404, 1.87515", \
-            "0.0375052, 0.087532, 0.269609, 0.76341, 1.87515", \
-            "0.0374485, 0.0875198, 0.269598, 0.76341, 1.87516", \
-            "0.037518, 0.0874943, 0.26961, 0.763411, 1.87516" \
+            "0.0368459, 0.0874409, 0.270089, 0.764017, 1.87579", \
+            "0.0368535, 0.0874426, 0.270115, 0.76403, 1.87579", \
+            "0.0368869, 0.0874571, 0.270098, 0.764019, 1.87578", \
+            "0.0368918, 0.0874587, 0.270099, 0.764018, 1.87579", \
+            "0.0369012, 0.0875065, 0.270093, 0.764022, 1.87579" \
           );
         }
       }
@@ -495,22 +495,22 @@ library (muster_slow_1p08V_125C) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.03256, 0.0327375, 0.032907, 0.0330122, 0.0293704", \
-            "0.0323437, 0.0325213, 0.0326908, 0.0327964, 0.0293663", \
-            "0.0321252, 0.0323028, 0.0324725, 0.0325783, 0.0294485", \
-            "0.0320199, 0.0321974, 0.0323669, 0.0324725, 0.0298524", \
-            "0.0318584, 0.032036, 0.0322054, 0.0323105, 0.0302995" \
+            "0.0310826, 0.0312199, 0.0313248, 0.0313612, 0.0279516", \
+            "0.0308612, 0.0309985, 0.0311035, 0.0311403, 0.0279273", \
+            "0.0306375, 0.0307752, 0.0308803, 0.0309175, 0.0279821", \
+            "0.030547, 0.0306844, 0.0307893, 0.030826, 0.0283625", \
+            "0.0303818, 0.0305192, 0.0306242, 0.0306612, 0.0287614" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0409823, 0.0412009, 0.0414389, 0.0416784, 0.0418423", \
-            "0.0405715, 0.0407891, 0.0410252, 0.0412624, 0.0414251", \
-            "0.0402157, 0.0404329, 0.0406672, 0.0409019, 0.0410634", \
-            "0.0400351, 0.0402516, 0.0404844, 0.040716, 0.0408761", \
-            "0.0401237, 0.04034, 0.0405721, 0.0408014, 0.0409596" \
+            "0.0385817, 0.0387441, 0.0389215, 0.0391581, 0.0393232", \
+            "0.0382109, 0.0383727, 0.0385486, 0.0387831, 0.0389471", \
+            "0.0378939, 0.0380551, 0.0382295, 0.038462, 0.0386249", \
+            "0.0377443, 0.0379054, 0.0380786, 0.0383089, 0.0384708", \
+            "0.0378306, 0.0379915, 0.0381639, 0.0383926, 0.0385534" \
           );
         }
       }
@@ -521,11 +521,11 @@ library (muster_slow_1p08V_125C) {
           index_1 ("0.0186, 0.1, 0.35, 1, 2.5");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0468553, 0.0470954, 0.0473019, 0.0474641, 0.0475797", \
-            "0.0464747, 0.0467285, 0.0469367, 0.047099, 0.0472137", \
-            "0.0463062, 0.0465339, 0.0467398, 0.0469011, 0.0470167", \
-            "0.0460606, 0.0463222, 0.0465314, 0.0466937, 0.0468096", \
-            "0.0461729, 0.0464455, 0.0466479, 0.0467967, 0.0469137" \
+            "0.0426993, 0.0429003, 0.0430604, 0.0432088, 0.0433406", \
+            "0.0424212, 0.04263, 0.0427903, 0.0429386, 0.0430694", \
+            "0.04235, 0.0425435, 0.042704, 0.0428525, 0.042981", \
+            "0.0422287, 0.0424424, 0.0426023, 0.0427508, 0.0428763", \
+            "0.0424296, 0.0426495, 0.0427979, 0.0429292, 0.0430516" \
           );
         }
       }
@@ -570,9 +570,9 @@ library (muster_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0010972;
-      rise_capacitance : 0.00107671;
-      fall_capacitance : 0.00111769;
+      capacitance : 0.00123511;
+      rise_capacitance : 0.00121466;
+      fall_capacitance : 0.00125556;
       max_transition : 2.5;
       timing () {
         related_pin : "CLK";
@@ -581,7 +581,7 @@ library (muster_slow_1p08V_125C) {
           index_1 ("0.0186, 0.35");
           index_2 ("0.0186, 0.35");
           values ( \
-            "-0.0625, -0.1875", \
+            "-0.075, -0.1875", \
             "0.0875, -0.05" \
           );
         }
@@ -590,7 +590,7 @@ library (muster_slow_1p08V_125C) {
           index_2 ("0.0186, 0.35");
           values ( \
             "-0.175, -0.2875", \
-            "-0.325, -0.4375" \
+            "-0.3125, -0.425" \
           );
         }
       }
@@ -601,8 +601,8 @@ library (muster_slow_1p08V_125C) {
           index_1 ("0.0186, 0.35");
           index_2 ("0.0186, 0.35");
           values ( \
-            "0.4, 0.5125", \
-            "0.275, 0.3875" \
+            "0.3875, 0.5", \
+            "0.2625, 0.375" \
           );
         }
         fall_constraint (constraint_2x2) {
@@ -619,9 +619,9 @@ library (muster_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.000991097;
-      rise_capacitance : 0.000972639;
-      fall_capacitance : 0.00100956;
+      capacitance : 0.00113422;
+      rise_capacitance : 0.00111584;
+      fall_capacitance : 0.00115259;
       max_transition : 2.5;
       timing () {
         related_pin : "CLK";
@@ -630,7 +630,7 @@ library (muster_slow_1p08V_125C) {
           index_1 ("0.0186, 0.35");
           index_2 ("0.0186, 0.35");
           values ( \
-            "-0.05, -0.175", \
+            "-0.0625, -0.175", \
             "0.1, -0.0375" \
           );
         }
@@ -650,8 +650,8 @@ library (muster_slow_1p08V_125C) {
           index_1 ("0.0186, 0.35");
           index_2 ("0.0186, 0.35");
           values ( \
-            "0.3875, 0.5", \
-            "0.2625, 0.375" \
+            "0.375, 0.4875", \
+            "0.25, 0.3625" \
           );
         }
         fall_constraint (constraint_2x2) {
@@ -659,7 +659,7 @@ library (muster_slow_1p08V_125C) {
           index_2 ("0.0186, 0.35");
           values ( \
             "0.2, 0.3125", \
-            "0.3625, 0.4625" \
+            "0.35, 0.4625" \
           );
         }
       }
@@ -669,9 +669,9 @@ library (muster_slow_1p08V_125C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       clock : true;
-      capacitance : 0.00996389;
-      rise_capacitance : 0.0100237;
-      fall_capacitance : 0.00990407;
+      capacitance : 0.01002;
+      rise_capacitance : 0.0100798;
+      fall_capacitance : 0.00996009;
       max_transition : 0.35;
       timing () {
         related_pin : "CLK";
@@ -698,44 +698,44 @@ library (muster_slow_1p08V_125C) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "1.15606, 1.20058, 1.3313, 1.67647, 2.45267", \
-            "1.16342, 1.20793, 1.33865, 1.68382, 2.46002", \
-            "1.17828, 1.2228, 1.35352, 1.69869, 2.47489", \
-            "1.21273, 1.25725, 1.38797, 1.73313, 2.50934", \
-            "1.2672, 1.31173, 1.44244, 1.78761, 2.56382" \
+            "1.1921, 1.2371, 1.36831, 1.7141, 2.49092", \
+            "1.19934, 1.24433, 1.37555, 1.72133, 2.49816", \
+            "1.21409, 1.25909, 1.3903, 1.73609, 2.51291", \
+            "1.24855, 1.29355, 1.42476, 1.77055, 2.54738", \
+            "1.30331, 1.34831, 1.47952, 1.82531, 2.60214" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0346647, 0.0841822, 0.266299, 0.760234, 1.87201", \
-            "0.034817, 0.0841488, 0.266288, 0.760232, 1.87201", \
-            "0.0346731, 0.0842016, 0.266319, 0.760235, 1.87201", \
-            "0.0347433, 0.0841591, 0.2663, 0.76024, 1.87201", \
-            "0.0346598, 0.0841832, 0.266299, 0.760234, 1.87201" \
+            "0.0367744, 0.0860988, 0.267954, 0.761757, 1.87352", \
+            "0.0367972, 0.0861306, 0.267954, 0.761756, 1.87352", \
+            "0.0367394, 0.0860881, 0.267948, 0.761757, 1.87353", \
+            "0.0367873, 0.0861098, 0.267955, 0.761757, 1.87352", \
+            "0.0367766, 0.0861006, 0.267957, 0.761757, 1.87352" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.482523, 0.523133, 0.635187, 0.92899, 1.58898", \
-            "0.494009, 0.534613, 0.64666, 0.940457, 1.60044", \
-            "0.511001, 0.551604, 0.663645, 0.957433, 1.61741", \
-            "0.544931, 0.58554, 0.697575, 0.991354, 1.65133", \
-            "0.598035, 0.63865, 0.750685, 1.04445, 1.70443" \
+            "0.490653, 0.531958, 0.645116, 0.939876, 1.60037", \
+            "0.502155, 0.543456, 0.656609, 0.951353, 1.61184", \
+            "0.519101, 0.560397, 0.673541, 0.96827, 1.62875", \
+            "0.552895, 0.594185, 0.707319, 1.00203, 1.6625", \
+            "0.605823, 0.647115, 0.760238, 1.05494, 1.7154" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0315884, 0.0716457, 0.215258, 0.608537, 1.49465", \
-            "0.0315615, 0.071652, 0.215256, 0.608539, 1.49465", \
-            "0.0315681, 0.071656, 0.215253, 0.60854, 1.49465", \
-            "0.0315933, 0.071656, 0.215246, 0.608542, 1.49465", \
-            "0.0316288, 0.0716306, 0.21526, 0.608535, 1.49465" \
+            "0.0335198, 0.0735842, 0.217032, 0.610148, 1.4962", \
+            "0.0335209, 0.0735847, 0.217028, 0.610144, 1.4962", \
+            "0.0335184, 0.0735824, 0.217023, 0.610143, 1.4962", \
+            "0.033508, 0.0735723, 0.217027, 0.610142, 1.4962", \
+            "0.0335844, 0.0735725, 0.217038, 0.610144, 1.4962" \
           );
         }
       }
@@ -746,29 +746,29 @@ library (muster_slow_1p08V_125C) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0353756, 0.0354855, 0.0355839, 0.0355949, 0.0320212", \
-            "0.035162, 0.0352718, 0.0353703, 0.0353818, 0.0320111", \
-            "0.0349398, 0.0350497, 0.0351483, 0.0351599, 0.0320776", \
-            "0.0348043, 0.0349142, 0.0350128, 0.0350242, 0.0324311", \
-            "0.0346531, 0.0347631, 0.0348616, 0.0348727, 0.0328639" \
+            "0.0369637, 0.0371033, 0.0372526, 0.0373519, 0.0336702", \
+            "0.036745, 0.0368848, 0.0370341, 0.0371331, 0.0336674", \
+            "0.0365215, 0.0366614, 0.0368106, 0.0369096, 0.0337484", \
+            "0.036384, 0.0365236, 0.036673, 0.0367727, 0.0341256", \
+            "0.0362383, 0.036378, 0.0365273, 0.036627, 0.0345956" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0347397, 0.0348932, 0.034977, 0.0350481, 0.0351025", \
-            "0.0343801, 0.0345334, 0.0346162, 0.0346862, 0.0347401", \
-            "0.0340679, 0.034221, 0.0343031, 0.0343717, 0.0344251", \
-            "0.0339264, 0.0340794, 0.0341608, 0.0342276, 0.0342806", \
-            "0.0340303, 0.0341832, 0.0342641, 0.0343295, 0.0343816" \
+            "0.035991, 0.0362014, 0.0364271, 0.0366426, 0.0367793", \
+            "0.035631, 0.0358407, 0.0360647, 0.0362782, 0.036414", \
+            "0.0353086, 0.0355182, 0.0357402, 0.0359513, 0.0360863", \
+            "0.0351442, 0.0353531, 0.0355734, 0.0357815, 0.0359152", \
+            "0.0352353, 0.035444, 0.0356637, 0.0358692, 0.0360014" \
           );
         }
       }
     }
   }
   cell (ELFF_MUX2) {
-    area : 59.6736;
+    area : 61.2864;
     ff (IQ, IQN) {
       next_state : "(S&D1)|(!S&D0)";
       clocked_on : "CLK";
@@ -782,94 +782,94 @@ library (muster_slow_1p08V_125C) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 4471.42;
+    cell_leakage_power : 4471.45;
     leakage_power () {
       when : "!D0 & !D1 & !S & !CLK & !RN";
-      value : 4349.95;
+      value : 4349.98;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D0 & !D1 & !S & !CLK & RN";
-      value : 4318.4;
+      value : 4318.44;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D0 & !D1 & S & !CLK & !RN";
-      value : 4418.98;
+      value : 4419.01;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D0 & !D1 & S & !CLK & RN";
-      value : 4387.43;
+      value : 4387.45;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D0 & D1 & !S & !CLK & !RN";
-      value : 4351.3;
+      value : 4351.33;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D0 & D1 & !S & !CLK & RN";
-      value : 4321.73;
+      value : 4321.76;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D0 & D1 & S & !CLK & !RN";
-      value : 4432.84;
+      value : 4432.88;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D0 & D1 & S & !CLK & RN";
-      value : 4470.92;
+      value : 4470.96;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D0 & !D1 & !S & !CLK & !RN";
-      value : 4363.82;
+      value : 4363.86;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D0 & !D1 & !S & !CLK & RN";
-      value : 4401.9;
+      value : 4401.94;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D0 & !D1 & S & !CLK & !RN";
-      value : 4420.31;
+      value : 4420.35;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D0 & !D1 & S & !CLK & RN";
-      value : 4390.75;
+      value : 4390.78;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D0 & D1 & !S & !CLK & !RN";
-      value : 4364.3;
+      value : 4364.35;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D0 & D1 & !S & !CLK & RN";
-      value : 4402.4;
+      value : 4402.43;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D0 & D1 & S & !CLK & !RN";
-      value : 4433.32;
+      value : 4433.37;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D0 & D1 & S & !CLK & RN";
-      value : 4471.42;
+      value : 4471.45;
       related_pg_pin : VDD;
     }
     pin (D0) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00111131;
-      rise_capacitance : 0.00111132;
-      fall_capacitance : 0.00111131;
+      capacitance : 0.00131429;
+      rise_capacitance : 0.0013143;
+      fall_capacitance : 0.00131429;
       max_transition : 2.5;
       timing () {
         related_pin : "CLK";
@@ -880,55 +880,6 @@ library (muster_slow_1p08V_125C) {
           values ( \
             "-0.125, -0.25", \
             "0.0125, -0.1125" \
-          );
-        }
-        fall_constraint (constraint_2x2) {
-          index_1 ("0.0186, 0.35");
-          index_2 ("0.0186, 0.35");
-          values ( \
-            "-0.225, -0.35", \
-            "-0.375, -0.5" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "CLK";
-        timing_type : hold_rising;
-        rise_constraint (constraint_2x2) {
-          index_1 ("0.0186, 0.35");
-          index_2 ("0.0186, 0.35");
-          values ( \
-            "0.45, 0.5625", \
-            "0.325, 0.4375" \
-          );
-        }
-        fall_constraint (constraint_2x2) {
-          index_1 ("0.0186, 0.35");
-          index_2 ("0.0186, 0.35");
-          values ( \
-            "0.2875, 0.4", \
-            "0.45, 0.5625" \
-          );
-        }
-      }
-    }
-    pin (D1) {
-      direction : input;
-      related_power_pin : VDD;
-      related_ground_pin : VSS;
-      capacitance : 0.00119765;
-      rise_capacitance : 0.00116533;
-      fall_capacitance : 0.00122996;
-      max_transition : 2.5;
-      timing () {
-        related_pin : "CLK";
-        timing_type : setup_rising;
-        rise_constraint (constraint_2x2) {
-          index_1 ("0.0186, 0.35");
-          index_2 ("0.0186, 0.35");
-          values ( \
-            "-0.1125, -0.25", \
-            "0.025, -0.1125" \
           );
         }
         fall_constraint (constraint_2x2) {
@@ -947,27 +898,27 @@ library (muster_slow_1p08V_125C) {
           index_1 ("0.0186, 0.35");
           index_2 ("0.0186, 0.35");
           values ( \
-            "0.45, 0.5625", \
-            "0.325, 0.4375" \
+            "0.45, 0.55", \
+            "0.325, 0.425" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.0186, 0.35");
           index_2 ("0.0186, 0.35");
           values ( \
-            "0.275, 0.4", \
-            "0.4375, 0.5625" \
+            "0.275, 0.3875", \
+            "0.4375, 0.55" \
           );
         }
       }
     }
-    pin (S) {
+    pin (D1) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00395316;
-      rise_capacitance : 0.00394432;
-      fall_capacitance : 0.00396199;
+      capacitance : 0.00149796;
+      rise_capacitance : 0.00146629;
+      fall_capacitance : 0.00152964;
       max_transition : 2.5;
       timing () {
         related_pin : "CLK";
@@ -976,16 +927,16 @@ library (muster_slow_1p08V_125C) {
           index_1 ("0.0186, 0.35");
           index_2 ("0.0186, 0.35");
           values ( \
-            "-0.125, -0.2625", \
-            "1.29247e-17, -0.125" \
+            "-0.1125, -0.25", \
+            "0.0125, -0.1125" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.0186, 0.35");
           index_2 ("0.0186, 0.35");
           values ( \
-            "0.025, -0.1", \
-            "0.1625, 0.05" \
+            "-0.2125, -0.3375", \
+            "-0.375, -0.4875" \
           );
         }
       }
@@ -996,16 +947,65 @@ library (muster_slow_1p08V_125C) {
           index_1 ("0.0186, 0.35");
           index_2 ("0.0186, 0.35");
           values ( \
-            "0.45, 0.5625", \
-            "0.325, 0.4375" \
+            "0.45, 0.55", \
+            "0.325, 0.425" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.0186, 0.35");
           index_2 ("0.0186, 0.35");
           values ( \
-            "0.3125, 0.425", \
-            "0.4, 0.525" \
+            "0.275, 0.3875", \
+            "0.4375, 0.55" \
+          );
+        }
+      }
+    }
+    pin (S) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00365361;
+      rise_capacitance : 0.00360306;
+      fall_capacitance : 0.00370416;
+      max_transition : 2.5;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.35");
+          index_2 ("0.0186, 0.35");
+          values ( \
+            "-0.1125, -0.2375", \
+            "0.0125, -0.1125" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.35");
+          index_2 ("0.0186, 0.35");
+          values ( \
+            "1.29247e-17, -0.125", \
+            "0.1375, 0.025" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.35");
+          index_2 ("0.0186, 0.35");
+          values ( \
+            "0.4375, 0.55", \
+            "0.3125, 0.425" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.35");
+          index_2 ("0.0186, 0.35");
+          values ( \
+            "0.325, 0.4375", \
+            "0.4, 0.5125" \
           );
         }
       }
@@ -1015,18 +1015,18 @@ library (muster_slow_1p08V_125C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       clock : true;
-      capacitance : 0.0119151;
-      rise_capacitance : 0.0120497;
-      fall_capacitance : 0.0117805;
+      capacitance : 0.0106594;
+      rise_capacitance : 0.0106606;
+      fall_capacitance : 0.0106582;
       max_transition : 0.35;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("1.0375");
+          values ("1");
         }
         fall_constraint (scalar) {
-          values ("0.79375");
+          values ("0.775");
         }
       }
     }
@@ -1034,9 +1034,9 @@ library (muster_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0128558;
-      rise_capacitance : 0.0129088;
-      fall_capacitance : 0.0128029;
+      capacitance : 0.0115289;
+      rise_capacitance : 0.011545;
+      fall_capacitance : 0.0115128;
       max_transition : 2.5;
       timing () {
         related_pin : "CLK";
@@ -1045,8 +1045,8 @@ library (muster_slow_1p08V_125C) {
           index_1 ("0.0186, 0.35");
           index_2 ("0.0186, 0.35");
           values ( \
-            "0.6625, 0.5375", \
-            "0.7125, 0.5875" \
+            "0.65, 0.525", \
+            "0.7, 0.575" \
           );
         }
       }
@@ -1057,8 +1057,8 @@ library (muster_slow_1p08V_125C) {
           index_1 ("0.0186, 0.35");
           index_2 ("0.0186, 0.35");
           values ( \
-            "-0.46875, -0.375", \
-            "-0.515625, -0.421875" \
+            "-0.46875, -0.359375", \
+            "-0.515625, -0.40625" \
           );
         }
       }
@@ -1066,7 +1066,7 @@ library (muster_slow_1p08V_125C) {
         related_pin : "RN";
         timing_type : min_pulse_width;
         fall_constraint (scalar) {
-          values ("0.86875");
+          values ("0.85");
         }
       }
     }
@@ -1084,44 +1084,44 @@ library (muster_slow_1p08V_125C) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.723928, 0.843665, 1.13584, 1.90082, 3.62187", \
-            "0.73694, 0.856738, 1.1489, 1.91391, 3.63498", \
-            "0.756213, 0.876045, 1.16821, 1.93325, 3.65434", \
-            "0.79068, 0.910534, 1.20273, 1.96779, 3.68891", \
-            "0.84131, 0.961138, 1.25338, 2.01847, 3.73961" \
+            "0.770626, 0.877549, 1.16849, 1.93215, 3.65125", \
+            "0.782795, 0.889732, 1.1807, 1.94441, 3.66355", \
+            "0.800848, 0.907784, 1.19878, 1.96255, 3.68173", \
+            "0.834423, 0.94137, 1.2324, 1.99622, 3.71547", \
+            "0.885501, 0.992455, 1.2835, 2.04735, 3.7667" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.124886, 0.201083, 0.577352, 1.63176, 4.00804", \
-            "0.124879, 0.20108, 0.577308, 1.63176, 4.00805", \
-            "0.124934, 0.201125, 0.577266, 1.63176, 4.00804", \
-            "0.124931, 0.201091, 0.577261, 1.63176, 4.00804", \
-            "0.124884, 0.201055, 0.577296, 1.63176, 4.00805" \
+            "0.134968, 0.213729, 0.593839, 1.64903, 4.0253", \
+            "0.135002, 0.213711, 0.593828, 1.64903, 4.0253", \
+            "0.135002, 0.213684, 0.593816, 1.64903, 4.02531", \
+            "0.13499, 0.213678, 0.593815, 1.64903, 4.02531", \
+            "0.134934, 0.213687, 0.593825, 1.64903, 4.02531" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "1.23357, 1.29034, 1.4089, 1.70266, 2.35858", \
-            "1.24066, 1.29744, 1.41601, 1.70976, 2.36613", \
-            "1.25515, 1.31193, 1.43048, 1.72424, 2.38124", \
-            "1.28907, 1.34583, 1.46439, 1.75814, 2.41614", \
-            "1.34395, 1.40071, 1.51927, 1.81301, 2.47197" \
+            "1.21133, 1.26393, 1.38126, 1.67537, 2.33211", \
+            "1.21857, 1.27116, 1.3885, 1.6826, 2.3398", \
+            "1.2332, 1.28581, 1.40313, 1.69722, 2.35506", \
+            "1.2673, 1.3199, 1.43723, 1.7313, 2.39012", \
+            "1.32221, 1.37481, 1.49214, 1.78619, 2.44591" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0513518, 0.0899567, 0.220163, 0.609705, 1.49577", \
-            "0.051321, 0.0899872, 0.220157, 0.609713, 1.49577", \
-            "0.0513528, 0.0900094, 0.220171, 0.609714, 1.49577", \
-            "0.0513586, 0.0899898, 0.220189, 0.609707, 1.49577", \
-            "0.0513583, 0.0899945, 0.22019, 0.609718, 1.49577" \
+            "0.057968, 0.0955379, 0.227247, 0.617127, 1.50316", \
+            "0.0579942, 0.0955609, 0.227248, 0.617128, 1.50316", \
+            "0.0579772, 0.0955053, 0.22726, 0.617125, 1.50316", \
+            "0.0579718, 0.0955306, 0.22726, 0.617127, 1.50316", \
+            "0.0579732, 0.095527, 0.22726, 0.617127, 1.50316" \
           );
         }
       }
@@ -1133,22 +1133,22 @@ library (muster_slow_1p08V_125C) {
           index_1 ("0.0186, 0.1, 0.35, 1, 2.5");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "1.03108, 1.08148, 1.19826, 1.49203, 2.14435", \
-            "1.06248, 1.11287, 1.22965, 1.52342, 2.17752", \
-            "1.16613, 1.21652, 1.33332, 1.62711, 2.28448", \
-            "1.45277, 1.50317, 1.62002, 1.91382, 2.57347", \
-            "2.10541, 2.15602, 2.27286, 2.56646, 3.2263" \
+            "1.03386, 1.08214, 1.19791, 1.49133, 2.14288", \
+            "1.06539, 1.11363, 1.22942, 1.52287, 2.17625", \
+            "1.16903, 1.21728, 1.33308, 1.62659, 2.2834", \
+            "1.45584, 1.5041, 1.61995, 1.91356, 2.57278", \
+            "2.10805, 2.15656, 2.27238, 2.56583, 3.22538" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.1, 0.35, 1, 2.5");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0390847, 0.0844825, 0.218653, 0.608897, 1.49497", \
-            "0.0390217, 0.0845273, 0.218695, 0.608911, 1.49498", \
-            "0.0390442, 0.0845175, 0.218702, 0.608908, 1.49497", \
-            "0.0390263, 0.084502, 0.218691, 0.608911, 1.49497", \
-            "0.0388741, 0.0843024, 0.218633, 0.608909, 1.49497" \
+            "0.0476144, 0.0913524, 0.225951, 0.616127, 1.50215", \
+            "0.0476118, 0.0913508, 0.225959, 0.616115, 1.50215", \
+            "0.0476142, 0.0913513, 0.22595, 0.616116, 1.50215", \
+            "0.0475976, 0.0913315, 0.225932, 0.616116, 1.50215", \
+            "0.047501, 0.0910964, 0.225934, 0.616122, 1.50215" \
           );
         }
       }
@@ -1159,22 +1159,22 @@ library (muster_slow_1p08V_125C) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0463909, 0.0463955, 0.0464603, 0.046066, -0.0217839", \
-            "0.046096, 0.0461013, 0.0461684, 0.0457954, -0.0207586", \
-            "0.0458063, 0.045813, 0.0458818, 0.0455402, -0.0189401", \
-            "0.0456185, 0.0456264, 0.045697, 0.0454089, -0.0149479", \
-            "0.0455865, 0.0455939, 0.0456662, 0.0454412, -0.00909014" \
+            "0.0455486, 0.0455908, 0.0456555, 0.0451288, -0.0243033", \
+            "0.045239, 0.0452812, 0.0453483, 0.0448476, -0.0232464", \
+            "0.044932, 0.0449748, 0.0450441, 0.0445793, -0.0213752", \
+            "0.0447585, 0.0448019, 0.044873, 0.0444703, -0.017283", \
+            "0.0447642, 0.0448076, 0.0448793, 0.0445463, -0.0113156" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0331641, 0.0333522, 0.033507, 0.033562, 0.0270457", \
-            "0.0329574, 0.0331453, 0.0333, 0.0333548, 0.0272098", \
-            "0.0327433, 0.0329312, 0.0330859, 0.0331404, 0.0275501", \
-            "0.0325971, 0.0327851, 0.0329396, 0.0329938, 0.0283836", \
-            "0.0324466, 0.0326346, 0.0327892, 0.0328429, 0.0294022" \
+            "0.0332805, 0.0334781, 0.0336196, 0.0336941, 0.0268715", \
+            "0.0330878, 0.0332851, 0.0334264, 0.0335006, 0.0270685", \
+            "0.0328819, 0.0330793, 0.0332204, 0.0332939, 0.0274442", \
+            "0.0327572, 0.0329543, 0.033095, 0.033167, 0.0283425", \
+            "0.0326159, 0.0328129, 0.0329533, 0.0330231, 0.0294187" \
           );
         }
       }
@@ -1185,11 +1185,11 @@ library (muster_slow_1p08V_125C) {
           index_1 ("0.0186, 0.1, 0.35, 1, 2.5");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0461521, 0.0462904, 0.0463204, 0.0463784, 0.0314357", \
-            "0.0457853, 0.0459245, 0.0459552, 0.0460147, 0.0335162", \
-            "0.0455095, 0.0456479, 0.0456808, 0.0457443, 0.0385604", \
-            "0.0452705, 0.0454123, 0.0454538, 0.0455195, 0.0438775", \
-            "0.0457023, 0.0458857, 0.0459439, 0.045977, 0.0459551" \
+            "0.0484115, 0.0484984, 0.0484642, 0.0484322, 0.0328741", \
+            "0.0480483, 0.0481357, 0.0481032, 0.0480752, 0.0350371", \
+            "0.0477783, 0.047864, 0.0478352, 0.0478184, 0.040269", \
+            "0.0475437, 0.0476345, 0.0476159, 0.0476145, 0.0458174", \
+            "0.0480635, 0.0481997, 0.048192, 0.0481674, 0.0480818" \
           );
         }
       }

@@ -235,12 +235,12 @@ library (muster_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "A & !B & !CLK & RN";
-      value : 766.91;
+      value : 766.909;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & !CLK & !RN";
-      value : 635.829;
+      value : 635.828;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -252,9 +252,9 @@ library (muster_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00109722;
-      rise_capacitance : 0.0010732;
-      fall_capacitance : 0.00112123;
+      capacitance : 0.00148609;
+      rise_capacitance : 0.00146205;
+      fall_capacitance : 0.00151012;
       max_transition : 2.5;
       timing () {
         related_pin : "CLK";
@@ -263,16 +263,16 @@ library (muster_typ_1p20V_25C) {
           index_1 ("0.0186, 0.35");
           index_2 ("0.0186, 0.35");
           values ( \
-            "-0.05, -0.15", \
-            "0.1125, 1.29247e-17" \
+            "-0.0375, -0.1375", \
+            "0.125, 1.29247e-17" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.0186, 0.35");
           index_2 ("0.0186, 0.35");
           values ( \
-            "-0.125, -0.2375", \
-            "-0.275, -0.3625" \
+            "-0.1125, -0.225", \
+            "-0.2625, -0.35" \
           );
         }
       }
@@ -284,15 +284,15 @@ library (muster_typ_1p20V_25C) {
           index_2 ("0.0186, 0.35");
           values ( \
             "0.2375, 0.3375", \
-            "0.1125, 0.2125" \
+            "0.125, 0.2125" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.0186, 0.35");
           index_2 ("0.0186, 0.35");
           values ( \
-            "0.1625, 0.2625", \
-            "0.3375, 0.425" \
+            "0.15, 0.25", \
+            "0.325, 0.4125" \
           );
         }
       }
@@ -301,9 +301,9 @@ library (muster_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00106673;
-      rise_capacitance : 0.00105068;
-      fall_capacitance : 0.00108278;
+      capacitance : 0.000985088;
+      rise_capacitance : 0.000968975;
+      fall_capacitance : 0.0010012;
       max_transition : 2.5;
       timing () {
         related_pin : "CLK";
@@ -312,16 +312,16 @@ library (muster_typ_1p20V_25C) {
           index_1 ("0.0186, 0.35");
           index_2 ("0.0186, 0.35");
           values ( \
-            "-0.0375, -0.1375", \
-            "0.1125, 1.29247e-17" \
+            "-0.0375, -0.125", \
+            "0.125, 1.29247e-17" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.0186, 0.35");
           index_2 ("0.0186, 0.35");
           values ( \
-            "-0.125, -0.225", \
-            "-0.25, -0.35" \
+            "-0.1125, -0.2125", \
+            "-0.2375, -0.3375" \
           );
         }
       }
@@ -332,8 +332,8 @@ library (muster_typ_1p20V_25C) {
           index_1 ("0.0186, 0.35");
           index_2 ("0.0186, 0.35");
           values ( \
-            "0.225, 0.325", \
-            "0.1125, 0.2125" \
+            "0.2375, 0.3375", \
+            "0.125, 0.2125" \
           );
         }
         fall_constraint (constraint_2x2) {
@@ -341,7 +341,7 @@ library (muster_typ_1p20V_25C) {
           index_2 ("0.0186, 0.35");
           values ( \
             "0.15, 0.25", \
-            "0.3125, 0.4" \
+            "0.3, 0.3875" \
           );
         }
       }
@@ -351,15 +351,15 @@ library (muster_typ_1p20V_25C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       clock : true;
-      capacitance : 0.0115313;
-      rise_capacitance : 0.0115999;
-      fall_capacitance : 0.0114628;
+      capacitance : 0.0111014;
+      rise_capacitance : 0.0111537;
+      fall_capacitance : 0.0110491;
       max_transition : 0.35;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("0.56875");
+          values ("0.55");
         }
         fall_constraint (scalar) {
           values ("0.4375");
@@ -370,9 +370,9 @@ library (muster_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.015801;
-      rise_capacitance : 0.0156447;
-      fall_capacitance : 0.0159573;
+      capacitance : 0.012705;
+      rise_capacitance : 0.0122695;
+      fall_capacitance : 0.0131406;
       max_transition : 2.5;
       timing () {
         related_pin : "CLK";
@@ -381,8 +381,8 @@ library (muster_typ_1p20V_25C) {
           index_1 ("0.0186, 0.35");
           index_2 ("0.0186, 0.35");
           values ( \
-            "0.3625, 0.2625", \
-            "0.4125, 0.3125" \
+            "0.3625, 0.275", \
+            "0.425, 0.325" \
           );
         }
       }
@@ -394,7 +394,7 @@ library (muster_typ_1p20V_25C) {
           index_2 ("0.0186, 0.35");
           values ( \
             "-0.25, -0.1875", \
-            "-0.296875, -0.234375" \
+            "-0.3125, -0.234375" \
           );
         }
       }
@@ -402,7 +402,7 @@ library (muster_typ_1p20V_25C) {
         related_pin : "RN";
         timing_type : min_pulse_width;
         fall_constraint (scalar) {
-          values ("0.45625");
+          values ("0.4375");
         }
       }
     }
@@ -420,44 +420,44 @@ library (muster_typ_1p20V_25C) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.719605, 0.74881, 0.832796, 1.05356, 1.54928", \
-            "0.72772, 0.756944, 0.840929, 1.06169, 1.55741", \
-            "0.74331, 0.772528, 0.85651, 1.07727, 1.573", \
-            "0.776503, 0.805719, 0.8897, 1.11046, 1.60619", \
-            "0.819269, 0.848467, 0.932461, 1.15322, 1.64894" \
+            "0.685469, 0.713819, 0.797359, 1.01779, 1.51334", \
+            "0.693591, 0.721951, 0.805484, 1.02592, 1.52147", \
+            "0.709228, 0.737592, 0.821125, 1.04156, 1.53711", \
+            "0.74249, 0.770853, 0.854385, 1.07482, 1.57037", \
+            "0.785015, 0.813353, 0.896901, 1.11733, 1.61287" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0249503, 0.0566537, 0.173999, 0.493432, 1.21273", \
-            "0.0249698, 0.056667, 0.173997, 0.493427, 1.21273", \
-            "0.0247835, 0.0566767, 0.173984, 0.493432, 1.21273", \
-            "0.0248063, 0.0566747, 0.173987, 0.493432, 1.21273", \
-            "0.0250823, 0.0566265, 0.174007, 0.493428, 1.21272" \
+            "0.0245567, 0.0566519, 0.174387, 0.493849, 1.21317", \
+            "0.0248236, 0.0566518, 0.17438, 0.493848, 1.21317", \
+            "0.024699, 0.0566687, 0.174377, 0.493849, 1.21317", \
+            "0.0246837, 0.0566685, 0.174377, 0.493849, 1.21317", \
+            "0.024799, 0.05662, 0.174395, 0.493843, 1.21318" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.343634, 0.36975, 0.438362, 0.614743, 1.0097", \
-            "0.353008, 0.379132, 0.447743, 0.624108, 1.01906", \
-            "0.367907, 0.394032, 0.462633, 0.638988, 1.03394", \
-            "0.399894, 0.426003, 0.494595, 0.670942, 1.06588", \
-            "0.446883, 0.47301, 0.541607, 0.717938, 1.11287" \
+            "0.328753, 0.353733, 0.421676, 0.597987, 0.992922", \
+            "0.338567, 0.36355, 0.431489, 0.607791, 1.00272", \
+            "0.35375, 0.378749, 0.446674, 0.622972, 1.01789", \
+            "0.385739, 0.410727, 0.478645, 0.654936, 1.04985", \
+            "0.431828, 0.456824, 0.524738, 0.701023, 1.09594" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0226044, 0.0467657, 0.132313, 0.368894, 0.903109", \
-            "0.0225129, 0.0467883, 0.132293, 0.368891, 0.903112", \
-            "0.0225519, 0.0467876, 0.132312, 0.368888, 0.90311", \
-            "0.0226027, 0.0467694, 0.132315, 0.368893, 0.903108", \
-            "0.0225592, 0.0468025, 0.132304, 0.368884, 0.903112" \
+            "0.0220723, 0.0461495, 0.132071, 0.368868, 0.903092", \
+            "0.0219874, 0.0462033, 0.132082, 0.368864, 0.903091", \
+            "0.0220889, 0.0461777, 0.13209, 0.368873, 0.903088", \
+            "0.0220531, 0.0461297, 0.132084, 0.368876, 0.903092", \
+            "0.0220933, 0.0461639, 0.132089, 0.368876, 0.903089" \
           );
         }
       }
@@ -469,22 +469,22 @@ library (muster_typ_1p20V_25C) {
           index_1 ("0.0186, 0.1, 0.35, 1, 2.5");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.603601, 0.632682, 0.716788, 0.937776, 1.4337", \
-            "0.63423, 0.66334, 0.747436, 0.968422, 1.46433", \
-            "0.73892, 0.768019, 0.852126, 1.07311, 1.56902", \
-            "1.0214, 1.05048, 1.13459, 1.35556, 1.85148", \
-            "1.51087, 1.53998, 1.62396, 1.84469, 2.34044" \
+            "0.552461, 0.580731, 0.664471, 0.885383, 1.38136", \
+            "0.585567, 0.613833, 0.697569, 0.918485, 1.41446", \
+            "0.692781, 0.721048, 0.804778, 1.02569, 1.52165", \
+            "0.973789, 1.00205, 1.08578, 1.30667, 1.80261", \
+            "1.44381, 1.47215, 1.55582, 1.77652, 2.27237" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.1, 0.35, 1, 2.5");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0240768, 0.0562151, 0.173922, 0.493398, 1.21272", \
-            "0.0239676, 0.0562624, 0.173958, 0.493423, 1.21272", \
-            "0.0241027, 0.0561992, 0.173972, 0.493427, 1.21273", \
-            "0.0240777, 0.0562142, 0.173973, 0.49343, 1.21272", \
-            "0.0240544, 0.0563016, 0.173849, 0.493159, 1.21257" \
+            "0.0237636, 0.0562553, 0.174327, 0.493847, 1.21318", \
+            "0.0237722, 0.0562439, 0.174328, 0.493861, 1.21318", \
+            "0.0236759, 0.0562741, 0.174309, 0.493865, 1.21318", \
+            "0.0235601, 0.056275, 0.174322, 0.493864, 1.21318", \
+            "0.0239736, 0.056402, 0.17437, 0.493825, 1.21313" \
           );
         }
       }
@@ -495,22 +495,22 @@ library (muster_typ_1p20V_25C) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0415463, 0.0417582, 0.0419855, 0.0421341, 0.0421413", \
-            "0.0410381, 0.0412501, 0.0414774, 0.0416262, 0.0416406", \
-            "0.0406253, 0.0408377, 0.0410651, 0.0412143, 0.0412383", \
-            "0.0405841, 0.0407954, 0.0410225, 0.0411705, 0.0412113", \
-            "0.0406836, 0.0408952, 0.0411224, 0.0412709, 0.0413284" \
+            "0.0398638, 0.0400313, 0.0401791, 0.0402429, 0.040207", \
+            "0.0391843, 0.0393493, 0.0394963, 0.0395595, 0.0395307", \
+            "0.0385478, 0.0387122, 0.0388591, 0.0389219, 0.0389016", \
+            "0.038445, 0.0386081, 0.0387547, 0.0388171, 0.0388122", \
+            "0.0384787, 0.0386427, 0.0387892, 0.0388517, 0.0388625" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.05079, 0.0510742, 0.0513954, 0.0516997, 0.051896", \
-            "0.0500255, 0.0503088, 0.0506265, 0.0509271, 0.0511209", \
-            "0.0495875, 0.0498684, 0.050184, 0.0504809, 0.0506731", \
-            "0.0497648, 0.0500466, 0.0503606, 0.0506533, 0.0508432", \
-            "0.0505469, 0.050827, 0.0511406, 0.0514292, 0.0516158" \
+            "0.0480678, 0.0482826, 0.048534, 0.048835, 0.0490291", \
+            "0.0471609, 0.0473728, 0.0476205, 0.0479181, 0.0481099", \
+            "0.0465379, 0.0467451, 0.0469906, 0.0472854, 0.0474758", \
+            "0.0466061, 0.0468148, 0.0470585, 0.0473506, 0.0475396", \
+            "0.0474661, 0.0476726, 0.0479147, 0.0482044, 0.0483924" \
           );
         }
       }
@@ -521,11 +521,11 @@ library (muster_typ_1p20V_25C) {
           index_1 ("0.0186, 0.1, 0.35, 1, 2.5");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.058293, 0.0584914, 0.0588628, 0.059098, 0.0592515", \
-            "0.0571865, 0.0572914, 0.0577671, 0.0580274, 0.0581896", \
-            "0.0580795, 0.0583669, 0.0586409, 0.0588516, 0.0589956", \
-            "0.0566328, 0.056678, 0.0572139, 0.0574859, 0.057652", \
-            "0.0574797, 0.0574209, 0.0580377, 0.0583046, 0.0584768" \
+            "0.0536434, 0.0536871, 0.0539792, 0.0541983, 0.0543721", \
+            "0.0531882, 0.0530154, 0.0533866, 0.0536307, 0.0538121", \
+            "0.0532837, 0.0535302, 0.0537477, 0.0539416, 0.0541012", \
+            "0.053123, 0.0528156, 0.0532301, 0.0534837, 0.0536605", \
+            "0.0547716, 0.0542355, 0.0547024, 0.0549402, 0.0551135" \
           );
         }
       }
@@ -570,9 +570,9 @@ library (muster_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00110411;
-      rise_capacitance : 0.00108007;
-      fall_capacitance : 0.00112815;
+      capacitance : 0.00124193;
+      rise_capacitance : 0.00121798;
+      fall_capacitance : 0.00126587;
       max_transition : 2.5;
       timing () {
         related_pin : "CLK";
@@ -589,7 +589,7 @@ library (muster_typ_1p20V_25C) {
           index_1 ("0.0186, 0.35");
           index_2 ("0.0186, 0.35");
           values ( \
-            "-0.1, -0.2125", \
+            "-0.1, -0.2", \
             "-0.2375, -0.3375" \
           );
         }
@@ -602,15 +602,15 @@ library (muster_typ_1p20V_25C) {
           index_2 ("0.0186, 0.35");
           values ( \
             "0.25, 0.35", \
-            "0.1375, 0.225" \
+            "0.125, 0.225" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.0186, 0.35");
           index_2 ("0.0186, 0.35");
           values ( \
-            "0.1375, 0.2375", \
-            "0.3125, 0.4" \
+            "0.125, 0.225", \
+            "0.3125, 0.3875" \
           );
         }
       }
@@ -619,9 +619,9 @@ library (muster_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0009895;
-      rise_capacitance : 0.000973567;
-      fall_capacitance : 0.00100543;
+      capacitance : 0.00113262;
+      rise_capacitance : 0.00111678;
+      fall_capacitance : 0.00114847;
       max_transition : 2.5;
       timing () {
         related_pin : "CLK";
@@ -659,7 +659,7 @@ library (muster_typ_1p20V_25C) {
           index_2 ("0.0186, 0.35");
           values ( \
             "0.125, 0.225", \
-            "0.2875, 0.375" \
+            "0.2875, 0.3625" \
           );
         }
       }
@@ -669,9 +669,9 @@ library (muster_typ_1p20V_25C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       clock : true;
-      capacitance : 0.0103495;
-      rise_capacitance : 0.0104091;
-      fall_capacitance : 0.0102898;
+      capacitance : 0.0104057;
+      rise_capacitance : 0.0104657;
+      fall_capacitance : 0.0103456;
       max_transition : 0.35;
       timing () {
         related_pin : "CLK";
@@ -698,44 +698,44 @@ library (muster_typ_1p20V_25C) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.717506, 0.746074, 0.829548, 1.04988, 1.54525", \
-            "0.72566, 0.754201, 0.837698, 1.05803, 1.55339", \
-            "0.741291, 0.769838, 0.853325, 1.07365, 1.56902", \
-            "0.774778, 0.803324, 0.886808, 1.10714, 1.60251", \
-            "0.818292, 0.846867, 0.930338, 1.15067, 1.64604" \
+            "0.739907, 0.768758, 0.852549, 1.07325, 1.56902", \
+            "0.747943, 0.776814, 0.860601, 1.0813, 1.57707", \
+            "0.763561, 0.792426, 0.87621, 1.09692, 1.59268", \
+            "0.79724, 0.82611, 0.909894, 1.1306, 1.62637", \
+            "0.840781, 0.869626, 0.953423, 1.17413, 1.6699" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0225568, 0.054257, 0.171914, 0.491425, 1.21075", \
-            "0.0225433, 0.0541639, 0.171934, 0.491418, 1.21076", \
-            "0.0226041, 0.0542057, 0.171922, 0.491423, 1.21075", \
-            "0.0225985, 0.0541938, 0.17192, 0.491423, 1.21075", \
-            "0.0224962, 0.0542658, 0.17192, 0.49143, 1.21076" \
+            "0.0237027, 0.0554457, 0.172945, 0.492377, 1.2117", \
+            "0.023762, 0.0554838, 0.172921, 0.492376, 1.2117", \
+            "0.0236931, 0.0554797, 0.172937, 0.492379, 1.2117", \
+            "0.0236759, 0.0554859, 0.172933, 0.492382, 1.2117", \
+            "0.0237537, 0.0554269, 0.172947, 0.492376, 1.2117" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.291552, 0.316675, 0.384072, 0.559783, 0.95434", \
-            "0.301881, 0.327005, 0.394392, 0.5701, 0.964656", \
-            "0.317509, 0.342623, 0.410008, 0.585706, 0.980262", \
-            "0.349716, 0.374809, 0.442198, 0.617888, 1.01244", \
-            "0.394981, 0.420078, 0.487464, 0.663148, 1.0577" \
+            "0.29659, 0.322145, 0.390275, 0.566553, 0.961393", \
+            "0.306949, 0.332505, 0.400626, 0.576895, 0.971731", \
+            "0.322518, 0.348065, 0.416172, 0.592435, 0.987268", \
+            "0.354576, 0.380103, 0.448209, 0.624457, 1.01928", \
+            "0.399579, 0.425105, 0.493211, 0.669446, 1.06427" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.019986, 0.0439816, 0.130016, 0.366912, 0.901134", \
-            "0.0200225, 0.0439314, 0.130004, 0.36691, 0.901134", \
-            "0.0199496, 0.0439034, 0.129992, 0.366904, 0.901134", \
-            "0.0196971, 0.0439553, 0.130013, 0.366912, 0.901131", \
-            "0.0197645, 0.0439364, 0.130009, 0.366911, 0.901132" \
+            "0.0211135, 0.0451756, 0.131123, 0.367887, 0.902077", \
+            "0.0211507, 0.0451581, 0.131126, 0.367924, 0.902075", \
+            "0.0211085, 0.0450833, 0.13112, 0.367902, 0.902078", \
+            "0.0209786, 0.045115, 0.131101, 0.367907, 0.902079", \
+            "0.0209789, 0.0451152, 0.131101, 0.367921, 0.902079" \
           );
         }
       }
@@ -746,29 +746,29 @@ library (muster_typ_1p20V_25C) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0457926, 0.0459139, 0.046048, 0.0460817, 0.0459905", \
-            "0.0459465, 0.0460694, 0.0462041, 0.0462378, 0.046155", \
-            "0.0459383, 0.0460676, 0.0462034, 0.0462379, 0.0461636", \
-            "0.0454368, 0.0455617, 0.0456971, 0.0457304, 0.0456728", \
-            "0.0451287, 0.0452499, 0.0453839, 0.0454169, 0.0453761" \
+            "0.0473128, 0.0474648, 0.0476568, 0.0477957, 0.0478135", \
+            "0.0479946, 0.0481543, 0.0483479, 0.0484879, 0.0485131", \
+            "0.0484496, 0.0486149, 0.0488103, 0.048951, 0.0489859", \
+            "0.0476186, 0.0477806, 0.0479747, 0.0481146, 0.0481674", \
+            "0.0471075, 0.0472603, 0.0474525, 0.0475912, 0.0476619" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0421576, 0.0423425, 0.0424565, 0.0425521, 0.0426192", \
-            "0.0424185, 0.0426096, 0.0427238, 0.0428179, 0.0428845", \
-            "0.0421369, 0.0423346, 0.0424482, 0.0425405, 0.0426064", \
-            "0.0415271, 0.0417153, 0.0418267, 0.0419162, 0.0419812", \
-            "0.043149, 0.0433508, 0.0434642, 0.0435519, 0.0436154" \
+            "0.0434992, 0.0437673, 0.044069, 0.0443398, 0.044502", \
+            "0.043965, 0.0442391, 0.0445396, 0.0448081, 0.0449687", \
+            "0.0443252, 0.0446052, 0.0449056, 0.0451708, 0.0453308", \
+            "0.0437347, 0.0440068, 0.0443039, 0.0445649, 0.0447226", \
+            "0.0441079, 0.0443723, 0.0446678, 0.0449244, 0.0450793" \
           );
         }
       }
     }
   }
   cell (ELFF_MUX2) {
-    area : 59.6736;
+    area : 61.2864;
     ff (IQ, IQN) {
       next_state : "(S&D1)|(!S&D0)";
       clocked_on : "CLK";
@@ -850,7 +850,7 @@ library (muster_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "D0 & D1 & !S & !CLK & RN";
-      value : 897.105;
+      value : 897.106;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -867,9 +867,9 @@ library (muster_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00111736;
-      rise_capacitance : 0.00111738;
-      fall_capacitance : 0.00111734;
+      capacitance : 0.00132016;
+      rise_capacitance : 0.00132018;
+      fall_capacitance : 0.00132014;
       max_transition : 2.5;
       timing () {
         related_pin : "CLK";
@@ -886,8 +886,8 @@ library (muster_typ_1p20V_25C) {
           index_1 ("0.0186, 0.35");
           index_2 ("0.0186, 0.35");
           values ( \
-            "-0.1375, -0.25", \
-            "-0.275, -0.3875" \
+            "-0.1375, -0.2375", \
+            "-0.275, -0.375" \
           );
         }
       }
@@ -898,7 +898,7 @@ library (muster_typ_1p20V_25C) {
           index_1 ("0.0186, 0.35");
           index_2 ("0.0186, 0.35");
           values ( \
-            "0.275, 0.3875", \
+            "0.275, 0.375", \
             "0.1625, 0.2625" \
           );
         }
@@ -906,8 +906,8 @@ library (muster_typ_1p20V_25C) {
           index_1 ("0.0186, 0.35");
           index_2 ("0.0186, 0.35");
           values ( \
-            "0.175, 0.2875", \
-            "0.35, 0.4375" \
+            "0.175, 0.275", \
+            "0.3375, 0.4375" \
           );
         }
       }
@@ -916,9 +916,9 @@ library (muster_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00120464;
-      rise_capacitance : 0.00116977;
-      fall_capacitance : 0.00123951;
+      capacitance : 0.001505;
+      rise_capacitance : 0.00147083;
+      fall_capacitance : 0.00153918;
       max_transition : 2.5;
       timing () {
         related_pin : "CLK";
@@ -947,7 +947,7 @@ library (muster_typ_1p20V_25C) {
           index_1 ("0.0186, 0.35");
           index_2 ("0.0186, 0.35");
           values ( \
-            "0.275, 0.3875", \
+            "0.275, 0.375", \
             "0.1625, 0.2625" \
           );
         }
@@ -965,9 +965,9 @@ library (muster_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00399789;
-      rise_capacitance : 0.00399063;
-      fall_capacitance : 0.00400514;
+      capacitance : 0.00369435;
+      rise_capacitance : 0.00364628;
+      fall_capacitance : 0.00374243;
       max_transition : 2.5;
       timing () {
         related_pin : "CLK";
@@ -976,16 +976,16 @@ library (muster_typ_1p20V_25C) {
           index_1 ("0.0186, 0.35");
           index_2 ("0.0186, 0.35");
           values ( \
-            "-0.075, -0.1875", \
-            "0.0625, -0.05" \
+            "-0.0625, -0.175", \
+            "0.075, -0.05" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.0186, 0.35");
           index_2 ("0.0186, 0.35");
           values ( \
-            "0.0125, -0.0875", \
-            "0.1375, 0.05" \
+            "1.29247e-17, -0.1", \
+            "0.125, 0.025" \
           );
         }
       }
@@ -996,16 +996,16 @@ library (muster_typ_1p20V_25C) {
           index_1 ("0.0186, 0.35");
           index_2 ("0.0186, 0.35");
           values ( \
-            "0.2875, 0.3875", \
-            "0.1625, 0.275" \
+            "0.275, 0.375", \
+            "0.1625, 0.2625" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.0186, 0.35");
           index_2 ("0.0186, 0.35");
           values ( \
-            "0.1875, 0.3", \
-            "0.3125, 0.4" \
+            "0.2, 0.3125", \
+            "0.3, 0.4" \
           );
         }
       }
@@ -1015,15 +1015,15 @@ library (muster_typ_1p20V_25C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       clock : true;
-      capacitance : 0.0123132;
-      rise_capacitance : 0.0124455;
-      fall_capacitance : 0.0121808;
+      capacitance : 0.0110493;
+      rise_capacitance : 0.0110509;
+      fall_capacitance : 0.0110477;
       max_transition : 0.35;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("0.625");
+          values ("0.60625");
         }
         fall_constraint (scalar) {
           values ("0.475");
@@ -1034,9 +1034,9 @@ library (muster_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0133132;
-      rise_capacitance : 0.0133652;
-      fall_capacitance : 0.0132613;
+      capacitance : 0.0119856;
+      rise_capacitance : 0.0120007;
+      fall_capacitance : 0.0119705;
       max_transition : 2.5;
       timing () {
         related_pin : "CLK";
@@ -1046,7 +1046,7 @@ library (muster_typ_1p20V_25C) {
           index_2 ("0.0186, 0.35");
           values ( \
             "0.3875, 0.2875", \
-            "0.45, 0.3375" \
+            "0.4375, 0.3375" \
           );
         }
       }
@@ -1058,7 +1058,7 @@ library (muster_typ_1p20V_25C) {
           index_2 ("0.0186, 0.35");
           values ( \
             "-0.265625, -0.1875", \
-            "-0.328125, -0.25" \
+            "-0.3125, -0.234375" \
           );
         }
       }
@@ -1084,44 +1084,44 @@ library (muster_typ_1p20V_25C) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.423479, 0.497144, 0.688101, 1.18865, 2.3145", \
-            "0.435472, 0.509179, 0.70015, 1.20072, 2.32659", \
-            "0.452006, 0.525727, 0.716715, 1.21731, 2.34319", \
-            "0.483067, 0.55678, 0.747793, 1.2484, 2.37431", \
-            "0.529153, 0.60284, 0.793858, 1.29448, 2.42041" \
+            "0.449992, 0.517277, 0.707528, 1.20716, 2.33174", \
+            "0.461143, 0.528445, 0.718726, 1.21841, 2.34302", \
+            "0.47697, 0.544274, 0.734577, 1.2343, 2.35896", \
+            "0.508115, 0.575417, 0.765736, 1.26548, 2.3902", \
+            "0.554481, 0.621766, 0.81207, 1.31182, 2.43663" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0727573, 0.128115, 0.381255, 1.08019, 2.65479", \
-            "0.0727307, 0.128108, 0.381229, 1.08018, 2.6548", \
-            "0.0727332, 0.128107, 0.381222, 1.08018, 2.6548", \
-            "0.0727481, 0.128109, 0.381247, 1.08019, 2.6548", \
-            "0.0727443, 0.128107, 0.381248, 1.08018, 2.6548" \
+            "0.0796725, 0.137194, 0.391984, 1.09139, 2.66598", \
+            "0.0796751, 0.137189, 0.391977, 1.09139, 2.66599", \
+            "0.0796728, 0.13717, 0.391975, 1.09139, 2.666", \
+            "0.0795715, 0.137165, 0.391988, 1.09139, 2.66599", \
+            "0.0796379, 0.137169, 0.391987, 1.09139, 2.666" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.752248, 0.788003, 0.859908, 1.03565, 1.43024", \
-            "0.76019, 0.795932, 0.867852, 1.04359, 1.43818", \
-            "0.775595, 0.811328, 0.883239, 1.05898, 1.45356", \
-            "0.809438, 0.845166, 0.917081, 1.09282, 1.48739", \
-            "0.856506, 0.892265, 0.96418, 1.13992, 1.53447" \
+            "0.739259, 0.772126, 0.843267, 1.01926, 1.41415", \
+            "0.747304, 0.780179, 0.851324, 1.02731, 1.42219", \
+            "0.762798, 0.795679, 0.866811, 1.04279, 1.43767", \
+            "0.796663, 0.829544, 0.900676, 1.07665, 1.4715", \
+            "0.843306, 0.876159, 0.947302, 1.12326, 1.51807" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0332084, 0.0559701, 0.133486, 0.367665, 0.901789", \
-            "0.0332685, 0.0560239, 0.133473, 0.36764, 0.901791", \
-            "0.0332041, 0.055999, 0.133474, 0.367657, 0.901788", \
-            "0.033193, 0.056017, 0.133476, 0.367652, 0.901789", \
-            "0.0332744, 0.0559811, 0.133494, 0.36766, 0.901792" \
+            "0.0372611, 0.059359, 0.137782, 0.372151, 0.906266", \
+            "0.0372201, 0.0592893, 0.137783, 0.372136, 0.906268", \
+            "0.0372618, 0.0593494, 0.137778, 0.37213, 0.906268", \
+            "0.037249, 0.059329, 0.137771, 0.372131, 0.906268", \
+            "0.0372617, 0.0592619, 0.13779, 0.372139, 0.906267" \
           );
         }
       }
@@ -1133,22 +1133,22 @@ library (muster_typ_1p20V_25C) {
           index_1 ("0.0186, 0.1, 0.35, 1, 2.5");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.643055, 0.674452, 0.745127, 0.92081, 1.31519", \
-            "0.673492, 0.704903, 0.775573, 0.951266, 1.34569", \
-            "0.776246, 0.807651, 0.878341, 1.05405, 1.44853", \
-            "1.05903, 1.09048, 1.1612, 1.33688, 1.73138", \
-            "1.59026, 1.62247, 1.69349, 1.86919, 2.2638" \
+            "0.645178, 0.675212, 0.745267, 0.920752, 1.31487", \
+            "0.675663, 0.705684, 0.775725, 0.951231, 1.34539", \
+            "0.778438, 0.808462, 0.878534, 1.05409, 1.44832", \
+            "1.06145, 1.09151, 1.1616, 1.33718, 1.73145", \
+            "1.59068, 1.6215, 1.69196, 1.86763, 2.26209" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.1, 0.35, 1, 2.5");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0243977, 0.05202, 0.132377, 0.367101, 0.901281", \
-            "0.0242073, 0.0520063, 0.132388, 0.367114, 0.901288", \
-            "0.0242633, 0.052024, 0.132377, 0.367119, 0.901288", \
-            "0.024177, 0.0519466, 0.132374, 0.367126, 0.901288", \
-            "0.0251197, 0.0525303, 0.132666, 0.367428, 0.901494" \
+            "0.0297809, 0.0562213, 0.136815, 0.371472, 0.90562", \
+            "0.0296551, 0.0562577, 0.13683, 0.37148, 0.90562", \
+            "0.0297142, 0.0562373, 0.136821, 0.37148, 0.905621", \
+            "0.0295961, 0.0562269, 0.136807, 0.371476, 0.905617", \
+            "0.0306478, 0.0567582, 0.137211, 0.371825, 0.905838" \
           );
         }
       }
@@ -1159,22 +1159,22 @@ library (muster_typ_1p20V_25C) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0573732, 0.0574126, 0.0575219, 0.0574696, 0.041452", \
-            "0.0569638, 0.0570058, 0.0571188, 0.0570703, 0.0415879", \
-            "0.0566666, 0.0567113, 0.0568275, 0.0567825, 0.0421461", \
-            "0.0566536, 0.0566982, 0.0568159, 0.0567735, 0.04372", \
-            "0.0569469, 0.0569907, 0.0571085, 0.0570689, 0.0460829" \
+            "0.0565038, 0.0565868, 0.0566927, 0.056523, 0.039879", \
+            "0.055879, 0.0559628, 0.0560724, 0.055909, 0.0398254", \
+            "0.0554668, 0.0555508, 0.055663, 0.0555054, 0.0403002", \
+            "0.0555631, 0.0556481, 0.0557611, 0.0556079, 0.0420263", \
+            "0.0560818, 0.0561661, 0.0562776, 0.0561267, 0.0446703" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.35");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0423954, 0.0425892, 0.0427897, 0.04287, 0.0425131", \
-            "0.0420863, 0.0422797, 0.0424802, 0.0425603, 0.042238", \
-            "0.0418175, 0.042015, 0.0422165, 0.0422962, 0.0420235", \
-            "0.0417486, 0.0419421, 0.0421425, 0.0422215, 0.0420283", \
-            "0.0416128, 0.0418075, 0.0420081, 0.0420868, 0.0419757" \
+            "0.0426263, 0.0428433, 0.0430321, 0.0431482, 0.0428019", \
+            "0.0421815, 0.0423958, 0.0425834, 0.0426981, 0.0423895", \
+            "0.041789, 0.0420021, 0.042189, 0.042302, 0.0420471", \
+            "0.0417437, 0.0419553, 0.0421409, 0.0422505, 0.0420819", \
+            "0.0417192, 0.0419321, 0.0421181, 0.0422243, 0.0421447" \
           );
         }
       }
@@ -1185,11 +1185,11 @@ library (muster_typ_1p20V_25C) {
           index_1 ("0.0186, 0.1, 0.35, 1, 2.5");
           index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0582851, 0.0583753, 0.0584393, 0.058509, 0.057671", \
-            "0.057749, 0.0577168, 0.0577911, 0.0578666, 0.0572382", \
-            "0.057336, 0.0575425, 0.0576058, 0.0576797, 0.0574366", \
-            "0.0574346, 0.0573295, 0.0574299, 0.0575054, 0.0575155", \
-            "0.0591817, 0.0590181, 0.059163, 0.0591981, 0.0592148" \
+            "0.0610067, 0.0612595, 0.0612291, 0.0611788, 0.0602018", \
+            "0.0603532, 0.0607205, 0.0606875, 0.060643, 0.0598875", \
+            "0.0601887, 0.0603292, 0.0603153, 0.0602897, 0.0599294", \
+            "0.0599931, 0.0604553, 0.0604435, 0.0604274, 0.0603543", \
+            "0.0618384, 0.0625158, 0.0625454, 0.0625036, 0.0624719" \
           );
         }
       }

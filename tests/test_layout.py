@@ -214,7 +214,7 @@ def test_pins_reach_two_metal2_tracks(name):
     layout = drawn(name)
     tracks = [TEMPLATE.m2_track_x(k) for k in range(layout.width // TEMPLATE.site)]
     for port in library.get(name).signal_ports:
-        (_, box), = layout.pins[port]
+        (_, box) = layout.pins[port][0]
         # the flow's Via1_YX lands a 0.21 um wide Metal1 pad
         reached = [x for x in tracks if box.x0 <= x - 105 and x + 105 <= box.x1]
         assert len(reached) >= 2 and box.height >= TEMPLATE.pin_width, port
@@ -260,6 +260,78 @@ def test_metal2_on_a_contact_row_keeps_its_space():
     assert not maze.clashes([a, b], grid)[1]
     b.route = {(2, 720 + 2 * spacing.wire2 + spacing.metal2 - 1, 1)}
     assert maze.clashes([a, b], grid)[1]
+
+
+# ------------------------------------------------------------------------------
+# Pin stubs for the block router
+# ------------------------------------------------------------------------------
+
+def test_pin_stub_nodes_keep_a_via_pad_where_the_net_has_one():
+    spacing = maze.Spacing()
+    grid = maze.Grid([], [240, 720, 1200, 1680], [], [], [], spacing)
+    net = maze.Net("A", [])
+    net.span = (4, 720, 1200)
+    assert maze.access(net.span) == [(2, 720, 4), (2, 1200, 4)]
+    assert maze.halves(net, grid)[(2, 720, 4)] == spacing.stub
+    net.edges = {((1, 720, 4), (2, 720, 4), "via")}
+    assert maze.halves(net, grid)[(2, 720, 4)] == spacing.via
+    assert maze.halves(net, grid)[(2, 1200, 4)] == spacing.stub
+
+
+def test_pin_stub_keeps_other_metal2_away():
+    other = maze.Net("B", [])
+    other.route = {(2, 1680, 4)}
+    pin = maze.Net("A", [])
+    pin.span = (4, 720, 1200)
+    spacing = maze.Spacing()
+    grid = maze.Grid([], [240, 720, 1200, 1680], [], [], [], spacing)
+    assert not maze.clashes([pin, other], grid)[1]
+    other.route = {(2, 1200 + spacing.stub + spacing.wire2 + spacing.metal2 - 1, 4)}
+    assert maze.clashes([pin, other], grid)[1]
+
+
+@pytest.mark.parametrize("gap, expected", [(209, True), (210, False), (0, False), (-50, False)])
+def test_near_is_true_only_inside_the_spacing(gap, expected):
+    a = Box(0, 0, 500, 200)
+    b = Box(500 + gap, 0, 900 + gap, 200)
+    assert router.near(a, b, 210) == expected
+    assert router.near(b, a, 210) == expected
+
+
+def test_pin_stub_refuses_other_metal2_too_close():
+    drawing = Drawing()
+    net = maze.Net("A", [])
+    net.span = (4, 720, 1200)
+    reach = -(-TEMPLATE.m2_area // TEMPLATE.m2_wire) // 2
+    y = TEMPLATE.track_y(4)
+    drawing.add(L.METAL2, Box(960 + reach + 200, y - 100, 2000, y + 100), "B")
+    with pytest.raises(RouterError, match="net A not routed"):
+        router.pin_stub(drawing, net, TEMPLATE)
+    drawing.shapes.clear()
+    drawing.add(L.METAL2, Box(960 + reach + 210, y - 100, 2000, y + 100), "B")
+    stub = router.pin_stub(drawing, net, TEMPLATE)
+    assert stub.width * stub.height >= TEMPLATE.m2_area
+    assert [shape.box.x0 + shape.box.width // 2 for shape in drawing.on(L.VIA1)] == [960]
+
+
+def test_pin_stub_uses_the_net_via_on_its_strip():
+    drawing = Drawing()
+    net = maze.Net("A", [])
+    net.span = (4, 720, 1200)
+    net.edges = {((1, 720, 4), (2, 720, 4), "via")}
+    router.pin_stub(drawing, net, TEMPLATE)
+    assert not drawing.on(L.VIA1)
+
+
+def test_every_pin_offers_a_metal2_stub():
+    name = "DDFF_ELM_NAND2"
+    layout = drawn(name)
+    for port in library.get(name).signal_ports:
+        (_, strip), (layer, stub) = layout.pins[port]
+        assert layer == L.METAL2 and stub.width * stub.height >= TEMPLATE.m2_area
+        assert strip.x0 <= stub.x0 + 50 and stub.x1 - 50 <= strip.x1
+        for shape in layout.drawing.on(L.METAL2):
+            assert shape.net == port or not router.near(shape.box, stub, TEMPLATE.m2_space)
 
 
 def test_area_fill_counts_pieces_grown_before_it():

@@ -28,7 +28,7 @@ class Layout:
 # ------------------------------------------------------------------------------
 
 SPREADS    = (0, 20, 40, 80, 120, 240)   # nm added to every gate pitch when a cell does not route
-CANDIDATES = 3               # placements tried at each spread
+CANDIDATES = 5               # placements tried at each spread
 
 
 def generate(topology, t=TEMPLATE):

@@ -36,6 +36,7 @@ class Spacing:
     contact: int = 130      # gate contact Metal1 with its end caps
     via:    int = 145       # Via1 pad with its end caps
     pad:    int = 480       # gate pads closer than this on neighbouring tracks (Gat.b)
+    stub:   int = 120       # pin stub end beyond its site centre, 0.72 um long for M2.d
 
 
 @dataclass
@@ -113,7 +114,15 @@ def halves(net, grid):
     if net.span is not None:
         k, x0, x1 = net.span
         found[(1, x0, k)] = found[(1, x1, k)] = space.via
+        for node in access(net.span):
+            found[node] = max(found.get(node, 0), space.stub)
     return found
+
+
+def access(span):
+    """Metal2 nodes of the stub over a pin strip, where a block router lands."""
+    k, x0, x1 = span
+    return [(2, x0, k), (2, x1, k)]
 
 
 # ------------------------------------------------------------------------------
@@ -188,8 +197,9 @@ def search(grid, sources, targets, net, holders, owned, history, weight, costs, 
             extra = step_cost(kind, node, after, costs) + \
                 entry(after, net, grid, holders, history, weight, costs, after in targets, kind == "via")
             if after in pins:
+                strip = strip_nodes(grid, after)
                 extra += sum(entry(other, net, grid, holders, history, weight, costs, False)
-                             for other in strip_nodes(grid, after))
+                             for other in strip + access((after[2], after[1], strip[-1][1])))
             total = cost + extra
             if total < best.get(after, float("inf")):
                 best[after] = total

@@ -397,12 +397,43 @@ def route_maze(topology, placement, drawing, found, supplies, t):
         k, x0, x1 = nets[port].span
         y, half = t.track_y(k), t.pin_width // 2
         pin = drawing.add(L.METAL1, Box(x0 - via_half, y - half, x1 + via_half, y + half), port)
-        routing.pins[port] = [(L.METAL1, pin)]
+        routing.pins[port] = [(L.METAL1, pin), (L.METAL2, pin_stub(drawing, nets[port], t))]
 
     fill_notches(drawing, L.METAL1, t.m1_space)
     fill_notches(drawing, L.METAL2, t.m2_space)
     fill_area(drawing, t, placement.width)
     return routing
+
+
+def pin_stub(drawing, net, t):
+    """Metal2 over a pin strip, where a block router lands its Via2.
+
+    The stub is centred on the strip and just long enough for the Metal2 area
+    rule (M2.d). Its Via1 sits between the two site centres unless the net
+    already has a via on either of them, which would lie too close (V1.b).
+    """
+    k, x0, x1 = net.span
+    y, middle = t.track_y(k), (x0 + x1) // 2
+    half, reach = t.m2_wire // 2, -(-t.m2_area // t.m2_wire) // 2
+    stub = Box(middle - reach, y - half, middle + reach, y + half)
+    for shape in drawing.on(L.METAL2):
+        if shape.net != net.name and near(shape.box, stub, t.m2_space):
+            raise RouterError(net.name, [x0, x1], "a pin stub too close to other Metal2")
+    own = {node[1] for a, b, kind in net.edges if kind == "via" for node in (a, b) if node[2] == k}
+    if not own & {x0, x1}:
+        cut = Box(middle - t.via // 2, y - t.via // 2, middle + t.via // 2, y + t.via // 2)
+        if any(near(shape.box, cut, t.via_space) for shape in drawing.on(L.VIA1)):
+            raise RouterError(net.name, [x0, x1], "a pin stub via too close to another Via1")
+        via(drawing, middle, y, t, net.name)
+    return drawing.add(L.METAL2, stub, net.name)
+
+
+def near(a, b, space):
+    """Whether two boxes come closer than the spacing without touching."""
+    dx = max(a.x0 - b.x1, b.x0 - a.x1)
+    dy = max(a.y0 - b.y1, b.y0 - a.y1)
+    touching = dx <= 0 and dy <= 0
+    return not touching and dx < space and dy < space
 
 
 def draw_net(drawing, net, t):

@@ -23,6 +23,11 @@ Every view is written under `build/`. `make views` copies the built views to
 naming its generator in its first line, and the sign-off compares each
 committed view with a fresh build.
 
+The central cells are placed and routed in a core block by
+OpenROAD-flow-scripts with the kit's ihp-sg13g2 platform. The configuration
+in `die/` lays the library over that platform, and the block and its flow
+are described in the muster Core Block document (doc/block.md).
+
 ## 1. Commands
 
 The two commands below do all set-up on a fresh clone, including the Python
@@ -31,6 +36,7 @@ virtual environment and its pinned packages.
 | Command | Action |
 |---|---|
 | `make` | builds every view under `build/` and copies them to their committed places |
+| `make block` | places and routes the core block under `build/block/` |
 | `make check` | runs the unit tests and `signoff run signoff/elff.toml` |
 
 `.ci/run` installs what the build uses, builds from source, runs `make check`
@@ -48,4 +54,5 @@ A last line of SIGNOFF OPEN means that every failing item stands on a row of
 
 The build needs GNU Make, Python 3.11 with venv, the IHP SG13G2 kit under
 `$PDK_ROOT`, and KLayout, Magic, Netgen and ngspice on the path for the
-sign-off.
+sign-off. The core block needs OpenROAD and Yosys on the path and
+OpenROAD-flow-scripts in `$FLOW_HOME` (by default /opt/orfs/flow).

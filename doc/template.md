@@ -19,7 +19,11 @@ M1.b (a wider shape needs the 0.22 um of M1.e). A 0.16 um wire on track 1
 then lies 0.19 um from the rail, inside M1.b. Every signal pin is a Metal1
 strip 0.21 um high on one of tracks 2 to 6, reaching over two neighbouring
 Metal2 tracks, so the flow has two access points and 0.21 um is the width of
-its Via1 landing (V1.a and V1.c).
+its Via1 landing (V1.a and V1.c). A cell routed on Metal2 also carries a
+Metal2 stub of 0.72 x 0.20 um over each pin strip, centred on it and joined
+to it by a Via1, which meets the Metal2 area rule (M2.d) by itself. No other
+net's Metal2 comes within M2.b of the stub, so a block router that stays on
+Metal3 and above can always land a Via2 on the pin.
 
 ## 3. Device Rows
 

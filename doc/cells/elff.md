@@ -201,9 +201,11 @@ a grid of Metal1 nodes at each terminal and Metal2 track and Metal2 nodes at
 the inner Metal2 tracks, and repeats the nets that still come too close to
 each other, with a growing cost on shared nodes, for at most 150 rounds.
 Metal2 also runs along the two diffusion contact rows, where Metal1 is taken
-by the contacts, but takes no Via1 there. The three best placements are tried
-in turn. When none routes, every gate pitch is widened by 20, 40, 80, 120 and
-then 240 nm and the placements are tried again.
+by the contacts, but takes no Via1 there. Each pin strip carries a Metal2
+stub that no other net's Metal2 may approach, so that a block router reaches
+the pin with a Via2 (muster Row Template, section 2). The five best
+placements are tried in turn. When none routes, every gate pitch is widened
+by 20, 40, 80, 120 and then 240 nm and the placements are tried again.
 
 The drawn cells are given in the table below, from `make layout` and
 `signoff run signoff/elff.toml`.
@@ -212,13 +214,14 @@ The drawn cells are given in the table below, from `make layout` and
 |---|---|---|---|---|---|---|
 | ELFF_NAND2 | 35 | 21 | 15.36 | 32 | 51.610 | 44.906 |
 | DDFF_ELM_NAND2 | 29 | 18 | 12.96 | 27 | 43.546 | none |
-| ELFF_MUX2 | 39 | 24 | 17.76 | 37 | 59.674 | 53.071 |
+| ELFF_MUX2 | 39 | 24 | 18.24 | 38 | 61.286 | 53.071 |
 
-Each cell routes at its first placement once the gate pitches are widened by
-20 nm, after its three placements at the narrowest pitches have failed. At
-the narrowest pitches the placements are 31 (ELFF_NAND2) and 36 (ELFF_MUX2)
+No cell routes at the narrowest pitches. ELFF_NAND2 routes at its third
+placement and DDFF_ELM_NAND2 at its fourth once the gate pitches are widened
+by 20 nm, and ELFF_MUX2 at its fifth once they are widened by 40 nm. At the
+narrowest pitches the placements are 31 (ELFF_NAND2) and 36 (ELFF_MUX2)
 sites wide, so neither area goal can be met by routing alone. ELFF_NAND2
-misses its goal by 5 sites and ELFF_MUX2 by 4, and each miss stands as a
+misses its goal by 5 sites and ELFF_MUX2 by 6, and each miss stands as a
 pending row with the measured area. The cells are clean in the kit's DRC
 deck, match their schematics in LVS and abut in rows, and the node X2 has a
 single poly contact at the gate of MPM2.

@@ -24,12 +24,12 @@ Input capacitance is charge over swing at the point of section 3.
 
 | Pin | Corner | Rise capacitance (fF) | Fall capacitance (fF) | Run |
 |---|---|---|---|---|
-| A | typ_1p20V_25C | 1.080 | 1.128 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| A | slow_1p08V_125C | 1.077 | 1.118 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| B | typ_1p20V_25C | 0.974 | 1.005 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| B | slow_1p08V_125C | 0.973 | 1.010 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| CLK | typ_1p20V_25C | 10.409 | 10.290 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| CLK | slow_1p08V_125C | 10.024 | 9.904 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| A | typ_1p20V_25C | 1.218 | 1.266 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| A | slow_1p08V_125C | 1.215 | 1.256 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| B | typ_1p20V_25C | 1.117 | 1.148 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| B | slow_1p08V_125C | 1.116 | 1.153 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK | typ_1p20V_25C | 10.466 | 10.346 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK | slow_1p08V_125C | 10.080 | 9.960 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
 
 ## 3. Delay and Energy
 
@@ -37,10 +37,10 @@ Delays, slews and energies are read at an input slew of 0.1 ns and a load of 0.0
 
 | Arc | Output edge | Corner | Delay (ps) | Slew (ps) | Energy (fJ) | Run |
 |---|---|---|---|---|---|---|
-| CLK to QN | rise | typ_1p20V_25C | 769.8 | 54.2 | 46.068 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| CLK to QN | fall | typ_1p20V_25C | 342.6 | 43.9 | 42.335 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| CLK to QN | rise | slow_1p08V_125C | 1222.8 | 84.2 | 35.050 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| CLK to QN | fall | slow_1p08V_125C | 551.6 | 71.7 | 34.221 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK to QN | rise | typ_1p20V_25C | 792.4 | 55.5 | 48.615 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK to QN | fall | typ_1p20V_25C | 348.1 | 45.1 | 44.605 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK to QN | rise | slow_1p08V_125C | 1259.1 | 86.1 | 36.661 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK to QN | fall | slow_1p08V_125C | 560.4 | 73.6 | 35.518 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
 
 ## 4. Timing Checks
 
@@ -50,12 +50,12 @@ Setup and hold of each data pin are taken to the rising edge of CLK. The Liberty
 |---|---|---|---|---|
 | Setup | A | typ_1p20V_25C | -37.5 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
 | Setup | B | typ_1p20V_25C | -37.5 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| Setup | A | slow_1p08V_125C | -62.5 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| Setup | B | slow_1p08V_125C | -50.0 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| Setup | A | slow_1p08V_125C | -75.0 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| Setup | B | slow_1p08V_125C | -62.5 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
 | Hold | A | typ_1p20V_25C | 250.0 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
 | Hold | B | typ_1p20V_25C | 237.5 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| Hold | A | slow_1p08V_125C | 400.0 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| Hold | B | slow_1p08V_125C | 387.5 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| Hold | A | slow_1p08V_125C | 387.5 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| Hold | B | slow_1p08V_125C | 375.0 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
 
 ## 5. Pulse Widths
 

@@ -5,7 +5,7 @@
 
 The register stores (S&D1)|(!S&D0) at the rising edge of CLK, and the output Q is the stored value (IQ). RN is an asynchronous clear, active low. It sets the stored value to 0 whatever CLK does, so Q goes low.
 
-The cell is 37 sites wide, 59.6736 um2.
+The cell is 38 sites wide, 61.2864 um2.
 
 ## 2. Pins
 
@@ -26,16 +26,16 @@ Input capacitance is charge over swing at the point of section 3.
 
 | Pin | Corner | Rise capacitance (fF) | Fall capacitance (fF) | Run |
 |---|---|---|---|---|
-| D0 | typ_1p20V_25C | 1.117 | 1.117 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| D0 | slow_1p08V_125C | 1.111 | 1.111 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| D1 | typ_1p20V_25C | 1.170 | 1.240 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| D1 | slow_1p08V_125C | 1.165 | 1.230 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| S | typ_1p20V_25C | 3.991 | 4.005 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| S | slow_1p08V_125C | 3.944 | 3.962 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| CLK | typ_1p20V_25C | 12.445 | 12.181 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| CLK | slow_1p08V_125C | 12.050 | 11.780 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| RN | typ_1p20V_25C | 13.365 | 13.261 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| RN | slow_1p08V_125C | 12.909 | 12.803 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| D0 | typ_1p20V_25C | 1.320 | 1.320 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| D0 | slow_1p08V_125C | 1.314 | 1.314 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| D1 | typ_1p20V_25C | 1.471 | 1.539 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| D1 | slow_1p08V_125C | 1.466 | 1.530 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| S | typ_1p20V_25C | 3.646 | 3.742 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| S | slow_1p08V_125C | 3.603 | 3.704 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK | typ_1p20V_25C | 11.051 | 11.048 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK | slow_1p08V_125C | 10.661 | 10.658 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| RN | typ_1p20V_25C | 12.001 | 11.970 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| RN | slow_1p08V_125C | 11.545 | 11.513 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
 
 ## 3. Delay and Energy
 
@@ -43,12 +43,12 @@ Delays, slews and energies are read at an input slew of 0.1 ns and a load of 0.0
 
 | Arc | Output edge | Corner | Delay (ps) | Slew (ps) | Energy (fJ) | Run |
 |---|---|---|---|---|---|---|
-| CLK to Q | rise | typ_1p20V_25C | 525.7 | 128.1 | 56.711 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| CLK to Q | fall | typ_1p20V_25C | 811.3 | 56.0 | 42.015 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| RN to Q | fall | typ_1p20V_25C | 704.9 | 52.0 | 57.717 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| CLK to Q | rise | slow_1p08V_125C | 876.0 | 201.1 | 45.813 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| CLK to Q | fall | slow_1p08V_125C | 1311.9 | 90.0 | 32.931 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| RN to Q | fall | slow_1p08V_125C | 1112.9 | 84.5 | 45.924 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK to Q | rise | typ_1p20V_25C | 544.3 | 137.2 | 55.551 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK to Q | fall | typ_1p20V_25C | 795.7 | 59.3 | 42.002 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| RN to Q | fall | typ_1p20V_25C | 705.7 | 56.3 | 60.720 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK to Q | rise | slow_1p08V_125C | 907.8 | 213.7 | 44.975 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK to Q | fall | slow_1p08V_125C | 1285.8 | 95.5 | 33.079 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| RN to Q | fall | slow_1p08V_125C | 1113.6 | 91.4 | 48.136 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
 
 ## 4. Timing Checks
 
@@ -58,18 +58,18 @@ Setup and hold of each data pin are taken to the rising edge of CLK, and recover
 |---|---|---|---|---|
 | Setup | D0 | typ_1p20V_25C | -75.0 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
 | Setup | D1 | typ_1p20V_25C | -62.5 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| Setup | S | typ_1p20V_25C | 12.5 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| Setup | S | typ_1p20V_25C | 0.0 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
 | Setup | D0 | slow_1p08V_125C | -125.0 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
 | Setup | D1 | slow_1p08V_125C | -112.5 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| Setup | S | slow_1p08V_125C | 25.0 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| Setup | S | slow_1p08V_125C | 0.0 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
 | Hold | D0 | typ_1p20V_25C | 275.0 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
 | Hold | D1 | typ_1p20V_25C | 275.0 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| Hold | S | typ_1p20V_25C | 287.5 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| Hold | S | typ_1p20V_25C | 275.0 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
 | Hold | D0 | slow_1p08V_125C | 450.0 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
 | Hold | D1 | slow_1p08V_125C | 450.0 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| Hold | S | slow_1p08V_125C | 450.0 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| Hold | S | slow_1p08V_125C | 437.5 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
 | Recovery | RN | typ_1p20V_25C | 387.5 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| Recovery | RN | slow_1p08V_125C | 662.5 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| Recovery | RN | slow_1p08V_125C | 650.0 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
 | Removal | RN | typ_1p20V_25C | -265.6 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
 | Removal | RN | slow_1p08V_125C | -468.7 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
 
@@ -79,12 +79,12 @@ The minimum pulse widths below are found with 0.0186 ns edges. The CLK widths ar
 
 | Pulse | Pin | Corner | Width (ps) | Run |
 |---|---|---|---|---|
-| high | CLK | typ_1p20V_25C | 625.0 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| high | CLK | slow_1p08V_125C | 1037.5 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| high | CLK | typ_1p20V_25C | 606.2 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| high | CLK | slow_1p08V_125C | 1000.0 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
 | low | CLK | typ_1p20V_25C | 475.0 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| low | CLK | slow_1p08V_125C | 793.8 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| low | CLK | slow_1p08V_125C | 775.0 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
 | low | RN | typ_1p20V_25C | 550.0 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| low | RN | slow_1p08V_125C | 868.8 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| low | RN | slow_1p08V_125C | 850.0 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
 
 ## 6. Leakage
 
@@ -109,23 +109,23 @@ Leakage power in each input state is given below.
 | D0=1 D1=1 S=1 CLK=0 RN=0 | typ_1p20V_25C | 744.4 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
 | D0=1 D1=1 S=1 CLK=0 RN=1 | typ_1p20V_25C | 909.6 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
 | greatest | typ_1p20V_25C | 909.7 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| D0=0 D1=0 S=0 CLK=0 RN=0 | slow_1p08V_125C | 4349.9 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| D0=0 D1=0 S=0 CLK=0 RN=0 | slow_1p08V_125C | 4350.0 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
 | D0=0 D1=0 S=0 CLK=0 RN=1 | slow_1p08V_125C | 4318.4 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
 | D0=0 D1=0 S=1 CLK=0 RN=0 | slow_1p08V_125C | 4419.0 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| D0=0 D1=0 S=1 CLK=0 RN=1 | slow_1p08V_125C | 4387.4 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| D0=0 D1=0 S=1 CLK=0 RN=1 | slow_1p08V_125C | 4387.5 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
 | D0=0 D1=1 S=0 CLK=0 RN=0 | slow_1p08V_125C | 4351.3 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| D0=0 D1=1 S=0 CLK=0 RN=1 | slow_1p08V_125C | 4321.7 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| D0=0 D1=1 S=1 CLK=0 RN=0 | slow_1p08V_125C | 4432.8 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| D0=0 D1=1 S=1 CLK=0 RN=1 | slow_1p08V_125C | 4470.9 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| D0=1 D1=0 S=0 CLK=0 RN=0 | slow_1p08V_125C | 4363.8 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| D0=0 D1=1 S=0 CLK=0 RN=1 | slow_1p08V_125C | 4321.8 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| D0=0 D1=1 S=1 CLK=0 RN=0 | slow_1p08V_125C | 4432.9 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| D0=0 D1=1 S=1 CLK=0 RN=1 | slow_1p08V_125C | 4471.0 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| D0=1 D1=0 S=0 CLK=0 RN=0 | slow_1p08V_125C | 4363.9 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
 | D0=1 D1=0 S=0 CLK=0 RN=1 | slow_1p08V_125C | 4401.9 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| D0=1 D1=0 S=1 CLK=0 RN=0 | slow_1p08V_125C | 4420.3 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| D0=1 D1=0 S=1 CLK=0 RN=0 | slow_1p08V_125C | 4420.4 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
 | D0=1 D1=0 S=1 CLK=0 RN=1 | slow_1p08V_125C | 4390.8 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
 | D0=1 D1=1 S=0 CLK=0 RN=0 | slow_1p08V_125C | 4364.3 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
 | D0=1 D1=1 S=0 CLK=0 RN=1 | slow_1p08V_125C | 4402.4 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| D0=1 D1=1 S=1 CLK=0 RN=0 | slow_1p08V_125C | 4433.3 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| D0=1 D1=1 S=1 CLK=0 RN=1 | slow_1p08V_125C | 4471.4 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| greatest | slow_1p08V_125C | 4471.4 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| D0=1 D1=1 S=1 CLK=0 RN=0 | slow_1p08V_125C | 4433.4 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| D0=1 D1=1 S=1 CLK=0 RN=1 | slow_1p08V_125C | 4471.5 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| greatest | slow_1p08V_125C | 4471.5 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
 
 ## 7. X2 Retention
 

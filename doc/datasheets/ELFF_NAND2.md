@@ -25,14 +25,14 @@ Input capacitance is charge over swing at the point of section 3.
 
 | Pin | Corner | Rise capacitance (fF) | Fall capacitance (fF) | Run |
 |---|---|---|---|---|
-| A | typ_1p20V_25C | 1.073 | 1.121 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| A | slow_1p08V_125C | 1.070 | 1.111 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| B | typ_1p20V_25C | 1.051 | 1.083 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| B | slow_1p08V_125C | 1.050 | 1.087 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| CLK | typ_1p20V_25C | 11.600 | 11.463 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| CLK | slow_1p08V_125C | 11.215 | 11.077 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| RN | typ_1p20V_25C | 15.645 | 15.957 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| RN | slow_1p08V_125C | 15.199 | 15.509 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| A | typ_1p20V_25C | 1.462 | 1.510 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| A | slow_1p08V_125C | 1.459 | 1.500 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| B | typ_1p20V_25C | 0.969 | 1.001 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| B | slow_1p08V_125C | 0.968 | 1.006 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK | typ_1p20V_25C | 11.154 | 11.049 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK | slow_1p08V_125C | 10.769 | 10.663 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| RN | typ_1p20V_25C | 12.269 | 13.141 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| RN | slow_1p08V_125C | 11.823 | 12.692 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
 
 ## 3. Delay and Energy
 
@@ -40,12 +40,12 @@ Delays, slews and energies are read at an input slew of 0.1 ns and a load of 0.0
 
 | Arc | Output edge | Corner | Delay (ps) | Slew (ps) | Energy (fJ) | Run |
 |---|---|---|---|---|---|---|
-| CLK to QN | rise | typ_1p20V_25C | 772.5 | 56.7 | 40.838 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| CLK to QN | fall | typ_1p20V_25C | 394.0 | 46.8 | 49.868 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| RN to QN | rise | typ_1p20V_25C | 663.3 | 56.3 | 57.291 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| CLK to QN | rise | slow_1p08V_125C | 1246.4 | 88.1 | 32.303 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| CLK to QN | fall | slow_1p08V_125C | 639.5 | 76.2 | 40.433 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| RN to QN | rise | slow_1p08V_125C | 1052.2 | 87.5 | 46.729 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK to QN | rise | typ_1p20V_25C | 737.6 | 56.7 | 38.712 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK to QN | fall | typ_1p20V_25C | 378.7 | 46.2 | 46.745 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| RN to QN | rise | typ_1p20V_25C | 613.8 | 56.2 | 53.015 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK to QN | rise | slow_1p08V_125C | 1187.9 | 88.0 | 30.775 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK to QN | fall | slow_1p08V_125C | 613.3 | 75.3 | 38.055 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| RN to QN | rise | slow_1p08V_125C | 968.2 | 87.4 | 42.630 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
 
 ## 4. Timing Checks
 
@@ -53,18 +53,18 @@ Setup and hold of each data pin are taken to the rising edge of CLK, and recover
 
 | Check | Pin | Corner | Time (ps) | Run |
 |---|---|---|---|---|
-| Setup | A | typ_1p20V_25C | -50.0 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| Setup | A | typ_1p20V_25C | -37.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
 | Setup | B | typ_1p20V_25C | -37.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| Setup | A | slow_1p08V_125C | -87.5 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| Setup | A | slow_1p08V_125C | -75.0 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
 | Setup | B | slow_1p08V_125C | -62.5 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
 | Hold | A | typ_1p20V_25C | 237.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| Hold | B | typ_1p20V_25C | 225.0 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| Hold | B | typ_1p20V_25C | 237.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
 | Hold | A | slow_1p08V_125C | 387.5 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
 | Hold | B | slow_1p08V_125C | 375.0 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
 | Recovery | RN | typ_1p20V_25C | 362.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| Recovery | RN | slow_1p08V_125C | 612.5 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| Recovery | RN | slow_1p08V_125C | 625.0 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
 | Removal | RN | typ_1p20V_25C | -250.0 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| Removal | RN | slow_1p08V_125C | -437.5 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| Removal | RN | slow_1p08V_125C | -453.1 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
 
 ## 5. Pulse Widths
 
@@ -72,12 +72,12 @@ The minimum pulse widths below are found with 0.0186 ns edges. The CLK widths ar
 
 | Pulse | Pin | Corner | Width (ps) | Run |
 |---|---|---|---|---|
-| high | CLK | typ_1p20V_25C | 568.8 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| high | CLK | slow_1p08V_125C | 943.8 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| high | CLK | typ_1p20V_25C | 550.0 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| high | CLK | slow_1p08V_125C | 887.5 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
 | low | CLK | typ_1p20V_25C | 437.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
 | low | CLK | slow_1p08V_125C | 718.8 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| low | RN | typ_1p20V_25C | 456.2 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| low | RN | slow_1p08V_125C | 718.8 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| low | RN | typ_1p20V_25C | 437.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| low | RN | slow_1p08V_125C | 681.2 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
 
 ## 6. Leakage
 
