@@ -135,9 +135,13 @@ BLOCK_INPUTS := $(wildcard die/*.mk die/*.tcl die/*.sdc die/rtl/*.v)
 FLOW         := $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/die/config.mk \
                 WORK_HOME=$(CURDIR)/build/block NUM_CORES=$(BLOCK_CORES)
 
+# The committed Liberty is named by its absolute path, so that the copy rule
+# of the committed views never runs a characterisation for the block.
+BLOCK_LIBS := $(CORNERS:%=$(CURDIR)/lib/muster_%.lib)
+
 # The resize and clock steps run the project's own Tcl in the flow's setting,
 # because the flow's own steps need a buffer that the library lacks.
-$(BLOCK_DIR)/6_final.gds: $(LAYOUT) $(CORNERS:%=lib/muster_%.lib) $(BLOCK_INPUTS)
+$(BLOCK_DIR)/6_final.gds: $(LAYOUT) $(BLOCK_LIBS) $(BLOCK_INPUTS)
 	rm -rf build/block
 	@start=$$(date +%s); \
 	$(FLOW) 3_3_place_gp && \

@@ -119,12 +119,12 @@ output is QN for the NAND2 cells and Q for ELFF_MUX2.
 
 | Cell | Corner | CLK to output rise | CLK to output fall | RN to output | Setup | Hold | Recovery | Removal | CLK high | CLK low | RN low |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ELFF_NAND2 | typ_1p20V_25C | 0.773 | 0.394 | 0.663 | -0.050 / -0.125 | 0.238 / 0.163 | 0.362 | -0.250 | 0.569 | 0.438 | 0.456 |
-| ELFF_NAND2 | slow_1p08V_125C | 1.246 | 0.640 | 1.052 | -0.087 / -0.212 | 0.388 / 0.263 | 0.613 | -0.438 | 0.944 | 0.719 | 0.719 |
-| DDFF_ELM_NAND2 | typ_1p20V_25C | 0.770 | 0.343 | none | -0.037 / -0.100 | 0.250 / 0.137 | none | none | 0.531 | 0.344 | none |
-| DDFF_ELM_NAND2 | slow_1p08V_125C | 1.223 | 0.552 | none | -0.062 / -0.175 | 0.400 / 0.212 | none | none | 0.869 | 0.531 | none |
-| ELFF_MUX2 | typ_1p20V_25C | 0.526 | 0.811 | 0.705 | -0.075 / -0.137 | 0.275 / 0.175 | 0.388 | -0.266 | 0.625 | 0.475 | 0.550 |
-| ELFF_MUX2 | slow_1p08V_125C | 0.876 | 1.312 | 1.113 | -0.125 / -0.225 | 0.450 / 0.287 | 0.663 | -0.469 | 1.038 | 0.794 | 0.869 |
+| ELFF_NAND2 | typ_1p20V_25C | 0.738 | 0.379 | 0.614 | -0.037 / -0.113 | 0.238 / 0.150 | 0.362 | -0.250 | 0.550 | 0.438 | 0.438 |
+| ELFF_NAND2 | slow_1p08V_125C | 1.188 | 0.613 | 0.968 | -0.075 / -0.188 | 0.388 / 0.238 | 0.625 | -0.453 | 0.887 | 0.719 | 0.681 |
+| DDFF_ELM_NAND2 | typ_1p20V_25C | 0.792 | 0.348 | none | -0.037 / -0.100 | 0.250 / 0.125 | none | none | 0.531 | 0.344 | none |
+| DDFF_ELM_NAND2 | slow_1p08V_125C | 1.259 | 0.560 | none | -0.075 / -0.175 | 0.388 / 0.212 | none | none | 0.869 | 0.531 | none |
+| ELFF_MUX2 | typ_1p20V_25C | 0.544 | 0.796 | 0.706 | -0.075 / -0.137 | 0.275 / 0.175 | 0.388 | -0.266 | 0.606 | 0.475 | 0.550 |
+| ELFF_MUX2 | slow_1p08V_125C | 0.908 | 1.286 | 1.114 | -0.125 / -0.225 | 0.450 / 0.275 | 0.650 | -0.469 | 1.000 | 0.775 | 0.850 |
 
 The RN arc of the NAND2 cells is the QN rise and that of ELFF_MUX2 the Q
 fall. The run took 460 jobs with 752 table points over both corners, and
