@@ -129,8 +129,8 @@ output is QN for the NAND2 cells and Q for ELFF_MUX2.
 The RN arc of the NAND2 cells is the QN rise and that of ELFF_MUX2 the Q
 fall. The run took 460 jobs with 752 table points over both corners, and
 1710 bisection trials at each corner (405 for ELFF_NAND2, 324 for
-DDFF_ELM_NAND2 and 981 for ELFF_MUX2), in 630 s of wall time for the whole
-stage on eight workers.
+DDFF_ELM_NAND2 and 981 for ELFF_MUX2), in 629 s of wall time for the whole
+stage on eight workers, with the block flow of `make block` running beside it.
 
 ## 6. Runs
 

@@ -234,11 +234,11 @@ each corner, with CLK at 0.35 ns and the delay nMOS at L = 0.45 um.
 
 | Figure | typ_1p20V_25C | slow_1p08V_125C | Limit |
 |---|---|---|---|
-| window ratio (window_margin) | 1.62 | 1.71 | at least 1.5 |
-| CLK to QN, falling (ps) | 460 | 703 | |
-| CLK to QN, rising (ps) | 835 | 1312 | |
-| chain hold margin (ps) | 170 | 282 | positive |
-| QN excursion on a repeated capture (qn_glitch_frac) | 0.0055 | 0.0046 | at most 0.10 |
+| window ratio (window_margin) | 1.64 | 1.73 | at least 1.5 |
+| CLK to QN, falling (ps) | 444 | 678 | |
+| CLK to QN, rising (ps) | 800 | 1255 | |
+| chain hold margin (ps) | 167 | 277 | positive |
+| QN excursion on a repeated capture (qn_glitch_frac) | 0.0060 | 0.0055 | at most 0.10 |
 | QN after reset inside the window (reset_qn_frac) | 1.00 | 1.00 | at least 0.90 |
 | X2 leakage balance (V) | 1.185 | 1.062 | |
 | MPM2 trip level of X2 (V) | 0.320 | 0.286 | |
@@ -430,8 +430,9 @@ cell keeps its 39 devices.
 
 ### 7.4 Results on the Extracted Cell
 
-The drawn cell (Section 5) has 3.8 fF of extracted wiring capacitance on
-X1, as ELFF_NAND2 has. A first drawn cell, whose placement strung X1 over
+The 37-site cell drawn before the pin stubs had 3.8 fF of extracted wiring
+capacitance on X1, as ELFF_NAND2 had. That figure was not taken again on the
+38-site cell of Section 5, whose bench figures are given below. A first drawn cell, whose placement strung X1 over
 7.9 um, had 6.8 fF on X1 and an extracted window ratio of 1.24 at
 typ_1p20V_25C. The placer now keeps X1 and X2 short (Section 5), and the
 delay nMOS were lengthened from 0.41 um to 0.50 um on the extracted cell. A
@@ -445,15 +446,15 @@ at each corner, with CLK at 0.35 ns.
 
 | Figure | typ_1p20V_25C | slow_1p08V_125C | Limit |
 |---|---|---|---|
-| window ratio, D0 path through SB | 1.64 | 1.72 | |
-| window ratio, D1 path | 1.64 | 1.73 | |
-| window ratio (window_margin) | 1.64 | 1.72 | at least 1.5 |
-| lowest window ratio of 30 mismatch samples | 1.57 | not run | at least 1.2 |
-| CLK to Q, falling (ps) | 876 | 1373 | |
-| CLK to Q, rising (ps) | 566 | 903 | |
-| chain hold margin (chain_hold_margin_ps) | 38 | 88 | at least 10 ps |
-| Q excursion on a repeated 1 (q_glitch_frac) | 0.011 | 0.011 | at most 0.10 |
-| Q after reset inside the window (reset_q_frac) | 0.0001 | 0.0002 | at most 0.10 |
+| window ratio, D0 path through SB | 1.61 | 1.70 | |
+| window ratio, D1 path | 1.62 | 1.71 | |
+| window ratio (window_margin) | 1.61 | 1.70 | at least 1.5 |
+| lowest window ratio of 30 mismatch samples | 1.50 | not run | at least 1.2 |
+| CLK to Q, falling (ps) | 861 | 1349 | |
+| CLK to Q, rising (ps) | 586 | 936 | |
+| chain hold margin (chain_hold_margin_ps) | 75 | 151 | at least 10 ps |
+| Q excursion on a repeated 1 (q_glitch_frac) | 0.011 | 0.0094 | at most 0.10 |
+| Q after reset inside the window (reset_q_frac) | 0.0004 | 0.0006 | at most 0.10 |
 | X2 leakage balance (V) | 1.185 | 1.062 | |
 | MPM2 trip level of X2 (V) | 0.320 | 0.286 | |
 | lowest clock rate (min_clock_khz) | bound 0.5 | bound 0.5 | at most 1000 kHz |
