@@ -5,6 +5,11 @@
 PYTHON_BASE ?= $(firstword $(wildcard /usr/bin/python3.11) python3.11)
 VENV        := .venv
 PYTHON      := $(VENV)/bin/python
+
+# klayout-pex installs on Python 3.12 only, which the machine image keeps
+# under pyenv; a python3.12 on the path serves where that folder is absent.
+KPEX_PYTHON ?= $(firstword $(wildcard /root/.pyenv/versions/3.12*/bin/python3.12) python3.12)
+KPEX_VENV   := .venv-kpex
 CELLS       := INV_1 TAP FILL1 ELFF_NAND2 DDFF_ELM_NAND2 ELFF_MUX2
 LOGIC_CELLS := INV_1
 FLOP_CELLS  := ELFF_NAND2 DDFF_ELM_NAND2 ELFF_MUX2
@@ -18,7 +23,7 @@ VIEW_SOURCES   := $(shell find muster/views -name '*.py')
 REPORT_SOURCES := $(shell find muster/reports -name '*.py') muster/circuits/elff.py
 KIT_LEF        := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 
-.PHONY: all build layout reports extracted char models views block check test signoff clean
+.PHONY: all build layout reports extracted char models views block function check test signoff clean
 
 all: views
 
@@ -30,6 +35,12 @@ $(VENV)/ready: requirements.txt
 	rm -rf $(VENV)
 	$(PYTHON_BASE) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+$(KPEX_VENV)/ready: requirements-kpex.txt
+	rm -rf $(KPEX_VENV)
+	$(KPEX_PYTHON) -m venv $(KPEX_VENV)
+	$(KPEX_VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements-kpex.txt
 	touch $@
 
 # ------------------------------------------------------------------------------
@@ -154,10 +165,24 @@ $(BLOCK_DIR)/6_final.gds: $(LAYOUT) $(BLOCK_LIBS) $(BLOCK_INPUTS)
 block: $(BLOCK_DIR)/6_final.gds
 
 # ------------------------------------------------------------------------------
+# Function on the second extraction
+# ------------------------------------------------------------------------------
+
+FUNCTION_SOURCES := $(shell find muster/function -name '*.py')
+
+build/function/done: $(FLOP_CELLS:%=build/gds/%.gds) $(FLOP_CELLS:%=build/cdl/%.cdl) build/gds/TAP.gds \
+                     $(FLOP_CELLS:%=build/verilog/%.v) $(LIBS) $(FUNCTION_SOURCES) $(KPEX_VENV)/ready
+	@start=$$(date +%s); $(PYTHON) -m muster.function.check $(FLOP_CELLS) || exit $$?; \
+	    echo "time: function check $$(( $$(date +%s) - start )) s"
+	touch $@
+
+function: build/function/done
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: $(VENV)/ready extracted
+test: $(VENV)/ready $(KPEX_VENV)/ready extracted
 	@start=$$(date +%s); $(PYTHON) -m pytest -q -p no:cacheprovider tests || exit $$?; \
 	    echo "time: unit tests $$(( $$(date +%s) - start )) s"
 
@@ -165,7 +190,7 @@ signoff: build block
 	@start=$$(date +%s); signoff run $(CONFIG) || exit $$?; \
 	    echo "time: signoff run $$(( $$(date +%s) - start )) s"
 
-check: test signoff
+check: test function signoff
 
 clean:
 	rm -rf build

@@ -136,9 +136,16 @@ does not exist yet, the row says so, and the part it waits for is a row of
        a command fault on the own seal-ring check.
      - The routed block of ``signoff/elff.toml`` is the core block of
        ``die/config.mk``, with no pads, and its DRC and LVS in the routed
-       check take seconds. The padded die and the seal-ring fault do not
-       exist yet and stand on ``todo:die:pad_ring``, ``todo:die:seal_ring``
-       and ``todo:fault:sealring_gap``.
+       check take seconds. Each ``[[fault]]`` of ``signoff/elff.toml`` that
+       touches one cell names that cell's item and rebuilds only that cell:
+       ``mux2_d0_d1_swap`` fails logic of ELFF_MUX2, ``x2_only_contact``
+       lvs of ELFF_NAND2, ``router_drops_net`` lvs of DDFF_ELM_NAND2 and
+       ``liberty_clk_q_as_reset`` arcs of ELFF_NAND2. In the faults check
+       of ``signoff run signoff/elff.toml`` on the working tree of that
+       change, all five faults were caught by their named items in 324 s on
+       eight cores. The padded die and the seal-ring fault do not exist yet
+       and stand on ``todo:die:pad_ring``, ``todo:die:seal_ring`` and
+       ``todo:fault:sealring_gap``.
    * - 10
      - There is no budget for the 2-core machine.
      - The plan's figures give about 70 minutes on 2 cores.
@@ -174,9 +181,10 @@ does not exist yet, the row says so, and the part it waits for is a row of
 =============================
 
 A second reading of the plan and the specification gave the four cases
-below. None was simulated, because each needs a cell or a die part that is
-not built yet. Each case is carried as a rule for the part it concerns and
-stands on ``signoff/pending`` as a ``miss:review`` row until its bench runs.
+below. Each case is carried as a rule for the part it concerns and stands
+on ``signoff/pending`` as a ``miss:review`` row until its bench runs. Case 2
+is simulated by the function check (muster Function Check, section 4). The
+other three wait for a bench or for a cell that is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -201,7 +209,14 @@ stands on ``signoff/pending`` as a ``miss:review`` row until its bench runs.
        example a NAND with RN as the second delay stage). A bench measures
        the peak output disturbance with RN low over several CLK rises with F
        true.
-     - Not built yet. Pending as ``miss:review:reset_clock_running``.
+     - The second delay stage of ELFF_NAND2 and ELFF_MUX2 is a NAND with RN.
+       The function check (``make function``) holds RN low with CLK running
+       through every data vector, four cycles of ELFF_NAND2 and eight of
+       ELFF_MUX2 with F true in the first, on the klayout-pex extraction. QN stayed between 1.198 and
+       1.200 V at typ_1p20V_25C and between 1.078 and 1.080 V at
+       slow_1p08V_125C, and Q between -0.002 and 0.001 V at both corners,
+       against a bound of 10% of VDD. The row
+       ``miss:review:reset_clock_running`` is dropped.
    * - 3
      - DOMINO_AND2 modelled as A&B&CLK is a static three-input AND to the
        mapper, which can place it in ordinary logic, while the cell holds Y

@@ -24,7 +24,7 @@ def test_fault_says_it_is_deliberate(patch):
 @pytest.mark.parametrize("patch", PATCHES, ids=lambda p: p.stem)
 def test_fault_applies_to_a_copy(patch, tmp_path):
     copy = tmp_path / "copy"
-    shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns(".venv", "build", ".git"))
+    shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns(".venv", ".venv-kpex", "build", ".git"))
     result = subprocess.run(["patch", "-p1", "--forward", "--batch", "-i", str(patch)],
                             cwd=copy, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr

@@ -23,6 +23,14 @@ Every view is written under `build/`. `make views` copies the built views to
 naming its generator in its first line, and the sign-off compares each
 committed view with a fresh build.
 
+Each ELFF cell is extracted a second time by klayout-pex, beside a TAP as in
+a placed row, and a vector sequence is run on that netlist in ngspice at both
+corners and on the cell's Verilog model in Icarus. The sampled outputs must
+agree. klayout-pex installs on Python 3.12 only, while the generator is
+pinned to Python 3.11, so klayout-pex runs as an external tool from a virtual
+environment of its own (`.venv-kpex`, pinned in `requirements-kpex.txt`). The
+check is described in the muster Function Check document (doc/function.md).
+
 The central cells are placed and routed in a core block by
 OpenROAD-flow-scripts with the kit's ihp-sg13g2 platform. The configuration
 in `die/` lays the library over that platform, and the block and its flow
@@ -37,7 +45,8 @@ virtual environment and its pinned packages.
 |---|---|
 | `make` | builds every view under `build/` and copies them to their committed places |
 | `make block` | places and routes the core block under `build/block/` |
-| `make check` | runs the unit tests and `signoff run signoff/elff.toml` |
+| `make function` | runs the function check of the ELFF cells on their klayout-pex extractions |
+| `make check` | runs the unit tests, the function check and `signoff run signoff/elff.toml` |
 
 `.ci/run` installs what the build uses, builds from source, runs `make check`
 and prints the pending list with the wall time of each stage.
@@ -54,5 +63,7 @@ A last line of SIGNOFF OPEN means that every failing item stands on a row of
 
 The build needs GNU Make, Python 3.11 with venv, the IHP SG13G2 kit under
 `$PDK_ROOT`, and KLayout, Magic, Netgen and ngspice on the path for the
-sign-off. The core block needs OpenROAD and Yosys on the path and
+sign-off. The function check needs Python 3.12 with venv for klayout-pex
+(`KPEX_PYTHON`, by default the machine image's pyenv copy or `python3.12` on
+the path) and Icarus Verilog. The core block needs OpenROAD and Yosys on the path and
 OpenROAD-flow-scripts in `$FLOW_HOME` (by default /opt/orfs/flow).
