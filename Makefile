@@ -6,9 +6,13 @@ PYTHON_BASE ?= $(firstword $(wildcard /usr/bin/python3.11) python3.11)
 VENV        := .venv
 PYTHON      := $(VENV)/bin/python
 
-# klayout-pex installs on Python 3.12 only, which the machine image keeps
-# under pyenv; a python3.12 on the path serves where that folder is absent.
-KPEX_PYTHON ?= $(firstword $(wildcard /root/.pyenv/versions/3.12*/bin/python3.12) python3.12)
+# klayout-pex installs on Python 3.12 only. The machine image keeps it among
+# the pyenv versions, which the pyenv shims do not select by themselves, so
+# its path is found beside the pyenv command; pyenv root is not asked because
+# it follows HOME, which CI leaves empty. A python3.12 on the path serves
+# where there is no pyenv.
+PYENV_ROOT  := $(abspath $(dir $(realpath $(shell command -v pyenv)))/..)
+KPEX_PYTHON ?= $(firstword $(wildcard $(PYENV_ROOT)/versions/3.12*/bin/python3.12) python3.12)
 KPEX_VENV   := .venv-kpex
 CELLS       := INV_1 TAP FILL1 ELFF_NAND2 DDFF_ELM_NAND2 ELFF_MUX2
 LOGIC_CELLS := INV_1
