@@ -262,6 +262,12 @@ def test_ngspice_failure_fails(nand2_netlist, tmp_path, monkeypatch, body, messa
         pool.run([job])
 
 
+def test_window_without_its_probe_is_refused(nand2_netlist):
+    bare = replace(nand2_netlist, probes={})
+    with pytest.raises(SequenceError, match="CLKB"):
+        spice.deck(nand2_sequence(), bare, TYPICAL)
+
+
 def test_unread_sample_fails():
     built = nand2_sequence()
     rows = [{"sample": k, "volts": 1.2} for k in range(len(built.samples) - 1)]

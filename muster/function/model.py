@@ -23,7 +23,7 @@ def tool(name):
 
 def bench(sequence):
     """A testbench that applies the events and prints the output at each sample."""
-    pins = sequence.data + [sequence.clock] + ([sequence.clear] if sequence.clear else [])
+    pins = sequence.pins
     lines = ["// function_bench.v  written by muster.function.model from the vector sequence",
              "`timescale 1ps/1ps",
              "",

@@ -63,6 +63,11 @@ class Sequence:
     held_reset:  tuple = None                          # (from, to) with RN low, CLK running, F true
     end:         int = 0
 
+    @property
+    def pins(self):
+        """Every input: data, clock and clear."""
+        return self.data + [self.clock] + ([self.clear] if self.clear else [])
+
     def value_at(self, pin, time):
         """The level of a pin just before time."""
         earlier = [event for event in self.events if event.pin == pin and event.time < time]
@@ -150,6 +155,9 @@ class Builder:
     def vector(self, values):
         return tuple(values[pin] for pin in self.sequence.data)
 
+    def name(self, vector):
+        return " ".join(f"{pin}={value}" for pin, value in zip(self.sequence.data, vector))
+
     def true_and_false(self):
         """A data vector with F true and one with F false."""
         s = self.sequence
@@ -172,14 +180,12 @@ class Builder:
 
     def every_vector(self):
         """Each data vector captured twice in Gray order, then once in binary order."""
-        s = self.sequence
-        for vector in gray(len(s.data)):
-            name = " ".join(f"{pin}={value}" for pin, value in zip(s.data, vector))
-            self.step(vector, f"{name}, captured")
-            self.step(vector, f"{name}, held")
-        for vector in itertools.product((0, 1), repeat=len(s.data)):
-            name = " ".join(f"{pin}={value}" for pin, value in zip(s.data, vector))
-            self.step(vector, f"{name}, again")
+        count = len(self.sequence.data)
+        for vector in gray(count):
+            self.step(vector, f"{self.name(vector)}, captured")
+            self.step(vector, f"{self.name(vector)}, held")
+        for vector in itertools.product((0, 1), repeat=count):
+            self.step(vector, f"{self.name(vector)}, again")
 
     def reset_held(self):
         """RN low with CLK running, through every data vector, F true first."""
@@ -188,14 +194,13 @@ class Builder:
         vectors = [true] + [v for v in itertools.product((0, 1), repeat=len(s.data)) if v != true]
         first = self.start()
         for number, vector in enumerate(vectors):
-            name = " ".join(f"{pin}={value}" for pin, value in zip(s.data, vector))
             clear = (DATA_AT + 1, 0) if number == 0 else None
-            self.step(vector, f"{name} with RN held low", clear=clear)
+            self.step(vector, f"{self.name(vector)} with RN held low", clear=clear)
         s.held_reset = (first + RISE, self.start())
         self.set(self.start() + DATA_AT + 1, self.clear, 1)
 
     def release_near_edges(self):
-        """RN released just inside recovery before a rise, and just after a rise."""
+        """RN released a guard beyond recovery before a rise, and a guard beyond removal after one."""
         if self.recovery is None or self.removal is None:
             raise SequenceError(f"{self.sequence.cell}: recovery and removal are needed")
         true, false = self.true_and_false()

@@ -45,7 +45,9 @@ def deck(sequence, netlist, corner):
     output = sequence.output.lower()
     nodes = [port.lower() for port in netlist.ports]
     probes = [f"probe_{net.lower()}" for net in netlist.probes]
-    pins = sequence.data + [sequence.clock] + ([sequence.clear] if sequence.clear else [])
+    pins = sequence.pins
+    if sequence.mid_window and "probe_clkb" not in probes:
+        raise S.SequenceError(f"{sequence.cell}: the window needs CLKB among the probes")
     lines = header(f"{sequence.cell} function on the klayout-pex extraction, {corner}", c, netlist.path.resolve())
     lines += supplies(c)
     lines += [f"v{pin.lower()} {pin.lower()} 0 pwl({waveform(sequence, pin, vdd)})" for pin in pins]
@@ -74,8 +76,6 @@ def deck(sequence, netlist, corner):
                   "echo RESULT held_low=$&held_low held_high=$&held_high"]
     lines += [".endc", ".end"]
     count = len(sequence.samples) + len(sequence.mid_window) + (1 if sequence.held_reset else 0)
-    if "probe_clkb" not in probes and sequence.mid_window:
-        raise S.SequenceError(f"{sequence.cell}: the window needs CLKB among the probes")
     return "\n".join(lines) + "\n", count
 
 
