@@ -87,7 +87,7 @@ def run(cells, build, out, corners=CORNERS, workers=None):
     """The verdict of every cell at every corner, as a dictionary."""
     build, out = Path(build), Path(out)
     report = {}
-    netlists, sequences, expected, jobs = {}, {}, {}, []
+    netlists, sequences, expected, jobs, keys = {}, {}, {}, [], []
 
     # second extraction, one cell per worker
     def second(name):
@@ -107,14 +107,14 @@ def run(cells, build, out, corners=CORNERS, workers=None):
             expected[name, corner] = model.run(cell_sequence, build / "verilog" / f"{name}.v",
                                                out / name / corner / "icarus")
             jobs.append(spice.job(cell_sequence, netlists[name], corner, out / name / corner / "ngspice"))
+            keys.append((name, corner))
 
     # transistor-level runs
-    for job_, rows in zip(jobs, pool.run(jobs, workers)):
-        name, corner = job_.name.split("/")
+    for (name, corner), rows in zip(keys, pool.run(jobs, workers), strict=True):
         cell_sequence = sequences[name, corner]
         trace = spice.trace(cell_sequence, corner, rows)
         faults = compare(cell_sequence, trace, expected[name, corner])
-        report[job_.name] = {
+        report[f"{name}/{corner}"] = {
             "samples":      len(cell_sequence.samples),
             "rises":        len(cell_sequence.rises),
             "windows_ps":   [round(window, 1) for window in trace.windows],

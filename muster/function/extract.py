@@ -28,12 +28,12 @@ class ExtractionError(RuntimeError):
 
 @dataclass
 class Netlist:
-    path:     Path
-    subckt:   str
-    ports:    list
-    devices:  dict                                  # name -> (nodes, model)
+    path:       Path
+    subckt:     str
+    ports:      list
+    devices:    dict                                  # name -> (nodes, model)
     capacitors: int = 0
-    probes:   dict = field(default_factory=dict)    # topology net -> extracted node
+    probes:     dict = field(default_factory=dict)    # topology net -> extracted node
 
 
 def kpex():
@@ -229,8 +229,8 @@ def extract(topology, build, folder, probes=("CLKB",)):
         summary = json.loads(result_path.read_text())
     except (OSError, json.JSONDecodeError) as error:
         raise ExtractionError(f"{name}: no readable klayout-pex result ({error})") from None
-    if summary.get("errors") or summary.get("check_problems"):
-        problems = summary.get("errors") or summary.get("check_problems")
+    problems = summary.get("errors") or summary.get("check_problems")
+    if problems:
         raise ExtractionError(f"{name}: klayout-pex reports {problems}")
     if summary.get("stage") != "done" or summary.get("exit_code") != 0:
         raise ExtractionError(f"{name}: klayout-pex stopped at stage {summary.get('stage')}")
