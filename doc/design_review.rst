@@ -186,25 +186,41 @@ on ``signoff/pending`` as a ``miss:review`` row until its bench runs. Case 2
 is simulated by the function check (muster Function Check, section 4). The
 other three wait for a bench or for a cell that is not built yet.
 
+The muster-rows Design Review, section 3, gives a probe of cases 1 and 2 on
+a schematic ELFF_NAND2 in ngspice with the kit's sg13_lv models, at the slow
+and typical corners. Extraction, mismatch and the fast corner were not part
+of that probe, and cases 3 and 4 were not simulated. The column Probe carries
+its results. The muster-rows Architecture, section 6.1, reads the same way.
+
 .. list-table::
    :header-rows: 1
-   :widths: 4 30 36 30
+   :widths: 4 22 22 26 26
 
    * - No.
      - Case
+     - Probe
      - Rule for the part
      - State
    * - 1
      - A slow falling CLK edge discharges X2 and loses a stored 1, because
        PM0 pulls X1 up while NM3 still conducts and NM5 stays on for four
        inverter delays.
-     - X1 may recover only after the CLKD device in the X2 pull-down is off.
-       The glitch and retention benches run whole cycles with both CLK edges
-       at the CLK max_transition.
+     - Not reproduced on the schematic. The lowest X2 was 1.060 V at the
+       slow corner for CLK falls of 0.05 to 1.0 ns, and QN moved by less
+       than 1 mV. A pMOS on CLKD in series with PM0 changed X2 by less than
+       1 mV and raised the shortest CLK-low pulse from under 0.1 ns to
+       about 0.9 ns at the slow corner.
+     - The slow-fall bench runs on the extracted cell, with whole cycles and
+       both CLK edges at the CLK max_transition. The series pMOS on CLKD is
+       added only where that bench shows X2 falling towards the PM2 trip,
+       because of the pulse width it costs.
      - Not built yet. Pending as ``miss:review:clk_fall_x2``.
    * - 2
      - With RN held low and the clock running, the evaluation stack still
        discharges X1 at each CLK rise, so the output pulses.
+     - Reproduced on X1. X1 fell to 0.56 V at the slow corner and 0.60 V at
+       the typical corner at every CLK rise, while QN held. With the NAND
+       stage X1 stayed above 1.06 V and CLKB below 12 mV.
      - While RN is asserted, CLKB is held low so that NM2 stays off (for
        example a NAND with RN as the second delay stage). A bench measures
        the peak output disturbance with RN low over several CLK rises with F
@@ -212,21 +228,23 @@ other three wait for a bench or for a cell that is not built yet.
      - The second delay stage of ELFF_NAND2 and ELFF_MUX2 is a NAND with RN.
        The function check (``make function``) holds RN low with CLK running
        through every data vector, four cycles of ELFF_NAND2 and eight of
-       ELFF_MUX2 with F true in the first, on the klayout-pex extraction. QN stayed between 1.198 and
-       1.200 V at typ_1p20V_25C and between 1.078 and 1.080 V at
-       slow_1p08V_125C, and Q between -0.002 and 0.001 V at both corners,
-       against a bound of 10% of VDD. The row
+       ELFF_MUX2 with F true in the first, on the klayout-pex extraction.
+       QN stayed between 1.198 and 1.200 V at typ_1p20V_25C and between
+       1.078 and 1.080 V at slow_1p08V_125C, and Q between -0.002 and
+       0.001 V at both corners, against a bound of 10% of VDD. The row
        ``miss:review:reset_clock_running`` is dropped.
    * - 3
      - DOMINO_AND2 modelled as A&B&CLK is a static three-input AND to the
        mapper, which can place it in ordinary logic, while the cell holds Y
        until CLK falls.
+     - Not simulated.
      - DOMINO_AND2 is dont_use in every Liberty, its model holds Y until CLK
        falls, and A and B get setup to CLK rise and hold to CLK fall.
      - Not built yet. Pending as ``miss:review:domino_static_and``.
    * - 4
      - The die's capture chain samples DOMINO_AND2 on the same CLK rise at
        which Y starts to rise, so it reads 0 for a working cell.
+     - Not simulated.
      - The DOMINO_AND2 under test takes its own clock input, held high
        across the capture edge of the chain, and the array readout is
        simulated with A = B = 1 expecting 1.

@@ -148,6 +148,64 @@ def test_slowest_side_state_stands_for_the_arc():
 
 
 # ------------------------------------------------------------------------------
+# Edge figures worked by hand
+# ------------------------------------------------------------------------------
+
+# One point with the pin rising from t1 to t2 and falling from t2 to t3. The
+# supply currents are negative where the supply gives charge, as ngspice reads
+# them. At 1.2 V and 0.01 pF the load takes CV2 = 14.4 fJ on its rise.
+POINT = dict(load=0.01e-12, t1=1e-9, t2=3e-9, t3=5e-9, d1=50e-12, d2=40e-12, s1=30e-12, s2=25e-12,
+             q1=-20e-15, q2=-16e-15, qin1=-2e-15, qin2=1.5e-15, i0=-1e-9, i1=-3e-9, i2=-5e-9)
+
+# Energies by hand (pJ)
+#   first edge   1.2 x 20 fC  - 1.2 x (1 + 3) / 2 nA x 2 ns = 24 - 0.0048  = 23.9952 fJ
+#   second edge  1.2 x 16 fC  - 1.2 x (3 + 5) / 2 nA x 2 ns = 19.2 - 0.0096 = 19.1904 fJ
+FIRST_EDGE  = 0.0239952
+SECOND_EDGE = 0.0191904
+SWITCHING   = 0.0144
+
+
+def test_positive_unate_point_by_hand():
+    rise, fall = measure.edge_figures(POINT, C.corner(TYPICAL), 0.01, "positive_unate")
+    assert rise["energy"] == pytest.approx(FIRST_EDGE - SWITCHING, rel=1e-9)
+    assert fall["energy"] == pytest.approx(SECOND_EDGE, rel=1e-9)
+    assert (rise["delay"], fall["delay"]) == pytest.approx((0.050, 0.040))
+    assert (rise["slew"], fall["slew"]) == pytest.approx((0.030, 0.025))
+
+
+def test_negative_unate_point_by_hand():
+    rise, fall = measure.edge_figures(POINT, C.corner(TYPICAL), 0.01, "negative_unate")
+    assert rise["energy"] == pytest.approx(SECOND_EDGE - SWITCHING, rel=1e-9)
+    assert fall["energy"] == pytest.approx(FIRST_EDGE, rel=1e-9)
+    assert (rise["delay"], fall["delay"]) == pytest.approx((0.040, 0.050))
+
+
+@pytest.mark.parametrize("sense", ["positive_unate", "negative_unate"])
+def test_input_charges_follow_the_pin_edge(sense):
+    # The pin takes 2 fC on its rise and gives back 1.5 fC on its fall in
+    # either sense, because the pin always rises first.
+    rows = [[dict(POINT, load=load * 1e-12) for load in C.LOADS] for _ in C.SLEWS]
+    out = measure.tables(rows, C.corner(TYPICAL), sense)
+    assert out["input_rise_charge"][0][0] == pytest.approx(2e-15, rel=1e-9, abs=0)
+    assert out["input_fall_charge"][0][0] == pytest.approx(1.5e-15, rel=1e-9, abs=0)
+
+
+def test_positive_unate_tables_by_hand():
+    rows = [[dict(POINT, load=load * 1e-12) for load in C.LOADS] for _ in C.SLEWS]
+    out = measure.tables(rows, C.corner(TYPICAL), "positive_unate")
+    assert out["cell_rise"][0][1] == pytest.approx(0.050)
+    assert out["cell_fall"][0][1] == pytest.approx(0.040)
+    assert out["rise_power"][0][1] == pytest.approx(FIRST_EDGE - SWITCHING, rel=1e-9)
+    assert out["fall_power"][0][1] == pytest.approx(SECOND_EDGE, rel=1e-9)
+
+
+def test_table_point_for_another_load_fails():
+    rows = [[dict(POINT, load=load * 1e-12) for load in reversed(C.LOADS)] for _ in C.SLEWS]
+    with pytest.raises(ValueError, match="where 0.001 pF was asked"):
+        measure.tables(rows, C.corner(TYPICAL), "positive_unate")
+
+
+# ------------------------------------------------------------------------------
 # Views
 # ------------------------------------------------------------------------------
 

@@ -334,6 +334,34 @@ def test_every_pin_offers_a_metal2_stub():
             assert shape.net == port or not router.near(shape.box, stub, TEMPLATE.m2_space)
 
 
+MARGIN = TEMPLATE.metal_margin
+
+
+@pytest.mark.parametrize("x0, x1, inside", [
+    (MARGIN,     2000 - MARGIN,     True),
+    (MARGIN - 1, 2000 - MARGIN,     False),
+    (MARGIN,     2000 - MARGIN + 1, False),
+])
+def test_span_may_reach_the_margin_but_not_past_it(x0, x1, inside):
+    assert router.inside_sides(x0, x1, 2000, TEMPLATE) is inside
+
+
+def test_area_fill_grows_up_to_the_margin():
+    # A 290 x 160 nm piece must reach 565 nm to meet M1.d (0.09 um2 over
+    # 160 nm is 562.5 nm, and the fill grows in 5 nm steps). With nothing
+    # left of the piece's margin it can grow only to the right, by 275 nm.
+    width = MARGIN + 565 + MARGIN
+    for side, fits in ((width, True), (width - 1, False)):
+        drawing = Drawing()
+        drawing.add(L.METAL1, Box(MARGIN, 1180, MARGIN + 290, 1340), "A")
+        if fits:
+            router.fill_area(drawing, TEMPLATE, side)
+            assert drawing.on(L.METAL1)[-1].box == Box(MARGIN, 1180, side - MARGIN, 1340)
+        else:
+            with pytest.raises(RouterError, match="no room to grow"):
+                router.fill_area(drawing, TEMPLATE, side)
+
+
 def test_area_fill_counts_pieces_grown_before_it():
     # A can grow only to the right and B only to the left; B's growth keeps
     # M1.b to A as drawn but not to A once grown, so the fill must give up.

@@ -159,6 +159,11 @@ def terminals(topology, placement, t, tracks):
     return found, supplies
 
 
+def inside_sides(x0, x1, width, t):
+    """True where a span keeps the metal margin to both cell sides."""
+    return x0 >= t.metal_margin and x1 <= width - t.metal_margin
+
+
 def pin_centres(topology, found):
     centres = {}
     for port in topology.signal_ports:
@@ -185,7 +190,7 @@ def route(topology, placement, drawing, t=TEMPLATE):
         return route_maze(topology, placement, drawing, found, supplies, t)
     routing.channel = channel
     for subnet in channel.subnets:
-        if subnet.x0 < t.metal_margin or subnet.x1 > placement.width - t.metal_margin:
+        if not inside_sides(subnet.x0, subnet.x1, placement.width, t):
             raise RouterError(subnet.net, [m.x for m in subnet.terminals], "trunk beyond the cell side")
 
     # devices
@@ -517,7 +522,7 @@ def fill_area(drawing, t, width):
                 grown = None
                 for step in range(5, 800, 5):
                     box = Box(x0 - left * step, band.y0, x1 + right * step, band.y1)
-                    if box.x0 < t.metal_margin or box.x1 > width - t.metal_margin or any(touch(box.grown(t.m1_space - 1), other) for other in foreign):
+                    if not inside_sides(box.x0, box.x1, width, t) or any(touch(box.grown(t.m1_space - 1), other) for other in foreign):
                         break
                     if area(piece + [box]) >= t.m1_area:
                         grown = box
