@@ -21,6 +21,10 @@ DATASHEETS  := $(LOGIC_CELLS) $(FLOP_CELLS)
 CORNERS     := typ_1p20V_25C slow_1p08V_125C
 CONFIG      := signoff/elff.toml
 
+# The kit's .spiceinit and the sign-off read the kit's name from PDK, so
+# every recipe gets it here, whatever the calling shell holds.
+export PDK  := ihp-sg13g2
+
 LAYOUT_SOURCES := $(shell find muster/tech muster/layout muster/circuits -name '*.py') muster/build.py
 CHAR_SOURCES   := $(shell find muster/char -name '*.py')
 VIEW_SOURCES   := $(shell find muster/views -name '*.py')

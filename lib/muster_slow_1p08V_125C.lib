@@ -984,7 +984,7 @@ library (muster_slow_1p08V_125C) {
           index_1 ("0.0186, 0.35");
           index_2 ("0.0186, 0.35");
           values ( \
-            "1.29247e-17, -0.125", \
+            "0, -0.125", \
             "0.1375, 0.025" \
           );
         }

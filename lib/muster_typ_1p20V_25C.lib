@@ -264,7 +264,7 @@ library (muster_typ_1p20V_25C) {
           index_2 ("0.0186, 0.35");
           values ( \
             "-0.0375, -0.1375", \
-            "0.125, 1.29247e-17" \
+            "0.125, 0" \
           );
         }
         fall_constraint (constraint_2x2) {
@@ -313,7 +313,7 @@ library (muster_typ_1p20V_25C) {
           index_2 ("0.0186, 0.35");
           values ( \
             "-0.0375, -0.125", \
-            "0.125, 1.29247e-17" \
+            "0.125, 0" \
           );
         }
         fall_constraint (constraint_2x2) {
@@ -582,7 +582,7 @@ library (muster_typ_1p20V_25C) {
           index_2 ("0.0186, 0.35");
           values ( \
             "-0.0375, -0.1375", \
-            "0.125, 1.29247e-17" \
+            "0.125, 0" \
           );
         }
         fall_constraint (constraint_2x2) {
@@ -984,7 +984,7 @@ library (muster_typ_1p20V_25C) {
           index_1 ("0.0186, 0.35");
           index_2 ("0.0186, 0.35");
           values ( \
-            "1.29247e-17, -0.1", \
+            "0, -0.1", \
             "0.125, 0.025" \
           );
         }

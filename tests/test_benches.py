@@ -50,7 +50,8 @@ def ngspice(folder, lines):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(C.spiceinit_text())
     (folder / "run.sp").write_text("\n".join(lines) + "\n")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                          env=C.kit_environment())
     if done.returncode != 0:
         raise BenchError(f"ngspice failed in {folder}")
     return done.stdout
@@ -174,6 +175,21 @@ def test_agreement_limit(ratio, expected):
 def test_retention_time_of_a_decaying_node():
     assert retention_time(2e-15, 0.5, 1e-12) == pytest.approx(1e-3)
     assert retention_time(2e-15, 0.5, -1e-12) == math.inf
+
+
+# ------------------------------------------------------------------------------
+# Environment of a run
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("kit", [None, "nokit"])
+def test_bench_runs_whatever_kit_the_shell_names(kit, tmp_path, monkeypatch):
+    # The kit's .spiceinit loads the PSP models from $PDK_ROOT/$PDK.
+    if kit is None:
+        monkeypatch.delenv("PDK", raising=False)
+    else:
+        monkeypatch.setenv("PDK", kit)
+    upward, downward = leakages(tmp_path, C.corner(SLOW), 0.6)
+    assert upward > 0 and downward > 0
 
 
 # ------------------------------------------------------------------------------

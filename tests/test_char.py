@@ -235,7 +235,7 @@ def run_plain(deck, folder):
     (folder / ".spiceinit").write_text(C.spiceinit_text())
     (folder / "plain.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "plain.sp"], cwd=folder, capture_output=True, text=True,
-                            env={**__import__("os").environ, "PDK": "ihp-sg13g2"})
+                            env=C.kit_environment())
     values = {}
     for line in result.stdout.splitlines():
         parts = line.replace("=", " = ").split()

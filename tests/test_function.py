@@ -427,7 +427,7 @@ def test_window_agrees_with_a_second_extraction(nand2_netlist, tmp_path):
         models=C.model_lines(C.corner(TYPICAL))[0], netlist=(BUILD / "extracted" / "ELFF_NAND2.spice").resolve(),
         start=f"{1 - ramp / 2:.4f}n", stop=f"{1 + ramp / 2:.4f}n"))
     result = subprocess.run(["ngspice", "-b", "window.sp"], cwd=folder, capture_output=True, text=True,
-                            env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
+                            env=C.kit_environment())
     found = {}
     for line in result.stdout.splitlines():
         words = line.replace("=", " ").split()

@@ -178,6 +178,29 @@ def test_cyclic_constraint_routes_with_a_dogleg():
     assert tracks[("a", 0)] > tracks[("b", 0)] > tracks[("a", 1530)]
 
 
+@pytest.mark.parametrize("style, k", [(2, 4), (6, 4)])
+def test_gate_riser_claims_every_metal2_track_it_crosses(style, k):
+    # A gate pad two tracks from its trunk rises on Metal2 over three tracks.
+    rules = C.Rules()
+    claims = C.branch_claims(gate("a", 1000), k, 1, style, rules)
+    crossed = sorted(j for layer, j, _, _ in claims if layer == 2)
+    assert crossed == list(range(min(style, k), max(style, k) + 1))
+
+
+# Default rules: a top and a bottom branch face each other closer than
+# 2 x 80 + 180 = 340 nm, where their trunks must be ordered.
+REACH = 340
+
+
+@pytest.mark.parametrize("offset", [REACH - 1, -(REACH - 1), REACH, -REACH])
+def test_facing_branches_are_ordered_only_inside_the_reach(offset):
+    upper = C.Subnet("a", [Terminal("a", 2000, "top")])
+    lower = C.Subnet("b", [Terminal("b", 2000 + offset, "bottom")])
+    for subs, edge in (([upper, lower], (0, 1)), ([lower, upper], (1, 0))):
+        edges = C.vertical(subs, C.Rules())
+        assert edges == ({edge} if abs(offset) < REACH else set())
+
+
 def test_empty_net_list_fails():
     with pytest.raises(RouterError, match="empty net list"):
         C.assign([])

@@ -2,7 +2,6 @@
 # test_retention.py  X2 balance and trip of the clocked cells
 # ==============================================================================
 
-import os
 import subprocess
 from pathlib import Path
 
@@ -55,7 +54,7 @@ def captured_x2(folder):
     (folder / "capture.sp").write_text(CAPTURE.format(models=C.model_lines(c)[0],
                                                       netlist=(EXTRACTED / f"{CELL}.spice").resolve()))
     result = subprocess.run(["ngspice", "-b", "capture.sp"], cwd=folder, capture_output=True, text=True,
-                            env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
+                            env=C.kit_environment())
     found = {}
     for line in result.stdout.splitlines():
         parts = line.replace("=", " = ").split()

@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import json
-import os
 import subprocess
 from pathlib import Path
 
@@ -70,6 +69,47 @@ def test_unjudged_trial_fails():
     row = {"broken": 2.0, "passhigh": 1.0, "passlow": 0.0, "low": 0.0, "high": 1e-10}
     with pytest.raises(ValueError, match="2 trials could not be judged"):
         measure.bisection(row, "setup")
+
+
+def test_search_result_lies_on_its_grid(tmp_path):
+    value = toy_search(tmp_path, 0.3e-9, 0.5e-9)
+    step = 0.2 / 2 ** flop.STEPS
+    assert measure.on_grid(value, 0.3, step) == pytest.approx(value, abs=step / 1000)
+
+
+def test_grid_step_is_a_sixty_fourth_of_the_range():
+    trial = flop.Trial("toy", {}, 0.0, 1e-9, "high", -0.6e-9, 0.2e-9)
+    origin, step = flop.grid(trial)
+    assert origin == pytest.approx(-0.6)
+    assert step == pytest.approx(0.8 / 64)
+
+
+@pytest.mark.parametrize("value, expected", [
+    (1.29247e-17,    0.0),        # float noise at zero
+    (-1.29247e-17,   0.0),        # and below it, never -0.0
+    (-0.13750000002, -0.1375),
+    (0.2125,         0.2125),
+])
+def test_grid_clears_float_noise(value, expected):
+    result = measure.on_grid(value, -0.6, 0.0125)
+    assert result == expected and str(result) == str(expected)
+
+
+@pytest.mark.parametrize("offset, fits", [(0.0000124, True), (0.0000126, False),
+                                          (-0.0000124, True), (-0.0000126, False)])
+def test_value_off_the_grid_fails(offset, fits):
+    # The grid allows a thousandth of its 12.5 ps step, 12.5 fs.
+    if fits:
+        assert measure.on_grid(0.2125 + offset, -0.6, 0.0125) == 0.2125
+    else:
+        with pytest.raises(ValueError, match="not on the search grid"):
+            measure.on_grid(0.2125 + offset, -0.6, 0.0125)
+
+
+@pytest.mark.parametrize("step", [0.0, -0.0125])
+def test_grid_without_a_step_fails(step):
+    with pytest.raises(ValueError, match="is not positive"):
+        measure.on_grid(0.2125, -0.6, step)
 
 
 @pytest.mark.parametrize("order", [("rise", "fall"), ("fall", "rise")])
@@ -190,12 +230,15 @@ def uniform_results(cell, tmp_path):
     jobs, readers = sequential.plan(cell, topology, C.corner(TYPICAL), [port.name for port in topology.ports],
                                     tmp_path / f"{cell}.spice", tmp_path)
     results = []
-    for job in jobs:
+    for job, reader in zip(jobs, readers):
         rows = [{key: 1e-10 for key in job.keys} for _ in range(job.count)]
         for row, load in zip(rows, C.LOADS):
             row["load"] = load * 1e-12
             if "passhigh" in row:
-                row.update(broken=0.0, passhigh=1.0, passlow=0.0)
+                # the grid point of the search nearest 0.1 ns
+                origin, step = flop.grid(reader[3])
+                row.update(broken=0.0, passhigh=1.0, passlow=0.0,
+                           high=(origin + round((0.1 - origin) / step) * step) * 1e-9)
         results.append(rows)
     return jobs, readers, results
 
@@ -333,7 +376,7 @@ def plain_delay(tmp_path, name, before_ns):
     (folder / ".spiceinit").write_text(C.spiceinit_text())
     (folder / "plain.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "plain.sp"], cwd=folder, capture_output=True, text=True,
-                            env={**os.environ, "PDK": "ihp-sg13g2"})
+                            env=C.kit_environment())
     for line in result.stdout.splitlines():
         parts = line.replace("=", " = ").split()
         if len(parts) >= 3 and parts[0] == "tphl" and parts[1] == "=":

@@ -64,14 +64,24 @@ def corner(name):
 # Models
 # ------------------------------------------------------------------------------
 
+KIT = "ihp-sg13g2"
+
+
 def kit_root():
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise RuntimeError("PDK_ROOT is not set")
-    kit = Path(root) / "ihp-sg13g2"
+    kit = Path(root) / KIT
     if not kit.is_dir():
-        raise RuntimeError(f"no ihp-sg13g2 kit under {root}")
+        raise RuntimeError(f"no {KIT} kit under {root}")
     return kit
+
+
+def kit_environment():
+    """The caller's environment with PDK naming the kit and ngspice on one thread."""
+    # The kit's .spiceinit loads its OSDI models from $PDK_ROOT/$PDK, so a
+    # shell whose PDK is unset or names another kit would break every run.
+    return dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
 
 
 def model_lines(c):

@@ -387,6 +387,11 @@ RANGES = {
 }
 
 
+def grid(trial):
+    """Origin and step (ns) of the separations that a search can return."""
+    return trial.low * 1e9, (trial.high - trial.low) * 1e9 / 2 ** STEPS
+
+
 def timeline(clock_ramp, data_ramp):
     phase = PHASE_BASE + clock_ramp + data_ramp
     first = START + LEAD + clock_ramp / 2

@@ -87,6 +87,17 @@ def bisection(row, what):
     return row["high"] * 1e9
 
 
+def on_grid(value, origin, step):
+    """A bisection result (ns) put on its search grid, free of float noise."""
+    if step <= 0:
+        raise ValueError(f"search step {step} ns is not positive")
+    k = round((value - origin) / step)
+    if abs(value - (origin + k * step)) > step / 1000:
+        raise ValueError(f"{value} ns is not on the search grid {origin} + k x {step} ns")
+    # Rounding to 1e-9 ns clears the float noise, and adding 0.0 turns -0.0 into 0.0.
+    return round(origin + k * step, 9) + 0.0
+
+
 def worse_edge(tables):
     """Entry by entry, the greater of the rising and falling data constraints."""
     edges = list(tables.values())

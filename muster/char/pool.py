@@ -65,8 +65,7 @@ def run_one(job, binary, spiceinit):
     job.folder.mkdir(parents=True, exist_ok=True)
     (job.folder / ".spiceinit").write_text(spiceinit)
     (job.folder / "deck.sp").write_text(job.deck)
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run([binary, "-b", "deck.sp"], cwd=job.folder, env=env,
+    result = subprocess.run([binary, "-b", "deck.sp"], cwd=job.folder, env=C.kit_environment(),
                             capture_output=True, text=True)
     text = result.stdout + result.stderr
     (job.folder / "run.out").write_text(text)

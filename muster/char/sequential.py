@@ -81,7 +81,7 @@ def plan(cell, topology, c, ports, netlist, folder):
 
     for name, trial, key in trials:
         text, keys, count = flop.trial_deck(cell, ports, netlist, c, output, trial)
-        add(name, text, keys, count, ("constraint", key, f"{cell}/{c.name}/{name}"))
+        add(name, text, keys, count, ("constraint", key, f"{cell}/{c.name}/{name}", trial))
     return jobs, readers
 
 
@@ -118,13 +118,13 @@ def assemble(record, topology, c, readers, results):
         elif reader[0] == "clear":
             clear_rows[reader[3]] = rows
         else:
-            key, name = reader[1], reader[2]
+            key, name, trial = reader[1], reader[2], reader[3]
+            kind, pin, level, i, j = key
             try:
-                value = measure.bisection(rows[0], name)
+                value = measure.on_grid(measure.bisection(rows[0], name), *flop.grid(trial))
             except ValueError as error:
                 raise CharError(str(error)) from None
             trials += 3 + flop.STEPS
-            kind, pin, level, i, j = key
             if kind in TYPES:
                 found.setdefault((kind, pin), {}).setdefault(level, {}).setdefault((i, j), []).append(value)
             else:

@@ -12,6 +12,7 @@ from pathlib import Path
 
 import gdstk
 
+from muster.char import corners as C
 from muster.tech import layers as L
 
 ROOT = Path(__file__).parents[2]
@@ -213,12 +214,12 @@ def extract(topology, build, folder, probes=("CLKB",)):
     cdl = write_row_schematic(build / "cdl" / f"{name}.cdl", name, folder / "row.cdl")
     netlist_path = folder / f"{name}.kpex.spice"
     result_path = folder / "kpex_result.json"
-    command = [kpex(), "extract", "--pdk", "ihp-sg13g2", "--threads", "1",
+    command = [kpex(), "extract", "--pdk", C.KIT, "--threads", "1",
                "--gds", str(gds.resolve()), "--schematic", str(cdl.resolve()),
                "--cell", ROW_PREFIX + name, "--port-labels", "top",
                "--2.5D", "--mode", "CC", "--check", "true",
                "--out-dir", "out", "--out-netlist", netlist_path.name, "--out-result", result_path.name]
-    env = dict(os.environ, PDK="ihp-sg13g2")
+    env = C.kit_environment()
     if not env.get("PDK_ROOT"):
         raise ExtractionError("PDK_ROOT is not set")
     result = subprocess.run(command, cwd=folder, env=env, capture_output=True, text=True)

@@ -63,7 +63,21 @@ A last line of SIGNOFF OPEN means that every failing item stands on a row of
 
 The build needs GNU Make, Python 3.11 with venv, the IHP SG13G2 kit under
 `$PDK_ROOT`, and KLayout, Magic, Netgen and ngspice on the path for the
-sign-off. The function check needs Python 3.12 with venv for klayout-pex
-(`KPEX_PYTHON`, by default the machine image's pyenv copy or `python3.12` on
-the path) and Icarus Verilog. The core block needs OpenROAD and Yosys on the path and
-OpenROAD-flow-scripts in `$FLOW_HOME` (by default /opt/orfs/flow).
+sign-off. The function check needs Python 3.12 with venv for klayout-pex and
+Icarus Verilog. The core block needs OpenROAD and Yosys on the path and
+OpenROAD-flow-scripts.
+
+The build reads the environment variables in the table below. Only
+`PDK_ROOT` must be set. The build sets `PDK` to ihp-sg13g2 for every tool and
+ngspice run itself, so a shell whose `PDK` is unset or names another kit
+does not change the result.
+
+| Variable | Read by | Meaning | Default |
+|---|---|---|---|
+| `PDK_ROOT` | every stage | folder that holds ihp-sg13g2 | none, must be set |
+| `PYTHON_BASE` | Makefile | Python 3.11 for `.venv` | /usr/bin/python3.11 |
+| `KPEX_PYTHON` | Makefile | Python 3.12 for `.venv-kpex` | the pyenv copy beside the pyenv command, else `python3.12` |
+| `FLOW_HOME` | Makefile | OpenROAD-flow-scripts flow folder | /opt/orfs/flow |
+| `BLOCK_CORES` | Makefile | cores given to the block flow | 2 |
+| `MUSTER_NGSPICE` | characterisation, function check | ngspice command | `ngspice` |
+| `MUSTER_KPEX` | function check | klayout-pex command | `.venv-kpex/bin/kpex` |

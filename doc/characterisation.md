@@ -73,7 +73,10 @@ VDD of its cleared level (VDD for QN, VSS for Q) throughout. Each search is
 one ngspice process: a reference run, a run at each end of the range, and a
 fixed bisection of six steps. The range ends must fail and pass, so a boundary
 outside the range, or a run that cannot be judged, stops the stage. The ranges
-are given in the table below, with a resolution of 1/64 of their span.
+are given in the table below, with a resolution of 1/64 of their span. Each
+result is stored as its grid point, the range's failing end plus a whole
+number of steps, so that no view prints float noise. A result more than a
+thousandth of a step off its grid stops the stage.
 
 | Constraint | Range (ns) |
 |---|---|

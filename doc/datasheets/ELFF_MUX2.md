@@ -71,7 +71,7 @@ Setup and hold of each data pin are taken to the rising edge of CLK, and recover
 | Recovery | RN | typ_1p20V_25C | 387.5 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
 | Recovery | RN | slow_1p08V_125C | 650.0 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
 | Removal | RN | typ_1p20V_25C | -265.6 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| Removal | RN | slow_1p08V_125C | -468.7 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| Removal | RN | slow_1p08V_125C | -468.8 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
 
 ## 5. Pulse Widths
 
