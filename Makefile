@@ -90,6 +90,13 @@ build/extracted/%.spice: build/gds/%.gds build/cdl/%.cdl build/lef/%.lef build/l
 
 extracted: $(CELLS:%=build/extracted/%.spice)
 
+# the kit cells that the energy test runs beside the library's, as a control
+KIT_CELLS     := sg13g2_nand2_1 sg13g2_mux2_1 sg13g2_dfrbp_1
+KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
+
+$(KIT_EXTRACTED) &:
+	signoff extract $(CONFIG) $(KIT_CELLS)
+
 build/char/done: $(CELLS:%=build/extracted/%.spice) $(CHAR_SOURCES) $(LAYOUT_SOURCES)
 	@start=$$(date +%s); $(PYTHON) -m muster.char.engine $(CELLS) || exit $$?; \
 	    echo "time: characterisation $$(( $$(date +%s) - start )) s"
@@ -190,7 +197,7 @@ function: build/function/done
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: $(VENV)/ready $(KPEX_VENV)/ready extracted
+test: $(VENV)/ready $(KPEX_VENV)/ready extracted $(KIT_EXTRACTED) $(LIBS)
 	@start=$$(date +%s); $(PYTHON) -m pytest -q -p no:cacheprovider tests || exit $$?; \
 	    echo "time: unit tests $$(( $$(date +%s) - start )) s"
 

@@ -74,6 +74,21 @@ cr5  qr5  0  5f
 cr6  qr6  0  5f
 
 * ------------------------------------------------------------------------------
+* CLK-high pulse
+* ------------------------------------------------------------------------------
+
+* xpulse stores a 1 at 1 ns and then a 0 with a CLK-high pulse as long as the
+* slow Liberty's min_pulse_width at the CLK max_transition, between the 50%
+* points. The same pulse runs at every corner.
+.param clk_high_pulse = 1.24245n
+vclkp   clkp  0  pwl(0 0 {1n - ramp / 2} 0 {1n + ramp / 2} {vdd} {3n - ramp / 2} {vdd} {3n + ramp / 2} 0
++                {5n - ramp / 2} 0 {5n + ramp / 2} {vdd} {5n + clk_high_pulse - ramp / 2} {vdd}
++                {5n + clk_high_pulse + ramp / 2} 0)
+vap     ap    0  pwl(0 {vdd} 4n {vdd} 4.06n 0)
+xpulse  ap  0  0  clkp  vdd  qp  vdd  0  ELFF_MUX2
+cpulse  qp    0  5f
+
+* ------------------------------------------------------------------------------
 * X2 retention
 * ------------------------------------------------------------------------------
 
@@ -174,8 +189,14 @@ let reset = larger(reset, qr4max)
 let reset = larger(reset, qr5max)
 let reset_q_frac = larger(reset, qr6max) / $supply
 
+* Q after the 1 and after the pulse that stores the 0
+meas tran qp_one   find v(qp) at=4.5n
+meas tran qp_zero  find v(qp) at=9n
+let pulse_error_frac = larger(($supply - qp_one) / $supply, qp_zero / $supply)
+
 print window_d0 window_d1
 print window_margin
+print pulse_error_frac
 print clk_q_fall_ps clk_q_rise_ps
 print clk_q_d1_fall_ps clk_q_d1_rise_ps
 print chain_hold_margin_ps

@@ -249,3 +249,62 @@ its results. The muster-rows Architecture, section 6.1, reads the same way.
        across the capture edge of the chain, and the array readout is
        simulated with A = B = 1 expecting 1.
      - Not built yet. Pending as ``miss:review:domino_capture``.
+
+3. Findings of the Third Review
+===============================
+
+The third review is recorded in the muster-rows Design Review, section 4. It
+read the plan's characterisation, power and budget sections beside a
+transistor-level comparison of the ELFF cells with the kit pairs. The table
+below carries its findings 2 and 3 with the test or run that covers each here.
+Findings 1, 4 and 5 belong to the delay and power report, the cheaper
+characterisation and the budget, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 26 24 24
+
+   * - No.
+     - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - 2
+     - The energy method was never shown on a complete power view.
+     - OpenSTA gave 18.4 uW for the two kit pairs at 100 MHz and activity
+       0.5, while ngspice with only the data pin toggling gave 9.3 uW. The
+       Liberty of the ELFF cells carried internal power only on the output,
+       so the clock energy of an ELFF, the largest part of its power, was
+       left out.
+     - Every clocked cell carries CLK groups in each stored value and data
+       state, data and RN groups at both CLK levels, and leakage in each
+       stored value at both CLK levels (muster Characterisation, section
+       5). A fixed random sequence of 64 cycles at 100 MHz runs on each
+       extracted cell and on the kit pairs in ngspice, and OpenSTA reports
+       the power of the same sequence from a VCD, with the kit pairs as the
+       control.
+     - ``tests/test_energy.py`` requires agreement within 20% at both
+       corners. The ELFF cells and DDFF_ELM_NAND2 agree within 5% to 16%.
+       The planted fault ``liberty_drops_clock_power`` on a copy of the
+       Liberty writer fails the comparison for ELFF_MUX2. The control does
+       not agree. OpenSTA adds the kit's internal power groups without a
+       when condition to its state groups, which about doubles the kit
+       pair's CLK energy, and the control therefore reads a copy of the
+       kit's Liberty without those groups. With data toggling it still
+       reports 66% to 75% more than ngspice, and each control stands on a
+       ``miss:energy`` row with its figures.
+   * - 3
+     - The slow Liberty allows a CLK-high pulse that loses a 0.
+     - ELFF_MUX2's min_pulse_width at slow_1p08V_125C was 1.0 ns, found at
+       18.6 ps edges. With 0.35 ns edges a 0 was not captured at 1.0 or
+       1.1 ns, and was at 1.2 ns.
+     - Pulse widths are found with the pin's edges at 0.0186 ns and at its
+       max_transition, and the Liberty holds each as a table over the two
+       slews. A pulse shorter than its ramp is drawn as a triangle.
+     - The CLK-high width of ELFF_MUX2 at slow_1p08V_125C and 0.35 ns is
+       now 1.242 ns. Each ELFF bench has a cell that stores a 0 after a 1
+       with the slow Liberty's CLK-high width at 0.35 ns, and
+       ``tests/test_benches.py`` checks that the bench's width is the
+       Liberty's and that the 0 is captured on the extracted cell at both
+       corners. In a trial at slow_1p08V_125C, pulses of 0.95 and 1.05 ns
+       lost the 0 in both cells.

@@ -178,6 +178,54 @@ def test_retention_time_of_a_decaying_node():
 
 
 # ------------------------------------------------------------------------------
+# CLK-high pulse of each bench on the extracted cell
+# ------------------------------------------------------------------------------
+
+PULSE_CASES = [("elff_nand2", "ELFF_NAND2", 0), ("elff_mux2", "ELFF_MUX2", 1)]
+TITLE       = "* CLK-high pulse"
+
+
+def pulse_section(bench):
+    """The bench's ramp parameters and its CLK-high pulse section."""
+    lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+    start = lines.index(TITLE) + 2
+    end = next(k for k in range(start, len(lines)) if lines[k].startswith("* ----"))
+    parameters = [line for line in lines if line.startswith((".param slew", ".param ramp"))]
+    return parameters + lines[start:end]
+
+
+def liberty_width(cell, corner="slow_1p08V_125C"):
+    """The CLK-high min_pulse_width at the CLK max_transition in the committed Liberty."""
+    text = (ROOT / "lib" / f"muster_{corner}.lib").read_text()
+    block = text.split(f"cell ({cell})")[1].split("timing_type : min_pulse_width;")[1]
+    match = re.search(r'rise_constraint \(\w+\) \{\s*index_1 \("([^"]+)"\);\s*values \("([^"]+)"\);', block)
+    slews = [float(v) for v in match.group(1).split(",")]
+    widths = [float(v) for v in match.group(2).split(",")]
+    return widths[slews.index(C.CLOCK_MAX)]
+
+
+@pytest.mark.parametrize("bench, cell, stored_one_high", PULSE_CASES)
+def test_bench_pulse_is_the_liberty_width(bench, cell, stored_one_high):
+    line = next(line for line in pulse_section(bench) if line.startswith(".param clk_high_pulse"))
+    assert float(line.split("=")[1].strip().rstrip("n")) == pytest.approx(liberty_width(cell), abs=1e-6)
+
+
+@pytest.mark.parametrize("corner", [SLOW, "typ_1p20V_25C"])
+@pytest.mark.parametrize("bench, cell, stored_one_high", PULSE_CASES)
+def test_liberty_pulse_captures_a_zero_after_a_one(bench, cell, stored_one_high, corner, tmp_path):
+    c = C.corner(corner)
+    netlist = (ROOT / "build" / "extracted" / f"{cell}.spice").resolve()
+    lines = [f"* {cell} CLK-high pulse, {corner}", *C.model_lines(c), f".include {netlist}",
+             f".temp {c.temp}", f".param vdd={c.vdd}", "vvdd vdd 0 {vdd}", *pulse_section(bench),
+             ".control", "tran 2p 10n", "meas tran one find v(qp) at=4.5n", "meas tran zero find v(qp) at=9n",
+             ".endc", ".end"]
+    found = figures(ngspice(tmp_path, lines), ["one", "zero"])
+    high = {"one": found["one"], "zero": found["zero"]}["one" if stored_one_high else "zero"]
+    low = {"one": found["one"], "zero": found["zero"]}["zero" if stored_one_high else "one"]
+    assert high > 0.9 * c.vdd and low < 0.1 * c.vdd, found
+
+
+# ------------------------------------------------------------------------------
 # Environment of a run
 # ------------------------------------------------------------------------------
 

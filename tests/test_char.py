@@ -148,7 +148,7 @@ def test_slowest_side_state_stands_for_the_arc():
 
 
 # ------------------------------------------------------------------------------
-# Edge figures worked by hand
+# Edge figures against a hand calculation
 # ------------------------------------------------------------------------------
 
 # One point with the pin rising from t1 to t2 and falling from t2 to t3. The
@@ -157,7 +157,7 @@ def test_slowest_side_state_stands_for_the_arc():
 POINT = dict(load=0.01e-12, t1=1e-9, t2=3e-9, t3=5e-9, d1=50e-12, d2=40e-12, s1=30e-12, s2=25e-12,
              q1=-20e-15, q2=-16e-15, qin1=-2e-15, qin2=1.5e-15, i0=-1e-9, i1=-3e-9, i2=-5e-9)
 
-# Energies by hand (pJ)
+# Hand calculation of the energies (pJ)
 #   first edge   1.2 x 20 fC  - 1.2 x (1 + 3) / 2 nA x 2 ns = 24 - 0.0048  = 23.9952 fJ
 #   second edge  1.2 x 16 fC  - 1.2 x (3 + 5) / 2 nA x 2 ns = 19.2 - 0.0096 = 19.1904 fJ
 FIRST_EDGE  = 0.0239952

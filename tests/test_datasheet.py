@@ -55,12 +55,43 @@ def record(corner, output="QN", clear_type="preset", holds=True):
                      arc(output, "RN", clear_type, C.SLEWS, 0.7)],
             "pins": {pin: {"rise_capacitance_pf": 0.002, "fall_capacitance_pf": 0.0021} for pin in inputs},
             "leakage": [{"when": {"A": 0, "CLK": 0}, "power_pw": 300.0},
-                        {"when": {"A": 1, "CLK": 0}, "power_pw": 450.0}],
+                        {"when": {"A": 1, "CLK": 1}, "power_pw": 450.0}],
             "constraint_slews_ns": list(C.CONSTRAINT_SLEWS), "constraints": constraints,
-            "pulse_widths": {"slew_ns": C.PULSE_SLEW, "clock_high": {"pin": "CLK", "width_ns": 0.513},
-                             "clock_low": {"pin": "CLK", "width_ns": 0.419},
-                             "clear_low": {"pin": "RN", "width_ns": 0.438}},
+            "pulse_widths": {"clock_high": pulse("CLK", "clock", 0.513), "clock_low": pulse("CLK", "clock", 0.419),
+                             "clear_low": pulse("RN", "clear", 0.438)},
+            "clock_power": clock_power(), "input_power": input_power(),
             "trials": 10, "retention": retention}
+
+
+def pulse(pin, which, width):
+    """A pulse width that grows by 0.2 ns from the sharpest edge to the max_transition."""
+    slews = list(C.PULSE_SLEWS[which])
+    return {"pin": pin, "slews_ns": slews, "widths_ns": [width - 0.2, width], "width_ns": width}
+
+
+def clock_power():
+    """CLK groups of A&B: the 0.1 ns entry is 0.02 pJ on the rise and 0.03 pJ on the fall, 0.05 pJ stored 1."""
+    slews = list(C.POWER_SLEWS["clock"])
+    groups = []
+    for stored in (0, 1):
+        for a in (0, 1):
+            for b in (0, 1):
+                keeps = (a & b) == stored
+                extra = 0.02 * stored
+                groups.append({"when": {"A": a, "B": b, "RN": 1, "QN": 1 - stored},
+                               "rise_pj": [0.01, 0.02 + extra, 0.03] if keeps else None,
+                               "fall_pj": [0.02, 0.03 + extra, 0.04]})
+    groups.append({"when": {"A": 0, "B": 0, "RN": 0, "QN": 1}, "rise_pj": [0.001] * 3, "fall_pj": [0.002] * 3})
+    cycles = {"0": {"state": {"A": 0, "B": 1}, "energy_pj": [0.03, 0.05, 0.07]},
+              "1": {"state": {"A": 1, "B": 1}, "energy_pj": [0.03, 0.09, 0.07]}}
+    return {"slews_ns": slews, "groups": groups, "cycle_pj": cycles}
+
+
+def input_power():
+    slews = list(C.POWER_SLEWS["input"])
+    groups = [{"pin": pin, "when": {"CLK": level}, "rise_pj": [0.001] * 3, "fall_pj": [0.002] * 3}
+              for pin in ("A", "B", "RN") for level in (0, 1)]
+    return {"slews_ns": slews, "groups": groups}
 
 
 def render(tmp_path, change=lambda entry: entry, **options):
@@ -96,8 +127,13 @@ def test_clocked_record_renders(tmp_path):
     assert row(text, "| Setup | A | typ_1p20V_25C")[3] == "20.0"
     assert row(text, "| Hold | B | slow_1p08V_125C")[3] == "320.0"
     assert row(text, "| Removal | RN | slow_1p08V_125C")[3] == "520.0"
-    assert row(text, "| high | CLK | typ_1p20V_25C")[3] == "513.0"
-    assert row(text, "| low | RN | slow_1p08V_125C")[3] == "438.0"
+    assert row(text, "| high | CLK | typ_1p20V_25C | 0.35")[4] == "513.0"
+    assert row(text, "| high | CLK | typ_1p20V_25C | 0.0186")[4] == "313.0"
+    assert row(text, "| low | RN | slow_1p08V_125C | 2.5")[4] == "438.0"
+
+    # a whole CLK cycle at 0.1 ns, the second CLK power slew
+    assert row(text, "| 1 | A = 1, B = 1 | typ_1p20V_25C")[3] == "90.0"
+    assert row(text, "| 0 | A = 0, B = 1 | slow_1p08V_125C")[3] == "50.0"
     assert row(text, "| greatest | slow_1p08V_125C")[2] == "450.0"
     assert row(text, "| A | slow_1p08V_125C")[2:4] == ["2.000", "2.100"]
 
@@ -105,8 +141,8 @@ def test_clocked_record_renders(tmp_path):
     assert row(text, "| slow_1p08V_125C | 1.062")[1:4] == ["1.062", "0.286", "none"]
     assert "balance of 1.062 V lies above the MPM2 trip level of 0.286 V" in text
     assert "X2 holds a stored 1 with CLK stopped low" in text
-    for number, title in enumerate(["Function", "Pins", "Delay and Energy", "Timing Checks", "Pulse Widths",
-                                    "Leakage", "X2 Retention"], start=1):
+    for number, title in enumerate(["Function", "Pins", "Delay and Energy", "Timing Checks", "Clock Energy",
+                                    "Pulse Widths", "Leakage", "X2 Retention"], start=1):
         assert f"## {number}. {title}" in text
 
 

@@ -178,7 +178,7 @@ def test_expected_output_per_pin_and_edge(ff, pin, side, kind, direction, output
 def test_select_pin_constrained_at_both_levels(tmp_path):
     topology = library.get("ELFF_MUX2")
     jobs, _ = sequential.plan("ELFF_MUX2", topology, C.corner(TYPICAL), [port.name for port in topology.ports],
-                              tmp_path / "ELFF_MUX2.spice", tmp_path)
+                              EXTRACTED / "ELFF_MUX2.spice", tmp_path)
     names = {job.folder.name for job in jobs}
     for number in (0, 1):
         for kind in ("setup", "hold"):
@@ -215,9 +215,52 @@ def test_clear_trials_of_q_and_qn(ff, recovery, removal, clear_low):
 
 def test_pulse_trials_store_either_level():
     for stored, output in ((0, "fall"), (1, "rise")):
-        trial = flop.pulse_trial("clock_high", MUX2, stored, C.PULSE_SLEW)
+        trial = flop.pulse_trial("clock_high", MUX2, stored, C.PULSE_SLEWS["clock"][-1])
         assert trial.expect == output and trial.fixed == {"D1": 0, "S": 0, "RN": 1}
         assert trial.sources["D0"][-1][1] == stored
+
+
+def drawn(points, sep):
+    """(time ns, share of VDD) of pwl points at one separation (ns)."""
+    names = {"sep": sep * 1e-9, "min": min, "max": max}
+    value = lambda item: eval(item, {}, names) if isinstance(item, str) else item
+    return [(value(time) * 1e9, value(level)) for time, level in points]
+
+
+def crossing(points, level, rising):
+    """First time at which straight segments through the points pass level."""
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if (v0 < level <= v1) if rising else (v0 > level >= v1):
+            return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    return None
+
+
+@pytest.mark.parametrize("sep", [0.2, 0.583, 0.584, 1.5])
+def test_pulse_crosses_half_at_begin_and_sep(sep):
+    # A 0.35 ns slew ramps over 0.583 ns, so 0.2 ns gives a triangle.
+    ramp = C.full_ramp(0.35)
+    points = drawn([(0.0, 0)] + flop.pulse(0, "10e-9", ramp * 1e-9), sep)
+    times = [t for t, _ in points]
+    assert times == sorted(times) and len(set(times)) == len(times)
+    assert crossing(points, 0.5, True) == pytest.approx(10.0)
+    assert crossing(points, 0.5, False) == pytest.approx(10.0 + sep)
+    assert max(v for _, v in points) == pytest.approx(min(1.0, 0.5 + sep / (2 * ramp)))
+
+
+def test_low_pulse_mirrors_the_high_pulse():
+    points = drawn([(0.0, 1)] + flop.pulse(1, "10e-9", 0.5e-9), 0.2)
+    assert crossing(points, 0.5, False) == pytest.approx(10.0)
+    assert crossing(points, 0.5, True) == pytest.approx(10.2)
+    assert min(v for _, v in points) == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("kind, slews", [("clock_high", "clock"), ("clock_low", "clock"), ("clear_low", "clear")])
+def test_pulse_search_reaches_a_ramp_past_its_range(kind, slews):
+    slew = C.PULSE_SLEWS[slews][-1]
+    trial = flop.pulse_trial(kind, MUX2, 1, slew)
+    assert trial.low == pytest.approx(flop.RANGES[kind][0])
+    assert trial.high == pytest.approx(flop.RANGES[kind][1] + C.full_ramp(slew) * 1e-9)
+    assert trial.far == trial.high and trial.stop > trial.at + trial.high
 
 
 # ------------------------------------------------------------------------------
@@ -228,7 +271,7 @@ def uniform_results(cell, tmp_path):
     """Jobs, readers and rows of uniform values for one cell, with no simulation."""
     topology = library.get(cell)
     jobs, readers = sequential.plan(cell, topology, C.corner(TYPICAL), [port.name for port in topology.ports],
-                                    tmp_path / f"{cell}.spice", tmp_path)
+                                    EXTRACTED / f"{cell}.spice", tmp_path)
     results = []
     for job, reader in zip(jobs, readers):
         rows = [{key: 1e-10 for key in job.keys} for _ in range(job.count)]
@@ -239,8 +282,25 @@ def uniform_results(cell, tmp_path):
                 origin, step = flop.grid(reader[3])
                 row.update(broken=0.0, passhigh=1.0, passlow=0.0,
                            high=(origin + round((0.1 - origin) / step) * step) * 1e-9)
+        if reader[0] == "power":
+            steady_levels(rows[0], reader[3], flop.Flop.of(topology))
         results.append(rows)
     return jobs, readers, results
+
+
+def steady_levels(row, events, ff):
+    """Output levels of a power run: held in every phase but a CLK rise that stores a new value."""
+    vdd = C.corner(TYPICAL).vdd
+    for k, event in enumerate(events):
+        if event.tag is None:
+            continue
+        if event.tag[0].startswith("clock"):
+            case = event.tag[1]
+            level = vdd * ff.level(case["stored"])
+            changes = event.tag[0] == "clock_rise" and case.get(ff.reset) == 1 and ff.stored(case) != case["stored"]
+            row.update({f"va{k}": level, f"vb{k}": vdd - level if changes else level, f"vop{k}": level})
+        else:
+            row.update({f"va{k}": 0.0, f"vb{k}": 0.0})
 
 
 def assembled(cell, tmp_path):
@@ -291,6 +351,69 @@ def test_clear_arc_against_the_polarity_refused(tmp_path):
     path = tmp_path / "ELFF_MUX2.json"
     path.write_text(json.dumps(record))
     with pytest.raises(LibertyError, match="Q = IQ needs one clear arc from RN, not preset"):
+        liberty.load(path)
+
+
+def test_power_groups_of_every_input(tmp_path):
+    record = assembled("ELFF_MUX2", tmp_path)
+    text = "\n".join(liberty.cell(record))
+    clock = text.split("pin (CLK) {")[1].split("    pin (")[0]
+    # two stored values in eight data states, and one group with RN low
+    assert clock.count("internal_power ()") == 17
+    assert 'when : "D0 & D1 & S & RN & Q";' in clock and 'when : "!D0 & !D1 & !S & !RN & !Q";' in clock
+    for pin in ("D0", "D1", "S", "RN"):
+        group = text.split(f"pin ({pin}) {{")[1].split("    pin (")[0]
+        assert group.count("internal_power ()") == 2 and "rise_power (passive_input)" in group
+    clocked = [entry for entry in record["leakage"] if entry["when"].get("RN") == 1]
+    assert len(clocked) == 2 * 2 * 8 and {entry["when"]["CLK"] for entry in clocked} == {0, 1}
+
+
+def test_phase_energy_by_hand():
+    # 1.2 V x 10 fC = 12 fJ, less 1.2 V x 2 nA x 2 ns = 0.0048 fJ of leakage
+    assert measure.phase_energy(-10e-15, -1e-9, -3e-9, 2e-9, C.corner(TYPICAL)) == pytest.approx(0.0119952)
+
+
+def power_case(jobs, readers, results, edge, stored):
+    """Row and event number of one measured CLK edge in the sharpest CLK power run."""
+    position = next(k for k, job in enumerate(jobs) if job.folder.name == "clock_power_slew0")
+    events = readers[position][3]
+    k = next(k for k, event in enumerate(events) if event.tag and event.tag[0] == f"clock_{edge}"
+             and event.tag[1]["stored"] == stored and event.tag[1].get("RN") == 1)
+    return results[position][0], k
+
+
+def test_clock_fall_that_moves_the_output_fails(tmp_path):
+    jobs, readers, results = uniform_results("ELFF_MUX2", tmp_path)
+    row, k = power_case(jobs, readers, results, "fall", 1)
+    row[f"vb{k}"] = 0.0
+    with pytest.raises(CharError, match="clock_fall .* moved the output"):
+        sequential.assemble({"pins": {}, "leakage": [], "arcs": [], "cell": "ELFF_MUX2"},
+                            library.get("ELFF_MUX2"), C.corner(TYPICAL), readers, results)
+
+
+def test_state_lost_at_the_operating_point_fails(tmp_path):
+    jobs, readers, results = uniform_results("ELFF_MUX2", tmp_path)
+    row, k = power_case(jobs, readers, results, "rise", 0)
+    row[f"vop{k}"] = C.corner(TYPICAL).vdd
+    with pytest.raises(CharError, match="lost its stored value"):
+        sequential.assemble({"pins": {}, "leakage": [], "arcs": [], "cell": "ELFF_MUX2"},
+                            library.get("ELFF_MUX2"), C.corner(TYPICAL), readers, results)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda r: r["clock_power"]["groups"].pop(), "CLK power groups, not 17"),
+    (lambda r: r["input_power"]["groups"].pop(), "no power group of RN with CLK at 1"),
+    (lambda r: r["input_power"]["groups"][0]["rise_pj"].pop(), "is not 3 numbers"),
+    (lambda r: r["pulse_widths"]["clock_high"]["widths_ns"].pop(), "no clock_high pulse width"),
+    (lambda r: r.update(leakage=[e for e in r["leakage"] if e["when"].get("CLK") != 1]), "both CLK levels"),
+])
+def test_incomplete_power_view_refused(tmp_path, damage, message):
+    record = assembled("ELFF_MUX2", tmp_path)
+    record["constraint_slews_ns"] = list(C.CONSTRAINT_SLEWS)
+    damage(record)
+    path = tmp_path / "ELFF_MUX2.json"
+    path.write_text(json.dumps(record))
+    with pytest.raises(LibertyError, match=message):
         liberty.load(path)
 
 

@@ -16,19 +16,19 @@ module ELFF_MUX2 (D0, D1, S, CLK, RN, Q);
     assign Q = IQ;
 
     // muster_typ_1p20V_25C: paths at input slew 0.05 ns (CLK) or 0.1 ns (RN) and load
-    // 0.01 pF, checks at 0.0186 ns on both pins, pulse widths at 0.0186 ns
+    // 0.01 pF, checks at 0.0186 ns on both pins, pulse widths at the widest entry
     specify
         (CLK => Q) = (0.5284, 0.7802);
         (RN => Q) = (0.7057, 0.7057);
-        $width(posedge CLK, 0.6062);
-        $width(negedge CLK, 0.4750);
+        $width(posedge CLK, 0.8245);
+        $width(negedge CLK, 0.7130);
         $hold(posedge CLK, D0, 0.2750);
         $setup(D0, posedge CLK, -0.0750);
         $hold(posedge CLK, D1, 0.2750);
         $setup(D1, posedge CLK, -0.0625);
         $recovery(posedge RN, posedge CLK, 0.3875);
         $removal(posedge RN, posedge CLK, -0.2656);
-        $width(negedge RN, 0.5500);
+        $width(negedge RN, 2.0286);
         $hold(posedge CLK, S, 0.2750);
         $setup(S, posedge CLK, 0.0000);
     endspecify

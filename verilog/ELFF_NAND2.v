@@ -15,7 +15,7 @@ module ELFF_NAND2 (A, B, CLK, RN, QN);
     assign QN = IQN;
 
     // muster_typ_1p20V_25C: paths at input slew 0.05 ns (CLK) or 0.1 ns (RN) and load
-    // 0.01 pF, checks at 0.0186 ns on both pins, pulse widths at 0.0186 ns
+    // 0.01 pF, checks at 0.0186 ns on both pins, pulse widths at the widest entry
     specify
         (CLK => QN) = (0.7220, 0.3635);
         (RN => QN) = (0.6138, 0.6138);
@@ -23,10 +23,10 @@ module ELFF_NAND2 (A, B, CLK, RN, QN);
         $setup(A, posedge CLK, -0.0375);
         $hold(posedge CLK, B, 0.2375);
         $setup(B, posedge CLK, -0.0375);
-        $width(posedge CLK, 0.5500);
-        $width(negedge CLK, 0.4375);
+        $width(posedge CLK, 0.7688);
+        $width(negedge CLK, 0.5180);
         $recovery(posedge RN, posedge CLK, 0.3625);
         $removal(posedge RN, posedge CLK, -0.2500);
-        $width(negedge RN, 0.4375);
+        $width(negedge RN, 1.7771);
     endspecify
 endmodule

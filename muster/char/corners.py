@@ -36,8 +36,13 @@ DELAY_AT = 0.5
 
 # constraints of sequential cells: data (or RN) slew by CLK slew (ns)
 CONSTRAINT_SLEWS = (0.0186, 0.35)
-PULSE_SLEW       = 0.0186
 CLOCK_MAX        = 0.35
+
+# Energy of the input pins with the output steady, over the pin's slew
+POWER_SLEWS      = {"clock": (0.0186, 0.1, CLOCK_MAX), "input": (0.0186, 0.35, SLEW_MAX)}
+
+# Pulse widths from the sharpest edge to the pin's max_transition
+PULSE_SLEWS      = {"clock": (0.0186, CLOCK_MAX), "clear": (0.0186, SLEW_MAX)}
 
 # CLK-to-output tables end at the CLK max_transition, because at the typical
 # corner a 2.5 ns CLK edge closes the window before X1 can fall.

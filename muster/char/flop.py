@@ -3,6 +3,7 @@
 # ==============================================================================
 
 from dataclasses import dataclass, field
+from pathlib import Path
 
 from muster.char import corners as C
 from muster.char.deck import SETTLE, START, header, instance, supplies
@@ -22,13 +23,22 @@ GROWTH      = 1.1      # largest clock-to-output delay over the reference
 RAIL_SHARE  = 0.1      # settled output within this share of the swing
 STEP        = 5e-12    # s, largest time step
 
+# The energy runs leave the step inside the edges to ngspice's truncation
+# control. In a trial on ELFF_MUX2's CLK energy run at 0.35 ns, 20 ps moved
+# no phase charge by more than 1.1% against 5 ps and took a third of the time.
+POWER_STEP  = 20e-12   # s, largest time step of the energy runs
+
 
 def pwl(name, points, vdd):
-    """A source from (time, level) points; a time may be an expression in sep."""
+    """A source from (time, level) points; either may be an expression in sep.
+
+    A level expression gives the share of VDD.
+    """
     parts = []
     for time, level in points:
         moment = f"{{{time}}}" if isinstance(time, str) else f"{time:.6e}"
-        parts.append(f"{moment} {vdd if level else 0}")
+        value = f"{{{vdd} * ({level})}}" if isinstance(level, str) else f"{vdd if level else 0}"
+        parts.append(f"{moment} {value}")
     return f"v{name.lower()} {name.lower()} 0 pwl({' '.join(parts)})"
 
 
@@ -37,6 +47,23 @@ def edge(time, ramp, before, after):
     if isinstance(time, str):
         return [(f"{time} - {ramp / 2:.6e}", before), (f"{time} + {ramp / 2:.6e}", after)]
     return [(time - ramp / 2, before), (time + ramp / 2, after)]
+
+
+def pulse(before, begin, ramp):
+    """Points of a pulse away from level before, with 50% points at begin and begin + sep.
+
+    Where sep is shorter than the ramp, the two edges meet before the pulse
+    reaches the other rail, and the pulse is cut to a triangle, as a slow
+    edge drives it. The 1 fs keeps the pwl times rising.
+    """
+    after = 1 - before
+    peak = f"min(1, 0.5 + sep / {2 * ramp:.6e})"
+    level = peak if after else f"1 - {peak}"
+    start = f"{begin} - {ramp / 2:.6e}"
+    return [(start, before),
+            (f"{start} + min({ramp:.6e}, (sep + {ramp:.6e}) / 2)", level),
+            (f"{begin} + max(sep - {ramp / 2:.6e}, sep / 2 + 1e-15)", level),
+            (f"{begin} + sep + {ramp / 2:.6e}", before)]
 
 
 def waveform(start_level, edges):
@@ -386,6 +413,20 @@ RANGES = {
     "clear_low":   ( 0.1e-9,  1.3e-9),
 }
 
+# A pulse search reaches a full ramp further, because a slow edge needs it.
+PULSES = ("clock_high", "clock_low", "clear_low")
+
+
+def search_range(kind, ramp):
+    """Failing and passing ends (s) of one search."""
+    low, high = RANGES[kind]
+    return (low, high + ramp) if kind in PULSES else (low, high)
+
+
+def grid(trial):
+    """Origin and step (ns) of the separations that a search can return."""
+    return trial.low * 1e9, (trial.high - trial.low) * 1e9 / 2 ** STEPS
+
 
 def grid(trial):
     """Origin and step (ns) of the separations that a search can return."""
@@ -444,20 +485,176 @@ def pulse_trial(kind, ff, stored, clock_slew):
     fixed = dict(side)
     if reset and kind != "clear_low":
         fixed[reset] = 1
-    low, high = RANGES[kind]
+    low, high = search_range(kind, ramp)
     expect = ff.edge(stored)
     before, after = ff.through(pin, side, 1 - stored)[pin], ff.through(pin, side, stored)[pin]
     if kind == "clock_high":
-        clock_points = waveform(0, [(first, ramp, 1), (first + phase, ramp, 0), (second, ramp, 1),
-                                    (f"{second:.6e} + sep", ramp, 0)])
+        clock_points = waveform(0, [(first, ramp, 1), (first + phase, ramp, 0)]) + pulse(0, f"{second:.6e}", ramp)
         sources = {clock: clock_points, pin: waveform(before, [(first + phase, data_ramp, after)])}
     elif kind == "clock_low":
-        clock_points = waveform(0, [(first, ramp, 1), (f"{second:.6e} - sep", ramp, 0), (second, ramp, 1)])
+        clock_points = waveform(0, [(first, ramp, 1)]) + pulse(1, f"{second:.6e} - sep", ramp)
         sources = {clock: clock_points, pin: waveform(before, [(first + 1.5e-9, data_ramp, after)])}
     else:
         fixed[pin] = ff.through(pin, side, 1)[pin]
-        sources = {clock: waveform(0, [(first, ramp, 1)]),
-                   reset: waveform(1, [(second, ramp, 0), (f"{second:.6e} + sep", ramp, 1)])}
+        # CLK keeps a sharp edge, as RN's max_transition lies past CLK's
+        sources = {clock: waveform(0, [(first, data_ramp, 1)]),
+                   reset: [(0.0, 1)] + pulse(1, f"{second:.6e}", ramp)}
         expect = ff.edge(0)
-    return Trial(f"{kind} {stored}", sources, second, second + phase, expect, low, high,
-                 far=phase / 2, fixed=fixed)
+    # A slow RN edge clears the cell before its 50% point, so delays are
+    # taken from the start of the judged edge.
+    stop = second + high + ramp / 2 + phase
+    return Trial(f"{kind} {stored} {clock_slew}", sources, second - ramp / 2, stop, expect, low, high,
+                 far=high, fixed=fixed)
+
+
+# ------------------------------------------------------------------------------
+# Energy with the output steady, and leakage in each stored state
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Event:
+    """Pins that change together one phase after the event before."""
+    levels: dict            # pin -> level after the event
+    ramp:   float           # s, 0 to 100% time of its edges
+    tag:    tuple = None    # measured where given
+
+
+def event_deck(cell, title, ports, netlist, c, ff, start, events, slowest, nodes=()):
+    """A transient of events one phase apart.
+
+    For each tagged event it reports the supply charge from just before the
+    event to just before the next one, the supply current at both ends and
+    the output level at both ends. Given the cell's internal nodes, it also
+    reports the leakage of the state held before each tagged event.
+    """
+    vdd, y = c.vdd, ff.output.lower()
+    phase = PHASE_BASE + 1.5 * slowest
+    times = [START + LEAD + k * phase for k in range(len(events))]
+    stop = times[-1] + phase
+    bounds = [t - e.ramp / 2 - SETTLE for t, e in zip(times, events)] + [stop - SETTLE]
+    inputs = [p for p in ports if p in start]
+
+    lines = header(f"{cell} {title}, {c.name}", c, netlist)
+    lines += [instance(ports).replace("DUT", cell), *supplies(c)]
+    lines.append(f"cload {y} 0 {C.LOADS[C.CAP_LOAD_INDEX] * 1e-12:.6e}")
+    for pin in inputs:
+        edges = [(t, e.ramp, e.levels[pin]) for t, e in zip(times, events) if pin in e.levels]
+        source = pwl(pin, waveform(start[pin], edges), vdd)
+        if nodes:
+            # the operating points below take the DC value, the transient the pwl
+            lines.append(f".param level_{pin.lower()} = {vdd if start[pin] else 0}")
+            source = source.replace(" 0 pwl(", f" 0 dc {{level_{pin.lower()}}} pwl(", 1)
+        lines.append(source)
+    for node in nodes:
+        lines += [f".param guess_{node} = 0", f".nodeset v(xdut.{node}) = {{guess_{node}}}"]
+
+    # Each operating point resets the circuit, so the transient figures are
+    # kept in variables and the operating points run after all of them.
+    lines += [".control", f"tran {POWER_STEP:.4e} {stop:.6e}"]
+    points, names, spans, levels = [], [], {}, dict(start)
+    for k, event in enumerate(events):
+        before = dict(levels)
+        levels.update(event.levels)
+        if event.tag is None:
+            continue
+        a, b = bounds[k], bounds[k + 1]
+        lines += [f"meas tran q{k} integ i(vvdd) from={a:.6e} to={b:.6e}",
+                  f"meas tran ia{k} find i(vvdd) at={a:.6e}",
+                  f"meas tran ib{k} find i(vvdd) at={b:.6e}",
+                  f"meas tran va{k} find v({y}) at={a:.6e}",
+                  f"meas tran vb{k} find v({y}) at={b:.6e}"]
+        measured = [f"{name}{k}" for name in ("q", "ia", "ib", "va", "vb")]
+        lines += [f"set {name} = $&{name}" for name in measured]
+        names += measured
+        spans[k] = b - a
+        if not nodes:
+            continue
+        for node in nodes:
+            lines += [f"meas tran n{k}_{node} find v(xdut.{node}) at={a:.6e}", f"set n{k}_{node} = $&n{k}_{node}"]
+        points += [f"alterparam level_{pin.lower()} = {vdd if before[pin] else 0}" for pin in inputs]
+        points += [f"alterparam guess_{node} = $n{k}_{node}" for node in nodes]
+        points += ["reset", "op", "let leak = i(vvdd)", f"let level = v({y})",
+                   f"set leak{k} = $&leak", f"set vop{k} = $&level", "setplot const"]
+        names += [f"leak{k}", f"vop{k}"]
+    lines += points
+    lines += ["echo RESULT " + " ".join(f"{n}=${n}" for n in names), ".endc", ".end"]
+    return "\n".join(lines) + "\n", names, 1, spans
+
+
+def internal_nodes(netlist, cell):
+    """Nodes of an extracted cell that are not its ports, from its devices and wiring."""
+    text = Path(netlist).read_text()
+    if f".subckt {cell} " not in text or ".ends" not in text.split(f".subckt {cell} ", 1)[1]:
+        raise ValueError(f"{netlist} holds no complete .subckt {cell}")
+    body = text.split(f".subckt {cell} ", 1)[1].split(".ends", 1)[0].splitlines()
+    ports = set(body[0].split())
+    nodes = set()
+    for line in body[1:]:
+        words = line.split()
+        if not words:
+            continue
+        count = {"x": 4, "m": 4, "c": 2, "r": 2}.get(words[0][0].lower(), 0)
+        nodes.update(words[1:1 + count])
+    return sorted(node for node in nodes - ports if node not in ("0",))
+
+
+def clock_power_events(ff, ramp):
+    """CLK edges in each stored value and data state, and with RN low.
+
+    A CLK rise stores the value, the data move to the state while CLK is
+    high, and CLK falls and rises again with that state at the pins. The fall
+    is measured in every case. The rise is measured too, and it leaves the
+    output steady only where the state stores the same value.
+    """
+    clock, reset = ff.clock, ff.reset
+    data_ramp = C.full_ramp(DATA_SLEW) * 1e-9
+    side, _ = ff.sides(ff.data[0])[0]
+    events = []
+    for stored in (0, 1):
+        capture = ff.through(ff.data[0], side, stored)
+        for state in logic.states(list(ff.data)):
+            case = {**state, **({reset: 1} if reset else {}), "stored": stored}
+            events += [Event(capture, data_ramp),
+                       Event({clock: 1}, data_ramp),
+                       Event(dict(state), data_ramp),
+                       Event({clock: 0}, ramp, ("clock_fall", case)),
+                       Event({clock: 1}, ramp, ("clock_rise", case)),
+                       Event({clock: 0}, ramp)]
+    if reset:
+        # RN low clears the cell and holds it while CLK runs
+        state = {pin: 0 for pin in ff.data}
+        case = {**state, reset: 0, "stored": 0}
+        events += [Event({**state, reset: 0}, data_ramp),
+                   Event({clock: 1}, ramp, ("clock_rise", case)),
+                   Event({clock: 0}, ramp, ("clock_fall", case)),
+                   Event({reset: 1}, data_ramp)]
+    return events
+
+
+def input_power_events(ff, ramp):
+    """Each data pin's edges at either CLK level in its first side state, and RN's with a stored 0."""
+    clock, reset = ff.clock, ff.reset
+    data_ramp = C.full_ramp(DATA_SLEW) * 1e-9
+    events = []
+    for pin in ff.data:
+        side, _ = ff.sides(pin)[0]
+        events.append(Event({**side, pin: 0}, data_ramp))
+        for level in (0, 1):
+            events += [Event({pin: 1}, ramp, ("input_rise", pin, level)),
+                       Event({pin: 0}, ramp, ("input_fall", pin, level)),
+                       Event({clock: 1 - level}, data_ramp)]
+    if reset:
+        side, _ = ff.sides(ff.data[0])[0]
+        events += [Event(ff.through(ff.data[0], side, 0), data_ramp),
+                   Event({clock: 1}, data_ramp),
+                   Event({clock: 0}, data_ramp)]
+        for level in (0, 1):
+            events += [Event({reset: 0}, ramp, ("input_fall", reset, level)),
+                       Event({reset: 1}, ramp, ("input_rise", reset, level)),
+                       Event({clock: 1 - level}, data_ramp)]
+    return events
+
+
+def power_start(ff):
+    """Levels of the inputs before the first event."""
+    return {**{pin: 0 for pin in ff.data}, ff.clock: 0, **({ff.reset: 1} if ff.reset else {})}

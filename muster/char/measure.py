@@ -107,6 +107,12 @@ def worse_edge(tables):
             for i in range(len(edges[0]))]
 
 
+def phase_energy(charge, before, after, span, c):
+    """Energy (pJ) that the supply gives in one phase, less the leakage over it."""
+    leak = -c.vdd * (before + after) / 2
+    return (-c.vdd * charge - leak * span) * 1e12
+
+
 def edge_energy(row, k, c, load_pf, rising):
     """Energy (pJ) of one output edge: supply charge less leakage and, on a rise, the load's CV2."""
     leak = -c.vdd * row[f"i{k}"]

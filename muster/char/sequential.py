@@ -17,9 +17,15 @@ def pins(topology):
 
 
 def leakage_states(topology):
-    """Every input state with CLK low; the clock level does not decide the stored state."""
-    _, clock, _ = pins(topology)
-    return [state for state in logic.states(topology.inputs) if not state[clock]]
+    """Every input state with RN low, where the reset decides the stored state.
+
+    The states with RN high hold either stored value, so their leakage comes
+    from the CLK power runs, which set the value before they read the current.
+    """
+    _, _, reset = pins(topology)
+    if reset is None:
+        return []
+    return [state for state in logic.states(topology.inputs) if not state[reset]]
 
 
 # ------------------------------------------------------------------------------
@@ -40,8 +46,25 @@ def plan(cell, topology, c, ports, netlist, folder):
     text, keys, count, order = flop.capacitance_deck(cell, ports, netlist, c, ff.register, topology.inputs)
     add("capacitance", text, keys, count, ("capacitance", order))
     states = leakage_states(topology)
-    text, keys, count = deck.leakage_deck(cell, ports, netlist, c, states)
-    add("leakage", text, keys, count, ("leakage", states))
+    if states:
+        text, keys, count = deck.leakage_deck(cell, ports, netlist, c, states)
+        add("leakage", text, keys, count, ("leakage", states))
+
+    # CLK, data and RN energy with the output steady, and the leakage of each stored value
+    start = flop.power_start(ff)
+    data_ramp = C.full_ramp(flop.DATA_SLEW) * 1e-9
+    try:
+        inside = flop.internal_nodes(netlist, cell)
+    except (OSError, ValueError) as error:
+        raise CharError(f"{cell}: {error}") from None
+    for which, build in (("clock", flop.clock_power_events), ("input", flop.input_power_events)):
+        for k, slew in enumerate(C.POWER_SLEWS[which]):
+            ramp = C.full_ramp(slew) * 1e-9
+            events = build(ff, ramp)
+            nodes = inside if (which, k) == ("clock", 0) else ()
+            text, keys, count, spans = flop.event_deck(cell, f"{which} energy at {slew} ns", ports, netlist, c,
+                                                       ff, start, events, max(ramp, data_ramp), nodes)
+            add(f"{which}_power_slew{k}", text, keys, count, ("power", which, k, events, spans))
 
     # CLK and RN to the output
     for k, slew in enumerate(C.CLOCK_SLEWS):
@@ -70,14 +93,16 @@ def plan(cell, topology, c, ports, netlist, folder):
                 trial = flop.clear_trial(kind, ff, C.CONSTRAINT_SLEWS[i], C.CONSTRAINT_SLEWS[j])
                 trials.append((f"{kind}_{reset}_{i}{j}", trial, (kind, reset, "rise", i, j)))
 
-    # pulse widths, each with either stored level
-    for kind in ("clock_high", "clock_low"):
-        for stored in (0, 1):
-            trial = flop.pulse_trial(kind, ff, stored, C.PULSE_SLEW)
-            trials.append((f"{kind}_{stored}", trial, (kind, clock, stored, 0, 0)))
+    # pulse widths at each pulse slew, each with either stored level
+    for k, slew in enumerate(C.PULSE_SLEWS["clock"]):
+        for kind in ("clock_high", "clock_low"):
+            for stored in (0, 1):
+                trial = flop.pulse_trial(kind, ff, stored, slew)
+                trials.append((f"{kind}_{stored}_slew{k}", trial, (kind, clock, stored, k, 0)))
     if reset:
-        trial = flop.pulse_trial("clear_low", ff, 1, C.PULSE_SLEW)
-        trials.append(("clear_low_1", trial, ("clear_low", reset, 1, 0, 0)))
+        for k, slew in enumerate(C.PULSE_SLEWS["clear"]):
+            trial = flop.pulse_trial("clear_low", ff, 1, slew)
+            trials.append((f"clear_low_1_slew{k}", trial, ("clear_low", reset, 1, k, 0)))
 
     for name, trial, key in trials:
         text, keys, count = flop.trial_deck(cell, ports, netlist, c, output, trial)
@@ -102,7 +127,7 @@ def assemble(record, topology, c, readers, results):
     """Fill the record's pins, leakage, arcs, constraints and pulse widths."""
     ff = flop.Flop.of(topology)
     clock, reset, output = ff.clock, ff.reset, ff.output
-    clock_rows, clear_rows, found, pulses = {}, {}, {}, {}
+    clock_rows, clear_rows, power_rows, found, pulses = {}, {}, {}, {}, {}
     trials = 0
     for reader, rows in zip(readers, results):
         if reader[0] == "capacitance":
@@ -117,6 +142,8 @@ def assemble(record, topology, c, readers, results):
             clock_rows[reader[3]] = rows
         elif reader[0] == "clear":
             clear_rows[reader[3]] = rows
+        elif reader[0] == "power":
+            power_rows[(reader[1], reader[2])] = (rows[0], reader[3], reader[4])
         else:
             key, name, trial = reader[1], reader[2], reader[3]
             kind, pin, level, i, j = key
@@ -128,7 +155,7 @@ def assemble(record, topology, c, readers, results):
             if kind in TYPES:
                 found.setdefault((kind, pin), {}).setdefault(level, {}).setdefault((i, j), []).append(value)
             else:
-                pulses.setdefault((kind, pin), []).append(value)
+                pulses.setdefault((kind, pin), {}).setdefault(i, []).append(value)
 
     record["arcs"].append({"pin": output, "related_pin": clock, "sense": "non_unate",
                            "timing_type": "rising_edge", "slews_ns": list(C.CLOCK_SLEWS),
@@ -151,8 +178,101 @@ def assemble(record, topology, c, readers, results):
         record["constraints"].append({"pin": pin, "related_pin": clock, "timing_type": TYPES[kind],
                                       "side_states": len(ff.sides(pin)) if pin in ff.data else 1,
                                       "edges": tables, "worst": measure.worse_edge(tables)})
-    record["pulse_widths"] = {"slew_ns": C.PULSE_SLEW}
-    for (kind, pin), values in pulses.items():
-        record["pulse_widths"][kind] = {"pin": pin, "width_ns": measure.worst(values)}
+    # Each pulse keeps the worse stored level at each slew, and the widest
+    # entry, at the pin's max_transition as a rule, serves the Verilog checks.
+    record["pulse_widths"] = {}
+    for (kind, pin), by_slew in pulses.items():
+        slews = C.PULSE_SLEWS["clear" if kind == "clear_low" else "clock"]
+        widths = [measure.worst(by_slew[k]) for k in range(len(slews))]
+        record["pulse_widths"][kind] = {"pin": pin, "slews_ns": list(slews), "widths_ns": widths,
+                                        "width_ns": measure.worst(widths)}
     record["trials"] = trials
+    power(record, ff, c, power_rows)
     return record
+
+
+# ------------------------------------------------------------------------------
+# Power groups of the input pins and leakage of each stored value
+# ------------------------------------------------------------------------------
+
+def tagged(row, events, spans, c):
+    """(tag, energy pJ, current before A, steady) of every measured event of one run."""
+    found = []
+    for k, event in enumerate(events):
+        if event.tag is None:
+            continue
+        energy = measure.phase_energy(row[f"q{k}"], row[f"ia{k}"], row[f"ib{k}"], spans[k], c)
+        steady = (row[f"va{k}"] > c.vdd / 2) == (row[f"vb{k}"] > c.vdd / 2)
+        found.append((event.tag, energy, row[f"ia{k}"], steady))
+    return found
+
+
+def tag_key(tag):
+    return (tag[0], tuple(sorted(tag[1].items())))
+
+
+def power(record, ff, c, power_rows):
+    """CLK groups in each stored value and data state, data and RN groups at each CLK level, and leakage."""
+    output = ff.output
+
+    def state_of(case):
+        levels = {pin: level for pin, level in case.items() if pin != "stored"}
+        return {**levels, output: ff.level(case["stored"])}
+
+    def fail(tag, why):
+        raise CharError(f"{record['cell']}/{c.name}: {tag[0]} {tag[1:]} {why}")
+
+    # CLK: the rise is kept only where the output stays, as the output arc holds the rest
+    row, events, _ = power_rows[("clock", 0)]
+    held = {tag_key(event.tag): (row[f"leak{k}"], row[f"vop{k}"]) for k, event in enumerate(events) if event.tag}
+    groups = {}
+    for k in range(len(C.POWER_SLEWS["clock"])):
+        row, events, spans = power_rows[("clock", k)]
+        for tag, energy, current, steady in tagged(row, events, spans, c):
+            edge, case = tag[0].split("_")[1], tag[1]
+            stores = case.get(ff.reset, 1) == 0 or ff.stored(case) == case["stored"]
+            if edge == "fall" and not steady or edge == "rise" and stores and not steady:
+                fail(tag, "moved the output")
+            if edge == "rise" and not stores and steady:
+                fail(tag, "did not store the new value")
+            key = tuple(sorted(case.items()))
+            group = groups.setdefault(key, {"when": {ff.clock: None, **state_of(case)},
+                                            "rise_pj": [] if stores else None, "fall_pj": []})
+            if edge == "fall" or stores:
+                group[f"{edge}_pj"].append(energy)
+            if k == 0 and case.get(ff.reset, 1):
+                # the state before a CLK fall has CLK high, before a rise CLK low
+                leak, level = held[tag_key(tag)]
+                if (level > c.vdd / 2) != bool(ff.level(case["stored"])):
+                    fail(tag, "lost its stored value at the operating point")
+                record["leakage"].append({"when": {ff.clock: 1 if edge == "fall" else 0, **state_of(case)},
+                                          "power_pw": -c.vdd * leak * 1e12})
+    for group in groups.values():
+        del group["when"][ff.clock]
+
+    # a whole clock cycle that stores the same value again, through the first data pin
+    side, _ = ff.sides(ff.data[0])[0]
+    cycles = {}
+    for stored in (0, 1):
+        state = ff.through(ff.data[0], side, stored)
+        case = {**state, **({ff.reset: 1} if ff.reset else {}), "stored": stored}
+        group = groups[tuple(sorted(case.items()))]
+        cycles[str(stored)] = {"state": state,
+                               "energy_pj": [r + f for r, f in zip(group["rise_pj"], group["fall_pj"])]}
+    record["clock_power"] = {"slews_ns": list(C.POWER_SLEWS["clock"]), "groups": list(groups.values()),
+                             "cycle_pj": cycles}
+
+    # data pins and RN: each edge at either CLK level with the output steady
+    groups = {}
+    for k in range(len(C.POWER_SLEWS["input"])):
+        row, events, spans = power_rows[("input", k)]
+        for tag, energy, current, steady in tagged(row, events, spans, c):
+            if not steady:
+                fail(tag, "changed the output")
+            edge, pin, level = tag[0].split("_")[1], tag[1], tag[2]
+            when = {ff.clock: level, ff.reset: 1} if pin != ff.reset else {ff.clock: level, output: ff.level(0)}
+            if ff.reset is None:
+                del when[None]
+            group = groups.setdefault((pin, level), {"pin": pin, "when": when, "rise_pj": [], "fall_pj": []})
+            group[f"{edge}_pj"].append(energy)
+    record["input_power"] = {"slews_ns": list(C.POWER_SLEWS["input"]), "groups": list(groups.values())}

@@ -210,21 +210,38 @@ def clocked(cell, records):
                                  f"{entry['worst'][k][k] * 1000:.1f} | {run_name(record)} |")
     lines.append("")
 
+    # clock energy
+    power_slews = first["clock_power"]["slews_ns"]
+    m = index_of(power_slews, slew, f"{cell} clock power slew index")
+    lines += ["## 5. Clock Energy", "",
+              f"The table below gives the energy of one whole {clock} cycle at a {clock} slew of "
+              f"{power_slews[m]} ns while the output stays, once with the data storing 0 again and once storing "
+              f"1 again. It is the sum of the {clock} rise and fall energies of the Liberty's {clock} power "
+              "groups, from the supply less leakage. Energy per output edge is given in section 3.", "",
+              "| Stored value | Data | Corner | Energy per cycle (fJ) | Run |", "|---|---|---|---|---|"]
+    for stored in ("0", "1"):
+        for record in records:
+            cycle = record["clock_power"]["cycle_pj"][stored]
+            data = ", ".join(f"{pin} = {level}" for pin, level in cycle["state"].items())
+            lines.append(f"| {stored} | {data} | {record['corner']} | {cycle['energy_pj'][m] * 1000:.1f} | "
+                         f"{run_name(record)} |")
+    lines.append("")
+
     # pulse widths
-    edge_slew = first["pulse_widths"].get("slew_ns")
-    lines += ["## 5. Pulse Widths", "",
-              f"The minimum pulse widths below are found with {edge_slew} ns edges. "
-              f"The {clock} widths are the worse of a stored 0 and a stored 1.", "",
-              "| Pulse | Pin | Corner | Width (ps) | Run |", "|---|---|---|---|---|"]
+    lines += ["## 6. Pulse Widths", "",
+              "The minimum pulse widths below are found with the pin's edges at the sharpest slew and at its "
+              f"max_transition. The {clock} widths are the worse of a stored 0 and a stored 1.", "",
+              "| Pulse | Pin | Corner | Edge slew (ns) | Width (ps) | Run |", "|---|---|---|---|---|---|"]
     for kind, phase in PULSES:
         for record in records:
             width = record["pulse_widths"].get(kind)
             if width is not None:
-                lines.append(f"| {phase} | {width['pin']} | {record['corner']} | {width['width_ns'] * 1000:.1f} | "
-                             f"{run_name(record)} |")
+                for slew_ns, value in zip(width["slews_ns"], width["widths_ns"]):
+                    lines.append(f"| {phase} | {width['pin']} | {record['corner']} | {slew_ns} | "
+                                 f"{value * 1000:.1f} | {run_name(record)} |")
     lines.append("")
-    lines += leakage_lines(records, 6)
-    lines += retention_lines(cell, records, clock, 7)
+    lines += leakage_lines(records, 7)
+    lines += retention_lines(cell, records, clock, 8)
     return "\n".join(lines)
 
 

@@ -14,6 +14,8 @@ from muster.char.measure import worst
 TEMPLATE_DELAY      = "delay_5x5"
 TEMPLATE_ENERGY     = "energy_5x5"
 TEMPLATE_CONSTRAINT = "constraint_2x2"
+TEMPLATE_PASSIVE    = {"clock": "passive_clock", "input": "passive_input"}
+TEMPLATE_PULSE      = {"clock": "pulse_clock", "clear": "pulse_clear"}
 TABLES = {
     "cell_rise":       TEMPLATE_DELAY,
     "rise_transition": TEMPLATE_DELAY,
@@ -88,9 +90,13 @@ def check_sequential(record, path):
     for entry in record["constraints"]:
         check_table(entry.get("worst"), size, size, f"{path} {entry['pin']} {entry['timing_type']}", positive=False)
     for kind in ("clock_high", "clock_low") + (("clear_low",) if register["clear"] else ()):
-        width = record["pulse_widths"].get(kind, {}).get("width_ns")
-        if not isinstance(width, (int, float)) or not 0 < width < 100:
-            raise LibertyError(f"{path} has no {kind} pulse width")
+        entry = record["pulse_widths"].get(kind, {})
+        slews = C.PULSE_SLEWS["clear" if kind == "clear_low" else "clock"]
+        widths = entry.get("widths_ns")
+        if entry.get("slews_ns") != list(slews) or not isinstance(widths, list) or len(widths) != len(slews) \
+                or any(not isinstance(w, (int, float)) or not 0 < w < 100 for w in widths):
+            raise LibertyError(f"{path} has no {kind} pulse width at each of {list(slews)} ns")
+    check_power(record, path, data, clear_pin(register))
     if not any(arc.get("timing_type") == "rising_edge" for arc in record["arcs"]):
         raise LibertyError(f"{path} has no {register['clocked_on']} arc")
     clear = clear_pin(register)
@@ -102,6 +108,36 @@ def check_sequential(record, path):
             if expected is None or kinds != [expected]:
                 raise LibertyError(f"{path} {pin} = {polarity} needs one {expected} arc from {clear}, "
                                    f"not {', '.join(map(str, kinds)) or 'none'}")
+
+
+def check_power(record, path, data, clear):
+    """CLK groups in every stored value and data state, and data and RN groups at both CLK levels."""
+    for which in ("clock", "input"):
+        power = record.get(f"{which}_power")
+        if not isinstance(power, dict) or power.get("slews_ns") != list(C.POWER_SLEWS[which]):
+            raise LibertyError(f"{path} has no {which} power over {list(C.POWER_SLEWS[which])} ns")
+        size = len(power["slews_ns"])
+        for group in power.get("groups", []):
+            for edge in ("rise_pj", "fall_pj"):
+                values = group.get(edge)
+                if values is None and which == "clock" and edge == "rise_pj":
+                    continue
+                if not isinstance(values, list) or len(values) != size \
+                        or any(not isinstance(v, (int, float)) or not math.isfinite(v) for v in values):
+                    raise LibertyError(f"{path} {which} power {group.get('when')} {edge} is not {size} numbers")
+    expected = 2 * 2 ** len(data) + (1 if clear else 0)
+    if len(record["clock_power"]["groups"]) != expected:
+        raise LibertyError(f"{path} has {len(record['clock_power']['groups'])} CLK power groups, "
+                           f"not {expected}")
+    found = {(group.get("pin"), group["when"].get(record["register"]["clocked_on"]))
+             for group in record["input_power"]["groups"]}
+    for pin in data + ([clear] if clear else []):
+        for level in (0, 1):
+            if (pin, level) not in found:
+                raise LibertyError(f"{path} has no power group of {pin} with CLK at {level}")
+    clocked = [entry for entry in record["leakage"] if record["register"]["clocked_on"] in entry["when"]]
+    if len({entry["when"][record["register"]["clocked_on"]] for entry in clocked}) != 2:
+        raise LibertyError(f"{path} has no leakage at both CLK levels")
 
 
 def check_index(values, bound, what):
@@ -198,6 +234,16 @@ def header(name, first):
              f'    index_1 ("{numbers(C.CONSTRAINT_SLEWS)}");',
              f'    index_2 ("{numbers(C.CONSTRAINT_SLEWS)}");',
              "  }",
+             *[line for which, name in TEMPLATE_PASSIVE.items() for line in
+               (f"  power_lut_template ({name}) {{",
+                "    variable_1 : input_transition_time;",
+                f'    index_1 ("{numbers(C.POWER_SLEWS[which])}");',
+                "  }")],
+             *[line for which, name in TEMPLATE_PULSE.items() for line in
+               (f"  lu_table_template ({name}) {{",
+                "    variable_1 : constrained_pin_transition;",
+                f'    index_1 ("{numbers(C.PULSE_SLEWS[which])}");',
+                "  }")],
              f"  power_lut_template ({TEMPLATE_ENERGY}) {{",
              "    variable_1 : input_transition_time;",
              "    variable_2 : total_output_net_capacitance;",
@@ -258,6 +304,7 @@ def cell(record):
                       f"      max_transition : {C.CLOCK_MAX if clock else C.SLEW_MAX};"]
             if register is not None:
                 lines += constraint_groups(record, pin)
+                lines += power_groups(record, pin)
         else:
             lines += [f'      function : "{record["function"][pin]}";',
                       f"      max_capacitance : {C.LOAD_MAX};"]
@@ -309,14 +356,44 @@ def constraint_groups(record, pin):
     widths = record["pulse_widths"]
     groups = []
     if pin == register["clocked_on"]:
-        groups = [("rise_constraint", widths["clock_high"]["width_ns"]),
-                  ("fall_constraint", widths["clock_low"]["width_ns"])]
+        groups = [("rise_constraint", widths["clock_high"]), ("fall_constraint", widths["clock_low"])]
     elif pin == clear_pin(register):
-        groups = [("fall_constraint", widths["clear_low"]["width_ns"])]
+        groups = [("fall_constraint", widths["clear_low"])]
     if groups:
         lines += ["      timing () {", f'        related_pin : "{pin}";', "        timing_type : min_pulse_width;"]
-        for edge, width in groups:
-            lines += [f"        {edge} (scalar) {{", f'          values ("{width:.6g}");', "        }"]
+        template = TEMPLATE_PULSE["clock" if pin == register["clocked_on"] else "clear"]
+        for edge, entry in groups:
+            lines += vector(edge, template, entry["widths_ns"], entry["slews_ns"], 8)
+        lines.append("      }")
+    return lines
+
+
+def vector(name, template, values, slews, indent):
+    """A one-index table, or a scalar of 0 where there are no values."""
+    pad = " " * indent
+    if values is None:
+        return [f"{pad}{name} (scalar) {{", f'{pad}  values ("0");', f"{pad}}}"]
+    return [f"{pad}{name} ({template}) {{",
+            f'{pad}  index_1 ("{numbers(slews)}");',
+            f'{pad}  values ("{numbers(values)}");',
+            f"{pad}}}"]
+
+
+def power_groups(record, pin):
+    """internal_power of one input: CLK in each stored value and data state, a data pin or RN at each CLK level."""
+    lines = []
+    if pin == record["register"]["clocked_on"]:
+        power, template = record["clock_power"], TEMPLATE_PASSIVE["clock"]
+        groups = power["groups"]
+    else:
+        power, template = record["input_power"], TEMPLATE_PASSIVE["input"]
+        groups = [group for group in power["groups"] if group["pin"] == pin]
+    for group in groups:
+        lines += ["      internal_power () {",
+                  f'        when : "{when(group["when"])}";',
+                  "        related_pg_pin : VDD;"]
+        lines += vector("rise_power", template, group["rise_pj"], power["slews_ns"], 8)
+        lines += vector("fall_power", template, group["fall_pj"], power["slews_ns"], 8)
         lines.append("      }")
     return lines
 

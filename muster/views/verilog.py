@@ -33,7 +33,7 @@ def register_specify(topology, liberty):
     checked = C.CONSTRAINT_SLEWS[k]
     clear = f" or {C.SLEWS[i]} ns ({flop.clear_pin})" if flop.clear else ""
     lines = [f"    // muster_{TYPICAL}: paths at input slew {slew} ns ({clock}){clear} and load",
-             f"    // {load} pF, checks at {checked} ns on both pins, pulse widths at {C.PULSE_SLEW} ns",
+             f"    // {load} pF, checks at {checked} ns on both pins, pulse widths at the widest entry",
              "    specify"]
     for (related, output), found in sorted(timing_tables(liberty, topology.name).items()):
         if related == clock:
@@ -48,7 +48,7 @@ def register_specify(topology, liberty):
         if kind == "min_pulse_width":
             for name, edge in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):
                 if name in tables:
-                    lines.append(f"        $width({edge} {pin}, {tables[name][0][0]:.4f});")
+                    lines.append(f"        $width({edge} {pin}, {max(tables[name][0]):.4f});")
             continue
         # the worse of the rising and falling data
         value = max(table[k][k] for table in tables.values())

@@ -107,35 +107,134 @@ edge of S is constrained for either stored level. D0 and D1 are searched in
 both states of the unselected data pin, because a high unselected pin adds its
 branch's inner node to X1.
 
-Pulse widths are found at a CLK and RN slew of 0.0186 ns with either stored
-level, captured through the first data pin in its first side state, and the
-worse stands. Pin capacitance is found for every input, CLK and RN included,
-as for the combinational cells, and leakage in every input state with CLK low.
+Pulse widths are found with the pin's edges at 0.0186 ns and at its
+max_transition, 0.35 ns for CLK and 2.5 ns for RN, with either stored level,
+captured through the first data pin in its first side state, and the worse
+stands at each slew. The Liberty holds each width as a table over the two
+slews. A slow edge writes a 0 only once CLKD has risen while CLK is still high,
+so the width at the max_transition is the one that a block must meet. Where
+the width is shorter than the ramp, the two edges of the pulse meet before the
+other rail and the pulse is drawn as a triangle. A pulse search runs from
+0.1 ns to 1.3 ns plus one full ramp, and its delays are taken from the start
+of the judged edge, because a 2.5 ns RN edge clears the cell before its 50%
+point. CLK keeps a 0.1 ns edge in the RN search. Pin capacitance is found for
+every input, CLK and RN included, as for the combinational cells.
 
-## 5. Sequential Results
+## 5. Power Groups and Leakage
+
+Every clocked cell carries the power groups of the table below, as the kit's
+sg13g2_dfrbp_1 does. Each energy is the supply charge of one phase times VDD,
+less the leakage over the phase, which is taken as the mean of the supply
+current at the phase's two ends. The load is 0.01 pF, and the output must stay
+where it was in every measured phase, or the stage stops.
+
+| Group | Pin | When | Slews (ns) |
+|---|---|---|---|
+| CLK rise and fall | CLK | each stored value in each data state with RN high, and RN low | 0.0186, 0.1, 0.35 |
+| data edges | each data pin | CLK low and CLK high, RN high | 0.0186, 0.35, 2.5 |
+| RN edges | RN | CLK low and CLK high, with the output at its cleared level | 0.0186, 0.35, 2.5 |
+| leakage | none | each stored value in each data state at both CLK levels, and every input state with RN low | none |
+
+A CLK rise that stores a new value moves the output, and its energy belongs to
+the CLK-to-output arc, so that group gives its rise as a scalar 0, as the
+kit's does. In the CLK runs a rise stores the value, the data move to the
+state while CLK is high, and CLK falls and rises again with the state at the
+pins. A data pin toggles in its first side state. RN falls and rises after a
+CLK cycle that stores 0.
+
+The leakage of a state with RN high comes from an operating point with every
+internal node of the extracted cell set by a nodeset to its level in the CLK
+run just before the edge that follows the state, because an operating point
+of a bistable cell without them settles in whichever state the solver finds.
+The stage stops where the output at the operating point has left its stored
+level. The states with RN low, where the reset decides the stored value, come
+from plain operating points. In one trial at typ_1p20V_25C the two methods gave
+633.8 pW and 633.751 pW for ELFF_NAND2 with CLK, A, B and RN low.
+
+## 6. Sequential Results
 
 The figures below come from `make char` on eight workers, at an input slew of
 0.1 ns and a load of 0.01 pF for the delays, and at data and CLK slews of
 0.0186 ns for the constraints (ns). Setup and hold are given for the rising
 and the falling data edge of the first data pin (A, or D0 of ELFF_MUX2). The
-output is QN for the NAND2 cells and Q for ELFF_MUX2.
+pulse widths are given with the pin's edges at 0.0186 ns and at its
+max_transition. The output is QN for the NAND2 cells and Q for ELFF_MUX2.
 
 | Cell | Corner | CLK to output rise | CLK to output fall | RN to output | Setup | Hold | Recovery | Removal | CLK high | CLK low | RN low |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ELFF_NAND2 | typ_1p20V_25C | 0.738 | 0.379 | 0.614 | -0.037 / -0.113 | 0.238 / 0.150 | 0.362 | -0.250 | 0.550 | 0.438 | 0.438 |
-| ELFF_NAND2 | slow_1p08V_125C | 1.188 | 0.613 | 0.968 | -0.075 / -0.188 | 0.388 / 0.238 | 0.625 | -0.453 | 0.887 | 0.719 | 0.681 |
-| DDFF_ELM_NAND2 | typ_1p20V_25C | 0.792 | 0.348 | none | -0.037 / -0.100 | 0.250 / 0.125 | none | none | 0.531 | 0.344 | none |
-| DDFF_ELM_NAND2 | slow_1p08V_125C | 1.259 | 0.560 | none | -0.075 / -0.175 | 0.388 / 0.212 | none | none | 0.869 | 0.531 | none |
-| ELFF_MUX2 | typ_1p20V_25C | 0.544 | 0.796 | 0.706 | -0.075 / -0.137 | 0.275 / 0.175 | 0.388 | -0.266 | 0.606 | 0.475 | 0.550 |
-| ELFF_MUX2 | slow_1p08V_125C | 0.908 | 1.286 | 1.114 | -0.125 / -0.225 | 0.450 / 0.275 | 0.650 | -0.469 | 1.000 | 0.775 | 0.850 |
+| ELFF_NAND2 | typ_1p20V_25C | 0.738 | 0.379 | 0.614 | -0.037 / -0.113 | 0.238 / 0.150 | 0.362 | -0.250 | 0.542 / 0.769 | 0.446 / 0.518 | 0.427 / 1.777 |
+| ELFF_NAND2 | slow_1p08V_125C | 1.188 | 0.613 | 0.968 | -0.075 / -0.188 | 0.388 / 0.238 | 0.625 | -0.453 | 0.889 / 1.131 | 0.716 / 0.685 | 0.696 / 2.364 |
+| DDFF_ELM_NAND2 | typ_1p20V_25C | 0.792 | 0.348 | none | -0.037 / -0.100 | 0.250 / 0.125 | none | none | 0.542 / 0.769 | 0.331 / 0.713 | none |
+| DDFF_ELM_NAND2 | slow_1p08V_125C | 1.259 | 0.560 | none | -0.075 / -0.175 | 0.388 / 0.212 | none | none | 0.869 / 1.131 | 0.523 / 0.797 | none |
+| ELFF_MUX2 | typ_1p20V_25C | 0.544 | 0.796 | 0.706 | -0.075 / -0.137 | 0.275 / 0.175 | 0.388 | -0.266 | 0.619 / 0.824 | 0.465 / 0.713 | 0.542 / 2.029 |
+| ELFF_MUX2 | slow_1p08V_125C | 0.908 | 1.286 | 1.114 | -0.125 / -0.225 | 0.450 / 0.275 | 0.650 | -0.469 | 1.004 / 1.242 | 0.773 / 0.824 | 0.850 / 2.699 |
 
 The RN arc of the NAND2 cells is the QN rise and that of ELFF_MUX2 the Q
-fall. The run took 460 jobs with 752 table points over both corners, and
-1710 bisection trials at each corner (405 for ELFF_NAND2, 324 for
-DDFF_ELM_NAND2 and 981 for ELFF_MUX2), in 629 s of wall time for the whole
-stage on eight workers, with the block flow of `make block` running beside it.
+fall. The pulse and RN columns are taken from the `make views` run of the
+change that added the pulse widths at the max_transition, and the other
+columns from the earlier run of the same cells. That run took 522 jobs with
+808 table points over both corners and 1836 bisection trials at each corner,
+in 782 s of wall time for the whole stage on eight workers.
 
-## 6. Runs
+The table below gives the energy of one whole CLK cycle at a CLK slew of
+0.1 ns with the output steady, from the CLK power groups of the same run, in
+fJ. The data store 0 or 1 again through the first data pin.
+
+| Cell | Corner | Storing 0 | Storing 1 |
+|---|---|---|---|
+| ELFF_NAND2 | typ_1p20V_25C | 47.5 | 83.9 |
+| ELFF_NAND2 | slow_1p08V_125C | 37.1 | 66.5 |
+| DDFF_ELM_NAND2 | typ_1p20V_25C | 45.8 | 102.1 |
+| DDFF_ELM_NAND2 | slow_1p08V_125C | 34.9 | 75.3 |
+| ELFF_MUX2 | typ_1p20V_25C | 51.7 | 106.7 |
+| ELFF_MUX2 | slow_1p08V_125C | 40.1 | 81.4 |
+
+## 7. Energy Against a Second Simulation
+
+The energy figures are compared once with a second simulation. A fixed random
+sequence of 64 cycles at 100 MHz (seed 20261223, each data pin drawn afresh in
+every cycle, RN high, 0.1 ns edges, 0.01 pF load) runs on each extracted
+clocked cell in ngspice, after one cycle that sets the register. OpenSTA reads
+the Liberty, a VCD of the same sequence and the same load, and its total power
+over the 64 cycles is set beside the supply energy of the ngspice run. The
+input drivers are ideal sources on both sides, so their energy counts on
+neither. The kit pairs sg13g2_nand2_1 with sg13g2_dfrbp_1 and sg13g2_mux2_1
+with sg13g2_dfrbp_1, extracted by `signoff extract`, run the same sequence as
+a control. `tests/test_energy.py` requires agreement within 20% at both
+corners, and `python -m muster.reports.energy` prints the table below, whose
+figures come from its run on the views of this change.
+
+| Design | Corner | ngspice (fJ) | OpenSTA (fJ) | Difference |
+|---|---|---|---|---|
+| ELFF_NAND2 | typ_1p20V_25C | 4156.9 | 4560.2 | +9.7% |
+| DDFF_ELM_NAND2 | typ_1p20V_25C | 4358.7 | 4562.3 | +4.7% |
+| ELFF_MUX2 | typ_1p20V_25C | 5904.1 | 6810.5 | +15.4% |
+| nand2_1 + dfrbp_1 | typ_1p20V_25C | 2419.9 | 4006.8 | +65.6% |
+| mux2_1 + dfrbp_1 | typ_1p20V_25C | 2987.7 | 5234.8 | +75.2% |
+| ELFF_NAND2 | slow_1p08V_125C | 3310.8 | 3675.1 | +11.0% |
+| DDFF_ELM_NAND2 | slow_1p08V_125C | 3396.7 | 3785.6 | +11.5% |
+| ELFF_MUX2 | slow_1p08V_125C | 4632.7 | 5353.5 | +15.6% |
+| nand2_1 + dfrbp_1 | slow_1p08V_125C | 1925.5 | 3209.3 | +66.7% |
+| mux2_1 + dfrbp_1 | slow_1p08V_125C | 2407.7 | 4166.9 | +73.1% |
+
+The control does not agree, and each of its four comparisons stands on a
+`miss:energy` row. The kit's sg13g2_dfrbp_1 carries an internal_power group
+without a when condition on CLK, D and RESET_B beside state groups that cover
+every state, and OpenSTA adds it to the state group that holds. With the data
+held, OpenSTA gave 53.6 fJ per cycle for the nand2 pair against 21.5 fJ in
+ngspice, and 21.7 fJ once those groups were left out. The control therefore
+reads a copy of the kit's Liberty without them, and the as-installed figures
+stand in the rows. With the data toggling the pair still reads 66% to 75% high.
+In one probe, leaving out the internal power of the unloaded Q_N as well
+brought the nand2 pair at typ_1p20V_25C to +27%, so the kit's Q and Q_N
+groups may each hold the whole energy of a CLK-to-output event. That probe is
+not part of the test.
+
+The planted fault `liberty_drops_clock_power` leaves out every CLK power group
+in a copy of the Liberty writer, and the test finds ELFF_MUX2 outside the 20%
+at typ_1p20V_25C with that Liberty.
+
+## 8. Runs
 
 Each job is one single-threaded ngspice process in its own folder under
 `build/char/CORNER/CELL/JOB/`, with the kit's .spiceinit. A job sweeps every
@@ -144,14 +243,19 @@ The pool runs as many jobs at once as the process may use cores. Every run
 stops after a fixed count of points. The results are written as JSON, and the
 Liberty, Verilog and datasheet writers read only those files.
 
-## 7. Failures
+## 9. Failures
 
 The stage stops with a message naming the job when the netlist is missing or
 incomplete, when ngspice is missing or exits with an error, or when a point
 lacks a measurement. A constraint search stops it as well when its safe end
 fails, when its failing end already works, or when a trial cannot be judged,
-so no search bound is ever written as a constraint. The Liberty writer refuses
+so no search bound is ever written as a constraint. An energy run stops it
+where the output moves in a phase that must leave it, where a CLK rise that
+should store a new value leaves the output, where an operating point loses
+the stored value, or where a search result lies off its grid. The Liberty writer refuses
 a missing or truncated result file, a table of the wrong size, an index past
-its stated bound, a clocked cell without its constraints or pulse widths, and
+its stated bound, a clocked cell without its constraints, its pulse widths at
+each pulse slew, a CLK power group in every stored value and data state, a
+data or RN power group at either CLK level or leakage at both CLK levels, and
 an RN arc whose timing type does not match the output's polarity.
 It writes no Liberty file unless every corner is complete.

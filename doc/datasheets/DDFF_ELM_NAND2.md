@@ -57,35 +57,74 @@ Setup and hold of each data pin are taken to the rising edge of CLK. The Liberty
 | Hold | A | slow_1p08V_125C | 387.5 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
 | Hold | B | slow_1p08V_125C | 375.0 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
 
-## 5. Pulse Widths
+## 5. Clock Energy
 
-The minimum pulse widths below are found with 0.0186 ns edges. The CLK widths are the worse of a stored 0 and a stored 1.
+The table below gives the energy of one whole CLK cycle at a CLK slew of 0.1 ns while the output stays, once with the data storing 0 again and once storing 1 again. It is the sum of the CLK rise and fall energies of the Liberty's CLK power groups, from the supply less leakage. Energy per output edge is given in section 3.
 
-| Pulse | Pin | Corner | Width (ps) | Run |
+| Stored value | Data | Corner | Energy per cycle (fJ) | Run |
 |---|---|---|---|---|
-| high | CLK | typ_1p20V_25C | 531.2 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| high | CLK | slow_1p08V_125C | 868.8 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| low | CLK | typ_1p20V_25C | 343.8 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| low | CLK | slow_1p08V_125C | 531.2 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| 0 | A = 0, B = 1 | typ_1p20V_25C | 45.8 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| 0 | A = 0, B = 1 | slow_1p08V_125C | 34.9 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| 1 | A = 1, B = 1 | typ_1p20V_25C | 102.1 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| 1 | A = 1, B = 1 | slow_1p08V_125C | 75.3 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
 
-## 6. Leakage
+## 6. Pulse Widths
+
+The minimum pulse widths below are found with the pin's edges at the sharpest slew and at its max_transition. The CLK widths are the worse of a stored 0 and a stored 1.
+
+| Pulse | Pin | Corner | Edge slew (ns) | Width (ps) | Run |
+|---|---|---|---|---|---|
+| high | CLK | typ_1p20V_25C | 0.0186 | 542.4 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| high | CLK | typ_1p20V_25C | 0.35 | 768.8 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| high | CLK | slow_1p08V_125C | 0.0186 | 869.4 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| high | CLK | slow_1p08V_125C | 0.35 | 1131.0 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| low | CLK | typ_1p20V_25C | 0.0186 | 330.8 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| low | CLK | typ_1p20V_25C | 0.35 | 713.0 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| low | CLK | slow_1p08V_125C | 0.0186 | 523.2 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| low | CLK | slow_1p08V_125C | 0.35 | 796.6 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+
+## 7. Leakage
 
 Leakage power in each input state is given below.
 
 | State | Corner | Leakage (pW) | Run |
 |---|---|---|---|
-| A=0 B=0 CLK=0 | typ_1p20V_25C | 646.6 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| A=0 B=1 CLK=0 | typ_1p20V_25C | 651.2 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| A=1 B=0 CLK=0 | typ_1p20V_25C | 648.1 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| A=1 B=1 CLK=0 | typ_1p20V_25C | 661.2 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| greatest | typ_1p20V_25C | 661.2 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| A=0 B=0 CLK=0 | slow_1p08V_125C | 2973.5 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| A=0 B=1 CLK=0 | slow_1p08V_125C | 2988.2 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| A=1 B=0 CLK=0 | slow_1p08V_125C | 2987.3 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| A=1 B=1 CLK=0 | slow_1p08V_125C | 3072.7 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| greatest | slow_1p08V_125C | 3072.7 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=1 A=0 B=0 QN=1 | typ_1p20V_25C | 544.5 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=0 A=0 B=0 QN=1 | typ_1p20V_25C | 646.6 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=1 A=0 B=1 QN=1 | typ_1p20V_25C | 544.5 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=0 A=0 B=1 QN=1 | typ_1p20V_25C | 644.4 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=1 A=1 B=0 QN=1 | typ_1p20V_25C | 544.4 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=0 A=1 B=0 QN=1 | typ_1p20V_25C | 648.1 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=1 A=1 B=1 QN=1 | typ_1p20V_25C | 561.1 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=0 A=1 B=1 QN=1 | typ_1p20V_25C | 661.2 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=1 A=0 B=0 QN=0 | typ_1p20V_25C | 541.9 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=0 A=0 B=0 QN=0 | typ_1p20V_25C | 704.4 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=1 A=0 B=1 QN=0 | typ_1p20V_25C | 541.9 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=0 A=0 B=1 QN=0 | typ_1p20V_25C | 702.2 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=1 A=1 B=0 QN=0 | typ_1p20V_25C | 541.9 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=0 A=1 B=0 QN=0 | typ_1p20V_25C | 705.9 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=1 A=1 B=1 QN=0 | typ_1p20V_25C | 541.9 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=0 A=1 B=1 QN=0 | typ_1p20V_25C | 718.9 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| greatest | typ_1p20V_25C | 718.9 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=1 A=0 B=0 QN=1 | slow_1p08V_125C | 3038.3 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=0 A=0 B=0 QN=1 | slow_1p08V_125C | 2973.5 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=1 A=0 B=1 QN=1 | slow_1p08V_125C | 3049.5 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=0 A=0 B=1 QN=1 | slow_1p08V_125C | 2985.2 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=1 A=1 B=0 QN=1 | slow_1p08V_125C | 3051.5 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=0 A=1 B=0 QN=1 | slow_1p08V_125C | 2987.3 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=1 A=1 B=1 QN=1 | slow_1p08V_125C | 3138.3 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=0 A=1 B=1 QN=1 | slow_1p08V_125C | 3072.7 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=1 A=0 B=0 QN=0 | slow_1p08V_125C | 3243.7 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=0 A=0 B=0 QN=0 | slow_1p08V_125C | 3450.4 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=1 A=0 B=1 QN=0 | slow_1p08V_125C | 3243.7 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=0 A=0 B=1 QN=0 | slow_1p08V_125C | 3462.0 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=1 A=1 B=0 QN=0 | slow_1p08V_125C | 3243.7 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=0 A=1 B=0 QN=0 | slow_1p08V_125C | 3464.1 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=1 A=1 B=1 QN=0 | slow_1p08V_125C | 3243.7 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=0 A=1 B=1 QN=0 | slow_1p08V_125C | 3549.5 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| greatest | slow_1p08V_125C | 3549.5 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
 
-## 7. X2 Retention
+## 8. X2 Retention
 
 While CLK is low, X2 floats with a stored 1 and is moved only by leakage, through the off MPM1 towards VDD and through the MNM3, MNM5 and MNM6 stack towards VSS. The leakage balance is the level that X2 reaches after 10 ms of CLK low from a stored 1. The trip level is the X2 level at which MPM2 drives QB past mid-rail against the QB keeper. Both are given below for each corner.
 

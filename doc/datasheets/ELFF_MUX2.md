@@ -73,61 +73,142 @@ Setup and hold of each data pin are taken to the rising edge of CLK, and recover
 | Removal | RN | typ_1p20V_25C | -265.6 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
 | Removal | RN | slow_1p08V_125C | -468.8 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
 
-## 5. Pulse Widths
+## 5. Clock Energy
 
-The minimum pulse widths below are found with 0.0186 ns edges. The CLK widths are the worse of a stored 0 and a stored 1.
+The table below gives the energy of one whole CLK cycle at a CLK slew of 0.1 ns while the output stays, once with the data storing 0 again and once storing 1 again. It is the sum of the CLK rise and fall energies of the Liberty's CLK power groups, from the supply less leakage. Energy per output edge is given in section 3.
 
-| Pulse | Pin | Corner | Width (ps) | Run |
+| Stored value | Data | Corner | Energy per cycle (fJ) | Run |
 |---|---|---|---|---|
-| high | CLK | typ_1p20V_25C | 606.2 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| high | CLK | slow_1p08V_125C | 1000.0 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| low | CLK | typ_1p20V_25C | 475.0 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| low | CLK | slow_1p08V_125C | 775.0 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| low | RN | typ_1p20V_25C | 550.0 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| low | RN | slow_1p08V_125C | 850.0 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| 0 | D0 = 0, D1 = 0, S = 0 | typ_1p20V_25C | 51.7 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| 0 | D0 = 0, D1 = 0, S = 0 | slow_1p08V_125C | 40.1 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| 1 | D0 = 1, D1 = 0, S = 0 | typ_1p20V_25C | 106.7 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| 1 | D0 = 1, D1 = 0, S = 0 | slow_1p08V_125C | 81.4 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
 
-## 6. Leakage
+## 6. Pulse Widths
+
+The minimum pulse widths below are found with the pin's edges at the sharpest slew and at its max_transition. The CLK widths are the worse of a stored 0 and a stored 1.
+
+| Pulse | Pin | Corner | Edge slew (ns) | Width (ps) | Run |
+|---|---|---|---|---|---|
+| high | CLK | typ_1p20V_25C | 0.0186 | 619.3 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| high | CLK | typ_1p20V_25C | 0.35 | 824.5 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| high | CLK | slow_1p08V_125C | 0.0186 | 1004.0 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| high | CLK | slow_1p08V_125C | 0.35 | 1242.4 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| low | CLK | typ_1p20V_25C | 0.0186 | 465.5 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| low | CLK | typ_1p20V_25C | 0.35 | 713.0 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| low | CLK | slow_1p08V_125C | 0.0186 | 773.2 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| low | CLK | slow_1p08V_125C | 0.35 | 824.5 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| low | RN | typ_1p20V_25C | 0.0186 | 542.4 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| low | RN | typ_1p20V_25C | 2.5 | 2028.6 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| low | RN | slow_1p08V_125C | 0.0186 | 850.1 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| low | RN | slow_1p08V_125C | 2.5 | 2699.5 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+
+## 7. Leakage
 
 Leakage power in each input state is given below.
 
 | State | Corner | Leakage (pW) | Run |
 |---|---|---|---|
 | D0=0 D1=0 S=0 CLK=0 RN=0 | typ_1p20V_25C | 731.2 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| D0=0 D1=0 S=0 CLK=0 RN=1 | typ_1p20V_25C | 886.9 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| D0=0 D1=0 S=0 CLK=1 RN=0 | typ_1p20V_25C | 766.8 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
 | D0=0 D1=0 S=1 CLK=0 RN=0 | typ_1p20V_25C | 743.7 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| D0=0 D1=0 S=1 CLK=0 RN=1 | typ_1p20V_25C | 899.4 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| D0=0 D1=0 S=1 CLK=1 RN=0 | typ_1p20V_25C | 779.3 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
 | D0=0 D1=1 S=0 CLK=0 RN=0 | typ_1p20V_25C | 731.1 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| D0=0 D1=1 S=0 CLK=0 RN=1 | typ_1p20V_25C | 886.8 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| D0=0 D1=1 S=0 CLK=1 RN=0 | typ_1p20V_25C | 766.6 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
 | D0=0 D1=1 S=1 CLK=0 RN=0 | typ_1p20V_25C | 744.6 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| D0=0 D1=1 S=1 CLK=0 RN=1 | typ_1p20V_25C | 909.7 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| D0=0 D1=1 S=1 CLK=1 RN=0 | typ_1p20V_25C | 788.3 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
 | D0=1 D1=0 S=0 CLK=0 RN=0 | typ_1p20V_25C | 732.1 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| D0=1 D1=0 S=0 CLK=0 RN=1 | typ_1p20V_25C | 897.3 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| D0=1 D1=0 S=0 CLK=1 RN=0 | typ_1p20V_25C | 775.9 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
 | D0=1 D1=0 S=1 CLK=0 RN=0 | typ_1p20V_25C | 743.5 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| D0=1 D1=0 S=1 CLK=0 RN=1 | typ_1p20V_25C | 899.2 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| D0=1 D1=0 S=1 CLK=1 RN=0 | typ_1p20V_25C | 779.1 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
 | D0=1 D1=1 S=0 CLK=0 RN=0 | typ_1p20V_25C | 732.0 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| D0=1 D1=1 S=0 CLK=0 RN=1 | typ_1p20V_25C | 897.1 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| D0=1 D1=1 S=0 CLK=1 RN=0 | typ_1p20V_25C | 775.7 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
 | D0=1 D1=1 S=1 CLK=0 RN=0 | typ_1p20V_25C | 744.4 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| D0=1 D1=1 S=1 CLK=0 RN=1 | typ_1p20V_25C | 909.6 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| greatest | typ_1p20V_25C | 909.7 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| D0=1 D1=1 S=1 CLK=1 RN=0 | typ_1p20V_25C | 788.2 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=0 D1=0 S=0 RN=1 Q=0 | typ_1p20V_25C | 642.7 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=0 D1=0 S=0 RN=1 Q=0 | typ_1p20V_25C | 761.3 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=0 D1=0 S=1 RN=1 Q=0 | typ_1p20V_25C | 645.0 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=0 D1=0 S=1 RN=1 Q=0 | typ_1p20V_25C | 760.8 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=0 D1=1 S=0 RN=1 Q=0 | typ_1p20V_25C | 642.5 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=0 D1=1 S=0 RN=1 Q=0 | typ_1p20V_25C | 761.2 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=0 D1=1 S=1 RN=1 Q=0 | typ_1p20V_25C | 661.9 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=0 D1=1 S=1 RN=1 Q=0 | typ_1p20V_25C | 777.9 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=1 D1=0 S=0 RN=1 Q=0 | typ_1p20V_25C | 655.7 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=1 D1=0 S=0 RN=1 Q=0 | typ_1p20V_25C | 771.7 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=1 D1=0 S=1 RN=1 Q=0 | typ_1p20V_25C | 644.8 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=1 D1=0 S=1 RN=1 Q=0 | typ_1p20V_25C | 760.6 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=1 D1=1 S=0 RN=1 Q=0 | typ_1p20V_25C | 655.5 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=1 D1=1 S=0 RN=1 Q=0 | typ_1p20V_25C | 771.5 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=1 D1=1 S=1 RN=1 Q=0 | typ_1p20V_25C | 661.7 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=1 D1=1 S=1 RN=1 Q=0 | typ_1p20V_25C | 777.7 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=0 D1=0 S=0 RN=1 Q=1 | typ_1p20V_25C | 650.1 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=0 D1=0 S=0 RN=1 Q=1 | typ_1p20V_25C | 743.5 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=0 D1=0 S=1 RN=1 Q=1 | typ_1p20V_25C | 648.5 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=0 D1=0 S=1 RN=1 Q=1 | typ_1p20V_25C | 743.0 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=0 D1=1 S=0 RN=1 Q=1 | typ_1p20V_25C | 651.5 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=0 D1=1 S=0 RN=1 Q=1 | typ_1p20V_25C | 743.4 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=0 D1=1 S=1 RN=1 Q=1 | typ_1p20V_25C | 648.5 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=0 D1=1 S=1 RN=1 Q=1 | typ_1p20V_25C | 760.1 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=1 D1=0 S=0 RN=1 Q=1 | typ_1p20V_25C | 667.2 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=1 D1=0 S=0 RN=1 Q=1 | typ_1p20V_25C | 753.9 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=1 D1=0 S=1 RN=1 Q=1 | typ_1p20V_25C | 648.5 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=1 D1=0 S=1 RN=1 Q=1 | typ_1p20V_25C | 742.8 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=1 D1=1 S=0 RN=1 Q=1 | typ_1p20V_25C | 667.2 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=1 D1=1 S=0 RN=1 Q=1 | typ_1p20V_25C | 753.7 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=1 D1=1 S=1 RN=1 Q=1 | typ_1p20V_25C | 648.5 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=1 D1=1 S=1 RN=1 Q=1 | typ_1p20V_25C | 759.9 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| greatest | typ_1p20V_25C | 788.3 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
 | D0=0 D1=0 S=0 CLK=0 RN=0 | slow_1p08V_125C | 4350.0 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| D0=0 D1=0 S=0 CLK=0 RN=1 | slow_1p08V_125C | 4318.4 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| D0=0 D1=0 S=0 CLK=1 RN=0 | slow_1p08V_125C | 3602.4 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
 | D0=0 D1=0 S=1 CLK=0 RN=0 | slow_1p08V_125C | 4419.0 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| D0=0 D1=0 S=1 CLK=0 RN=1 | slow_1p08V_125C | 4387.5 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| D0=0 D1=0 S=1 CLK=1 RN=0 | slow_1p08V_125C | 3671.4 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
 | D0=0 D1=1 S=0 CLK=0 RN=0 | slow_1p08V_125C | 4351.3 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| D0=0 D1=1 S=0 CLK=0 RN=1 | slow_1p08V_125C | 4321.8 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| D0=0 D1=1 S=0 CLK=1 RN=0 | slow_1p08V_125C | 3605.5 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
 | D0=0 D1=1 S=1 CLK=0 RN=0 | slow_1p08V_125C | 4432.9 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| D0=0 D1=1 S=1 CLK=0 RN=1 | slow_1p08V_125C | 4471.0 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| D0=0 D1=1 S=1 CLK=1 RN=0 | slow_1p08V_125C | 3753.5 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
 | D0=1 D1=0 S=0 CLK=0 RN=0 | slow_1p08V_125C | 4363.9 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| D0=1 D1=0 S=0 CLK=0 RN=1 | slow_1p08V_125C | 4401.9 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| D0=1 D1=0 S=0 CLK=1 RN=0 | slow_1p08V_125C | 3684.5 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
 | D0=1 D1=0 S=1 CLK=0 RN=0 | slow_1p08V_125C | 4420.4 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| D0=1 D1=0 S=1 CLK=0 RN=1 | slow_1p08V_125C | 4390.8 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| D0=1 D1=0 S=1 CLK=1 RN=0 | slow_1p08V_125C | 3674.6 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
 | D0=1 D1=1 S=0 CLK=0 RN=0 | slow_1p08V_125C | 4364.3 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| D0=1 D1=1 S=0 CLK=0 RN=1 | slow_1p08V_125C | 4402.4 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| D0=1 D1=1 S=0 CLK=1 RN=0 | slow_1p08V_125C | 3685.0 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
 | D0=1 D1=1 S=1 CLK=0 RN=0 | slow_1p08V_125C | 4433.4 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| D0=1 D1=1 S=1 CLK=0 RN=1 | slow_1p08V_125C | 4471.5 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| greatest | slow_1p08V_125C | 4471.5 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| D0=1 D1=1 S=1 CLK=1 RN=0 | slow_1p08V_125C | 3754.0 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=0 D1=0 S=0 RN=1 Q=0 | slow_1p08V_125C | 4076.7 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=0 D1=0 S=0 RN=1 Q=0 | slow_1p08V_125C | 4289.9 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=0 D1=0 S=1 RN=1 Q=0 | slow_1p08V_125C | 4141.8 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=0 D1=0 S=1 RN=1 Q=0 | slow_1p08V_125C | 4354.9 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=0 D1=1 S=0 RN=1 Q=0 | slow_1p08V_125C | 4080.0 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=0 D1=1 S=0 RN=1 Q=0 | slow_1p08V_125C | 4293.2 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=0 D1=1 S=1 RN=1 Q=0 | slow_1p08V_125C | 4229.4 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=0 D1=1 S=1 RN=1 Q=0 | slow_1p08V_125C | 4441.3 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=1 D1=0 S=0 RN=1 Q=0 | slow_1p08V_125C | 4161.5 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=1 D1=0 S=0 RN=1 Q=0 | slow_1p08V_125C | 4373.4 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=1 D1=0 S=1 RN=1 Q=0 | slow_1p08V_125C | 4145.4 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=1 D1=0 S=1 RN=1 Q=0 | slow_1p08V_125C | 4358.5 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=1 D1=1 S=0 RN=1 Q=0 | slow_1p08V_125C | 4162.0 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=1 D1=1 S=0 RN=1 Q=0 | slow_1p08V_125C | 4373.9 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=1 D1=1 S=1 RN=1 Q=0 | slow_1p08V_125C | 4229.9 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=1 D1=1 S=1 RN=1 Q=0 | slow_1p08V_125C | 4441.7 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=0 D1=0 S=0 RN=1 Q=1 | slow_1p08V_125C | 3134.5 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=0 D1=0 S=0 RN=1 Q=1 | slow_1p08V_125C | 3690.5 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=0 D1=0 S=1 RN=1 Q=1 | slow_1p08V_125C | 3198.2 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=0 D1=0 S=1 RN=1 Q=1 | slow_1p08V_125C | 3755.5 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=0 D1=1 S=0 RN=1 Q=1 | slow_1p08V_125C | 3134.5 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=0 D1=1 S=0 RN=1 Q=1 | slow_1p08V_125C | 3693.8 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=0 D1=1 S=1 RN=1 Q=1 | slow_1p08V_125C | 3198.2 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=0 D1=1 S=1 RN=1 Q=1 | slow_1p08V_125C | 3841.9 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=1 D1=0 S=0 RN=1 Q=1 | slow_1p08V_125C | 3134.5 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=1 D1=0 S=0 RN=1 Q=1 | slow_1p08V_125C | 3774.0 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=1 D1=0 S=1 RN=1 Q=1 | slow_1p08V_125C | 3198.2 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=1 D1=0 S=1 RN=1 Q=1 | slow_1p08V_125C | 3759.1 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=1 D1=1 S=0 RN=1 Q=1 | slow_1p08V_125C | 3134.5 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=1 D1=1 S=0 RN=1 Q=1 | slow_1p08V_125C | 3774.5 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=1 D1=1 S=1 RN=1 Q=1 | slow_1p08V_125C | 3198.2 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=1 D1=1 S=1 RN=1 Q=1 | slow_1p08V_125C | 3842.4 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| greatest | slow_1p08V_125C | 4441.7 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
 
-## 7. X2 Retention
+## 8. X2 Retention
 
 While CLK is low, X2 floats with a stored 1 and is moved only by leakage, through the off MPM1 towards VDD and through the MNM3, MNM5 and MNM6 stack towards VSS. The leakage balance is the level that X2 reaches after 10 ms of CLK low from a stored 1. The trip level is the X2 level at which MPM2 drives QB past mid-rail against the QB keeper. Both are given below for each corner.
 

@@ -66,45 +66,94 @@ Setup and hold of each data pin are taken to the rising edge of CLK, and recover
 | Removal | RN | typ_1p20V_25C | -250.0 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
 | Removal | RN | slow_1p08V_125C | -453.1 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
 
-## 5. Pulse Widths
+## 5. Clock Energy
 
-The minimum pulse widths below are found with 0.0186 ns edges. The CLK widths are the worse of a stored 0 and a stored 1.
+The table below gives the energy of one whole CLK cycle at a CLK slew of 0.1 ns while the output stays, once with the data storing 0 again and once storing 1 again. It is the sum of the CLK rise and fall energies of the Liberty's CLK power groups, from the supply less leakage. Energy per output edge is given in section 3.
 
-| Pulse | Pin | Corner | Width (ps) | Run |
+| Stored value | Data | Corner | Energy per cycle (fJ) | Run |
 |---|---|---|---|---|
-| high | CLK | typ_1p20V_25C | 550.0 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| high | CLK | slow_1p08V_125C | 887.5 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| low | CLK | typ_1p20V_25C | 437.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| low | CLK | slow_1p08V_125C | 718.8 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| low | RN | typ_1p20V_25C | 437.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| low | RN | slow_1p08V_125C | 681.2 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| 0 | A = 0, B = 1 | typ_1p20V_25C | 47.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| 0 | A = 0, B = 1 | slow_1p08V_125C | 37.1 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| 1 | A = 1, B = 1 | typ_1p20V_25C | 83.9 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| 1 | A = 1, B = 1 | slow_1p08V_125C | 66.5 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
 
-## 6. Leakage
+## 6. Pulse Widths
+
+The minimum pulse widths below are found with the pin's edges at the sharpest slew and at its max_transition. The CLK widths are the worse of a stored 0 and a stored 1.
+
+| Pulse | Pin | Corner | Edge slew (ns) | Width (ps) | Run |
+|---|---|---|---|---|---|
+| high | CLK | typ_1p20V_25C | 0.0186 | 542.4 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| high | CLK | typ_1p20V_25C | 0.35 | 768.8 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| high | CLK | slow_1p08V_125C | 0.0186 | 888.6 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| high | CLK | slow_1p08V_125C | 0.35 | 1131.0 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| low | CLK | typ_1p20V_25C | 0.0186 | 446.2 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| low | CLK | typ_1p20V_25C | 0.35 | 518.0 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| low | CLK | slow_1p08V_125C | 0.0186 | 715.5 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| low | CLK | slow_1p08V_125C | 0.35 | 685.2 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| low | RN | typ_1p20V_25C | 0.0186 | 427.0 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| low | RN | typ_1p20V_25C | 2.5 | 1777.1 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| low | RN | slow_1p08V_125C | 0.0186 | 696.3 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| low | RN | slow_1p08V_125C | 2.5 | 2364.1 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+
+## 7. Leakage
 
 Leakage power in each input state is given below.
 
 | State | Corner | Leakage (pW) | Run |
 |---|---|---|---|
 | A=0 B=0 CLK=0 RN=0 | typ_1p20V_25C | 633.8 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| A=0 B=0 CLK=0 RN=1 | typ_1p20V_25C | 765.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| A=0 B=0 CLK=1 RN=0 | typ_1p20V_25C | 661.7 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
 | A=0 B=1 CLK=0 RN=0 | typ_1p20V_25C | 635.3 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| A=0 B=1 CLK=0 RN=1 | typ_1p20V_25C | 770.0 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| A=0 B=1 CLK=1 RN=0 | typ_1p20V_25C | 662.8 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
 | A=1 B=0 CLK=0 RN=0 | typ_1p20V_25C | 634.2 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| A=1 B=0 CLK=0 RN=1 | typ_1p20V_25C | 766.9 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| A=1 B=0 CLK=1 RN=0 | typ_1p20V_25C | 661.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
 | A=1 B=1 CLK=0 RN=0 | typ_1p20V_25C | 635.8 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| A=1 B=1 CLK=0 RN=1 | typ_1p20V_25C | 780.0 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| greatest | typ_1p20V_25C | 780.0 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| A=1 B=1 CLK=1 RN=0 | typ_1p20V_25C | 671.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK=1 A=0 B=0 RN=1 QN=1 | typ_1p20V_25C | 544.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK=0 A=0 B=0 RN=1 QN=1 | typ_1p20V_25C | 653.0 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK=1 A=0 B=1 RN=1 QN=1 | typ_1p20V_25C | 544.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK=0 A=0 B=1 RN=1 QN=1 | typ_1p20V_25C | 650.8 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK=1 A=1 B=0 RN=1 QN=1 | typ_1p20V_25C | 544.4 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK=0 A=1 B=0 RN=1 QN=1 | typ_1p20V_25C | 654.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK=1 A=1 B=1 RN=1 QN=1 | typ_1p20V_25C | 561.1 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK=0 A=1 B=1 RN=1 QN=1 | typ_1p20V_25C | 667.6 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK=1 A=0 B=0 RN=1 QN=0 | typ_1p20V_25C | 546.9 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK=0 A=0 B=0 RN=1 QN=0 | typ_1p20V_25C | 713.3 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK=1 A=0 B=1 RN=1 QN=0 | typ_1p20V_25C | 546.9 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK=0 A=0 B=1 RN=1 QN=0 | typ_1p20V_25C | 711.1 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK=1 A=1 B=0 RN=1 QN=0 | typ_1p20V_25C | 546.9 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK=0 A=1 B=0 RN=1 QN=0 | typ_1p20V_25C | 714.8 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK=1 A=1 B=1 RN=1 QN=0 | typ_1p20V_25C | 546.9 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK=0 A=1 B=1 RN=1 QN=0 | typ_1p20V_25C | 727.8 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| greatest | typ_1p20V_25C | 727.8 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
 | A=0 B=0 CLK=0 RN=0 | slow_1p08V_125C | 3273.8 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| A=0 B=0 CLK=0 RN=1 | slow_1p08V_125C | 3273.9 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| A=0 B=0 CLK=1 RN=0 | slow_1p08V_125C | 2591.2 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
 | A=0 B=1 CLK=0 RN=0 | slow_1p08V_125C | 3279.7 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| A=0 B=1 CLK=0 RN=1 | slow_1p08V_125C | 3288.5 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| A=0 B=1 CLK=1 RN=0 | slow_1p08V_125C | 2604.6 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
 | A=1 B=0 CLK=0 RN=0 | slow_1p08V_125C | 3279.7 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| A=1 B=0 CLK=0 RN=1 | slow_1p08V_125C | 3287.6 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| A=1 B=0 CLK=1 RN=0 | slow_1p08V_125C | 2603.7 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
 | A=1 B=1 CLK=0 RN=0 | slow_1p08V_125C | 3293.4 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| A=1 B=1 CLK=0 RN=1 | slow_1p08V_125C | 3373.0 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| greatest | slow_1p08V_125C | 3373.0 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| A=1 B=1 CLK=1 RN=0 | slow_1p08V_125C | 2687.5 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK=1 A=0 B=0 RN=1 QN=1 | slow_1p08V_125C | 3038.2 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK=0 A=0 B=0 RN=1 QN=1 | slow_1p08V_125C | 3248.5 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK=1 A=0 B=1 RN=1 QN=1 | slow_1p08V_125C | 3049.4 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK=0 A=0 B=1 RN=1 QN=1 | slow_1p08V_125C | 3260.2 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK=1 A=1 B=0 RN=1 QN=1 | slow_1p08V_125C | 3051.4 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK=0 A=1 B=0 RN=1 QN=1 | slow_1p08V_125C | 3262.2 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK=1 A=1 B=1 RN=1 QN=1 | slow_1p08V_125C | 3138.2 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK=0 A=1 B=1 RN=1 QN=1 | slow_1p08V_125C | 3347.7 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK=1 A=0 B=0 RN=1 QN=0 | slow_1p08V_125C | 3398.5 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK=0 A=0 B=0 RN=1 QN=0 | slow_1p08V_125C | 3802.8 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK=1 A=0 B=1 RN=1 QN=0 | slow_1p08V_125C | 3398.5 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK=0 A=0 B=1 RN=1 QN=0 | slow_1p08V_125C | 3814.4 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK=1 A=1 B=0 RN=1 QN=0 | slow_1p08V_125C | 3398.5 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK=0 A=1 B=0 RN=1 QN=0 | slow_1p08V_125C | 3816.5 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK=1 A=1 B=1 RN=1 QN=0 | slow_1p08V_125C | 3398.5 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK=0 A=1 B=1 RN=1 QN=0 | slow_1p08V_125C | 3901.9 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| greatest | slow_1p08V_125C | 3901.9 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
 
-## 7. X2 Retention
+## 8. X2 Retention
 
 While CLK is low, X2 floats with a stored 1 and is moved only by leakage, through the off MPM1 towards VDD and through the MNM3, MNM5 and MNM6 stack towards VSS. The leakage balance is the level that X2 reaches after 10 ms of CLK low from a stored 1. The trip level is the X2 level at which MPM2 drives QB past mid-rail against the QB keeper. Both are given below for each corner.
 
