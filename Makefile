@@ -79,7 +79,12 @@ REPORT_INPUTS := $(FLOP_CELLS:%=build/gds/%.gds) $(FLOP_CELLS:%=build/lef/%.lef)
 build/doc/area.md: $(REPORT_INPUTS) $(REPORT_SOURCES) signoff/pending $(KIT_LEF) $(VENV)/ready
 	$(PYTHON) -m muster.reports.area --cdl build/cdl --out $@ $(FLOP_CELLS)
 
-reports: build/doc/area.md
+KIT_LIBS := $(CORNERS:%=$(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_%.lib)
+
+build/doc/ppa.md: $(LIBS) $(REPORT_SOURCES) $(KIT_LIBS) $(VENV)/ready
+	$(PYTHON) -m muster.reports.ppa --liberty build/lib --out $@
+
+reports: build/doc/area.md build/doc/ppa.md
 
 # ------------------------------------------------------------------------------
 # Extraction and characterisation
@@ -147,8 +152,11 @@ doc/datasheets/%.md: build/doc/datasheets/%.md
 doc/area.md: build/doc/area.md
 	@mkdir -p doc && cp $< $@
 
+doc/ppa.md: build/doc/ppa.md
+	@mkdir -p doc && cp $< $@
+
 views: build $(CELLS:%=cdl/%.cdl) $(CELLS:%=lef/%.lef) lef/site.lef $(CORNERS:%=lib/muster_%.lib) \
-       $(CELLS:%=verilog/%.v) $(DATASHEETS:%=doc/datasheets/%.md) doc/area.md
+       $(CELLS:%=verilog/%.v) $(DATASHEETS:%=doc/datasheets/%.md) doc/area.md doc/ppa.md
 
 # ------------------------------------------------------------------------------
 # Core block

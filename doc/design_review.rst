@@ -256,9 +256,9 @@ its results. The muster-rows Architecture, section 6.1, reads the same way.
 The third review is recorded in the muster-rows Design Review, section 4. It
 read the plan's characterisation, power and budget sections beside a
 transistor-level comparison of the ELFF cells with the kit pairs. The table
-below carries its findings 2 and 3 with the test or run that covers each here.
-Findings 1, 4 and 5 belong to the delay and power report, the cheaper
-characterisation and the budget, which are not built yet.
+below carries its findings 1, 2 and 3 with the test or run that covers each
+here. Findings 4 and 5 belong to the cheaper characterisation and the budget,
+which are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -269,6 +269,26 @@ characterisation and the budget, which are not built yet.
      - Failing case
      - Fix
      - Covered by
+   * - 1
+     - The kit pair's Liberty delays were read with the setup sign swapped
+       and an ideal clock.
+     - OpenSTA's "library setup time" line was read as the setup, so the
+       kit pair's data to output came out as 0.09 and 0.20 ns against 0.39
+       to 0.46 ns in ngspice, and the ELFF looked four to eight times slower
+       instead of 0.85 to 1.53 times.
+     - The delay and power report (``muster/reports/ppa.py``, muster Delay
+       and Power against the Kit Pairs) reads slacks, not report lines,
+       from OpenSTA with a propagated clock and a 0.1 ns transition on every
+       input, and takes data to output as the arrival that setup allows
+       plus CLK to output. Its definitions are stated in its section 1.
+     - ``tests/test_ppa.py`` runs the characterisation's setup and hold
+       searches and the clock-only energy on the extracted ELFF_MUX2 and on
+       the extracted sg13g2_mux2_1 driving sg13g2_dfrbp_1 at typ_1p20V_25C.
+       Nine of the twelve delay and hold figures agree within 10% and the
+       clock-only energy ratio with data 0 within 20%. The four others stand
+       on ``miss:ppa`` rows with both figures. The kit pair's CLK to Q rise
+       in the report, 252.6 ps, is also worked out by hand from the kit
+       table, which an ideal clock would read near 0.21 ns.
    * - 2
      - The energy method was never shown on a complete power view.
      - OpenSTA gave 18.4 uW for the two kit pairs at 100 MHz and activity

@@ -23,6 +23,13 @@ Every view is written under `build/`. `make views` copies the built views to
 naming its generator in its first line, and the sign-off compares each
 committed view with a fresh build.
 
+`make reports` writes two generated documents beside the views. The muster
+Area and Transistor Count document (doc/area.md) sets each ELFF cell beside
+the kit pair that it replaces, from both LEF files. The muster Delay and Power
+against the Kit Pairs document (doc/ppa.md) sets the same cells beside the
+same pairs in delay, hold, energy per cycle and leakage, each read by OpenSTA
+from the library's and the kit's Liberty files at both corners.
+
 Each ELFF cell is extracted a second time by klayout-pex, beside a TAP as in
 a placed row, and a vector sequence is run on that netlist in ngspice at both
 corners and on the cell's Verilog model in Icarus. The sampled outputs must
