@@ -20,18 +20,20 @@ FLOP_CELLS  := ELFF_NAND2 DDFF_ELM_NAND2 ELFF_MUX2
 DATASHEETS  := $(LOGIC_CELLS) $(FLOP_CELLS)
 CORNERS     := typ_1p20V_25C slow_1p08V_125C
 CONFIG      := signoff/elff.toml
+LIBS        := $(CORNERS:%=build/lib/muster_%.lib)
 
 # The kit's .spiceinit and the sign-off read the kit's name from PDK, so
 # every recipe gets it here, whatever the calling shell holds.
 export PDK  := ihp-sg13g2
 
 LAYOUT_SOURCES := $(shell find muster/tech muster/layout muster/circuits -name '*.py') muster/build.py
-CHAR_SOURCES   := $(shell find muster/char -name '*.py')
+# The method comparison and the cost table read results and change none.
+CHAR_SOURCES   := $(filter-out muster/char/compare.py muster/char/cost.py,$(shell find muster/char -name '*.py'))
 VIEW_SOURCES   := $(shell find muster/views -name '*.py')
 REPORT_SOURCES := $(shell find muster/reports -name '*.py') muster/circuits/elff.py
 KIT_LEF        := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 
-.PHONY: all build layout reports extracted char models views block function check test signoff clean
+.PHONY: all build layout reports extracted char compare models views block function check test signoff clean
 
 all: views
 
@@ -113,8 +115,6 @@ char: build/char/done
 # Timing views, models and datasheets
 # ------------------------------------------------------------------------------
 
-LIBS := $(CORNERS:%=build/lib/muster_%.lib)
-
 $(LIBS) &: build/char/done $(VIEW_SOURCES)
 	$(PYTHON) -m muster.views.liberty $(CELLS)
 
@@ -123,6 +123,22 @@ build/verilog/%.v: build/lib/muster_typ_1p20V_25C.lib $(LAYOUT_SOURCES) $(VIEW_S
 
 build/doc/datasheets/%.md: build/char/done $(VIEW_SOURCES)
 	$(PYTHON) -m muster.views.datasheet --out build/doc/datasheets $*
+
+# The reference method beside the default on the same netlists. It is not
+# part of the build, as it takes about three times the default's CPU time.
+REFERENCE_LIBS := $(CORNERS:%=build/reference/lib/muster_%.lib)
+
+build/reference/char/done: $(CELLS:%=build/extracted/%.spice) $(CHAR_SOURCES) $(LAYOUT_SOURCES)
+	$(PYTHON) -m muster.char.engine --method reference --out build/reference/char $(CELLS)
+	touch $@
+
+$(REFERENCE_LIBS) &: build/reference/char/done $(VIEW_SOURCES)
+	$(PYTHON) -m muster.views.liberty --results build/reference/char --out build/reference/lib $(CELLS)
+
+build/doc/method_comparison.md: $(LIBS) $(REFERENCE_LIBS)
+	$(PYTHON) -m muster.char.compare build/reference/lib build/lib --out $@
+
+compare: build/doc/method_comparison.md
 
 MODELS := $(LIBS) $(CELLS:%=build/verilog/%.v) $(DATASHEETS:%=build/doc/datasheets/%.md)
 

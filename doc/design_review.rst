@@ -257,8 +257,7 @@ The third review is recorded in the muster-rows Design Review, section 4. It
 read the plan's characterisation, power and budget sections beside a
 transistor-level comparison of the ELFF cells with the kit pairs. The table
 below carries its findings 1, 2 and 3 with the test or run that covers each
-here. Findings 4 and 5 belong to the cheaper characterisation and the budget,
-which are not built yet.
+here, and finding 4. Finding 5 belongs to the budget, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -328,3 +327,26 @@ which are not built yet.
        Liberty's and that the 0 is captured on the extracted cell at both
        corners. In a trial at slow_1p08V_125C, pulses of 0.95 and 1.05 ns
        lost the 0 in both cells.
+   * - 4
+     - A cheaper characterisation was judged only by the arcs check.
+     - A 20 ps largest step kept delays within 0.2% but moved a 1 fF slew by
+       26% and flipped the sign of a current read for the leakage
+       correction, while the arcs check compares few points and accepts
+       energy within a wide factor.
+     - The default method (muster Characterisation, section 9.1) takes a
+       30 ps step in the searches, 10 or 20 ps in the arc runs by load, one
+       arc run per load with a phase fitted to it, and the held state's
+       operating-point leakage for the arc energies. ``make compare`` runs
+       it beside the reference method on the same netlists in one run, and
+       ``muster/char/compare.py`` compares every Liberty entry with the
+       plan's tolerances.
+     - The comparison run of this change, in the muster Characterisation
+       Method Comparison. Of 1307 entries at each corner, every delay and
+       slew agrees within 0.72 of its tolerance, every constraint within one
+       bisection step, and capacitance and leakage exactly. The 28 entries
+       past tolerance are arc energies at 0.3 pF, where the reference's
+       phase ended before the output settled and gave ELFF_MUX2 a negative
+       CLK-to-Q rise energy at slow_1p08V_125C. ``tests/test_method.py``
+       now requires positive CLK and RN arc energies in the built Liberty.
+       The default took 1668 s of ngspice CPU time against 5266 s, a share
+       of 0.317.

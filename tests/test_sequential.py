@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import json
+import re
 import subprocess
 from pathlib import Path
 
@@ -275,8 +276,11 @@ def uniform_results(cell, tmp_path):
     results = []
     for job, reader in zip(jobs, readers):
         rows = [{key: 1e-10 for key in job.keys} for _ in range(job.count)]
-        for row, load in zip(rows, C.LOADS):
-            row["load"] = load * 1e-12
+        # an arc run per load names its one load in its sweep
+        sweep = re.search(r"^foreach load (.*)$", job.deck, re.M)
+        loads = [float(v) for v in sweep.group(1).split()] if sweep else [l * 1e-12 for l in C.LOADS]
+        for row, load in zip(rows, loads):
+            row["load"] = load
             if "passhigh" in row:
                 # the grid point of the search nearest 0.1 ns
                 origin, step = flop.grid(reader[3])

@@ -18,8 +18,8 @@ module ELFF_MUX2 (D0, D1, S, CLK, RN, Q);
     // muster_typ_1p20V_25C: paths at input slew 0.05 ns (CLK) or 0.1 ns (RN) and load
     // 0.01 pF, checks at 0.0186 ns on both pins, pulse widths at the widest entry
     specify
-        (CLK => Q) = (0.5284, 0.7802);
-        (RN => Q) = (0.7057, 0.7057);
+        (CLK => Q) = (0.5278, 0.7802);
+        (RN => Q) = (0.7052, 0.7052);
         $width(posedge CLK, 0.8245);
         $width(negedge CLK, 0.7130);
         $hold(posedge CLK, D0, 0.2750);

@@ -10,7 +10,7 @@ import time
 from pathlib import Path
 
 from muster.char import corners as C
-from muster.char import deck, measure, pool, retention, sequential
+from muster.char import deck, flop, measure, pool, retention, sequential
 from muster.char.pool import CharError, Job
 from muster.circuits import library, logic
 from muster.tech.template import TEMPLATE
@@ -39,7 +39,7 @@ def netlist_ports(path, cell):
 # Planning
 # ------------------------------------------------------------------------------
 
-def plan(cell, c, netlist, out):
+def plan(cell, c, netlist, out, method=flop.DEFAULT):
     """Jobs of one cell at one corner, and how to read their rows back."""
     topology = library.get(cell)
     ports = netlist_ports(netlist, cell)
@@ -47,7 +47,7 @@ def plan(cell, c, netlist, out):
     folder = Path(out) / c.name / cell
     jobs, readers = [], []
     if topology.role == "sequential":
-        jobs, readers = sequential.plan(cell, topology, c, ports, netlist, folder)
+        jobs, readers = sequential.plan(cell, topology, c, ports, netlist, folder, method)
         return retention.plan(cell, topology, c, ports, netlist, folder, jobs, readers)
     if topology.role != "logic":
         return jobs, readers
@@ -135,17 +135,52 @@ def assemble(cell, c, netlist, readers, results):
 # Stage
 # ------------------------------------------------------------------------------
 
-def characterise(cells, corner_names, extracted, out, count=None):
+def kind(job_name):
+    """Job kind of a job's name, as the cost table groups them."""
+    name = job_name.split("/")[-1]
+    for prefix, label in (("setup_", "setup and hold"), ("hold_", "setup and hold"),
+                          ("recovery_", "recovery and removal"), ("removal_", "recovery and removal"),
+                          ("clock_high_", "pulse width"), ("clock_low_", "pulse width"),
+                          ("clear_low_", "pulse width"), ("clock_power_", "clock energy"),
+                          ("input_power_", "input energy"), ("capacitance", "capacitance"),
+                          ("leakage", "leakage"), ("retention", "retention")):
+        if name.startswith(prefix):
+            return label
+    if re.match(r"^CLK_\w+_slew\d", name):
+        return "clock arc"
+    if re.match(r"^RN_\w+_slew\d", name):
+        return "clear arc"
+    if re.match(r"^\w+_\w+_side\d+_slew\d$", name):
+        return "logic arc"
+    raise CharError(f"no job kind for {job_name}")
+
+
+def cost(jobs, method, workers, seconds):
+    """Each job's kind, simulated time and CPU time, for the cost table."""
+    rows = []
+    for job in jobs:
+        cell, corner, _ = job.name.split("/", 2)
+        span, steps = pool.effort(job.deck)
+        rows.append({"job": job.name, "cell": cell, "corner": corner, "kind": kind(job.name),
+                     "span_ns": None if span is None else span * 1e9, "steps": steps, "cpu_s": job.cpu})
+    return {"method": method.name, "workers": workers, "wall_s": seconds,
+            "cpu_s": sum(row["cpu_s"] for row in rows), "jobs": rows}
+
+
+def characterise(cells, corner_names, extracted, out, count=None, method=flop.DEFAULT):
     started = time.time()
     planned = []
     for name in corner_names:
         c = C.corner(name)
         for cell in cells:
             netlist = Path(extracted) / f"{cell}.spice"
-            jobs, readers = plan(cell, c, netlist, out)
+            jobs, readers = plan(cell, c, netlist, out, method)
             planned.append((cell, c, netlist, jobs, readers))
     jobs = [job for entry in planned for job in entry[3]]
     results = pool.run(jobs, count)
+    spent = cost(jobs, method, count or pool.workers(), time.time() - started)
+    Path(out).mkdir(parents=True, exist_ok=True)
+    (Path(out) / "cost.json").write_text(json.dumps(spent, indent=1))
 
     position = 0
     written = []
@@ -163,8 +198,9 @@ def characterise(cells, corner_names, extracted, out, count=None):
         record = json.loads(path.read_text())
         trials[record["corner"]] = trials.get(record["corner"], 0) + record.get("trials", 0)
     per_corner = ", ".join(f"{name} {value}" for name, value in trials.items())
-    print(f"characterisation: {len(jobs)} jobs, {points} points, bisection trials {per_corner}, "
-          f"{time.time() - started:.1f} s on {count or pool.workers()} workers")
+    print(f"characterisation ({method.name} method): {len(jobs)} jobs, {points} points, bisection trials "
+          f"{per_corner}, {time.time() - started:.1f} s on {count or pool.workers()} workers, "
+          f"{spent['cpu_s']:.1f} s of ngspice CPU")
     return written
 
 
@@ -174,9 +210,11 @@ def main(argv=None):
     parser.add_argument("--corner", action="append", choices=sorted(C.CORNERS))
     parser.add_argument("--extracted", default="build/extracted")
     parser.add_argument("--out", default="build/char")
+    parser.add_argument("--method", default=flop.DEFAULT.name, choices=sorted(flop.METHODS))
     args = parser.parse_args(argv)
     try:
-        characterise(args.cells or list(library.CELLS), args.corner or list(C.CORNERS), args.extracted, args.out)
+        characterise(args.cells or list(library.CELLS), args.corner or list(C.CORNERS), args.extracted, args.out,
+                     method=flop.METHODS[args.method])
     except CharError as error:
         print(f"characterisation failed: {error}", file=sys.stderr)
         return 1

@@ -2,6 +2,7 @@
 # flop.py  ngspice decks of the sequential cells
 # ==============================================================================
 
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -27,6 +28,46 @@ STEP        = 5e-12    # s, largest time step
 # control. In a trial on ELFF_MUX2's CLK energy run at 0.35 ns, 20 ps moved
 # no phase charge by more than 1.1% against 5 ps and took a third of the time.
 POWER_STEP  = 20e-12   # s, largest time step of the energy runs
+
+
+# ------------------------------------------------------------------------------
+# Methods
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Method:
+    """How the transients of a clocked cell are stepped and cut."""
+    name:        str
+    trial_step:  float      # s, largest step of a constraint or pulse search
+    arc_steps:   tuple      # s, largest step of an arc run at each load of the table
+    split_loads: bool       # one arc run per load, its phase fitted to that load
+    op_leakage:  bool       # arc energy corrected by the held states' leakage
+    phase_load:  float      # s per F of load added to each arc phase
+
+
+# The reference keeps a 5 ps step everywhere and one timeline for all loads.
+REFERENCE = Method("reference", 5e-12, (5e-12,) * len(C.LOADS), False, False, PHASE_LOAD)
+
+# The default leaves the step inside the edges to ngspice's truncation
+# control. A search judges a crossing against a time limit, which a 30 ps
+# step met in every one of 24 sampled searches. An arc run measures slews,
+# and the 1 fF and 10 fF edges of 37 to 60 ps need 10 ps to stay within 1 ps.
+# A 0.3 pF rise of ELFF_MUX2 at slow_1p08V_125C settles only about 12 ns
+# after its edge, and with 1e4 s/F its phase ended 3 ns after it, so its
+# energy read -24 fJ where it is 45 fJ; 4e4 s/F reads it within 1%.
+DEFAULT   = Method("default", 30e-12, (10e-12, 10e-12, 20e-12, 20e-12, 20e-12), True, True, 4e4)
+
+METHODS   = {method.name: method for method in (REFERENCE, DEFAULT)}
+
+
+def whole_steps(stop, step):
+    """A transient's stop time raised to a whole number of its largest steps.
+
+    ngspice stopped with "timestep too small" at the stop time of an RN arc
+    run at a 20 ps step whose stop was no multiple of it, in three stop
+    times out of three, and ran clean at three stops that were.
+    """
+    return math.ceil(stop / step - 1e-6) * step
 
 
 def pwl(name, points, vdd):
@@ -112,7 +153,7 @@ def capacitance_deck(cell, ports, netlist, c, register, inputs):
         lines.append(pwl(pin, points, c.vdd))
         windows[pin] = (begin - SETTLE, begin + hold - SETTLE, begin + 2 * hold - SETTLE, first)
     stop = START + len(inputs) * 2 * hold
-    lines += [".control", f"tran {STEP:.4e} {stop:.6e}"]
+    lines += [".control", f"tran {STEP:.4e} {whole_steps(stop, STEP):.6e}"]
     fields = []
     for pin, (t1, t2, t3, first) in windows.items():
         p = pin.lower()
@@ -210,7 +251,7 @@ class Flop:
 # CLK and RN to the output over the loads at one slew
 # ------------------------------------------------------------------------------
 
-def arc_opening(cell, title, ports, netlist, c, output, ramp, loads_pf):
+def arc_opening(cell, title, ports, netlist, c, output, ramp, loads_pf, phase_load=PHASE_LOAD):
     """Header, instance, supplies and load of a deck swept over loads_pf, and its phase."""
     lines = header(f"{cell} {title}, {c.name}", c, netlist)
     lines += [f".param cl={loads_pf[0] * 1e-12:.6e}", instance(ports).replace("DUT", cell)]
@@ -218,16 +259,16 @@ def arc_opening(cell, title, ports, netlist, c, output, ramp, loads_pf):
     lines.append(f"cload {output.lower()} 0 {{cl}}")
 
     # a timeline for the largest load serves every load
-    phase = PHASE_BASE + 1.5 * ramp + PHASE_LOAD * loads_pf[-1] * 1e-12
+    phase = PHASE_BASE + 1.5 * ramp + phase_load * loads_pf[-1] * 1e-12
     return lines, phase
 
 
-def load_sweep(loads_pf, stop):
+def load_sweep(loads_pf, stop, step):
     return [".control",
             f"foreach load {' '.join(f'{l * 1e-12:.6e}' for l in loads_pf)}",
             "  alterparam cl = $load",
             "  reset",
-            f"  tran {STEP:.4e} {stop:.6e}"]
+            f"  tran {step:.4e} {whole_steps(stop, step):.6e}"]
 
 
 def output_edges(ff):
@@ -235,7 +276,23 @@ def output_edges(ff):
     return [(k, ff.edge(CAPTURES[k])) for k in range(1, len(CAPTURES))]
 
 
-def clock_arc_deck(cell, ports, netlist, c, ff, slew_ns, loads_pf):
+def arc_states(ff):
+    """Held state at the start of each measured phase of the clock arc deck."""
+    states = ff.capture_states()
+    found = {}
+    for k, _ in output_edges(ff):
+        state = {ff.clock: 0, **states[k], **({ff.reset: 1} if ff.reset else {})}
+        found[k] = {**state, ff.output: ff.level(CAPTURES[k - 1])}
+    return found
+
+
+def clear_states(ff):
+    """Held states before and after the clear of the clear arc deck."""
+    data = ff.one_state()
+    return ({ff.clock: 1, **data, ff.reset: 1, ff.output: ff.level(1)}, {ff.clock: 1, **data, ff.reset: 0})
+
+
+def clock_arc_deck(cell, ports, netlist, c, ff, slew_ns, loads_pf, step=STEP, phase_load=PHASE_LOAD):
     """Five CLK rises capture 0, 1, 0 through the first data pin and 1, 0 through the second.
 
     Each output edge occurs twice; the slower of the two stands for the arc.
@@ -245,7 +302,7 @@ def clock_arc_deck(cell, ports, netlist, c, ff, slew_ns, loads_pf):
     ramp = C.full_ramp(slew_ns) * 1e-9
     data_ramp = C.full_ramp(DATA_SLEW) * 1e-9
     lines, phase = arc_opening(cell, f"{clock} to {ff.output} at {slew_ns} ns", ports, netlist, c,
-                               ff.output, ramp, loads_pf)
+                               ff.output, ramp, loads_pf, phase_load)
     for pin in ports:
         if pin not in (*ff.data, clock, "VDD", "VSS", ff.output):
             lines.append(f"v{pin.lower()} {pin.lower()} 0 {vdd}")
@@ -262,7 +319,7 @@ def clock_arc_deck(cell, ports, netlist, c, ff, slew_ns, loads_pf):
         lines.append(pwl(pin, waveform(levels[0], changes), vdd))
     stop = rises[-1] + 2 * phase
 
-    lines += load_sweep(loads_pf, stop)
+    lines += load_sweep(loads_pf, stop, step)
     names = []
     for k, direction in output_edges(ff):
         at = rises[k]
@@ -276,7 +333,7 @@ def clock_arc_deck(cell, ports, netlist, c, ff, slew_ns, loads_pf):
     return "\n".join(lines) + "\n", ["load", "span", *names], len(loads_pf)
 
 
-def clear_arc_deck(cell, ports, netlist, c, ff, slew_ns, loads_pf):
+def clear_arc_deck(cell, ports, netlist, c, ff, slew_ns, loads_pf, step=STEP, phase_load=PHASE_LOAD):
     """A stored 1 cleared by RN falling with CLK high."""
     vdd, y = c.vdd, ff.output.lower()
     clock, clear = ff.clock, ff.reset
@@ -284,7 +341,7 @@ def clear_arc_deck(cell, ports, netlist, c, ff, slew_ns, loads_pf):
     ramp = C.full_ramp(slew_ns) * 1e-9
     clock_ramp = C.full_ramp(DATA_SLEW) * 1e-9
     lines, phase = arc_opening(cell, f"{clear} to {ff.output} at {slew_ns} ns", ports, netlist, c,
-                               ff.output, ramp, loads_pf)
+                               ff.output, ramp, loads_pf, phase_load)
     for pin, level in ff.one_state().items():
         lines.append(f"v{pin.lower()} {pin.lower()} 0 {vdd if level else 0}")
     capture = START + LEAD
@@ -294,7 +351,7 @@ def clear_arc_deck(cell, ports, netlist, c, ff, slew_ns, loads_pf):
     lines.append(pwl(clear, waveform(1, [(falls, ramp, 0), (falls + 2 * phase, ramp, 1)]), vdd))
     stop = falls + 2 * phase - ramp
 
-    lines += load_sweep(loads_pf, stop)
+    lines += load_sweep(loads_pf, stop, step)
     lines += ["  " + delay_measure("d1", falls, y, direction, vdd),
               "  " + slew_measure("s1", y, direction, vdd, falls),
               f"  meas tran q1 integ i(vvdd) from={falls - ramp / 2 - SETTLE:.6e} to={stop - SETTLE:.6e}",
@@ -361,7 +418,7 @@ def trial_deck(cell, ports, netlist, c, output, trial):
         return [f"  let sep = {value}",
                 "  alterparam sep = $&sep",
                 "  reset",
-                f"  tran {trial.step:.4e} {trial.stop:.6e}",
+                f"  tran {trial.step:.4e} {whole_steps(trial.stop, trial.step):.6e}",
                 *judge,
                 "  set outcome = $&verdict",
                 "  setplot const",
@@ -374,7 +431,7 @@ def trial_deck(cell, ports, netlist, c, output, trial):
     if trial.expect in ("rise", "fall"):
         lines += [f"alterparam sep = {trial.far:.6e}",
                   "reset",
-                  f"tran {trial.step:.4e} {trial.stop:.6e}",
+                  f"tran {trial.step:.4e} {whole_steps(trial.stop, trial.step):.6e}",
                   delay_measure("delay", trial.at, y, trial.expect, vdd),
                   "set found = $&delay",
                   "setplot const",
@@ -421,11 +478,6 @@ def search_range(kind, ramp):
     """Failing and passing ends (s) of one search."""
     low, high = RANGES[kind]
     return (low, high + ramp) if kind in PULSES else (low, high)
-
-
-def grid(trial):
-    """Origin and step (ns) of the separations that a search can return."""
-    return trial.low * 1e9, (trial.high - trial.low) * 1e9 / 2 ** STEPS
 
 
 def grid(trial):
@@ -550,7 +602,7 @@ def event_deck(cell, title, ports, netlist, c, ff, start, events, slowest, nodes
 
     # Each operating point resets the circuit, so the transient figures are
     # kept in variables and the operating points run after all of them.
-    lines += [".control", f"tran {POWER_STEP:.4e} {stop:.6e}"]
+    lines += [".control", f"tran {POWER_STEP:.4e} {whole_steps(stop, POWER_STEP):.6e}"]
     points, names, spans, levels = [], [], {}, dict(start)
     for k, event in enumerate(events):
         before = dict(levels)

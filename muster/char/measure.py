@@ -113,16 +113,21 @@ def phase_energy(charge, before, after, span, c):
     return (-c.vdd * charge - leak * span) * 1e12
 
 
-def edge_energy(row, k, c, load_pf, rising):
-    """Energy (pJ) of one output edge: supply charge less leakage and, on a rise, the load's CV2."""
-    leak = -c.vdd * row[f"i{k}"]
+def edge_energy(row, k, c, load_pf, rising, leak=None):
+    """Energy (pJ) of one output edge: supply charge less leakage and, on a rise, the load's CV2.
+
+    The leakage (W) is that of the held state where given, else the supply
+    current just before the edge.
+    """
+    if leak is None:
+        leak = -c.vdd * row[f"i{k}"]
     energy = -c.vdd * row[f"q{k}"] - leak * row["span"]
     if rising:
         energy -= load_pf * 1e-12 * c.vdd * c.vdd
     return energy * 1e12
 
 
-def clock_tables(rows_by_slew, c, edges):
+def clock_tables(rows_by_slew, c, edges, leaks=None):
     """CLK-to-output tables from (capture, output edge) pairs; the slower rise and the slower fall stand."""
     rises = [k for k, edge in edges if edge == "rise"]
     falls = [k for k, edge in edges if edge == "fall"]
@@ -137,16 +142,16 @@ def clock_tables(rows_by_slew, c, edges):
             rise = worst(rises, key=lambda k: row[f"d{k}"])
             line["cell_fall"].append(row[f"d{fall}"] * 1e9)
             line["fall_transition"].append(row[f"s{fall}"] * 1e9)
-            line["fall_power"].append(edge_energy(row, fall, c, load, False))
+            line["fall_power"].append(edge_energy(row, fall, c, load, False, None if leaks is None else leaks[fall]))
             line["cell_rise"].append(row[f"d{rise}"] * 1e9)
             line["rise_transition"].append(row[f"s{rise}"] * 1e9)
-            line["rise_power"].append(edge_energy(row, rise, c, load, True))
+            line["rise_power"].append(edge_energy(row, rise, c, load, True, None if leaks is None else leaks[rise]))
         for name in out:
             out[name].append(line[name])
     return out
 
 
-def clear_tables(rows_by_slew, c, edge):
+def clear_tables(rows_by_slew, c, edge, leak=None):
     """Tables of the output edge that the clear pin forces."""
     rising = edge == "rise"
     names = ("cell_rise", "rise_transition", "rise_power") if rising else \
@@ -160,7 +165,7 @@ def clear_tables(rows_by_slew, c, edge):
                 raise ValueError(f"point for load {row['load']} where {load} pF was asked")
             line[delay].append(row["d1"] * 1e9)
             line[slew].append(row["s1"] * 1e9)
-            line[energy].append(edge_energy(row, 1, c, load, rising))
+            line[energy].append(edge_energy(row, 1, c, load, rising, leak))
         for name in out:
             out[name].append(line[name])
     return out

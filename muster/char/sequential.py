@@ -2,6 +2,8 @@
 # sequential.py  Characterisation jobs of the clocked cells
 # ==============================================================================
 
+import dataclasses
+
 from muster.char import corners as C
 from muster.char import deck, flop, measure
 from muster.char.pool import CharError, Job
@@ -32,7 +34,7 @@ def leakage_states(topology):
 # Planning
 # ------------------------------------------------------------------------------
 
-def plan(cell, topology, c, ports, netlist, folder):
+def plan(cell, topology, c, ports, netlist, folder, method=flop.DEFAULT):
     """Jobs of one clocked cell at one corner, and one reader for each job."""
     ff = flop.Flop.of(topology)
     clock, reset, output = ff.clock, ff.reset, ff.output
@@ -66,14 +68,19 @@ def plan(cell, topology, c, ports, netlist, folder):
                                                        ff, start, events, max(ramp, data_ramp), nodes)
             add(f"{which}_power_slew{k}", text, keys, count, ("power", which, k, events, spans))
 
-    # CLK and RN to the output
-    for k, slew in enumerate(C.CLOCK_SLEWS):
-        text, keys, count = flop.clock_arc_deck(cell, ports, netlist, c, ff, slew, C.LOADS)
-        add(f"{clock}_{output}_slew{k}", text, keys, count, ("clock", output, clock, k))
+    # CLK and RN to the output, over all loads in one run or in one run per load
+    groups = [((m,), f"_load{m}") for m in range(len(C.LOADS))] if method.split_loads else \
+             [(tuple(range(len(C.LOADS))), "")]
+    arcs = [("clock", clock, flop.clock_arc_deck, C.CLOCK_SLEWS)]
     if reset:
-        for k, slew in enumerate(C.SLEWS):
-            text, keys, count = flop.clear_arc_deck(cell, ports, netlist, c, ff, slew, C.LOADS)
-            add(f"{reset}_{output}_slew{k}", text, keys, count, ("clear", output, reset, k))
+        arcs.append(("clear", reset, flop.clear_arc_deck, C.SLEWS))
+    for which, pin, build, slews in arcs:
+        for k, slew in enumerate(slews):
+            for indices, suffix in groups:
+                loads = [C.LOADS[m] for m in indices]
+                step = min(method.arc_steps[m] for m in indices)
+                text, keys, count = build(cell, ports, netlist, c, ff, slew, loads, step, method.phase_load)
+                add(f"{pin}_{output}_slew{k}{suffix}", text, keys, count, (which, output, pin, k, method))
 
     # setup and hold in every side state of each data pin, recovery and removal
     grid = [(i, j) for i in range(len(C.CONSTRAINT_SLEWS)) for j in range(len(C.CONSTRAINT_SLEWS))]
@@ -105,6 +112,7 @@ def plan(cell, topology, c, ports, netlist, folder):
             trials.append((f"clear_low_1_slew{k}", trial, ("clear_low", reset, 1, k, 0)))
 
     for name, trial, key in trials:
+        trial = dataclasses.replace(trial, step=method.trial_step)
         text, keys, count = flop.trial_deck(cell, ports, netlist, c, output, trial)
         add(name, text, keys, count, ("constraint", key, f"{cell}/{c.name}/{name}", trial))
     return jobs, readers
@@ -128,7 +136,7 @@ def assemble(record, topology, c, readers, results):
     ff = flop.Flop.of(topology)
     clock, reset, output = ff.clock, ff.reset, ff.output
     clock_rows, clear_rows, power_rows, found, pulses = {}, {}, {}, {}, {}
-    trials = 0
+    trials, method = 0, None
     for reader, rows in zip(readers, results):
         if reader[0] == "capacitance":
             row = rows[0]
@@ -139,9 +147,11 @@ def assemble(record, topology, c, readers, results):
             for state, row in zip(reader[1], rows):
                 record["leakage"].append({"when": state, "power_pw": measure.leakage_power(row, state, c)})
         elif reader[0] == "clock":
-            clock_rows[reader[3]] = rows
+            # runs of one slew arrive in load order
+            clock_rows.setdefault(reader[3], []).extend(rows)
+            method = reader[4]
         elif reader[0] == "clear":
-            clear_rows[reader[3]] = rows
+            clear_rows.setdefault(reader[3], []).extend(rows)
         elif reader[0] == "power":
             power_rows[(reader[1], reader[2])] = (rows[0], reader[3], reader[4])
         else:
@@ -157,15 +167,26 @@ def assemble(record, topology, c, readers, results):
             else:
                 pulses.setdefault((kind, pin), {}).setdefault(i, []).append(value)
 
+    if method is None:
+        raise CharError(f"{record['cell']}/{c.name}: no clock arc run")
+
+    # the leakage of each stored value comes first, as the arc energies may be corrected by it
+    power(record, ff, c, power_rows)
+    leaks, clear_leak = None, None
+    if method.op_leakage:
+        leaks = {k: held_leakage(record, state, c) for k, state in flop.arc_states(ff).items()}
+        if reset:
+            before, after = flop.clear_states(ff)
+            clear_leak = (held_leakage(record, before, c) + held_leakage(record, after, c)) / 2
     record["arcs"].append({"pin": output, "related_pin": clock, "sense": "non_unate",
                            "timing_type": "rising_edge", "slews_ns": list(C.CLOCK_SLEWS),
                            **measure.clock_tables([clock_rows[k] for k in range(len(C.CLOCK_SLEWS))], c,
-                                                      flop.output_edges(ff))})
+                                                      flop.output_edges(ff), leaks)})
     if reset:
         timing_type, sense = clear_arc(ff)
         record["arcs"].append({"pin": output, "related_pin": reset, "sense": sense, "timing_type": timing_type,
                                **measure.clear_tables([clear_rows[k] for k in range(len(C.SLEWS))], c,
-                                                      ff.edge(0))})
+                                                      ff.edge(0), clear_leak)})
 
     # Each data edge keeps its own table, with the worst side state at each
     # point. The worse of the two edges serves the Verilog checks.
@@ -187,8 +208,15 @@ def assemble(record, topology, c, readers, results):
         record["pulse_widths"][kind] = {"pin": pin, "slews_ns": list(slews), "widths_ns": widths,
                                         "width_ns": measure.worst(widths)}
     record["trials"] = trials
-    power(record, ff, c, power_rows)
     return record
+
+
+def held_leakage(record, state, c):
+    """Leakage power (W) of one held state, from the operating points of the record."""
+    for entry in record["leakage"]:
+        if entry["when"] == state:
+            return entry["power_pw"] * 1e-12
+    raise CharError(f"{record['cell']}/{c.name}: no leakage state {state}")
 
 
 # ------------------------------------------------------------------------------

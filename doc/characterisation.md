@@ -174,7 +174,10 @@ fall. The pulse and RN columns are taken from the `make views` run of the
 change that added the pulse widths at the max_transition, and the other
 columns from the earlier run of the same cells. That run took 522 jobs with
 808 table points over both corners and 1836 bisection trials at each corner,
-in 782 s of wall time for the whole stage on eight workers.
+in 782 s of wall time for the whole stage on eight workers. These figures were
+made by the reference method of section 9.1. The default method, which builds
+the views now, gives every figure of this table within the tolerances of
+section 9.2, and the datasheets carry its figures.
 
 The table below gives the energy of one whole CLK cycle at a CLK slew of
 0.1 ns with the output steady, from the CLK power groups of the same run, in
@@ -237,13 +240,225 @@ at typ_1p20V_25C with that Liberty.
 ## 8. Runs
 
 Each job is one single-threaded ngspice process in its own folder under
-`build/char/CORNER/CELL/JOB/`, with the kit's .spiceinit. A job sweeps every
-load of one input slew in a control loop, so the models load once per job.
-The pool runs as many jobs at once as the process may use cores. Every run
-stops after a fixed count of points. The results are written as JSON, and the
-Liberty, Verilog and datasheet writers read only those files.
+`build/char/CORNER/CELL/JOB/`, with the kit's .spiceinit. The pool runs as
+many jobs at once as the process may use cores. It starts them in order of
+their count of largest steps, the longest first, so that no worker waits on
+one long job at the end of the stage. Every run stops after a fixed count of
+points. Each transient stops on a whole number of its largest steps, because
+ngspice stopped with "timestep too small" at the stop time of an RN arc run
+at 20 ps whose stop was no multiple of the step, and ran clean where it was.
+The pool reads the CPU time of each run from the operating system, and the
+stage writes the job kind, simulated time, count of largest steps and CPU
+time of every job to `build/char/cost.json`. The results are written as JSON,
+and the Liberty, Verilog and datasheet writers read only those files.
 
-## 9. Failures
+## 9. Method and Cost
+
+### 9.1 Methods
+
+The characterisation has two methods. The default method builds the views.
+The reference method is the method that built them until this change, and it
+is kept to judge the default, as `make compare` runs both on the same
+extracted netlists and compares every entry of their Liberty files. The
+settings of the two methods are given in the table below.
+
+| Setting | Reference | Default |
+|---|---|---|
+| largest step of a constraint or pulse search | 5 ps | 30 ps |
+| largest step of an arc run at 1 and 10 fF | 5 ps | 10 ps |
+| largest step of an arc run at 40 to 300 fF | 5 ps | 20 ps |
+| arc runs of one slew | one over all five loads | one for each load |
+| arc phase | 3 ns + 1.5 ramps + 1e4 s/F x the largest load | 3 ns + 1.5 ramps + 4e4 s/F x its load |
+| leakage over an arc phase | supply current just before the edge | operating point of the held state |
+| largest step of the energy runs | 20 ps | 20 ps |
+
+A search judges an output crossing against a time limit, and ngspice's
+truncation control sets the step inside the edges. In 24 searches drawn at
+random from the reference run, a 30 ps step gave the same result as 5 ps in
+every one, and a 40 ps step differed by one bisection step in one of them. An
+arc run measures slews, and at 1 fF a 20 ps step moved a 37 ps slew of
+ELFF_MUX2 by 3.8 ps where 10 ps moved it by 0.7 ps.
+
+The reference method's arc phase ends too early for the largest loads at the
+slow corner. The 0.3 pF rise of ELFF_MUX2 at slow_1p08V_125C settles about
+12 ns after its edge, while its phase ended 3 ns after it, so the Liberty of
+the reference method holds a CLK-to-Q rise energy of -24 fJ there. Phases of
+2.5e4, 4e4, 6e4 and 9e4 s/F gave 39.8, 45.0, 45.4 and 45.5 fJ in one run of
+that point, so the default method takes 4e4 s/F. Its arc energies differ from
+the reference's at those loads for that reason, and
+`tests/test_method.py` now requires every CLK and RN arc energy of the built
+Liberty to be positive. The leakage over an arc phase comes from the
+operating point of the held state (section 5), because the supply current
+just before an edge still holds the tail of a slow output edge.
+
+### 9.2 Comparison
+
+`make compare` characterises every cell with the reference method into
+`build/reference/` and with the default method into `build/`, on the same
+extracted netlists in one run, and `python -m muster.char.compare` compares
+every entry of the two Liberty files of each corner. Delays and slews must
+agree within 5% or 2 ps, constraints within one bisection step of their
+search, and energy, capacitance and leakage within 5%. Any other attribute
+must be equal, and an entry on one side only is a miss. The comparison, with
+every miss and both its values, is the generated muster Characterisation
+Method Comparison document (doc/method_comparison.md). Its figures are
+summarised in the table below, which gives the largest deviation of each kind
+as a share of its tolerance.
+
+| Corner | Kind | Tolerance | Entries | Largest share | Past tolerance |
+|---|---|---|---|---|---|
+| typ_1p20V_25C | delay | 5% or 2 ps | 500 | 0.72 | 0 |
+| typ_1p20V_25C | constraint | one bisection step | 144 | 1.00 | 0 |
+| typ_1p20V_25C | energy | 5% | 530 | 8.27 | 5 |
+| typ_1p20V_25C | capacitance | 5% | 39 | 0.00 | 0 |
+| typ_1p20V_25C | leakage | 5% | 94 | 0.00 | 0 |
+| slow_1p08V_125C | delay | 5% or 2 ps | 500 | 0.53 | 0 |
+| slow_1p08V_125C | constraint | one bisection step | 144 | 1.00 | 0 |
+| slow_1p08V_125C | energy | 5% | 530 | 98.56 | 23 |
+| slow_1p08V_125C | capacitance | 5% | 39 | 0.00 | 0 |
+| slow_1p08V_125C | leakage | 5% | 94 | 0.00 | 0 |
+
+Every entry past its tolerance is an arc energy at 0.3 pF, 5 at
+typ_1p20V_25C and 23 at slow_1p08V_125C, where the reference method's phase
+ends before the output has settled (section 9.1). They include the CLK-to-Q
+rise energies of ELFF_MUX2 at slow_1p08V_125C, which the reference gives as
+-24.3 to -11.3 fJ and the default as 44.4 to 45.1 fJ, and the phase study of
+section 9.1 found 45.4 fJ at a settled point. Every other energy agrees
+within 5%, every delay and slew within 0.72 of its tolerance, and every
+constraint within one bisection step. Capacitance and leakage come from the
+same runs under both methods and agree exactly.
+
+### 9.3 Cost
+
+The CPU time of each cell over both corners, in the same run, is given in the
+table below. The share is the default method's CPU time over the
+reference's.
+
+| Cell | CPU (s), reference | CPU (s), default | Share |
+|---|---|---|---|
+| DDFF_ELM_NAND2 | 877.1 | 287.5 | 0.328 |
+| ELFF_MUX2 | 2989.9 | 910.0 | 0.304 |
+| ELFF_NAND2 | 1388.3 | 458.2 | 0.330 |
+| INV_1 | 10.4 | 12.2 | 1.171 |
+| all | 5265.7 | 1668.0 | 0.317 |
+
+The cost of each job kind of each clocked cell at each corner is given in the
+table below, printed by `python -m muster.char.cost
+build/reference/char/cost.json build/char/cost.json` from that run. The
+simulated time counts every transient of every job, the repeated runs of a
+search included, and a retention job simulates 10 ms with a coarse step.
+
+| Cell | Corner | Job kind | Jobs | Simulated (ns), reference | CPU (s), reference | Jobs, default | Simulated (ns), default | CPU (s), default |
+|---|---|---|---|---|---|---|---|---|
+| DDFF_ELM_NAND2 | typ_1p20V_25C | capacitance | 1 | 18 | 1.1 | 1 | 18 | 1.2 |
+| DDFF_ELM_NAND2 | typ_1p20V_25C | clock energy | 3 | 502 | 9.0 | 3 | 502 | 9.7 |
+| DDFF_ELM_NAND2 | typ_1p20V_25C | input energy | 3 | 233 | 3.7 | 3 | 233 | 4.0 |
+| DDFF_ELM_NAND2 | typ_1p20V_25C | clock arc | 5 | 1620 | 100.4 | 25 | 1812 | 38.1 |
+| DDFF_ELM_NAND2 | typ_1p20V_25C | setup and hold | 32 | 3513 | 242.4 | 32 | 3516 | 68.5 |
+| DDFF_ELM_NAND2 | typ_1p20V_25C | pulse width | 8 | 975 | 65.7 | 8 | 976 | 17.9 |
+| DDFF_ELM_NAND2 | typ_1p20V_25C | retention | 1 | 10000000 | 2.3 | 1 | 10000000 | 2.5 |
+| DDFF_ELM_NAND2 | slow_1p08V_125C | capacitance | 1 | 18 | 1.1 | 1 | 18 | 1.9 |
+| DDFF_ELM_NAND2 | slow_1p08V_125C | clock energy | 3 | 502 | 9.0 | 3 | 502 | 9.7 |
+| DDFF_ELM_NAND2 | slow_1p08V_125C | input energy | 3 | 233 | 3.7 | 3 | 233 | 3.9 |
+| DDFF_ELM_NAND2 | slow_1p08V_125C | clock arc | 5 | 1620 | 108.7 | 25 | 1812 | 40.0 |
+| DDFF_ELM_NAND2 | slow_1p08V_125C | setup and hold | 32 | 3513 | 259.8 | 32 | 3516 | 70.2 |
+| DDFF_ELM_NAND2 | slow_1p08V_125C | pulse width | 8 | 975 | 68.0 | 8 | 976 | 17.6 |
+| DDFF_ELM_NAND2 | slow_1p08V_125C | retention | 1 | 10000000 | 2.1 | 1 | 10000000 | 2.3 |
+| ELFF_MUX2 | typ_1p20V_25C | capacitance | 1 | 30 | 2.5 | 1 | 30 | 2.5 |
+| ELFF_MUX2 | typ_1p20V_25C | leakage | 1 | 0 | 0.6 | 1 | 0 | 0.7 |
+| ELFF_MUX2 | typ_1p20V_25C | clock energy | 3 | 1041 | 25.6 | 3 | 1041 | 31.5 |
+| ELFF_MUX2 | typ_1p20V_25C | input energy | 3 | 495 | 10.4 | 3 | 495 | 12.1 |
+| ELFF_MUX2 | typ_1p20V_25C | clock arc | 5 | 1620 | 140.8 | 25 | 1812 | 52.8 |
+| ELFF_MUX2 | typ_1p20V_25C | clear arc | 5 | 795 | 66.8 | 25 | 872 | 27.3 |
+| ELFF_MUX2 | typ_1p20V_25C | setup and hold | 96 | 10540 | 998.7 | 96 | 10549 | 266.4 |
+| ELFF_MUX2 | typ_1p20V_25C | recovery and removal | 8 | 830 | 78.4 | 8 | 830 | 20.5 |
+| ELFF_MUX2 | typ_1p20V_25C | pulse width | 10 | 1380 | 125.4 | 10 | 1382 | 34.0 |
+| ELFF_MUX2 | typ_1p20V_25C | retention | 1 | 10000000 | 3.0 | 1 | 10000000 | 3.1 |
+| ELFF_MUX2 | slow_1p08V_125C | capacitance | 1 | 30 | 2.5 | 1 | 30 | 3.3 |
+| ELFF_MUX2 | slow_1p08V_125C | leakage | 1 | 0 | 0.5 | 1 | 0 | 0.7 |
+| ELFF_MUX2 | slow_1p08V_125C | clock energy | 3 | 1041 | 27.4 | 3 | 1041 | 36.9 |
+| ELFF_MUX2 | slow_1p08V_125C | input energy | 3 | 495 | 10.5 | 3 | 495 | 12.5 |
+| ELFF_MUX2 | slow_1p08V_125C | clock arc | 5 | 1620 | 149.0 | 25 | 1812 | 54.3 |
+| ELFF_MUX2 | slow_1p08V_125C | clear arc | 5 | 795 | 68.6 | 25 | 872 | 26.8 |
+| ELFF_MUX2 | slow_1p08V_125C | setup and hold | 96 | 10540 | 1075.5 | 96 | 10549 | 271.2 |
+| ELFF_MUX2 | slow_1p08V_125C | recovery and removal | 8 | 830 | 73.7 | 8 | 830 | 18.6 |
+| ELFF_MUX2 | slow_1p08V_125C | pulse width | 10 | 1380 | 127.1 | 10 | 1382 | 32.0 |
+| ELFF_MUX2 | slow_1p08V_125C | retention | 1 | 10000000 | 2.9 | 1 | 10000000 | 2.9 |
+| ELFF_NAND2 | typ_1p20V_25C | capacitance | 1 | 24 | 1.7 | 1 | 24 | 1.9 |
+| ELFF_NAND2 | typ_1p20V_25C | leakage | 1 | 0 | 0.4 | 1 | 0 | 0.5 |
+| ELFF_NAND2 | typ_1p20V_25C | clock energy | 3 | 543 | 11.7 | 3 | 543 | 12.8 |
+| ELFF_NAND2 | typ_1p20V_25C | input energy | 3 | 380 | 7.3 | 3 | 380 | 8.0 |
+| ELFF_NAND2 | typ_1p20V_25C | clock arc | 5 | 1620 | 133.5 | 25 | 1812 | 46.5 |
+| ELFF_NAND2 | typ_1p20V_25C | clear arc | 5 | 795 | 61.0 | 25 | 872 | 24.2 |
+| ELFF_NAND2 | typ_1p20V_25C | setup and hold | 32 | 3513 | 288.4 | 32 | 3516 | 80.3 |
+| ELFF_NAND2 | typ_1p20V_25C | recovery and removal | 8 | 830 | 66.1 | 8 | 830 | 17.7 |
+| ELFF_NAND2 | typ_1p20V_25C | pulse width | 10 | 1380 | 112.4 | 10 | 1382 | 29.8 |
+| ELFF_NAND2 | typ_1p20V_25C | retention | 1 | 10000000 | 2.7 | 1 | 10000000 | 3.4 |
+| ELFF_NAND2 | slow_1p08V_125C | capacitance | 1 | 24 | 1.8 | 1 | 24 | 1.9 |
+| ELFF_NAND2 | slow_1p08V_125C | leakage | 1 | 0 | 0.3 | 1 | 0 | 0.3 |
+| ELFF_NAND2 | slow_1p08V_125C | clock energy | 3 | 543 | 12.4 | 3 | 543 | 15.3 |
+| ELFF_NAND2 | slow_1p08V_125C | input energy | 3 | 380 | 7.2 | 3 | 380 | 8.4 |
+| ELFF_NAND2 | slow_1p08V_125C | clock arc | 5 | 1620 | 130.6 | 25 | 1812 | 46.9 |
+| ELFF_NAND2 | slow_1p08V_125C | clear arc | 5 | 795 | 61.6 | 25 | 872 | 24.5 |
+| ELFF_NAND2 | slow_1p08V_125C | setup and hold | 32 | 3513 | 309.0 | 32 | 3516 | 84.3 |
+| ELFF_NAND2 | slow_1p08V_125C | recovery and removal | 8 | 830 | 68.2 | 8 | 830 | 17.9 |
+| ELFF_NAND2 | slow_1p08V_125C | pulse width | 10 | 1380 | 109.4 | 10 | 1382 | 30.8 |
+| ELFF_NAND2 | slow_1p08V_125C | retention | 1 | 10000000 | 2.6 | 1 | 10000000 | 2.7 |
+| INV_1 | typ_1p20V_25C | leakage | 1 | 0 | 0.1 | 1 | 0 | 0.1 |
+| INV_1 | slow_1p08V_125C | leakage | 1 | 0 | 0.1 | 1 | 0 | 0.2 |
+
+### 9.4 Projection
+
+The projection below sets the full cell list of the muster-rows
+Architecture, section 2, the die's core and the own checks against the
+specification's 60 minutes under `taskset -c 0,1`, which must hold a margin
+of 10 minutes. The characterisation figures are CPU seconds of the default
+method over both corners, from the `make compare` run of section 9.2, and a
+cell not yet drawn is estimated from a drawn one as the table below states.
+
+| Cell | CPU (s) | Basis |
+|---|---|---|
+| INV_1 | 12 | measured |
+| TAP | 0 | not characterised |
+| FILL1 | 0 | not characterised |
+| ELFF_NAND2 | 458 | measured |
+| DDFF_ELM_NAND2 | 288 | measured |
+| ELFF_MUX2 | 910 | measured |
+| BUF_2 | 12 | as INV_1 |
+| NAND2_1 | 24 | twice INV_1, one arc per input |
+| TIEHL | 0 | INV_1's leakage job alone |
+| ELFF_NOR2 | 458 | as ELFF_NAND2 |
+| DOMINO_AND2 | 142 | ELFF_NAND2's capacitance, leakage, clock arcs and energies, no searches |
+| ELFF_MUX4 | 8593 | ELFF_MUX2 x 1.3 for its larger netlist, with 1024 setup and hold searches per corner against 96, 8 times the CLK energy states and twice the data pins |
+
+The characterisation of the full list takes 10898 s of CPU time, or
+5449 s on two workers. ELFF_MUX4 is most of it,
+because the planner searches setup and hold in every side state of each data
+pin. Its D0 to D3 have 8 side states each and S0 and S1 have 16 each, 64 in
+all against 6 for ELFF_MUX2.
+
+The other stages of CI are taken from the 2-core run of 07b11dc, alone under
+`taskset -c 0,1`, as given in the table below.
+
+| Stage | 2-core wall (s) | Assumption |
+|---|---|---|
+| install | 29 | as measured |
+| cells, views and extraction | 392 | 181 s for 6 cells, scaled to 13 |
+| block flow of the die's core | 356 | twice the 178 s of the central block, counted in full although it runs beside the characterisation |
+| function check | 72 | 43 s for 3 ELFF cells, scaled to 5 |
+| unit tests | 916 | 423 s for 6 cells, scaled to 13 |
+| signoff run | 1170 | 540 s for 6 cells, scaled to 13 |
+
+The projection ends at 8384 s, or 140 minutes, against the target of
+50 minutes. With the side states of ELFF_MUX4 cut to two for each pin, 12 in
+all, its characterisation would take about 2537 s of CPU time and the
+whole list 4842 s, which ends the projection at 5356 s, or
+89 minutes. The projection therefore does not fit. The
+characterisation is the stage that holds it back, ELFF_MUX4's setup and hold
+searches first, and the unit tests and `signoff run` grow next as cells are
+added.
+
+## 10. Failures
 
 The stage stops with a message naming the job when the netlist is missing or
 incomplete, when ngspice is missing or exits with an error, or when a point

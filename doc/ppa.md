@@ -30,16 +30,16 @@ The table below sets ELFF_NAND2 beside nand2_1 + dfrbp_1 at typ_1p20V_25C. The w
 
 | Figure | ELFF_NAND2 | nand2_1 + dfrbp_1 | Ratio |
 |---|---|---|---|
-| CLK to output, rise (ps) | 737.6 | 252.6 | 2.92 |
+| CLK to output, rise (ps) | 737.9 | 252.6 | 2.92 |
 | CLK to output, fall (ps) | 378.7 | 231.9 | 1.63 |
-| data to output, rise (ps) | 569.8 | 414.1 | 1.38 |
+| data to output, rise (ps) | 570.1 | 414.1 | 1.38 |
 | data to output, fall (ps) | 357.4 | 403.0 | 0.89 |
 | hold, data rise (ps after CLK) | 233.7 | -76.4 | +310.1 ps |
-| hold, data fall (ps after CLK) | 216.8 | -96.9 | +313.7 ps |
+| hold, data fall (ps after CLK) | 209.7 | -96.9 | +306.6 ps |
 | energy per cycle, clock only, data 0 (fJ) | 48.0 | 31.1 | 1.55 |
 | energy per cycle, clock only, data 1 (fJ) | 83.9 | 20.8 | 4.03 |
-| energy per cycle, output toggling (fJ) | 99.3 | 103.3 | 0.96 |
-| energy per cycle, activity 0.5 (fJ) | 72.4 | 61.4 | 1.18 |
+| energy per cycle, output toggling (fJ) | 99.7 | 103.3 | 0.97 |
+| energy per cycle, activity 0.5 (fJ) | 72.6 | 61.4 | 1.18 |
 | leakage, greatest (pW) | 727.82 | 816.90 | 0.89 |
 | leakage, mean (pW) | 617.19 | 699.37 | 0.88 |
 
@@ -47,16 +47,16 @@ The table below sets DDFF_ELM_NAND2 beside nand2_1 + dfrbp_1 at typ_1p20V_25C. T
 
 | Figure | DDFF_ELM_NAND2 | nand2_1 + dfrbp_1 | Ratio |
 |---|---|---|---|
-| CLK to output, rise (ps) | 792.4 | 252.6 | 3.14 |
+| CLK to output, rise (ps) | 792.5 | 252.6 | 3.14 |
 | CLK to output, fall (ps) | 348.1 | 231.9 | 1.50 |
-| data to output, rise (ps) | 637.9 | 414.1 | 1.54 |
-| data to output, fall (ps) | 327.5 | 403.0 | 0.81 |
+| data to output, rise (ps) | 638.0 | 414.1 | 1.54 |
+| data to output, fall (ps) | 326.7 | 403.0 | 0.81 |
 | hold, data rise (ps after CLK) | 243.9 | -76.4 | +320.3 ps |
-| hold, data fall (ps after CLK) | 194.1 | -96.9 | +291.0 ps |
+| hold, data fall (ps after CLK) | 191.8 | -96.9 | +288.7 ps |
 | energy per cycle, clock only, data 0 (fJ) | 47.0 | 31.1 | 1.51 |
 | energy per cycle, clock only, data 1 (fJ) | 102.1 | 20.8 | 4.90 |
-| energy per cycle, output toggling (fJ) | 107.5 | 103.3 | 1.04 |
-| energy per cycle, activity 0.5 (fJ) | 77.8 | 61.4 | 1.27 |
+| energy per cycle, output toggling (fJ) | 106.8 | 103.3 | 1.03 |
+| energy per cycle, activity 0.5 (fJ) | 77.5 | 61.4 | 1.26 |
 | leakage, greatest (pW) | 718.95 | 816.90 | 0.88 |
 | leakage, mean (pW) | 612.12 | 699.37 | 0.88 |
 
@@ -64,16 +64,16 @@ The table below sets ELFF_MUX2 beside mux2_1 + dfrbp_1 at typ_1p20V_25C. The wor
 
 | Figure | ELFF_MUX2 | mux2_1 + dfrbp_1 | Ratio |
 |---|---|---|---|
-| CLK to output, rise (ps) | 544.3 | 252.6 | 2.15 |
+| CLK to output, rise (ps) | 543.7 | 252.6 | 2.15 |
 | CLK to output, fall (ps) | 795.7 | 231.9 | 3.43 |
-| data to output, rise (ps) | 550.4 | 530.8 | 1.04 |
+| data to output, rise (ps) | 549.9 | 530.8 | 1.04 |
 | data to output, fall (ps) | 801.8 | 510.1 | 1.57 |
 | hold, data rise (ps after CLK) | 271.9 | -157.4 | +429.3 ps |
 | hold, data fall (ps after CLK) | 251.4 | -149.6 | +401.1 ps |
 | energy per cycle, clock only, data 0 (fJ) | 51.8 | 20.8 | 2.48 |
 | energy per cycle, clock only, data 1 (fJ) | 108.0 | 31.1 | 3.48 |
-| energy per cycle, output toggling (fJ) | 126.3 | 113.9 | 1.11 |
-| energy per cycle, activity 0.5 (fJ) | 105.2 | 80.4 | 1.31 |
+| energy per cycle, output toggling (fJ) | 126.5 | 113.9 | 1.11 |
+| energy per cycle, activity 0.5 (fJ) | 105.4 | 80.4 | 1.31 |
 | leakage, greatest (pW) | 777.88 | 923.40 | 0.84 |
 | leakage, mean (pW) | 705.71 | 852.61 | 0.83 |
 
@@ -83,16 +83,16 @@ The table below sets ELFF_NAND2 beside nand2_1 + dfrbp_1 at slow_1p08V_125C. The
 
 | Figure | ELFF_NAND2 | nand2_1 + dfrbp_1 | Ratio |
 |---|---|---|---|
-| CLK to output, rise (ps) | 1187.8 | 375.8 | 3.16 |
-| CLK to output, fall (ps) | 613.3 | 349.2 | 1.76 |
-| data to output, rise (ps) | 938.9 | 632.4 | 1.48 |
-| data to output, fall (ps) | 556.2 | 618.3 | 0.90 |
+| CLK to output, rise (ps) | 1187.9 | 375.8 | 3.16 |
+| CLK to output, fall (ps) | 612.8 | 349.2 | 1.75 |
+| data to output, rise (ps) | 939.0 | 632.4 | 1.48 |
+| data to output, fall (ps) | 555.7 | 618.3 | 0.90 |
 | hold, data rise (ps after CLK) | 379.0 | -111.6 | +490.7 ps |
 | hold, data fall (ps after CLK) | 305.0 | -150.8 | +455.8 ps |
 | energy per cycle, clock only, data 0 (fJ) | 37.2 | 26.0 | 1.43 |
 | energy per cycle, clock only, data 1 (fJ) | 66.5 | 16.8 | 3.97 |
-| energy per cycle, output toggling (fJ) | 78.3 | 82.0 | 0.95 |
-| energy per cycle, activity 0.5 (fJ) | 56.8 | 48.6 | 1.17 |
+| energy per cycle, output toggling (fJ) | 78.4 | 82.0 | 0.96 |
+| energy per cycle, activity 0.5 (fJ) | 56.9 | 48.6 | 1.17 |
 | leakage, greatest (pW) | 3901.89 | 4132.41 | 0.94 |
 | leakage, mean (pW) | 3395.33 | 3204.05 | 1.06 |
 
@@ -100,16 +100,16 @@ The table below sets DDFF_ELM_NAND2 beside nand2_1 + dfrbp_1 at slow_1p08V_125C.
 
 | Figure | DDFF_ELM_NAND2 | nand2_1 + dfrbp_1 | Ratio |
 |---|---|---|---|
-| CLK to output, rise (ps) | 1259.1 | 375.8 | 3.35 |
-| CLK to output, fall (ps) | 560.4 | 349.2 | 1.60 |
-| data to output, rise (ps) | 1035.2 | 632.4 | 1.64 |
-| data to output, fall (ps) | 508.7 | 618.3 | 0.82 |
-| hold, data rise (ps after CLK) | 384.4 | -111.6 | +496.1 ps |
-| hold, data fall (ps after CLK) | 280.0 | -150.8 | +430.8 ps |
+| CLK to output, rise (ps) | 1259.0 | 375.8 | 3.35 |
+| CLK to output, fall (ps) | 560.0 | 349.2 | 1.60 |
+| data to output, rise (ps) | 1035.1 | 632.4 | 1.64 |
+| data to output, fall (ps) | 508.3 | 618.3 | 0.82 |
+| hold, data rise (ps after CLK) | 391.5 | -111.6 | +503.2 ps |
+| hold, data fall (ps after CLK) | 272.9 | -150.8 | +423.7 ps |
 | energy per cycle, clock only, data 0 (fJ) | 35.0 | 26.0 | 1.35 |
 | energy per cycle, clock only, data 1 (fJ) | 75.4 | 16.8 | 4.50 |
-| energy per cycle, output toggling (fJ) | 81.2 | 82.0 | 0.99 |
-| energy per cycle, activity 0.5 (fJ) | 58.4 | 48.6 | 1.20 |
+| energy per cycle, output toggling (fJ) | 81.3 | 82.0 | 0.99 |
+| energy per cycle, activity 0.5 (fJ) | 58.5 | 48.6 | 1.20 |
 | leakage, greatest (pW) | 3549.48 | 4132.41 | 0.86 |
 | leakage, mean (pW) | 3199.83 | 3204.05 | 1.00 |
 
@@ -117,16 +117,16 @@ The table below sets ELFF_MUX2 beside mux2_1 + dfrbp_1 at slow_1p08V_125C. The w
 
 | Figure | ELFF_MUX2 | mux2_1 + dfrbp_1 | Ratio |
 |---|---|---|---|
-| CLK to output, rise (ps) | 907.8 | 375.8 | 2.42 |
-| CLK to output, fall (ps) | 1285.8 | 349.2 | 3.68 |
-| data to output, rise (ps) | 911.6 | 810.8 | 1.12 |
-| data to output, fall (ps) | 1289.6 | 784.2 | 1.64 |
+| CLK to output, rise (ps) | 906.5 | 375.8 | 2.41 |
+| CLK to output, fall (ps) | 1285.7 | 349.2 | 3.68 |
+| data to output, rise (ps) | 910.3 | 810.8 | 1.12 |
+| data to output, fall (ps) | 1289.5 | 784.2 | 1.64 |
 | hold, data rise (ps after CLK) | 443.9 | -236.1 | +679.9 ps |
 | hold, data fall (ps after CLK) | 371.1 | -218.7 | +589.7 ps |
 | energy per cycle, clock only, data 0 (fJ) | 40.2 | 16.8 | 2.40 |
 | energy per cycle, clock only, data 1 (fJ) | 83.3 | 26.0 | 3.21 |
-| energy per cycle, output toggling (fJ) | 99.8 | 90.2 | 1.11 |
-| energy per cycle, activity 0.5 (fJ) | 82.9 | 63.6 | 1.30 |
+| energy per cycle, output toggling (fJ) | 100.0 | 90.2 | 1.11 |
+| energy per cycle, activity 0.5 (fJ) | 83.0 | 63.6 | 1.31 |
 | leakage, greatest (pW) | 4441.74 | 4530.18 | 0.98 |
 | leakage, mean (pW) | 3862.99 | 3879.66 | 1.00 |
 

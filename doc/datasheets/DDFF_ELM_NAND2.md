@@ -37,10 +37,10 @@ Delays, slews and energies are read at an input slew of 0.1 ns and a load of 0.0
 
 | Arc | Output edge | Corner | Delay (ps) | Slew (ps) | Energy (fJ) | Run |
 |---|---|---|---|---|---|---|
-| CLK to QN | rise | typ_1p20V_25C | 792.4 | 55.5 | 48.615 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| CLK to QN | fall | typ_1p20V_25C | 348.1 | 45.1 | 44.605 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| CLK to QN | rise | slow_1p08V_125C | 1259.1 | 86.1 | 36.661 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| CLK to QN | fall | slow_1p08V_125C | 560.4 | 73.6 | 35.518 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK to QN | rise | typ_1p20V_25C | 792.5 | 55.9 | 47.909 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK to QN | fall | typ_1p20V_25C | 348.1 | 45.7 | 43.961 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK to QN | rise | slow_1p08V_125C | 1259.0 | 86.3 | 36.772 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK to QN | fall | slow_1p08V_125C | 560.0 | 73.8 | 35.611 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
 
 ## 4. Timing Checks
 
@@ -54,8 +54,8 @@ Setup and hold of each data pin are taken to the rising edge of CLK. The Liberty
 | Setup | B | slow_1p08V_125C | -62.5 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
 | Hold | A | typ_1p20V_25C | 250.0 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
 | Hold | B | typ_1p20V_25C | 237.5 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| Hold | A | slow_1p08V_125C | 387.5 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| Hold | B | slow_1p08V_125C | 375.0 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| Hold | A | slow_1p08V_125C | 400.0 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| Hold | B | slow_1p08V_125C | 387.5 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
 
 ## 5. Clock Energy
 
@@ -81,7 +81,7 @@ The minimum pulse widths below are found with the pin's edges at the sharpest sl
 | low | CLK | typ_1p20V_25C | 0.0186 | 330.8 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
 | low | CLK | typ_1p20V_25C | 0.35 | 713.0 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
 | low | CLK | slow_1p08V_125C | 0.0186 | 523.2 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| low | CLK | slow_1p08V_125C | 0.35 | 796.6 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| low | CLK | slow_1p08V_125C | 0.35 | 768.8 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
 
 ## 7. Leakage
 

@@ -43,12 +43,12 @@ Delays, slews and energies are read at an input slew of 0.1 ns and a load of 0.0
 
 | Arc | Output edge | Corner | Delay (ps) | Slew (ps) | Energy (fJ) | Run |
 |---|---|---|---|---|---|---|
-| CLK to Q | rise | typ_1p20V_25C | 544.3 | 137.2 | 55.551 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| CLK to Q | fall | typ_1p20V_25C | 795.7 | 59.3 | 42.002 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| RN to Q | fall | typ_1p20V_25C | 705.7 | 56.3 | 60.720 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| CLK to Q | rise | slow_1p08V_125C | 907.8 | 213.7 | 44.975 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| CLK to Q | fall | slow_1p08V_125C | 1285.8 | 95.5 | 33.079 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| RN to Q | fall | slow_1p08V_125C | 1113.6 | 91.4 | 48.136 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK to Q | rise | typ_1p20V_25C | 543.7 | 137.4 | 55.760 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK to Q | fall | typ_1p20V_25C | 795.7 | 59.9 | 42.210 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| RN to Q | fall | typ_1p20V_25C | 705.2 | 56.7 | 60.684 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK to Q | rise | slow_1p08V_125C | 906.5 | 213.9 | 45.122 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK to Q | fall | slow_1p08V_125C | 1285.7 | 95.9 | 33.201 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| RN to Q | fall | slow_1p08V_125C | 1112.5 | 91.5 | 48.083 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
 
 ## 4. Timing Checks
 

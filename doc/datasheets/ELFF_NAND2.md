@@ -40,12 +40,12 @@ Delays, slews and energies are read at an input slew of 0.1 ns and a load of 0.0
 
 | Arc | Output edge | Corner | Delay (ps) | Slew (ps) | Energy (fJ) | Run |
 |---|---|---|---|---|---|---|
-| CLK to QN | rise | typ_1p20V_25C | 737.6 | 56.7 | 38.712 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| CLK to QN | fall | typ_1p20V_25C | 378.7 | 46.2 | 46.745 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| RN to QN | rise | typ_1p20V_25C | 613.8 | 56.2 | 53.015 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| CLK to QN | rise | slow_1p08V_125C | 1187.9 | 88.0 | 30.775 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| CLK to QN | fall | slow_1p08V_125C | 613.3 | 75.3 | 38.055 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| RN to QN | rise | slow_1p08V_125C | 968.2 | 87.4 | 42.630 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK to QN | rise | typ_1p20V_25C | 737.9 | 57.0 | 39.169 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK to QN | fall | typ_1p20V_25C | 378.7 | 46.8 | 47.139 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| RN to QN | rise | typ_1p20V_25C | 613.6 | 56.5 | 53.633 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK to QN | rise | slow_1p08V_125C | 1187.9 | 88.1 | 30.921 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK to QN | fall | slow_1p08V_125C | 612.8 | 75.6 | 38.164 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| RN to QN | rise | slow_1p08V_125C | 967.3 | 87.6 | 42.636 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
 
 ## 4. Timing Checks
 
@@ -53,7 +53,7 @@ Setup and hold of each data pin are taken to the rising edge of CLK, and recover
 
 | Check | Pin | Corner | Time (ps) | Run |
 |---|---|---|---|---|
-| Setup | A | typ_1p20V_25C | -37.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| Setup | A | typ_1p20V_25C | -50.0 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
 | Setup | B | typ_1p20V_25C | -37.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
 | Setup | A | slow_1p08V_125C | -75.0 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
 | Setup | B | slow_1p08V_125C | -62.5 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
@@ -89,11 +89,11 @@ The minimum pulse widths below are found with the pin's edges at the sharpest sl
 | high | CLK | slow_1p08V_125C | 0.35 | 1131.0 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
 | low | CLK | typ_1p20V_25C | 0.0186 | 446.2 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
 | low | CLK | typ_1p20V_25C | 0.35 | 518.0 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| low | CLK | slow_1p08V_125C | 0.0186 | 715.5 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| low | CLK | slow_1p08V_125C | 0.0186 | 734.7 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
 | low | CLK | slow_1p08V_125C | 0.35 | 685.2 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
 | low | RN | typ_1p20V_25C | 0.0186 | 427.0 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
 | low | RN | typ_1p20V_25C | 2.5 | 1777.1 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| low | RN | slow_1p08V_125C | 0.0186 | 696.3 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| low | RN | slow_1p08V_125C | 0.0186 | 677.0 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
 | low | RN | slow_1p08V_125C | 2.5 | 2364.1 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
 
 ## 7. Leakage
