@@ -221,6 +221,10 @@ def test_garbled_deck_effort_fails(deck, match):
         pool.effort(deck)
 
 
+def test_effort_takes_the_largest_step_where_given():
+    assert pool.effort("* t\ntran 1e-12 2e-8 0 2e-11\n") == (pytest.approx(2e-8), pytest.approx(1000))
+
+
 def test_effort_of_a_variable_transient_is_unknown():
     assert pool.effort("* t\ntran $&step $&stop\n") == (None, None)
 

@@ -31,13 +31,16 @@ class Job:
 # Effort of a deck
 # ------------------------------------------------------------------------------
 
-TRAN    = re.compile(r"^tran (\S+) (\S+)$")
+TRAN    = re.compile(r"^tran (\S+) (\S+)(?: (\S+) (\S+))?$")
 FOREACH = re.compile(r"^foreach \S+ (.+)$")
 WHILE   = re.compile(r"^while count < (\d+)$")
 
 
 def effort(deck):
     """Simulated time (s) of a deck's transients and its count of largest steps.
+
+    A transient's largest step is its fourth argument where given, else its
+    first.
 
     A foreach loop repeats its body once per value and a bisection loop once
     per step; an if block runs at most once. A transient whose times are
@@ -62,7 +65,7 @@ def effort(deck):
             if match is None:
                 raise CharError(f"unparsed transient {line!r} in {deck.splitlines()[0]}")
             try:
-                step, stop = float(match.group(1)), float(match.group(2))
+                step, stop = float(match.group(4) or match.group(1)), float(match.group(2))
             except ValueError:
                 return None, None
             span += repeats[-1] * stop
