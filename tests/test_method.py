@@ -189,6 +189,12 @@ def test_garbled_liberty_fails(tmp_path, text, match):
         entries_of(text, tmp_path)
 
 
+def test_constraint_without_its_index_fails(tmp_path):
+    text = liberty().replace('index_1 ("0.0186, 0.35");\n          values ("0.4', 'values ("0.4')
+    with pytest.raises(K.CompareError, match="no index_1 value"):
+        entries_of(text, tmp_path)
+
+
 def test_missing_liberty_fails(tmp_path):
     with pytest.raises(K.CompareError, match="is missing"):
         K.read(tmp_path / "nokit.lib")

@@ -169,6 +169,18 @@ def search_step(timing_type, index):
     raise CompareError(f"no search for timing type {timing_type}")
 
 
+def constraint_step(here, table, timing_type, rows, i, j):
+    """Search step (ns) of one constraint entry, at the slew of its index.
+
+    A vector's slews run along its one row, a table's along its rows.
+    """
+    index = numbers(table["index_1"])[0] if "index_1" in table else []
+    position = j if len(rows) == 1 else i
+    if position >= len(index):
+        raise CompareError(f"{here} has no index_1 value for entry [{i}][{j}]")
+    return search_step(timing_type, index[position])
+
+
 def entries(tree):
     """Every figure of a library as key -> Entry."""
     found = {}
@@ -190,13 +202,10 @@ def entries(tree):
         for key, value in attributes:
             if key == "values":
                 rows = numbers(value)
-                index = numbers(table["index_1"])[0] if "index_1" in table else [0.0]
                 kind = kind_of(name)
                 for i, row in enumerate(rows):
                     for j, number in enumerate(row):
-                        # a vector's slews run along its one row, a table's along its rows
-                        slew = index[j] if len(rows) == 1 else index[i]
-                        step = search_step(timing_type, slew) if kind == "constraint" else 0.0
+                        step = constraint_step(here, table, timing_type, rows, i, j) if kind == "constraint" else 0.0
                         add(f"{here}/values[{i}][{j}]", Entry(kind, number, step))
             elif key in CAPACITANCES and name == "pin" or key == "cell_leakage_power" or \
                     key == "value" and name == "leakage_power":
