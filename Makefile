@@ -221,8 +221,10 @@ function: build/function/done
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
+# Test modules run side by side, one module to a worker, so that the fixtures
+# that a module shares among its cases are made once.
 test: $(VENV)/ready $(KPEX_VENV)/ready extracted $(KIT_EXTRACTED) $(LIBS)
-	@start=$$(date +%s); $(PYTHON) -m pytest -q -p no:cacheprovider tests || exit $$?; \
+	@start=$$(date +%s); $(PYTHON) -m pytest -q -p no:cacheprovider -n auto --dist loadfile tests || exit $$?; \
 	    echo "time: unit tests $$(( $$(date +%s) - start )) s"
 
 signoff: build block

@@ -13,11 +13,11 @@
 
 vvdd  vdd  0  {vdd}
 
-* CLK rises at 1 + 4k ns for k = 0 to 7
-vclk  clk  0  pulse(0 {vdd} 1n {ramp} {ramp} {2n - ramp} 4n 8)
+* CLK rises at 1 + 4k ns for k = 0 to 4
+vclk  clk  0  pulse(0 {vdd} 1n {ramp} {ramp} {2n - ramp} 4n 5)
 
-* A is 1 for cycles 0 to 2 and 7, and 0 for cycles 3 to 6
-va    a    0  pwl(0 {vdd} 11.5n {vdd} 11.56n 0 27.5n 0 27.56n {vdd})
+* A is 1 for cycles 0 to 2 and 4, and 0 for cycle 3
+va    a    0  pwl(0 {vdd} 11.5n {vdd} 11.56n 0 15.5n 0 15.56n {vdd})
 vrn   rn   0  {vdd}
 
 * ------------------------------------------------------------------------------
@@ -37,7 +37,7 @@ cwin1  qwin1  0  5f
 * ------------------------------------------------------------------------------
 
 * one cell on D0, and one on D1 with D0 held at the inverse
-vab   ab   0  pwl(0 0 11.5n 0 11.56n {vdd} 27.5n {vdd} 27.56n 0)
+vab   ab   0  pwl(0 0 11.5n 0 11.56n {vdd} 15.5n {vdd} 15.56n 0)
 xdut   a    0    0    clk  rn  q    vdd  0  ELFF_MUX2
 xdut1  ab   a    vdd  clk  rn  qd1  vdd  0  ELFF_MUX2
 cdut   q    0  5f
@@ -120,8 +120,9 @@ let halfway = supply / 2
 set supply  = $&supply
 set halfway = $&halfway
 
-* PM2 trip and leakage balance
-dc vtrip 1.3 0 -0.5m
+* PM2 trip and leakage balance. Steps of 2 mV place the trip far closer
+* than its distance to the balance, which is what the search below decides on.
+dc vtrip 1.3 0 -2m
 meas dc trip_level when v(xtrip.qb)=$halfway rise=1
 meas dc balance_level find v(xbalance.x2) at=1.0
 set trip_level = $&trip_level
@@ -131,7 +132,9 @@ set balance_level = $&balance_level
 * Window, glitch, chain and reset transient
 * ------------------------------------------------------------------------------
 
-tran 2p 34n 0 10p
+* The run ends 1 ns after the last CLK fall, so the reset cells are read over
+* three CLK rises with RN held low.
+tran 2p 20n 0 10p
 
 * window of cycle 1, the smaller of the two select paths
 meas tran t_clk    when v(clk)=$halfway rise=2
@@ -143,19 +146,19 @@ let window_d0 = (t_clkb0 - t_clk) / (t_x1b0 - t_clk)
 let window_d1 = (t_clkb1 - t_clk) / (t_x1b1 - t_clk)
 let window_margin = smaller(window_d0, window_d1)
 
-* CLK to Q, falling at cycle 3 and rising at cycle 7
+* CLK to Q, falling at cycle 3 and rising at cycle 4
 meas tran t_clk3  when v(clk)=$halfway rise=4
-meas tran t_clk7  when v(clk)=$halfway rise=8
+meas tran t_clk4  when v(clk)=$halfway rise=5
 meas tran t_fall  when v(q)=$halfway fall=1 from=13n
-meas tran t_rise  when v(q)=$halfway rise=1 from=29n
+meas tran t_rise  when v(q)=$halfway rise=1 from=17n
 let clk_q_fall_ps = (t_fall - t_clk3) * 1e12
-let clk_q_rise_ps = (t_rise - t_clk7) * 1e12
+let clk_q_rise_ps = (t_rise - t_clk4) * 1e12
 
 * capture through D1 as a function check
 meas tran t_d1fall when v(qd1)=$halfway fall=1 from=13n
-meas tran t_d1rise when v(qd1)=$halfway rise=1 from=29n
+meas tran t_d1rise when v(qd1)=$halfway rise=1 from=17n
 let clk_q_d1_fall_ps = (t_d1fall - t_clk3) * 1e12
-let clk_q_d1_rise_ps = (t_d1rise - t_clk7) * 1e12
+let clk_q_d1_rise_ps = (t_d1rise - t_clk4) * 1e12
 
 * a stored 1 captured again, one cell on each input and the chain
 meas tran lo_one   min v(q)   from=5n  to=13n
@@ -170,19 +173,19 @@ let q_glitch_frac = larger(glitch, ($supply - lo_sec) / $supply)
 * chain hold, the first cell's Q against the second cell's capture
 meas tran t_x1b3   when v(xsecond.x1b)=$halfway rise=1 from=12.9n
 meas tran t_q1fall when v(q1)=$halfway fall=1 from=13n
-meas tran t_clkb7  when v(xsecond.clkb)=$halfway fall=8
-meas tran t_q1rise when v(q1)=$halfway rise=1 from=29n
-let chain_hold_margin_ps = smaller(t_q1fall - t_x1b3, t_q1rise - t_clkb7) * 1e12
+meas tran t_clkb4  when v(xsecond.clkb)=$halfway fall=5
+meas tran t_q1rise when v(q1)=$halfway rise=1 from=17n
+let chain_hold_margin_ps = smaller(t_q1fall - t_x1b3, t_q1rise - t_clkb4) * 1e12
 
 * Reset, from the next CLK rise to the end. Where RN falls after X1 has
 * discharged, the 1 is captured first and Q stays high until the reset
 * reaches QB, so the level is read a cycle on.
-meas tran qr1max max v(qr1) from=9n to=34n
-meas tran qr2max max v(qr2) from=9n to=34n
-meas tran qr3max max v(qr3) from=9n to=34n
-meas tran qr4max max v(qr4) from=9n to=34n
-meas tran qr5max max v(qr5) from=9n to=34n
-meas tran qr6max max v(qr6) from=9n to=34n
+meas tran qr1max max v(qr1) from=9n to=20n
+meas tran qr2max max v(qr2) from=9n to=20n
+meas tran qr3max max v(qr3) from=9n to=20n
+meas tran qr4max max v(qr4) from=9n to=20n
+meas tran qr5max max v(qr5) from=9n to=20n
+meas tran qr6max max v(qr6) from=9n to=20n
 let reset = larger(qr1max, qr2max)
 let reset = larger(reset, qr3max)
 let reset = larger(reset, qr4max)

@@ -13,11 +13,11 @@
 
 vvdd  vdd  0  {vdd}
 
-* CLK rises at 1 + 4k ns for k = 0 to 7
-vclk  clk  0  pulse(0 {vdd} 1n {ramp} {ramp} {2n - ramp} 4n 8)
+* CLK rises at 1 + 4k ns for k = 0 to 5
+vclk  clk  0  pulse(0 {vdd} 1n {ramp} {ramp} {2n - ramp} 4n 6)
 
-* A is 1 for cycles 0 to 2 and 7, and 0 for cycles 3 to 6
-va    a    0  pwl(0 {vdd} 11.5n {vdd} 11.56n 0 27.5n 0 27.56n {vdd})
+* A is 1 for cycles 0 to 2 and 5, and 0 for cycles 3 and 4
+va    a    0  pwl(0 {vdd} 11.5n {vdd} 11.56n 0 19.5n 0 19.56n {vdd})
 vb    b    0  {vdd}
 vrn   rn   0  {vdd}
 
@@ -106,8 +106,9 @@ let halfway = supply / 2
 set supply  = $&supply
 set halfway = $&halfway
 
-* PM2 trip and leakage balance
-dc vtrip 1.3 0 -0.5m
+* PM2 trip and leakage balance. Steps of 2 mV place the trip far closer
+* than its distance to the balance, which is what the search below decides on.
+dc vtrip 1.3 0 -2m
 meas dc trip_level when v(xtrip.qb)=$halfway rise=1
 meas dc balance_level find v(xbalance.x2) at=1.0
 set trip_level = $&trip_level
@@ -117,7 +118,9 @@ set balance_level = $&balance_level
 * Window, glitch, chain and reset transient
 * ------------------------------------------------------------------------------
 
-tran 2p 34n 0 10p
+* The run ends 1 ns after the last CLK fall, so the reset cells are read over
+* four CLK rises with RN held low.
+tran 2p 24n 0 10p
 
 * window of cycle 1
 meas tran t_clk   when v(clk)=$halfway rise=2
@@ -125,21 +128,21 @@ meas tran t_clkb  when v(xdut.clkb)=$halfway fall=2
 meas tran t_x1b   when v(xdut.x1b)=$halfway rise=1 from=4.9n
 let window_margin = (t_clkb - t_clk) / (t_x1b - t_clk)
 
-* CLK to QN, falling at cycle 7 and rising at cycle 3
+* CLK to QN, falling at cycle 5 and rising at cycle 3
 meas tran t_clk3  when v(clk)=$halfway rise=4
-meas tran t_clk7  when v(clk)=$halfway rise=8
+meas tran t_clk5  when v(clk)=$halfway rise=6
 meas tran t_rise  when v(qn)=$halfway rise=1 from=13n
-meas tran t_fall  when v(qn)=$halfway fall=1 from=29n
+meas tran t_fall  when v(qn)=$halfway fall=1 from=21n
 let clk_qn_rise_ps = (t_rise - t_clk3) * 1e12
-let clk_qn_fall_ps = (t_fall - t_clk7) * 1e12
+let clk_qn_fall_ps = (t_fall - t_clk5) * 1e12
 
 * same value captured again, one cell and the chain
 meas tran hi_one   max v(qn)  from=5n  to=13n
-meas tran lo_one   min v(qn)  from=17n to=29n
+meas tran lo_one   min v(qn)  from=17n to=21n
 meas tran hi_first max v(qn1) from=5n  to=13n
-meas tran lo_first min v(qn1) from=17n to=29n
+meas tran lo_first min v(qn1) from=17n to=21n
 meas tran lo_sec   min v(qn2) from=9n  to=17n
-meas tran hi_sec   max v(qn2) from=21n to=34n
+meas tran hi_sec   max v(qn2) from=21n to=24n
 let glitch = hi_one / $supply
 let glitch = larger(glitch, ($supply - lo_one) / $supply)
 let glitch = larger(glitch, hi_first / $supply)
@@ -148,21 +151,21 @@ let glitch = larger(glitch, ($supply - lo_sec) / $supply)
 let qn_glitch_frac = larger(glitch, hi_sec / $supply)
 
 * chain hold, the first cell's QN against the second cell's capture
-meas tran t_x1b7   when v(xsecond.x1b)=$halfway rise=1 from=29n
-meas tran t_q1fall when v(qn1)=$halfway fall=1 from=29n
+meas tran t_x1b5   when v(xsecond.x1b)=$halfway rise=1 from=21n
+meas tran t_q1fall when v(qn1)=$halfway fall=1 from=21n
 meas tran t_clkb3  when v(xsecond.clkb)=$halfway fall=4
 meas tran t_q1rise when v(qn1)=$halfway rise=1 from=13n
-let chain_hold_margin_ps = smaller(t_q1fall - t_x1b7, t_q1rise - t_clkb3) * 1e12
+let chain_hold_margin_ps = smaller(t_q1fall - t_x1b5, t_q1rise - t_clkb3) * 1e12
 
 * Reset, from the next CLK rise to the end. Where RN falls after X1 has
 * discharged, the 1 is captured first and QN stays low until the reset
 * reaches QB (about 1 ns at the slow corner), so the level is read a cycle on.
-meas tran qr1min min v(qr1) from=9n   to=34n
-meas tran qr2min min v(qr2) from=9n   to=34n
-meas tran qr3min min v(qr3) from=9n   to=34n
-meas tran qr4min min v(qr4) from=9n   to=34n
-meas tran qr5min min v(qr5) from=9n   to=34n
-meas tran qr6min min v(qr6) from=9n   to=34n
+meas tran qr1min min v(qr1) from=9n   to=24n
+meas tran qr2min min v(qr2) from=9n   to=24n
+meas tran qr3min min v(qr3) from=9n   to=24n
+meas tran qr4min min v(qr4) from=9n   to=24n
+meas tran qr5min min v(qr5) from=9n   to=24n
+meas tran qr6min min v(qr6) from=9n   to=24n
 let reset = smaller(qr1min, qr2min)
 let reset = smaller(reset, qr3min)
 let reset = smaller(reset, qr4min)

@@ -33,7 +33,8 @@ def build(names, out, views=VIEWS):
             typical = out / "lib" / f"muster_{verilog.TYPICAL}.lib"
             (out / "verilog" / f"{name}.v").write_text(verilog.write(topology, typical))
         if layout is not None:
-            print(f"{name:<16} {layout.width / 1000:.2f} x 3.36 um")
+            tried = f"{layout.tried} placement{'' if layout.tried == 1 else 's'} tried"
+            print(f"{name:<16} {layout.width / 1000:.2f} x 3.36 um, {tried}")
 
 
 def main(argv=None):

@@ -1,20 +1,24 @@
 # ==============================================================================
-# test_benches.py  X2 retention of the ELFF_NAND2 bench against leakage
+# test_benches.py  Spec benches on the extracted cells and by hand
 # ==============================================================================
 
 import math
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
 from muster.char import corners as C
+from muster.char import pool
 from muster.circuits import elff
 
-ROOT  = Path(__file__).parents[1]
-BENCH = ROOT / "benches" / "elff_nand2.sp"
-SLOW  = "slow_1p08V_125C"
+ROOT    = Path(__file__).parents[1]
+BENCHES = ROOT / "benches"
+BENCH   = BENCHES / "elff_nand2.sp"
+SLOW    = "slow_1p08V_125C"
+TYPICAL = "typ_1p20V_25C"
 
 # A factor of 2 in either leakage must show, so the two currents at the
 # reported balance may differ by at most this ratio.
@@ -123,11 +127,37 @@ def x2_capacitance(folder, corner):
     return 1 / (2 * math.pi * 1e9 * float(match.group(1)))
 
 
+# ------------------------------------------------------------------------------
+# Nominal runs of every bench on the extracted cells
+# ------------------------------------------------------------------------------
+
+# bench -> cell it instantiates
+CELL_OF = {"elff_nand2": "ELFF_NAND2", "elff_nand2_window": "ELFF_NAND2",
+           "elff_mux2": "ELFF_MUX2", "elff_mux2_window": "ELFF_MUX2", "elff_mux2_chain": "ELFF_MUX2"}
+
+
+def bench_lines(bench, corner):
+    """The kit's models, the corner and the extracted cell, then the bench's own lines."""
+    c = C.corner(corner)
+    netlist = (ROOT / "build" / "extracted" / f"{CELL_OF[bench]}.spice").resolve()
+    body = (BENCHES / f"{bench}.sp").read_text().splitlines()[1:]
+    return [f"* {bench} at {corner}", *C.model_lines(c), f".temp {c.temp}", f".param vdd={c.vdd}",
+            ".option seed=1", f".include {netlist}", *body]
+
+
 @pytest.fixture(scope="module")
-def slow_bench(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("bench")
-    body = BENCH.read_text().splitlines()[1:]
-    text = ngspice(folder, header(C.corner(SLOW)) + body)
+def nominal(tmp_path_factory):
+    """Log of every bench at both corners, the runs side by side."""
+    folder = tmp_path_factory.mktemp("benches")
+    runs = [(bench, corner) for bench in CELL_OF for corner in (TYPICAL, SLOW)]
+    with ThreadPoolExecutor(max_workers=pool.workers()) as workers:
+        logs = workers.map(lambda run: ngspice(folder / f"{run[0]}_{run[1]}", bench_lines(*run)), runs)
+        return dict(zip(runs, logs))
+
+
+@pytest.fixture(scope="module")
+def slow_bench(nominal):
+    text = nominal[("elff_nand2", SLOW)]
     return text, figures(text, ["balance_level", "trip_level", "min_clock_khz"])
 
 
@@ -223,6 +253,71 @@ def test_liberty_pulse_captures_a_zero_after_a_one(bench, cell, stored_one_high,
     high = {"one": found["one"], "zero": found["zero"]}["one" if stored_one_high else "zero"]
     low = {"one": found["one"], "zero": found["zero"]}["zero" if stored_one_high else "one"]
     assert high > 0.9 * c.vdd and low < 0.1 * c.vdd, found
+
+
+# ------------------------------------------------------------------------------
+# Short benches against the full benches
+# ------------------------------------------------------------------------------
+
+# short bench, full bench, figure, tolerance: relative, or absolute in the figure's unit
+SHORT = [("elff_nand2_window", "elff_nand2", "window_margin",        ("relative", 0.01)),
+         ("elff_mux2_window",  "elff_mux2",  "window_margin",        ("relative", 0.01)),
+         ("elff_mux2_chain",   "elff_mux2",  "chain_hold_margin_ps", ("absolute", 2.0))]
+
+
+def same_figure(short, full, tolerance):
+    kind, amount = tolerance
+    if kind == "relative":
+        if full == 0:
+            raise BenchError("a relative tolerance of a zero figure")
+        return abs(short - full) <= amount * abs(full)
+    if kind == "absolute":
+        return abs(short - full) <= amount
+    raise BenchError(f"no tolerance kind {kind}")
+
+
+def instances(bench):
+    """Instance lines of a bench deck, spacing aside."""
+    lines = (BENCHES / f"{bench}.sp").read_text().splitlines()
+    return [" ".join(line.split()) for line in lines if line[:1].lower() == "x"]
+
+
+@pytest.mark.parametrize("corner", [TYPICAL, SLOW])
+@pytest.mark.parametrize("short, full, name, tolerance", SHORT, ids=[row[0] for row in SHORT])
+def test_short_bench_gives_the_full_bench_figure(nominal, short, full, name, tolerance, corner):
+    brief = figures(nominal[(short, corner)], [name])[name]
+    whole = figures(nominal[(full, corner)], [name])[name]
+    assert same_figure(brief, whole, tolerance), f"{short} {brief} against {full} {whole}"
+
+
+@pytest.mark.parametrize("short, full, name, tolerance", SHORT, ids=[row[0] for row in SHORT])
+def test_short_bench_holds_only_cells_of_the_full_bench(short, full, name, tolerance):
+    cells = instances(short)
+    assert cells and set(cells) <= set(instances(full))
+
+
+@pytest.mark.parametrize("short, full, tolerance, same", [
+    (1.5149, 1.5,  ("relative", 0.01), True),
+    (1.5151, 1.5,  ("relative", 0.01), False),
+    (1.4851, 1.5,  ("relative", 0.01), True),
+    (1.4849, 1.5,  ("relative", 0.01), False),
+    (76.9,   75.0, ("absolute", 2.0),  True),
+    (77.1,   75.0, ("absolute", 2.0),  False),
+    (73.1,   75.0, ("absolute", 2.0),  True),
+    (72.9,   75.0, ("absolute", 2.0),  False),
+])
+def test_figure_tolerance_limits(short, full, tolerance, same):
+    assert same_figure(short, full, tolerance) is same
+
+
+def test_relative_tolerance_of_a_zero_figure_fails():
+    with pytest.raises(BenchError, match="zero figure"):
+        same_figure(0.1, 0.0, ("relative", 0.01))
+
+
+def test_unknown_tolerance_fails():
+    with pytest.raises(BenchError, match="no tolerance kind"):
+        same_figure(1.0, 1.0, ("ratio", 0.01))
 
 
 # ------------------------------------------------------------------------------

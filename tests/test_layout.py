@@ -2,7 +2,6 @@
 # test_layout.py  Placement, routing and views of the generated cells
 # ==============================================================================
 
-import functools
 import os
 import re
 import subprocess
@@ -12,7 +11,9 @@ from pathlib import Path
 import gdstk
 import pytest
 
+from muster import build
 from muster.circuits import library
+from muster.layout import cell
 from muster.layout import channel as C
 from muster.layout import maze, placer, router
 from muster.layout.cell import generate, to_gds
@@ -25,12 +26,6 @@ from muster.views import cdl, lef, verilog
 from tests.cases import topologies
 
 ROOT = Path(__file__).parents[1]
-
-
-@functools.lru_cache(maxsize=None)
-def drawn(name):
-    """Each library cell is placed and routed once for the whole module."""
-    return generate(library.get(name))
 
 
 def rows_of(placement, row):
@@ -67,7 +62,7 @@ def test_tap_is_two_sites():
     assert sorted(tie.net for _, tie in placement.ties) == ["VDD", "VSS"]
 
 
-def test_filler_is_one_site_of_rails_and_wells():
+def test_filler_is_one_site_of_rails_and_wells(drawn):
     layout = drawn("FILL1")
     assert layout.width == 480
     assert not layout.drawing.on(L.ACTIV) and not layout.drawing.on(L.GATPOLY)
@@ -233,7 +228,7 @@ def test_empty_box_refused():
 
 
 @pytest.mark.parametrize("name", ["INV_1", "ELFF_NAND2"])
-def test_pins_reach_two_metal2_tracks(name):
+def test_pins_reach_two_metal2_tracks(name, drawn):
     layout = drawn(name)
     tracks = [TEMPLATE.m2_track_x(k) for k in range(layout.width // TEMPLATE.site)]
     for port in library.get(name).signal_ports:
@@ -243,9 +238,85 @@ def test_pins_reach_two_metal2_tracks(name):
         assert len(reached) >= 2 and box.height >= TEMPLATE.pin_width, port
 
 
-def test_dense_cell_uses_metal2():
+def test_dense_cell_uses_metal2(drawn):
     layout = drawn("ELFF_NAND2")
     assert layout.drawing.on(L.METAL2) and layout.drawing.on(L.VIA1)
+
+
+# ------------------------------------------------------------------------------
+# Layout search
+# ------------------------------------------------------------------------------
+
+def attempt(rounds, result="routed", error=None):
+    """A stand-in routing that clashes for rounds - 1 rounds and then finishes or fails."""
+    for number in range(1, rounds):
+        yield number
+    if error is not None:
+        raise error
+    return result
+
+
+# A routing that converges in its turn-th round finishes in the first turn,
+# and one round later in the second.
+@pytest.mark.parametrize("first, second, winner, started", [
+    (cell.TURN + 1, cell.TURN, "second", 2),
+    (cell.TURN, cell.TURN + 1, "first", 1),
+    (10, 60, "first", 1),
+    (60, 10, "second", 2),
+])
+def test_race_takes_the_first_to_finish(first, second, winner, started):
+    found = cell.race([attempt(first, "first"), attempt(second, "second")])
+    assert found == (winner, None, started)
+
+
+@pytest.mark.parametrize("first, second", [(2 * cell.TURN - 1, cell.TURN + 2), (cell.TURN + 2, 2 * cell.TURN - 1)])
+def test_race_gives_a_tie_within_a_turn_to_the_better_rank(first, second):
+    result, _, _ = cell.race([attempt(first, "first"), attempt(second, "second")])
+    assert result == "first"
+
+
+def test_race_starts_no_placement_after_one_has_routed():
+    result, _, started = cell.race([attempt(3, "first"), attempt(2, "second"), attempt(1, "third")])
+    assert (result, started) == ("first", 1)
+
+
+def test_race_passes_over_a_placement_that_fails():
+    failed = RouterError("X1", [100], "still shared")
+    result, error, started = cell.race([attempt(5, error=failed), attempt(40, "second")])
+    assert (result, error, started) == ("second", None, 2)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_race_of_failures_gives_the_error_of_the_better_rank(order):
+    errors = [RouterError("X1", [100], "first"), RouterError("X2", [200], "second")]
+    rounds = [60, 5]
+    attempts = [attempt(rounds[k], error=errors[k]) for k in order]
+    result, error, started = cell.race(attempts)
+    assert result is None and error is errors[order[0]] and started == 2
+
+
+def test_race_of_nothing_is_refused():
+    with pytest.raises(ValueError, match="no placement"):
+        cell.race([])
+
+
+def test_search_counts_the_placements_it_tried(drawn):
+    assert drawn("INV_1").tried == 1
+    assert 1 <= drawn("ELFF_MUX2").tried <= len(cell.SPREADS) * cell.CANDIDATES
+
+
+# widths in sites at which the search in rank order first routed each cell
+NARROWEST = {"INV_1": 3, "TAP": 2, "FILL1": 1, "ELFF_NAND2": 32, "DDFF_ELM_NAND2": 27, "ELFF_MUX2": 38}
+
+
+@pytest.mark.parametrize("name", sorted(NARROWEST))
+def test_search_keeps_each_cell_as_narrow(name, drawn):
+    assert drawn(name).width <= NARROWEST[name] * TEMPLATE.site
+
+
+def test_build_prints_the_placements_tried(tmp_path, capsys):
+    build.build(["INV_1"], tmp_path, ("lef",))
+    assert "1.44 x 3.36 um, 1 placement tried" in capsys.readouterr().out
 
 
 # ------------------------------------------------------------------------------
@@ -283,6 +354,35 @@ def test_metal2_on_a_contact_row_keeps_its_space():
     assert not maze.clashes([a, b], grid)[1]
     b.route = {(2, 720 + 2 * spacing.wire2 + spacing.metal2 - 1, 1)}
     assert maze.clashes([a, b], grid)[1]
+
+
+# A via (145 nm half width) beside a Metal1 wire (80 nm) must keep M1.b, so the
+# look-up window of a line reaches as far as its widest shape.
+@pytest.mark.parametrize("beside", ["via", "wire"])
+@pytest.mark.parametrize("gap, near", [(0, False), (-1, True)])
+def test_windowed_look_up_reaches_the_widest_shape(beside, gap, near):
+    spacing = maze.Spacing()
+    grid = maze.Grid([], [240, 720, 1200, 1680], [], [], [], spacing)
+    nets = [maze.Net("A", []), maze.Net("B", []), maze.Net("C", [])]
+    nets[1].edges = {((1, 3000, 4), (2, 3000, 4), "via")}
+    nets[2].route = {(1, 6000, 4)}
+    if beside == "via":
+        node = (1, 3000 + spacing.via + spacing.wire1 + spacing.metal1 + gap, 4)
+    else:
+        node = (1, 6000 - 2 * spacing.wire1 - spacing.metal1 - gap, 4)
+    holders = maze.spread(nets, nets[0], grid)
+    assert holders.near(node, spacing.wire1, "A") == (1 if near else 0)
+
+
+@pytest.mark.parametrize("gap, clash", [(0, False), (-1, True)])
+def test_clash_sweep_reaches_the_widest_shape(gap, clash):
+    spacing = maze.Spacing()
+    grid = maze.Grid([], [240, 720, 1200, 1680], [], [], [], spacing)
+    a, b = maze.Net("A", []), maze.Net("B", [])
+    a.edges = {((1, 3000, 4), (2, 3000, 4), "via")}
+    b.route = {(1, 3000 + spacing.via + spacing.wire1 + spacing.metal1 + gap, 4)}
+    for nets in ([a, b], [b, a]):
+        assert bool(maze.clashes(nets, grid)[1]) is clash
 
 
 # ------------------------------------------------------------------------------
@@ -346,7 +446,7 @@ def test_pin_stub_uses_the_net_via_on_its_strip():
     assert not drawing.on(L.VIA1)
 
 
-def test_every_pin_offers_a_metal2_stub():
+def test_every_pin_offers_a_metal2_stub(drawn):
     name = "DDFF_ELM_NAND2"
     layout = drawn(name)
     for port in library.get(name).signal_ports:
@@ -396,7 +496,7 @@ def test_area_fill_counts_pieces_grown_before_it():
 
 
 @pytest.mark.parametrize("name", ["DDFF_ELM_NAND2", "ELFF_MUX2"])
-def test_metal1_keeps_its_space_to_the_pins(name):
+def test_metal1_keeps_its_space_to_the_pins(name, drawn):
     layout = drawn(name)
     for port, shapes in layout.pins.items():
         for _, pin in shapes:
@@ -422,7 +522,7 @@ def lef_rects(text):
 
 
 @pytest.mark.parametrize("name", ["INV_1", "TAP", "FILL1", "DDFF_ELM_NAND2"])
-def test_lef_covers_every_metal_shape(name):
+def test_lef_covers_every_metal_shape(name, drawn):
     topology = library.get(name)
     layout = drawn(name)
     rects = lef_rects(lef.macro(topology, layout))
@@ -444,9 +544,9 @@ def test_cdl_names_every_device_as_a_mosfet():
         assert line.startswith("M"), line
 
 
-def test_views_name_their_generator():
+def test_views_name_their_generator(drawn):
     topology = library.INV_1
-    layout = generate(topology)
+    layout = drawn("INV_1")
     for text in (cdl.write(topology), lef.macro(topology, layout), verilog.write(library.TAP), lef.site()):
         assert "written by muster.views." in text.splitlines()[0]
 
@@ -468,24 +568,25 @@ def test_site_lef():
     assert "SITE MusterSite" in text and "SYMMETRY Y ;" in text and "SIZE 0.48 BY 3.36 ;" in text
 
 
-def test_gds_labels_every_port(tmp_path):
-    layout = generate(library.INV_1)
+def test_gds_labels_every_port(tmp_path, drawn):
+    layout = drawn("INV_1")
     path = to_gds(layout, tmp_path / "INV_1.gds")
-    cell = gdstk.read_gds(str(path)).top_level()[0]
-    labels = {(label.text, label.layer, label.texttype) for label in cell.labels}
+    top = gdstk.read_gds(str(path)).top_level()[0]
+    labels = {(label.text, label.layer, label.texttype) for label in top.labels}
     assert labels == {(port, 8, 25) for port in ("A", "Y", "VDD", "VSS")}
-    assert sum(1 for p in cell.polygons if (p.layer, p.datatype) == (8, 2)) == 4
+    assert sum(1 for p in top.polygons if (p.layer, p.datatype) == (8, 2)) == 4
 
 
 def test_layout_does_not_depend_on_hash_order(tmp_path):
     # a set iterated in hash order once made the committed LEF differ from a fresh build
-    texts = []
+    builds = {}
     for seed in ("1", "2"):
-        out = tmp_path / seed
         env = dict(os.environ, PYTHONHASHSEED=seed)
-        subprocess.run([sys.executable, "-m", "muster.build", "--out", str(out), "--view", "lef", "DDFF_ELM_NAND2"],
-                       check=True, env=env, cwd=ROOT, capture_output=True)
-        texts.append((out / "lef" / "DDFF_ELM_NAND2.lef").read_text())
+        builds[seed] = subprocess.Popen([sys.executable, "-m", "muster.build", "--out", str(tmp_path / seed),
+                                         "--view", "lef", "DDFF_ELM_NAND2"], env=env, cwd=ROOT,
+                                        stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    assert all(build.wait() == 0 for build in builds.values())
+    texts = [(tmp_path / seed / "lef" / "DDFF_ELM_NAND2.lef").read_text() for seed in builds]
     assert texts[0] == texts[1]
 
 

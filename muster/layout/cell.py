@@ -7,9 +7,11 @@ from dataclasses import dataclass
 import gdstk
 
 from muster.layout import primitives as P
+from muster.layout import router
+from muster.layout.maze import run_out
 from muster.layout.placer import placements
 from muster.layout.primitives import Box, Drawing
-from muster.layout.router import RouterError, route
+from muster.layout.router import RouterError
 from muster.tech import layers as L
 from muster.tech.template import TEMPLATE
 
@@ -21,6 +23,7 @@ class Layout:
     drawing:   Drawing
     pins:      dict       # port -> list of (layer, Box)
     placement: object
+    tried:     int = 1    # placements whose routing began, this one included
 
 
 # ------------------------------------------------------------------------------
@@ -29,26 +32,69 @@ class Layout:
 
 SPREADS    = (0, 20, 40, 80, 120, 240)   # nm added to every gate pitch when a cell does not route
 CANDIDATES = 5               # placements tried at each spread
+TURN       = 25              # negotiation rounds a placement takes before the next one's turn
 
 
 def generate(topology, t=TEMPLATE):
-    """The narrowest placement that routes; the first placement's error otherwise."""
-    failure = None
+    """The narrowest placement that routes; the first placement's error otherwise.
+
+    The placements of one spread and width share their negotiation rounds in
+    turns, so a placement that routes in few rounds is not kept waiting
+    behind ones that never route. Of those that finish in the same turn, the
+    better ranked wins.
+    """
+    failure, tried = None, 0
     for spread in SPREADS:
-        for placement in placements(topology, t, count=CANDIDATES, spread=spread):
-            try:
-                return draw(topology, placement, t)
-            except RouterError as error:
-                failure = failure or error
+        found = placements(topology, t, count=CANDIDATES, spread=spread)
+        for width in sorted({placement.width for placement in found}):
+            group = [placement for placement in found if placement.width == width]
+            layout, error, started = race([rounds(topology, placement, t) for placement in group])
+            tried += started
+            if layout is not None:
+                layout.tried = tried
+                return layout
+            failure = failure or error
     raise failure
 
 
+def race(attempts, turn=TURN):
+    """The result of the first attempt to finish, taking turns of so many rounds.
+
+    Gives (result, None, started) for the winner, or (None, first error,
+    started) when every attempt fails.
+    """
+    running = list(enumerate(attempts))
+    if not running:
+        raise ValueError("no placement to route")
+    errors, started = {}, set()
+    while running:
+        waiting = []
+        for index, attempt in running:
+            started.add(index)
+            try:
+                for _ in range(turn):
+                    next(attempt)
+            except StopIteration as done:
+                return done.value, None, len(started)
+            except RouterError as error:
+                errors[index] = error
+                continue
+            waiting.append((index, attempt))
+        running = waiting
+    return None, errors[min(errors)], len(started)
+
+
 def draw(topology, placement, t):
+    return run_out(rounds(topology, placement, t))
+
+
+def rounds(topology, placement, t):
+    """Placement to layout, yielding after each negotiation round of its routing."""
     drawing = Drawing()
     width = placement.width
 
     # devices and wires
-    routing = route(topology, placement, drawing, t)
+    routing = yield from router.rounds(topology, placement, drawing, t)
 
     # frame
     P.boundary(drawing, width, t)

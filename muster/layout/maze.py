@@ -2,6 +2,7 @@
 # maze.py  Negotiated maze routing on Metal1 and Metal2
 # ==============================================================================
 
+import bisect
 import heapq
 from dataclasses import dataclass, field
 
@@ -63,8 +64,27 @@ class Grid:
         self.x2 = self.centres[1:-1]
         self.bottoms, self.tops, self.gates = set(bottoms), set(tops), set(gates)
         self.spacing = spacing
+        self.known  = {}      # node -> neighbours
+        self.priced = None    # the costs that the steps below were priced with
+        self.steps  = {}      # node -> neighbours with step costs
 
     def neighbours(self, node):
+        found = self.known.get(node)
+        if found is None:
+            found = self.known[node] = self.around(node)
+        return found
+
+    def links(self, node, costs):
+        """Neighbours with the cost of the step to each, kept for one set of costs."""
+        if costs is not self.priced:
+            self.priced, self.steps = costs, {}
+        found = self.steps.get(node)
+        if found is None:
+            found = self.steps[node] = [(after, kind, step_cost(kind, node, after, costs))
+                                        for after, kind in self.neighbours(node)]
+        return found
+
+    def around(self, node):
         layer, x, k = node
         found = []
         if layer == 1:
@@ -139,23 +159,19 @@ def step_cost(kind, a, b, costs):
 
 def congestion(node, net, holders, history, weight, half, grid):
     """How many other nets a shape of this half width at the node comes too close to."""
-    layer, x, k = node
-    others = set()
-    if layer == 0:
-        for x2, k2, name in holders.get("pads", ()):
-            if name != net and abs(x2 - x) < grid.spacing.pad and abs(k2 - k) <= 1:
-                others.add(name)
-    else:
-        space = grid.spacing.metal1 if layer == 1 else grid.spacing.metal2
-        for x2, half2, name in holders.get((layer, k), ()):
-            row = layer == 1 and k in (1, 7)
-            if name != net and (row and x2 == x or not row and abs(x2 - x) < half + half2 + space):
-                others.add(name)
-    return (1 + history.get(node, 0)) * (1 + weight * len(others))
+    return (1 + history.get(node, 0)) * (1 + weight * holders.near(node, half, net))
 
 
 def entry(node, net, grid, holders, history, weight, costs, target, via=False):
     """What taking a node costs, its gate pad included where a contact lands."""
+    key = (node, target, via)
+    cost = holders.entries.get(key)
+    if cost is None:
+        cost = holders.entries[key] = taking(node, net, grid, holders, history, weight, costs, target, via)
+    return cost
+
+
+def taking(node, net, grid, holders, history, weight, costs, target, via):
     space = grid.spacing
     if via:
         half = space.via
@@ -182,26 +198,30 @@ def search(grid, sources, targets, net, holders, owned, history, weight, costs, 
     came = {}
     queue = [(best[node], node) for node in sorted(sources)]
     heapq.heapify(queue)
+    unreached, entries = float("inf"), holders.entries
     while queue:
         cost, node = heapq.heappop(queue)
-        if cost > best.get(node, float("inf")):
+        if cost > best.get(node, unreached):
             continue
         if node in targets:
             path = [node]
             while path[-1] in came:
                 path.append(came[path[-1]][0])
             return path[::-1], came
-        for after, kind in grid.neighbours(node):
+        for after, kind, step in grid.links(node, costs):
             if owned.get(after, net) != net:
                 continue
-            extra = step_cost(kind, node, after, costs) + \
-                entry(after, net, grid, holders, history, weight, costs, after in targets, kind == "via")
+            target, via = after in targets, kind == "via"
+            taken = entries.get((after, target, via))
+            if taken is None:
+                taken = entry(after, net, grid, holders, history, weight, costs, target, via)
+            extra = step + taken
             if after in pins:
                 strip = strip_nodes(grid, after)
                 extra += sum(entry(other, net, grid, holders, history, weight, costs, False)
                              for other in strip + access((after[2], after[1], strip[-1][1])))
             total = cost + extra
-            if total < best.get(after, float("inf")):
+            if total < best.get(after, unreached):
                 best[after] = total
                 came[after] = (node, kind)
                 heapq.heappush(queue, (total, after))
@@ -264,18 +284,32 @@ def too_close(a, half_a, b, half_b, grid):
     return abs(a[1] - b[1]) < half_a + half_b + space
 
 
-def clashes(nets, grid):
-    """Nodes where two nets come closer than the spacing allows."""
-    shapes = []
-    for net in nets:
-        shapes += [(node, half, net.name) for node, half in halves(net, grid).items()]
+def clashes(nets, grid, shapes=None):
+    """Nodes where two nets come closer than the spacing allows.
+
+    Each line is swept in x, so a shape is compared only with those that lie
+    within the widest spacing of its line.
+    """
+    spacing = grid.spacing
     by_line = {}
-    for node, half, name in shapes:
-        by_line.setdefault((node[0], node[2] if node[0] else 0), []).append((node, half, name))
+    for net in nets:
+        own = halves(net, grid) if shapes is None else shapes[net.name]
+        for node, half in own.items():
+            by_line.setdefault((node[0], node[2] if node[0] else 0), []).append((node[1], node, half, net.name))
     found = {}
-    for line in by_line.values():
-        for i, (a, half_a, name_a) in enumerate(line):
-            for b, half_b, name_b in line[i + 1:]:
+    for (layer, k), line in by_line.items():
+        if layer == 1 and k in (1, 7):
+            continue
+        line.sort()
+        if layer == 0:
+            window = spacing.pad
+        else:
+            widest = max(half for _, _, half, _ in line)
+            window = 2 * widest + (spacing.metal1 if layer == 1 else spacing.metal2)
+        for i, (x, a, half_a, name_a) in enumerate(line):
+            for x2, b, half_b, name_b in line[i + 1:]:
+                if x2 - x >= window:
+                    break
                 if name_a != name_b and too_close(a, half_a, b, half_b, grid):
                     found.setdefault(a, set()).update((name_a, name_b))
                     found.setdefault(b, set()).update((name_a, name_b))
@@ -283,22 +317,40 @@ def clashes(nets, grid):
 
 
 def negotiate(grid, nets, owned, costs=None):
+    """The negotiation run to its end."""
+    return run_out(negotiation(grid, nets, owned, costs))
+
+
+def run_out(rounds):
+    """Advance a generator of rounds to its end and give what it returns."""
+    while True:
+        try:
+            next(rounds)
+        except StopIteration as done:
+            return done.value
+
+
+def negotiation(grid, nets, owned, costs=None):
     """PathFinder rounds until no two nets share a node or its surroundings.
 
     The first round routes every net. Later rounds rip up and route again
-    only the nets that still clash, in an order that turns each round.
+    only the nets that still clash, in an order that turns each round. The
+    generator yields after each round that leaves a clash, so that several
+    placements can take their rounds in turn.
     """
     costs = costs or Costs()
     history, weight = {}, costs.present
     order = sorted(nets, key=lambda net: (-len(net.terminals), net.name))
     waiting = list(order)
+    shapes = {net.name: halves(net, grid) for net in nets}
     for round_ in range(ITERATIONS):
         for net in waiting:
-            holders = spread(nets, net, grid)
+            holders = spread(nets, net, grid, shapes)
             if not route_net(grid, net, holders, owned, history, weight, costs):
                 raise RouterError(net.name, sorted({node[1] for t in net.terminals for node in t}),
                                   "no path on Metal1 or Metal2")
-        _, found = clashes(nets, grid)
+            shapes[net.name] = halves(net, grid)
+        _, found = clashes(nets, grid, shapes)
         if not found:
             return nets
         for node in found:
@@ -308,20 +360,75 @@ def negotiate(grid, nets, owned, costs=None):
         waiting = [net for net in order if net.name in names]
         turn = round_ % len(waiting)
         waiting = waiting[turn:] + waiting[:turn]
+        yield round_ + 1
     worst = max(found, key=lambda node: (len(found[node]), node))
     raise RouterError(sorted(found[worst])[0], sorted({node[1] for node in found}),
                       f"still shared after {ITERATIONS} rounds")
 
 
-def spread(nets, current, grid):
+class Holders:
+    """The other nets' shapes by track and their gate pads, seen from one net.
+
+    The count of nets near a node is kept once found, because the searches of
+    one net ask for the same nodes many times while no other net moves.
+    """
+
+    def __init__(self, grid):
+        self.grid    = grid
+        self.lines   = {}     # (layer, track) -> xs, shapes (x, half width, net), widest half
+        self.pads    = []     # (x, track, net)
+        self.known   = {}     # (node, half width) -> count of nets too close
+        self.entries = {}     # (node, target, via) -> cost of taking the node
+
+    def near(self, node, half, net):
+        key = (node, half)
+        count = self.known.get(key)
+        if count is None:
+            count = self.known[key] = len(self.names(node, half, net))
+        return count
+
+    def names(self, node, half, net):
+        layer, x, k = node
+        spacing = self.grid.spacing
+        others = set()
+        if layer == 0:
+            for x2, k2, name in self.pads:
+                if name != net and abs(x2 - x) < spacing.pad and abs(k2 - k) <= 1:
+                    others.add(name)
+            return others
+        line = self.lines.get((layer, k))
+        if not line:
+            return others
+        xs, shapes, widest = line
+        if layer == 1 and k in (1, 7):
+            low, high = bisect.bisect_left(xs, x), bisect.bisect_right(xs, x)
+            return {name for _, _, name in shapes[low:high] if name != net}
+        space = spacing.metal1 if layer == 1 else spacing.metal2
+        reach = half + widest + space
+        low, high = bisect.bisect_right(xs, x - reach), bisect.bisect_left(xs, x + reach)
+        for x2, half2, name in shapes[low:high]:
+            if name != net and abs(x2 - x) < half + half2 + space:
+                others.add(name)
+        return others
+
+    def sort(self):
+        """Each track's shapes in x, with its widest half width, for a windowed look-up."""
+        for key, shapes in self.lines.items():
+            shapes.sort()
+            self.lines[key] = ([x for x, _, _ in shapes], shapes, max(half for _, half, _ in shapes))
+
+
+def spread(nets, current, grid, shapes=None):
     """The other nets' shapes by track: (x, half width, net), and their gate pads."""
-    holders = {"pads": []}
+    holders = Holders(grid)
     for net in nets:
         if net is current:
             continue
-        for (layer, x, k), half in halves(net, grid).items():
+        own = halves(net, grid) if shapes is None else shapes[net.name]
+        for (layer, x, k), half in own.items():
             if layer == 0:
-                holders["pads"].append((x, k, net.name))
+                holders.pads.append((x, k, net.name))
             else:
-                holders.setdefault((layer, k), []).append((x, half, net.name))
+                holders.lines.setdefault((layer, k), []).append((x, half, net.name))
+    holders.sort()
     return holders

@@ -16,7 +16,7 @@ from muster.tech.template import TEMPLATE
 
 SIGNAL_TRACKS = (2, 3, 4, 5, 6)
 
-__all__ = ["RouterError", "Routing", "route"]
+__all__ = ["RouterError", "Routing", "route", "rounds"]
 
 
 @dataclass
@@ -175,6 +175,11 @@ def pin_centres(topology, found):
 
 
 def route(topology, placement, drawing, t=TEMPLATE):
+    return M.run_out(rounds(topology, placement, drawing, t))
+
+
+def rounds(topology, placement, drawing, t=TEMPLATE):
+    """The routing of one placement, yielding after each maze negotiation round."""
     routing = Routing(drawing)
     if topology.role == "tap":
         for x, tie in placement.ties:
@@ -187,7 +192,7 @@ def route(topology, placement, drawing, t=TEMPLATE):
     try:
         channel = C.assign(found, rules)
     except RouterError:
-        return route_maze(topology, placement, drawing, found, supplies, t)
+        return (yield from route_maze(topology, placement, drawing, found, supplies, t))
     routing.channel = channel
     for subnet in channel.subnets:
         if not inside_sides(subnet.x0, subnet.x1, placement.width, t):
@@ -375,7 +380,7 @@ def route_maze(topology, placement, drawing, found, supplies, t):
     for port in topology.signal_ports:
         if port not in nets:
             raise RouterError(port, [], "no pin shape")
-    routed = M.negotiate(grid, list(nets.values()), owned)
+    routed = yield from M.negotiation(grid, list(nets.values()), owned)
 
     # devices and gate contacts
     contacts = {}

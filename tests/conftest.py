@@ -1,0 +1,52 @@
+# ==============================================================================
+# conftest.py  Fixtures shared by the whole test session
+# ==============================================================================
+
+import multiprocessing
+import os
+from concurrent.futures import ProcessPoolExecutor
+
+import pytest
+
+from muster.circuits import library
+from muster.layout.cell import generate
+
+# cells started first where the drawing takes longest
+ORDER = ("ELFF_MUX2", "ELFF_NAND2", "DDFF_ELM_NAND2", "INV_1", "TAP", "FILL1")
+
+
+def draw(name):
+    return generate(library.get(name))
+
+
+class Drawn:
+    """Each library cell placed and routed once for the session.
+
+    Every cell is drawn in a process of its own at the first request, so the
+    session waits for the longest cell and not for their sum.
+    """
+
+    def __init__(self):
+        self.pool    = None
+        self.futures = {}
+
+    def __call__(self, name):
+        if self.pool is None:
+            names = sorted(library.CELLS, key=lambda cell: ORDER.index(cell) if cell in ORDER else len(ORDER))
+            workers = max(1, min(len(names), len(os.sched_getaffinity(0))))
+            self.pool = ProcessPoolExecutor(workers, mp_context=multiprocessing.get_context("spawn"))
+            self.futures = {cell: self.pool.submit(draw, cell) for cell in names}
+        if name not in self.futures:
+            raise KeyError(f"no cell {name} in the library")
+        return self.futures[name].result()
+
+    def close(self):
+        if self.pool is not None:
+            self.pool.shutdown(cancel_futures=True)
+
+
+@pytest.fixture(scope="session")
+def drawn():
+    cells = Drawn()
+    yield cells
+    cells.close()
