@@ -8,7 +8,6 @@ import gdstk
 
 from muster.layout import primitives as P
 from muster.layout import router
-from muster.layout.maze import run_out
 from muster.layout.placer import placements
 from muster.layout.primitives import Box, Drawing
 from muster.layout.router import RouterError
@@ -82,10 +81,6 @@ def race(attempts, turn=TURN):
             waiting.append((index, attempt))
         running = waiting
     return None, errors[min(errors)], len(started)
-
-
-def draw(topology, placement, t):
-    return run_out(rounds(topology, placement, t))
 
 
 def rounds(topology, placement, t):

@@ -316,20 +316,6 @@ def clashes(nets, grid, shapes=None):
     return None, found
 
 
-def negotiate(grid, nets, owned, costs=None):
-    """The negotiation run to its end."""
-    return run_out(negotiation(grid, nets, owned, costs))
-
-
-def run_out(rounds):
-    """Advance a generator of rounds to its end and give what it returns."""
-    while True:
-        try:
-            next(rounds)
-        except StopIteration as done:
-            return done.value
-
-
 def negotiation(grid, nets, owned, costs=None):
     """PathFinder rounds until no two nets share a node or its surroundings.
 

@@ -16,7 +16,7 @@ from muster.tech.template import TEMPLATE
 
 SIGNAL_TRACKS = (2, 3, 4, 5, 6)
 
-__all__ = ["RouterError", "Routing", "route", "rounds"]
+__all__ = ["RouterError", "Routing", "rounds"]
 
 
 @dataclass
@@ -172,10 +172,6 @@ def pin_centres(topology, found):
             raise RouterError(port, [], "no pin shape")
         centres[port] = sum(xs) // len(xs)
     return centres
-
-
-def route(topology, placement, drawing, t=TEMPLATE):
-    return M.run_out(rounds(topology, placement, drawing, t))
 
 
 def rounds(topology, placement, drawing, t=TEMPLATE):

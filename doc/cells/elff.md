@@ -204,8 +204,14 @@ Metal2 also runs along the two diffusion contact rows, where Metal1 is taken
 by the contacts, but takes no Via1 there. Each pin strip carries a Metal2
 stub that no other net's Metal2 may approach, so that a block router reaches
 the pin with a Via2 (muster Row Template, section 2). The five best
-placements are tried in turn. When none routes, every gate pitch is widened
-by 20, 40, 80, 120 and then 240 nm and the placements are tried again.
+placements are grouped by width, and the placements of one width take their
+negotiation rounds in turns of 25, so that a placement that routes in few
+rounds is not kept behind one that never routes. Where several finish in the
+same turn, the better ranked is taken. When no placement routes, every gate
+pitch is widened by 20, 40, 80, 120 and then 240 nm and the placements are
+tried again. `make layout` prints how many placements each cell tried, 10
+for ELFF_NAND2, 9 for DDFF_ELM_NAND2 and 15 for ELFF_MUX2, and each cell is
+as wide as when the placements were tried one after another.
 
 The drawn cells are given in the table below, from `make layout` and
 `signoff run signoff/elff.toml`.
@@ -230,18 +236,22 @@ single poly contact at the gate of MPM2.
 
 The figures in the table below were printed by the bench elff_nand2 in
 `signoff run signoff/elff.toml` (spec) on the netlist of `signoff extract` at
-each corner, with CLK at 0.35 ns and the delay nMOS at L = 0.45 um.
+each corner, with CLK at 0.35 ns and the delay nMOS at L = 0.45 um, in the
+CI run of faf02b0. The mismatch row comes from the bench elff_nand2_window,
+which holds the window cell of elff_nand2 alone, in 30 samples at
+typ_1p20V_25C.
 
 | Figure | typ_1p20V_25C | slow_1p08V_125C | Limit |
 |---|---|---|---|
 | window ratio (window_margin) | 1.64 | 1.73 | at least 1.5 |
+| lowest window ratio of 30 mismatch samples | 1.56 | not run | at least 1.2 |
 | CLK to QN, falling (ps) | 444 | 678 | |
 | CLK to QN, rising (ps) | 800 | 1255 | |
 | chain hold margin (ps) | 167 | 277 | positive |
 | QN excursion on a repeated capture (qn_glitch_frac) | 0.0060 | 0.0055 | at most 0.10 |
 | QN after reset inside the window (reset_qn_frac) | 1.00 | 1.00 | at least 0.90 |
 | X2 leakage balance (V) | 1.185 | 1.062 | |
-| MPM2 trip level of X2 (V) | 0.320 | 0.286 | |
+| MPM2 trip level of X2 (V) | 0.322 | 0.286 | |
 
 The wiring of the drawn cell and the longer delay nMOS slow the CLK-to-QN
 rise by about 30% against the schematic of Section 4.
@@ -442,7 +452,10 @@ still passes.
 
 The figures in the table below were printed by the signoff bench elff_mux2
 in `signoff run signoff/elff.toml` (spec) on the netlist of `signoff extract`
-at each corner, with CLK at 0.35 ns.
+at each corner, with CLK at 0.35 ns, in the CI run of faf02b0. The two
+mismatch rows come from the benches elff_mux2_window, which holds the two
+window cells of elff_mux2 alone, and elff_mux2_chain, which holds its two
+chained cells alone.
 
 | Figure | typ_1p20V_25C | slow_1p08V_125C | Limit |
 |---|---|---|---|
@@ -453,14 +466,17 @@ at each corner, with CLK at 0.35 ns.
 | CLK to Q, falling (ps) | 861 | 1349 | |
 | CLK to Q, rising (ps) | 586 | 936 | |
 | chain hold margin (chain_hold_margin_ps) | 75 | 151 | at least 10 ps |
+| lowest chain hold margin of 30 mismatch samples (ps) | 54 | not run | at least 0 ps |
 | Q excursion on a repeated 1 (q_glitch_frac) | 0.011 | 0.0094 | at most 0.10 |
 | Q after reset inside the window (reset_q_frac) | 0.0004 | 0.0006 | at most 0.10 |
 | X2 leakage balance (V) | 1.185 | 1.062 | |
-| MPM2 trip level of X2 (V) | 0.320 | 0.286 | |
+| MPM2 trip level of X2 (V) | 0.322 | 0.286 | |
 | lowest clock rate (min_clock_khz) | bound 0.5 | bound 0.5 | at most 1000 kHz |
 
 Every row passes. signoff ran the 30 mismatch samples at typ_1p20V_25C
-only. The X2 leakage balance lies above the MPM2 trip at both
+only. The chain hold margin of the samples has a mean of 75.3 ps and a
+standard deviation of 13.5 ps, so the mean less three deviations is 34.9 ps.
+The trip level is found in steps of 2 mV. The X2 leakage balance lies above the MPM2 trip at both
 corners, so X2 holds a stored 1 with CLK stopped low and the bench prints its
 search bound. The datasheet of the cell gives the same levels from the
 characterisation's own retention run.
