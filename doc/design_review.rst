@@ -153,13 +153,17 @@ does not exist yet, the row says so, and the part it waits for is a row of
      - Budgets are kept in CPU-minutes, and the 2-core figure is measured
        under ``taskset -c 0,1``.
      - The stage wall times that ``.ci/run`` prints, measured on 8 cores and
-       under ``taskset -c 0,1``. With ELFF_NAND2, DDFF_ELM_NAND2 and
-       ELFF_MUX2 characterised, a clean clone took 1155 s on 8 cores
-       (characterisation 613 s, check 495 s) and 3494 s under
-       ``taskset -c 0,1`` (characterisation 2271 s, check 1167 s). The
-       2-core run ends less than two minutes inside the 60-minute limit, so
-       the next cell needs a cheaper characterisation or sign-off before it
-       joins.
+       under ``taskset -c 0,1``, each run alone on a clean clone with HOME
+       empty. With the six cells of the library, faf02b0 took 707 s on 8
+       cores (cells and views 55 s, characterisation 290 s, check 293 s)
+       and 1804 s under ``taskset -c 0,1`` (cells and views 58 s,
+       characterisation 1056 s, check 613 s). Before the window-only
+       benches, the turns of the layout search and the shared test
+       fixtures, 1f65c62 took 1277 s on 8 cores (cells and views 150 s,
+       characterisation 267 s, check 802 s) and 2357 s under
+       ``taskset -c 0,1`` (cells and views 190 s, characterisation 1037 s,
+       check 1050 s). All four runs fit the specification's 60 minutes.
+       The projection of the full cell list does not (section 3, finding 5).
    * - 11
      - Unpaired devices and tight routing.
      - A device without a same-gate partner takes its own column, which
@@ -256,8 +260,7 @@ its results. The muster-rows Architecture, section 6.1, reads the same way.
 The third review is recorded in the muster-rows Design Review, section 4. It
 read the plan's characterisation, power and budget sections beside a
 transistor-level comparison of the ELFF cells with the kit pairs. The table
-below carries its findings 1, 2 and 3 with the test or run that covers each
-here, and finding 4. Finding 5 belongs to the budget, which is not built yet.
+below carries its five findings with the test or run that covers each here.
 
 .. list-table::
    :header-rows: 1
@@ -350,3 +353,72 @@ here, and finding 4. Finding 5 belongs to the budget, which is not built yet.
        now requires positive CLK and RN arc energies in the built Liberty.
        The default took 1668 s of ngspice CPU time against 5266 s, a share
        of 0.317.
+   * - 5
+     - The budgets cannot land the whole library in 60 minutes on 2 cores.
+     - The characterisation alone took 2430 s under ``taskset -c 0,1`` for
+       six cells, a cut to a third still leaves about 70 minutes for the
+       full list, and the 30 mismatch samples of the 15-instance
+       ``elff_mux2`` bench were most of ``signoff run``.
+     - The mismatch rows read ``benches/elff_mux2_window.sp`` and
+       ``benches/elff_nand2_window.sp``, the window cells of each cell's
+       bench alone, and ``benches/elff_mux2_chain.sp``, its two chained
+       cells alone, each stopped once its figure is read. The full benches
+       run only the cycles that their figures read (five and six CLK
+       cycles against eight). The maze router keeps each search's
+       congestion counts and step costs, and the placements of one width
+       take their negotiation rounds in turns. The unit tests draw each
+       cell once in the test session and run their modules side by side.
+     - ``.ci/run`` on clean clones. Before, 1f65c62 took 1277 s on 8
+       cores (cells and views 150 s, characterisation 267 s, unit tests
+       411 s, ``signoff run`` 387 s with faults 306 s) and 2357 s under
+       ``taskset -c 0,1`` (cells and views 190 s, characterisation 1037 s,
+       unit tests 483 s, ``signoff run`` 563 s with faults 306 s).
+       After, faf02b0 took 707 s on 8 cores (cells and views 55 s,
+       characterisation 290 s, unit tests 102 s, ``signoff run`` 188 s with
+       faults 90 s) and 1804 s under ``taskset -c 0,1`` (cells and views
+       58 s, characterisation 1056 s with the block flow beside it, unit
+       tests 250 s, ``signoff run`` 359 s with faults 99 s), of which the
+       characterisation is 1056 s and every other stage together 748 s.
+       The runs of 1f65c62 had no mismatch bench, so their spec check ran
+       no sample, while those of faf02b0 ran all 90. The projection of the
+       full list (muster Characterisation, section 9.4) ends at 123 minutes
+       against 50, with the characterisation of ELFF_MUX4 first. ``tests/test_benches.py`` shows each short bench's
+       nominal figure equal to the full bench's at both corners, within
+       0.08% for the window ratios and 0.04 ps for the chain hold margin.
+
+4. Findings of the Fourth Review
+================================
+
+The fourth review is recorded in the muster-rows Design Review, section 5.
+It read the plan's sizing section, with its measurement of the window
+generator and a multi-bit register that shares one generator. Its findings
+1, 2, 3 and 5 belong to the sizing study, which is not built yet. The table
+below carries finding 4 with the row and bench that cover it here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 26 24 24
+
+   * - No.
+     - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - 4
+     - The hold tail under mismatch is never sampled.
+     - Narrower stages raise threshold mismatch about 1.4 times, the chain
+       hold margin of 75 ps nominal at typ_1p20V_25C spreads by about 25 ps
+       between two cells, and the die's 63 chain pairs reach about 3 sigma,
+       while only the window ratio was sampled.
+     - The locked row ``mux2_chain_hold_mismatch`` reads
+       ``chain_hold_margin_ps`` from ``benches/elff_mux2_chain.sp``, the two
+       chained cells of the ``elff_mux2`` bench alone, in 30 mismatch
+       samples with a minimum of 0 ps.
+     - The spec check of ``signoff run signoff/elff.toml`` in the CI runs
+       of faf02b0. The 30 samples at typ_1p20V_25C lie between 53.5 and
+       108.8 ps, with a mean of 75.3 ps and a standard deviation of 13.5 ps,
+       so the mean less three deviations is 34.9 ps. signoff samples
+       mismatch at the typical corner only, so the slow corner's tail is
+       not sampled. The bench's nominal figure is 74.55 ps at
+       typ_1p20V_25C and 151.20 ps at slow_1p08V_125C, against 74.56 and
+       151.20 ps from the full bench (``tests/test_benches.py``).

@@ -437,26 +437,26 @@ because the planner searches setup and hold in every side state of each data
 pin. Its D0 to D3 have 8 side states each and S0 and S1 have 16 each, 64 in
 all against 6 for ELFF_MUX2.
 
-The other stages of CI are taken from the 2-core run of 07b11dc, alone under
-`taskset -c 0,1`, as given in the table below.
+The other stages of CI are taken from the 2-core run of faf02b0, alone under
+`taskset -c 0,1` on a clean clone, as given in the table below.
 
 | Stage | 2-core wall (s) | Assumption |
 |---|---|---|
-| install | 29 | as measured |
-| cells, views and extraction | 392 | 181 s for 6 cells, scaled to 13 |
-| block flow of the die's core | 356 | twice the 178 s of the central block, counted in full although it runs beside the characterisation |
-| function check | 72 | 43 s for 3 ELFF cells, scaled to 5 |
-| unit tests | 916 | 423 s for 6 cells, scaled to 13 |
-| signoff run | 1170 | 540 s for 6 cells, scaled to 13 |
+| install | 31 | as measured |
+| cells, views and extraction | 139 | 64 s for 6 cells, scaled to 13 |
+| block flow of the die's core | 398 | twice the 199 s of the central block, counted in full although it runs beside the characterisation |
+| function check | 63 | 38 s for 3 ELFF cells, scaled to 5 |
+| unit tests | 542 | 250 s for 6 cells, scaled to 13 |
+| signoff run | 778 | 359 s for 6 cells, scaled to 13 |
 
-The projection ends at 8384 s, or 140 minutes, against the target of
+The projection ends at 7400 s, or 123 minutes, against the target of
 50 minutes. With the side states of ELFF_MUX4 cut to two for each pin, 12 in
 all, its characterisation would take about 2537 s of CPU time and the
-whole list 4842 s, which ends the projection at 5356 s, or
-89 minutes. The projection therefore does not fit. The
+whole list 4842 s, which ends the projection at 4372 s, or
+73 minutes. The projection therefore does not fit. The
 characterisation is the stage that holds it back, ELFF_MUX4's setup and hold
-searches first, and the unit tests and `signoff run` grow next as cells are
-added.
+searches first. In the run of faf02b0 the characterisation of the six
+cells took 1056 s of the 1804 s, and every other stage together 748 s.
 
 ## 10. Failures
 
