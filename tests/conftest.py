@@ -3,11 +3,11 @@
 # ==============================================================================
 
 import multiprocessing
-import os
 from concurrent.futures import ProcessPoolExecutor
 
 import pytest
 
+from muster.char import pool
 from muster.circuits import library
 from muster.layout.cell import generate
 
@@ -27,22 +27,22 @@ class Drawn:
     """
 
     def __init__(self):
-        self.pool    = None
-        self.futures = {}
+        self.executor = None
+        self.futures  = {}
 
     def __call__(self, name):
-        if self.pool is None:
+        if self.executor is None:
             names = sorted(library.CELLS, key=lambda cell: ORDER.index(cell) if cell in ORDER else len(ORDER))
-            workers = max(1, min(len(names), len(os.sched_getaffinity(0))))
-            self.pool = ProcessPoolExecutor(workers, mp_context=multiprocessing.get_context("spawn"))
-            self.futures = {cell: self.pool.submit(draw, cell) for cell in names}
+            workers = min(len(names), pool.workers())
+            self.executor = ProcessPoolExecutor(workers, mp_context=multiprocessing.get_context("spawn"))
+            self.futures = {cell: self.executor.submit(draw, cell) for cell in names}
         if name not in self.futures:
             raise KeyError(f"no cell {name} in the library")
         return self.futures[name].result()
 
     def close(self):
-        if self.pool is not None:
-            self.pool.shutdown(cancel_futures=True)
+        if self.executor is not None:
+            self.executor.shutdown(cancel_futures=True)
 
 
 @pytest.fixture(scope="session")
