@@ -33,7 +33,7 @@ VIEW_SOURCES   := $(shell find muster/views -name '*.py')
 REPORT_SOURCES := $(shell find muster/reports -name '*.py') muster/circuits/elff.py
 KIT_LEF        := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 
-.PHONY: all build layout reports extracted char compare models views block function check test signoff clean
+.PHONY: all build layout reports extracted char compare study models views block function check test signoff clean
 
 all: views
 
@@ -139,6 +139,11 @@ build/doc/method_comparison.md: $(LIBS) $(REFERENCE_LIBS)
 	$(PYTHON) -m muster.char.compare build/reference/lib build/lib --out $@
 
 compare: build/doc/method_comparison.md
+
+# Sizing study, the schematic sizings and then the drawn cells as extracted
+study: $(VENV)/ready $(CELLS:%=build/extracted/%.spice)
+	$(PYTHON) -m muster.study.sizing --out build/study/schematic
+	$(PYTHON) -m muster.study.sizing --out build/study/extracted --extracted build/extracted
 
 MODELS := $(LIBS) $(CELLS:%=build/verilog/%.v) $(DATASHEETS:%=build/doc/datasheets/%.md)
 

@@ -5,16 +5,16 @@ MNA X1 A N1 VSS sg13_lv_nmos w=770.00n l=130.00n ng=1
 MNB N1 B FOOT VSS sg13_lv_nmos w=770.00n l=130.00n ng=1
 MNM1 FOOT CLK S1 VSS sg13_lv_nmos w=770.00n l=130.00n ng=1
 MNM2 S1 CLKB VSS VSS sg13_lv_nmos w=770.00n l=130.00n ng=1
-MNC0 CLKI CLK VSS VSS sg13_lv_nmos w=300.00n l=450.00n ng=1
-MPC0 CLKI CLK VDD VDD sg13_lv_pmos w=1000.00n l=350.00n ng=1
-MNC1A CLKN CLKI C1 VSS sg13_lv_nmos w=300.00n l=450.00n ng=1
-MNC1B C1 RN VSS VSS sg13_lv_nmos w=300.00n l=450.00n ng=1
-MPC1A CLKN CLKI VDD VDD sg13_lv_pmos w=1000.00n l=350.00n ng=1
-MPC1B CLKN RN VDD VDD sg13_lv_pmos w=1000.00n l=350.00n ng=1
-MNC2 CLKB CLKN VSS VSS sg13_lv_nmos w=300.00n l=450.00n ng=1
-MPC2 CLKB CLKN VDD VDD sg13_lv_pmos w=1000.00n l=350.00n ng=1
-MNC3 CLKD CLKB VSS VSS sg13_lv_nmos w=300.00n l=450.00n ng=1
-MPC3 CLKD CLKB VDD VDD sg13_lv_pmos w=1000.00n l=350.00n ng=1
+MNC0 CLKI CLK VSS VSS sg13_lv_nmos w=300.00n l=130.00n ng=1
+MPC0 CLKI CLK VDD VDD sg13_lv_pmos w=300.00n l=130.00n ng=1
+MNC1A CLKN CLKI C1 VSS sg13_lv_nmos w=300.00n l=130.00n ng=1
+MNC1B C1 RN VSS VSS sg13_lv_nmos w=300.00n l=130.00n ng=1
+MPC1A CLKN CLKI VDD VDD sg13_lv_pmos w=300.00n l=450.00n ng=1
+MPC1B CLKN RN VDD VDD sg13_lv_pmos w=300.00n l=450.00n ng=1
+MNC2 CLKB CLKN VSS VSS sg13_lv_nmos w=300.00n l=800.00n ng=1
+MPC2 CLKB CLKN VDD VDD sg13_lv_pmos w=300.00n l=130.00n ng=1
+MNC3 CLKD CLKB VSS VSS sg13_lv_nmos w=300.00n l=130.00n ng=1
+MPC3 CLKD CLKB VDD VDD sg13_lv_pmos w=600.00n l=130.00n ng=1
 MNK1 X1B X1 VSS VSS sg13_lv_nmos w=300.00n l=130.00n ng=1
 MPK1 X1B X1 VDD VDD sg13_lv_pmos w=1000.00n l=130.00n ng=1
 MNK2A X1 X1B K2 VSS sg13_lv_nmos w=300.00n l=130.00n ng=1

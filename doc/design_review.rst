@@ -391,9 +391,9 @@ below carries its five findings with the test or run that covers each here.
 
 The fourth review is recorded in the muster-rows Design Review, section 5.
 It read the plan's sizing section, with its measurement of the window
-generator and a multi-bit register that shares one generator. Its findings
-1, 2, 3 and 5 belong to the sizing study, which is not built yet. The table
-below carries finding 4 with the row and bench that cover it here.
+generator and a multi-bit register that shares one generator. Findings 3, 4
+and 5 are covered as the table below states. Findings 1 and 2 belong to the
+study of a shared generator, which is not built yet, so they have no row.
 
 .. list-table::
    :header-rows: 1
@@ -404,6 +404,29 @@ below carries finding 4 with the row and bench that cover it here.
      - Failing case
      - Fix
      - Covered by
+   * - 3
+     - The generator is not most of the clock-only energy with F true.
+     - ELFF_MUX2 with data 1 draws 106.6 fJ on the extraction, of which the
+       generator is about 42 fJ.
+     - The sizing study measures the generator, the X1 and X1B discharge and
+       precharge and the rest of the cell on supplies of their own, for F
+       false and F true.
+     - The run of ``python -m muster.study.sizing`` on fc00d68, on the
+       schematic and with ``--extracted build/extracted`` (the muster ELFF
+       cell document, sections 8.3 and 8.4). On the extracted ELFF_MUX2 of
+       fc00d68 the generator takes 31.1 fJ and X1 and X1B 53.0 fJ of 84.0 fJ
+       with F true.
+   * - 5
+     - The hand check of the generator's energy would read capacitance from
+       a netlist that holds only the wires.
+     - ``signoff extract`` writes wiring capacitors only, so a sum over the
+       netlist gives 7 to 14 fJ against 42 fJ.
+     - The hand sum adds gate and junction capacitance from the device
+       geometry and the unit capacitances of the kit's model card to the
+       extracted wiring, and leaves out CLKI's input gate.
+     - ``tests/test_study.py`` in the unit tests. The hand sum lies 6% and
+       11% above the run on the cells of fc00d68 and 17% to 18% above it on
+       the cells of 0abc29c (the muster ELFF cell document, section 8.6).
    * - 4
      - The hold tail under mismatch is never sampled.
      - Narrower stages raise threshold mismatch about 1.4 times, the chain

@@ -30,7 +30,9 @@ def run_retention(cell, netlist, ports, output, c, folder):
 # A real capture stores the 1, and X2 is read after 2 ms of CLK low. The
 # tolerances are tightened because X2 holds well under the default 10 fC.
 # Gear integration is used because the trapezoidal rule at these tolerances
-# collapsed its time step at the CLK edge on one drawn ELFF_NAND2.
+# collapsed its time step at the CLK edge on one drawn ELFF_NAND2. The CLK
+# edges take 100 ps, because gear collapsed its time step at a 50 ps edge on
+# the cell drawn with the minimum CLK stage.
 CAPTURE = """* ELFF_NAND2 capture, then CLK low
 {models}
 .include {netlist}
@@ -38,7 +40,7 @@ CAPTURE = """* ELFF_NAND2 capture, then CLK low
 .option abstol=1e-16 chgtol=1e-22 reltol=1e-5 vntol=1e-9 method=gear
 xflop vdd vdd clk vdd qn vdd 0 ELFF_NAND2
 vdd vdd 0 1.08
-vclk clk 0 pwl(0 0 1n 0 1.05n 1.08 4n 1.08 4.05n 0)
+vclk clk 0 pwl(0 0 1n 0 1.1n 1.08 4n 1.08 4.1n 0)
 cl qn 0 10f
 .tran 1u 2m
 .meas tran x2end find v(xflop.x2) at=2m

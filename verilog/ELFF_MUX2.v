@@ -18,16 +18,16 @@ module ELFF_MUX2 (D0, D1, S, CLK, RN, Q);
     // muster_typ_1p20V_25C: paths at input slew 0.05 ns (CLK) or 0.1 ns (RN) and load
     // 0.01 pF, checks at 0.0186 ns on both pins, pulse widths at the widest entry
     specify
-        (CLK => Q) = (0.5278, 0.7802);
-        (RN => Q) = (0.7052, 0.7052);
-        $width(posedge CLK, 0.8245);
-        $width(negedge CLK, 0.7130);
+        (CLK => Q) = (0.5350, 0.7615);
+        (RN => Q) = (0.7035, 0.7035);
+        $width(posedge CLK, 0.7966);
+        $width(negedge CLK, 0.6852);
         $hold(posedge CLK, D0, 0.2750);
         $setup(D0, posedge CLK, -0.0750);
         $hold(posedge CLK, D1, 0.2750);
         $setup(D1, posedge CLK, -0.0625);
-        $recovery(posedge RN, posedge CLK, 0.3875);
-        $removal(posedge RN, posedge CLK, -0.2656);
+        $recovery(posedge RN, posedge CLK, 0.2375);
+        $removal(posedge RN, posedge CLK, -0.1719);
         $width(negedge RN, 2.0286);
         $hold(posedge CLK, S, 0.2750);
         $setup(S, posedge CLK, 0.0000);

@@ -17,16 +17,26 @@ class Size:
 # Sizing, 1.2 V sg13_lv
 # ------------------------------------------------------------------------------
 
-# The delay stages and keepers use longer channels because the window and the
-# keeper strength are set by them; every other device is at L = 0.13 um.
+# The window is set by the CLKN rise through MPC1A and the CLKB fall through
+# MNC2, so only those two and the keeper pMOS have long channels. Every other
+# generator device is at the minimum, which keeps the CLK pin load and the
+# generator's switched capacitance low.
 SIZES = {
     "precharge":     Size(600),
     "network":       Size(770),
     "stack":         Size(770),
-    "delay_n":       Size(300, 450),
-    "delay_p":       Size(1000, 350),
+    "clki_n":        Size(300),
+    "clki_p":        Size(300),
+    "clkn_n":        Size(300),
+    "clkn_p":        Size(300, 450),
+    "clkb_n":        Size(300, 800),
+    "clkb_p":        Size(300),
+    "clkd_n":        Size(300),
+    "clkd_p":        Size(600),
     "keeper_n":      Size(300),
     "keeper_p":      Size(300, 350),
+    "x1_keeper_n":   Size(300),
+    "x1_keeper_p":   Size(300, 350),
     "x1_inverter_n": Size(300),
     "x1_inverter_p": Size(1000),
     "x2_pullup":     Size(300),
@@ -45,12 +55,13 @@ SIZES = {
 # ELFF_MUX2 only. Its output driver follows
 # QB, so Q rises two stages after X1B and reaches the next cell's D0 inside
 # that cell's window. The slower MNM4 and driver pMOS delay that rise, the
-# longer delay nMOS lengthen the window and the narrower MPM0 and wider X1
+# longer CLKB stage lengthens the window and the narrower MPM0 and wider X1
 # inverter pMOS shorten the discharge of X1 that the window is measured by.
 MUX2_SIZES = {
     **SIZES,
     "precharge":     Size(400),
-    "delay_n":       Size(300, 500),
+    "clkb_n":        Size(300, 900),
+    "clkb_p":        Size(300, 200),
     "x1_inverter_p": Size(1160),
     "write_n":       Size(300, 450),
     "driver_p":      Size(1120, 300),
@@ -79,7 +90,7 @@ def nand(prefix, out, first, second, n, p, inner):
 # Builder
 # ------------------------------------------------------------------------------
 
-def elff(name, inputs, network, output, register, reset=True, sizes=SIZES):
+def elff(name, inputs, network, output, register, reset=True, sizes=SIZES, critical=("X1", "X2")):
     """An ELFF (reset by RN, NAND keepers) or a DDFF-ELM (inverter keepers).
 
     network lists the nMOS devices of the logic between X1 and net FOOT.
@@ -99,20 +110,20 @@ def elff(name, inputs, network, output, register, reset=True, sizes=SIZES):
     devices.append(nmos("MNM2", "S1", "CLKB", "VSS", s["stack"]))
 
     # clock delay to CLKB and CLKD
-    devices += inverter("C0", "CLKI", "CLK", s["delay_n"], s["delay_p"])
+    devices += inverter("C0", "CLKI", "CLK", s["clki_n"], s["clki_p"])
     if reset:
-        devices += nand("C1", "CLKN", "CLKI", "RN", s["delay_n"], s["delay_p"], "C1")
+        devices += nand("C1", "CLKN", "CLKI", "RN", s["clkn_n"], s["clkn_p"], "C1")
     else:
-        devices += inverter("C1", "CLKN", "CLKI", s["delay_n"], s["delay_p"])
-    devices += inverter("C2", "CLKB", "CLKN", s["delay_n"], s["delay_p"])
-    devices += inverter("C3", "CLKD", "CLKB", s["delay_n"], s["delay_p"])
+        devices += inverter("C1", "CLKN", "CLKI", s["clkn_n"], s["clkn_p"])
+    devices += inverter("C2", "CLKB", "CLKN", s["clkb_n"], s["clkb_p"])
+    devices += inverter("C3", "CLKD", "CLKB", s["clkd_n"], s["clkd_p"])
 
     # X1 keeper
     devices += inverter("K1", "X1B", "X1", s["x1_inverter_n"], s["x1_inverter_p"])
     if reset:
-        devices += nand("K2", "X1", "X1B", "RN", s["keeper_n"], s["keeper_p"], "K2")
+        devices += nand("K2", "X1", "X1B", "RN", s["x1_keeper_n"], s["x1_keeper_p"], "K2")
     else:
-        devices += inverter("K2", "X1", "X1B", s["keeper_n"], s["keeper_p"])
+        devices += inverter("K2", "X1", "X1B", s["x1_keeper_n"], s["x1_keeper_p"])
 
     # X2 stage, decided after the window
     devices.append(pmos("MPM1", "X2", "X1", "VDD", s["x2_pullup"]))
@@ -133,7 +144,7 @@ def elff(name, inputs, network, output, register, reset=True, sizes=SIZES):
     devices += inverter("O", output, "QK" if output == "QN" else "QB", s["driver_n"], s["driver_p"])
     function = {output: "IQN" if output == "QN" else "IQ"}
     return Topology(name=name, ports=ports, devices=devices, function=function, role="sequential",
-                    register=register, critical=("X1", "X2"))
+                    register=register, critical=critical)
 
 
 # ------------------------------------------------------------------------------
@@ -166,5 +177,9 @@ def mux2_network(sizes=MUX2_SIZES):
 
 
 def elff_mux2(sizes=MUX2_SIZES):
+    # The placer keeps X1B short as well, because placements of the skewed
+    # generator that strung it along the cell put 7.5 fF on it and slowed its
+    # rise by 12%.
     return elff("ELFF_MUX2", ["D0", "D1", "S"], mux2_network(sizes), "Q",
-                Register("(S&D1)|(!S&D0)", "CLK", "!RN"), reset=True, sizes=sizes)
+                Register("(S&D1)|(!S&D0)", "CLK", "!RN"), reset=True, sizes=sizes,
+                critical=("X1", "X1B", "X2"))

@@ -11,22 +11,22 @@ The areas, ratios and limits are given in the table below.
 
 | Cell | Sites | Area (um2) | Kit pair | Pair area (um2) | Ratio | Limit (um2) | Spare sites | Run |
 |---|---|---|---|---|---|---|---|---|
-| ELFF_NAND2 | 32 | 51.6096 | sg13g2_nand2_1 + sg13g2_dfrbp_1 | 59.8752 | 0.8620 | 44.9064 | -5 | make reports, build/lef/ELFF_NAND2.lef, build/gds/ELFF_NAND2.gds |
-| DDFF_ELM_NAND2 | 27 | 43.5456 | sg13g2_nand2_1 + sg13g2_dfrbp_1 | 59.8752 | 0.7273 | none | none | make reports, build/lef/DDFF_ELM_NAND2.lef, build/gds/DDFF_ELM_NAND2.gds |
-| ELFF_MUX2 | 38 | 61.2864 | sg13g2_mux2_1 + sg13g2_dfrbp_1 | 70.7616 | 0.8661 | 53.0712 | -6 | make reports, build/lef/ELFF_MUX2.lef, build/gds/ELFF_MUX2.gds |
+| ELFF_NAND2 | 31 | 49.9968 | sg13g2_nand2_1 + sg13g2_dfrbp_1 | 59.8752 | 0.8350 | 44.9064 | -4 | make reports, build/lef/ELFF_NAND2.lef, build/gds/ELFF_NAND2.gds |
+| DDFF_ELM_NAND2 | 26 | 41.9328 | sg13g2_nand2_1 + sg13g2_dfrbp_1 | 59.8752 | 0.7003 | none | none | make reports, build/lef/DDFF_ELM_NAND2.lef, build/gds/DDFF_ELM_NAND2.gds |
+| ELFF_MUX2 | 37 | 59.6736 | sg13g2_mux2_1 + sg13g2_dfrbp_1 | 70.7616 | 0.8433 | 53.0712 | -5 | make reports, build/lef/ELFF_MUX2.lef, build/gds/ELFF_MUX2.gds |
 
 ## 2. Spare Sites and Misses
 
 A site is 0.48 x 3.36 um (1.6128 um2, from build/lef/site.lef). The spare sites of a cell are floor((limit - area) / site area), rounded toward minus infinity, so a negative figure is the number of whole sites that the cell must lose to meet its limit.
 
-The worst ratio of the library is 0.8661, that of ELFF_MUX2.
+The worst ratio of the library is 0.8433, that of ELFF_MUX2.
 
 The cells below exceed their limit. Each is listed in signoff/pending under its own row.
 
 | Pending row | Cell | Over the limit (um2) |
 |---|---|---|
-| elff:goals:ELFF_NAND2.area_um2 | ELFF_NAND2 | 6.7032 |
-| elff:goals:ELFF_MUX2.area_um2 | ELFF_MUX2 | 8.2152 |
+| elff:goals:ELFF_NAND2.area_um2 | ELFF_NAND2 | 5.0904 |
+| elff:goals:ELFF_MUX2.area_um2 | ELFF_MUX2 | 6.6024 |
 
 ## 3. Transistor Count
 

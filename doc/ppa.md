@@ -30,52 +30,52 @@ The table below sets ELFF_NAND2 beside nand2_1 + dfrbp_1 at typ_1p20V_25C. The w
 
 | Figure | ELFF_NAND2 | nand2_1 + dfrbp_1 | Ratio |
 |---|---|---|---|
-| CLK to output, rise (ps) | 737.9 | 252.6 | 2.92 |
-| CLK to output, fall (ps) | 378.7 | 231.9 | 1.63 |
-| data to output, rise (ps) | 570.1 | 414.1 | 1.38 |
-| data to output, fall (ps) | 357.4 | 403.0 | 0.89 |
-| hold, data rise (ps after CLK) | 233.7 | -76.4 | +310.1 ps |
-| hold, data fall (ps after CLK) | 209.7 | -96.9 | +306.6 ps |
-| energy per cycle, clock only, data 0 (fJ) | 48.0 | 31.1 | 1.55 |
-| energy per cycle, clock only, data 1 (fJ) | 83.9 | 20.8 | 4.03 |
-| energy per cycle, output toggling (fJ) | 99.7 | 103.3 | 0.97 |
-| energy per cycle, activity 0.5 (fJ) | 72.6 | 61.4 | 1.18 |
-| leakage, greatest (pW) | 727.82 | 816.90 | 0.89 |
-| leakage, mean (pW) | 617.19 | 699.37 | 0.88 |
+| CLK to output, rise (ps) | 716.3 | 252.6 | 2.84 |
+| CLK to output, fall (ps) | 364.6 | 231.9 | 1.57 |
+| data to output, rise (ps) | 556.4 | 414.1 | 1.34 |
+| data to output, fall (ps) | 343.2 | 403.0 | 0.85 |
+| hold, data rise (ps after CLK) | 231.4 | -76.4 | +307.8 ps |
+| hold, data fall (ps after CLK) | 204.3 | -96.9 | +301.2 ps |
+| energy per cycle, clock only, data 0 (fJ) | 30.5 | 31.1 | 0.98 |
+| energy per cycle, clock only, data 1 (fJ) | 67.3 | 20.8 | 3.23 |
+| energy per cycle, output toggling (fJ) | 78.7 | 103.3 | 0.76 |
+| energy per cycle, activity 0.5 (fJ) | 54.1 | 61.4 | 0.88 |
+| leakage, greatest (pW) | 500.50 | 816.90 | 0.61 |
+| leakage, mean (pW) | 451.22 | 699.37 | 0.65 |
 
 The table below sets DDFF_ELM_NAND2 beside nand2_1 + dfrbp_1 at typ_1p20V_25C. The worst data to output of DDFF_ELM_NAND2 comes from B falling for the output rise and B rising for the output fall.
 
 | Figure | DDFF_ELM_NAND2 | nand2_1 + dfrbp_1 | Ratio |
 |---|---|---|---|
-| CLK to output, rise (ps) | 792.5 | 252.6 | 3.14 |
-| CLK to output, fall (ps) | 348.1 | 231.9 | 1.50 |
-| data to output, rise (ps) | 638.0 | 414.1 | 1.54 |
-| data to output, fall (ps) | 326.7 | 403.0 | 0.81 |
-| hold, data rise (ps after CLK) | 243.9 | -76.4 | +320.3 ps |
-| hold, data fall (ps after CLK) | 191.8 | -96.9 | +288.7 ps |
-| energy per cycle, clock only, data 0 (fJ) | 47.0 | 31.1 | 1.51 |
-| energy per cycle, clock only, data 1 (fJ) | 102.1 | 20.8 | 4.90 |
-| energy per cycle, output toggling (fJ) | 106.8 | 103.3 | 1.03 |
-| energy per cycle, activity 0.5 (fJ) | 77.5 | 61.4 | 1.26 |
-| leakage, greatest (pW) | 718.95 | 816.90 | 0.88 |
-| leakage, mean (pW) | 612.12 | 699.37 | 0.88 |
+| CLK to output, rise (ps) | 749.2 | 252.6 | 2.97 |
+| CLK to output, fall (ps) | 356.6 | 231.9 | 1.54 |
+| data to output, rise (ps) | 589.3 | 414.1 | 1.42 |
+| data to output, fall (ps) | 335.2 | 403.0 | 0.83 |
+| hold, data rise (ps after CLK) | 224.2 | -76.4 | +300.7 ps |
+| hold, data fall (ps after CLK) | 207.4 | -96.9 | +304.3 ps |
+| energy per cycle, clock only, data 0 (fJ) | 28.2 | 31.1 | 0.91 |
+| energy per cycle, clock only, data 1 (fJ) | 94.7 | 20.8 | 4.54 |
+| energy per cycle, output toggling (fJ) | 86.5 | 103.3 | 0.84 |
+| energy per cycle, activity 0.5 (fJ) | 59.5 | 61.4 | 0.97 |
+| leakage, greatest (pW) | 500.50 | 816.90 | 0.61 |
+| leakage, mean (pW) | 448.43 | 699.37 | 0.64 |
 
 The table below sets ELFF_MUX2 beside mux2_1 + dfrbp_1 at typ_1p20V_25C. The worst data to output of ELFF_MUX2 comes from S falling for the output rise and S falling for the output fall.
 
 | Figure | ELFF_MUX2 | mux2_1 + dfrbp_1 | Ratio |
 |---|---|---|---|
-| CLK to output, rise (ps) | 543.7 | 252.6 | 2.15 |
-| CLK to output, fall (ps) | 795.7 | 231.9 | 3.43 |
-| data to output, rise (ps) | 549.9 | 530.8 | 1.04 |
-| data to output, fall (ps) | 801.8 | 510.1 | 1.57 |
+| CLK to output, rise (ps) | 550.8 | 252.6 | 2.18 |
+| CLK to output, fall (ps) | 780.4 | 231.9 | 3.37 |
+| data to output, rise (ps) | 554.6 | 530.8 | 1.04 |
+| data to output, fall (ps) | 784.3 | 510.1 | 1.54 |
 | hold, data rise (ps after CLK) | 271.9 | -157.4 | +429.3 ps |
-| hold, data fall (ps after CLK) | 251.4 | -149.6 | +401.1 ps |
-| energy per cycle, clock only, data 0 (fJ) | 51.8 | 20.8 | 2.48 |
-| energy per cycle, clock only, data 1 (fJ) | 108.0 | 31.1 | 3.48 |
-| energy per cycle, output toggling (fJ) | 126.5 | 113.9 | 1.11 |
-| energy per cycle, activity 0.5 (fJ) | 105.4 | 80.4 | 1.31 |
-| leakage, greatest (pW) | 777.88 | 923.40 | 0.84 |
-| leakage, mean (pW) | 705.71 | 852.61 | 0.83 |
+| hold, data fall (ps after CLK) | 252.2 | -149.6 | +401.8 ps |
+| energy per cycle, clock only, data 0 (fJ) | 30.5 | 20.8 | 1.46 |
+| energy per cycle, clock only, data 1 (fJ) | 83.2 | 31.1 | 2.68 |
+| energy per cycle, output toggling (fJ) | 101.0 | 113.9 | 0.89 |
+| energy per cycle, activity 0.5 (fJ) | 81.8 | 80.4 | 1.02 |
+| leakage, greatest (pW) | 596.72 | 923.40 | 0.65 |
+| leakage, mean (pW) | 517.82 | 852.61 | 0.61 |
 
 ## 3. slow_1p08V_125C
 
@@ -83,52 +83,52 @@ The table below sets ELFF_NAND2 beside nand2_1 + dfrbp_1 at slow_1p08V_125C. The
 
 | Figure | ELFF_NAND2 | nand2_1 + dfrbp_1 | Ratio |
 |---|---|---|---|
-| CLK to output, rise (ps) | 1187.9 | 375.8 | 3.16 |
-| CLK to output, fall (ps) | 612.8 | 349.2 | 1.75 |
-| data to output, rise (ps) | 939.0 | 632.4 | 1.48 |
-| data to output, fall (ps) | 555.7 | 618.3 | 0.90 |
-| hold, data rise (ps after CLK) | 379.0 | -111.6 | +490.7 ps |
-| hold, data fall (ps after CLK) | 305.0 | -150.8 | +455.8 ps |
-| energy per cycle, clock only, data 0 (fJ) | 37.2 | 26.0 | 1.43 |
-| energy per cycle, clock only, data 1 (fJ) | 66.5 | 16.8 | 3.97 |
-| energy per cycle, output toggling (fJ) | 78.4 | 82.0 | 0.96 |
-| energy per cycle, activity 0.5 (fJ) | 56.9 | 48.6 | 1.17 |
-| leakage, greatest (pW) | 3901.89 | 4132.41 | 0.94 |
-| leakage, mean (pW) | 3395.33 | 3204.05 | 1.06 |
+| CLK to output, rise (ps) | 1165.8 | 375.8 | 3.10 |
+| CLK to output, fall (ps) | 589.1 | 349.2 | 1.69 |
+| data to output, rise (ps) | 929.4 | 632.4 | 1.47 |
+| data to output, fall (ps) | 534.3 | 618.3 | 0.86 |
+| hold, data rise (ps after CLK) | 375.0 | -111.6 | +486.6 ps |
+| hold, data fall (ps after CLK) | 294.9 | -150.8 | +445.7 ps |
+| energy per cycle, clock only, data 0 (fJ) | 24.9 | 26.0 | 0.96 |
+| energy per cycle, clock only, data 1 (fJ) | 51.8 | 16.8 | 3.09 |
+| energy per cycle, output toggling (fJ) | 63.1 | 82.0 | 0.77 |
+| energy per cycle, activity 0.5 (fJ) | 43.5 | 48.6 | 0.89 |
+| leakage, greatest (pW) | 2968.81 | 4132.41 | 0.72 |
+| leakage, mean (pW) | 2148.43 | 3204.05 | 0.67 |
 
 The table below sets DDFF_ELM_NAND2 beside nand2_1 + dfrbp_1 at slow_1p08V_125C. The worst data to output of DDFF_ELM_NAND2 comes from B falling for the output rise and B rising for the output fall.
 
 | Figure | DDFF_ELM_NAND2 | nand2_1 + dfrbp_1 | Ratio |
 |---|---|---|---|
-| CLK to output, rise (ps) | 1259.0 | 375.8 | 3.35 |
-| CLK to output, fall (ps) | 560.0 | 349.2 | 1.60 |
-| data to output, rise (ps) | 1035.1 | 632.4 | 1.64 |
-| data to output, fall (ps) | 508.3 | 618.3 | 0.82 |
-| hold, data rise (ps after CLK) | 391.5 | -111.6 | +503.2 ps |
-| hold, data fall (ps after CLK) | 272.9 | -150.8 | +423.7 ps |
-| energy per cycle, clock only, data 0 (fJ) | 35.0 | 26.0 | 1.35 |
-| energy per cycle, clock only, data 1 (fJ) | 75.4 | 16.8 | 4.50 |
-| energy per cycle, output toggling (fJ) | 81.3 | 82.0 | 0.99 |
-| energy per cycle, activity 0.5 (fJ) | 58.5 | 48.6 | 1.20 |
-| leakage, greatest (pW) | 3549.48 | 4132.41 | 0.86 |
-| leakage, mean (pW) | 3199.83 | 3204.05 | 1.00 |
+| CLK to output, rise (ps) | 1197.4 | 375.8 | 3.19 |
+| CLK to output, fall (ps) | 575.0 | 349.2 | 1.65 |
+| data to output, rise (ps) | 961.0 | 632.4 | 1.52 |
+| data to output, fall (ps) | 521.0 | 618.3 | 0.84 |
+| hold, data rise (ps after CLK) | 364.8 | -111.6 | +476.5 ps |
+| hold, data fall (ps after CLK) | 295.6 | -150.8 | +446.4 ps |
+| energy per cycle, clock only, data 0 (fJ) | 22.3 | 26.0 | 0.86 |
+| energy per cycle, clock only, data 1 (fJ) | 65.2 | 16.8 | 3.89 |
+| energy per cycle, output toggling (fJ) | 66.5 | 82.0 | 0.81 |
+| energy per cycle, activity 0.5 (fJ) | 45.5 | 48.6 | 0.94 |
+| leakage, greatest (pW) | 2822.22 | 4132.41 | 0.68 |
+| leakage, mean (pW) | 2055.77 | 3204.05 | 0.64 |
 
 The table below sets ELFF_MUX2 beside mux2_1 + dfrbp_1 at slow_1p08V_125C. The worst data to output of ELFF_MUX2 comes from S falling for the output rise and S falling for the output fall.
 
 | Figure | ELFF_MUX2 | mux2_1 + dfrbp_1 | Ratio |
 |---|---|---|---|
-| CLK to output, rise (ps) | 906.5 | 375.8 | 2.41 |
-| CLK to output, fall (ps) | 1285.7 | 349.2 | 3.68 |
-| data to output, rise (ps) | 910.3 | 810.8 | 1.12 |
-| data to output, fall (ps) | 1289.5 | 784.2 | 1.64 |
-| hold, data rise (ps after CLK) | 443.9 | -236.1 | +679.9 ps |
-| hold, data fall (ps after CLK) | 371.1 | -218.7 | +589.7 ps |
-| energy per cycle, clock only, data 0 (fJ) | 40.2 | 16.8 | 2.40 |
-| energy per cycle, clock only, data 1 (fJ) | 83.3 | 26.0 | 3.21 |
-| energy per cycle, output toggling (fJ) | 100.0 | 90.2 | 1.11 |
-| energy per cycle, activity 0.5 (fJ) | 83.0 | 63.6 | 1.31 |
-| leakage, greatest (pW) | 4441.74 | 4530.18 | 0.98 |
-| leakage, mean (pW) | 3862.99 | 3879.66 | 1.00 |
+| CLK to output, rise (ps) | 923.9 | 375.8 | 2.46 |
+| CLK to output, fall (ps) | 1269.8 | 349.2 | 3.64 |
+| data to output, rise (ps) | 917.5 | 810.8 | 1.13 |
+| data to output, fall (ps) | 1263.4 | 784.2 | 1.61 |
+| hold, data rise (ps after CLK) | 437.5 | -236.1 | +673.6 ps |
+| hold, data fall (ps after CLK) | 367.0 | -218.7 | +585.7 ps |
+| energy per cycle, clock only, data 0 (fJ) | 24.5 | 16.8 | 1.46 |
+| energy per cycle, clock only, data 1 (fJ) | 64.0 | 26.0 | 2.46 |
+| energy per cycle, output toggling (fJ) | 80.0 | 90.2 | 0.89 |
+| energy per cycle, activity 0.5 (fJ) | 64.8 | 63.6 | 1.02 |
+| leakage, greatest (pW) | 3414.31 | 4530.18 | 0.75 |
+| leakage, mean (pW) | 2516.82 | 3879.66 | 0.65 |
 
 ## 4. Transistor-Level Check
 

@@ -28,11 +28,16 @@ sizing table in the cell builder.
 | precharge of X1 | MPM0, gate CLK | precharge | 0.60 / 0.13 |
 | logic network | MNA, MNB in series | network | 0.77 / 0.13 |
 | evaluation stack | MNM1 gate CLK, MNM2 gate CLKB | stack | 0.77 / 0.13 |
-| clock delay, nMOS | MNC0, MNC1A, MNC1B, MNC2, MNC3 | delay_n | 0.30 / 0.45 |
-| clock delay, pMOS | MPC0, MPC1A, MPC1B, MPC2, MPC3 | delay_p | 1.00 / 0.35 |
+| CLK stage | MNC0, MPC0 | clki_n, clki_p | 0.30 / 0.13, 0.30 / 0.13 |
+| CLKN stage, nMOS | MNC1A, MNC1B | clkn_n | 0.30 / 0.13 |
+| CLKN stage, pMOS | MPC1A (gate CLKI), MPC1B (gate RN) | clkn_p | 0.30 / 0.45 |
+| CLKB stage | MNC2, MPC2 | clkb_n, clkb_p | 0.30 / 0.80, 0.30 / 0.13 |
+| CLKD stage | MNC3, MPC3 | clkd_n, clkd_p | 0.30 / 0.13, 0.60 / 0.13 |
 | X1 inverter | MNK1, MPK1 | x1_inverter_n, x1_inverter_p | 0.30 / 0.13, 1.00 / 0.13 |
-| keepers, nMOS | MNK2A, MNK2B, MNK4A, MNK4B | keeper_n | 0.30 / 0.13 |
-| keepers, pMOS | MPK2A, MPK2B, MPK4A, MPK4B | keeper_p | 0.30 / 0.35 |
+| X1 keeper, nMOS | MNK2A, MNK2B | x1_keeper_n | 0.30 / 0.13 |
+| X1 keeper, pMOS | MPK2A, MPK2B | x1_keeper_p | 0.30 / 0.35 |
+| QB keeper, nMOS | MNK4A, MNK4B | keeper_n | 0.30 / 0.13 |
+| QB keeper, pMOS | MPK4A, MPK4B | keeper_p | 0.30 / 0.35 |
 | X2 pull-up | MPM1, gate X1 | x2_pullup | 0.30 / 0.13 |
 | X2 pull-down | MNM3 gate CLK, MNM5 gate CLKD, MNM6 gate X1 | x2_pulldown | 0.40 / 0.13 |
 | QB pull-up | MPM2, gate X2 | write_p | 0.70 / 0.13 |
@@ -40,8 +45,11 @@ sizing table in the cell builder.
 | QB inverter | MNK3, MPK3 | qb_inverter_n, qb_inverter_p | 0.50 / 0.13, 0.80 / 0.13 |
 | output driver | MNO, MPO | driver_n, driver_p | 0.74 / 0.13, 1.12 / 0.13 |
 
-The clock delay is an inverter from CLK, a NAND of that inverter's output
-with RN, and two more inverters, which give CLKB and CLKD. In DDFF_ELM_NAND2
+The clock delay (the window generator) is an inverter from CLK, a NAND of
+that inverter's output with RN, and two more inverters, which give CLKB and
+CLKD. The window is the CLKI fall, the CLKN rise and the CLKB fall, so only
+MPC1A and MNC2 carry long channels, and the devices of the opposite edges and
+of the CLK and CLKD stages are at the minimum (Section 8). In DDFF_ELM_NAND2
 the NAND is an inverter and MNC1B and MPC1B are absent. ELFF_NAND2 has 35
 devices and DDFF_ELM_NAND2 has 29.
 
@@ -69,6 +77,10 @@ has fallen. The NAND with RN in the clock delay holds CLKB low in reset, so
 the network never fights the reset keeper while CLK runs.
 
 ## 3. Sizing
+
+This section and the next record the first sizing of the cells. The window
+generator was resized by the study of Section 8, and Sections 1, 5 and 6
+give the cells as drawn now.
 
 The sizes were found by ngspice simulation on the schematic at
 typ_1p20V_25C (mos_tt, 1.20 V, 25 C) and slow_1p08V_125C (mos_ss, 1.08 V,
@@ -210,25 +222,20 @@ rounds is not kept behind one that never routes. Where several finish in the
 same turn, the better ranked is taken. When no placement routes, every gate
 pitch is widened by 20, 40, 80, 120 and then 240 nm and the placements are
 tried again. `make layout` prints how many placements each cell tried, 10
-for ELFF_NAND2, 9 for DDFF_ELM_NAND2 and 15 for ELFF_MUX2, and each cell is
-as wide as when the placements were tried one after another.
+for ELFF_NAND2, 7 for DDFF_ELM_NAND2 and 10 for ELFF_MUX2.
 
 The drawn cells are given in the table below, from `make layout` and
 `signoff run signoff/elff.toml`.
 
 | Cell | Devices | Gate columns | Width (um) | Sites | Area (um2) | Limit (um2) |
 |---|---|---|---|---|---|---|
-| ELFF_NAND2 | 35 | 21 | 15.36 | 32 | 51.610 | 44.906 |
-| DDFF_ELM_NAND2 | 29 | 18 | 12.96 | 27 | 43.546 | none |
-| ELFF_MUX2 | 39 | 24 | 18.24 | 38 | 61.286 | 53.071 |
+| ELFF_NAND2 | 35 | 21 | 14.88 | 31 | 49.997 | 44.906 |
+| DDFF_ELM_NAND2 | 29 | 18 | 12.48 | 26 | 41.933 | none |
+| ELFF_MUX2 | 39 | 24 | 17.76 | 37 | 59.674 | 53.071 |
 
-No cell routes at the narrowest pitches. ELFF_NAND2 routes at its third
-placement and DDFF_ELM_NAND2 at its fourth once the gate pitches are widened
-by 20 nm, and ELFF_MUX2 at its fifth once they are widened by 40 nm. At the
-narrowest pitches the placements are 31 (ELFF_NAND2) and 36 (ELFF_MUX2)
-sites wide, so neither area goal can be met by routing alone. ELFF_NAND2
-misses its goal by 5 sites and ELFF_MUX2 by 6, and each miss stands as a
-pending row with the measured area. The cells are clean in the kit's DRC
+The generator of the sizing study (Section 8) took one site off each cell.
+ELFF_NAND2 misses its area goal by 4 sites and ELFF_MUX2 by 5, and each miss
+stands as a pending row with the measured area. The cells are clean in the kit's DRC
 deck, match their schematics in LVS and abut in rows, and the node X2 has a
 single poly contact at the gate of MPM2.
 
@@ -236,25 +243,27 @@ single poly contact at the gate of MPM2.
 
 The figures in the table below were printed by the bench elff_nand2 in
 `signoff run signoff/elff.toml` (spec) on the netlist of `signoff extract` at
-each corner, with CLK at 0.35 ns and the delay nMOS at L = 0.45 um, in the
-CI run of faf02b0. The mismatch row comes from the bench elff_nand2_window,
+each corner, with CLK at 0.35 ns and the generator of Section 8, in the
+run of `python -m muster.study.sizing --extracted build/extracted` on
+fc00d68. The mismatch row comes from the bench elff_nand2_window,
 which holds the window cell of elff_nand2 alone, in 30 samples at
 typ_1p20V_25C.
 
 | Figure | typ_1p20V_25C | slow_1p08V_125C | Limit |
 |---|---|---|---|
-| window ratio (window_margin) | 1.64 | 1.73 | at least 1.5 |
-| lowest window ratio of 30 mismatch samples | 1.56 | not run | at least 1.2 |
-| CLK to QN, falling (ps) | 444 | 678 | |
-| CLK to QN, rising (ps) | 800 | 1255 | |
-| chain hold margin (ps) | 167 | 277 | positive |
-| QN excursion on a repeated capture (qn_glitch_frac) | 0.0060 | 0.0055 | at most 0.10 |
+| window ratio (window_margin) | 1.67 | 1.82 | at least 1.5 |
+| lowest window ratio of 30 mismatch samples | 1.53 | not run | at least 1.2 |
+| CLK to QN, falling (ps) | 430 | 655 | |
+| CLK to QN, rising (ps) | 767 | 1232 | |
+| chain hold margin (ps) | 161 | 267 | positive |
+| QN excursion on a repeated capture (qn_glitch_frac) | 0.0063 | 0.0053 | at most 0.10 |
 | QN after reset inside the window (reset_qn_frac) | 1.00 | 1.00 | at least 0.90 |
 | X2 leakage balance (V) | 1.185 | 1.062 | |
 | MPM2 trip level of X2 (V) | 0.322 | 0.286 | |
 
-The wiring of the drawn cell and the longer delay nMOS slow the CLK-to-QN
-rise by about 30% against the schematic of Section 4.
+The same bench in the spec check of `signoff run` gave 1.64 and 1.73 for
+the window ratio and 800 ps and 1255 ps for the rising CLK to QN on the cell
+drawn before the study (CI run of faf02b0).
 
 ## 7. ELFF_MUX2
 
@@ -283,8 +292,8 @@ inverted select from outside. The devices of the network are given in the
 table below, with the five devices or groups whose sizes differ from
 ELFF_NAND2. All other devices and their sizes are those of ELFF_NAND2 in
 Section 1, which gives the cell 39 devices. The sizes are the keys of
-MUX2_SIZES in the cell builder, which is SIZES with the five changed keys, so
-ELFF_NAND2 and DDFF_ELM_NAND2 keep theirs. Sections 7.3 and 7.4 give the
+MUX2_SIZES in the cell builder, which is SIZES with the six keys of these
+groups changed, so ELFF_NAND2 and DDFF_ELM_NAND2 keep theirs. Sections 7.3 and 7.4 give the
 reasons.
 
 | Part | Devices | Size key | W / L (um) |
@@ -294,7 +303,7 @@ reasons.
 | select inverter, nMOS | MNSI | select_n | 0.30 / 0.13 |
 | select inverter, pMOS | MPSI | select_p | 0.30 / 0.13 |
 | precharge of X1 | MPM0, gate CLK | precharge | 0.40 / 0.13 (ELFF_NAND2 0.60 / 0.13) |
-| clock delay, nMOS | MNC0, MNC1A, MNC1B, MNC2, MNC3 | delay_n | 0.30 / 0.50 (0.30 / 0.45) |
+| CLKB stage | MNC2, MPC2 | clkb_n, clkb_p | 0.30 / 0.90, 0.30 / 0.20 (0.30 / 0.80, 0.30 / 0.13) |
 | X1 inverter, pMOS | MPK1 | x1_inverter_p | 1.16 / 0.13 (1.00 / 0.13) |
 | QB pull-down | MNM4, gate X1B | write_n | 0.30 / 0.45 (0.30 / 0.13) |
 | output driver, pMOS | MPO | driver_p | 1.12 / 0.30 (1.12 / 0.13) |
@@ -442,7 +451,8 @@ cell keeps its 39 devices.
 
 The 37-site cell drawn before the pin stubs had 3.8 fF of extracted wiring
 capacitance on X1, as ELFF_NAND2 had. That figure was not taken again on the
-38-site cell of Section 5, whose bench figures are given below. A first drawn cell, whose placement strung X1 over
+38-site cell drawn before the sizing study. The 37-site cell of Section 5
+has 4.3 fF on X1 and 1.6 fF on X1B. A first drawn cell, whose placement strung X1 over
 7.9 um, had 6.8 fF on X1 and an extracted window ratio of 1.24 at
 typ_1p20V_25C. The placer now keeps X1 and X2 short (Section 5), and the
 delay nMOS were lengthened from 0.41 um to 0.50 um on the extracted cell. A
@@ -452,32 +462,300 @@ still passes.
 
 The figures in the table below were printed by the signoff bench elff_mux2
 in `signoff run signoff/elff.toml` (spec) on the netlist of `signoff extract`
-at each corner, with CLK at 0.35 ns, in the CI run of faf02b0. The two
-mismatch rows come from the benches elff_mux2_window, which holds the two
+at each corner, with CLK at 0.35 ns and the generator of Section 8, in the
+run of `python -m muster.study.sizing --extracted build/extracted` on
+fc00d68. The two mismatch rows come from the benches elff_mux2_window, which
+holds the two
 window cells of elff_mux2 alone, and elff_mux2_chain, which holds its two
 chained cells alone.
 
 | Figure | typ_1p20V_25C | slow_1p08V_125C | Limit |
 |---|---|---|---|
-| window ratio, D0 path through SB | 1.61 | 1.70 | |
-| window ratio, D1 path | 1.62 | 1.71 | |
-| window ratio (window_margin) | 1.61 | 1.70 | at least 1.5 |
-| lowest window ratio of 30 mismatch samples | 1.50 | not run | at least 1.2 |
-| CLK to Q, falling (ps) | 861 | 1349 | |
-| CLK to Q, rising (ps) | 586 | 936 | |
-| chain hold margin (chain_hold_margin_ps) | 75 | 151 | at least 10 ps |
-| lowest chain hold margin of 30 mismatch samples (ps) | 54 | not run | at least 0 ps |
-| Q excursion on a repeated 1 (q_glitch_frac) | 0.011 | 0.0094 | at most 0.10 |
-| Q after reset inside the window (reset_q_frac) | 0.0004 | 0.0006 | at most 0.10 |
-| X2 leakage balance (V) | 1.185 | 1.062 | |
+| window ratio, D0 path through SB | 1.62 | 1.76 | |
+| window ratio, D1 path | 1.63 | 1.77 | |
+| window ratio (window_margin) | 1.62 | 1.76 | at least 1.5 |
+| lowest window ratio of 30 mismatch samples | 1.49 | not run by signoff | at least 1.2 |
+| CLK to Q, falling (ps) | 830 | 1333 | |
+| CLK to Q, rising (ps) | 592 | 950 | |
+| chain hold margin (chain_hold_margin_ps) | 66 | 117 | at least 10 ps |
+| lowest chain hold margin of 30 mismatch samples (ps) | 47 | 89 | at least 0 ps |
+| Q excursion on a repeated 1 (q_glitch_frac) | 0.018 | 0.015 | at most 0.10 |
+| Q after reset inside the window (reset_q_frac) | 0.00005 | 0.00007 | at most 0.10 |
+| X2 leakage balance (V) | 1.181 | 1.062 | |
 | MPM2 trip level of X2 (V) | 0.322 | 0.286 | |
 | lowest clock rate (min_clock_khz) | bound 0.5 | bound 0.5 | at most 1000 kHz |
 
-Every row passes. signoff ran the 30 mismatch samples at typ_1p20V_25C
-only. The chain hold margin of the samples has a mean of 75.3 ps and a
-standard deviation of 13.5 ps, so the mean less three deviations is 34.9 ps.
+Every row passes. signoff runs the 30 mismatch samples at typ_1p20V_25C
+only, and the slow figure comes from the study's own samples. The mean less
+three deviations of the chain hold samples is 32.4 ps at typ_1p20V_25C and
+70.0 ps at slow_1p08V_125C (Section 8.4).
 The trip level is found in steps of 2 mV. The X2 leakage balance lies above the MPM2 trip at both
 corners, so X2 holds a stored 1 with CLK stopped low and the bench prints its
 search bound. The datasheet of the cell gives the same levels from the
 characterisation's own retention run.
 
+## 8. Sizing Study
+
+### 8.1 Method
+
+The study sets several sizings of the window generator side by side. Each
+sizing is run by `python -m muster.study.sizing` (`make study`) on the
+schematic, and the cells as drawn are run by the same module with
+`--extracted build/extracted` on the netlists of `signoff extract`. The
+generator's pMOS (MPC0 to MPC3) take a supply of their own, and the pull-ups
+of X1 and X1B (MPM0, MPK1, MPK2A and MPK2B) take another, so that the energy
+of each part is read from its own source. Wiring capacitors of the extracted
+netlist that end on VDD stay on the main supply.
+
+The conditions of each figure are given in the table below.
+
+| Figure | Conditions |
+|---|---|
+| energy per cycle, CLK pin capacitance | typ_1p20V_25C, 100 MHz, CLK edges of 50 ps, data held, 10 fF on the output, the last two of four cycles |
+| F false, F true | every data pin at 0, or A = B = 1 (D0 = D1 = 1 with S = 0) |
+| CLK pin capacitance | the CLK source's charge over a rise and over a fall, divided by VDD and averaged |
+| CLK to output | 0.1 ns CLK and data edges, 10 fF on the output, at each corner |
+| window ratio, chain hold margin, excursion, reset, X2 levels | the signoff benches elff_nand2 and elff_mux2 at each corner |
+| lowest of 30 samples, 3 sigma | the benches elff_nand2_window, elff_mux2_window, elff_nand2_chain and elff_mux2_chain with the kit's mismatch models, seeds 1 to 30 |
+| shortest CLK-high pulse | the characterisation's pulse search at slow_1p08V_125C with CLK at its max_transition of 0.35 ns |
+| gate area | the sum of W times L over the cell's devices |
+
+The bench elff_nand2_chain holds the two chained cells of the elff_nand2
+bench alone, as elff_mux2_chain does for ELFF_MUX2. It is run by the study
+only and is not a bench of the sign-off configuration. The extracted run of
+the cells of 0abc29c gives every bench figure of the spec check of that
+commit to the last digit shown, and its shortest CLK-high pulses (1131.0 ps
+and 1242.5 ps) are the slow Liberty's min_pulse_width entries at 0.35 ns.
+
+### 8.2 Sizings
+
+The sizings differ only in the window generator. They are given in the table
+below as W / L in um, with the stage devices named by the node that they
+drive.
+
+| Sizing | CLKI stage | CLKN stage, n / p | CLKB stage, n / p | CLKD stage |
+|---|---|---|---|---|
+| before | 0.30 / 0.45, 1.00 / 0.35 | 0.30 / 0.45, 1.00 / 0.35 | 0.30 / 0.45, 1.00 / 0.35 | 0.30 / 0.45, 1.00 / 0.35 |
+| narrow pMOS | 0.30 / 0.45, 0.30 / 0.35 | 0.30 / 0.45, 0.30 / 0.35 | 0.30 / 0.45, 0.30 / 0.35 | 0.30 / 0.45, 0.30 / 0.35 |
+| short CLK stage | 0.30 / 0.13, 0.30 / 0.13 | 0.30 / 0.60, 0.30 / 0.35 | 0.30 / 0.60, 0.30 / 0.35 | 0.30 / 0.60, 0.30 / 0.35 |
+| skewed, long | 0.30 / 0.13, 0.30 / 0.13 | 0.30 / 0.13, 0.30 / 0.50 | 0.30 / 1.00, 0.30 / 0.13 | 0.30 / 0.13, 0.30 / 0.13 |
+| drawn | 0.30 / 0.13, 0.30 / 0.13 | 0.30 / 0.13, 0.30 / 0.45 | 0.30 / 0.80, 0.30 / 0.13 | 0.30 / 0.13, 0.60 / 0.13 |
+
+ELFF_MUX2 uses nMOS lengths of 0.50 um where ELFF_NAND2 uses 0.45 um in the
+sizings before and narrow pMOS, and 0.60 um and 1.00 um in the skewed sizing
+(CLKN pMOS and CLKB nMOS). Its drawn CLKB stage is 0.30 / 0.90 um and
+0.30 / 0.20 um. Every other device keeps the sizes of Sections 1 and 7.1.
+
+### 8.3 Results on the Schematic
+
+The figures of ELFF_NAND2 on the schematic are given in the table below,
+from `python -m muster.study.sizing --out build/study/schematic` run on
+fc00d68. The figures of the drawn column of this table and the next were run
+on the schematic only. Section 8.4 gives the drawn cells as extracted.
+
+| Figure | before | narrow pMOS | short CLK stage | skewed, long | drawn |
+|---|---|---|---|---|---|
+| gate area (um2) | 4.384 | 3.159 | 3.177 | 2.832 | 2.781 |
+| CLK pin capacitance (fF) | 8.308 | 5.534 | 4.001 | 3.995 | 3.995 |
+| generator energy per cycle (fJ) | 41.2 | 21.7 | 23.6 | 19.5 | 19.4 |
+| X1 and X1B energy per cycle, F false (fJ) | 0.433 | 0.446 | 0.445 | 0.445 | 0.432 |
+| X1 and X1B energy per cycle, F true (fJ) | 28.6 | 28.6 | 28.6 | 28.6 | 28.6 |
+| rest of the cell per cycle, F false (fJ) | 0.002 | 0.002 | 0.002 | 0.001 | 0.001 |
+| rest of the cell per cycle, F true (fJ) | 0.868 | 0.865 | 0.860 | 0.903 | 0.895 |
+| clock-only energy per cycle, F false (fJ) | 41.6 | 22.2 | 24.1 | 19.9 | 19.8 |
+| clock-only energy per cycle, F true (fJ) | 70.8 | 51.3 | 53.2 | 49.1 | 49.0 |
+| CLK to output, rise, typ (ps) | 631.6 | 603.1 | 642.0 | 601.8 | 539.5 |
+| CLK to output, fall, typ (ps) | 312.1 | 311.9 | 311.9 | 311.6 | 311.5 |
+| CLK to output, rise, slow (ps) | 1001.5 | 955.8 | 1010.5 | 965.2 | 858.0 |
+| CLK to output, fall, slow (ps) | 493.7 | 493.3 | 493.0 | 492.6 | 492.3 |
+| window ratio, typ | 1.831 | 1.495 | 1.690 | 1.690 | 1.501 |
+| window ratio, slow | 1.954 | 1.663 | 1.803 | 1.870 | 1.648 |
+| lowest window ratio of 30 samples, typ | 1.713 | 1.396 | 1.581 | 1.584 | 1.401 |
+| chain hold margin, typ (ps) | 132.4 | 132.2 | 132.3 | 132.5 | 132.4 |
+| chain hold margin, slow (ps) | 213.2 | 212.9 | 212.9 | 213.4 | 213.2 |
+| lowest chain hold of 30 samples, typ (ps) | 108.4 | 108.4 | 108.5 | 108.8 | 108.6 |
+| chain hold, mean less 3 sigma, typ (ps) | 99.6 | 99.6 | 99.6 | 99.9 | 99.8 |
+| lowest chain hold of 30 samples, slow (ps) | 183.0 | 183.0 | 183.2 | 183.7 | 183.6 |
+| chain hold, mean less 3 sigma, slow (ps) | 167.6 | 167.7 | 167.7 | 168.2 | 168.1 |
+| output excursion on a repeated capture, slow | 0.009 | 0.009 | 0.009 | 0.009 | 0.009 |
+| output after reset inside the window, slow | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
+| shortest CLK-high pulse, slow, 0.35 ns CLK (ps) | 991.7 | 908.1 | 991.7 | 935.9 | 824.5 |
+| X2 leakage balance, slow (V) | 1.062 | 1.062 | 1.062 | 1.062 | 1.062 |
+| PM2 trip level of X2, slow (V) | 0.286 | 0.286 | 0.286 | 0.286 | 0.286 |
+
+The figures of ELFF_MUX2 on the schematic are given in the table below, from
+the same run.
+
+| Figure | before | narrow pMOS | short CLK stage | skewed, long | drawn |
+|---|---|---|---|---|---|
+| gate area (um2) | 5.019 | 3.794 | 3.737 | 3.452 | 3.392 |
+| CLK pin capacitance (fF) | 8.134 | 5.358 | 3.678 | 3.671 | 3.673 |
+| generator energy per cycle (fJ) | 42.2 | 22.6 | 23.7 | 20.1 | 20.3 |
+| X1 and X1B energy per cycle, F false (fJ) | 0.225 | 0.237 | 0.231 | 0.227 | 0.229 |
+| X1 and X1B energy per cycle, F true (fJ) | 46.5 | 46.5 | 46.5 | 46.7 | 46.7 |
+| rest of the cell per cycle, F false (fJ) | 0.005 | 0.005 | 0.005 | 0.005 | 0.005 |
+| rest of the cell per cycle, F true (fJ) | 0.841 | 0.837 | 0.833 | 0.376 | 0.429 |
+| clock-only energy per cycle, F false (fJ) | 42.4 | 22.9 | 23.9 | 20.3 | 20.6 |
+| clock-only energy per cycle, F true (fJ) | 89.6 | 70.0 | 70.9 | 66.6 | 67.0 |
+| CLK to output, rise, typ (ps) | 463.3 | 463.1 | 462.9 | 462.8 | 462.3 |
+| CLK to output, fall, typ (ps) | 663.6 | 635.2 | 648.1 | 644.3 | 577.6 |
+| CLK to output, rise, slow (ps) | 762.0 | 761.6 | 760.8 | 761.0 | 760.0 |
+| CLK to output, fall, slow (ps) | 1052.1 | 1004.8 | 1015.4 | 1030.4 | 915.1 |
+| window ratio, typ | 1.755 | 1.456 | 1.533 | 1.675 | 1.480 |
+| window ratio, slow | 1.867 | 1.605 | 1.627 | 1.846 | 1.619 |
+| lowest window ratio of 30 samples, typ | 1.691 | 1.398 | 1.464 | 1.597 | 1.409 |
+| chain hold margin, typ (ps) | 5.810 | 81.6 | 61.9 | 25.4 | 75.7 |
+| chain hold margin, slow (ps) | 31.4 | 126.1 | 118.0 | 38.0 | 120.7 |
+| lowest chain hold of 30 samples, typ (ps) | -18.5 | 55.9 | 33.6 | -3.495 | 47.7 |
+| chain hold, mean less 3 sigma, typ (ps) | -26.0 | 50.0 | 23.7 | -13.4 | 37.7 |
+| lowest chain hold of 30 samples, slow (ps) | -0.262 | 91.0 | 79.8 | -0.586 | 83.2 |
+| chain hold, mean less 3 sigma, slow (ps) | -16.2 | 78.8 | 63.9 | -17.4 | 66.6 |
+| output excursion on a repeated capture, slow | 0.020 | 0.020 | 0.020 | 0.020 | 0.019 |
+| output after reset inside the window, slow | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| shortest CLK-high pulse, slow, 0.35 ns CLK (ps) | 1019.5 | 963.8 | 991.7 | 991.7 | 880.2 |
+| X2 leakage balance, slow (V) | 1.062 | 1.062 | 1.062 | 1.062 | 1.062 |
+| PM2 trip level of X2, slow (V) | 0.286 | 0.286 | 0.286 | 0.286 | 0.286 |
+
+### 8.4 Results on the Extracted Cells
+
+The figures of the cells as drawn before this study and as drawn now are
+given in the tables below, from `python -m muster.study.sizing --extracted
+build/extracted` run on the extractions of 0abc29c and of fc00d68. The table
+below gives ELFF_NAND2.
+
+| Figure | before, 0abc29c | drawn, fc00d68 |
+|---|---|---|
+| gate area (um2) | 4.384 | 2.781 |
+| CLK pin capacitance (fF) | 10.5 | 6.243 |
+| generator energy per cycle (fJ) | 47.2 | 31.0 |
+| X1 and X1B energy per cycle, F false (fJ) | 0.348 | 0.408 |
+| X1 and X1B energy per cycle, F true (fJ) | 36.9 | 34.4 |
+| rest of the cell per cycle, F false (fJ) | 0.005 | -0.001 |
+| rest of the cell per cycle, F true (fJ) | 0.462 | 0.460 |
+| clock-only energy per cycle, F false (fJ) | 47.6 | 31.4 |
+| clock-only energy per cycle, F true (fJ) | 84.6 | 65.9 |
+| CLK to output, rise, typ (ps) | 737.9 | 716.2 |
+| CLK to output, fall, typ (ps) | 378.9 | 364.7 |
+| CLK to output, rise, slow (ps) | 1188.0 | 1165.6 |
+| CLK to output, fall, slow (ps) | 613.2 | 589.5 |
+| window ratio, typ | 1.641 | 1.669 |
+| window ratio, slow | 1.732 | 1.823 |
+| lowest window ratio of 30 samples, typ | 1.555 | 1.534 |
+| chain hold margin, typ (ps) | 166.9 | 161.0 |
+| chain hold margin, slow (ps) | 276.9 | 266.7 |
+| lowest chain hold of 30 samples, typ (ps) | 145.1 | 139.8 |
+| chain hold, mean less 3 sigma, typ (ps) | 137.6 | 132.1 |
+| lowest chain hold of 30 samples, slow (ps) | 248.8 | 237.8 |
+| chain hold, mean less 3 sigma, slow (ps) | 231.1 | 225.1 |
+| output excursion on a repeated capture, slow | 0.006 | 0.005 |
+| output after reset inside the window, slow | 1.000 | 1.000 |
+| shortest CLK-high pulse, slow, 0.35 ns CLK (ps) | 1131.0 | 1131.0 |
+| X2 leakage balance, slow (V) | 1.062 | 1.062 |
+| PM2 trip level of X2, slow (V) | 0.286 | 0.286 |
+
+The table below gives ELFF_MUX2.
+
+| Figure | before, 0abc29c | drawn, fc00d68 |
+|---|---|---|
+| gate area (um2) | 5.019 | 3.392 |
+| CLK pin capacitance (fF) | 10.5 | 6.879 |
+| generator energy per cycle (fJ) | 51.5 | 31.1 |
+| X1 and X1B energy per cycle, F false (fJ) | 0.055 | 0.153 |
+| X1 and X1B energy per cycle, F true (fJ) | 57.0 | 53.0 |
+| rest of the cell per cycle, F false (fJ) | 0.005 | -0.003 |
+| rest of the cell per cycle, F true (fJ) | 0.490 | 0.451 |
+| clock-only energy per cycle, F false (fJ) | 51.5 | 31.3 |
+| clock-only energy per cycle, F true (fJ) | 109.0 | 84.0 |
+| CLK to output, rise, typ (ps) | 552.9 | 558.8 |
+| CLK to output, fall, typ (ps) | 795.7 | 780.5 |
+| CLK to output, rise, slow (ps) | 922.0 | 937.6 |
+| CLK to output, fall, slow (ps) | 1285.8 | 1269.8 |
+| window ratio, typ | 1.614 | 1.623 |
+| window ratio, slow | 1.698 | 1.758 |
+| lowest window ratio of 30 samples, typ | 1.504 | 1.490 |
+| chain hold margin, typ (ps) | 74.6 | 65.8 |
+| chain hold margin, slow (ps) | 151.2 | 117.3 |
+| lowest chain hold of 30 samples, typ (ps) | 53.5 | 46.6 |
+| chain hold, mean less 3 sigma, typ (ps) | 34.9 | 32.4 |
+| lowest chain hold of 30 samples, slow (ps) | 119.4 | 89.2 |
+| chain hold, mean less 3 sigma, slow (ps) | 87.1 | 70.0 |
+| output excursion on a repeated capture, slow | 0.009 | 0.015 |
+| output after reset inside the window, slow | 0.001 | 0.000 |
+| shortest CLK-high pulse, slow, 0.35 ns CLK (ps) | 1242.5 | 1214.6 |
+| X2 leakage balance, slow (V) | 1.062 | 1.062 |
+| PM2 trip level of X2, slow (V) | 0.286 | 0.286 |
+
+A rest-of-cell energy below zero is the charge that the main supply takes
+back through the leakage of the split supplies, and stands for zero.
+
+### 8.5 Drawn Point
+
+The window is the CLKI fall, the CLKN rise and the CLKB fall. Only MPC1A and
+MNC2 are on it with a long channel, so only they carry one. The CLK stage at
+the minimum takes 0.41 um2 of gate off the CLK pin, and the devices of the
+opposite edges and of the CLKD stage at the minimum take most of the gate
+area that each generator node charges. The CLKD stage's pMOS is 0.60 um wide,
+because CLKD then rises 82 ps after the CLKB fall at typ_1p20V_25C and the shortest
+CLK-high pulse does not grow.
+
+On the schematic the skewed and drawn sizings give the lowest generator
+energy at the lowest CLK load. The drawn cell's wiring lengthens the window
+more than the schematic shows, because the generator's own gates are now a
+small part of each node. A first drawn ELFF_NAND2 at the skewed sizing with
+a 0.55 um MPC1A had an extracted window ratio of 1.95 and a shortest
+CLK-high pulse of 1354 ps at slow_1p08V_125C, past the 1131 ps that the
+Liberty allows. MPC1A and MNC2 were therefore shortened to 0.45 um and
+0.80 um on the extracted cell, which brings the ratio to that of the cell
+before and the pulse to the Liberty's value. ELFF_MUX2 keeps the chain hold
+margin, so its window is held at the ratio before, with MNC2 at 0.90 um.
+
+Drawn placements of ELFF_MUX2 with the skewed generator at 0.80 um and MPC2
+at 0.13 um routed at 38 sites but put 4.8 fF on X1 and up to 7.5 fF on X1B,
+and their X1B rose about 12% later than before, which took the window ratio
+to 1.34 at typ_1p20V_25C. The placer now keeps X1B short in ELFF_MUX2 as it
+does X1 and X2, and MPC2 is at 0.20 um in the placement that routed at 37
+sites. Of 26 generator sizings drawn for ELFF_MUX2 in this search, 6 did
+not route and 9 came out wider than 38 sites.
+
+The drawn cells against the cells before, both as extracted, are summarised
+below.
+
+| Figure | ELFF_NAND2 | ELFF_MUX2 |
+|---|---|---|
+| width (sites) | 32 to 31 | 38 to 37 |
+| CLK pin capacitance | 0.59 of before | 0.66 of before |
+| clock-only energy, F false | 0.66 of before | 0.61 of before |
+| clock-only energy, F true | 0.78 of before | 0.77 of before |
+| CLK to output, rise and fall at typ | 3% and 4% shorter | 1% longer and 2% shorter |
+| shortest CLK-high pulse at slow | equal | 28 ps shorter |
+| chain hold margin at typ | 6 ps less | 9 ps less, above its 10 ps limit |
+
+Neither target of half is reached. With F false the generator is still
+nearly all of the clock-only energy, and by the hand sum of Section 8.6 the
+wiring is 1.2 to 3.7 fF of each generator node's 3.9 to 8.0 fF. With F true the discharge and precharge of
+X1 and X1B (34 and 53 fJ) are most of the figure, and the study does not
+change them. The window ratio and the window mismatch rows of both cells
+stay above their limits, the lowest samples at 1.53 and 1.49 against 1.2.
+
+### 8.6 Hand Check of the Generator Energy
+
+The generator's energy per cycle is compared with the sum over CLKI, CLKN,
+CLKB and CLKD of C times VDD squared by `tests/test_study.py`, within 20%.
+Each node's C is the gate capacitance of the devices whose gate it drives
+(W L over the model's oxide thickness, and two overlaps of the model's
+overlap length), the junction capacitance of the drains on it (area,
+perimeter less the gate edge and gate edge, each at its unit capacitance of
+the kit's model card and scaled by the charge of a 0 to VDD reverse bias),
+and the wiring capacitors of the extracted netlist that end on it. CLKI's
+input gate is left out, because the CLK driver charges it. The figures at
+typ_1p20V_25C are given in the table below.
+
+| Cell | Hand sum (fJ) | Run (fJ) | Hand over run |
+|---|---|---|---|
+| ELFF_NAND2, 0abc29c | 55.8 | 47.2 | 1.18 |
+| ELFF_MUX2, 0abc29c | 60.3 | 51.5 | 1.17 |
+| ELFF_NAND2, fc00d68 | 33.0 | 31.0 | 1.06 |
+| ELFF_MUX2, fc00d68 | 34.5 | 31.1 | 1.11 |
+
+The hand sum runs high because the oxide capacitance of the model card is
+taken for the whole swing, where the channel is formed only over part of it.

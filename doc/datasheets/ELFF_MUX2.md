@@ -5,7 +5,7 @@
 
 The register stores (S&D1)|(!S&D0) at the rising edge of CLK, and the output Q is the stored value (IQ). RN is an asynchronous clear, active low. It sets the stored value to 0 whatever CLK does, so Q goes low.
 
-The cell is 38 sites wide, 61.2864 um2.
+The cell is 37 sites wide, 59.6736 um2.
 
 ## 2. Pins
 
@@ -26,16 +26,16 @@ Input capacitance is charge over swing at the point of section 3.
 
 | Pin | Corner | Rise capacitance (fF) | Fall capacitance (fF) | Run |
 |---|---|---|---|---|
-| D0 | typ_1p20V_25C | 1.320 | 1.320 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| D0 | slow_1p08V_125C | 1.314 | 1.314 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| D1 | typ_1p20V_25C | 1.471 | 1.539 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| D1 | slow_1p08V_125C | 1.466 | 1.530 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| S | typ_1p20V_25C | 3.646 | 3.742 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| S | slow_1p08V_125C | 3.603 | 3.704 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| CLK | typ_1p20V_25C | 11.051 | 11.048 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| CLK | slow_1p08V_125C | 10.661 | 10.658 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| RN | typ_1p20V_25C | 12.001 | 11.970 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| RN | slow_1p08V_125C | 11.545 | 11.513 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| D0 | typ_1p20V_25C | 1.438 | 1.438 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| D0 | slow_1p08V_125C | 1.432 | 1.432 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| D1 | typ_1p20V_25C | 1.393 | 1.448 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| D1 | slow_1p08V_125C | 1.389 | 1.439 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| S | typ_1p20V_25C | 2.681 | 2.694 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| S | slow_1p08V_125C | 2.634 | 2.650 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK | typ_1p20V_25C | 8.376 | 8.160 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK | slow_1p08V_125C | 8.244 | 8.030 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| RN | typ_1p20V_25C | 8.873 | 8.885 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| RN | slow_1p08V_125C | 8.614 | 8.625 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
 
 ## 3. Delay and Energy
 
@@ -43,12 +43,12 @@ Delays, slews and energies are read at an input slew of 0.1 ns and a load of 0.0
 
 | Arc | Output edge | Corner | Delay (ps) | Slew (ps) | Energy (fJ) | Run |
 |---|---|---|---|---|---|---|
-| CLK to Q | rise | typ_1p20V_25C | 543.7 | 137.4 | 55.760 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| CLK to Q | fall | typ_1p20V_25C | 795.7 | 59.9 | 42.210 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| RN to Q | fall | typ_1p20V_25C | 705.2 | 56.7 | 60.684 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| CLK to Q | rise | slow_1p08V_125C | 906.5 | 213.9 | 45.122 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| CLK to Q | fall | slow_1p08V_125C | 1285.7 | 95.9 | 33.201 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| RN to Q | fall | slow_1p08V_125C | 1112.5 | 91.5 | 48.083 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK to Q | rise | typ_1p20V_25C | 550.8 | 130.5 | 48.126 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK to Q | fall | typ_1p20V_25C | 780.4 | 59.5 | 37.227 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| RN to Q | fall | typ_1p20V_25C | 703.5 | 54.6 | 56.759 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK to Q | rise | slow_1p08V_125C | 923.9 | 206.3 | 39.037 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK to Q | fall | slow_1p08V_125C | 1269.8 | 95.5 | 29.162 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| RN to Q | fall | slow_1p08V_125C | 1108.4 | 88.3 | 44.892 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
 
 ## 4. Timing Checks
 
@@ -61,17 +61,17 @@ Setup and hold of each data pin are taken to the rising edge of CLK, and recover
 | Setup | S | typ_1p20V_25C | 0.0 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
 | Setup | D0 | slow_1p08V_125C | -125.0 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
 | Setup | D1 | slow_1p08V_125C | -112.5 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| Setup | S | slow_1p08V_125C | 0.0 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| Setup | S | slow_1p08V_125C | -12.5 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
 | Hold | D0 | typ_1p20V_25C | 275.0 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
 | Hold | D1 | typ_1p20V_25C | 275.0 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
 | Hold | S | typ_1p20V_25C | 275.0 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| Hold | D0 | slow_1p08V_125C | 450.0 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| Hold | D1 | slow_1p08V_125C | 450.0 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| Hold | D0 | slow_1p08V_125C | 437.5 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| Hold | D1 | slow_1p08V_125C | 425.0 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
 | Hold | S | slow_1p08V_125C | 437.5 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| Recovery | RN | typ_1p20V_25C | 387.5 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| Recovery | RN | slow_1p08V_125C | 650.0 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| Removal | RN | typ_1p20V_25C | -265.6 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| Removal | RN | slow_1p08V_125C | -468.8 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| Recovery | RN | typ_1p20V_25C | 237.5 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| Recovery | RN | slow_1p08V_125C | 375.0 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| Removal | RN | typ_1p20V_25C | -171.9 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| Removal | RN | slow_1p08V_125C | -281.2 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
 
 ## 5. Clock Energy
 
@@ -79,10 +79,10 @@ The table below gives the energy of one whole CLK cycle at a CLK slew of 0.1 ns 
 
 | Stored value | Data | Corner | Energy per cycle (fJ) | Run |
 |---|---|---|---|---|
-| 0 | D0 = 0, D1 = 0, S = 0 | typ_1p20V_25C | 51.7 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| 0 | D0 = 0, D1 = 0, S = 0 | slow_1p08V_125C | 40.1 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| 1 | D0 = 1, D1 = 0, S = 0 | typ_1p20V_25C | 106.7 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| 1 | D0 = 1, D1 = 0, S = 0 | slow_1p08V_125C | 81.4 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| 0 | D0 = 0, D1 = 0, S = 0 | typ_1p20V_25C | 30.5 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| 0 | D0 = 0, D1 = 0, S = 0 | slow_1p08V_125C | 24.5 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| 1 | D0 = 1, D1 = 0, S = 0 | typ_1p20V_25C | 80.7 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| 1 | D0 = 1, D1 = 0, S = 0 | slow_1p08V_125C | 62.4 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
 
 ## 6. Pulse Widths
 
@@ -90,14 +90,14 @@ The minimum pulse widths below are found with the pin's edges at the sharpest sl
 
 | Pulse | Pin | Corner | Edge slew (ns) | Width (ps) | Run |
 |---|---|---|---|---|---|
-| high | CLK | typ_1p20V_25C | 0.0186 | 619.3 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| high | CLK | typ_1p20V_25C | 0.35 | 824.5 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| high | CLK | slow_1p08V_125C | 0.0186 | 1004.0 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| high | CLK | slow_1p08V_125C | 0.35 | 1242.4 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| low | CLK | typ_1p20V_25C | 0.0186 | 465.5 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| low | CLK | typ_1p20V_25C | 0.35 | 713.0 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| low | CLK | slow_1p08V_125C | 0.0186 | 773.2 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| low | CLK | slow_1p08V_125C | 0.35 | 824.5 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| high | CLK | typ_1p20V_25C | 0.0186 | 580.9 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| high | CLK | typ_1p20V_25C | 0.35 | 796.6 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| high | CLK | slow_1p08V_125C | 0.0186 | 946.3 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| high | CLK | slow_1p08V_125C | 0.35 | 1214.6 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| low | CLK | typ_1p20V_25C | 0.0186 | 311.6 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| low | CLK | typ_1p20V_25C | 0.35 | 685.2 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| low | CLK | slow_1p08V_125C | 0.0186 | 484.7 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| low | CLK | slow_1p08V_125C | 0.35 | 796.6 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
 | low | RN | typ_1p20V_25C | 0.0186 | 542.4 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
 | low | RN | typ_1p20V_25C | 2.5 | 2028.6 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
 | low | RN | slow_1p08V_125C | 0.0186 | 850.1 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
@@ -109,104 +109,104 @@ Leakage power in each input state is given below.
 
 | State | Corner | Leakage (pW) | Run |
 |---|---|---|---|
-| D0=0 D1=0 S=0 CLK=0 RN=0 | typ_1p20V_25C | 731.2 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| D0=0 D1=0 S=0 CLK=1 RN=0 | typ_1p20V_25C | 766.8 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| D0=0 D1=0 S=1 CLK=0 RN=0 | typ_1p20V_25C | 743.7 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| D0=0 D1=0 S=1 CLK=1 RN=0 | typ_1p20V_25C | 779.3 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| D0=0 D1=1 S=0 CLK=0 RN=0 | typ_1p20V_25C | 731.1 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| D0=0 D1=1 S=0 CLK=1 RN=0 | typ_1p20V_25C | 766.6 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| D0=0 D1=1 S=1 CLK=0 RN=0 | typ_1p20V_25C | 744.6 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| D0=0 D1=1 S=1 CLK=1 RN=0 | typ_1p20V_25C | 788.3 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| D0=1 D1=0 S=0 CLK=0 RN=0 | typ_1p20V_25C | 732.1 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| D0=1 D1=0 S=0 CLK=1 RN=0 | typ_1p20V_25C | 775.9 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| D0=1 D1=0 S=1 CLK=0 RN=0 | typ_1p20V_25C | 743.5 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| D0=1 D1=0 S=1 CLK=1 RN=0 | typ_1p20V_25C | 779.1 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| D0=1 D1=1 S=0 CLK=0 RN=0 | typ_1p20V_25C | 732.0 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| D0=1 D1=1 S=0 CLK=1 RN=0 | typ_1p20V_25C | 775.7 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| D0=1 D1=1 S=1 CLK=0 RN=0 | typ_1p20V_25C | 744.4 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| D0=1 D1=1 S=1 CLK=1 RN=0 | typ_1p20V_25C | 788.2 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| CLK=1 D0=0 D1=0 S=0 RN=1 Q=0 | typ_1p20V_25C | 642.7 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| CLK=0 D0=0 D1=0 S=0 RN=1 Q=0 | typ_1p20V_25C | 761.3 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| CLK=1 D0=0 D1=0 S=1 RN=1 Q=0 | typ_1p20V_25C | 645.0 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| CLK=0 D0=0 D1=0 S=1 RN=1 Q=0 | typ_1p20V_25C | 760.8 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| CLK=1 D0=0 D1=1 S=0 RN=1 Q=0 | typ_1p20V_25C | 642.5 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| CLK=0 D0=0 D1=1 S=0 RN=1 Q=0 | typ_1p20V_25C | 761.2 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| CLK=1 D0=0 D1=1 S=1 RN=1 Q=0 | typ_1p20V_25C | 661.9 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| CLK=0 D0=0 D1=1 S=1 RN=1 Q=0 | typ_1p20V_25C | 777.9 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| CLK=1 D0=1 D1=0 S=0 RN=1 Q=0 | typ_1p20V_25C | 655.7 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| CLK=0 D0=1 D1=0 S=0 RN=1 Q=0 | typ_1p20V_25C | 771.7 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| CLK=1 D0=1 D1=0 S=1 RN=1 Q=0 | typ_1p20V_25C | 644.8 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| CLK=0 D0=1 D1=0 S=1 RN=1 Q=0 | typ_1p20V_25C | 760.6 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| CLK=1 D0=1 D1=1 S=0 RN=1 Q=0 | typ_1p20V_25C | 655.5 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| CLK=0 D0=1 D1=1 S=0 RN=1 Q=0 | typ_1p20V_25C | 771.5 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| CLK=1 D0=1 D1=1 S=1 RN=1 Q=0 | typ_1p20V_25C | 661.7 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| CLK=0 D0=1 D1=1 S=1 RN=1 Q=0 | typ_1p20V_25C | 777.7 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| CLK=1 D0=0 D1=0 S=0 RN=1 Q=1 | typ_1p20V_25C | 650.1 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| CLK=0 D0=0 D1=0 S=0 RN=1 Q=1 | typ_1p20V_25C | 743.5 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| CLK=1 D0=0 D1=0 S=1 RN=1 Q=1 | typ_1p20V_25C | 648.5 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| CLK=0 D0=0 D1=0 S=1 RN=1 Q=1 | typ_1p20V_25C | 743.0 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| CLK=1 D0=0 D1=1 S=0 RN=1 Q=1 | typ_1p20V_25C | 651.5 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| CLK=0 D0=0 D1=1 S=0 RN=1 Q=1 | typ_1p20V_25C | 743.4 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| CLK=1 D0=0 D1=1 S=1 RN=1 Q=1 | typ_1p20V_25C | 648.5 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| CLK=0 D0=0 D1=1 S=1 RN=1 Q=1 | typ_1p20V_25C | 760.1 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| CLK=1 D0=1 D1=0 S=0 RN=1 Q=1 | typ_1p20V_25C | 667.2 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| CLK=0 D0=1 D1=0 S=0 RN=1 Q=1 | typ_1p20V_25C | 753.9 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| CLK=1 D0=1 D1=0 S=1 RN=1 Q=1 | typ_1p20V_25C | 648.5 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| CLK=0 D0=1 D1=0 S=1 RN=1 Q=1 | typ_1p20V_25C | 742.8 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| CLK=1 D0=1 D1=1 S=0 RN=1 Q=1 | typ_1p20V_25C | 667.2 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| CLK=0 D0=1 D1=1 S=0 RN=1 Q=1 | typ_1p20V_25C | 753.7 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| CLK=1 D0=1 D1=1 S=1 RN=1 Q=1 | typ_1p20V_25C | 648.5 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| CLK=0 D0=1 D1=1 S=1 RN=1 Q=1 | typ_1p20V_25C | 759.9 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| greatest | typ_1p20V_25C | 788.3 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| D0=0 D1=0 S=0 CLK=0 RN=0 | slow_1p08V_125C | 4350.0 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| D0=0 D1=0 S=0 CLK=1 RN=0 | slow_1p08V_125C | 3602.4 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| D0=0 D1=0 S=1 CLK=0 RN=0 | slow_1p08V_125C | 4419.0 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| D0=0 D1=0 S=1 CLK=1 RN=0 | slow_1p08V_125C | 3671.4 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| D0=0 D1=1 S=0 CLK=0 RN=0 | slow_1p08V_125C | 4351.3 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| D0=0 D1=1 S=0 CLK=1 RN=0 | slow_1p08V_125C | 3605.5 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| D0=0 D1=1 S=1 CLK=0 RN=0 | slow_1p08V_125C | 4432.9 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| D0=0 D1=1 S=1 CLK=1 RN=0 | slow_1p08V_125C | 3753.5 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| D0=1 D1=0 S=0 CLK=0 RN=0 | slow_1p08V_125C | 4363.9 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| D0=1 D1=0 S=0 CLK=1 RN=0 | slow_1p08V_125C | 3684.5 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| D0=1 D1=0 S=1 CLK=0 RN=0 | slow_1p08V_125C | 4420.4 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| D0=1 D1=0 S=1 CLK=1 RN=0 | slow_1p08V_125C | 3674.6 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| D0=1 D1=1 S=0 CLK=0 RN=0 | slow_1p08V_125C | 4364.3 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| D0=1 D1=1 S=0 CLK=1 RN=0 | slow_1p08V_125C | 3685.0 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| D0=1 D1=1 S=1 CLK=0 RN=0 | slow_1p08V_125C | 4433.4 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| D0=1 D1=1 S=1 CLK=1 RN=0 | slow_1p08V_125C | 3754.0 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| CLK=1 D0=0 D1=0 S=0 RN=1 Q=0 | slow_1p08V_125C | 4076.7 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| CLK=0 D0=0 D1=0 S=0 RN=1 Q=0 | slow_1p08V_125C | 4289.9 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| CLK=1 D0=0 D1=0 S=1 RN=1 Q=0 | slow_1p08V_125C | 4141.8 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| CLK=0 D0=0 D1=0 S=1 RN=1 Q=0 | slow_1p08V_125C | 4354.9 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| CLK=1 D0=0 D1=1 S=0 RN=1 Q=0 | slow_1p08V_125C | 4080.0 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| CLK=0 D0=0 D1=1 S=0 RN=1 Q=0 | slow_1p08V_125C | 4293.2 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| CLK=1 D0=0 D1=1 S=1 RN=1 Q=0 | slow_1p08V_125C | 4229.4 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| CLK=0 D0=0 D1=1 S=1 RN=1 Q=0 | slow_1p08V_125C | 4441.3 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| CLK=1 D0=1 D1=0 S=0 RN=1 Q=0 | slow_1p08V_125C | 4161.5 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| CLK=0 D0=1 D1=0 S=0 RN=1 Q=0 | slow_1p08V_125C | 4373.4 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| CLK=1 D0=1 D1=0 S=1 RN=1 Q=0 | slow_1p08V_125C | 4145.4 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| CLK=0 D0=1 D1=0 S=1 RN=1 Q=0 | slow_1p08V_125C | 4358.5 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| CLK=1 D0=1 D1=1 S=0 RN=1 Q=0 | slow_1p08V_125C | 4162.0 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| CLK=0 D0=1 D1=1 S=0 RN=1 Q=0 | slow_1p08V_125C | 4373.9 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| CLK=1 D0=1 D1=1 S=1 RN=1 Q=0 | slow_1p08V_125C | 4229.9 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| CLK=0 D0=1 D1=1 S=1 RN=1 Q=0 | slow_1p08V_125C | 4441.7 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| CLK=1 D0=0 D1=0 S=0 RN=1 Q=1 | slow_1p08V_125C | 3134.5 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| CLK=0 D0=0 D1=0 S=0 RN=1 Q=1 | slow_1p08V_125C | 3690.5 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| CLK=1 D0=0 D1=0 S=1 RN=1 Q=1 | slow_1p08V_125C | 3198.2 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| CLK=0 D0=0 D1=0 S=1 RN=1 Q=1 | slow_1p08V_125C | 3755.5 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| CLK=1 D0=0 D1=1 S=0 RN=1 Q=1 | slow_1p08V_125C | 3134.5 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| CLK=0 D0=0 D1=1 S=0 RN=1 Q=1 | slow_1p08V_125C | 3693.8 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| CLK=1 D0=0 D1=1 S=1 RN=1 Q=1 | slow_1p08V_125C | 3198.2 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| CLK=0 D0=0 D1=1 S=1 RN=1 Q=1 | slow_1p08V_125C | 3841.9 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| CLK=1 D0=1 D1=0 S=0 RN=1 Q=1 | slow_1p08V_125C | 3134.5 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| CLK=0 D0=1 D1=0 S=0 RN=1 Q=1 | slow_1p08V_125C | 3774.0 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| CLK=1 D0=1 D1=0 S=1 RN=1 Q=1 | slow_1p08V_125C | 3198.2 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| CLK=0 D0=1 D1=0 S=1 RN=1 Q=1 | slow_1p08V_125C | 3759.1 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| CLK=1 D0=1 D1=1 S=0 RN=1 Q=1 | slow_1p08V_125C | 3134.5 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| CLK=0 D0=1 D1=1 S=0 RN=1 Q=1 | slow_1p08V_125C | 3774.5 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| CLK=1 D0=1 D1=1 S=1 RN=1 Q=1 | slow_1p08V_125C | 3198.2 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| CLK=0 D0=1 D1=1 S=1 RN=1 Q=1 | slow_1p08V_125C | 3842.4 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| greatest | slow_1p08V_125C | 4441.7 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| D0=0 D1=0 S=0 CLK=0 RN=0 | typ_1p20V_25C | 559.2 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| D0=0 D1=0 S=0 CLK=1 RN=0 | typ_1p20V_25C | 608.1 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| D0=0 D1=0 S=1 CLK=0 RN=0 | typ_1p20V_25C | 571.7 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| D0=0 D1=0 S=1 CLK=1 RN=0 | typ_1p20V_25C | 620.6 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| D0=0 D1=1 S=0 CLK=0 RN=0 | typ_1p20V_25C | 559.1 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| D0=0 D1=1 S=0 CLK=1 RN=0 | typ_1p20V_25C | 607.9 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| D0=0 D1=1 S=1 CLK=0 RN=0 | typ_1p20V_25C | 572.6 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| D0=0 D1=1 S=1 CLK=1 RN=0 | typ_1p20V_25C | 629.6 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| D0=1 D1=0 S=0 CLK=0 RN=0 | typ_1p20V_25C | 560.1 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| D0=1 D1=0 S=0 CLK=1 RN=0 | typ_1p20V_25C | 617.1 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| D0=1 D1=0 S=1 CLK=0 RN=0 | typ_1p20V_25C | 571.5 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| D0=1 D1=0 S=1 CLK=1 RN=0 | typ_1p20V_25C | 620.4 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| D0=1 D1=1 S=0 CLK=0 RN=0 | typ_1p20V_25C | 560.0 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| D0=1 D1=1 S=0 CLK=1 RN=0 | typ_1p20V_25C | 617.0 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| D0=1 D1=1 S=1 CLK=0 RN=0 | typ_1p20V_25C | 572.4 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| D0=1 D1=1 S=1 CLK=1 RN=0 | typ_1p20V_25C | 629.4 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=0 D1=0 S=0 RN=1 Q=0 | typ_1p20V_25C | 572.2 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=0 D1=0 S=0 RN=1 Q=0 | typ_1p20V_25C | 456.1 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=0 D1=0 S=1 RN=1 Q=0 | typ_1p20V_25C | 574.5 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=0 D1=0 S=1 RN=1 Q=0 | typ_1p20V_25C | 455.5 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=0 D1=1 S=0 RN=1 Q=0 | typ_1p20V_25C | 572.0 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=0 D1=1 S=0 RN=1 Q=0 | typ_1p20V_25C | 455.9 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=0 D1=1 S=1 RN=1 Q=0 | typ_1p20V_25C | 591.4 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=0 D1=1 S=1 RN=1 Q=0 | typ_1p20V_25C | 472.6 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=1 D1=0 S=0 RN=1 Q=0 | typ_1p20V_25C | 585.2 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=1 D1=0 S=0 RN=1 Q=0 | typ_1p20V_25C | 466.4 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=1 D1=0 S=1 RN=1 Q=0 | typ_1p20V_25C | 574.3 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=1 D1=0 S=1 RN=1 Q=0 | typ_1p20V_25C | 455.3 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=1 D1=1 S=0 RN=1 Q=0 | typ_1p20V_25C | 585.0 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=1 D1=1 S=0 RN=1 Q=0 | typ_1p20V_25C | 466.2 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=1 D1=1 S=1 RN=1 Q=0 | typ_1p20V_25C | 591.2 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=1 D1=1 S=1 RN=1 Q=0 | typ_1p20V_25C | 472.4 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=0 D1=0 S=0 RN=1 Q=1 | typ_1p20V_25C | 579.6 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=0 D1=0 S=0 RN=1 Q=1 | typ_1p20V_25C | 438.2 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=0 D1=0 S=1 RN=1 Q=1 | typ_1p20V_25C | 578.0 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=0 D1=0 S=1 RN=1 Q=1 | typ_1p20V_25C | 437.7 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=0 D1=1 S=0 RN=1 Q=1 | typ_1p20V_25C | 581.0 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=0 D1=1 S=0 RN=1 Q=1 | typ_1p20V_25C | 438.1 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=0 D1=1 S=1 RN=1 Q=1 | typ_1p20V_25C | 578.0 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=0 D1=1 S=1 RN=1 Q=1 | typ_1p20V_25C | 454.8 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=1 D1=0 S=0 RN=1 Q=1 | typ_1p20V_25C | 596.7 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=1 D1=0 S=0 RN=1 Q=1 | typ_1p20V_25C | 448.6 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=1 D1=0 S=1 RN=1 Q=1 | typ_1p20V_25C | 578.0 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=1 D1=0 S=1 RN=1 Q=1 | typ_1p20V_25C | 437.5 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=1 D1=1 S=0 RN=1 Q=1 | typ_1p20V_25C | 596.7 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=1 D1=1 S=0 RN=1 Q=1 | typ_1p20V_25C | 448.4 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=1 D1=1 S=1 RN=1 Q=1 | typ_1p20V_25C | 578.0 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=1 D1=1 S=1 RN=1 Q=1 | typ_1p20V_25C | 454.6 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| greatest | typ_1p20V_25C | 629.6 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| D0=0 D1=0 S=0 CLK=0 RN=0 | slow_1p08V_125C | 2219.4 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| D0=0 D1=0 S=0 CLK=1 RN=0 | slow_1p08V_125C | 2345.9 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| D0=0 D1=0 S=1 CLK=0 RN=0 | slow_1p08V_125C | 2288.4 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| D0=0 D1=0 S=1 CLK=1 RN=0 | slow_1p08V_125C | 2414.9 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| D0=0 D1=1 S=0 CLK=0 RN=0 | slow_1p08V_125C | 2220.8 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| D0=0 D1=1 S=0 CLK=1 RN=0 | slow_1p08V_125C | 2349.1 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| D0=0 D1=1 S=1 CLK=0 RN=0 | slow_1p08V_125C | 2302.3 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| D0=0 D1=1 S=1 CLK=1 RN=0 | slow_1p08V_125C | 2497.0 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| D0=1 D1=0 S=0 CLK=0 RN=0 | slow_1p08V_125C | 2233.3 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| D0=1 D1=0 S=0 CLK=1 RN=0 | slow_1p08V_125C | 2428.0 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| D0=1 D1=0 S=1 CLK=0 RN=0 | slow_1p08V_125C | 2289.8 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| D0=1 D1=0 S=1 CLK=1 RN=0 | slow_1p08V_125C | 2418.1 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| D0=1 D1=1 S=0 CLK=0 RN=0 | slow_1p08V_125C | 2233.8 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| D0=1 D1=1 S=0 CLK=1 RN=0 | slow_1p08V_125C | 2428.5 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| D0=1 D1=1 S=1 CLK=0 RN=0 | slow_1p08V_125C | 2302.8 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| D0=1 D1=1 S=1 CLK=1 RN=0 | slow_1p08V_125C | 2497.5 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=0 D1=0 S=0 RN=1 Q=0 | slow_1p08V_125C | 2411.8 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=0 D1=0 S=0 RN=1 Q=0 | slow_1p08V_125C | 3262.4 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=0 D1=0 S=1 RN=1 Q=0 | slow_1p08V_125C | 2476.9 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=0 D1=0 S=1 RN=1 Q=0 | slow_1p08V_125C | 3327.5 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=0 D1=1 S=0 RN=1 Q=0 | slow_1p08V_125C | 2415.2 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=0 D1=1 S=0 RN=1 Q=0 | slow_1p08V_125C | 3265.8 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=0 D1=1 S=1 RN=1 Q=0 | slow_1p08V_125C | 2564.6 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=0 D1=1 S=1 RN=1 Q=0 | slow_1p08V_125C | 3413.8 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=1 D1=0 S=0 RN=1 Q=0 | slow_1p08V_125C | 2496.7 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=1 D1=0 S=0 RN=1 Q=0 | slow_1p08V_125C | 3345.9 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=1 D1=0 S=1 RN=1 Q=0 | slow_1p08V_125C | 2480.6 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=1 D1=0 S=1 RN=1 Q=0 | slow_1p08V_125C | 3331.0 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=1 D1=1 S=0 RN=1 Q=0 | slow_1p08V_125C | 2497.2 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=1 D1=1 S=0 RN=1 Q=0 | slow_1p08V_125C | 3346.4 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=1 D1=1 S=1 RN=1 Q=0 | slow_1p08V_125C | 2565.1 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=1 D1=1 S=1 RN=1 Q=0 | slow_1p08V_125C | 3414.3 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=0 D1=0 S=0 RN=1 Q=1 | slow_1p08V_125C | 1469.6 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=0 D1=0 S=0 RN=1 Q=1 | slow_1p08V_125C | 2662.9 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=0 D1=0 S=1 RN=1 Q=1 | slow_1p08V_125C | 1533.4 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=0 D1=0 S=1 RN=1 Q=1 | slow_1p08V_125C | 2727.9 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=0 D1=1 S=0 RN=1 Q=1 | slow_1p08V_125C | 1469.6 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=0 D1=1 S=0 RN=1 Q=1 | slow_1p08V_125C | 2666.2 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=0 D1=1 S=1 RN=1 Q=1 | slow_1p08V_125C | 1533.4 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=0 D1=1 S=1 RN=1 Q=1 | slow_1p08V_125C | 2814.3 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=1 D1=0 S=0 RN=1 Q=1 | slow_1p08V_125C | 1469.7 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=1 D1=0 S=0 RN=1 Q=1 | slow_1p08V_125C | 2746.4 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=1 D1=0 S=1 RN=1 Q=1 | slow_1p08V_125C | 1533.4 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=1 D1=0 S=1 RN=1 Q=1 | slow_1p08V_125C | 2731.5 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=1 D1=1 S=0 RN=1 Q=1 | slow_1p08V_125C | 1469.7 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=1 D1=1 S=0 RN=1 Q=1 | slow_1p08V_125C | 2746.9 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=1 D0=1 D1=1 S=1 RN=1 Q=1 | slow_1p08V_125C | 1533.4 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK=0 D0=1 D1=1 S=1 RN=1 Q=1 | slow_1p08V_125C | 2814.8 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| greatest | slow_1p08V_125C | 3414.3 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
 
 ## 8. X2 Retention
 

@@ -5,7 +5,7 @@
 
 The register stores A&B at the rising edge of CLK, and the output QN is the inverse of the stored value (IQN). RN is an asynchronous clear, active low. It sets the stored value to 0 whatever CLK does, so QN goes high.
 
-The cell is 32 sites wide, 51.6096 um2.
+The cell is 31 sites wide, 49.9968 um2.
 
 ## 2. Pins
 
@@ -25,14 +25,14 @@ Input capacitance is charge over swing at the point of section 3.
 
 | Pin | Corner | Rise capacitance (fF) | Fall capacitance (fF) | Run |
 |---|---|---|---|---|
-| A | typ_1p20V_25C | 1.462 | 1.510 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| A | slow_1p08V_125C | 1.459 | 1.500 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| B | typ_1p20V_25C | 0.969 | 1.001 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| B | slow_1p08V_125C | 0.968 | 1.006 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| CLK | typ_1p20V_25C | 11.154 | 11.049 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| CLK | slow_1p08V_125C | 10.769 | 10.663 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| RN | typ_1p20V_25C | 12.269 | 13.141 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| RN | slow_1p08V_125C | 11.823 | 12.692 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| A | typ_1p20V_25C | 1.471 | 1.520 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| A | slow_1p08V_125C | 1.468 | 1.509 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| B | typ_1p20V_25C | 0.963 | 0.995 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| B | slow_1p08V_125C | 0.962 | 1.000 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK | typ_1p20V_25C | 7.078 | 6.961 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK | slow_1p08V_125C | 6.945 | 6.826 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| RN | typ_1p20V_25C | 11.128 | 11.943 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| RN | slow_1p08V_125C | 10.867 | 11.680 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
 
 ## 3. Delay and Energy
 
@@ -40,12 +40,12 @@ Delays, slews and energies are read at an input slew of 0.1 ns and a load of 0.0
 
 | Arc | Output edge | Corner | Delay (ps) | Slew (ps) | Energy (fJ) | Run |
 |---|---|---|---|---|---|---|
-| CLK to QN | rise | typ_1p20V_25C | 737.9 | 57.0 | 39.169 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| CLK to QN | fall | typ_1p20V_25C | 378.7 | 46.8 | 47.139 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| RN to QN | rise | typ_1p20V_25C | 613.6 | 56.5 | 53.633 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| CLK to QN | rise | slow_1p08V_125C | 1187.9 | 88.1 | 30.921 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| CLK to QN | fall | slow_1p08V_125C | 612.8 | 75.6 | 38.164 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| RN to QN | rise | slow_1p08V_125C | 967.3 | 87.6 | 42.636 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK to QN | rise | typ_1p20V_25C | 716.3 | 55.2 | 34.962 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK to QN | fall | typ_1p20V_25C | 364.6 | 45.0 | 41.781 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| RN to QN | rise | typ_1p20V_25C | 606.3 | 54.8 | 51.226 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK to QN | rise | slow_1p08V_125C | 1165.8 | 85.5 | 27.590 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK to QN | fall | slow_1p08V_125C | 589.1 | 73.1 | 33.859 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| RN to QN | rise | slow_1p08V_125C | 955.8 | 85.0 | 40.783 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
 
 ## 4. Timing Checks
 
@@ -53,18 +53,18 @@ Setup and hold of each data pin are taken to the rising edge of CLK, and recover
 
 | Check | Pin | Corner | Time (ps) | Run |
 |---|---|---|---|---|
-| Setup | A | typ_1p20V_25C | -50.0 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| Setup | A | typ_1p20V_25C | -37.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
 | Setup | B | typ_1p20V_25C | -37.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
 | Setup | A | slow_1p08V_125C | -75.0 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
 | Setup | B | slow_1p08V_125C | -62.5 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
 | Hold | A | typ_1p20V_25C | 237.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| Hold | B | typ_1p20V_25C | 237.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| Hold | A | slow_1p08V_125C | 387.5 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| Hold | B | slow_1p08V_125C | 375.0 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| Recovery | RN | typ_1p20V_25C | 362.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| Recovery | RN | slow_1p08V_125C | 625.0 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| Removal | RN | typ_1p20V_25C | -250.0 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| Removal | RN | slow_1p08V_125C | -453.1 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| Hold | B | typ_1p20V_25C | 225.0 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| Hold | A | slow_1p08V_125C | 375.0 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| Hold | B | slow_1p08V_125C | 362.5 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| Recovery | RN | typ_1p20V_25C | 175.0 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| Recovery | RN | slow_1p08V_125C | 287.5 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| Removal | RN | typ_1p20V_25C | -109.4 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| Removal | RN | slow_1p08V_125C | -187.5 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
 
 ## 5. Clock Energy
 
@@ -72,10 +72,10 @@ The table below gives the energy of one whole CLK cycle at a CLK slew of 0.1 ns 
 
 | Stored value | Data | Corner | Energy per cycle (fJ) | Run |
 |---|---|---|---|---|
-| 0 | A = 0, B = 1 | typ_1p20V_25C | 47.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| 0 | A = 0, B = 1 | slow_1p08V_125C | 37.1 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| 1 | A = 1, B = 1 | typ_1p20V_25C | 83.9 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| 1 | A = 1, B = 1 | slow_1p08V_125C | 66.5 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| 0 | A = 0, B = 1 | typ_1p20V_25C | 30.3 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| 0 | A = 0, B = 1 | slow_1p08V_125C | 24.7 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| 1 | A = 1, B = 1 | typ_1p20V_25C | 67.3 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| 1 | A = 1, B = 1 | slow_1p08V_125C | 51.8 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
 
 ## 6. Pulse Widths
 
@@ -83,17 +83,17 @@ The minimum pulse widths below are found with the pin's edges at the sharpest sl
 
 | Pulse | Pin | Corner | Edge slew (ns) | Width (ps) | Run |
 |---|---|---|---|---|---|
-| high | CLK | typ_1p20V_25C | 0.0186 | 542.4 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| high | CLK | typ_1p20V_25C | 0.35 | 768.8 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| high | CLK | slow_1p08V_125C | 0.0186 | 888.6 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| high | CLK | typ_1p20V_25C | 0.0186 | 523.2 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| high | CLK | typ_1p20V_25C | 0.35 | 740.9 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| high | CLK | slow_1p08V_125C | 0.0186 | 869.4 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
 | high | CLK | slow_1p08V_125C | 0.35 | 1131.0 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| low | CLK | typ_1p20V_25C | 0.0186 | 446.2 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| low | CLK | typ_1p20V_25C | 0.0186 | 234.6 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
 | low | CLK | typ_1p20V_25C | 0.35 | 518.0 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| low | CLK | slow_1p08V_125C | 0.0186 | 734.7 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| low | CLK | slow_1p08V_125C | 0.35 | 685.2 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| low | CLK | slow_1p08V_125C | 0.0186 | 369.3 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| low | CLK | slow_1p08V_125C | 0.35 | 573.7 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
 | low | RN | typ_1p20V_25C | 0.0186 | 427.0 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
 | low | RN | typ_1p20V_25C | 2.5 | 1777.1 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| low | RN | slow_1p08V_125C | 0.0186 | 677.0 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| low | RN | slow_1p08V_125C | 0.0186 | 657.8 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
 | low | RN | slow_1p08V_125C | 2.5 | 2364.1 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
 
 ## 7. Leakage
@@ -102,56 +102,56 @@ Leakage power in each input state is given below.
 
 | State | Corner | Leakage (pW) | Run |
 |---|---|---|---|
-| A=0 B=0 CLK=0 RN=0 | typ_1p20V_25C | 633.8 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| A=0 B=0 CLK=1 RN=0 | typ_1p20V_25C | 661.7 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| A=0 B=1 CLK=0 RN=0 | typ_1p20V_25C | 635.3 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| A=0 B=1 CLK=1 RN=0 | typ_1p20V_25C | 662.8 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| A=1 B=0 CLK=0 RN=0 | typ_1p20V_25C | 634.2 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| A=1 B=0 CLK=1 RN=0 | typ_1p20V_25C | 661.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| A=1 B=1 CLK=0 RN=0 | typ_1p20V_25C | 635.8 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| A=1 B=1 CLK=1 RN=0 | typ_1p20V_25C | 671.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| CLK=1 A=0 B=0 RN=1 QN=1 | typ_1p20V_25C | 544.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| CLK=0 A=0 B=0 RN=1 QN=1 | typ_1p20V_25C | 653.0 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| CLK=1 A=0 B=1 RN=1 QN=1 | typ_1p20V_25C | 544.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| CLK=0 A=0 B=1 RN=1 QN=1 | typ_1p20V_25C | 650.8 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| CLK=1 A=1 B=0 RN=1 QN=1 | typ_1p20V_25C | 544.4 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| CLK=0 A=1 B=0 RN=1 QN=1 | typ_1p20V_25C | 654.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| CLK=1 A=1 B=1 RN=1 QN=1 | typ_1p20V_25C | 561.1 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| CLK=0 A=1 B=1 RN=1 QN=1 | typ_1p20V_25C | 667.6 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| CLK=1 A=0 B=0 RN=1 QN=0 | typ_1p20V_25C | 546.9 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| CLK=0 A=0 B=0 RN=1 QN=0 | typ_1p20V_25C | 713.3 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| CLK=1 A=0 B=1 RN=1 QN=0 | typ_1p20V_25C | 546.9 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| CLK=0 A=0 B=1 RN=1 QN=0 | typ_1p20V_25C | 711.1 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| CLK=1 A=1 B=0 RN=1 QN=0 | typ_1p20V_25C | 546.9 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| CLK=0 A=1 B=0 RN=1 QN=0 | typ_1p20V_25C | 714.8 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| CLK=1 A=1 B=1 RN=1 QN=0 | typ_1p20V_25C | 546.9 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| CLK=0 A=1 B=1 RN=1 QN=0 | typ_1p20V_25C | 727.8 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| greatest | typ_1p20V_25C | 727.8 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| A=0 B=0 CLK=0 RN=0 | slow_1p08V_125C | 3273.8 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| A=0 B=0 CLK=1 RN=0 | slow_1p08V_125C | 2591.2 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| A=0 B=1 CLK=0 RN=0 | slow_1p08V_125C | 3279.7 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| A=0 B=1 CLK=1 RN=0 | slow_1p08V_125C | 2604.6 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| A=1 B=0 CLK=0 RN=0 | slow_1p08V_125C | 3279.7 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| A=1 B=0 CLK=1 RN=0 | slow_1p08V_125C | 2603.7 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| A=1 B=1 CLK=0 RN=0 | slow_1p08V_125C | 3293.4 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| A=1 B=1 CLK=1 RN=0 | slow_1p08V_125C | 2687.5 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| CLK=1 A=0 B=0 RN=1 QN=1 | slow_1p08V_125C | 3038.2 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| CLK=0 A=0 B=0 RN=1 QN=1 | slow_1p08V_125C | 3248.5 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| CLK=1 A=0 B=1 RN=1 QN=1 | slow_1p08V_125C | 3049.4 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| CLK=0 A=0 B=1 RN=1 QN=1 | slow_1p08V_125C | 3260.2 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| CLK=1 A=1 B=0 RN=1 QN=1 | slow_1p08V_125C | 3051.4 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| CLK=0 A=1 B=0 RN=1 QN=1 | slow_1p08V_125C | 3262.2 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| CLK=1 A=1 B=1 RN=1 QN=1 | slow_1p08V_125C | 3138.2 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| CLK=0 A=1 B=1 RN=1 QN=1 | slow_1p08V_125C | 3347.7 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| CLK=1 A=0 B=0 RN=1 QN=0 | slow_1p08V_125C | 3398.5 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| CLK=0 A=0 B=0 RN=1 QN=0 | slow_1p08V_125C | 3802.8 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| CLK=1 A=0 B=1 RN=1 QN=0 | slow_1p08V_125C | 3398.5 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| CLK=0 A=0 B=1 RN=1 QN=0 | slow_1p08V_125C | 3814.4 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| CLK=1 A=1 B=0 RN=1 QN=0 | slow_1p08V_125C | 3398.5 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| CLK=0 A=1 B=0 RN=1 QN=0 | slow_1p08V_125C | 3816.5 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| CLK=1 A=1 B=1 RN=1 QN=0 | slow_1p08V_125C | 3398.5 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| CLK=0 A=1 B=1 RN=1 QN=0 | slow_1p08V_125C | 3901.9 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| greatest | slow_1p08V_125C | 3901.9 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| A=0 B=0 CLK=0 RN=0 | typ_1p20V_25C | 476.9 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| A=0 B=0 CLK=1 RN=0 | typ_1p20V_25C | 522.6 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| A=0 B=1 CLK=0 RN=0 | typ_1p20V_25C | 478.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| A=0 B=1 CLK=1 RN=0 | typ_1p20V_25C | 523.7 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| A=1 B=0 CLK=0 RN=0 | typ_1p20V_25C | 477.4 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| A=1 B=0 CLK=1 RN=0 | typ_1p20V_25C | 522.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| A=1 B=1 CLK=0 RN=0 | typ_1p20V_25C | 479.0 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| A=1 B=1 CLK=1 RN=0 | typ_1p20V_25C | 532.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK=1 A=0 B=0 RN=1 QN=1 | typ_1p20V_25C | 483.9 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK=0 A=0 B=0 RN=1 QN=1 | typ_1p20V_25C | 381.7 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK=1 A=0 B=1 RN=1 QN=1 | typ_1p20V_25C | 483.9 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK=0 A=0 B=1 RN=1 QN=1 | typ_1p20V_25C | 379.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK=1 A=1 B=0 RN=1 QN=1 | typ_1p20V_25C | 483.8 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK=0 A=1 B=0 RN=1 QN=1 | typ_1p20V_25C | 383.1 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK=1 A=1 B=1 RN=1 QN=1 | typ_1p20V_25C | 500.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK=0 A=1 B=1 RN=1 QN=1 | typ_1p20V_25C | 396.2 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK=1 A=0 B=0 RN=1 QN=0 | typ_1p20V_25C | 486.3 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK=0 A=0 B=0 RN=1 QN=0 | typ_1p20V_25C | 442.0 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK=1 A=0 B=1 RN=1 QN=0 | typ_1p20V_25C | 486.3 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK=0 A=0 B=1 RN=1 QN=0 | typ_1p20V_25C | 439.7 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK=1 A=1 B=0 RN=1 QN=0 | typ_1p20V_25C | 486.3 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK=0 A=1 B=0 RN=1 QN=0 | typ_1p20V_25C | 443.4 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK=1 A=1 B=1 RN=1 QN=0 | typ_1p20V_25C | 486.3 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK=0 A=1 B=1 RN=1 QN=0 | typ_1p20V_25C | 456.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| greatest | typ_1p20V_25C | 532.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| A=0 B=0 CLK=0 RN=0 | slow_1p08V_125C | 1295.3 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| A=0 B=0 CLK=1 RN=0 | slow_1p08V_125C | 1412.4 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| A=0 B=1 CLK=0 RN=0 | slow_1p08V_125C | 1301.2 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| A=0 B=1 CLK=1 RN=0 | slow_1p08V_125C | 1425.8 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| A=1 B=0 CLK=0 RN=0 | slow_1p08V_125C | 1301.2 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| A=1 B=0 CLK=1 RN=0 | slow_1p08V_125C | 1424.9 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| A=1 B=1 CLK=0 RN=0 | slow_1p08V_125C | 1315.0 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| A=1 B=1 CLK=1 RN=0 | slow_1p08V_125C | 1508.7 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK=1 A=0 B=0 RN=1 QN=1 | slow_1p08V_125C | 1477.5 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK=0 A=0 B=0 RN=1 QN=1 | slow_1p08V_125C | 2315.4 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK=1 A=0 B=1 RN=1 QN=1 | slow_1p08V_125C | 1488.7 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK=0 A=0 B=1 RN=1 QN=1 | slow_1p08V_125C | 2327.1 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK=1 A=1 B=0 RN=1 QN=1 | slow_1p08V_125C | 1490.6 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK=0 A=1 B=0 RN=1 QN=1 | slow_1p08V_125C | 2329.2 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK=1 A=1 B=1 RN=1 QN=1 | slow_1p08V_125C | 1577.4 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK=0 A=1 B=1 RN=1 QN=1 | slow_1p08V_125C | 2414.6 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK=1 A=0 B=0 RN=1 QN=0 | slow_1p08V_125C | 1837.8 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK=0 A=0 B=0 RN=1 QN=0 | slow_1p08V_125C | 2869.7 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK=1 A=0 B=1 RN=1 QN=0 | slow_1p08V_125C | 1837.8 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK=0 A=0 B=1 RN=1 QN=0 | slow_1p08V_125C | 2881.4 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK=1 A=1 B=0 RN=1 QN=0 | slow_1p08V_125C | 1837.8 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK=0 A=1 B=0 RN=1 QN=0 | slow_1p08V_125C | 2883.4 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK=1 A=1 B=1 RN=1 QN=0 | slow_1p08V_125C | 1837.8 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK=0 A=1 B=1 RN=1 QN=0 | slow_1p08V_125C | 2968.8 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| greatest | slow_1p08V_125C | 2968.8 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
 
 ## 8. X2 Retention
 
