@@ -43,7 +43,7 @@ export DIE_AREA  = 0 0 105.60 40.32
 export CORE_AREA = 4.80 3.36 100.80 36.96
 
 # Signal routing starts on Metal3, because the cells use Metal2 inside and
-# offer each pin as a Metal2 stub for a Via2.
+# offer each pin as a Metal2 stub or riser for a Via2.
 export MIN_ROUTING_LAYER = Metal3
 export MAX_ROUTING_LAYER = Metal5
 export IO_PLACER_H       = Metal3

@@ -17,6 +17,9 @@ MACRO INV_1
       LAYER Metal1 ;
         RECT 0.38 1.6 0.64 1.76 ;
         RECT 0.095 1.575 0.865 1.785 ;
+        RECT 0.095 1.575 0.385 1.785 ;
+      LAYER Metal2 ;
+        RECT 0.14 1.115 0.34 2.245 ;
     END
   END A
   PIN Y

@@ -446,9 +446,74 @@ def test_pin_stub_uses_the_net_via_on_its_strip():
     assert not drawing.on(L.VIA1)
 
 
-def test_every_pin_offers_a_metal2_stub(drawn):
-    name = "DDFF_ELM_NAND2"
+# Risers on channel cell pins
+RISER_Y = TEMPLATE.track_y(4)
+
+
+def riser_strip(x0=95, x1=865, k=4):
+    y, half = TEMPLATE.track_y(k), TEMPLATE.pin_width // 2
+    return Box(x0, y - half, x1, y + half)
+
+
+def test_pin_riser_spans_the_pin_track_and_both_neighbours():
+    drawing = Drawing()
+    riser = router.pin_riser(drawing, riser_strip(), "A", TEMPLATE)
+    cap = TEMPLATE.via // 2 + TEMPLATE.m2_endcap
+    assert (riser.y0, riser.y1) == (TEMPLATE.track_y(3) - cap, TEMPLATE.track_y(5) + cap)
+    assert riser.x0 + riser.width // 2 == 240 and riser.width == TEMPLATE.m2_wire
+    assert [(v.box.x0 + v.box.width // 2, v.box.y0 + v.box.height // 2) for v in drawing.on(L.VIA1)] \
+        == [(240, RISER_Y)]
+
+
+def test_pin_riser_stops_at_the_last_signal_track():
+    drawing = Drawing()
+    riser = router.pin_riser(drawing, riser_strip(k=6), "A", TEMPLATE)
+    cap = TEMPLATE.via // 2 + TEMPLATE.m2_endcap
+    assert (riser.y0, riser.y1) == (TEMPLATE.track_y(5) - cap, TEMPLATE.track_y(6) + cap)
+
+
+@pytest.mark.parametrize("gap, centre", [(209, 240), (210, 720)])
+def test_pin_riser_moves_off_a_site_centre_with_other_metal2_too_close(gap, centre):
+    drawing = Drawing()
+    right = 720 + TEMPLATE.m2_wire // 2
+    drawing.add(L.METAL2, Box(right + gap, RISER_Y - 100, right + gap + 200, RISER_Y + 100), "B")
+    riser = router.pin_riser(drawing, riser_strip(x0=95, x1=1345), "A", TEMPLATE)
+    assert riser.x0 + riser.width // 2 == centre
+
+
+def test_pin_riser_takes_the_centre_nearest_the_strip_middle():
+    drawing = Drawing()
+    riser = router.pin_riser(drawing, riser_strip(x0=575, x1=1825), "A", TEMPLATE)
+    assert riser.x0 + riser.width // 2 == 1200
+
+
+def test_pin_riser_refuses_a_strip_with_no_free_centre():
+    drawing = Drawing()
+    drawing.add(L.METAL2, Box(665, 695, 865, 2665), "Y")
+    drawing.add(L.METAL2, Box(0, 2300, 400, 2500), "B")
+    with pytest.raises(RouterError, match="no room for a pin riser"):
+        router.pin_riser(drawing, riser_strip(), "A", TEMPLATE)
+
+
+@pytest.mark.parametrize("gap, centre", [(219, 720), (220, 240)])
+def test_pin_riser_keeps_its_via_from_another_via1(gap, centre):
+    drawing = Drawing()
+    half = TEMPLATE.via // 2
+    assert TEMPLATE.via_space == 220
+    drawing.add(L.VIA1, Box(240 - half, RISER_Y + half + gap, 240 + half, RISER_Y + half + gap + TEMPLATE.via))
+    riser = router.pin_riser(drawing, riser_strip(), "A", TEMPLATE)
+    assert riser.x0 + riser.width // 2 == centre
+
+
+@pytest.mark.parametrize("name", ["DDFF_ELM_NAND2", "INV_1"])
+def test_every_pin_offers_metal2_to_the_block_router(drawn, name):
     layout = drawn(name)
+    if name == "INV_1":
+        (_, strip), (layer, riser) = layout.pins["A"]
+        assert layer == L.METAL2 and riser.height > 2 * TEMPLATE.m1_pitch
+        assert strip.x0 <= riser.x0 and riser.x1 <= strip.x1
+        assert any(shape.net == "Y" for shape in layout.drawing.on(L.METAL2))
+        return
     for port in library.get(name).signal_ports:
         (_, strip), (layer, stub) = layout.pins[port]
         assert layer == L.METAL2 and stub.width * stub.height >= TEMPLATE.m2_area

@@ -8,6 +8,6 @@ module INV_1 (A, Y);
 
     // muster_typ_1p20V_25C at input slew 0.1 ns and load 0.01 pF
     specify
-        (A => Y) = (0.0795, 0.0741);
+        (A => Y) = (0.0804, 0.0749);
     endspecify
 endmodule

@@ -239,7 +239,41 @@ def rounds(topology, placement, drawing, t=TEMPLATE):
                    for i, subnet in enumerate(channel.subnets)
                    if subnet.net == node.net and (side, node.x) in channel.style[i]]
         branch(drawing, node, reached, t)
+
+    # Metal2 risers on pins without Metal2
+    for port in topology.signal_ports:
+        if not any(shape.net == port for shape in drawing.on(L.METAL2)):
+            strip = next(box for layer, box in routing.pins[port] if layer == L.METAL1)
+            routing.pins[port].append((L.METAL2, pin_riser(drawing, strip, port, t)))
     return routing
+
+
+def pin_riser(drawing, strip, net, t):
+    """Metal2 over a Metal1 pin strip and the tracks on either side, where a block router lands.
+
+    A pin strip next to the cell side meets the strip of a mirrored neighbour
+    on the next Metal2 track, and two Via2 side by side on one Metal3 track
+    break M3.b. A riser over three tracks lets the router set them apart.
+    The riser takes the free site centre nearest the strip's middle.
+    """
+    y = (strip.y0 + strip.y1) // 2
+    k = round(y / t.m1_pitch)
+    ks = [j for j in (k - 1, k, k + 1) if j in SIGNAL_TRACKS]
+    cap, pad, half = t.via // 2 + t.m2_endcap, t.via // 2 + t.via_m1_endcap, t.m2_wire // 2
+    y0, y1 = t.track_y(min(ks)) - cap, t.track_y(max(ks)) + cap
+    centres = [t.m2_track_x(j) for j in range(strip.x1 // t.m2_pitch + 1)]
+    centres = [x for x in centres if strip.x0 <= x - pad and x + pad <= strip.x1]
+    for x in sorted(centres, key=lambda x: abs(2 * x - strip.x0 - strip.x1)):
+        riser = Box(x - half, y0, x + half, y1)
+        cut = Box(x - t.via // 2, y - t.via // 2, x + t.via // 2, y + t.via // 2)
+        if any(shape.net != net and (near(shape.box, riser, t.m2_space) or overlaps(shape.box, riser))
+               for shape in drawing.on(L.METAL2)):
+            continue
+        if any(near(shape.box, cut, t.via_space) or overlaps(shape.box, cut) for shape in drawing.on(L.VIA1)):
+            continue
+        via(drawing, x, y, t, net)
+        return drawing.add(L.METAL2, riser, net)
+    raise RouterError(net, [strip.x0, strip.x1], "no room for a pin riser")
 
 
 def gate_branch(drawing, terminal, k, level, contact_track, rules, t, pin):

@@ -52,7 +52,7 @@ fills every gap that placement leaves.
 `make block` runs OpenROAD-flow-scripts in `$FLOW_HOME` with
 `die/config.mk`, which sets the library's LEF, GDS and committed Liberty over
 the kit's ihp-sg13g2 platform without copying it. Signal routing uses Metal3
-to Metal5, and each pin is reached by a Via2 on its Metal2 stub.
+to Metal5, and each pin is reached by a Via2 on its Metal2 stub or riser.
 
 Two steps of the flow need a buffer that the library does not have yet. They
 are replaced by the project's own Tcl, run by the flow's `run` target with

@@ -25,6 +25,17 @@ to it by a Via1, which meets the Metal2 area rule (M2.d) by itself. No other
 net's Metal2 comes within M2.b of the stub, so a block router that stays on
 Metal3 and above can always land a Via2 on the pin.
 
+A cell routed in the channel on Metal1 gives a pin without Metal2 of its own
+a Metal2 riser instead. The riser is 0.20 um wide on the free site centre
+nearest the middle of the pin strip, joined to the strip by a Via1, and it
+spans the pin's track and the track on either side (1.13 um for a pin on
+track 4). The A pin of INV_1 lies next to the cell side, so a mirrored INV_1
+beside it puts its own A pin on the next Metal2 track. Two Via2 side by side
+on one Metal3 track are 0.19 um apart and break M3.b, so the riser lets the
+block router land the two Via2 on different tracks. The riser adds about
+0.37 fF to the A pin of INV_1 (3.04 to 3.41 fF at typ_1p20V_25C in the
+INV_1 datasheet, `make char`).
+
 ## 3. Device Rows
 
 NMOS fingers start at the Activ edge nearest the VSS rail, and PMOS fingers

@@ -22,8 +22,8 @@ Input capacitance is charge over swing at the point of section 3.
 
 | Pin | Corner | Rise capacitance (fF) | Fall capacitance (fF) | Run |
 |---|---|---|---|---|
-| A | typ_1p20V_25C | 3.037 | 3.033 | make char, typ_1p20V_25C, build/extracted/INV_1.spice |
-| A | slow_1p08V_125C | 2.919 | 2.915 | make char, slow_1p08V_125C, build/extracted/INV_1.spice |
+| A | typ_1p20V_25C | 3.412 | 3.408 | make char, typ_1p20V_25C, build/extracted/INV_1.spice |
+| A | slow_1p08V_125C | 3.294 | 3.289 | make char, slow_1p08V_125C, build/extracted/INV_1.spice |
 
 ## 3. Delay and Energy
 
@@ -31,8 +31,8 @@ Delays and energies are read at an input slew of 0.1 ns and a load of 0.01 pF. E
 
 | Arc | Corner | Rise delay (ps) | Fall delay (ps) | Rise energy (fJ) | Fall energy (fJ) | Run |
 |---|---|---|---|---|---|---|
-| A to Y | typ_1p20V_25C | 79.5 | 74.1 | 3.887 | -0.531 | make char, typ_1p20V_25C, build/extracted/INV_1.spice |
-| A to Y | slow_1p08V_125C | 102.7 | 95.9 | 3.129 | -0.292 | make char, slow_1p08V_125C, build/extracted/INV_1.spice |
+| A to Y | typ_1p20V_25C | 80.4 | 74.9 | 4.231 | -0.619 | make char, typ_1p20V_25C, build/extracted/INV_1.spice |
+| A to Y | slow_1p08V_125C | 104.1 | 97.2 | 3.421 | -0.351 | make char, slow_1p08V_125C, build/extracted/INV_1.spice |
 
 ## 4. Leakage
 
