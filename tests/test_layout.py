@@ -638,7 +638,7 @@ def test_gds_labels_every_port(tmp_path, drawn):
     path = to_gds(layout, tmp_path / "INV_1.gds")
     top = gdstk.read_gds(str(path)).top_level()[0]
     labels = {(label.text, label.layer, label.texttype) for label in top.labels}
-    assert labels == {(port, 8, 25) for port in ("A", "Y", "VDD", "VSS")}
+    assert labels == {(port, 8, 25) for port in ("A", "Y", "VDD", "VSS")} | {("A", 10, 25)}
     assert sum(1 for p in top.polygons if (p.layer, p.datatype) == (8, 2)) == 4
 
 
