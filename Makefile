@@ -140,10 +140,11 @@ build/doc/method_comparison.md: $(LIBS) $(REFERENCE_LIBS)
 
 compare: build/doc/method_comparison.md
 
-# Sizing study, the schematic sizings and then the drawn cells as extracted
+# Sizing study on the schematic and the extraction, and the shared generator
 study: $(VENV)/ready $(CELLS:%=build/extracted/%.spice)
 	$(PYTHON) -m muster.study.sizing --out build/study/schematic
 	$(PYTHON) -m muster.study.sizing --out build/study/extracted --extracted build/extracted
+	$(PYTHON) -m muster.study.shared --out build/study/shared
 
 MODELS := $(LIBS) $(CELLS:%=build/verilog/%.v) $(DATASHEETS:%=build/doc/datasheets/%.md)
 

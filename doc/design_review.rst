@@ -391,9 +391,8 @@ below carries its five findings with the test or run that covers each here.
 
 The fourth review is recorded in the muster-rows Design Review, section 5.
 It read the plan's sizing section, with its measurement of the window
-generator and a multi-bit register that shares one generator. Findings 3, 4
-and 5 are covered as the table below states. Findings 1 and 2 belong to the
-study of a shared generator, which is not built yet, so they have no row.
+generator and a multi-bit register that shares one generator. Each finding
+is covered as the table below states.
 
 .. list-table::
    :header-rows: 1
@@ -404,6 +403,45 @@ study of a shared generator, which is not built yet, so they have no row.
      - Failing case
      - Fix
      - Covered by
+   * - 1
+     - A shared generator lengthens the window, and a window ratio alone
+       rewards it.
+     - Four NM2 gates and about 45 um of row wire put about 24 fF on CLKB
+       against about 11 fF in the cell, so CLKB falls 150 to 180 ps later,
+       the chain hold margin of 75 ps at typ_1p20V_25C falls below zero
+       while the window ratio rises, and CLKD's larger load delays the
+       write of a 0.
+     - The shared-generator study sizes the CLKB driver C2 and the CLKD
+       driver C3 for two and four bits and 17.76 um of Metal2 per further
+       bit, with every other device at the drawn ELFF_MUX2 sizing, and
+       reports the window ratio of the nearest and the farthest bit, the
+       chain hold margin inside the register, both CLK-to-Q edges and the
+       shortest CLK-high and CLK-low pulses at slow_1p08V_125C with CLK at
+       0.35 ns.
+     - The run of ``python -m muster.study.shared`` on the tree of 18a5564
+       with the study module added (the muster ELFF cell document, section
+       8.7). No width of C2 up to five times brings the CLKB fall back,
+       because a wider C2 loads CLKN. As sized, the chain hold margin is
+       -27.3 ps (two bits) and -160.0 ps (four bits) at typ_1p20V_25C and
+       -49.4 ps and -269.4 ps at slow_1p08V_125C, the window ratio 1.88 and
+       2.39 at typ_1p20V_25C, and the write of a 0 150 ps and 317 ps later
+       than the cell's. The register is not taken further.
+   * - 2
+     - Sharing does not simply divide the generator's energy.
+     - The CLKB and CLKD row wires (about 9 fF each) and three more NM2 and
+       NM5 gate pairs switch in every cycle, about 36 fJ more, so each of
+       four bits pays about 20 fJ instead of 10.5.
+     - The energy per bit is the whole register's supply charge over two
+       CLK-only cycles divided by the bits, so it counts the wires, every
+       bit's gate load and the resized drivers. The wire's share is
+       checked against C VDD^2 on the four-bit register run again without
+       its wire.
+     - The same run of ``python -m muster.study.shared``. Per bit the
+       clock-only energy is 20.6, 19.1 and 18.0 fJ with data 0 and 67.0,
+       65.9 and 65.1 fJ with data 1 for one, two and four bits. The CLKB
+       and CLKD wires of four bits take 26.9 fJ per cycle against 26.0 fJ
+       from C VDD^2, and without its wire the four-bit register takes
+       11.3 fJ per bit with data 0.
    * - 3
      - The generator is not most of the clock-only energy with F true.
      - ELFF_MUX2 with data 1 draws 106.6 fJ on the extraction, of which the

@@ -759,3 +759,150 @@ typ_1p20V_25C are given in the table below.
 
 The hand sum runs high because the oxide capacitance of the model card is
 taken for the whole swing, where the channel is formed only over part of it.
+
+### 8.7 Shared Generator
+
+A register of N ELFF_MUX2 bits can share one window generator, the four
+stages C0 to C3 from CLK to CLKD. Each bit keeps its own precharge, network,
+evaluation stack, keepers, X2 stage, output stage and driver, and takes CLK,
+CLKB and CLKD from the register's row. The register was studied on the
+schematic for N = 2 and N = 4, and N = 1 is the cell itself with no row wire,
+as a control. No layout was drawn.
+
+Every device keeps the drawn ELFF_MUX2 sizing of Sections 7.1 and 8.2. Only
+the CLKB driver (stage C2, MNC2 and MPC2) and the CLKD driver (stage C3, MNC3
+and MPC3) were scaled, each stage by one factor on the widths of both of its
+devices, with the lengths kept. MNC2 therefore stays at L = 0.90 um. The CLK
+stage and the CLKN stage, whose MPC1A sets the CLKN rise, are those of the
+cell.
+
+The generator sits at bit 0. CLK, CLKB and CLKD each run along the bits on
+Metal2, one segment of one ELFF_MUX2 width per further bit, modelled as one
+series resistor and one capacitor to VSS per segment. The values of the wire
+estimate and their sources are given in the table below.
+
+| Value | Figure | Source |
+|---|---|---|
+| segment length (um) | 17.76 | the width of ELFF_MUX2 in its LEF view (37 sites) |
+| Metal2 resistance (ohm/um) | 2.535 | the Metal2 RC fit of the kit's LibreLane configuration |
+| Metal2 capacitance (fF/um) | 0.169 | the same fit |
+| wire per net, N = 2 (um, fF) | 17.76, 3.00 | one segment |
+| wire per net, N = 4 (um, fF) | 53.28, 9.01 | three segments |
+
+A bit of the register lacks the generator's columns, so a drawn bit will be
+narrower than ELFF_MUX2 and the estimate is long. The fit is also 2.3 times
+the area and fringe capacitance of a 0.2 um Metal2 wire in the kit's Magic
+extraction rules, so the estimate errs towards a heavier wire.
+
+The factors were found by a search at typ_1p20V_25C with CLK at its
+max_transition of 0.35 ns. Each factor ran from 1 to 5 in steps of 0.5,
+and the pair was taken whose CLK-to-CLKB-fall and CLKB-fall-to-CLKD-rise
+delays at the farthest bit lie nearest the cell's, in the sum of the two
+deviations. The delays of the cell, of each register with its drivers
+unscaled and of each register as sized are given in the table below, from
+`python -m muster.study.shared` (`make study`) run on the tree of 18a5564
+with the study module added.
+
+| Figure | N = 1 | N = 2, unscaled | N = 2, sized | N = 4, unscaled | N = 4, sized |
+|---|---|---|---|---|---|
+| C2 and C3 width factors | 1, 1 | 1, 1 | 1.5, 1.5 | 1, 1 | 2, 3 |
+| CLK to CLKB fall, farthest bit (ps) | 374.0 | 457.8 | 475.9 | 597.1 | 605.8 |
+| CLKB fall to CLKD rise, farthest bit (ps) | 39.4 | 96.2 | 76.1 | 203.2 | 103.6 |
+
+No pair of the search brings the window's end back to the cell's. The
+earliest CLKB fall on the grid is 457.8 ps for N = 2, with C2 unscaled, and
+573.9 ps for N = 4. A wider C2 loads CLKN, which the 0.30 / 0.45 um MPC1A
+drives, so what C2 gains in its own stage is lost in the CLKN rise. The
+sized C2 is 0.45 / 0.90 um and 0.45 / 0.20 um for N = 2, and 0.60 / 0.90 um
+and 0.60 / 0.20 um for N = 4. The sized C3 is 0.45 / 0.13 um and
+0.90 / 0.13 um for N = 2, and 0.90 / 0.13 um and 1.80 / 0.13 um for N = 4.
+
+The figures of the registers as sized are given in the table below, from
+the same run. The conditions are those of Section 8.1 with the following changes.
+The energy is the charge of the one supply over two CLK-only cycles,
+divided by N, and counts the wires, every bit's gate load and the resized
+drivers. The CLK load is the CLK source's charge, divided by VDD and N, and
+counts the CLK wire. The window ratio and the CLK-to-CLKB delays are read
+at each bit's own gates. The chain hold margin is that of the bench
+elff_mux2_chain with Q of bit k on D0 of bit k + 1 inside one register, and
+the least of the N - 1 links is given. CLK to Q is the slower of the bits.
+The pulse searches run on the nearest and the farthest bit, each followed by
+a second search inside the first one's bracket, which gives a step of
+0.44 ps, and the widest of both bits and both stored levels is given.
+
+| Figure | N = 1 | N = 2 | N = 4 |
+|---|---|---|---|
+| gate area per bit (um2) | 3.392 | 3.067 | 2.878 |
+| gate area saved per bit (um2) | 0 | 0.325 | 0.514 |
+| energy per bit per cycle, data 0 (fJ) | 20.6 | 19.1 | 18.0 |
+| energy per bit per cycle, data 1 (fJ) | 67.0 | 65.9 | 65.1 |
+| CLK load per bit (fF) | 3.673 | 4.563 | 5.005 |
+| window ratio, nearest bit, typ | 1.480 | 1.880 | 2.387 |
+| window ratio, farthest bit, typ | 1.480 | 1.879 | 2.386 |
+| window ratio, nearest bit, slow | 1.619 | 2.084 | 2.678 |
+| window ratio, farthest bit, slow | 1.619 | 2.084 | 2.677 |
+| chain hold margin, typ (ps) | 75.7 | -27.3 | -160.0 |
+| chain hold margin, slow (ps) | 120.7 | -49.4 | -269.4 |
+| CLK to Q, rise, typ (ps) | 462.3 | 462.7 | 464.1 |
+| CLK to Q, fall, typ (ps) | 577.6 | 727.3 | 894.2 |
+| CLK to Q, rise, slow (ps) | 760.0 | 760.6 | 762.0 |
+| CLK to Q, fall, slow (ps) | 915.1 | 1166.6 | 1449.0 |
+| CLK fall to CLKB rise, farthest bit, slow (ps) | 491.9 | 605.4 | 752.3 |
+| shortest CLK-high pulse, slow, 0.35 ns CLK (ps) | 875.0 | 1119.7 | 1394.4 |
+| shortest CLK-low pulse, slow, 0.35 ns CLK (ps) | 716.5 | 716.1 | 716.5 |
+
+The wire delays the farthest bit's CLKB by under 2 ps against the nearest,
+so both bits have the same window and the nearest bit is no better placed
+than the farthest. The later window end raises the window ratio but takes
+the chain hold margin below zero for both register sizes at both corners,
+so Q of one bit reaches the next bit before that bit's window has closed. The
+write of a 0 waits for CLKD and is 150 ps (N = 2) and 317 ps (N = 4) later
+at typ_1p20V_25C, while the write of a 1 does not change. The shortest
+CLK-high pulse follows CLKD in the same way and grows by 245 ps and 519 ps.
+The shortest CLK-low
+pulse is set by a stored 0 inside the bit and does not change. With a
+stored 1 it grows from 385.6 ps to 495.8 ps and 705.2 ps, with the later
+rise of CLKB after the CLK fall (check below).
+
+Sharing saves 1.5 fJ (N = 2) and 2.6 fJ (N = 4) per bit with data 0, 7%
+and 13% of the cell's clock-only energy, and 1.0 fJ and 1.8 fJ with data 1. The
+generator alone takes 20.3 fJ in the cell (Section 8.3), so the wires, the
+added gates and the resized drivers take most of what the sharing divides.
+The CLK load per bit rises, because the row's CLK wire is counted. A row of
+single cells needs CLK wiring too, which the cell's figure leaves out.
+
+The control and the hand checks of the study are given in the table below.
+N = 1 was run in the study's register decks and compared with the sizing
+study's own decks on the plain cell within 2%. The row wire's share was
+taken as the difference from the sized four-bit register run again without
+its wire capacitors and resistors, and compared with C VDD^2 for CLKB and
+CLKD and with C for CLK, within 15%. The growth of the stored-1 CLK-low
+pulse from N = 1 was compared with the growth of the CLK-fall-to-CLKB-rise
+delay of the farthest bit at slow_1p08V_125C, within 25%, with the
+stored-1 CLK-high pulse as a witness that does not wait on CLKB. The 25%
+bound was set after the figures of this run had been seen.
+
+| Check | Study | Reference | Ratio |
+|---|---|---|---|
+| N = 1 against the sizing study's decks, every figure of the control | | | 1.000 |
+| shortest CLK-high pulse, N = 1, first search, against Section 8.3 (ps) | 880.2 | 880.2 | 1.000 |
+| row wire energy per cycle, CLKB and CLKD, N = 4 (fJ) | 26.9 | 26.0 | 1.04 |
+| row wire on CLK, N = 4 (fF) | 9.016 | 9.011 | 1.00 |
+| stored-1 CLK-low pulse growth against CLKB restore growth, N = 2 (ps) | 110.2 | 113.5 | 0.97 |
+| stored-1 CLK-low pulse growth against CLKB restore growth, N = 4 (ps) | 319.6 | 260.4 | 1.23 |
+| stored-1 CLK-high pulse growth, N = 2 and N = 4 (ps) | 0.44 | | |
+
+The control covers the energies for both data values, the CLK pin
+capacitance, both CLK-to-Q edges, the window ratio and the chain hold
+margin at both corners and the shortest CLK-high pulse, and every figure
+agreed to the digits of the table above. Without its wire the four-bit
+register takes 11.3 fJ per bit with data 0 and loads CLK with 2.751 fF per
+bit.
+
+A multi-bit ELFF with a shared generator and only its CLKB and CLKD
+drivers resized is not taken further. It fails the chain hold margin from
+two bits on, lengthens the write of a 0 and the shortest CLK-high pulse,
+and saves at most 13% of the clock-only energy and 0.51 um2 of gate per
+bit. A later cell that shares the generator must also resize the window
+stages, MPC1A and MNC2, for the bits and the wire, so that the window ends
+at the cell's time, and that sizing has not been studied.
