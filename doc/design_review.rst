@@ -418,9 +418,8 @@ is covered as the table below states.
        chain hold margin inside the register, both CLK-to-Q edges and the
        shortest CLK-high and CLK-low pulses at slow_1p08V_125C with CLK at
        0.35 ns.
-     - The run of ``python -m muster.study.shared`` on the tree of 18a5564
-       with the study module added (the muster ELFF cell document, section
-       8.7). No width of C2 up to five times brings the CLKB fall back,
+     - The run of ``python -m muster.study.shared`` on a clean clone of
+       abf9d40 (the muster ELFF cell document, section 8.7). No width of C2 up to five times brings the CLKB fall back,
        because a wider C2 loads CLKN. As sized, the chain hold margin is
        -27.3 ps (two bits) and -160.0 ps (four bits) at typ_1p20V_25C and
        -49.4 ps and -269.4 ps at slow_1p08V_125C, the window ratio 1.88 and

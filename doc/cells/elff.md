@@ -800,8 +800,8 @@ and the pair was taken whose CLK-to-CLKB-fall and CLKB-fall-to-CLKD-rise
 delays at the farthest bit lie nearest the cell's, in the sum of the two
 deviations. The delays of the cell, of each register with its drivers
 unscaled and of each register as sized are given in the table below, from
-`python -m muster.study.shared` (`make study`) run on the tree of 18a5564
-with the study module added.
+`python -m muster.study.shared` (`make study`) run on a clean clone of
+abf9d40.
 
 | Figure | N = 1 | N = 2, unscaled | N = 2, sized | N = 4, unscaled | N = 4, sized |
 |---|---|---|---|---|---|
