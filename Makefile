@@ -57,9 +57,9 @@ $(KPEX_VENV)/ready: requirements-kpex.txt
 # Layout views
 # ------------------------------------------------------------------------------
 
-# one pattern rule with two targets, so each cell is placed and routed once
-build/gds/%.gds build/lef/%.lef: $(LAYOUT_SOURCES) muster/views/lef.py $(VENV)/ready
-	$(PYTHON) -m muster.build --out build --view gds --view lef $*
+# one pattern rule with three targets, so each cell is placed and routed once
+build/gds/%.gds build/lef/%.lef build/placement/%.json: $(LAYOUT_SOURCES) muster/views/lef.py $(VENV)/ready
+	$(PYTHON) -m muster.build --out build --view gds --view lef --view placement $*
 
 build/cdl/%.cdl: $(LAYOUT_SOURCES) muster/views/cdl.py $(VENV)/ready
 	$(PYTHON) -m muster.build --out build --view cdl $*
@@ -76,7 +76,7 @@ layout: $(LAYOUT)
 # ------------------------------------------------------------------------------
 
 REPORT_INPUTS := $(FLOP_CELLS:%=build/gds/%.gds) $(FLOP_CELLS:%=build/lef/%.lef) \
-                 $(FLOP_CELLS:%=build/cdl/%.cdl) build/lef/site.lef
+                 $(FLOP_CELLS:%=build/cdl/%.cdl) $(FLOP_CELLS:%=build/placement/%.json) build/lef/site.lef
 
 build/doc/area.md: $(REPORT_INPUTS) $(REPORT_SOURCES) signoff/pending $(KIT_LEF) $(VENV)/ready
 	$(PYTHON) -m muster.reports.area --cdl build/cdl --out $@ $(FLOP_CELLS)

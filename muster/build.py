@@ -3,14 +3,15 @@
 # ==============================================================================
 
 import argparse
+import json
 import sys
 from pathlib import Path
 
 from muster.circuits import library
-from muster.layout.cell import generate, to_gds
+from muster.layout.cell import generate, record, to_gds
 from muster.views import cdl, lef, verilog
 
-VIEWS = ("gds", "cdl", "lef", "verilog")
+VIEWS = ("gds", "cdl", "lef", "placement", "verilog")
 
 
 def build(names, out, views=VIEWS):
@@ -22,13 +23,15 @@ def build(names, out, views=VIEWS):
 
     for name in names:
         topology = library.get(name)
-        layout = generate(topology) if {"gds", "lef"} & set(views) else None
+        layout = generate(topology) if {"gds", "lef", "placement"} & set(views) else None
         if "gds" in views:
             to_gds(layout, out / "gds" / f"{name}.gds")
         if "cdl" in views:
             (out / "cdl" / f"{name}.cdl").write_text(cdl.write(topology))
         if "lef" in views:
             (out / "lef" / f"{name}.lef").write_text(lef.macro(topology, layout))
+        if "placement" in views and topology.devices:
+            (out / "placement" / f"{name}.json").write_text(json.dumps(record(topology, layout), indent=1) + "\n")
         if "verilog" in views:
             typical = out / "lib" / f"muster_{verilog.TYPICAL}.lib"
             (out / "verilog" / f"{name}.v").write_text(verilog.write(topology, typical))

@@ -142,6 +142,68 @@ def test_critical_nets_are_kept_short():
     assert reach(topology.critical) < reach(())
 
 
+# Hand widths of the template: a contact 255 nm from a 0.13 um gate's centre,
+# Activ 150 nm past a contact, 105 nm from Activ to the cell side, 395 nm
+# between gates on a private diffusion and 1020 nm across a break.
+HAND = dict(contact=160, contact_activ=70, contact_gate=110, contact_poly=70, gate_space=180,
+            activ_space=210, activ_margin=105, site=480, gate_length=130)
+
+
+def test_hand_widths_hold_for_the_template():
+    assert {key: getattr(TEMPLATE, key) for key in HAND} == HAND
+
+
+@pytest.mark.parametrize("topology, columns, gates, sites", [
+    (topologies.NAND2_HAND,  2, [510, 1020],       4),    # 510 + 510 shared Y, edge 1530
+    (topologies.NAND2_MORE,  3, [510, 1020, 1530], 5),    # M on three devices, so contacted, edge 2040
+    (topologies.NAND2_FEWER, 2, [510, 905],        3),    # B alone on private M, edge 905 + 510 = 1415
+])
+def test_placer_columns_and_narrowest_width_by_hand(topology, columns, gates, sites):
+    assert len(placer.columns(topology)) == columns
+    placement = place(topology)
+    assert [gate.x for gate in placement.gates] == gates
+    assert placement.width == sites * TEMPLATE.site
+
+
+def test_breakdown_of_a_break_by_hand():
+    # 510 to the first gate, 1020 across the break, 510 to the side: 2040 in 5 sites
+    parts = placer.breakdown(topologies.APART, place(topologies.APART))
+    assert (parts.columns, parts.devices, parts.breaks) == (2, 2, 1)
+    assert (parts.packed, parts.broken, parts.long, parts.spread, parts.rounding) == (1530, 510, 0, 0, 360)
+
+
+def test_breakdown_of_a_long_channel_device_by_hand():
+    # 0.35 um puts each contact of MN1 110 nm further from its centre
+    parts = placer.breakdown(topologies.APART_LONG, place(topologies.APART_LONG))
+    assert (parts.packed, parts.broken, parts.long, parts.rounding) == (1530, 510, 220, 140)
+
+
+def test_breakdown_of_a_spread_by_hand():
+    # 20 nm more to each of the four contacts that the two gates reach
+    placement = placements(topologies.APART, TEMPLATE, count=1, spread=40)[0]
+    parts = placer.breakdown(topologies.APART, placement)
+    assert (parts.spread, parts.rounding, parts.width) == (80, 280, 2400)
+
+
+def test_breakdown_parts_must_add_up():
+    with pytest.raises(placer.PlacementError, match="add up to 2401 nm"):
+        placer.Breakdown(2, 2, 1, 1531, 510, 0, 0, 360, 2400)
+
+
+def test_breakdown_of_an_unrecorded_order_fails():
+    placement = place(topologies.APART)
+    placement.order = ()
+    with pytest.raises(placer.PlacementError, match="no column order"):
+        placer.breakdown(topologies.APART, placement)
+
+
+def test_breakdown_of_a_moved_gate_fails():
+    placement = place(topologies.APART)
+    placement.nodes[-1].x += 5
+    with pytest.raises(placer.PlacementError, match="replayed order ends"):
+        placer.breakdown(topologies.APART, placement)
+
+
 # ------------------------------------------------------------------------------
 # Channel router
 # ------------------------------------------------------------------------------

@@ -2,6 +2,7 @@
 # test_reports.py  Area and transistor-count reports
 # ==============================================================================
 
+import json
 import os
 from pathlib import Path
 
@@ -159,13 +160,31 @@ def test_gds_without_cell_fails(views):
         measure(views, ["ELFF_NAND2"])
 
 
+def write_record(folder, name, drawn, **changes):
+    """A placement record whose parts add up to the drawn width in nm."""
+    (folder / "placement").mkdir(exist_ok=True)
+    parts = {"columns": 21, "devices": 35, "breaks": 6, "packed": drawn - 3000, "broken": 1500,
+             "long": 1000, "spread": 400, "rounding": 100, "width": drawn}
+    record = {"cell": name, "site": 480, "width": drawn, "narrowest": drawn - 480, "tried": 4,
+              "breakdown": parts}
+    for key, value in changes.items():
+        (parts if key in parts and key != "width" else record)[key] = value
+    path = folder / "placement" / f"{name}.json"
+    path.write_text(json.dumps(record))
+    return path
+
+
+def arguments(views, *cells):
+    return ["--lef", str(views / "lef"), "--gds", str(views / "gds"), "--site", str(views / "site.lef"),
+            "--kit-lef", str(views / "kit.lef"), "--cdl", str(ROOT / "cdl"), "--pending", str(views / "pending"),
+            "--placement", str(views / "placement"), "--out", str(views / "area.md"), *cells]
+
+
 def run(views, *cells):
-    out = views / "area.md"
-    code = area.main(["--lef", str(views / "lef"), "--gds", str(views / "gds"),
-                      "--site", str(views / "site.lef"), "--kit-lef", str(views / "kit.lef"),
-                      "--cdl", str(ROOT / "cdl"), "--pending", str(views / "pending"),
-                      "--out", str(out), *cells])
-    return code, out
+    for cell in cells:
+        if not (views / "placement" / f"{cell}.json").exists():
+            write_record(views, cell, area.lef_size(views / "lef" / f"{cell}.lef", cell).width)
+    return area.main(arguments(views, *cells)), views / "area.md"
 
 
 def test_miss_without_pending_row_fails(views):
@@ -196,6 +215,65 @@ def test_kit_pairs_of_the_installed_kit():
     mux2 = area.kit_pair(kit, area.PAIRS["ELFF_MUX2"])
     assert round(nand2.area / 1e6, 3) == 59.875
     assert round(mux2.area / 1e6, 3) == 70.762
+
+
+# ------------------------------------------------------------------------------
+# Width breakdown
+# ------------------------------------------------------------------------------
+
+def test_breakdown_section_by_hand(views):
+    # 28 sites against a limit of 27.84, so 27 whole sites and one to lose
+    write_cell(views, "ELFF_NAND2", 13.44)
+    write_record(views, "ELFF_NAND2", 13440)
+    code, out = run(views, "ELFF_NAND2")
+    assert code == 0
+    text = out.read_text()
+    assert "## 3. Area Breakdown" in text and "## 4. Transistor Count" in text
+    assert "| drawn (sites) | 28 |" in text and "| narrowest placement (sites) | 27 |" in text
+    assert "| device columns at the shortest length with shared contacts, sides included | 21.75 |" in text
+    assert "| limit, whole sites | 27 |" in text and "| sites to lose | 1 |" in text
+
+
+@pytest.mark.parametrize("width, lose", [(12960, "0"), (13440, "1")])
+def test_sites_to_lose_at_the_limit(views, width, lose):
+    write_cell(views, "ELFF_NAND2", width / 1000)
+    write_record(views, "ELFF_NAND2", width)
+    code, out = run(views, "ELFF_NAND2")
+    assert code == 0
+    assert f"| sites to lose | {lose} |" in out.read_text()
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"packed": 10441},         "add up to"),
+    ({"width": 13920},          "the LEF gives"),
+    ({"cell": "ELFF_MUX2"},     "not ELFF_NAND2"),
+    ({"long": 1000.5},          "not a whole number"),
+    ({"site": 470},             "the site LEF gives"),
+    ({"narrowest": 13920},      "narrowest placement"),
+])
+def test_bad_record_fails(views, capsys, changes, message):
+    write_cell(views, "ELFF_NAND2", 13.44)
+    write_record(views, "ELFF_NAND2", 13440, **changes)
+    code, out = run(views, "ELFF_NAND2")
+    assert code == 1 and not out.exists()
+    assert message in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text", ["", "{", '{"cell": "ELFF_NAND2"}'])
+def test_garbled_record_fails(views, capsys, text):
+    write_cell(views, "ELFF_NAND2", 13.44)
+    write_record(views, "ELFF_NAND2", 13440).write_text(text)
+    code, out = run(views, "ELFF_NAND2")
+    assert code == 1 and not out.exists()
+    assert "cannot be read" in capsys.readouterr().err
+
+
+def test_missing_record_fails(views, capsys):
+    write_cell(views, "ELFF_NAND2", 13.44)
+    write_record(views, "ELFF_MUX2", 13440)
+    assert area.main(arguments(views, "ELFF_NAND2")) == 1
+    assert not (views / "area.md").exists()
+    assert "is missing" in capsys.readouterr().err
 
 
 # ------------------------------------------------------------------------------

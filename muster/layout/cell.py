@@ -2,13 +2,13 @@
 # cell.py  Topology to placement, routing and GDS
 # ==============================================================================
 
-from dataclasses import dataclass
+from dataclasses import asdict, dataclass
 
 import gdstk
 
 from muster.layout import primitives as P
 from muster.layout import router
-from muster.layout.placer import placements
+from muster.layout.placer import breakdown, placements
 from muster.layout.primitives import Box, Drawing
 from muster.layout.router import RouterError
 from muster.tech import layers as L
@@ -23,6 +23,7 @@ class Layout:
     pins:      dict       # port -> list of (layer, Box)
     placement: object
     tried:     int = 1    # placements whose routing began, this one included
+    narrowest: int = 0    # nm, the narrowest placement of the first spread
 
 
 # ------------------------------------------------------------------------------
@@ -42,15 +43,17 @@ def generate(topology, t=TEMPLATE):
     behind ones that never route. Of those that finish in the same turn, the
     better ranked wins.
     """
-    failure, tried = None, 0
+    failure, tried, narrowest = None, 0, 0
     for spread in SPREADS:
         found = placements(topology, t, count=CANDIDATES, spread=spread)
+        narrowest = narrowest or min(placement.width for placement in found)
         for width in sorted({placement.width for placement in found}):
             group = [placement for placement in found if placement.width == width]
             layout, error, started = race([rounds(topology, placement, t) for placement in group])
             tried += started
             if layout is not None:
                 layout.tried = tried
+                layout.narrowest = narrowest
                 return layout
             failure = failure or error
     raise failure
@@ -126,3 +129,20 @@ def to_gds(layout, path):
             cell.add(gdstk.Label(port, centre, layer=text[0], texttype=text[1]))
     library.write_gds(str(path))
     return path
+
+
+# ------------------------------------------------------------------------------
+# Placement record
+# ------------------------------------------------------------------------------
+
+def record(topology, layout, t=TEMPLATE):
+    """The drawn placement's width and its breakdown, for the area report."""
+    parts = breakdown(topology, layout.placement, t)
+    return {
+        "cell":      topology.name,
+        "site":      t.site,
+        "width":     layout.width,
+        "narrowest": layout.narrowest,
+        "tried":     layout.tried,
+        "breakdown": asdict(parts),
+    }

@@ -2,7 +2,7 @@
 # placer.py  Gate columns, diffusion sharing and breaks of one cell
 # ==============================================================================
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from muster.layout.primitives import Box
 from muster.tech.template import TEMPLATE
@@ -57,6 +57,8 @@ class Placement:
     nodes:  list = field(default_factory=list)
     activ:  list = field(default_factory=list)    # (row, Box, device)
     ties:   list = field(default_factory=list)    # (x, Tie) of a tap cell
+    order:  tuple = ()                            # (column index, n flipped, p flipped)
+    spread: int = 0                               # nm added to every gate pitch
 
     def contacts(self, row=None):
         return [node for node in self.nodes if node.contacted and (row is None or node.row == row)]
@@ -288,7 +290,7 @@ def rank(state):
 
 def layout_order(topology, state, cols, pitch, private, t):
     """Gate positions, diffusion nodes and Activ of one column order."""
-    placement = Placement(topology.name)
+    placement = Placement(topology.name, order=state.order, spread=pitch.spread)
     replay = State(0, 0, None, 0, (), (None, None))
     open_rows = {row: None for row in ROWS}      # row -> (node, device, gate x)
     n_base, p_top = t.nmos_bottom, t.pmos_top
@@ -373,3 +375,93 @@ def placements(topology, t=TEMPLATE, count=8, spread=0):
 
 def place(topology, t=TEMPLATE):
     return placements(topology, t, count=1)[0]
+
+
+# ------------------------------------------------------------------------------
+# Width breakdown
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Breakdown:
+    """Parts of a placement's width in nm; they add up to the width in whole sites."""
+    columns:  int
+    devices:  int
+    breaks:   int
+    packed:   int     # the columns at the shortest length with shared contacts, sides included
+    broken:   int     # extra of the diffusion breaks over a shared contact
+    long:     int     # extra of the long-channel devices
+    spread:   int     # extra of the gate pitches spread for routing
+    rounding: int     # up to the next whole site
+    width:    int
+
+    def __post_init__(self):
+        parts = self.packed + self.broken + self.long + self.spread + self.rounding
+        if parts != self.width:
+            raise PlacementError(f"breakdown parts add up to {parts} nm, not the width of {self.width} nm")
+
+
+class Joined(Pitches):
+    """Pitches with every diffusion break priced as a shared contact."""
+
+    def broken(self, left, right):
+        return self.contacted(left, right)
+
+
+def replay(cols, order, pitch, private):
+    """The final state of an order, and the number of gaps that break a diffusion."""
+    state, gaps = State(0, 0, None, 0, (), (None, None)), 0
+    for index, n_flip, p_flip in order:
+        before = state.breaks
+        state = step(state, index, cols[index], (n_flip, p_flip), pitch, private)
+        gaps += state.breaks > before
+    return state, gaps
+
+
+def edge(state, pitch, t):
+    """Right end of the outermost Activ plus the side margin."""
+    ends = [x + pitch.to_contact(length) for _, x, length, _ in filter(None, state.rows)]
+    return max(ends) + pitch.end + t.activ_margin
+
+
+def shortest(column, length):
+    """The column with every device at the given channel length."""
+    shorten = lambda device: None if device is None else replace(device, length=length)
+    return Column(column.net, shorten(column.n), shorten(column.p))
+
+
+def breakdown(topology, placement, t=TEMPLATE):
+    """Where the width of a placement goes, found by replaying its column order.
+
+    The order is replayed with the same spread, without it, with every device
+    at the template's gate length, and with every diffusion break priced as a
+    shared contact. Each part is the width that one change takes off.
+    """
+    if not placement.order:
+        raise PlacementError(f"{topology.name}: the placement has no column order")
+    cols = columns(topology)
+    private = private_nets(topology)
+    short = [shortest(column, t.gate_length) for column in cols]
+    spread, plain, joined = Pitches(t, placement.spread), Pitches(t), Joined(t)
+
+    def width(columns_of, pitch):
+        state, gaps = replay(columns_of, placement.order, pitch, private)
+        return edge(state, pitch, t), gaps
+
+    drawn, gaps = width(cols, spread)
+    unspread, _ = width(cols, plain)
+    minimum, _ = width(short, plain)
+    packed, _ = width(short, joined)
+    placed = max(node.x for node in placement.nodes) + plain.end + t.activ_margin
+    if drawn != placed:
+        raise PlacementError(f"{topology.name}: the replayed order ends at {drawn} nm, the placement at {placed} nm")
+    return Breakdown(
+        columns=len(cols),
+        devices=len(topology.devices),
+        breaks=gaps,
+        packed=packed,
+        broken=minimum - packed,
+        long=unspread - minimum,
+        spread=drawn - unspread,
+        rounding=placement.width - drawn,
+        width=placement.width,
+    )

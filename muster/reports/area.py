@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import argparse
+import json
 import math
 import os
 import re
@@ -238,6 +239,120 @@ def unlisted(entries, pending):
 
 
 # ------------------------------------------------------------------------------
+# Width breakdown
+# ------------------------------------------------------------------------------
+
+# part       meaning
+PARTS = (
+    ("packed",   "device columns at the shortest length with shared contacts, sides included"),
+    ("broken",   "diffusion breaks, over a shared contact"),
+    ("long",     "long-channel devices, over the shortest length"),
+    ("spread",   "gate pitches spread for routing"),
+    ("rounding", "rounding up to a whole site"),
+)
+COUNTS = ("columns", "devices", "breaks")
+
+
+@dataclass(frozen=True)
+class Breakdown:
+    cell:      str
+    site:      int     # nm
+    width:     int     # nm
+    narrowest: int     # nm, the narrowest placement of the first spread
+    tried:     int
+    counts:    dict
+    parts:     dict    # nm
+    path:      str
+
+
+def whole(value, what):
+    if not isinstance(value, int) or isinstance(value, bool):
+        raise AreaError(f"{what} is not a whole number: {value!r}")
+    return value
+
+
+def breakdown(folder, entry):
+    """The placement record of a cell, checked against its LEF."""
+    path = Path(folder) / f"{entry.cell}.json"
+    if not path.is_file():
+        raise AreaError(f"placement record {path} is missing")
+    try:
+        record = json.loads(path.read_text())
+        fields = {key: record[key] for key in ("cell", "site", "width", "narrowest", "tried", "breakdown")}
+        numbers = {key: fields["breakdown"][key] for key in (*COUNTS, *dict(PARTS), "width")}
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise AreaError(f"placement record {path} cannot be read: {error!r}") from None
+    if fields["cell"] != entry.cell:
+        raise AreaError(f"placement record {path} is of {fields['cell']}, not {entry.cell}")
+    for key in ("site", "width", "narrowest", "tried"):
+        whole(fields[key], f"{path}: {key}")
+    for key, value in numbers.items():
+        whole(value, f"{path}: breakdown {key}")
+    if fields["width"] != entry.size.width or numbers["width"] != entry.size.width:
+        raise AreaError(f"{path}: width {fields['width']} nm, the LEF gives {entry.size.width} nm")
+    if fields["site"] != entry.site.width:
+        raise AreaError(f"{path}: site {fields['site']} nm, the site LEF gives {entry.site.width} nm")
+    parts = {key: numbers[key] for key, _ in PARTS}
+    if sum(parts.values()) != entry.size.width:
+        raise AreaError(f"{path}: the parts add up to {sum(parts.values())} nm, not the width of "
+                        f"{entry.size.width} nm")
+    if not 0 < fields["narrowest"] <= fields["width"] or fields["narrowest"] % fields["site"]:
+        raise AreaError(f"{path}: narrowest placement {fields['narrowest']} nm against a width of "
+                        f"{fields['width']} nm on {fields['site']} nm sites")
+    return Breakdown(entry.cell, fields["site"], fields["width"], fields["narrowest"], fields["tried"],
+                     {key: numbers[key] for key in COUNTS}, parts, str(path))
+
+
+def breakdown_section(entries, records, number):
+    """The numbered section of the width breakdowns."""
+    names = " | ".join(record.cell for record in records)
+    rule = "|---" * (len(records) + 1) + "|"
+    sites = lambda nm, site: f"{nm / site:.2f}"
+    lines = [f"## {number}. Area Breakdown", "",
+             "Every cell is one row of gate columns. A column holds one device or an NMOS and a "
+             "PMOS on one gate net, and neighbouring columns share a contacted diffusion where "
+             "they meet on a net. The width of each drawn cell is taken apart by placing its "
+             "column order again with one change at a time. The changes are, in turn, the "
+             "removal of the spread that the router asked for, every device at the shortest "
+             "gate length of 0.13 um, and every diffusion break priced as a shared contact. "
+             "Each part is the width that its change takes off, so the parts add up to the "
+             "cell's width.", "",
+             "The columns, breaks and placements of the cells are given in the table below. A "
+             "break is a gap between two columns where a row starts a new diffusion. The "
+             "narrowest placement is the narrowest of the layout search's first candidates, "
+             "before any spread, and the placements tried are those whose routing began.", "",
+             f"| Figure | {names} |", rule]
+    lines.append("| gate columns | " + " | ".join(str(r.counts["columns"]) for r in records) + " |")
+    lines.append("| devices | " + " | ".join(str(r.counts["devices"]) for r in records) + " |")
+    lines.append("| gaps with a diffusion break | " + " | ".join(str(r.counts["breaks"]) for r in records) + " |")
+    lines.append("| narrowest placement (sites) | " + " | ".join(str(r.narrowest // r.site) for r in records) + " |")
+    lines.append("| drawn (sites) | " + " | ".join(str(r.width // r.site) for r in records) + " |")
+    lines.append("| placements tried | " + " | ".join(str(r.tried) for r in records) + " |")
+    lines += ["", "The parts of each drawn width are given in sites in the table below, a site "
+              f"being {um(records[0].site)} um. The last two rows give the limit in whole sites "
+              "and the sites that each cell must still lose to meet it.", "",
+              f"| Part (sites) | {names} |", rule]
+    for key, meaning in PARTS:
+        lines.append(f"| {meaning} | " + " | ".join(sites(r.parts[key], r.site) for r in records) + " |")
+    lines.append("| drawn width | " + " | ".join(sites(r.width, r.site) for r in records) + " |")
+    by_cell = {entry.cell: entry for entry in entries}
+    limits, lose = [], []
+    for record in records:
+        entry = by_cell[record.cell]
+        if entry.target:
+            limit = math.floor(entry.limit / entry.site.area)
+            limits.append(str(limit))
+            lose.append(str(max(0, record.width // record.site - limit)))
+        else:
+            limits.append("none")
+            lose.append("none")
+    lines.append("| limit, whole sites | " + " | ".join(limits) + " |")
+    lines.append("| sites to lose | " + " | ".join(lose) + " |")
+    lines.append("")
+    return lines
+
+
+# ------------------------------------------------------------------------------
 # Document
 # ------------------------------------------------------------------------------
 
@@ -264,7 +379,7 @@ def sites_text(entry):
     return str(sites.numerator) if sites.denominator == 1 else f"{float(sites):.3f}"
 
 
-def document(entries, counts, estimate, cdl_dir, kit_lef, site_lef, arguments):
+def document(entries, records, counts, estimate, cdl_dir, kit_lef, site_lef, arguments):
     site = entries[0].site
     heights = sorted({entry.kit.height for entry in entries})
     lines = [f"<!-- {DOCUMENT}  generated by {RUN} ({COMMAND}) from the built views and the kit LEF -->",
@@ -309,7 +424,8 @@ def document(entries, counts, estimate, cdl_dir, kit_lef, site_lef, arguments):
     else:
         lines.append("No cell exceeds its limit.")
     lines.append("")
-    lines += transistors.section(counts, estimate, shown(cdl_dir), 3)
+    lines += breakdown_section(entries, records, 3)
+    lines += transistors.section(counts, estimate, shown(cdl_dir), 4)
     return "\n".join(lines)
 
 
@@ -351,19 +467,21 @@ def main(argv=None):
     parser.add_argument("--cdl",      default="cdl", help="folder of CELL.cdl, cdl or build/cdl")
     parser.add_argument("--kit-lef",  default=None)
     parser.add_argument("--pending",  default="signoff/pending")
+    parser.add_argument("--placement", default="build/placement", help="folder of CELL.json")
     parser.add_argument("--out",      default="build/doc/area.md")
     args = parser.parse_args(argv)
 
     try:
         kit_lef = Path(args.kit_lef) if args.kit_lef else default_kit_lef()
         entries = measure(args.cells, args.lef, args.gds, args.site, kit_lef)
+        records = [breakdown(args.placement, entry) for entry in entries]
         counts, estimate = transistors.report(args.cdl, args.cells)
         print(printed(entries))
         print(transistors.printed(counts, estimate))
         absent = unlisted(entries, args.pending)
         if absent:
             raise AreaError(f"{args.pending} lacks the rows {', '.join(absent)}")
-        text = document(entries, counts, estimate, args.cdl, kit_lef, args.site, argv)
+        text = document(entries, records, counts, estimate, args.cdl, kit_lef, args.site, argv)
     except (AreaError, transistors.CountError) as error:
         print(f"area report failed: {error}", file=sys.stderr)
         return 1

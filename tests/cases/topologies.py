@@ -84,3 +84,37 @@ THREE_INVERTERS = Topology(
 
 # no devices at all
 EMPTY = Topology(name="EMPTY", ports=list(SUPPLIES))
+
+# ------------------------------------------------------------------------------
+# Width breakdown cases
+# ------------------------------------------------------------------------------
+
+def hand(name, devices, inner=()):
+    nets = sorted({net for device in devices for net in (device.drain, device.gate, device.source)}
+                  - {"VDD", "VSS", *inner})
+    return Topology(name=name, ports=[Port(net, "input") for net in nets] + SUPPLIES, devices=devices,
+                    function={})
+
+
+# two nMOS on four nets, so one diffusion break
+APART = hand("APART", [
+    Device("MN0", NMOS, "X", "A", "W", 300),
+    Device("MN1", NMOS, "Y", "B", "Z", 300),
+])
+
+# the same with one long-channel device
+APART_LONG = hand("APART_LONG", [
+    Device("MN0", NMOS, "X", "A", "W", 300),
+    Device("MN1", NMOS, "Y", "B", "Z", 300, 350),
+])
+
+# two-input NAND of narrow fingers, with one device more and one fewer
+NAND2_NARROW = [
+    Device("MNA", NMOS, "M", "A", "VSS", 300),
+    Device("MNB", NMOS, "Y", "B", "M",   300),
+    Device("MPA", PMOS, "Y", "A", "VDD", 300),
+    Device("MPB", PMOS, "Y", "B", "VDD", 300),
+]
+NAND2_HAND  = hand("NAND2_HAND",  NAND2_NARROW, inner=["M"])
+NAND2_MORE  = hand("NAND2_MORE",  NAND2_NARROW + [Device("MNC", NMOS, "M", "C", "VSS", 300)], inner=["M"])
+NAND2_FEWER = hand("NAND2_FEWER", NAND2_NARROW[:3], inner=["M"])

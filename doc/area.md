@@ -28,7 +28,35 @@ The cells below exceed their limit. Each is listed in signoff/pending under its 
 | elff:goals:ELFF_NAND2.area_um2 | ELFF_NAND2 | 5.0904 |
 | elff:goals:ELFF_MUX2.area_um2 | ELFF_MUX2 | 6.6024 |
 
-## 3. Transistor Count
+## 3. Area Breakdown
+
+Every cell is one row of gate columns. A column holds one device or an NMOS and a PMOS on one gate net, and neighbouring columns share a contacted diffusion where they meet on a net. The width of each drawn cell is taken apart by placing its column order again with one change at a time. The changes are, in turn, the removal of the spread that the router asked for, every device at the shortest gate length of 0.13 um, and every diffusion break priced as a shared contact. Each part is the width that its change takes off, so the parts add up to the cell's width.
+
+The columns, breaks and placements of the cells are given in the table below. A break is a gap between two columns where a row starts a new diffusion. The narrowest placement is the narrowest of the layout search's first candidates, before any spread, and the placements tried are those whose routing began.
+
+| Figure | ELFF_NAND2 | DDFF_ELM_NAND2 | ELFF_MUX2 |
+|---|---|---|---|
+| gate columns | 21 | 18 | 24 |
+| devices | 35 | 29 | 39 |
+| gaps with a diffusion break | 6 | 7 | 9 |
+| narrowest placement (sites) | 30 | 25 | 36 |
+| drawn (sites) | 31 | 26 | 37 |
+| placements tried | 10 | 7 | 10 |
+
+The parts of each drawn width are given in sites in the table below, a site being 0.48 um. The last two rows give the limit in whole sites and the sites that each cell must still lose to meet it.
+
+| Part (sites) | ELFF_NAND2 | DDFF_ELM_NAND2 | ELFF_MUX2 |
+|---|---|---|---|
+| device columns at the shortest length with shared contacts, sides included | 22.18 | 18.99 | 25.12 |
+| diffusion breaks, over a shared contact | 3.43 | 3.43 | 5.79 |
+| long-channel devices, over the shortest length | 3.67 | 2.42 | 4.65 |
+| gate pitches spread for routing | 0.79 | 0.67 | 0.96 |
+| rounding up to a whole site | 0.94 | 0.50 | 0.48 |
+| drawn width | 31.00 | 26.00 | 37.00 |
+| limit, whole sites | 27 | none | 32 |
+| sites to lose | 4 | none | 5 |
+
+## 4. Transistor Count
 
 Every device line of a cell's CDL counts as one transistor, whatever its number of fingers. A device of any kind other than sg13_lv_nmos and sg13_lv_pmos stops the report.
 
@@ -40,7 +68,7 @@ The counts of the cells are given in the table below.
 | DDFF_ELM_NAND2 | 17 | 12 | 29 | make reports, build/cdl/DDFF_ELM_NAND2.cdl |
 | ELFF_MUX2 | 23 | 16 | 39 | make reports, build/cdl/ELFF_MUX2.cdl |
 
-## 4. Universal Shift Register
+## 5. Universal Shift Register
 
 ELFF_MUX4 is not drawn yet, so its count is an estimate made from the CDL of ELFF_MUX2. Every device of ELFF_MUX2 outside its logic network is kept (precharge, evaluation stack, clock delay, both keepers, X2 stage, output stage and driver). The network is replaced by that of a four-input multiplexer, which has 4 branches of 3 series nMOS devices (the data input and one device for each select level) and a local inverter for each of its 2 selects (S0 and S1). The register is 4 ELFF_MUX4 cells and nothing else, as in the paper.
 

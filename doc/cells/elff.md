@@ -235,7 +235,27 @@ The drawn cells are given in the table below, from `make layout` and
 
 The generator of the sizing study (Section 8) took one site off each cell.
 ELFF_NAND2 misses its area goal by 4 sites and ELFF_MUX2 by 5, and each miss
-stands as a pending row with the measured area. The cells are clean in the kit's DRC
+stands as a pending row with the measured area.
+
+The area report (muster Area and Transistor Count, section 3) takes each
+drawn width apart by placing the cell's column order again with one change
+at a time. Its parts for the two ELFF cells, from `make reports`, are given
+in sites in the table below.
+
+| Part (sites) | ELFF_NAND2 | ELFF_MUX2 |
+|---|---|---|
+| gate columns at 0.13 um with shared contacts, sides included | 22.18 | 25.12 |
+| diffusion breaks, 6 and 9 gaps | 3.43 | 5.79 |
+| long-channel devices | 3.67 | 4.65 |
+| gate pitches spread for routing | 0.79 | 0.96 |
+| rounding up to a whole site | 0.94 | 0.48 |
+| drawn width | 31 | 37 |
+
+The narrowest placements of the layout search, 30 and 36 sites, do not
+route, so routing costs each cell one site. The columns alone at the
+shortest length take 22 and 25 sites, within both limits. The breaks and
+the long-channel devices of the window generator and the keepers hold the
+cells above their limits. The cells are clean in the kit's DRC
 deck, match their schematics in LVS and abut in rows, and the node X2 has a
 single poly contact at the gate of MPM2.
 
