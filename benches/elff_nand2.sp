@@ -66,7 +66,7 @@ cr6  qr6  0  5f
 * xpulse stores a 1 at 1 ns and then a 0 with a CLK-high pulse as long as the
 * slow Liberty's min_pulse_width at the CLK max_transition, between the 50%
 * points. The same pulse runs at every corner.
-.param clk_high_pulse = 1.13099n
+.param clk_high_pulse = 1.15885n
 vclkp   clkp  0  pwl(0 0 {1n - ramp / 2} 0 {1n + ramp / 2} {vdd} {3n - ramp / 2} {vdd} {3n + ramp / 2} 0
 +                {5n - ramp / 2} 0 {5n + ramp / 2} {vdd} {5n + clk_high_pulse - ramp / 2} {vdd}
 +                {5n + clk_high_pulse + ramp / 2} 0)

@@ -9,7 +9,7 @@ MNC0 CLKI CLK VSS VSS sg13_lv_nmos w=300.00n l=130.00n ng=1
 MPC0 CLKI CLK VDD VDD sg13_lv_pmos w=300.00n l=130.00n ng=1
 MNC1 CLKN CLKI VSS VSS sg13_lv_nmos w=300.00n l=130.00n ng=1
 MPC1 CLKN CLKI VDD VDD sg13_lv_pmos w=300.00n l=450.00n ng=1
-MNC2 CLKB CLKN VSS VSS sg13_lv_nmos w=300.00n l=800.00n ng=1
+MNC2 CLKB CLKN VSS VSS sg13_lv_nmos w=300.00n l=580.00n ng=1
 MPC2 CLKB CLKN VDD VDD sg13_lv_pmos w=300.00n l=130.00n ng=1
 MNC3 CLKD CLKB VSS VSS sg13_lv_nmos w=300.00n l=130.00n ng=1
 MPC3 CLKD CLKB VDD VDD sg13_lv_pmos w=600.00n l=130.00n ng=1

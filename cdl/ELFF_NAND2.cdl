@@ -11,7 +11,7 @@ MNC1A CLKN CLKI C1 VSS sg13_lv_nmos w=300.00n l=130.00n ng=1
 MNC1B C1 RN VSS VSS sg13_lv_nmos w=300.00n l=130.00n ng=1
 MPC1A CLKN CLKI VDD VDD sg13_lv_pmos w=300.00n l=450.00n ng=1
 MPC1B CLKN RN VDD VDD sg13_lv_pmos w=300.00n l=450.00n ng=1
-MNC2 CLKB CLKN VSS VSS sg13_lv_nmos w=300.00n l=800.00n ng=1
+MNC2 CLKB CLKN VSS VSS sg13_lv_nmos w=300.00n l=580.00n ng=1
 MPC2 CLKB CLKN VDD VDD sg13_lv_pmos w=300.00n l=130.00n ng=1
 MNC3 CLKD CLKB VSS VSS sg13_lv_nmos w=300.00n l=130.00n ng=1
 MPC3 CLKD CLKB VDD VDD sg13_lv_pmos w=600.00n l=130.00n ng=1

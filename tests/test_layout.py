@@ -368,7 +368,7 @@ def test_search_counts_the_placements_it_tried(drawn):
 
 
 # widths in sites at which the search in rank order first routed each cell
-NARROWEST = {"INV_1": 3, "TAP": 2, "FILL1": 1, "ELFF_NAND2": 31, "DDFF_ELM_NAND2": 26, "ELFF_MUX2": 37}
+NARROWEST = {"INV_1": 3, "TAP": 2, "FILL1": 1, "ELFF_NAND2": 28, "DDFF_ELM_NAND2": 24, "ELFF_MUX2": 37}
 
 
 @pytest.mark.parametrize("name", sorted(NARROWEST))

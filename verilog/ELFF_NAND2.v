@@ -17,16 +17,16 @@ module ELFF_NAND2 (A, B, CLK, RN, QN);
     // muster_typ_1p20V_25C: paths at input slew 0.05 ns (CLK) or 0.1 ns (RN) and load
     // 0.01 pF, checks at 0.0186 ns on both pins, pulse widths at the widest entry
     specify
-        (CLK => QN) = (0.6981, 0.3492);
-        (RN => QN) = (0.6063, 0.6063);
-        $hold(posedge CLK, A, 0.2375);
+        (CLK => QN) = (0.7260, 0.3575);
+        (RN => QN) = (0.5908, 0.5908);
+        $hold(posedge CLK, A, 0.2500);
         $setup(A, posedge CLK, -0.0375);
-        $hold(posedge CLK, B, 0.2250);
+        $hold(posedge CLK, B, 0.2500);
         $setup(B, posedge CLK, -0.0375);
-        $width(posedge CLK, 0.7409);
+        $width(posedge CLK, 0.7688);
         $width(negedge CLK, 0.5180);
-        $recovery(posedge RN, posedge CLK, 0.1750);
-        $removal(posedge RN, posedge CLK, -0.1094);
+        $recovery(posedge RN, posedge CLK, 0.2125);
+        $removal(posedge RN, posedge CLK, -0.1250);
         $width(negedge RN, 1.7771);
     endspecify
 endmodule

@@ -29,7 +29,7 @@ SIZES = {
     "clki_p":        Size(300),
     "clkn_n":        Size(300),
     "clkn_p":        Size(300, 450),
-    "clkb_n":        Size(300, 800),
+    "clkb_n":        Size(300, 580),
     "clkb_p":        Size(300),
     "clkd_n":        Size(300),
     "clkd_p":        Size(600),

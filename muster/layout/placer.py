@@ -57,6 +57,7 @@ class Placement:
     nodes:  list = field(default_factory=list)
     activ:  list = field(default_factory=list)    # (row, Box, device)
     ties:   list = field(default_factory=list)    # (x, Tie) of a tap cell
+    columns: tuple = ()                           # the gate columns that order indexes
     order:  tuple = ()                            # (column index, n flipped, p flipped)
     spread: int = 0                               # nm added to every gate pitch
 
@@ -68,23 +69,63 @@ class Placement:
 # Columns
 # ------------------------------------------------------------------------------
 
-def columns(topology):
-    """Pair each NMOS with a PMOS of the same gate, leaving the rest alone."""
+def shared(n, p):
+    """Signal nets that an NMOS and a PMOS both reach with their diffusion."""
+    return len({n.drain, n.source} & {p.drain, p.source} - {"VDD", "VSS"})
+
+
+def gate_groups(topology):
     groups = {}
     for device in topology.devices:
         groups.setdefault(device.gate, ([], []))[device.is_p].append(device)
+    return groups
 
+
+def columns(topology):
+    """Pair NMOS and PMOS of one gate, the pairs that share most diffusion nets first.
+
+    Pairs are taken over all devices of a gate net at once, so that an NMOS
+    sharing nothing cannot take the PMOS of an inverter whose NMOS comes later.
+    Ties keep the netlist order. Devices left without a partner stand alone.
+    """
     found = []
-    for net, (nmos, pmos) in groups.items():
+    for net, (nmos, pmos) in gate_groups(topology).items():
+        pairs = sorted(((i, j) for i in range(len(nmos)) for j in range(len(pmos))),
+                       key=lambda pair: (-shared(nmos[pair[0]], pmos[pair[1]]), pair))
+        taken_n, taken_p, partner = set(), set(), {}
+        for i, j in pairs:
+            if i not in taken_n and j not in taken_p:
+                taken_n.add(i)
+                taken_p.add(j)
+                partner[i] = pmos[j]
+        found += [Column(net, n, partner.get(i)) for i, n in enumerate(nmos)]
+        found += [Column(net, None, p) for j, p in enumerate(pmos) if j not in taken_p]
+    return found
+
+
+def columns_in_order(topology):
+    """Pair each NMOS in netlist order with the free PMOS that shares most diffusion nets."""
+    found = []
+    for net, (nmos, pmos) in gate_groups(topology).items():
         pmos = list(pmos)
         for n in nmos:
-            shared = lambda p: len({n.drain, n.source} & {p.drain, p.source} - {"VDD", "VSS"})
-            partner = max(pmos, key=shared, default=None)
+            partner = max(pmos, key=lambda p: shared(n, p), default=None)
             if partner is not None:
                 pmos.remove(partner)
             found.append(Column(net, n, partner))
         found += [Column(net, None, p) for p in pmos]
     return found
+
+
+def column_sets(topology):
+    """The pairings that the search tries: best pairs first, then netlist order where it differs.
+
+    The best pairing gives the narrowest placements, but a placement of the
+    other can route where the narrower ones cannot (ELFF_MUX2), so both go to
+    the layout search.
+    """
+    best, in_order = columns(topology), columns_in_order(topology)
+    return [best] if set(best) == set(in_order) else [best, in_order]
 
 
 def private_nets(topology):
@@ -290,7 +331,7 @@ def rank(state):
 
 def layout_order(topology, state, cols, pitch, private, t):
     """Gate positions, diffusion nodes and Activ of one column order."""
-    placement = Placement(topology.name, order=state.order, spread=pitch.spread)
+    placement = Placement(topology.name, columns=tuple(cols), order=state.order, spread=pitch.spread)
     replay = State(0, 0, None, 0, (), (None, None))
     open_rows = {row: None for row in ROWS}      # row -> (node, device, gate x)
     n_base, p_top = t.nmos_bottom, t.pmos_top
@@ -364,12 +405,12 @@ def placements(topology, t=TEMPLATE, count=8, spread=0):
         return [placement]
     if not topology.devices:
         raise PlacementError(f"{topology.name}: no devices")
-    cols = columns(topology)
     pitch = Pitches(t, spread)
     private = private_nets(topology)
     found = []
-    for state in search(cols, pitch, private, frozenset(topology.critical))[:count]:
-        found.append(layout_order(topology, state, cols, pitch, private, t))
+    for cols in column_sets(topology):
+        for state in search(cols, pitch, private, frozenset(topology.critical))[:count]:
+            found.append(layout_order(topology, state, cols, pitch, private, t))
     return found
 
 
@@ -436,9 +477,9 @@ def breakdown(topology, placement, t=TEMPLATE):
     at the template's gate length, and with every diffusion break priced as a
     shared contact. Each part is the width that one change takes off.
     """
-    if not placement.order:
+    if not placement.order or not placement.columns:
         raise PlacementError(f"{topology.name}: the placement has no column order")
-    cols = columns(topology)
+    cols = list(placement.columns)
     private = private_nets(topology)
     short = [shortest(column, t.gate_length) for column in cols]
     spread, plain, joined = Pitches(t, placement.spread), Pitches(t), Joined(t)

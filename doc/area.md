@@ -11,8 +11,8 @@ The areas, ratios and limits are given in the table below.
 
 | Cell | Sites | Area (um2) | Kit pair | Pair area (um2) | Ratio | Limit (um2) | Spare sites | Run |
 |---|---|---|---|---|---|---|---|---|
-| ELFF_NAND2 | 31 | 49.9968 | sg13g2_nand2_1 + sg13g2_dfrbp_1 | 59.8752 | 0.8350 | 44.9064 | -4 | make reports, build/lef/ELFF_NAND2.lef, build/gds/ELFF_NAND2.gds |
-| DDFF_ELM_NAND2 | 26 | 41.9328 | sg13g2_nand2_1 + sg13g2_dfrbp_1 | 59.8752 | 0.7003 | none | none | make reports, build/lef/DDFF_ELM_NAND2.lef, build/gds/DDFF_ELM_NAND2.gds |
+| ELFF_NAND2 | 28 | 45.1584 | sg13g2_nand2_1 + sg13g2_dfrbp_1 | 59.8752 | 0.7542 | 44.9064 | -1 | make reports, build/lef/ELFF_NAND2.lef, build/gds/ELFF_NAND2.gds |
+| DDFF_ELM_NAND2 | 24 | 38.7072 | sg13g2_nand2_1 + sg13g2_dfrbp_1 | 59.8752 | 0.6465 | none | none | make reports, build/lef/DDFF_ELM_NAND2.lef, build/gds/DDFF_ELM_NAND2.gds |
 | ELFF_MUX2 | 37 | 59.6736 | sg13g2_mux2_1 + sg13g2_dfrbp_1 | 70.7616 | 0.8433 | 53.0712 | -5 | make reports, build/lef/ELFF_MUX2.lef, build/gds/ELFF_MUX2.gds |
 
 ## 2. Spare Sites and Misses
@@ -25,7 +25,7 @@ The cells below exceed their limit. Each is listed in signoff/pending under its 
 
 | Pending row | Cell | Over the limit (um2) |
 |---|---|---|
-| elff:goals:ELFF_NAND2.area_um2 | ELFF_NAND2 | 5.0904 |
+| elff:goals:ELFF_NAND2.area_um2 | ELFF_NAND2 | 0.2520 |
 | elff:goals:ELFF_MUX2.area_um2 | ELFF_MUX2 | 6.6024 |
 
 ## 3. Area Breakdown
@@ -38,23 +38,23 @@ The columns, breaks and placements of the cells are given in the table below. A 
 |---|---|---|---|
 | gate columns | 21 | 18 | 24 |
 | devices | 35 | 29 | 39 |
-| gaps with a diffusion break | 6 | 7 | 9 |
-| narrowest placement (sites) | 30 | 25 | 36 |
-| drawn (sites) | 31 | 26 | 37 |
-| placements tried | 10 | 7 | 10 |
+| gaps with a diffusion break | 5 | 5 | 9 |
+| narrowest placement (sites) | 28 | 23 | 35 |
+| drawn (sites) | 28 | 24 | 37 |
+| placements tried | 4 | 14 | 20 |
 
 The parts of each drawn width are given in sites in the table below, a site being 0.48 um. The last two rows give the limit in whole sites and the sites that each cell must still lose to meet it.
 
 | Part (sites) | ELFF_NAND2 | DDFF_ELM_NAND2 | ELFF_MUX2 |
 |---|---|---|---|
-| device columns at the shortest length with shared contacts, sides included | 22.18 | 18.99 | 25.12 |
-| diffusion breaks, over a shared contact | 3.43 | 3.43 | 5.79 |
-| long-channel devices, over the shortest length | 3.67 | 2.42 | 4.65 |
-| gate pitches spread for routing | 0.79 | 0.67 | 0.96 |
-| rounding up to a whole site | 0.94 | 0.50 | 0.48 |
-| drawn width | 31.00 | 26.00 | 37.00 |
+| device columns at the shortest length with shared contacts, sides included | 21.94 | 18.75 | 25.12 |
+| diffusion breaks, over a shared contact | 2.36 | 2.36 | 5.79 |
+| long-channel devices, over the shortest length | 3.41 | 1.96 | 4.65 |
+| gate pitches spread for routing | 0.00 | 0.67 | 0.96 |
+| rounding up to a whole site | 0.29 | 0.26 | 0.48 |
+| drawn width | 28.00 | 24.00 | 37.00 |
 | limit, whole sites | 27 | none | 32 |
-| sites to lose | 4 | none | 5 |
+| sites to lose | 1 | none | 5 |
 
 ## 4. Transistor Count
 

@@ -30,35 +30,35 @@ The table below sets ELFF_NAND2 beside nand2_1 + dfrbp_1 at typ_1p20V_25C. The w
 
 | Figure | ELFF_NAND2 | nand2_1 + dfrbp_1 | Ratio |
 |---|---|---|---|
-| CLK to output, rise (ps) | 716.3 | 252.6 | 2.84 |
-| CLK to output, fall (ps) | 364.6 | 231.9 | 1.57 |
-| data to output, rise (ps) | 556.4 | 414.1 | 1.34 |
-| data to output, fall (ps) | 343.2 | 403.0 | 0.85 |
-| hold, data rise (ps after CLK) | 231.4 | -76.4 | +307.8 ps |
+| CLK to output, rise (ps) | 744.3 | 252.6 | 2.95 |
+| CLK to output, fall (ps) | 373.2 | 231.9 | 1.61 |
+| data to output, rise (ps) | 589.1 | 414.1 | 1.42 |
+| data to output, fall (ps) | 351.9 | 403.0 | 0.87 |
+| hold, data rise (ps after CLK) | 246.9 | -76.4 | +323.4 ps |
 | hold, data fall (ps after CLK) | 204.3 | -96.9 | +301.2 ps |
-| energy per cycle, clock only, data 0 (fJ) | 30.5 | 31.1 | 0.98 |
-| energy per cycle, clock only, data 1 (fJ) | 67.3 | 20.8 | 3.23 |
-| energy per cycle, output toggling (fJ) | 78.7 | 103.3 | 0.76 |
-| energy per cycle, activity 0.5 (fJ) | 54.1 | 61.4 | 0.88 |
-| leakage, greatest (pW) | 500.50 | 816.90 | 0.61 |
-| leakage, mean (pW) | 451.22 | 699.37 | 0.65 |
+| energy per cycle, clock only, data 0 (fJ) | 33.9 | 31.1 | 1.09 |
+| energy per cycle, clock only, data 1 (fJ) | 70.3 | 20.8 | 3.38 |
+| energy per cycle, output toggling (fJ) | 83.0 | 103.3 | 0.80 |
+| energy per cycle, activity 0.5 (fJ) | 57.8 | 61.4 | 0.94 |
+| leakage, greatest (pW) | 447.32 | 816.90 | 0.55 |
+| leakage, mean (pW) | 419.41 | 699.37 | 0.60 |
 
 The table below sets DDFF_ELM_NAND2 beside nand2_1 + dfrbp_1 at typ_1p20V_25C. The worst data to output of DDFF_ELM_NAND2 comes from B falling for the output rise and B rising for the output fall.
 
 | Figure | DDFF_ELM_NAND2 | nand2_1 + dfrbp_1 | Ratio |
 |---|---|---|---|
-| CLK to output, rise (ps) | 749.2 | 252.6 | 2.97 |
-| CLK to output, fall (ps) | 356.6 | 231.9 | 1.54 |
-| data to output, rise (ps) | 589.3 | 414.1 | 1.42 |
-| data to output, fall (ps) | 335.2 | 403.0 | 0.83 |
-| hold, data rise (ps after CLK) | 224.2 | -76.4 | +300.7 ps |
-| hold, data fall (ps after CLK) | 207.4 | -96.9 | +304.3 ps |
-| energy per cycle, clock only, data 0 (fJ) | 28.2 | 31.1 | 0.91 |
-| energy per cycle, clock only, data 1 (fJ) | 94.7 | 20.8 | 4.54 |
-| energy per cycle, output toggling (fJ) | 86.5 | 103.3 | 0.84 |
-| energy per cycle, activity 0.5 (fJ) | 59.5 | 61.4 | 0.97 |
-| leakage, greatest (pW) | 500.50 | 816.90 | 0.61 |
-| leakage, mean (pW) | 448.43 | 699.37 | 0.64 |
+| CLK to output, rise (ps) | 802.2 | 252.6 | 3.18 |
+| CLK to output, fall (ps) | 371.5 | 231.9 | 1.60 |
+| data to output, rise (ps) | 647.0 | 414.1 | 1.56 |
+| data to output, fall (ps) | 350.1 | 403.0 | 0.87 |
+| hold, data rise (ps after CLK) | 236.7 | -76.4 | +313.2 ps |
+| hold, data fall (ps after CLK) | 204.3 | -96.9 | +301.2 ps |
+| energy per cycle, clock only, data 0 (fJ) | 33.4 | 31.1 | 1.08 |
+| energy per cycle, clock only, data 1 (fJ) | 124.8 | 20.8 | 5.99 |
+| energy per cycle, output toggling (fJ) | 102.3 | 103.3 | 0.99 |
+| energy per cycle, activity 0.5 (fJ) | 72.2 | 61.4 | 1.18 |
+| leakage, greatest (pW) | 446.07 | 816.90 | 0.55 |
+| leakage, mean (pW) | 416.61 | 699.37 | 0.60 |
 
 The table below sets ELFF_MUX2 beside mux2_1 + dfrbp_1 at typ_1p20V_25C. The worst data to output of ELFF_MUX2 comes from S falling for the output rise and S falling for the output fall.
 
@@ -83,35 +83,35 @@ The table below sets ELFF_NAND2 beside nand2_1 + dfrbp_1 at slow_1p08V_125C. The
 
 | Figure | ELFF_NAND2 | nand2_1 + dfrbp_1 | Ratio |
 |---|---|---|---|
-| CLK to output, rise (ps) | 1165.8 | 375.8 | 3.10 |
-| CLK to output, fall (ps) | 589.1 | 349.2 | 1.69 |
-| data to output, rise (ps) | 929.4 | 632.4 | 1.47 |
-| data to output, fall (ps) | 534.3 | 618.3 | 0.86 |
-| hold, data rise (ps after CLK) | 375.0 | -111.6 | +486.6 ps |
-| hold, data fall (ps after CLK) | 294.9 | -150.8 | +445.7 ps |
-| energy per cycle, clock only, data 0 (fJ) | 24.9 | 26.0 | 0.96 |
-| energy per cycle, clock only, data 1 (fJ) | 51.8 | 16.8 | 3.09 |
-| energy per cycle, output toggling (fJ) | 63.1 | 82.0 | 0.77 |
-| energy per cycle, activity 0.5 (fJ) | 43.5 | 48.6 | 0.89 |
-| leakage, greatest (pW) | 2968.81 | 4132.41 | 0.72 |
-| leakage, mean (pW) | 2148.43 | 3204.05 | 0.67 |
+| CLK to output, rise (ps) | 1215.3 | 375.8 | 3.23 |
+| CLK to output, fall (ps) | 602.5 | 349.2 | 1.73 |
+| data to output, rise (ps) | 986.0 | 632.4 | 1.56 |
+| data to output, fall (ps) | 548.4 | 618.3 | 0.89 |
+| hold, data rise (ps after CLK) | 400.0 | -111.6 | +511.6 ps |
+| hold, data fall (ps after CLK) | 283.1 | -150.8 | +433.9 ps |
+| energy per cycle, clock only, data 0 (fJ) | 27.1 | 26.0 | 1.05 |
+| energy per cycle, clock only, data 1 (fJ) | 54.4 | 16.8 | 3.24 |
+| energy per cycle, output toggling (fJ) | 66.3 | 82.0 | 0.81 |
+| energy per cycle, activity 0.5 (fJ) | 46.1 | 48.6 | 0.95 |
+| leakage, greatest (pW) | 2894.68 | 4132.41 | 0.70 |
+| leakage, mean (pW) | 2104.57 | 3204.05 | 0.66 |
 
 The table below sets DDFF_ELM_NAND2 beside nand2_1 + dfrbp_1 at slow_1p08V_125C. The worst data to output of DDFF_ELM_NAND2 comes from B falling for the output rise and B rising for the output fall.
 
 | Figure | DDFF_ELM_NAND2 | nand2_1 + dfrbp_1 | Ratio |
 |---|---|---|---|
-| CLK to output, rise (ps) | 1197.4 | 375.8 | 3.19 |
-| CLK to output, fall (ps) | 575.0 | 349.2 | 1.65 |
-| data to output, rise (ps) | 961.0 | 632.4 | 1.52 |
-| data to output, fall (ps) | 521.0 | 618.3 | 0.84 |
-| hold, data rise (ps after CLK) | 364.8 | -111.6 | +476.5 ps |
-| hold, data fall (ps after CLK) | 295.6 | -150.8 | +446.4 ps |
-| energy per cycle, clock only, data 0 (fJ) | 22.3 | 26.0 | 0.86 |
-| energy per cycle, clock only, data 1 (fJ) | 65.2 | 16.8 | 3.89 |
-| energy per cycle, output toggling (fJ) | 66.5 | 82.0 | 0.81 |
-| energy per cycle, activity 0.5 (fJ) | 45.5 | 48.6 | 0.94 |
-| leakage, greatest (pW) | 2822.22 | 4132.41 | 0.68 |
-| leakage, mean (pW) | 2055.77 | 3204.05 | 0.64 |
+| CLK to output, rise (ps) | 1282.8 | 375.8 | 3.41 |
+| CLK to output, fall (ps) | 597.3 | 349.2 | 1.71 |
+| data to output, rise (ps) | 1056.6 | 632.4 | 1.67 |
+| data to output, fall (ps) | 540.2 | 618.3 | 0.87 |
+| hold, data rise (ps after CLK) | 385.2 | -111.6 | +496.8 ps |
+| hold, data fall (ps after CLK) | 285.4 | -150.8 | +436.2 ps |
+| energy per cycle, clock only, data 0 (fJ) | 26.3 | 26.0 | 1.01 |
+| energy per cycle, clock only, data 1 (fJ) | 93.1 | 16.8 | 5.55 |
+| energy per cycle, output toggling (fJ) | 79.1 | 82.0 | 0.96 |
+| energy per cycle, activity 0.5 (fJ) | 55.4 | 48.6 | 1.14 |
+| leakage, greatest (pW) | 2748.16 | 4132.41 | 0.67 |
+| leakage, mean (pW) | 2011.95 | 3204.05 | 0.63 |
 
 The table below sets ELFF_MUX2 beside mux2_1 + dfrbp_1 at slow_1p08V_125C. The worst data to output of ELFF_MUX2 comes from S falling for the output rise and S falling for the output fall.
 

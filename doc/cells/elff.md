@@ -216,26 +216,58 @@ Metal2 also runs along the two diffusion contact rows, where Metal1 is taken
 by the contacts, but takes no Via1 there. Each pin strip carries a Metal2
 stub that no other net's Metal2 may approach, so that a block router reaches
 the pin with a Via2 (muster Row Template, section 2). The five best
-placements are grouped by width, and the placements of one width take their
+placements of each pairing are grouped by width, and the placements of one width take their
 negotiation rounds in turns of 25, so that a placement that routes in few
 rounds is not kept behind one that never routes. Where several finish in the
 same turn, the better ranked is taken. When no placement routes, every gate
 pitch is widened by 20, 40, 80, 120 and then 240 nm and the placements are
-tried again. `make layout` prints how many placements each cell tried, 10
-for ELFF_NAND2, 7 for DDFF_ELM_NAND2 and 10 for ELFF_MUX2.
+tried again. `make layout` prints how many placements each cell tried, 4
+for ELFF_NAND2, 14 for DDFF_ELM_NAND2 and 20 for ELFF_MUX2.
 
 The drawn cells are given in the table below, from `make layout` and
 `signoff run signoff/elff.toml`.
 
 | Cell | Devices | Gate columns | Width (um) | Sites | Area (um2) | Limit (um2) |
 |---|---|---|---|---|---|---|
-| ELFF_NAND2 | 35 | 21 | 14.88 | 31 | 49.997 | 44.906 |
-| DDFF_ELM_NAND2 | 29 | 18 | 12.48 | 26 | 41.933 | none |
+| ELFF_NAND2 | 35 | 21 | 13.44 | 28 | 45.158 | 44.906 |
+| DDFF_ELM_NAND2 | 29 | 18 | 11.52 | 24 | 38.707 | none |
 | ELFF_MUX2 | 39 | 24 | 17.76 | 37 | 59.674 | 53.071 |
 
-The generator of the sizing study (Section 8) took one site off each cell.
-ELFF_NAND2 misses its area goal by 4 sites and ELFF_MUX2 by 5, and each miss
-stands as a pending row with the measured area.
+The placer pairs the NMOS and PMOS of one gate net by the diffusion nets
+that they share, the best pairs first. An earlier rule took each NMOS in
+netlist order and gave NM2 the PMOS of the CLKD inverter, whose own NMOS
+then stood alone. The layout search now tries the placements of both
+pairings, because in ELFF_MUX2 only the older pairing routes at 37 sites.
+The new pairing took ELFF_NAND2 from 31 to 29 sites and DDFF_ELM_NAND2 from
+26 to 25, but its placement put the CLK inverter of the generator at the far
+end of the cell, and the window ratio of ELFF_NAND2 rose from 1.669 to
+1.877 at typ_1p20V_25C. MNC2 was therefore shortened, and the spec check
+(`signoff run signoff/elff.toml --only spec`) gave the window ratios below
+for each length of MNC2, with the width of the cell that each length drew.
+
+| MNC2 length (um) | ELFF_NAND2 sites | DDFF_ELM_NAND2 sites | Window ratio, typ | Lowest of 30 samples |
+|---|---|---|---|---|
+| 0.80 | 29 | 25 | 1.877 | 1.708 |
+| 0.60 | 28 | 24 | 1.788 | 1.630 |
+| 0.58 | 28 | 24 | 1.771 | 1.652 |
+| 0.56 | 29 | 24 | 1.726 | 1.590 |
+| 0.55 | 29 | 25 | 1.718 | 1.581 |
+| 0.52 | 29 | 25 | 1.694 | 1.590 |
+| 0.45 | 30 | 24 | 1.428 | 1.359 |
+| 0.35 | 30 | 24 | 1.230 | 1.152 |
+
+MNC2 is drawn at 0.30 / 0.58 um, the shortest length that still draws 28
+sites. Against the 31-site cell the window is longer, so the slow
+Liberty's shortest CLK-high pulse at 0.35 ns grows from 1131.0 to 1158.9 ps,
+CLK to QN rise at typ_1p20V_25C from 716.3 to 744.3 ps and the hold of A
+from 237.5 to 250.0 ps, while the CLK pin capacitance falls from 7.08 to
+5.98 fF (the datasheets of `make char`). ELFF_MUX2 keeps its own generator
+sizes and its layout.
+
+ELFF_NAND2 misses its area goal by 1 site and ELFF_MUX2 by 5, and each miss
+stands as a pending row with the measured area. The cells are clean in the kit's DRC
+deck, match their schematics in LVS and abut in rows, and the node X2 has a
+single poly contact at the gate of MPM2.
 
 The area report (muster Area and Transistor Count, section 3) takes each
 drawn width apart by placing the cell's column order again with one change
@@ -244,20 +276,18 @@ in sites in the table below.
 
 | Part (sites) | ELFF_NAND2 | ELFF_MUX2 |
 |---|---|---|
-| gate columns at 0.13 um with shared contacts, sides included | 22.18 | 25.12 |
-| diffusion breaks, 6 and 9 gaps | 3.43 | 5.79 |
-| long-channel devices | 3.67 | 4.65 |
-| gate pitches spread for routing | 0.79 | 0.96 |
-| rounding up to a whole site | 0.94 | 0.48 |
-| drawn width | 31 | 37 |
+| gate columns at 0.13 um with shared contacts, sides included | 21.94 | 25.12 |
+| diffusion breaks, 5 and 9 gaps | 2.36 | 5.79 |
+| long-channel devices | 3.41 | 4.65 |
+| gate pitches spread for routing | 0 | 0.96 |
+| rounding up to a whole site | 0.29 | 0.48 |
+| drawn width | 28 | 37 |
 
-The narrowest placements of the layout search, 30 and 36 sites, do not
-route, so routing costs each cell one site. The columns alone at the
+The narrowest placement of ELFF_NAND2 routes at 28 sites. That of ELFF_MUX2,
+35 sites, does not route, and it draws 37. The columns alone at the
 shortest length take 22 and 25 sites, within both limits. The breaks and
 the long-channel devices of the window generator and the keepers hold the
-cells above their limits. The cells are clean in the kit's DRC
-deck, match their schematics in LVS and abut in rows, and the node X2 has a
-single poly contact at the gate of MPM2.
+cells above their limits.
 
 ## 6. Results on the Extracted Cell
 
@@ -749,6 +779,10 @@ below.
 | CLK to output, rise and fall at typ | 3% and 4% shorter | 1% longer and 2% shorter |
 | shortest CLK-high pulse at slow | equal | 28 ps shorter |
 | chain hold margin at typ | 6 ps less | 9 ps less, above its 10 ps limit |
+
+Section 5 gives a later change. When the placer's pairing changed, MNC2 of
+ELFF_NAND2 and DDFF_ELM_NAND2 was shortened to 0.58 um to hold the window of
+the new placement, and the figures of this section stay those of fc00d68.
 
 Neither target of half is reached. With F false the generator is still
 nearly all of the clock-only energy, and by the hand sum of Section 8.6 the

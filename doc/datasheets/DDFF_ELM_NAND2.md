@@ -5,7 +5,7 @@
 
 The register stores A&B at the rising edge of CLK, and the output QN is the inverse of the stored value (IQN). The cell has no clear.
 
-The cell is 26 sites wide, 41.9328 um2.
+The cell is 24 sites wide, 38.7072 um2.
 
 ## 2. Pins
 
@@ -24,12 +24,12 @@ Input capacitance is charge over swing at the point of section 3.
 
 | Pin | Corner | Rise capacitance (fF) | Fall capacitance (fF) | Run |
 |---|---|---|---|---|
-| A | typ_1p20V_25C | 1.267 | 1.315 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| A | slow_1p08V_125C | 1.263 | 1.304 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| B | typ_1p20V_25C | 1.287 | 1.319 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| B | slow_1p08V_125C | 1.286 | 1.323 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| CLK | typ_1p20V_25C | 6.326 | 6.204 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| CLK | slow_1p08V_125C | 6.193 | 6.054 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| A | typ_1p20V_25C | 1.412 | 1.459 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| A | slow_1p08V_125C | 1.408 | 1.448 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| B | typ_1p20V_25C | 1.127 | 1.161 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| B | slow_1p08V_125C | 1.126 | 1.165 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK | typ_1p20V_25C | 6.140 | 5.926 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK | slow_1p08V_125C | 6.007 | 5.760 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
 
 ## 3. Delay and Energy
 
@@ -37,10 +37,10 @@ Delays, slews and energies are read at an input slew of 0.1 ns and a load of 0.0
 
 | Arc | Output edge | Corner | Delay (ps) | Slew (ps) | Energy (fJ) | Run |
 |---|---|---|---|---|---|---|
-| CLK to QN | rise | typ_1p20V_25C | 749.2 | 54.9 | 42.606 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| CLK to QN | fall | typ_1p20V_25C | 356.6 | 44.7 | 40.010 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| CLK to QN | rise | slow_1p08V_125C | 1197.5 | 84.9 | 32.534 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| CLK to QN | fall | slow_1p08V_125C | 575.0 | 72.4 | 32.419 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK to QN | rise | typ_1p20V_25C | 802.2 | 55.7 | 45.346 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK to QN | fall | typ_1p20V_25C | 371.5 | 45.5 | 46.522 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK to QN | rise | slow_1p08V_125C | 1282.8 | 86.1 | 34.738 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK to QN | fall | slow_1p08V_125C | 597.3 | 73.7 | 37.903 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
 
 ## 4. Timing Checks
 
@@ -52,10 +52,10 @@ Setup and hold of each data pin are taken to the rising edge of CLK. The Liberty
 | Setup | B | typ_1p20V_25C | -37.5 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
 | Setup | A | slow_1p08V_125C | -75.0 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
 | Setup | B | slow_1p08V_125C | -62.5 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| Hold | A | typ_1p20V_25C | 225.0 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| Hold | B | typ_1p20V_25C | 225.0 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| Hold | A | slow_1p08V_125C | 362.5 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| Hold | B | slow_1p08V_125C | 350.0 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| Hold | A | typ_1p20V_25C | 237.5 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| Hold | B | typ_1p20V_25C | 237.5 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| Hold | A | slow_1p08V_125C | 387.5 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| Hold | B | slow_1p08V_125C | 375.0 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
 
 ## 5. Clock Energy
 
@@ -63,10 +63,10 @@ The table below gives the energy of one whole CLK cycle at a CLK slew of 0.1 ns 
 
 | Stored value | Data | Corner | Energy per cycle (fJ) | Run |
 |---|---|---|---|---|
-| 0 | A = 0, B = 1 | typ_1p20V_25C | 28.1 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| 0 | A = 0, B = 1 | slow_1p08V_125C | 22.2 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| 1 | A = 1, B = 1 | typ_1p20V_25C | 94.7 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| 1 | A = 1, B = 1 | slow_1p08V_125C | 65.2 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| 0 | A = 0, B = 1 | typ_1p20V_25C | 33.3 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| 0 | A = 0, B = 1 | slow_1p08V_125C | 26.1 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| 1 | A = 1, B = 1 | typ_1p20V_25C | 124.8 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| 1 | A = 1, B = 1 | slow_1p08V_125C | 93.1 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
 
 ## 6. Pulse Widths
 
@@ -74,14 +74,14 @@ The minimum pulse widths below are found with the pin's edges at the sharpest sl
 
 | Pulse | Pin | Corner | Edge slew (ns) | Width (ps) | Run |
 |---|---|---|---|---|---|
-| high | CLK | typ_1p20V_25C | 0.0186 | 503.9 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| high | CLK | typ_1p20V_25C | 0.35 | 713.0 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| high | CLK | slow_1p08V_125C | 0.0186 | 830.9 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| high | CLK | slow_1p08V_125C | 0.35 | 1103.1 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| low | CLK | typ_1p20V_25C | 0.0186 | 311.6 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| low | CLK | typ_1p20V_25C | 0.35 | 768.8 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| low | CLK | slow_1p08V_125C | 0.0186 | 407.8 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| low | CLK | slow_1p08V_125C | 0.35 | 824.5 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| high | CLK | typ_1p20V_25C | 0.0186 | 542.4 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| high | CLK | typ_1p20V_25C | 0.35 | 768.8 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| high | CLK | slow_1p08V_125C | 0.0186 | 888.6 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| high | CLK | slow_1p08V_125C | 0.35 | 1158.9 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| low | CLK | typ_1p20V_25C | 0.0186 | 523.2 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| low | CLK | typ_1p20V_25C | 0.35 | 880.2 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| low | CLK | slow_1p08V_125C | 0.0186 | 657.8 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| low | CLK | slow_1p08V_125C | 0.35 | 1103.1 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
 
 ## 7. Leakage
 
@@ -89,40 +89,40 @@ Leakage power in each input state is given below.
 
 | State | Corner | Leakage (pW) | Run |
 |---|---|---|---|
-| CLK=1 A=0 B=0 QN=1 | typ_1p20V_25C | 483.9 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| CLK=0 A=0 B=0 QN=1 | typ_1p20V_25C | 379.8 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| CLK=1 A=0 B=1 QN=1 | typ_1p20V_25C | 483.9 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| CLK=0 A=0 B=1 QN=1 | typ_1p20V_25C | 377.6 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| CLK=1 A=1 B=0 QN=1 | typ_1p20V_25C | 483.8 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| CLK=0 A=1 B=0 QN=1 | typ_1p20V_25C | 381.3 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| CLK=1 A=1 B=1 QN=1 | typ_1p20V_25C | 500.5 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| CLK=0 A=1 B=1 QN=1 | typ_1p20V_25C | 394.4 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| CLK=1 A=0 B=0 QN=0 | typ_1p20V_25C | 481.3 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| CLK=0 A=0 B=0 QN=0 | typ_1p20V_25C | 437.6 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| CLK=1 A=0 B=1 QN=0 | typ_1p20V_25C | 481.3 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| CLK=0 A=0 B=1 QN=0 | typ_1p20V_25C | 435.4 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| CLK=1 A=1 B=0 QN=0 | typ_1p20V_25C | 481.3 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| CLK=0 A=1 B=0 QN=0 | typ_1p20V_25C | 439.1 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| CLK=1 A=1 B=1 QN=0 | typ_1p20V_25C | 481.3 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| CLK=0 A=1 B=1 QN=0 | typ_1p20V_25C | 452.2 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| greatest | typ_1p20V_25C | 500.5 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| CLK=1 A=0 B=0 QN=1 | slow_1p08V_125C | 1477.5 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| CLK=0 A=0 B=0 QN=1 | slow_1p08V_125C | 2246.3 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| CLK=1 A=0 B=1 QN=1 | slow_1p08V_125C | 1488.7 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| CLK=0 A=0 B=1 QN=1 | slow_1p08V_125C | 2258.0 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| CLK=1 A=1 B=0 QN=1 | slow_1p08V_125C | 1490.6 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| CLK=0 A=1 B=0 QN=1 | slow_1p08V_125C | 2260.0 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| CLK=1 A=1 B=1 QN=1 | slow_1p08V_125C | 1577.4 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| CLK=0 A=1 B=1 QN=1 | slow_1p08V_125C | 2345.4 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| CLK=1 A=0 B=0 QN=0 | slow_1p08V_125C | 1682.9 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| CLK=0 A=0 B=0 QN=0 | slow_1p08V_125C | 2723.1 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| CLK=1 A=0 B=1 QN=0 | slow_1p08V_125C | 1682.9 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| CLK=0 A=0 B=1 QN=0 | slow_1p08V_125C | 2734.8 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| CLK=1 A=1 B=0 QN=0 | slow_1p08V_125C | 1682.9 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| CLK=0 A=1 B=0 QN=0 | slow_1p08V_125C | 2736.8 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| CLK=1 A=1 B=1 QN=0 | slow_1p08V_125C | 1682.9 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| CLK=0 A=1 B=1 QN=0 | slow_1p08V_125C | 2822.2 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| greatest | slow_1p08V_125C | 2822.2 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=1 A=0 B=0 QN=1 | typ_1p20V_25C | 429.5 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=0 A=0 B=0 QN=1 | typ_1p20V_25C | 370.6 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=1 A=0 B=1 QN=1 | typ_1p20V_25C | 429.5 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=0 A=0 B=1 QN=1 | typ_1p20V_25C | 368.4 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=1 A=1 B=0 QN=1 | typ_1p20V_25C | 429.3 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=0 A=1 B=0 QN=1 | typ_1p20V_25C | 372.1 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=1 A=1 B=1 QN=1 | typ_1p20V_25C | 446.1 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=0 A=1 B=1 QN=1 | typ_1p20V_25C | 385.2 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=1 A=0 B=0 QN=0 | typ_1p20V_25C | 426.9 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=0 A=0 B=0 QN=0 | typ_1p20V_25C | 428.4 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=1 A=0 B=1 QN=0 | typ_1p20V_25C | 426.9 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=0 A=0 B=1 QN=0 | typ_1p20V_25C | 426.2 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=1 A=1 B=0 QN=0 | typ_1p20V_25C | 426.9 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=0 A=1 B=0 QN=0 | typ_1p20V_25C | 429.9 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=1 A=1 B=1 QN=0 | typ_1p20V_25C | 426.9 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=0 A=1 B=1 QN=0 | typ_1p20V_25C | 443.0 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| greatest | typ_1p20V_25C | 446.1 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=1 A=0 B=0 QN=1 | slow_1p08V_125C | 1463.9 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=0 A=0 B=0 QN=1 | slow_1p08V_125C | 2172.2 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=1 A=0 B=1 QN=1 | slow_1p08V_125C | 1475.1 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=0 A=0 B=1 QN=1 | slow_1p08V_125C | 2183.9 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=1 A=1 B=0 QN=1 | slow_1p08V_125C | 1477.1 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=0 A=1 B=0 QN=1 | slow_1p08V_125C | 2185.9 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=1 A=1 B=1 QN=1 | slow_1p08V_125C | 1563.8 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=0 A=1 B=1 QN=1 | slow_1p08V_125C | 2271.3 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=1 A=0 B=0 QN=0 | slow_1p08V_125C | 1669.3 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=0 A=0 B=0 QN=0 | slow_1p08V_125C | 2649.0 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=1 A=0 B=1 QN=0 | slow_1p08V_125C | 1669.3 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=0 A=0 B=1 QN=0 | slow_1p08V_125C | 2660.7 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=1 A=1 B=0 QN=0 | slow_1p08V_125C | 1669.3 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=0 A=1 B=0 QN=0 | slow_1p08V_125C | 2662.7 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=1 A=1 B=1 QN=0 | slow_1p08V_125C | 1669.3 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=0 A=1 B=1 QN=0 | slow_1p08V_125C | 2748.2 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| greatest | slow_1p08V_125C | 2748.2 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
 
 ## 8. X2 Retention
 

@@ -5,7 +5,7 @@
 
 The register stores A&B at the rising edge of CLK, and the output QN is the inverse of the stored value (IQN). RN is an asynchronous clear, active low. It sets the stored value to 0 whatever CLK does, so QN goes high.
 
-The cell is 31 sites wide, 49.9968 um2.
+The cell is 28 sites wide, 45.1584 um2.
 
 ## 2. Pins
 
@@ -25,14 +25,14 @@ Input capacitance is charge over swing at the point of section 3.
 
 | Pin | Corner | Rise capacitance (fF) | Fall capacitance (fF) | Run |
 |---|---|---|---|---|
-| A | typ_1p20V_25C | 1.471 | 1.520 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| A | slow_1p08V_125C | 1.468 | 1.509 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| B | typ_1p20V_25C | 0.963 | 0.995 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| B | slow_1p08V_125C | 0.962 | 1.000 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| CLK | typ_1p20V_25C | 7.078 | 6.961 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| CLK | slow_1p08V_125C | 6.945 | 6.826 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| RN | typ_1p20V_25C | 11.128 | 11.943 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| RN | slow_1p08V_125C | 10.867 | 11.680 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| A | typ_1p20V_25C | 1.336 | 1.384 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| A | slow_1p08V_125C | 1.333 | 1.373 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| B | typ_1p20V_25C | 0.990 | 1.026 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| B | slow_1p08V_125C | 0.989 | 1.031 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK | typ_1p20V_25C | 5.981 | 5.692 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK | slow_1p08V_125C | 5.848 | 5.557 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| RN | typ_1p20V_25C | 7.719 | 8.333 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| RN | slow_1p08V_125C | 7.458 | 8.071 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
 
 ## 3. Delay and Energy
 
@@ -40,12 +40,12 @@ Delays, slews and energies are read at an input slew of 0.1 ns and a load of 0.0
 
 | Arc | Output edge | Corner | Delay (ps) | Slew (ps) | Energy (fJ) | Run |
 |---|---|---|---|---|---|---|
-| CLK to QN | rise | typ_1p20V_25C | 716.3 | 55.2 | 34.962 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| CLK to QN | fall | typ_1p20V_25C | 364.6 | 45.0 | 41.781 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| RN to QN | rise | typ_1p20V_25C | 606.3 | 54.8 | 51.226 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| CLK to QN | rise | slow_1p08V_125C | 1165.8 | 85.5 | 27.590 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| CLK to QN | fall | slow_1p08V_125C | 589.1 | 73.1 | 33.859 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| RN to QN | rise | slow_1p08V_125C | 955.8 | 85.0 | 40.783 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK to QN | rise | typ_1p20V_25C | 744.3 | 55.5 | 36.605 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK to QN | fall | typ_1p20V_25C | 373.2 | 45.1 | 42.762 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| RN to QN | rise | typ_1p20V_25C | 590.8 | 55.1 | 49.630 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK to QN | rise | slow_1p08V_125C | 1215.3 | 85.8 | 28.985 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK to QN | fall | slow_1p08V_125C | 602.5 | 72.9 | 34.690 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| RN to QN | rise | slow_1p08V_125C | 926.7 | 85.2 | 39.397 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
 
 ## 4. Timing Checks
 
@@ -57,14 +57,14 @@ Setup and hold of each data pin are taken to the rising edge of CLK, and recover
 | Setup | B | typ_1p20V_25C | -37.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
 | Setup | A | slow_1p08V_125C | -75.0 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
 | Setup | B | slow_1p08V_125C | -62.5 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| Hold | A | typ_1p20V_25C | 237.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| Hold | B | typ_1p20V_25C | 225.0 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| Hold | A | slow_1p08V_125C | 375.0 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| Hold | B | slow_1p08V_125C | 362.5 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| Recovery | RN | typ_1p20V_25C | 175.0 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| Recovery | RN | slow_1p08V_125C | 287.5 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| Removal | RN | typ_1p20V_25C | -109.4 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| Removal | RN | slow_1p08V_125C | -187.5 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| Hold | A | typ_1p20V_25C | 250.0 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| Hold | B | typ_1p20V_25C | 250.0 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| Hold | A | slow_1p08V_125C | 400.0 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| Hold | B | slow_1p08V_125C | 400.0 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| Recovery | RN | typ_1p20V_25C | 212.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| Recovery | RN | slow_1p08V_125C | 337.5 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| Removal | RN | typ_1p20V_25C | -125.0 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| Removal | RN | slow_1p08V_125C | -234.4 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
 
 ## 5. Clock Energy
 
@@ -72,10 +72,10 @@ The table below gives the energy of one whole CLK cycle at a CLK slew of 0.1 ns 
 
 | Stored value | Data | Corner | Energy per cycle (fJ) | Run |
 |---|---|---|---|---|
-| 0 | A = 0, B = 1 | typ_1p20V_25C | 30.3 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| 0 | A = 0, B = 1 | slow_1p08V_125C | 24.7 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| 1 | A = 1, B = 1 | typ_1p20V_25C | 67.3 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| 1 | A = 1, B = 1 | slow_1p08V_125C | 51.8 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| 0 | A = 0, B = 1 | typ_1p20V_25C | 33.8 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| 0 | A = 0, B = 1 | slow_1p08V_125C | 27.0 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| 1 | A = 1, B = 1 | typ_1p20V_25C | 70.3 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| 1 | A = 1, B = 1 | slow_1p08V_125C | 54.4 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
 
 ## 6. Pulse Widths
 
@@ -83,18 +83,18 @@ The minimum pulse widths below are found with the pin's edges at the sharpest sl
 
 | Pulse | Pin | Corner | Edge slew (ns) | Width (ps) | Run |
 |---|---|---|---|---|---|
-| high | CLK | typ_1p20V_25C | 0.0186 | 523.2 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| high | CLK | typ_1p20V_25C | 0.35 | 740.9 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| high | CLK | slow_1p08V_125C | 0.0186 | 869.4 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| high | CLK | slow_1p08V_125C | 0.35 | 1131.0 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| low | CLK | typ_1p20V_25C | 0.0186 | 234.6 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| high | CLK | typ_1p20V_25C | 0.0186 | 542.4 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| high | CLK | typ_1p20V_25C | 0.35 | 768.8 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| high | CLK | slow_1p08V_125C | 0.0186 | 907.8 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| high | CLK | slow_1p08V_125C | 0.35 | 1158.9 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| low | CLK | typ_1p20V_25C | 0.0186 | 273.1 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
 | low | CLK | typ_1p20V_25C | 0.35 | 518.0 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| low | CLK | slow_1p08V_125C | 0.0186 | 369.3 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| low | CLK | slow_1p08V_125C | 0.0186 | 446.2 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
 | low | CLK | slow_1p08V_125C | 0.35 | 573.7 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| low | RN | typ_1p20V_25C | 0.0186 | 427.0 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| low | RN | typ_1p20V_25C | 0.0186 | 407.8 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
 | low | RN | typ_1p20V_25C | 2.5 | 1777.1 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| low | RN | slow_1p08V_125C | 0.0186 | 657.8 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| low | RN | slow_1p08V_125C | 2.5 | 2364.1 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| low | RN | slow_1p08V_125C | 0.0186 | 638.6 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| low | RN | slow_1p08V_125C | 2.5 | 2280.2 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
 
 ## 7. Leakage
 
@@ -102,56 +102,56 @@ Leakage power in each input state is given below.
 
 | State | Corner | Leakage (pW) | Run |
 |---|---|---|---|
-| A=0 B=0 CLK=0 RN=0 | typ_1p20V_25C | 476.9 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| A=0 B=0 CLK=1 RN=0 | typ_1p20V_25C | 522.6 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| A=0 B=1 CLK=0 RN=0 | typ_1p20V_25C | 478.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| A=0 B=1 CLK=1 RN=0 | typ_1p20V_25C | 523.7 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| A=1 B=0 CLK=0 RN=0 | typ_1p20V_25C | 477.4 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| A=1 B=0 CLK=1 RN=0 | typ_1p20V_25C | 522.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| A=1 B=1 CLK=0 RN=0 | typ_1p20V_25C | 479.0 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| A=1 B=1 CLK=1 RN=0 | typ_1p20V_25C | 532.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| CLK=1 A=0 B=0 RN=1 QN=1 | typ_1p20V_25C | 483.9 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| CLK=0 A=0 B=0 RN=1 QN=1 | typ_1p20V_25C | 381.7 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| CLK=1 A=0 B=1 RN=1 QN=1 | typ_1p20V_25C | 483.9 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| CLK=0 A=0 B=1 RN=1 QN=1 | typ_1p20V_25C | 379.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| CLK=1 A=1 B=0 RN=1 QN=1 | typ_1p20V_25C | 483.8 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| CLK=0 A=1 B=0 RN=1 QN=1 | typ_1p20V_25C | 383.1 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| CLK=1 A=1 B=1 RN=1 QN=1 | typ_1p20V_25C | 500.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| CLK=0 A=1 B=1 RN=1 QN=1 | typ_1p20V_25C | 396.2 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| CLK=1 A=0 B=0 RN=1 QN=0 | typ_1p20V_25C | 486.3 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| CLK=0 A=0 B=0 RN=1 QN=0 | typ_1p20V_25C | 442.0 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| CLK=1 A=0 B=1 RN=1 QN=0 | typ_1p20V_25C | 486.3 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| CLK=0 A=0 B=1 RN=1 QN=0 | typ_1p20V_25C | 439.7 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| CLK=1 A=1 B=0 RN=1 QN=0 | typ_1p20V_25C | 486.3 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| CLK=0 A=1 B=0 RN=1 QN=0 | typ_1p20V_25C | 443.4 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| CLK=1 A=1 B=1 RN=1 QN=0 | typ_1p20V_25C | 486.3 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| CLK=0 A=1 B=1 RN=1 QN=0 | typ_1p20V_25C | 456.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| greatest | typ_1p20V_25C | 532.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| A=0 B=0 CLK=0 RN=0 | slow_1p08V_125C | 1295.3 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| A=0 B=0 CLK=1 RN=0 | slow_1p08V_125C | 1412.4 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| A=0 B=1 CLK=0 RN=0 | slow_1p08V_125C | 1301.2 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| A=0 B=1 CLK=1 RN=0 | slow_1p08V_125C | 1425.8 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| A=1 B=0 CLK=0 RN=0 | slow_1p08V_125C | 1301.2 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| A=1 B=0 CLK=1 RN=0 | slow_1p08V_125C | 1424.9 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| A=1 B=1 CLK=0 RN=0 | slow_1p08V_125C | 1315.0 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| A=1 B=1 CLK=1 RN=0 | slow_1p08V_125C | 1508.7 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| CLK=1 A=0 B=0 RN=1 QN=1 | slow_1p08V_125C | 1477.5 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| CLK=0 A=0 B=0 RN=1 QN=1 | slow_1p08V_125C | 2315.4 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| CLK=1 A=0 B=1 RN=1 QN=1 | slow_1p08V_125C | 1488.7 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| CLK=0 A=0 B=1 RN=1 QN=1 | slow_1p08V_125C | 2327.1 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| CLK=1 A=1 B=0 RN=1 QN=1 | slow_1p08V_125C | 1490.6 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| CLK=0 A=1 B=0 RN=1 QN=1 | slow_1p08V_125C | 2329.2 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| CLK=1 A=1 B=1 RN=1 QN=1 | slow_1p08V_125C | 1577.4 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| CLK=0 A=1 B=1 RN=1 QN=1 | slow_1p08V_125C | 2414.6 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| CLK=1 A=0 B=0 RN=1 QN=0 | slow_1p08V_125C | 1837.8 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| CLK=0 A=0 B=0 RN=1 QN=0 | slow_1p08V_125C | 2869.7 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| CLK=1 A=0 B=1 RN=1 QN=0 | slow_1p08V_125C | 1837.8 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| CLK=0 A=0 B=1 RN=1 QN=0 | slow_1p08V_125C | 2881.4 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| CLK=1 A=1 B=0 RN=1 QN=0 | slow_1p08V_125C | 1837.8 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| CLK=0 A=1 B=0 RN=1 QN=0 | slow_1p08V_125C | 2883.4 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| CLK=1 A=1 B=1 RN=1 QN=0 | slow_1p08V_125C | 1837.8 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| CLK=0 A=1 B=1 RN=1 QN=0 | slow_1p08V_125C | 2968.8 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| greatest | slow_1p08V_125C | 2968.8 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| A=0 B=0 CLK=0 RN=0 | typ_1p20V_25C | 422.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| A=0 B=0 CLK=1 RN=0 | typ_1p20V_25C | 468.2 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| A=0 B=1 CLK=0 RN=0 | typ_1p20V_25C | 424.1 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| A=0 B=1 CLK=1 RN=0 | typ_1p20V_25C | 469.3 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| A=1 B=0 CLK=0 RN=0 | typ_1p20V_25C | 422.9 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| A=1 B=0 CLK=1 RN=0 | typ_1p20V_25C | 468.1 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| A=1 B=1 CLK=0 RN=0 | typ_1p20V_25C | 424.6 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| A=1 B=1 CLK=1 RN=0 | typ_1p20V_25C | 478.0 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK=1 A=0 B=0 RN=1 QN=1 | typ_1p20V_25C | 429.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK=0 A=0 B=0 RN=1 QN=1 | typ_1p20V_25C | 372.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK=1 A=0 B=1 RN=1 QN=1 | typ_1p20V_25C | 429.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK=0 A=0 B=1 RN=1 QN=1 | typ_1p20V_25C | 370.3 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK=1 A=1 B=0 RN=1 QN=1 | typ_1p20V_25C | 429.3 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK=0 A=1 B=0 RN=1 QN=1 | typ_1p20V_25C | 373.9 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK=1 A=1 B=1 RN=1 QN=1 | typ_1p20V_25C | 446.1 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK=0 A=1 B=1 RN=1 QN=1 | typ_1p20V_25C | 387.0 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK=1 A=0 B=0 RN=1 QN=0 | typ_1p20V_25C | 431.9 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK=0 A=0 B=0 RN=1 QN=0 | typ_1p20V_25C | 432.8 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK=1 A=0 B=1 RN=1 QN=0 | typ_1p20V_25C | 431.9 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK=0 A=0 B=1 RN=1 QN=0 | typ_1p20V_25C | 430.6 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK=1 A=1 B=0 RN=1 QN=0 | typ_1p20V_25C | 431.9 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK=0 A=1 B=0 RN=1 QN=0 | typ_1p20V_25C | 434.2 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK=1 A=1 B=1 RN=1 QN=0 | typ_1p20V_25C | 431.9 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK=0 A=1 B=1 RN=1 QN=0 | typ_1p20V_25C | 447.3 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| greatest | typ_1p20V_25C | 478.0 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| A=0 B=0 CLK=0 RN=0 | slow_1p08V_125C | 1281.7 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| A=0 B=0 CLK=1 RN=0 | slow_1p08V_125C | 1398.8 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| A=0 B=1 CLK=0 RN=0 | slow_1p08V_125C | 1287.6 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| A=0 B=1 CLK=1 RN=0 | slow_1p08V_125C | 1412.2 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| A=1 B=0 CLK=0 RN=0 | slow_1p08V_125C | 1287.6 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| A=1 B=0 CLK=1 RN=0 | slow_1p08V_125C | 1411.3 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| A=1 B=1 CLK=0 RN=0 | slow_1p08V_125C | 1301.3 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| A=1 B=1 CLK=1 RN=0 | slow_1p08V_125C | 1495.1 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK=1 A=0 B=0 RN=1 QN=1 | slow_1p08V_125C | 1463.9 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK=0 A=0 B=0 RN=1 QN=1 | slow_1p08V_125C | 2241.4 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK=1 A=0 B=1 RN=1 QN=1 | slow_1p08V_125C | 1475.1 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK=0 A=0 B=1 RN=1 QN=1 | slow_1p08V_125C | 2253.0 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK=1 A=1 B=0 RN=1 QN=1 | slow_1p08V_125C | 1477.0 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK=0 A=1 B=0 RN=1 QN=1 | slow_1p08V_125C | 2255.1 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK=1 A=1 B=1 RN=1 QN=1 | slow_1p08V_125C | 1563.8 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK=0 A=1 B=1 RN=1 QN=1 | slow_1p08V_125C | 2340.5 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK=1 A=0 B=0 RN=1 QN=0 | slow_1p08V_125C | 1824.2 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK=0 A=0 B=0 RN=1 QN=0 | slow_1p08V_125C | 2795.6 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK=1 A=0 B=1 RN=1 QN=0 | slow_1p08V_125C | 1824.2 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK=0 A=0 B=1 RN=1 QN=0 | slow_1p08V_125C | 2807.2 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK=1 A=1 B=0 RN=1 QN=0 | slow_1p08V_125C | 1824.2 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK=0 A=1 B=0 RN=1 QN=0 | slow_1p08V_125C | 2809.3 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK=1 A=1 B=1 RN=1 QN=0 | slow_1p08V_125C | 1824.2 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK=0 A=1 B=1 RN=1 QN=0 | slow_1p08V_125C | 2894.7 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| greatest | slow_1p08V_125C | 2894.7 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
 
 ## 8. X2 Retention
 
