@@ -165,6 +165,22 @@ def test_placer_columns_and_narrowest_width_by_hand(topology, columns, gates, si
     assert placement.width == sites * TEMPLATE.site
 
 
+@pytest.mark.parametrize("topology", [topologies.STRAY_FIRST, topologies.STRAY_LAST])
+def test_placer_pairs_the_inverter_in_either_order(topology):
+    pairs = {(column.n and column.n.name, column.p and column.p.name) for column in placer.columns(topology)}
+    assert pairs == {("MNI", "MPI"), ("MNX", None)}
+
+
+def test_layout_search_also_tries_the_netlist_order_pairing():
+    sets = placer.column_sets(topologies.STRAY_FIRST)
+    assert [{(c.n and c.n.name, c.p and c.p.name) for c in cols} for cols in sets] == \
+        [{("MNI", "MPI"), ("MNX", None)}, {("MNX", "MPI"), ("MNI", None)}]
+    assert len(placer.column_sets(topologies.STRAY_LAST)) == 1
+    found = placements(topologies.STRAY_FIRST, TEMPLATE, count=1)
+    assert [len(placement.columns) for placement in found] == [2, 2]
+    assert found[0].columns != found[1].columns
+
+
 def test_breakdown_of_a_break_by_hand():
     # 510 to the first gate, 1020 across the break, 510 to the side: 2040 in 5 sites
     parts = placer.breakdown(topologies.APART, place(topologies.APART))

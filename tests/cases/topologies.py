@@ -118,3 +118,13 @@ NAND2_NARROW = [
 NAND2_HAND  = hand("NAND2_HAND",  NAND2_NARROW, inner=["M"])
 NAND2_MORE  = hand("NAND2_MORE",  NAND2_NARROW + [Device("MNC", NMOS, "M", "C", "VSS", 300)], inner=["M"])
 NAND2_FEWER = hand("NAND2_FEWER", NAND2_NARROW[:3], inner=["M"])
+
+# ------------------------------------------------------------------------------
+# Pairing cases
+# ------------------------------------------------------------------------------
+
+# an NMOS on the gate of an inverter but sharing none of its nets, listed first
+STRAY = Device("MNX", NMOS, "P", "G", "Q", 300)
+INVERTER = [Device("MNI", NMOS, "O", "G", "VSS", 300), Device("MPI", PMOS, "O", "G", "VDD", 300)]
+STRAY_FIRST = hand("STRAY_FIRST", [STRAY] + INVERTER)
+STRAY_LAST  = hand("STRAY_LAST", INVERTER + [STRAY])
