@@ -322,32 +322,27 @@ def breakdown_section(entries, records, number):
              "narrowest placement is the narrowest of the layout search's first candidates, "
              "before any spread, and the placements tried are those whose routing began.", "",
              f"| Figure | {names} |", rule]
-    lines.append("| gate columns | " + " | ".join(str(r.counts["columns"]) for r in records) + " |")
-    lines.append("| devices | " + " | ".join(str(r.counts["devices"]) for r in records) + " |")
-    lines.append("| gaps with a diffusion break | " + " | ".join(str(r.counts["breaks"]) for r in records) + " |")
-    lines.append("| narrowest placement (sites) | " + " | ".join(str(r.narrowest // r.site) for r in records) + " |")
-    lines.append("| drawn (sites) | " + " | ".join(str(r.width // r.site) for r in records) + " |")
-    lines.append("| placements tried | " + " | ".join(str(r.tried) for r in records) + " |")
+    row = lambda label, values: f"| {label} | " + " | ".join(values) + " |"
+    lines += [row("gate columns", [str(r.counts["columns"]) for r in records]),
+              row("devices", [str(r.counts["devices"]) for r in records]),
+              row("gaps with a diffusion break", [str(r.counts["breaks"]) for r in records]),
+              row("narrowest placement (sites)", [str(r.narrowest // r.site) for r in records]),
+              row("drawn (sites)", [str(r.width // r.site) for r in records]),
+              row("placements tried", [str(r.tried) for r in records])]
     lines += ["", "The parts of each drawn width are given in sites in the table below, a site "
               f"being {um(records[0].site)} um. The last two rows give the limit in whole sites "
               "and the sites that each cell must still lose to meet it.", "",
               f"| Part (sites) | {names} |", rule]
-    for key, meaning in PARTS:
-        lines.append(f"| {meaning} | " + " | ".join(sites(r.parts[key], r.site) for r in records) + " |")
-    lines.append("| drawn width | " + " | ".join(sites(r.width, r.site) for r in records) + " |")
+    lines += [row(meaning, [sites(r.parts[key], r.site) for r in records]) for key, meaning in PARTS]
+    lines.append(row("drawn width", [sites(r.width, r.site) for r in records]))
+
+    # limit and sites to lose, from the entries
     by_cell = {entry.cell: entry for entry in entries}
-    limits, lose = [], []
-    for record in records:
-        entry = by_cell[record.cell]
-        if entry.target:
-            limit = math.floor(entry.limit / entry.site.area)
-            limits.append(str(limit))
-            lose.append(str(max(0, record.width // record.site - limit)))
-        else:
-            limits.append("none")
-            lose.append("none")
-    lines.append("| limit, whole sites | " + " | ".join(limits) + " |")
-    lines.append("| sites to lose | " + " | ".join(lose) + " |")
+    cells = [by_cell[record.cell] for record in records]
+    lines.append(row("limit, whole sites", [str(math.floor(entry.limit / entry.site.area)) if entry.target
+                                            else "none" for entry in cells]))
+    lines.append(row("sites to lose", [str(max(0, -entry.spare)) if entry.target else "none"
+                                       for entry in cells]))
     lines.append("")
     return lines
 
