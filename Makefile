@@ -229,7 +229,7 @@ function: build/function/done
 
 # Test modules run side by side, one module to a worker, so that the fixtures
 # that a module shares among its cases are made once.
-test: $(VENV)/ready $(KPEX_VENV)/ready extracted $(KIT_EXTRACTED) $(LIBS)
+test: $(VENV)/ready $(KPEX_VENV)/ready extracted $(KIT_EXTRACTED) $(LIBS) $(CELLS:%=build/verilog/%.v)
 	@start=$$(date +%s); $(PYTHON) -m pytest -q -p no:cacheprovider -n auto --dist loadfile tests || exit $$?; \
 	    echo "time: unit tests $$(( $$(date +%s) - start )) s"
 

@@ -482,3 +482,54 @@ is covered as the table below states.
        not sampled. The bench's nominal figure is 74.55 ps at
        typ_1p20V_25C and 151.20 ps at slow_1p08V_125C, against 74.56 and
        151.20 ps from the full bench (``tests/test_benches.py``).
+
+5. Findings of the Sixth Review
+===============================
+
+The sixth review is recorded in the muster-rows Design Review, section 7. It
+read the plan's exact placer and maze router beside the cost table and the
+pending list of main e865618. Findings 1 and 2 belong to the exact placer
+and the router and are covered as the table below states. Findings 3 to 5
+wait for ELFF_MUX4, DOMINO_AND2 and the next change of a device size, and
+have no row here yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 26 24 24
+
+   * - No.
+     - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - An exact placer that minimises width and density alone stretches the
+       dynamic nets.
+     - A 38-site ELFF_MUX2 order with long dynamic nets put 4.8 fF on X1
+       and 7.5 fF on X1B and fell to a window ratio of 1.34 against 1.5,
+       and with density in one objective the proven bound is not a bound
+       on width.
+     - The spans of X1, X1B and X2 are hard constraints, no longer than in
+       the cells drawn on main e865618. The solve has two stages, the width
+       alone with its proven bound, then density and spans at that width.
+     - ``tests/test_layout.py`` holds the dynamic spans of the drawn
+       ELFF_NAND2 and ELFF_MUX2 to those of the order search and to the
+       limits, and ``tests/test_exact.py`` fails a span limit 1 nm short
+       of the hand placement. The window rows nand2_window and mux2_window
+       of ``signoff run signoff/elff.toml`` were run on the new layouts,
+       with the figures in the muster ELFF cell document, section 5.
+   * - 2
+     - Metal2 verticals already exist, so adding them changes nothing.
+     - The maze router runs Metal2 on tracks 1 to 7 with verticals at the
+       inner site centres, and the 35-site ELFF_MUX2 order still does not
+       route.
+     - The shared nodes of the last round were counted on that order and
+       on the exact placer's placements that did not route. The near
+       misses held two Via1 pads on neighbouring site centres of one
+       Metal2 track, so the router gained the upright Via1 pad and Metal1
+       area growth across a track. DDFF_ELM_NAND2 went from 24 to 23
+       sites, and ELFF_MUX2 stays at 37.
+     - The counts in the muster ELFF cell document, section 5, and the
+       unit tests of the upright pad in ``tests/test_layout.py``. The
+       35-site order still fails, so its test is the listed miss
+       ``miss:draw:mux2_order_35`` with the router's error.

@@ -372,11 +372,11 @@ MACRO ELFF_MUX2
         RECT 3.22 2.44 3.38 2.6 ;
         RECT 3.22 2.83 3.38 2.99 ;
         RECT 2.56 0.76 2.765 0.92 ;
-        RECT 2.495 0.735 2.785 0.945 ;
         RECT 2.605 0.34 2.765 0.92 ;
         RECT 2.56 0.76 2.765 0.92 ;
         RECT 2.605 0.76 3.03 0.92 ;
         RECT 2.87 0.76 3.2 0.92 ;
+        RECT 2.975 0.735 3.265 0.945 ;
         RECT 3.04 2.44 3.38 2.6 ;
         RECT 3.22 2.44 3.38 2.99 ;
         RECT 2.975 2.415 3.265 2.625 ;
@@ -387,28 +387,24 @@ MACRO ELFF_MUX2
         RECT 2.765 0.76 2.87 0.92 ;
         RECT 3.03 0.76 3.04 0.92 ;
         RECT 2.765 0.76 2.87 0.92 ;
-        RECT 2.785 0.76 2.87 0.92 ;
         RECT 2.765 0.76 2.87 0.92 ;
         RECT 2.765 0.76 2.87 0.92 ;
         RECT 3.03 0.76 3.04 0.92 ;
         RECT 3.2 2.44 3.22 2.6 ;
         RECT 3.2 2.44 3.22 2.6 ;
         RECT 2.765 0.76 2.87 0.92 ;
-        RECT 2.785 0.76 2.87 0.92 ;
         RECT 2.765 0.76 2.87 0.92 ;
         RECT 2.765 0.76 2.87 0.92 ;
       LAYER Metal2 ;
-        RECT 2.54 0.74 2.74 0.94 ;
-        RECT 2.54 1.16 2.74 1.36 ;
-        RECT 2.54 1.58 2.74 1.78 ;
-        RECT 2.54 2 2.74 2.2 ;
+        RECT 3.02 0.74 3.22 0.94 ;
+        RECT 3.02 1.16 3.22 1.36 ;
+        RECT 3.02 1.58 3.22 1.78 ;
         RECT 3.02 2 3.22 2.2 ;
         RECT 3.02 2.42 3.22 2.62 ;
-        RECT 2.495 0.74 2.785 0.94 ;
-        RECT 2.54 0.74 2.74 1.36 ;
-        RECT 2.54 1.16 2.74 1.78 ;
-        RECT 2.54 1.58 2.74 2.2 ;
-        RECT 2.54 2 3.22 2.2 ;
+        RECT 2.975 0.74 3.265 0.94 ;
+        RECT 3.02 0.74 3.22 1.36 ;
+        RECT 3.02 1.16 3.22 1.78 ;
+        RECT 3.02 1.58 3.22 2.2 ;
         RECT 3.02 2 3.22 2.62 ;
         RECT 2.975 2.42 3.265 2.62 ;
         RECT 2.52 0.74 3.24 0.94 ;
@@ -517,12 +513,12 @@ MACRO ELFF_MUX2
         RECT 1.6 1.6 1.99 1.76 ;
         RECT 1.83 1.6 2.24 1.76 ;
         RECT 2.08 1.6 2.255 1.76 ;
-        RECT 2.015 1.575 2.305 1.785 ;
         RECT 2.095 0.34 2.255 0.92 ;
         RECT 2.095 0.76 2.255 1.34 ;
         RECT 2.095 1.18 2.255 1.76 ;
         RECT 2.095 1.6 2.72 1.76 ;
         RECT 2.56 1.6 2.765 1.76 ;
+        RECT 2.495 1.575 2.785 1.785 ;
         RECT 2.605 1.6 3.03 1.76 ;
         RECT 8.165 2.44 8.325 2.99 ;
         RECT 8.165 2.44 8.48 2.6 ;
@@ -538,6 +534,7 @@ MACRO ELFF_MUX2
         RECT 2.765 1.6 2.82 1.76 ;
         RECT 2.72 1.6 2.82 1.76 ;
         RECT 2.765 1.6 2.82 1.76 ;
+        RECT 2.785 1.6 2.82 1.76 ;
         RECT 0.6 1.6 0.64 1.76 ;
         RECT 0.6 1.6 0.64 1.76 ;
         RECT 0.6 1.6 0.64 1.76 ;
@@ -553,7 +550,6 @@ MACRO ELFF_MUX2
         RECT 1.99 1.6 2.095 1.76 ;
         RECT 1.76 1.6 1.83 1.76 ;
         RECT 1.99 1.6 2.08 1.76 ;
-        RECT 1.99 1.6 2.015 1.76 ;
         RECT 1.99 1.6 2.095 1.76 ;
         RECT 1.99 1.6 2.095 1.76 ;
         RECT 1.99 1.6 2.08 1.76 ;
@@ -562,13 +558,13 @@ MACRO ELFF_MUX2
         RECT 2.765 1.6 2.87 1.76 ;
         RECT 2.72 1.6 2.87 1.76 ;
         RECT 2.765 1.6 2.87 1.76 ;
+        RECT 2.785 1.6 2.87 1.76 ;
         RECT 12.8 2.44 12.805 2.6 ;
         RECT 12.8 2.44 12.805 2.6 ;
         RECT 1.28 1.6 1.455 1.76 ;
         RECT 1.28 2.44 1.455 2.6 ;
         RECT 1.76 1.6 1.83 1.76 ;
         RECT 1.99 1.6 2.08 1.76 ;
-        RECT 1.99 1.6 2.015 1.76 ;
         RECT 1.99 1.6 2.095 1.76 ;
         RECT 1.99 1.6 2.095 1.76 ;
         RECT 1.78 2.02 2.04 2.18 ;
@@ -1160,10 +1156,9 @@ MACRO ELFF_MUX2
         RECT 4.335 0.76 4.44 0.92 ;
         RECT 4.335 0.735 4.415 0.92 ;
       LAYER Metal2 ;
-        RECT 2.06 1.58 2.26 1.78 ;
-        RECT 2.06 2 2.26 2.2 ;
-        RECT 2.06 2.42 2.26 2.62 ;
-        RECT 2.06 2.84 2.26 3.04 ;
+        RECT 2.54 1.58 2.74 1.78 ;
+        RECT 2.54 2 2.74 2.2 ;
+        RECT 2.54 2.42 2.74 2.62 ;
         RECT 2.54 2.84 2.74 3.04 ;
         RECT 3.02 2.84 3.22 3.04 ;
         RECT 3.5 2.84 3.7 3.04 ;
@@ -1188,11 +1183,10 @@ MACRO ELFF_MUX2
         RECT 12.14 2.42 12.34 2.62 ;
         RECT 12.14 2.84 12.34 3.04 ;
         RECT 12.62 2.42 12.82 2.62 ;
-        RECT 2.015 1.58 2.305 1.78 ;
-        RECT 2.06 1.58 2.26 2.2 ;
-        RECT 2.06 2 2.26 2.62 ;
-        RECT 2.06 2.42 2.26 3.04 ;
-        RECT 2.06 2.84 2.74 3.04 ;
+        RECT 2.495 1.58 2.785 1.78 ;
+        RECT 2.54 1.58 2.74 2.2 ;
+        RECT 2.54 2 2.74 2.62 ;
+        RECT 2.54 2.42 2.74 3.04 ;
         RECT 2.54 2.84 3.22 3.04 ;
         RECT 3.02 2.84 3.7 3.04 ;
         RECT 3.5 2.84 4.18 3.04 ;

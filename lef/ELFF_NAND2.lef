@@ -132,44 +132,35 @@ MACRO ELFF_NAND2
         RECT 1 2.02 1.26 2.18 ;
         RECT 4.39 0.76 4.65 0.92 ;
         RECT 10.01 0.76 10.27 0.92 ;
+        RECT 0.64 2.02 0.8 2.18 ;
         RECT 1.05 2.02 1.21 2.18 ;
         RECT 1.12 2.02 1.28 2.18 ;
-        RECT 1.415 2.02 1.575 2.18 ;
-        RECT 1.6 2.02 1.76 2.18 ;
         RECT 4.44 0.76 4.6 0.92 ;
         RECT 4.48 0.76 4.64 0.92 ;
         RECT 9.76 0.76 9.92 0.92 ;
         RECT 10.06 0.76 10.22 0.92 ;
+        RECT 0.64 2.02 1.21 2.18 ;
+        RECT 0.575 1.995 0.865 2.205 ;
+        RECT 0.64 2.02 1.21 2.18 ;
         RECT 1.05 2.02 1.28 2.18 ;
-        RECT 1.12 2.02 1.575 2.18 ;
-        RECT 1.055 1.995 1.345 2.205 ;
-        RECT 1.415 2.02 1.76 2.18 ;
         RECT 4.44 0.76 4.64 0.92 ;
         RECT 9.76 0.76 10.22 0.92 ;
         RECT 4.415 0.735 4.705 0.945 ;
         RECT 9.695 0.735 9.985 0.945 ;
-        RECT 1.055 1.995 1.825 2.205 ;
-        RECT 1.26 2.02 1.415 2.18 ;
-        RECT 1.26 2.02 1.415 2.18 ;
+        RECT 0.575 1.995 1.345 2.205 ;
+        RECT 0.865 2.02 1 2.18 ;
         RECT 9.92 0.76 10.01 0.92 ;
         RECT 9.985 0.76 10.01 0.92 ;
-        RECT 1.28 2.02 1.415 2.18 ;
-        RECT 1.28 2.02 1.415 2.18 ;
-        RECT 1.575 2.02 1.6 2.18 ;
-        RECT 1.28 2.02 1.415 2.18 ;
-        RECT 1.345 2.02 1.415 2.18 ;
-        RECT 1.575 2.02 1.6 2.18 ;
         RECT 9.92 0.76 10.06 0.92 ;
         RECT 9.985 0.76 10.06 0.92 ;
-        RECT 1.28 2.02 1.415 2.18 ;
-        RECT 1.345 2.02 1.415 2.18 ;
-        RECT 4.415 0.735 4.825 0.945 ;
+        RECT 4.275 0.735 4.705 0.945 ;
       LAYER Metal2 ;
+        RECT 0.62 0.32 0.82 0.52 ;
+        RECT 0.62 0.74 0.82 0.94 ;
+        RECT 0.62 1.16 0.82 1.36 ;
+        RECT 0.62 1.58 0.82 1.78 ;
+        RECT 0.62 2 0.82 2.2 ;
         RECT 1.1 0.32 1.3 0.52 ;
-        RECT 1.1 0.74 1.3 0.94 ;
-        RECT 1.1 1.16 1.3 1.36 ;
-        RECT 1.1 1.58 1.3 1.78 ;
-        RECT 1.1 2 1.3 2.2 ;
         RECT 1.58 0.32 1.78 0.52 ;
         RECT 2.06 0.32 2.26 0.52 ;
         RECT 2.54 0.32 2.74 0.52 ;
@@ -190,12 +181,13 @@ MACRO ELFF_NAND2
         RECT 9.26 0.32 9.46 0.52 ;
         RECT 9.74 0.32 9.94 0.52 ;
         RECT 9.74 0.74 9.94 0.94 ;
-        RECT 1.055 2 1.345 2.2 ;
+        RECT 0.575 2 0.865 2.2 ;
+        RECT 0.62 0.32 1.3 0.52 ;
+        RECT 0.62 0.32 0.82 0.94 ;
+        RECT 0.62 0.74 0.82 1.36 ;
+        RECT 0.62 1.16 0.82 1.78 ;
+        RECT 0.62 1.58 0.82 2.2 ;
         RECT 1.1 0.32 1.78 0.52 ;
-        RECT 1.1 0.32 1.3 0.94 ;
-        RECT 1.1 0.74 1.3 1.36 ;
-        RECT 1.1 1.16 1.3 1.78 ;
-        RECT 1.1 1.58 1.3 2.2 ;
         RECT 1.58 0.32 2.26 0.52 ;
         RECT 2.06 0.32 2.74 0.52 ;
         RECT 2.54 0.32 3.22 0.52 ;
@@ -217,7 +209,7 @@ MACRO ELFF_NAND2
         RECT 9.26 0.32 9.94 0.52 ;
         RECT 9.74 0.32 9.94 0.94 ;
         RECT 9.695 0.74 9.985 0.94 ;
-        RECT 1.08 2 1.8 2.2 ;
+        RECT 0.6 2 1.32 2.2 ;
     END
   END RN
   PIN QN
@@ -261,17 +253,29 @@ MACRO ELFF_NAND2
         RECT 3.725 1.18 3.82 1.34 ;
         RECT 3.745 1.18 3.82 1.34 ;
       LAYER Metal2 ;
-        RECT 3.02 1.16 3.22 1.36 ;
-        RECT 3.02 1.58 3.22 1.78 ;
-        RECT 3.02 2 3.22 2.2 ;
         RECT 3.02 2.42 3.22 2.62 ;
         RECT 3.5 1.16 3.7 1.36 ;
+        RECT 3.5 2.42 3.7 2.62 ;
+        RECT 3.98 1.16 4.18 1.36 ;
+        RECT 3.98 2.42 4.18 2.62 ;
+        RECT 4.46 1.16 4.66 1.36 ;
+        RECT 4.46 2.42 4.66 2.62 ;
+        RECT 4.94 1.16 5.14 1.36 ;
+        RECT 4.94 1.58 5.14 1.78 ;
+        RECT 4.94 2 5.14 2.2 ;
+        RECT 4.94 2.42 5.14 2.62 ;
         RECT 3.455 1.16 3.745 1.36 ;
-        RECT 3.02 1.16 3.22 1.78 ;
-        RECT 3.02 1.58 3.22 2.2 ;
-        RECT 3.02 2 3.22 2.62 ;
         RECT 2.975 2.42 3.265 2.62 ;
-        RECT 3.02 1.16 3.7 1.36 ;
+        RECT 3.5 1.16 4.18 1.36 ;
+        RECT 3.02 2.42 3.7 2.62 ;
+        RECT 3.98 1.16 4.66 1.36 ;
+        RECT 3.5 2.42 4.18 2.62 ;
+        RECT 4.46 1.16 5.14 1.36 ;
+        RECT 3.98 2.42 4.66 2.62 ;
+        RECT 4.94 1.16 5.14 1.78 ;
+        RECT 4.94 1.58 5.14 2.2 ;
+        RECT 4.94 2 5.14 2.62 ;
+        RECT 4.46 2.42 5.14 2.62 ;
         RECT 3.48 1.16 4.2 1.36 ;
     END
   END QN
@@ -329,9 +333,11 @@ MACRO ELFF_NAND2
         RECT 8.255 2.83 8.515 2.99 ;
         RECT 0.43 1.18 0.59 1.34 ;
         RECT 0.64 1.18 0.8 1.34 ;
-        RECT 1.12 2.44 1.28 2.6 ;
+        RECT 1.05 1.18 1.21 1.34 ;
+        RECT 1.12 1.18 1.28 1.34 ;
         RECT 1.415 2.44 1.575 2.6 ;
         RECT 1.415 2.83 1.575 2.99 ;
+        RECT 1.6 2.44 1.76 2.6 ;
         RECT 2.035 0.34 2.195 0.5 ;
         RECT 2.035 0.76 2.195 0.92 ;
         RECT 2.08 0.76 2.24 0.92 ;
@@ -339,42 +345,45 @@ MACRO ELFF_NAND2
         RECT 8.305 2.83 8.465 2.99 ;
         RECT 8.32 2.44 8.48 2.6 ;
         RECT 0.43 1.18 0.8 1.34 ;
-        RECT 1.055 2.415 1.345 2.625 ;
-        RECT 1.12 2.44 1.575 2.6 ;
+        RECT 0.64 1.18 1.21 1.34 ;
+        RECT 1.05 1.18 1.28 1.34 ;
+        RECT 1.415 2.44 1.76 2.6 ;
         RECT 1.415 2.44 1.575 2.99 ;
+        RECT 1.535 2.415 1.825 2.625 ;
         RECT 2.035 0.34 2.195 0.92 ;
         RECT 2.035 0.76 2.24 0.92 ;
         RECT 8.305 2.44 8.465 2.99 ;
         RECT 8.305 2.44 8.48 2.6 ;
-        RECT 0.575 1.155 0.865 1.365 ;
+        RECT 1.055 1.155 1.345 1.365 ;
         RECT 2.015 0.735 2.305 0.945 ;
         RECT 8.255 2.415 8.545 2.625 ;
         RECT 0.59 1.18 0.64 1.34 ;
-        RECT 1.28 2.44 1.415 2.6 ;
-        RECT 1.28 2.44 1.415 2.6 ;
-        RECT 1.345 2.44 1.415 2.6 ;
-        RECT 1.345 2.44 1.415 2.625 ;
+        RECT 0.59 1.18 0.64 1.34 ;
+        RECT 1.575 2.44 1.6 2.6 ;
+        RECT 1.575 2.44 1.6 2.6 ;
         RECT 1.73 1.18 1.99 1.34 ;
         RECT 2.75 1.6 3.01 1.76 ;
         RECT 0.125 0.34 0.385 0.5 ;
         RECT 0.125 2.83 0.385 2.99 ;
         RECT 0.175 0.34 0.335 0.5 ;
         RECT 0.175 0.76 0.335 0.92 ;
+        RECT 0.175 1.6 0.335 1.76 ;
+        RECT 0.175 2.02 0.335 2.18 ;
         RECT 0.175 2.44 0.335 2.6 ;
         RECT 0.175 2.83 0.335 2.99 ;
         RECT 0.43 0.76 0.59 0.92 ;
-        RECT 0.43 2.44 0.59 2.6 ;
+        RECT 0.43 1.6 0.59 1.76 ;
         RECT 0.64 0.76 0.8 0.92 ;
         RECT 0.64 1.6 0.8 1.76 ;
-        RECT 0.64 2.02 0.8 2.18 ;
-        RECT 0.64 2.44 0.8 2.6 ;
         RECT 1.05 0.76 1.21 0.92 ;
-        RECT 1.05 1.18 1.21 1.34 ;
         RECT 1.05 1.6 1.21 1.76 ;
         RECT 1.12 0.76 1.28 0.92 ;
-        RECT 1.12 1.18 1.28 1.34 ;
-        RECT 1.415 1.18 1.575 1.34 ;
+        RECT 1.12 1.6 1.28 1.76 ;
+        RECT 1.415 0.76 1.575 0.92 ;
+        RECT 1.415 1.6 1.575 1.76 ;
+        RECT 1.6 0.76 1.76 0.92 ;
         RECT 1.6 1.18 1.76 1.34 ;
+        RECT 1.6 1.6 1.76 1.76 ;
         RECT 1.78 1.18 1.94 1.34 ;
         RECT 1.78 1.6 1.94 1.76 ;
         RECT 2.035 1.6 2.195 1.76 ;
@@ -384,61 +393,72 @@ MACRO ELFF_NAND2
         RECT 2.8 1.6 2.96 1.76 ;
         RECT 0.175 0.34 0.335 0.92 ;
         RECT 0.175 0.76 0.59 0.92 ;
+        RECT 0.175 1.6 0.335 2.18 ;
+        RECT 0.175 2.02 0.335 2.6 ;
         RECT 0.175 2.44 0.335 2.99 ;
         RECT 0.43 0.76 0.8 0.92 ;
-        RECT 0.175 2.44 0.59 2.6 ;
+        RECT 0.175 1.6 0.59 1.76 ;
         RECT 0.64 0.76 1.21 0.92 ;
-        RECT 0.64 1.6 0.8 2.18 ;
-        RECT 0.64 2.02 0.8 2.6 ;
-        RECT 0.43 2.44 0.8 2.6 ;
+        RECT 0.43 1.6 0.8 1.76 ;
         RECT 1.05 0.76 1.28 0.92 ;
-        RECT 1.05 1.18 1.21 1.76 ;
         RECT 0.64 1.6 1.21 1.76 ;
-        RECT 1.12 0.76 1.28 1.34 ;
-        RECT 1.05 1.18 1.28 1.34 ;
-        RECT 1.12 1.18 1.575 1.34 ;
-        RECT 1.415 1.18 1.76 1.34 ;
+        RECT 1.12 0.76 1.575 0.92 ;
+        RECT 1.05 1.6 1.28 1.76 ;
+        RECT 1.415 0.76 1.76 0.92 ;
+        RECT 1.12 1.6 1.575 1.76 ;
+        RECT 1.6 0.76 1.76 1.34 ;
         RECT 1.6 1.18 1.94 1.34 ;
+        RECT 1.415 1.6 1.76 1.76 ;
         RECT 1.78 1.18 1.94 1.76 ;
+        RECT 1.6 1.6 1.94 1.76 ;
         RECT 1.78 1.6 2.195 1.76 ;
         RECT 2.035 1.6 2.24 1.76 ;
         RECT 2.08 1.6 2.45 1.76 ;
         RECT 2.29 1.6 2.72 1.76 ;
         RECT 2.56 1.6 2.96 1.76 ;
-        RECT 1.575 1.18 1.73 1.34 ;
-        RECT 1.575 1.18 1.73 1.34 ;
         RECT 2.72 1.6 2.75 1.76 ;
         RECT 2.72 1.6 2.75 1.76 ;
         RECT 0.335 0.76 0.43 0.92 ;
         RECT 0.335 0.76 0.43 0.92 ;
-        RECT 0.335 2.44 0.43 2.6 ;
-        RECT 0.335 2.44 0.43 2.6 ;
+        RECT 0.335 1.6 0.43 1.76 ;
+        RECT 0.335 1.6 0.43 1.76 ;
         RECT 0.59 0.76 0.64 0.92 ;
         RECT 0.335 0.76 0.43 0.92 ;
         RECT 0.59 0.76 0.64 0.92 ;
-        RECT 0.59 2.44 0.64 2.6 ;
-        RECT 0.335 2.44 0.43 2.6 ;
-        RECT 0.59 2.44 0.64 2.6 ;
+        RECT 0.59 1.6 0.64 1.76 ;
+        RECT 0.335 1.6 0.43 1.76 ;
+        RECT 0.59 1.6 0.64 1.76 ;
         RECT 0.59 0.76 0.64 0.92 ;
-        RECT 0.59 2.44 0.64 2.6 ;
-        RECT 1.28 1.18 1.415 1.34 ;
-        RECT 1.28 1.18 1.415 1.34 ;
-        RECT 1.575 1.18 1.6 1.34 ;
-        RECT 1.28 1.18 1.415 1.34 ;
-        RECT 1.28 1.18 1.415 1.34 ;
-        RECT 1.575 1.18 1.6 1.34 ;
+        RECT 0.59 1.6 0.64 1.76 ;
+        RECT 1.28 0.76 1.415 0.92 ;
+        RECT 1.28 0.76 1.415 0.92 ;
+        RECT 1.28 1.6 1.415 1.76 ;
+        RECT 1.28 1.6 1.415 1.76 ;
+        RECT 1.575 0.76 1.6 0.92 ;
+        RECT 1.28 0.76 1.415 0.92 ;
+        RECT 1.575 0.76 1.6 0.92 ;
+        RECT 1.575 1.6 1.6 1.76 ;
+        RECT 1.28 1.6 1.415 1.76 ;
+        RECT 1.575 1.6 1.6 1.76 ;
+        RECT 1.575 0.76 1.6 0.92 ;
         RECT 1.76 1.18 1.78 1.34 ;
-        RECT 1.575 1.18 1.6 1.34 ;
         RECT 1.76 1.18 1.78 1.34 ;
+        RECT 1.76 1.6 1.78 1.76 ;
+        RECT 1.575 1.6 1.6 1.76 ;
+        RECT 1.76 1.6 1.78 1.76 ;
+        RECT 1.76 1.6 1.78 1.76 ;
         RECT 1.76 1.18 1.78 1.34 ;
         RECT 1.94 1.6 2.035 1.76 ;
         RECT 1.94 1.6 2.08 1.76 ;
+        RECT 1.76 1.6 1.78 1.76 ;
         RECT 1.94 1.6 2.035 1.76 ;
         RECT 1.94 1.6 2.08 1.76 ;
         RECT 2.195 1.6 2.29 1.76 ;
+        RECT 1.94 1.6 2.035 1.76 ;
         RECT 1.94 1.6 2.035 1.76 ;
         RECT 2.195 1.6 2.29 1.76 ;
         RECT 2.24 1.6 2.29 1.76 ;
+        RECT 1.94 1.6 2.08 1.76 ;
         RECT 1.94 1.6 2.08 1.76 ;
         RECT 2.24 1.6 2.29 1.76 ;
         RECT 2.45 1.6 2.56 1.76 ;
@@ -450,27 +470,28 @@ MACRO ELFF_NAND2
         RECT 2.72 1.6 2.8 1.76 ;
         RECT 0.335 0.76 0.43 0.92 ;
         RECT 0.59 0.76 0.64 0.92 ;
-        RECT 0.335 2.44 0.43 2.6 ;
-        RECT 0.59 2.44 0.64 2.6 ;
-        RECT 1.28 1.18 1.415 1.34 ;
-        RECT 1.28 1.18 1.415 1.34 ;
-        RECT 1.575 1.18 1.6 1.34 ;
+        RECT 0.335 1.6 0.43 1.76 ;
+        RECT 0.59 1.6 0.64 1.76 ;
+        RECT 1.28 0.76 1.415 0.92 ;
+        RECT 1.575 0.76 1.6 0.92 ;
+        RECT 1.28 1.6 1.415 1.76 ;
+        RECT 1.575 1.6 1.6 1.76 ;
         RECT 1.76 1.18 1.78 1.34 ;
+        RECT 1.76 1.6 1.78 1.76 ;
+        RECT 1.76 1.6 1.78 1.76 ;
+        RECT 1.94 1.6 2.035 1.76 ;
+        RECT 1.94 1.6 2.08 1.76 ;
         RECT 1.94 1.6 2.035 1.76 ;
         RECT 1.94 1.6 2.08 1.76 ;
         RECT 2.195 1.6 2.29 1.76 ;
         RECT 2.24 1.6 2.29 1.76 ;
         RECT 2.45 1.6 2.56 1.76 ;
         RECT 2.24 1.18 2.5 1.34 ;
-        RECT 5.12 1.18 5.38 1.34 ;
+        RECT 5.12 2.02 5.38 2.18 ;
         RECT 3.515 0.34 3.775 0.5 ;
         RECT 3.515 2.83 3.775 2.99 ;
         RECT 2.29 1.18 2.45 1.34 ;
         RECT 2.56 1.18 2.72 1.34 ;
-        RECT 2.56 2.02 2.72 2.18 ;
-        RECT 2.8 2.02 2.96 2.18 ;
-        RECT 3.04 2.02 3.2 2.18 ;
-        RECT 3.055 2.02 3.215 2.18 ;
         RECT 3.52 0.76 3.68 0.92 ;
         RECT 3.52 2.02 3.68 2.18 ;
         RECT 3.565 0.34 3.725 0.5 ;
@@ -478,67 +499,34 @@ MACRO ELFF_NAND2
         RECT 3.565 2.02 3.725 2.18 ;
         RECT 3.565 2.44 3.725 2.6 ;
         RECT 3.565 2.83 3.725 2.99 ;
-        RECT 3.82 2.02 3.98 2.18 ;
-        RECT 4 2.02 4.16 2.18 ;
-        RECT 4.48 1.18 4.64 1.34 ;
-        RECT 4.805 1.18 4.965 1.34 ;
-        RECT 4.96 1.18 5.12 1.34 ;
-        RECT 5.17 1.18 5.33 1.34 ;
+        RECT 4.48 2.02 4.64 2.18 ;
+        RECT 4.805 2.02 4.965 2.18 ;
+        RECT 4.96 2.02 5.12 2.18 ;
+        RECT 5.17 2.02 5.33 2.18 ;
         RECT 2.29 1.18 2.72 1.34 ;
-        RECT 2.56 2.02 2.96 2.18 ;
-        RECT 2.8 2.02 3.2 2.18 ;
-        RECT 3.04 2.02 3.215 2.18 ;
-        RECT 3.055 2.02 3.68 2.18 ;
         RECT 3.455 0.735 3.745 0.945 ;
         RECT 3.52 2.02 3.725 2.18 ;
         RECT 3.565 0.34 3.725 0.92 ;
         RECT 3.52 0.76 3.725 0.92 ;
         RECT 3.565 2.02 3.725 2.6 ;
-        RECT 3.565 2.02 3.98 2.18 ;
         RECT 3.565 2.44 3.725 2.99 ;
-        RECT 3.82 2.02 4.16 2.18 ;
-        RECT 3.935 1.995 4.225 2.205 ;
-        RECT 4.48 1.18 4.965 1.34 ;
-        RECT 4.805 1.18 5.12 1.34 ;
-        RECT 4.96 1.18 5.33 1.34 ;
+        RECT 4.48 2.02 4.965 2.18 ;
+        RECT 4.805 2.02 5.12 2.18 ;
+        RECT 4.96 2.02 5.33 2.18 ;
         RECT 2.495 1.155 2.785 1.365 ;
-        RECT 2.495 1.995 2.785 2.205 ;
-        RECT 4.415 1.155 4.705 1.365 ;
+        RECT 3.455 1.995 3.745 2.205 ;
+        RECT 4.415 1.995 4.705 2.205 ;
         RECT 2.5 1.18 2.56 1.34 ;
-        RECT 4.965 1.18 5.12 1.34 ;
-        RECT 4.965 1.18 5.12 1.34 ;
+        RECT 4.965 2.02 5.12 2.18 ;
+        RECT 4.965 2.02 5.12 2.18 ;
         RECT 2.45 1.18 2.56 1.34 ;
         RECT 2.45 1.18 2.495 1.34 ;
-        RECT 2.72 2.02 2.8 2.18 ;
-        RECT 2.72 2.02 2.8 2.18 ;
-        RECT 2.96 2.02 3.04 2.18 ;
-        RECT 2.96 2.02 3.055 2.18 ;
-        RECT 2.96 2.02 3.04 2.18 ;
-        RECT 2.96 2.02 3.055 2.18 ;
-        RECT 2.785 2.02 2.8 2.18 ;
-        RECT 2.96 2.02 3.04 2.18 ;
-        RECT 2.96 2.02 3.055 2.18 ;
-        RECT 3.68 2.02 3.82 2.18 ;
-        RECT 3.68 2.02 3.82 2.18 ;
-        RECT 3.725 2.02 3.82 2.18 ;
-        RECT 3.725 2.02 3.82 2.18 ;
-        RECT 3.98 2.02 4 2.18 ;
-        RECT 3.68 2.02 3.82 2.18 ;
-        RECT 3.725 2.02 3.82 2.18 ;
-        RECT 3.725 2.02 3.82 2.18 ;
-        RECT 3.98 2.02 4 2.18 ;
-        RECT 4.64 1.18 4.805 1.34 ;
-        RECT 4.64 1.18 4.805 1.34 ;
-        RECT 4.705 1.18 4.805 1.34 ;
-        RECT 5.12 1.18 5.17 1.34 ;
-        RECT 5.12 1.18 5.17 1.34 ;
-        RECT 2.96 2.02 3.04 2.18 ;
-        RECT 2.96 2.02 3.055 2.18 ;
-        RECT 2.785 2.02 2.8 2.18 ;
-        RECT 3.68 2.02 3.82 2.18 ;
-        RECT 3.725 2.02 3.82 2.18 ;
-        RECT 3.725 2.02 3.82 2.18 ;
-        RECT 4.705 1.18 4.805 1.34 ;
+        RECT 4.64 2.02 4.805 2.18 ;
+        RECT 4.64 2.02 4.805 2.18 ;
+        RECT 4.705 2.02 4.805 2.18 ;
+        RECT 5.12 2.02 5.17 2.18 ;
+        RECT 5.12 2.02 5.17 2.18 ;
+        RECT 4.705 2.02 4.805 2.18 ;
         RECT 3.77 1.6 4.03 1.76 ;
         RECT 7.325 2.02 7.585 2.18 ;
         RECT 4.755 2.83 5.015 2.99 ;
@@ -546,19 +534,24 @@ MACRO ELFF_NAND2
         RECT 6.165 2.83 6.425 2.99 ;
         RECT 3.82 1.6 3.98 1.76 ;
         RECT 4 1.6 4.16 1.76 ;
+        RECT 4 2.02 4.16 2.18 ;
+        RECT 4 2.44 4.16 2.6 ;
         RECT 4.44 1.6 4.6 1.76 ;
+        RECT 4.44 2.44 4.6 2.6 ;
         RECT 4.48 1.6 4.64 1.76 ;
+        RECT 4.48 2.44 4.64 2.6 ;
         RECT 4.805 1.6 4.965 1.76 ;
-        RECT 4.805 2.02 4.965 2.18 ;
         RECT 4.805 2.44 4.965 2.6 ;
         RECT 4.805 2.83 4.965 2.99 ;
+        RECT 4.96 0.76 5.12 0.92 ;
+        RECT 4.96 1.18 5.12 1.34 ;
         RECT 4.96 1.6 5.12 1.76 ;
         RECT 4.96 2.44 5.12 2.6 ;
+        RECT 5.17 0.76 5.33 0.92 ;
         RECT 5.17 2.44 5.33 2.6 ;
         RECT 5.425 0.34 5.585 0.5 ;
         RECT 5.425 0.76 5.585 0.92 ;
         RECT 5.425 2.44 5.585 2.6 ;
-        RECT 5.44 0.76 5.6 0.92 ;
         RECT 5.44 2.44 5.6 2.6 ;
         RECT 5.68 2.44 5.84 2.6 ;
         RECT 5.92 2.44 6.08 2.6 ;
@@ -574,19 +567,24 @@ MACRO ELFF_NAND2
         RECT 7.375 2.02 7.535 2.18 ;
         RECT 3.82 1.6 4.16 1.76 ;
         RECT 4 1.6 4.6 1.76 ;
+        RECT 4 1.6 4.16 2.18 ;
+        RECT 4 2.02 4.16 2.6 ;
         RECT 4.44 1.6 4.64 1.76 ;
+        RECT 4 2.44 4.6 2.6 ;
         RECT 4.48 1.6 4.965 1.76 ;
+        RECT 4.44 2.44 4.64 2.6 ;
         RECT 4.805 1.6 5.12 1.76 ;
-        RECT 4.805 1.6 4.965 2.18 ;
-        RECT 4.805 2.02 4.965 2.6 ;
+        RECT 4.48 2.44 4.965 2.6 ;
         RECT 4.805 2.44 5.12 2.6 ;
         RECT 4.805 2.44 4.965 2.99 ;
-        RECT 4.895 1.575 5.185 1.785 ;
+        RECT 4.96 0.76 5.33 0.92 ;
+        RECT 4.96 0.76 5.12 1.34 ;
+        RECT 4.96 1.18 5.12 1.76 ;
         RECT 4.96 2.44 5.33 2.6 ;
+        RECT 5.17 0.76 5.585 0.92 ;
         RECT 5.17 2.44 5.585 2.6 ;
         RECT 5.425 0.34 5.585 0.92 ;
         RECT 5.425 2.44 5.6 2.6 ;
-        RECT 5.425 0.76 5.6 0.92 ;
         RECT 5.44 2.44 5.84 2.6 ;
         RECT 5.68 2.44 6.08 2.6 ;
         RECT 5.92 2.44 6.235 2.6 ;
@@ -599,20 +597,29 @@ MACRO ELFF_NAND2
         RECT 6.88 2.02 7.52 2.18 ;
         RECT 6.88 2.02 7.04 2.6 ;
         RECT 7.36 2.02 7.535 2.18 ;
-        RECT 5.375 0.735 5.665 0.945 ;
         RECT 3.98 1.6 4 1.76 ;
         RECT 3.98 1.6 4 1.76 ;
+        RECT 3.98 1.6 4 1.76 ;
         RECT 4.64 1.6 4.805 1.76 ;
         RECT 4.64 1.6 4.805 1.76 ;
+        RECT 4.64 2.44 4.805 2.6 ;
+        RECT 4.64 2.44 4.805 2.6 ;
+        RECT 4.64 2.44 4.805 2.6 ;
         RECT 4.64 1.6 4.805 1.76 ;
-        RECT 4.64 1.6 4.805 1.76 ;
+        RECT 4.64 2.44 4.805 2.6 ;
+        RECT 5.12 0.76 5.17 0.92 ;
+        RECT 5.12 0.76 5.17 0.92 ;
         RECT 5.12 2.44 5.17 2.6 ;
         RECT 5.12 2.44 5.17 2.6 ;
+        RECT 5.33 0.76 5.425 0.92 ;
+        RECT 5.12 0.76 5.17 0.92 ;
+        RECT 5.33 0.76 5.425 0.92 ;
         RECT 5.33 2.44 5.425 2.6 ;
         RECT 5.33 2.44 5.44 2.6 ;
         RECT 5.12 2.44 5.17 2.6 ;
         RECT 5.33 2.44 5.425 2.6 ;
         RECT 5.33 2.44 5.44 2.6 ;
+        RECT 5.33 0.76 5.425 0.92 ;
         RECT 5.585 2.44 5.68 2.6 ;
         RECT 5.33 2.44 5.425 2.6 ;
         RECT 5.585 2.44 5.68 2.6 ;
@@ -640,8 +647,11 @@ MACRO ELFF_NAND2
         RECT 6.375 2.44 6.47 2.6 ;
         RECT 6.375 2.44 6.47 2.6 ;
         RECT 4.64 1.6 4.805 1.76 ;
-        RECT 4.64 1.6 4.805 1.76 ;
+        RECT 4.64 2.44 4.805 2.6 ;
+        RECT 4.64 2.44 4.805 2.6 ;
         RECT 5.12 2.44 5.17 2.6 ;
+        RECT 5.33 0.76 5.425 0.92 ;
+        RECT 5.12 0.76 5.17 0.92 ;
         RECT 5.33 2.44 5.425 2.6 ;
         RECT 5.33 2.44 5.44 2.6 ;
         RECT 5.585 2.44 5.68 2.6 ;
@@ -900,17 +910,14 @@ MACRO ELFF_NAND2
         RECT 9.505 2.44 9.645 2.625 ;
         RECT 12.485 1.6 12.91 1.76 ;
       LAYER Metal2 ;
-        RECT 0.62 1.16 0.82 1.36 ;
-        RECT 0.62 1.58 0.82 1.78 ;
-        RECT 0.62 2 0.82 2.2 ;
-        RECT 0.62 2.42 0.82 2.62 ;
-        RECT 1.1 2.42 1.3 2.62 ;
+        RECT 1.1 1.16 1.3 1.36 ;
+        RECT 1.58 1.16 1.78 1.36 ;
+        RECT 1.58 1.58 1.78 1.78 ;
+        RECT 1.58 2 1.78 2.2 ;
         RECT 1.58 2.42 1.78 2.62 ;
+        RECT 1.58 2.84 1.78 3.04 ;
         RECT 2.06 0.74 2.26 0.94 ;
         RECT 2.06 1.16 2.26 1.36 ;
-        RECT 2.06 1.58 2.26 1.78 ;
-        RECT 2.06 2 2.26 2.2 ;
-        RECT 2.06 2.42 2.26 2.62 ;
         RECT 2.06 2.84 2.26 3.04 ;
         RECT 2.54 2.84 2.74 3.04 ;
         RECT 3.02 2.84 3.22 3.04 ;
@@ -926,20 +933,17 @@ MACRO ELFF_NAND2
         RECT 7.82 2.84 8.02 3.04 ;
         RECT 8.3 2.42 8.5 2.62 ;
         RECT 8.3 2.84 8.5 3.04 ;
-        RECT 1.055 2.42 1.345 2.62 ;
-        RECT 0.575 1.16 0.865 1.36 ;
-        RECT 0.62 1.16 0.82 1.78 ;
-        RECT 0.62 1.58 0.82 2.2 ;
-        RECT 0.62 2 0.82 2.62 ;
-        RECT 0.62 2.42 1.3 2.62 ;
-        RECT 1.1 2.42 1.78 2.62 ;
-        RECT 1.58 2.42 2.26 2.62 ;
+        RECT 1.535 2.42 1.825 2.62 ;
+        RECT 1.055 1.16 1.345 1.36 ;
+        RECT 1.1 1.16 1.78 1.36 ;
+        RECT 1.58 1.16 2.26 1.36 ;
+        RECT 1.58 1.16 1.78 1.78 ;
+        RECT 1.58 1.58 1.78 2.2 ;
+        RECT 1.58 2 1.78 2.62 ;
+        RECT 1.58 2.42 1.78 3.04 ;
+        RECT 1.58 2.84 2.26 3.04 ;
         RECT 2.015 0.74 2.305 0.94 ;
         RECT 2.06 0.74 2.26 1.36 ;
-        RECT 2.06 1.16 2.26 1.78 ;
-        RECT 2.06 1.58 2.26 2.2 ;
-        RECT 2.06 2 2.26 2.62 ;
-        RECT 2.06 2.42 2.26 3.04 ;
         RECT 2.06 2.84 2.74 3.04 ;
         RECT 2.54 2.84 3.22 3.04 ;
         RECT 3.02 2.84 3.7 3.04 ;
@@ -960,33 +964,24 @@ MACRO ELFF_NAND2
         RECT 2.54 1.58 2.74 1.78 ;
         RECT 2.54 2 2.74 2.2 ;
         RECT 3.02 0.74 3.22 0.94 ;
+        RECT 3.02 2 3.22 2.2 ;
         RECT 3.5 0.74 3.7 0.94 ;
+        RECT 3.5 2 3.7 2.2 ;
         RECT 3.98 2 4.18 2.2 ;
-        RECT 4.46 1.16 4.66 1.36 ;
-        RECT 4.46 1.58 4.66 1.78 ;
         RECT 4.46 2 4.66 2.2 ;
         RECT 3.455 0.74 3.745 0.94 ;
-        RECT 3.935 2 4.225 2.2 ;
         RECT 2.54 0.74 2.74 1.36 ;
         RECT 2.495 1.16 2.785 1.36 ;
         RECT 2.54 1.16 2.74 1.78 ;
         RECT 2.54 1.58 2.74 2.2 ;
-        RECT 2.495 2 2.785 2.2 ;
+        RECT 2.54 2 3.22 2.2 ;
         RECT 2.54 0.74 3.22 0.94 ;
+        RECT 3.02 2 3.7 2.2 ;
         RECT 3.02 0.74 3.7 0.94 ;
+        RECT 3.455 2 3.745 2.2 ;
+        RECT 3.5 2 4.18 2.2 ;
         RECT 3.98 2 4.66 2.2 ;
-        RECT 4.415 1.16 4.705 1.36 ;
-        RECT 4.46 1.16 4.66 1.78 ;
-        RECT 4.46 1.58 4.66 2.2 ;
-        RECT 4.94 1.16 5.14 1.36 ;
-        RECT 4.94 1.58 5.14 1.78 ;
-        RECT 5.42 0.74 5.62 0.94 ;
-        RECT 5.42 1.16 5.62 1.36 ;
-        RECT 4.895 1.58 5.185 1.78 ;
-        RECT 4.94 1.16 5.62 1.36 ;
-        RECT 4.94 1.16 5.14 1.78 ;
-        RECT 5.375 0.74 5.665 0.94 ;
-        RECT 5.42 0.74 5.62 1.36 ;
+        RECT 4.415 2 4.705 2.2 ;
         RECT 7.34 0.74 7.54 0.94 ;
         RECT 7.82 0.74 8.02 0.94 ;
         RECT 8.3 0.74 8.5 0.94 ;

@@ -9,6 +9,7 @@ from pathlib import Path
 
 from muster.circuits import library
 from muster.layout.cell import generate, record, to_gds
+from muster.tech.template import TEMPLATE
 from muster.views import cdl, lef, verilog
 
 VIEWS = ("gds", "cdl", "lef", "placement", "verilog")
@@ -38,6 +39,21 @@ def build(names, out, views=VIEWS):
         if layout is not None:
             tried = f"{layout.tried} placement{'' if layout.tried == 1 else 's'} tried"
             print(f"{name:<16} {layout.width / 1000:.2f} x 3.36 um, {tried}")
+            for line in search_lines(layout):
+                print(f"{'':<16} {line}")
+
+
+def search_lines(layout):
+    """The exact placer's width stage, and the narrowest placement that did not route."""
+    site = TEMPLATE.site
+    lines = []
+    if layout.solve is not None:
+        lines.append(f"exact placer: {layout.solve}")
+    lines.append(f"narrowest routed: {layout.width // site} sites, from the {layout.placer}")
+    if layout.failed:
+        width, error = layout.failed
+        lines.append(f"narrowest not routed: {width // site} sites, {error}")
+    return lines
 
 
 def main(argv=None):

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import os
+import pickle
 import re
 import subprocess
 import sys
@@ -383,13 +384,88 @@ def test_search_counts_the_placements_it_tried(drawn):
     assert 1 <= drawn("ELFF_MUX2").tried <= len(cell.SPREADS) * cell.CANDIDATES
 
 
-# widths in sites at which the search in rank order first routed each cell
-NARROWEST = {"INV_1": 3, "TAP": 2, "FILL1": 1, "ELFF_NAND2": 28, "DDFF_ELM_NAND2": 24, "ELFF_MUX2": 37}
+# widths in sites at which the exact placer and the search first routed each cell
+NARROWEST = {"INV_1": 3, "TAP": 2, "FILL1": 1, "ELFF_NAND2": 28, "DDFF_ELM_NAND2": 23, "ELFF_MUX2": 37}
 
 
 @pytest.mark.parametrize("name", sorted(NARROWEST))
 def test_search_keeps_each_cell_as_narrow(name, drawn):
     assert drawn(name).width <= NARROWEST[name] * TEMPLATE.site
+
+
+# ------------------------------------------------------------------------------
+# Exact placer on the library cells
+# ------------------------------------------------------------------------------
+
+DYNAMIC = ("X1", "X1B", "X2")
+
+
+def spans_of(placement):
+    xs = {}
+    for gate in placement.gates:
+        for device in (gate.column.n, gate.column.p):
+            if device is not None:
+                for net in (device.gate, device.drain, device.source):
+                    xs.setdefault(net, []).append(gate.x)
+    return {net: max(x) - min(x) for net, x in xs.items()}
+
+
+@pytest.mark.parametrize("name", ["INV_1", "ELFF_NAND2", "DDFF_ELM_NAND2", "ELFF_MUX2"])
+def test_exact_placer_is_never_wider_than_the_order_search(name, drawn):
+    layout = drawn(name)
+    order_search = min(found.width for found in placements(library.get(name), count=cell.CANDIDATES))
+    assert layout.solve.sites * TEMPLATE.site <= order_search
+    assert layout.solve.bound <= layout.solve.sites
+
+
+@pytest.mark.parametrize("name", ["ELFF_NAND2", "ELFF_MUX2"])
+def test_dynamic_spans_never_exceed_the_order_search(name, drawn):
+    exact, order_search = spans_of(drawn(name).placement), spans_of(drawn.by_search(name).placement)
+    for net in DYNAMIC:
+        assert exact[net] <= order_search[net], net
+        assert exact[net] <= library.get(name).spans[net], net
+
+
+@pytest.mark.parametrize("name", ["ELFF_NAND2", "ELFF_MUX2"])
+def test_cells_are_no_wider_than_the_order_search_drew_them(name, drawn):
+    assert drawn(name).width <= drawn.by_search(name).width
+
+
+def test_exact_placer_gives_the_same_placement_twice():
+    topology = library.get("DDFF_ELM_NAND2")
+    found = placements(topology, count=cell.CANDIDATES)
+    start = next(placement for placement in found if cell.within_spans(topology, placement))
+    first, second = (placer.narrowest(topology, work=2.0, start=start) for _ in range(2))
+    assert first[0] == second[0]
+    assert first[1].columns == second[1].columns and first[1].order == second[1].order
+
+
+@pytest.mark.parametrize("first, second, kept", [((13440, "wide"), (12960, "narrow"), (12960, "narrow")),
+                                                 ((12960, "narrow"), (13440, "wide"), (12960, "narrow")),
+                                                 ((), (13440, "wide"), (13440, "wide"))])
+def test_merge_keeps_the_narrowest_failure_and_the_first_error(first, second, kept):
+    search = cell.Search(library.get("INV_1"), TEMPLATE)
+    search.tried, search.failed, search.first_error = 3, first, RouterError("A", [], "first") if first else None
+    later = RouterError("B", [], "later")
+    assert search.merge("layout", 4, second, later) == "layout"
+    assert search.tried == 7 and search.failed == kept
+    assert search.first_error.net == ("A" if first else "B")
+
+
+@pytest.mark.parametrize("name, placer", [("DDFF_ELM_NAND2", "exact placer"), ("ELFF_MUX2", "order search")])
+def test_record_names_the_placer_that_drew_the_cell(name, placer, drawn):
+    layout = drawn(name)
+    assert layout.placer == placer
+    assert cell.record(library.get(name), layout)["placer"] == placer
+
+
+@pytest.mark.xfail(strict=True, reason="miss:draw:mux2_order_35")
+def test_order_search_narrowest_mux2_order_routes_unspread():
+    topology = library.get("ELFF_MUX2")
+    order = min(placements(topology, count=cell.CANDIDATES), key=lambda found: found.width)
+    assert order.width == 35 * TEMPLATE.site
+    layout, error, _ = cell.race([cell.rounds(topology, order, TEMPLATE)])
+    assert layout is not None, str(error)
 
 
 def test_build_prints_the_placements_tried(tmp_path, capsys):
@@ -461,6 +537,119 @@ def test_clash_sweep_reaches_the_widest_shape(gap, clash):
     b.route = {(1, 3000 + spacing.via + spacing.wire1 + spacing.metal1 + gap, 4)}
     for nets in ([a, b], [b, a]):
         assert bool(maze.clashes(nets, grid)[1]) is clash
+
+
+# ------------------------------------------------------------------------------
+# Upright Via1 pads and Metal1 area
+# ------------------------------------------------------------------------------
+
+CENTRES = [240, 720, 1200, 1680, 2160]
+
+
+def via_net(name, x, k, kind, extra=()):
+    net = maze.Net(name, [])
+    net.edges = {((1, x, k), (2, x, k), kind)} | set(extra)
+    net.route = {node for a, b, _ in net.edges for node in (a, b)}
+    return net
+
+
+# Pads with end caps along the track (290 nm) on neighbouring site centres 480
+# nm apart leave 190 nm of Metal2, under M2.b. Upright pads leave 280 nm.
+@pytest.mark.parametrize("kind, clash", [("via", True), ("upright", False)])
+def test_pads_on_neighbouring_site_centres(kind, clash):
+    grid = maze.Grid([], CENTRES, [], [], [], maze.Spacing())
+    a, b = via_net("A", 720, 4, kind), via_net("B", 1200, 4, kind)
+    for nets in ([a, b], [b, a]):
+        assert bool(maze.clashes(nets, grid)[1]) is clash
+
+
+# An upright pad reaches 145 nm across its track, so a wire 420 nm away on the
+# next track keeps only 175 nm of Metal2, under M2.b; two tracks away is clear.
+@pytest.mark.parametrize("track, clash", [(3, True), (5, True), (6, False), (2, False)])
+def test_upright_pad_end_caps_reach_the_next_track(track, clash):
+    grid = maze.Grid([], CENTRES, [], [], [], maze.Spacing())
+    a = via_net("A", 720, 4, "upright")
+    b = maze.Net("B", [])
+    b.route = {(2, 720, track)}
+    for nets in ([a, b], [b, a]):
+        assert bool(maze.clashes(nets, grid)[1]) is clash
+
+
+def test_upright_pad_end_cap_is_covered_by_its_own_riser():
+    up = {((2, 720, 4), (2, 720, 5), "v2")}
+    assert maze.endcaps((2, 720, 4), up) == [(2, 720, 3)]
+    assert maze.endcaps((2, 720, 4), {(b, a, kind) for a, b, kind in up}) == [(2, 720, 3)]
+    assert maze.endcaps((2, 720, 4), set()) == [(2, 720, 3), (2, 720, 5)]
+    assert maze.endcaps((2, 720, 1), set()) == [(2, 720, 2)]
+    assert maze.endcaps((2, 720, 7), set()) == [(2, 720, 6)]
+    halves = maze.halves(via_net("A", 720, 4, "upright", up), maze.Grid([], CENTRES, [], [], [], maze.Spacing()))
+    assert halves[(1, 720, 4)] == maze.Spacing().via and halves[(2, 720, 4)] == maze.Spacing().wire2
+    assert (2, 720, 3) in halves
+
+
+# A pad along the track beside another net's pad on the next centre counts
+# one clash (cost 300 x 6 at weight 5); the upright pad is free but holds two
+# end caps (300 x 3), so the search takes it. Alone, the pad along the track
+# (300) is cheaper.
+@pytest.mark.parametrize("beside, kind", [(True, "upright"), (False, "via")])
+def test_search_takes_the_cheaper_pad(beside, kind):
+    grid = maze.Grid([], CENTRES, [], [], [], maze.Spacing())
+    nets = [maze.Net("A", [])] + ([via_net("B", 1200, 4, "via")] if beside else [])
+    holders = maze.spread(nets, nets[0], grid)
+    target = (2, 720, 4)
+    path, came = maze.search(grid, {(1, 720, 4)}, {target: 0}, "A", holders, {}, {}, 5.0, maze.Costs(), False)
+    assert path == [(1, 720, 4), target]
+    assert came[target][1] == kind
+
+
+@pytest.mark.parametrize("kind, size", [("via", (290, 200)), ("upright", (200, 290))])
+def test_pads_are_drawn_with_their_end_caps(kind, size):
+    drawing = Drawing()
+    router.draw_net(drawing, via_net("A", 720, 4, kind), TEMPLATE)
+    pad = max((shape.box for shape in drawing.on(L.METAL2)), key=lambda box: box.width * box.height)
+    assert (pad.width, pad.height) == size
+    cut = drawing.on(L.VIA1)[0].box
+    assert pad.x0 <= cut.x0 and pad.x1 >= cut.x1 and pad.y0 <= cut.y0 and pad.y1 >= cut.y1
+
+
+# A lone via pad (290 by 210 nm, 0.0609 um2) needs 0.0291 um2 more for M1.d.
+# Other nets 180 nm either side along its track leave it room only across.
+PAD = Box(2855, 1575, 3145, 1785)
+
+
+def boxed_pad(above=None, below=None):
+    drawing = Drawing()
+    drawing.add(L.METAL1, PAD, "A")
+    drawing.add(L.METAL1, Box(2000, PAD.y0, PAD.x0 - TEMPLATE.m1_space, PAD.y1), "B")
+    drawing.add(L.METAL1, Box(PAD.x1 + TEMPLATE.m1_space, PAD.y0, 4000, PAD.y1), "C")
+    if above is not None:
+        drawing.add(L.METAL1, Box(2000, above, 4000, above + 160), "D")
+    if below is not None:
+        drawing.add(L.METAL1, Box(2000, below - 160, 4000, below), "E")
+    return drawing
+
+
+@pytest.mark.parametrize("above, grown", [(None, Box(2855, 1575, 3145, 1890)),
+                                          (1890 + 180, Box(2855, 1575, 3145, 1890)),
+                                          (1890 + 179, Box(2855, 1470, 3145, 1785))])
+def test_pad_without_room_along_its_track_grows_across_it(above, grown):
+    drawing = boxed_pad(above=above)
+    router.fill_area(drawing, TEMPLATE, 10000)
+    added = [shape.box for shape in drawing.on(L.METAL1) if shape.net == "A" and shape.box != PAD]
+    assert added == [grown]
+    assert router.area([PAD, grown]) >= TEMPLATE.m1_area
+
+
+def test_pad_without_room_either_way_fails():
+    drawing = boxed_pad(above=PAD.y1 + TEMPLATE.m1_space, below=PAD.y0 - TEMPLATE.m1_space)
+    with pytest.raises(RouterError, match="net A not routed .a Metal1 piece under M1.d with no room to grow"):
+        router.fill_area(drawing, TEMPLATE, 10000)
+
+
+def test_router_error_survives_a_worker_process():
+    error = RouterError("CLK", [480, 960], "still shared after 150 rounds")
+    again = pickle.loads(pickle.dumps(error))
+    assert str(again) == str(error) and again.net == "CLK" and again.columns == [480, 960]
 
 
 # ------------------------------------------------------------------------------
@@ -612,13 +801,21 @@ def test_span_may_reach_the_margin_but_not_past_it(x0, x1, inside):
     assert router.inside_sides(x0, x1, 2000, TEMPLATE) is inside
 
 
+def boxed_across(drawing, x0, x1, y0, y1):
+    """Metal1 of net C at M1.b above and below a track."""
+    drawing.add(L.METAL1, Box(x0, y1 + TEMPLATE.m1_space, x1, y1 + TEMPLATE.m1_space + 160), "C")
+    drawing.add(L.METAL1, Box(x0, y0 - TEMPLATE.m1_space - 160, x1, y0 - TEMPLATE.m1_space), "C")
+
+
 def test_area_fill_grows_up_to_the_margin():
     # A 290 x 160 nm piece must reach 565 nm to meet M1.d (0.09 um2 over
     # 160 nm is 562.5 nm, and the fill grows in 5 nm steps). With nothing
     # left of the piece's margin it can grow only to the right, by 275 nm.
+    # Other nets M1.b above and below keep it from growing across its track.
     width = MARGIN + 565 + MARGIN
     for side, fits in ((width, True), (width - 1, False)):
         drawing = Drawing()
+        boxed_across(drawing, 0, side, 1180, 1340)
         drawing.add(L.METAL1, Box(MARGIN, 1180, MARGIN + 290, 1340), "A")
         if fits:
             router.fill_area(drawing, TEMPLATE, side)
@@ -632,6 +829,7 @@ def test_area_fill_counts_pieces_grown_before_it():
     # A can grow only to the right and B only to the left; B's growth keeps
     # M1.b to A as drawn but not to A once grown, so the fill must give up.
     drawing = Drawing()
+    boxed_across(drawing, 0, 1400, 1180, 1340)
     drawing.add(L.METAL1, Box(90, 1180, 380, 1340), "A")
     drawing.add(L.METAL1, Box(1000, 1180, 1310, 1340), "B")
     with pytest.raises(RouterError, match="net B not routed"):
@@ -740,3 +938,27 @@ def test_device_names_are_unique_and_inputs_drive_only_gates(name):
     assert len(names) == len(set(names))
     diffusions = {net for device in topology.devices for net in (device.drain, device.source)}
     assert not diffusions & set(topology.inputs)
+
+
+def test_gate_landing_widens_to_the_whole_pin():
+    # Metal2 centres at 240 and 720 put the pin either side of a gate at 480.
+    rules = C.Rules(centres=(240, 720))
+    assert C.landing_of(gate("a", 480), False, rules) == (480 - 215, 480 + 215)
+    assert C.landing_of(gate("a", 480), True, rules) == (240 - 145, 720 + 145)
+
+
+@pytest.mark.parametrize("gap, expected", [(-1, True), (0, True), (1, False)])
+def test_boxes_that_meet_at_an_edge_touch_in_either_order(gap, expected):
+    a = Box(0, 0, 500, 200)
+    b = Box(500 + gap, 0, 900 + gap, 200)
+    assert router.touch(a, b) == expected
+    assert router.touch(b, a) == expected
+
+
+def test_pin_subnet_extent_covers_the_whole_pin():
+    # Metal2 centres at 240 and 720 put the pin either side of a gate at 480.
+    rules = C.Rules(centres=(240, 720))
+    subnet = C.Subnet("a", [gate("a", 480)], pin=True)
+    C.extent(subnet, rules)
+    assert (subnet.x0, subnet.x1) == (240 - 145, 720 + 145)
+    assert subnet.bare == C.lengthened(480 - 145, 480 + 145, rules)

@@ -166,7 +166,7 @@ def write_record(folder, name, drawn, **changes):
     parts = {"columns": 21, "devices": 35, "breaks": 6, "packed": drawn - 3000, "broken": 1500,
              "long": 1000, "spread": 400, "rounding": 100, "width": drawn}
     record = {"cell": name, "site": 480, "width": drawn, "narrowest": drawn - 480, "tried": 4,
-              "breakdown": parts}
+              "breakdown": parts, "placer": "order search"}
     for key, value in changes.items():
         (parts if key in parts and key != "width" else record)[key] = value
     path = folder / "placement" / f"{name}.json"
@@ -229,9 +229,11 @@ def test_breakdown_section_by_hand(views):
     assert code == 0
     text = out.read_text()
     assert "## 3. Area Breakdown" in text and "## 4. Transistor Count" in text
-    assert "| drawn (sites) | 28 |" in text and "| narrowest placement (sites) | 27 |" in text
-    assert "| device columns at the shortest length with shared contacts, sides included | 21.75 |" in text
-    assert "| limit, whole sites | 27 |" in text and "| sites to lose | 1 |" in text
+    # the order search's column of main e865618 first, this record's second
+    assert "| drawn (sites) | 28 | 28 |" in text and "| narrowest placement (sites) | 28 | 27 |" in text
+    assert "| device columns at the shortest length with shared contacts, sides included | 21.94 | 21.75 |" in text
+    assert "| limit, whole sites | 27 | 27 |" in text and "| sites to lose | 1 | 1 |" in text
+    assert "| drawn from | order search | order search |" in text
 
 
 @pytest.mark.parametrize("width, lose", [(12960, "0"), (13440, "1")])
@@ -240,7 +242,59 @@ def test_sites_to_lose_at_the_limit(views, width, lose):
     write_record(views, "ELFF_NAND2", width)
     code, out = run(views, "ELFF_NAND2")
     assert code == 0
-    assert f"| sites to lose | {lose} |" in out.read_text()
+    assert f"| sites to lose | 1 | {lose} |" in out.read_text()
+
+
+EXACT  = {"status": "FEASIBLE", "sites": 27, "bound": 25}
+FAILED = {"width": 12960, "error": "net QB not routed (still shared after 150 rounds) at columns [10800, 11185]"}
+
+
+def test_exact_placer_rows_by_hand(views):
+    write_cell(views, "ELFF_NAND2", 13.44)
+    write_record(views, "ELFF_NAND2", 13440, exact=EXACT, failed=FAILED, placer="exact placer")
+    code, out = run(views, "ELFF_NAND2")
+    assert code == 0
+    text = out.read_text()
+    assert "| exact placer, narrowest (sites) | none | 27 |" in text
+    assert "| exact placer, proven lower bound (sites) | none | 25 |" in text
+    assert "| drawn from | order search | exact placer |" in text
+    assert f"| ELFF_NAND2 | 27 | {FAILED['error']} |" in text
+
+
+# a bound equal to the width and a width equal to the drawn one are the limits
+@pytest.mark.parametrize("exact, ok", [
+    (dict(EXACT, bound=27), True),
+    (dict(EXACT, bound=28), False),
+    (dict(EXACT, sites=28, bound=25), True),
+    (dict(EXACT, sites=29, bound=25), False),
+    (dict(EXACT, bound=0), False),
+    (dict(EXACT, status="UNKNOWN"), False),
+    (dict(EXACT, status="OPTIMAL", bound=27), True),
+])
+def test_exact_placer_record_limits(views, capsys, exact, ok):
+    write_cell(views, "ELFF_NAND2", 13.44)
+    write_record(views, "ELFF_NAND2", 13440, exact=exact, placer="exact placer")
+    code, out = run(views, "ELFF_NAND2")
+    assert (code == 0) is ok and out.exists() is ok
+    if not ok:
+        assert "exact placer" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"placer": "beam"},                           "drawn by 'beam'"),
+    ({"placer": None},                             "drawn by None"),
+    ({"placer": "exact placer"},                   "no exact placer's width"),
+    ({"exact": {"status": "FEASIBLE", "sites": 27}}, "cannot be read"),
+    ({"exact": dict(EXACT, sites=27.5)},            "not a whole number"),
+    ({"failed": {"width": 12960}},                 "cannot be read"),
+    ({"failed": dict(FAILED, width="27")},          "not a whole number"),
+])
+def test_bad_exact_or_failed_record_fails(views, capsys, changes, message):
+    write_cell(views, "ELFF_NAND2", 13.44)
+    write_record(views, "ELFF_NAND2", 13440, **changes)
+    code, out = run(views, "ELFF_NAND2")
+    assert code == 1 and not out.exists()
+    assert message in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("changes, message", [

@@ -15,12 +15,12 @@ module DDFF_ELM_NAND2 (A, B, CLK, QN);
     // muster_typ_1p20V_25C: paths at input slew 0.05 ns (CLK) and load
     // 0.01 pF, checks at 0.0186 ns on both pins, pulse widths at the widest entry
     specify
-        (CLK => QN) = (0.7823, 0.3556);
-        $hold(posedge CLK, A, 0.2375);
+        (CLK => QN) = (0.7633, 0.3545);
+        $hold(posedge CLK, A, 0.2250);
         $setup(A, posedge CLK, -0.0375);
-        $hold(posedge CLK, B, 0.2375);
+        $hold(posedge CLK, B, 0.2250);
         $setup(B, posedge CLK, -0.0375);
         $width(posedge CLK, 0.7688);
-        $width(negedge CLK, 0.8802);
+        $width(negedge CLK, 0.7966);
     endspecify
 endmodule

@@ -18,8 +18,8 @@ module ELFF_MUX2 (D0, D1, S, CLK, RN, Q);
     // muster_typ_1p20V_25C: paths at input slew 0.05 ns (CLK) or 0.1 ns (RN) and load
     // 0.01 pF, checks at 0.0186 ns on both pins, pulse widths at the widest entry
     specify
-        (CLK => Q) = (0.5350, 0.7615);
-        (RN => Q) = (0.7035, 0.7035);
+        (CLK => Q) = (0.5340, 0.7609);
+        (RN => Q) = (0.7034, 0.7034);
         $width(posedge CLK, 0.7966);
         $width(negedge CLK, 0.6852);
         $hold(posedge CLK, D0, 0.2750);

@@ -17,9 +17,9 @@ module ELFF_NAND2 (A, B, CLK, RN, QN);
     // muster_typ_1p20V_25C: paths at input slew 0.05 ns (CLK) or 0.1 ns (RN) and load
     // 0.01 pF, checks at 0.0186 ns on both pins, pulse widths at the widest entry
     specify
-        (CLK => QN) = (0.7260, 0.3575);
-        (RN => QN) = (0.5908, 0.5908);
-        $hold(posedge CLK, A, 0.2500);
+        (CLK => QN) = (0.7306, 0.3561);
+        (RN => QN) = (0.5900, 0.5900);
+        $hold(posedge CLK, A, 0.2625);
         $setup(A, posedge CLK, -0.0375);
         $hold(posedge CLK, B, 0.2500);
         $setup(B, posedge CLK, -0.0375);

@@ -90,7 +90,7 @@ def nand(prefix, out, first, second, n, p, inner):
 # Builder
 # ------------------------------------------------------------------------------
 
-def elff(name, inputs, network, output, register, reset=True, sizes=SIZES, critical=("X1", "X2")):
+def elff(name, inputs, network, output, register, spans, reset=True, sizes=SIZES, critical=("X1", "X2")):
     """An ELFF (reset by RN, NAND keepers) or a DDFF-ELM (inverter keepers).
 
     network lists the nMOS devices of the logic between X1 and net FOOT.
@@ -144,12 +144,19 @@ def elff(name, inputs, network, output, register, reset=True, sizes=SIZES, criti
     devices += inverter("O", output, "QK" if output == "QN" else "QB", s["driver_n"], s["driver_p"])
     function = {output: "IQN" if output == "QN" else "IQ"}
     return Topology(name=name, ports=ports, devices=devices, function=function, role="sequential",
-                    register=register, critical=critical)
+                    register=register, critical=critical, spans=spans)
 
 
 # ------------------------------------------------------------------------------
 # Cells
 # ------------------------------------------------------------------------------
+
+# Longest spans in nm of the dynamic nets that the exact placer allows. They
+# are the spans of the cells drawn by the order search on main e865618,
+# because the capacitance of X1, X1B and X2 sets the window.
+NAND2_SPANS = {"X1": 3555, "X1B": 2880, "X2": 1185}
+DDFF_SPANS  = {"X1": 2945, "X1B": 5435, "X2": 1340}
+MUX2_SPANS  = {"X1": 6835, "X1B": 1730, "X2": 1360}
 
 def nand2_network(sizes=SIZES):
     return [nmos("MNA", "X1", "A", "N1", sizes["network"]),
@@ -158,12 +165,12 @@ def nand2_network(sizes=SIZES):
 
 def elff_nand2(sizes=SIZES):
     return elff("ELFF_NAND2", ["A", "B"], nand2_network(sizes), "QN",
-                Register("A&B", "CLK", "!RN"), reset=True, sizes=sizes)
+                Register("A&B", "CLK", "!RN"), NAND2_SPANS, reset=True, sizes=sizes)
 
 
 def ddff_elm_nand2(sizes=SIZES):
     return elff("DDFF_ELM_NAND2", ["A", "B"], nand2_network(sizes), "QN",
-                Register("A&B", "CLK", None), reset=False, sizes=sizes)
+                Register("A&B", "CLK", None), DDFF_SPANS, reset=False, sizes=sizes)
 
 
 def mux2_network(sizes=MUX2_SIZES):
@@ -181,5 +188,5 @@ def elff_mux2(sizes=MUX2_SIZES):
     # generator that strung it along the cell put 7.5 fF on it and slowed its
     # rise by 12%.
     return elff("ELFF_MUX2", ["D0", "D1", "S"], mux2_network(sizes), "Q",
-                Register("(S&D1)|(!S&D0)", "CLK", "!RN"), reset=True, sizes=sizes,
+                Register("(S&D1)|(!S&D0)", "CLK", "!RN"), MUX2_SPANS, reset=True, sizes=sizes,
                 critical=("X1", "X1B", "X2"))

@@ -65,6 +65,7 @@ class Topology:
     sites:    int = 0                              # fixed width, 0 for the placer's
     register: Register = None
     critical: tuple = ()                           # dynamic nets the placer keeps short
+    spans:    dict = field(default_factory=dict)   # net -> longest span in nm, for the exact placer
 
     def port(self, name):
         return next(port for port in self.ports if port.name == name)

@@ -14,6 +14,11 @@ class RouterError(ValueError):
         super().__init__(f"net {net} not routed ({why}) at columns {list(columns)}")
         self.net = net
         self.columns = list(columns)
+        self.why = why
+
+    def __reduce__(self):
+        # rebuilt from its three parts, as a worker process hands it back
+        return RouterError, (self.net, self.columns, self.why)
 
 
 @dataclass(frozen=True)

@@ -127,6 +127,12 @@ def halves(net, grid):
     for a, b, kind in net.edges:
         if kind == "via":
             found[a] = found[b] = space.via
+        elif kind == "upright":
+            lower, upper = sorted((a, b))
+            found[lower] = space.via
+            found[upper] = max(found.get(upper, 0), space.wire2)
+            for node in endcaps(upper, net.edges):
+                found[node] = max(found.get(node, 0), space.wire2)
     for index, node in net.reached.items():
         if node[0] == 1 and node[1] in grid.gates and 2 <= node[2] <= 6 and index != net.pin:
             found[node] = max(found.get(node, 0), space.contact)
@@ -137,6 +143,20 @@ def halves(net, grid):
         for node in access(net.span):
             found[node] = max(found.get(node, 0), space.stub)
     return found
+
+
+def endcaps(node, edges):
+    """Metal2 nodes on the neighbouring tracks that an upright Via1 pad comes too near.
+
+    An upright pad takes its Metal2 end caps across the track, so it is no
+    wider than a wire along it, and two pads fit on neighbouring site centres.
+    Each end cap reaches within M2.b of a wire on the next track, unless the
+    net's own riser to that track covers it.
+    """
+    _, x, k = node
+    risers = {b for a, b, kind in edges if kind == "v2" and a == node} | \
+             {a for a, b, kind in edges if kind == "v2" and b == node}
+    return [(2, x, j) for j in (k - 1, k + 1) if j in M2_TRACKS and (2, x, j) not in risers]
 
 
 def access(span):
@@ -154,12 +174,17 @@ def step_cost(kind, a, b, costs):
         return costs.metal1 * abs(a[1] - b[1])
     if kind == "h2":
         return costs.metal2 * abs(a[1] - b[1])
-    return {"v1": costs.metal1_v, "v2": costs.metal2_v, "via": costs.via}[kind]
+    return {"v1": costs.metal1_v, "v2": costs.metal2_v, "via": costs.via, "upright": costs.via}[kind]
 
 
 def congestion(node, net, holders, history, weight, half, grid):
     """How many other nets a shape of this half width at the node comes too close to."""
-    return (1 + history.get(node, 0)) * (1 + weight * holders.near(node, half, net))
+    # the look-up of Holders.near, written out because the search asks it most
+    key = (node, half)
+    count = holders.known.get(key)
+    if count is None:
+        count = holders.known[key] = len(holders.names(node, half, net))
+    return (1 + history.get(node, 0)) * (1 + weight * count)
 
 
 def entry(node, net, grid, holders, history, weight, costs, target, via=False):
@@ -173,6 +198,13 @@ def entry(node, net, grid, holders, history, weight, costs, target, via=False):
 
 def taking(node, net, grid, holders, history, weight, costs, target, via):
     space = grid.spacing
+    if via == "upright":
+        half = space.via if node[0] == 1 else space.wire2
+        _, x, k = node
+        caps = [(2, x, j) for j in (k - 1, k + 1) if j in M2_TRACKS]
+        return costs.node * (congestion(node, net, holders, history, weight, half, grid)
+                             + sum(congestion(cap, net, holders, history, weight, space.wire2, grid)
+                                   for cap in caps))
     if via:
         half = space.via
     elif target and node[0] == 1 and node[1] in grid.gates:
@@ -212,9 +244,19 @@ def search(grid, sources, targets, net, holders, owned, history, weight, costs, 
             if owned.get(after, net) != net:
                 continue
             target, via = after in targets, kind == "via"
-            taken = entries.get((after, target, via))
+            key = (after, target, via)
+            taken = entries.get(key)
             if taken is None:
-                taken = entry(after, net, grid, holders, history, weight, costs, target, via)
+                taken = entries[key] = taking(after, net, grid, holders, history, weight, costs, target, via)
+            if via:
+                # the upright pad where it costs less than the pad along the track
+                key = (after, target, "upright")
+                upright = entries.get(key)
+                if upright is None:
+                    upright = entries[key] = taking(after, net, grid, holders, history, weight, costs, target,
+                                                    "upright")
+                if upright < taken:
+                    taken, kind = upright, "upright"
             extra = step + taken
             if after in pins:
                 strip = strip_nodes(grid, after)
@@ -364,7 +406,7 @@ class Holders:
         self.lines   = {}     # (layer, track) -> xs, shapes (x, half width, net), widest half
         self.pads    = []     # (x, track, net)
         self.known   = {}     # (node, half width) -> count of nets too close
-        self.entries = {}     # (node, target, via) -> cost of taking the node
+        self.entries = {}     # (node, target, via kind) -> cost of taking the node
 
     def near(self, node, half, net):
         key = (node, half)

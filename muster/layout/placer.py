@@ -179,7 +179,14 @@ class Pitches:
         return set(range(low, high + 1))
 
     def apart(self, left, right):
-        """Whether two neighbouring gates can take pads two tracks apart."""
+        """Whether two neighbouring gates can take pads two tracks apart.
+
+        Two gates of one net never count as apart, because the router may
+        land both on neighbouring tracks, or on one, and Gat.b holds between
+        the pads of one net as between those of two.
+        """
+        if left.net == right.net:
+            return False
         return any(abs(a - b) >= 2 for a in self.tracks(left) for b in self.tracks(right))
 
     def broken(self, left, right):
@@ -506,3 +513,392 @@ def breakdown(topology, placement, t=TEMPLATE):
         rounding=placement.width - drawn,
         width=placement.width,
     )
+
+
+# ------------------------------------------------------------------------------
+# Exact placement
+# ------------------------------------------------------------------------------
+
+SEED       = 7       # CP-SAT random seed
+WIDTH_WORK = 10.0    # deterministic seconds of the width stage
+SHAPE_WORK = 3.0     # deterministic seconds of each shape stage
+POOL       = 4       # placements of one width handed to the router
+DENSITY    = 1000    # nm of net span worth one net less across a gap
+
+
+@dataclass(frozen=True)
+class Solve:
+    """The width stage: the solver's status, the narrowest width found and the proven bound, in sites."""
+    status: str
+    sites:  int
+    bound:  int
+
+    @property
+    def proven(self):
+        return self.bound == self.sites
+
+    def __str__(self):
+        if self.proven:
+            return f"{self.sites} sites, proven narrowest"
+        return f"{self.sites} sites, not proven ({self.status}), lower bound {self.bound} sites"
+
+
+class Exact:
+    """Pairing, column order, flips and breaks of one cell as one CP-SAT model.
+
+    Every device has an x. A PMOS paired with an NMOS of its gate net takes
+    the NMOS's x and leaves the column order. The column order is a circuit
+    over the remaining devices, the device order of each row a circuit of its
+    own, and each arc carries the pitch that the order search's step gives.
+    """
+
+    def __init__(self, topology, t=TEMPLATE, spread=0, spans=None):
+        # imported on first use, so that the order search alone never loads OR-Tools
+        from ortools.sat.python import cp_model
+
+        self.cp, self.topology, self.t = cp_model, topology, t
+        self.pitch = pitch = Pitches(t, spread)
+        self.private = private_nets(topology)
+        self.spans = dict(topology.spans if spans is None else spans)
+        self.devices = devices = list(topology.devices)
+        if not devices:
+            raise PlacementError(f"{topology.name}: no devices")
+        self.model = m = cp_model.CpModel()
+        horizon = sum(pitch.first(d.length) + pitch.broken(d.length, d.length) for d in devices)
+
+        # positions, orientations and width
+        self.x = [m.NewIntVar(0, horizon, f"x_{d.name}") for d in devices]
+        self.flip = [m.NewBoolVar(f"flip_{d.name}") for d in devices]
+        self.edge = m.NewIntVar(0, horizon, "edge")
+        self.sites = m.NewIntVar(0, horizon // t.site + 1, "sites")
+        m.Add(self.sites * t.site >= self.edge)
+        m.Add(self.sites * t.site < self.edge + t.site)
+        for i, d in enumerate(devices):
+            m.Add(self.x[i] >= pitch.first(d.length))
+            m.Add(self.edge >= self.x[i] + pitch.to_contact(d.length) + pitch.end + t.activ_margin)
+
+        self.pairing()
+        self.column_order()
+        self.shares, self.row_next = {}, {}
+        for row in ROWS:
+            self.row_order(row)
+        for net in sorted(self.private):
+            m.Add(sum(self.shares.get(net, [])) == 1)
+        self.span_limits()
+        self.mirror = self.symmetry()
+
+    # ------------------------------------------------------------------
+    # Pairing
+    # ------------------------------------------------------------------
+
+    def pairing(self):
+        m, devices = self.model, self.devices
+        self.pair = {}
+        for i, n in enumerate(devices):
+            for j, p in enumerate(devices):
+                if n.is_p or not p.is_p or n.gate != p.gate:
+                    continue
+                if self.pitch.tracks(Column(n.gate, n, p)):
+                    self.pair[i, j] = m.NewBoolVar(f"pair_{n.name}_{p.name}")
+                    m.Add(self.x[i] == self.x[j]).OnlyEnforceIf(self.pair[i, j])
+
+        # each device's possible columns, with the literal that chooses each
+        self.paired, self.choices, self.half = [], [], []
+        for i, d in enumerate(devices):
+            partners = [(b if a == i else a, lit) for (a, b), lit in self.pair.items() if i in (a, b)]
+            paired = m.NewBoolVar(f"paired_{d.name}")
+            m.Add(sum(lit for _, lit in partners) == paired)
+            alone = Column(d.gate, None, d) if d.is_p else Column(d.gate, d, None)
+            if not self.pitch.tracks(alone):
+                raise PlacementError(f"{self.topology.name}: device {d.name} leaves no gate contact track")
+            choices = [(paired.Not(), alone)]
+            for k, lit in partners:
+                n, p = (devices[k], d) if d.is_p else (d, devices[k])
+                choices.append((lit, Column(d.gate, n, p)))
+            half = m.NewIntVar(0, max(e.length for e in devices) // 2, f"half_{d.name}")
+            other = m.NewIntVar(0, max(e.length for e in devices) // 2, f"other_{d.name}")
+            m.Add(other == sum(lit * (devices[k].length // 2) for k, lit in partners))
+            m.AddMaxEquality(half, [d.length // 2, other])
+            self.paired.append(paired)
+            self.choices.append(choices)
+            self.half.append(half)
+        self.apart_of = {}
+
+    def apart(self, i, j):
+        """A literal that holds only where the columns of two devices can take pads two tracks apart.
+
+        None where they always can. The literal may be false where they can,
+        which only asks for the wider pitch, so the solver sets it where it helps.
+        """
+        key = (min(i, j), max(i, j))
+        if key in self.apart_of:
+            return self.apart_of[key]
+        never = []
+        for li, ci in self.choices[i]:
+            for lj, cj in self.choices[j]:
+                if {id(ci.n), id(ci.p)} & {id(cj.n), id(cj.p)} - {id(None)}:
+                    continue
+                if not self.pitch.apart(ci, cj):
+                    never.append((li, lj))
+        lit = None
+        if never:
+            lit = self.model.NewBoolVar(f"apart_{i}_{j}")
+            for li, lj in never:
+                self.model.AddBoolOr([li.Not(), lj.Not(), lit.Not()])
+        self.apart_of[key] = lit
+        return lit
+
+    # ------------------------------------------------------------------
+    # Column order
+    # ------------------------------------------------------------------
+
+    def column_order(self):
+        m, devices, pitch, t = self.model, self.devices, self.pitch, self.t
+        arcs, self.next = [], {}
+        for i, d in enumerate(devices):
+            self.next[-1, i], self.next[i, -1] = m.NewBoolVar(""), m.NewBoolVar("")
+            arcs += [(0, i + 1, self.next[-1, i]), (i + 1, 0, self.next[i, -1])]
+            if d.is_p:
+                arcs.append((i + 1, i + 1, self.paired[i]))
+        for i in range(len(devices)):
+            for j in range(len(devices)):
+                if i == j:
+                    continue
+                lit = self.next[i, j] = m.NewBoolVar(f"next_{i}_{j}")
+                arcs.append((i + 1, j + 1, lit))
+                gap = self.x[j] - self.x[i]
+                m.Add(gap >= pitch.pad + t.gate_space + self.half[j] + pitch.spread).OnlyEnforceIf(lit)
+                m.Add(gap >= self.half[i] + t.gate_space + pitch.pad + pitch.spread).OnlyEnforceIf(lit)
+                apart = self.apart(i, j)
+                if apart is not None:
+                    m.Add(gap >= 2 * pitch.pad + t.gate_space).OnlyEnforceIf([lit, apart.Not()])
+        m.AddCircuit(arcs)
+
+        # The edge is at least the sum of the pitches along the order. The
+        # positions imply it, but as one linear row it gives the solver a
+        # lower bound that it can prove.
+        least = []
+        for (i, j), lit in self.next.items():
+            if i == -1:
+                least.append(lit * pitch.first(devices[j].length))
+            elif j == -1:
+                least.append(lit * (pitch.to_contact(devices[i].length) + pitch.end + t.activ_margin))
+            else:
+                least.append(lit * pitch.plain(devices[i].length, devices[j].length))
+        m.Add(self.edge >= sum(least))
+
+    # ------------------------------------------------------------------
+    # Row order, shared diffusions and breaks
+    # ------------------------------------------------------------------
+
+    def row_order(self, row):
+        m, devices, pitch, t = self.model, self.devices, self.pitch, self.t
+        members = [i for i, d in enumerate(devices) if d.is_p == (row == "p")]
+        if not members:
+            return
+        arcs, least = [], []
+        for i in members:
+            d = devices[i]
+            self.row_next[-1, i], self.row_next[i, -1] = m.NewBoolVar(""), m.NewBoolVar("")
+            arcs += [(0, i + 1, self.row_next[-1, i]), (i + 1, 0, self.row_next[i, -1])]
+            least.append(self.row_next[-1, i] * pitch.first(d.length))
+            least.append(self.row_next[i, -1] * (pitch.to_contact(d.length) + pitch.end + t.activ_margin))
+        for i in members:
+            for j in members:
+                if i == j:
+                    continue
+                a, b = devices[i], devices[j]
+                lit = self.row_next[i, j] = m.NewBoolVar(f"row_{i}_{j}")
+                arcs.append((i + 1, j + 1, lit))
+                gap = self.x[j] - self.x[i]
+                broken = pitch.broken(a.length, b.length)
+                least.append(lit * broken)
+                shares = []
+                for flip_a in (False, True):
+                    for flip_b in (False, True):
+                        net = sides(a, flip_a)[1]
+                        if net != sides(b, flip_b)[0]:
+                            continue
+                        share = m.NewBoolVar(f"share_{i}_{j}")
+                        ends = [lit, self.flip[i] if flip_a else self.flip[i].Not(),
+                                self.flip[j] if flip_b else self.flip[j].Not()]
+                        m.AddBoolAnd(ends).OnlyEnforceIf(share)
+                        m.AddBoolOr([end.Not() for end in ends] + [share])
+                        least_gap = self.shared_gap(share, gap, i, j, net)
+                        least.append(-share * (broken - least_gap))
+                        shares.append(share)
+                        self.shares.setdefault(net, []).append(share)
+                m.Add(gap >= broken).OnlyEnforceIf([lit] + [share.Not() for share in shares])
+        m.AddCircuit(arcs)
+        m.Add(self.edge >= sum(least))
+
+    def shared_gap(self, share, gap, i, j, net):
+        """Pitch constraints of a shared diffusion; gives the least pitch it can take."""
+        m, pitch = self.model, self.pitch
+        a, b = self.devices[i], self.devices[j]
+        contacted, least = pitch.contacted(a.length, b.length), pitch.contacted(a.length, b.length)
+        if net in self.private:
+            least = pitch.plain(a.length, b.length)
+            m.Add(gap >= least).OnlyEnforceIf(share)
+            apart = self.apart(i, j)
+            if apart is not None:
+                m.Add(gap >= contacted).OnlyEnforceIf([share, apart.Not()])
+        else:
+            m.Add(gap >= contacted).OnlyEnforceIf(share)
+        if a.width != b.width:
+            least = max(least, pitch.stepped(a.length, b.length))
+            m.Add(gap >= pitch.stepped(a.length, b.length)).OnlyEnforceIf(share)
+        return least
+
+    # ------------------------------------------------------------------
+    # Dynamic nets and mirror symmetry
+    # ------------------------------------------------------------------
+
+    def ends(self, net):
+        return [i for i, d in enumerate(self.devices) if net in (d.gate, d.drain, d.source)]
+
+    def span_limits(self):
+        for net, limit in sorted(self.spans.items()):
+            for i in self.ends(net):
+                for j in self.ends(net):
+                    if i != j:
+                        self.model.Add(self.x[j] - self.x[i] <= limit)
+
+    def symmetry(self):
+        """Every placement mirrored is a placement of the same width, so one NMOS is held left of another."""
+        nmos = [i for i, d in enumerate(self.devices) if not d.is_p]
+        for i in nmos:
+            for j in reversed(nmos):
+                if self.devices[i].gate != self.devices[j].gate:
+                    self.model.Add(self.x[i] < self.x[j])
+                    return i, j
+        return None
+
+    # ------------------------------------------------------------------
+    # Shape: channel density and net spans
+    # ------------------------------------------------------------------
+
+    def shape(self):
+        m, devices = self.model, self.devices
+        nets = sorted({net for d in devices for net in (d.gate, d.drain, d.source)} - {"VDD", "VSS"} - self.private)
+        spans, lines = [], {}
+        for net in nets:
+            ends = self.ends(net)
+            if len(ends) < 2:
+                continue
+            low, high = m.NewIntVar(0, 10 ** 7, f"low_{net}"), m.NewIntVar(0, 10 ** 7, f"high_{net}")
+            m.AddMinEquality(low, [self.x[i] for i in ends])
+            m.AddMaxEquality(high, [self.x[i] for i in ends])
+            lines[net] = (low, high)
+            if net not in self.spans:
+                spans.append(high - low)
+        density = m.NewIntVar(0, len(nets), "density")
+        for i in range(len(devices)):
+            crossing = []
+            for low, high in lines.values():
+                started, open_, crosses = m.NewBoolVar(""), m.NewBoolVar(""), m.NewBoolVar("")
+                m.Add(low - self.x[i] >= 1).OnlyEnforceIf(started.Not())
+                m.Add(self.x[i] - high >= 0).OnlyEnforceIf(open_.Not())
+                m.AddBoolOr([started.Not(), open_.Not(), crosses])
+                crossing.append(crosses)
+            m.Add(density >= sum(crossing))
+        return DENSITY * density + sum(spans)
+
+    # ------------------------------------------------------------------
+    # Known placement as a hint, solution as a placement
+    # ------------------------------------------------------------------
+
+    def hint(self, placement):
+        m, devices = self.model, self.devices
+        index = {id(d): i for i, d in enumerate(devices)}
+        x, flips, heads, rows = {}, {}, [], {row: [] for row in ROWS}
+        edge = max(node.x for node in placement.nodes) + self.pitch.end + self.t.activ_margin
+        for gate, (_, n_flip, p_flip) in zip(placement.gates, placement.order):
+            column = gate.column
+            for device, flipped, row in ((column.n, n_flip, "n"), (column.p, p_flip, "p")):
+                if device is not None:
+                    x[index[id(device)]], flips[index[id(device)]] = gate.x, flipped
+                    rows[row].append(index[id(device)])
+            heads.append(index[id(column.n if column.n is not None else column.p)])
+            if column.n is not None and column.p is not None:
+                m.AddHint(self.pair[index[id(column.n)], index[id(column.p)]], True)
+        if self.mirror and x[self.mirror[0]] > x[self.mirror[1]]:
+            x = {i: edge - value for i, value in x.items()}
+            flips = {i: not value for i, value in flips.items()}
+            heads, rows = heads[::-1], {row: members[::-1] for row, members in rows.items()}
+        for i in range(len(devices)):
+            m.AddHint(self.x[i], x[i])
+            m.AddHint(self.flip[i], flips[i])
+        chain = [-1] + heads + [-1]
+        links = set(zip(chain, chain[1:]))
+        for key, lit in self.next.items():
+            m.AddHint(lit, key in links)
+        links = set()
+        for members in rows.values():
+            chain = [-1] + members + [-1]
+            links |= set(zip(chain, chain[1:])) if members else set()
+        for key, lit in self.row_next.items():
+            m.AddHint(lit, key in links)
+
+    def placement(self, values):
+        """The solution's columns and order, placed again by the order search's step."""
+        devices = self.devices
+        partner = {}
+        for (i, j), lit in self.pair.items():
+            if values.Value(lit):
+                partner[i], partner[j] = j, i
+        heads = [i for i, d in enumerate(devices) if not (d.is_p and i in partner)]
+        heads.sort(key=lambda i: (values.Value(self.x[i]), i))
+        cols, order = [], []
+        for index, i in enumerate(heads):
+            d = devices[i]
+            n, p = (None, d) if d.is_p else (d, devices[partner[i]] if i in partner else None)
+            cols.append(Column(d.gate, n, p))
+            n_flip = n is not None and bool(values.Value(self.flip[devices.index(n)]))
+            p_flip = p is not None and bool(values.Value(self.flip[devices.index(p)]))
+            order.append((index, n_flip, p_flip))
+        state, _ = replay(cols, tuple(order), self.pitch, self.private)
+        return layout_order(self.topology, state, cols, self.pitch, self.private, self.t)
+
+    def solve(self, work, callback=None):
+        solver = self.cp.CpSolver()
+        solver.parameters.num_workers = 1
+        solver.parameters.interleave_search = True
+        solver.parameters.random_seed = SEED
+        solver.parameters.max_deterministic_time = work
+        status = solver.Solve(self.model, callback)
+        return solver, solver.StatusName(status)
+
+
+def narrowest(topology, t=TEMPLATE, spread=0, work=WIDTH_WORK, spans=None, start=None):
+    """The width stage: the narrowest placement found, with the solver's status and proven bound."""
+    exact = Exact(topology, t, spread, spans)
+    if start is not None:
+        exact.hint(start)
+    exact.model.Minimize(exact.edge)
+    solver, status = exact.solve(work)
+    if status not in ("OPTIMAL", "FEASIBLE"):
+        raise PlacementError(f"{topology.name}: the exact placer found no placement ({status})")
+    placement = exact.placement(solver)
+    bound = -(-round(solver.BestObjectiveBound()) // t.site)
+    return Solve(status, placement.width // t.site, bound), placement
+
+
+def shaped(topology, sites, start, t=TEMPLATE, spread=0, work=SHAPE_WORK, pool=POOL, spans=None):
+    """The shape stage: placements of at most the given width, least density and spans first."""
+    exact = Exact(topology, t, spread, spans)
+    exact.hint(start)
+    exact.model.Add(exact.sites <= sites)
+    exact.model.Minimize(exact.shape())
+    found = []
+
+    class Keep(exact.cp.CpSolverSolutionCallback):
+        def on_solution_callback(self):
+            found.append(exact.placement(self))
+
+    exact.solve(work, Keep())
+    best = []
+    for placement in reversed(found):
+        if placement.order not in [other.order for other in best]:
+            best.append(placement)
+    return best[:pool]

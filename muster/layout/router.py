@@ -459,7 +459,7 @@ def pin_stub(drawing, net, t):
     for shape in drawing.on(L.METAL2):
         if shape.net != net.name and near(shape.box, stub, t.m2_space):
             raise RouterError(net.name, [x0, x1], "a pin stub too close to other Metal2")
-    own = {node[1] for a, b, kind in net.edges if kind == "via" for node in (a, b) if node[2] == k}
+    own = {node[1] for a, b, kind in net.edges if kind in ("via", "upright") for node in (a, b) if node[2] == k}
     if not own & {x0, x1}:
         cut = Box(middle - t.via // 2, y - t.via // 2, middle + t.via // 2, y + t.via // 2)
         if any(near(shape.box, cut, t.via_space) for shape in drawing.on(L.VIA1)):
@@ -486,10 +486,13 @@ def draw_net(drawing, net, t):
             drawing.add(L.METAL2, Box(x - half2, y - half2, x + half2, y + half2), net.name)
     for a, b, kind in sorted(net.edges):
         (xa, ya), (xb, yb) = (a[1], track_y(a, t)), (b[1], track_y(b, t))
-        if kind == "via":
+        if kind in ("via", "upright"):
             via(drawing, a[1], ya, t, net.name)
             m2 = (t.via + 2 * t.m2_endcap) // 2
-            drawing.add(L.METAL2, Box(a[1] - m2, ya - half2, a[1] + m2, ya + half2), net.name)
+            if kind == "via":
+                drawing.add(L.METAL2, Box(a[1] - m2, ya - half2, a[1] + m2, ya + half2), net.name)
+            else:
+                drawing.add(L.METAL2, Box(a[1] - half2, ya - m2, a[1] + half2, ya + m2), net.name)
             continue
         half = half1 if kind in ("h1", "v1") else half2
         layer = L.METAL1 if kind in ("h1", "v1") else L.METAL2
@@ -540,7 +543,14 @@ def fill_notches(drawing, layer, space):
 
 
 def fill_area(drawing, t, width):
-    """Lengthen each Metal1 piece under M1.d along its widest band where it is free."""
+    """Lengthen each Metal1 piece under M1.d along its widest band where it is free.
+
+    A band that has no room along its track grows across it instead, short of
+    the neighbouring tracks' shapes and the rails, which are drawn later.
+    """
+    rail = t.rail_width // 2 + t.m1_space
+    along = lambda box: inside_sides(box.x0, box.x1, width, t)
+    across = lambda box: along(box) and box.y0 >= rail and box.y1 <= t.height - rail
     metal = [shape for shape in drawing.shapes if shape.layer == L.METAL1]
     for net in sorted({shape.net for shape in metal if shape.net not in ("VDD", "VSS")}):
         # other nets' pieces grown earlier in this loop count as well
@@ -552,18 +562,23 @@ def fill_area(drawing, t, width):
             if short <= 0:
                 continue
             band = max(piece, key=lambda b: (b.width, b.height, -b.x0, -b.y0))
-            x0, x1 = band.x0, band.x1
-            for left, right in ((0, 1), (1, 0), (1, 1)):
-                grown = None
-                for step in range(5, 800, 5):
-                    box = Box(x0 - left * step, band.y0, x1 + right * step, band.y1)
-                    if not inside_sides(box.x0, box.x1, width, t) or any(touch(box.grown(t.m1_space - 1), other) for other in foreign):
-                        break
-                    if area(piece + [box]) >= t.m1_area:
-                        grown = box
-                        break
-                if grown is not None:
-                    drawing.add(L.METAL1, grown, net)
-                    break
+            grown = grow(piece, band, foreign, t, 0, along) or grow(piece, band, foreign, t, 1, across)
+            if grown is None:
+                raise RouterError(net, [band.x0, band.x1], "a Metal1 piece under M1.d with no room to grow")
+            drawing.add(L.METAL1, grown, net)
+
+
+def grow(piece, band, foreign, t, axis, allowed):
+    """The shortest growth of a band in x (axis 0) or y (axis 1) that brings its piece to M1.d."""
+    for before, after in ((0, 1), (1, 0), (1, 1)):
+        for step in range(5, 800, 5):
+            low, high = before * step, after * step
+            if axis == 0:
+                box = Box(band.x0 - low, band.y0, band.x1 + high, band.y1)
             else:
-                raise RouterError(net, [x0, x1], "a Metal1 piece under M1.d with no room to grow")
+                box = Box(band.x0, band.y0 - low, band.x1, band.y1 + high)
+            if not allowed(box) or any(touch(box.grown(t.m1_space - 1), other) for other in foreign):
+                break
+            if area(piece + [box]) >= t.m1_area:
+                return box
+    return None

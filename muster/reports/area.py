@@ -251,6 +251,17 @@ PARTS = (
     ("rounding", "rounding up to a whole site"),
 )
 COUNTS = ("columns", "devices", "breaks")
+PLACERS = ("exact placer", "order search")
+
+# Placement records of the cells as the order search alone drew them on main
+# e865618, before the exact placer, kept so that the saving of each technique
+# can be read beside the drawn cells.
+ORDER_SEARCH = {
+    # cell             width  narrowest tried columns devices breaks packed broken  long spread rounding
+    "ELFF_NAND2":     (13440, 13440,     4,   21,     35,     5,     10530, 1135,   1635, 0,     140),
+    "DDFF_ELM_NAND2": (11520, 11040,     14,  18,     29,     5,     9000,  1135,   940,  320,   125),
+    "ELFF_MUX2":      (17760, 16800,     20,  24,     39,     9,     12060, 2780,   2230, 460,   230),
+}
 
 
 @dataclass(frozen=True)
@@ -258,11 +269,24 @@ class Breakdown:
     cell:      str
     site:      int     # nm
     width:     int     # nm
-    narrowest: int     # nm, the narrowest placement of the first spread
+    narrowest: int     # nm, the narrowest placement found
     tried:     int
     counts:    dict
     parts:     dict    # nm
     path:      str
+    exact:     dict = None    # the exact placer's width stage: status, sites, bound
+    failed:    dict = None    # the narrowest placement that did not route: width, error
+    placer:    str = "order search"   # the placer whose placement was drawn
+
+
+def order_search(cell, site):
+    """The breakdown of a cell as the order search alone drew it, or None."""
+    if cell not in ORDER_SEARCH:
+        return None
+    width, narrowest, tried, *numbers = ORDER_SEARCH[cell]
+    counts = dict(zip(COUNTS, numbers[:len(COUNTS)]))
+    parts = dict(zip(dict(PARTS), numbers[len(COUNTS):]))
+    return Breakdown(cell, site, width, narrowest, tried, counts, parts, "main e865618")
 
 
 def whole(value, what):
@@ -299,15 +323,43 @@ def breakdown(folder, entry):
     if not 0 < fields["narrowest"] <= fields["width"] or fields["narrowest"] % fields["site"]:
         raise AreaError(f"{path}: narrowest placement {fields['narrowest']} nm against a width of "
                         f"{fields['width']} nm on {fields['site']} nm sites")
+    exact, failed, placer = record.get("exact"), record.get("failed"), record.get("placer")
+    if placer not in PLACERS:
+        raise AreaError(f"{path}: drawn by {placer!r}, not one of {', '.join(PLACERS)}")
+    if placer == "exact placer" and exact is None:
+        raise AreaError(f"{path}: drawn by the exact placer, but the record has no exact placer's width")
+    if exact is not None:
+        try:
+            exact = {key: exact[key] for key in ("status", "sites", "bound")}
+            for key in ("sites", "bound"):
+                whole(exact[key], f"{path}: exact {key}")
+        except (KeyError, TypeError) as error:
+            raise AreaError(f"placement record {path} cannot be read: {error!r}") from None
+        if not 0 < exact["bound"] <= exact["sites"] or exact["sites"] * fields["site"] > fields["width"] \
+                or exact["status"] not in ("OPTIMAL", "FEASIBLE"):
+            raise AreaError(f"{path}: exact placer {exact['status']} at {exact['sites']} sites with a bound of "
+                            f"{exact['bound']} against a width of {fields['width']} nm")
+    if failed is not None:
+        try:
+            failed = {"width": whole(failed["width"], f"{path}: failed width"), "error": str(failed["error"])}
+        except (KeyError, TypeError) as error:
+            raise AreaError(f"placement record {path} cannot be read: {error!r}") from None
     return Breakdown(entry.cell, fields["site"], fields["width"], fields["narrowest"], fields["tried"],
-                     {key: numbers[key] for key in COUNTS}, parts, str(path))
+                     {key: numbers[key] for key in COUNTS}, parts, str(path), exact, failed, placer)
 
 
 def breakdown_section(entries, records, number):
-    """The numbered section of the width breakdowns."""
-    names = " | ".join(record.cell for record in records)
-    rule = "|---" * (len(records) + 1) + "|"
+    """The numbered section of the width breakdowns, before the exact placer and as drawn."""
+    pairs = []
+    for record in records:
+        before = order_search(record.cell, record.site)
+        pairs += [(f"{record.cell}, order search", before)] if before is not None else []
+        pairs.append((f"{record.cell}, drawn", record))
+    names = " | ".join(name for name, _ in pairs)
+    rule = "|---" * (len(pairs) + 1) + "|"
     sites = lambda nm, site: f"{nm / site:.2f}"
+    row = lambda label, values: f"| {label} | " + " | ".join(values) + " |"
+    exact = lambda r, key: str(r.exact[key]) if r.exact is not None else "none"
     lines = [f"## {number}. Area Breakdown", "",
              "Every cell is one row of gate columns. A column holds one device or an NMOS and a "
              "PMOS on one gate net, and neighbouring columns share a contacted diffusion where "
@@ -317,33 +369,52 @@ def breakdown_section(entries, records, number):
              "gate length of 0.13 um, and every diffusion break priced as a shared contact. "
              "Each part is the width that its change takes off, so the parts add up to the "
              "cell's width.", "",
+             "Each cell is given twice. The order search column is the cell as the beam search "
+             "over a pairing fixed before the search drew it on main e865618, from the placement "
+             "record of that build. The drawn column is the cell of this build, the narrower "
+             "of the exact placer's and the order search's placements that routed, the exact "
+             "placer's where both are as wide. The exact placer's narrowest "
+             "width and the lower bound that its solver proved are given in whole sites, and "
+             "the two are equal only where the width is proven narrowest.", "",
              "The columns, breaks and placements of the cells are given in the table below. A "
              "break is a gap between two columns where a row starts a new diffusion. The "
-             "narrowest placement is the narrowest of the layout search's first candidates, "
-             "before any spread, and the placements tried are those whose routing began.", "",
+             "narrowest placement is the narrowest that the search found, whether or not it "
+             "routed, and the placements tried are those whose routing began.", "",
              f"| Figure | {names} |", rule]
-    row = lambda label, values: f"| {label} | " + " | ".join(values) + " |"
-    lines += [row("gate columns", [str(r.counts["columns"]) for r in records]),
-              row("devices", [str(r.counts["devices"]) for r in records]),
-              row("gaps with a diffusion break", [str(r.counts["breaks"]) for r in records]),
-              row("narrowest placement (sites)", [str(r.narrowest // r.site) for r in records]),
-              row("drawn (sites)", [str(r.width // r.site) for r in records]),
-              row("placements tried", [str(r.tried) for r in records])]
+    lines += [row("gate columns", [str(r.counts["columns"]) for _, r in pairs]),
+              row("devices", [str(r.counts["devices"]) for _, r in pairs]),
+              row("gaps with a diffusion break", [str(r.counts["breaks"]) for _, r in pairs]),
+              row("narrowest placement (sites)", [str(r.narrowest // r.site) for _, r in pairs]),
+              row("exact placer, narrowest (sites)", [exact(r, "sites") for _, r in pairs]),
+              row("exact placer, proven lower bound (sites)", [exact(r, "bound") for _, r in pairs]),
+              row("drawn (sites)", [str(r.width // r.site) for _, r in pairs]),
+              row("drawn from", [r.placer for _, r in pairs]),
+              row("placements tried", [str(r.tried) for _, r in pairs])]
     lines += ["", "The parts of each drawn width are given in sites in the table below, a site "
               f"being {um(records[0].site)} um. The last two rows give the limit in whole sites "
               "and the sites that each cell must still lose to meet it.", "",
               f"| Part (sites) | {names} |", rule]
-    lines += [row(meaning, [sites(r.parts[key], r.site) for r in records]) for key, meaning in PARTS]
-    lines.append(row("drawn width", [sites(r.width, r.site) for r in records]))
+    lines += [row(meaning, [sites(r.parts[key], r.site) for _, r in pairs]) for key, meaning in PARTS]
+    lines.append(row("drawn width", [sites(r.width, r.site) for _, r in pairs]))
 
     # limit and sites to lose, from the entries
     by_cell = {entry.cell: entry for entry in entries}
-    cells = [by_cell[record.cell] for record in records]
+    cells = [by_cell[r.cell] for _, r in pairs]
     lines.append(row("limit, whole sites", [str(math.floor(entry.limit / entry.site.area)) if entry.target
                                             else "none" for entry in cells]))
-    lines.append(row("sites to lose", [str(max(0, -entry.spare)) if entry.target else "none"
-                                       for entry in cells]))
+    lose = lambda entry, r: max(0, r.width // r.site - math.floor(entry.limit / entry.site.area))
+    lines.append(row("sites to lose", [str(lose(entry, r)) if entry.target else "none"
+                                       for entry, (_, r) in zip(cells, pairs)]))
     lines.append("")
+
+    # narrowest placements that did not route
+    failed = [r for r in records if r.failed is not None]
+    if failed:
+        lines += ["The narrowest placement of this build that the router could not finish is given "
+                  "for each cell in the table below, with the router's error.", "",
+                  "| Cell | Sites | Router error |", "|---|---|---|"]
+        lines += [f"| {r.cell} | {r.failed['width'] // r.site} | {r.failed['error']} |" for r in failed]
+        lines.append("")
     return lines
 
 

@@ -5,7 +5,9 @@ embedded-logic flip-flop (ELFF), with a test die for a shuttle. Every cell is
 generated in Python 3.11 from a transistor-level topology. The same topology
 writes the CDL schematic, is placed in one NMOS and one PMOS row with shared
 gate columns, and is wired by the library's own router into a GDS drawn with
-gdstk. No kit cell or PCell is used in a layout.
+gdstk. Each cell is placed twice, by a beam search over column orders and by
+an exact placer solved with OR-Tools CP-SAT, and the narrower placement that
+routes is drawn. No kit cell or PCell is used in a layout.
 
 The cells sit on a 3.36 um high row (eight Metal1 tracks of 0.42 um) on the
 0.48 um site `MusterSite`. Row cells have no ties of their own, and the TAP

@@ -12,7 +12,7 @@ The areas, ratios and limits are given in the table below.
 | Cell | Sites | Area (um2) | Kit pair | Pair area (um2) | Ratio | Limit (um2) | Spare sites | Run |
 |---|---|---|---|---|---|---|---|---|
 | ELFF_NAND2 | 28 | 45.1584 | sg13g2_nand2_1 + sg13g2_dfrbp_1 | 59.8752 | 0.7542 | 44.9064 | -1 | make reports, build/lef/ELFF_NAND2.lef, build/gds/ELFF_NAND2.gds |
-| DDFF_ELM_NAND2 | 24 | 38.7072 | sg13g2_nand2_1 + sg13g2_dfrbp_1 | 59.8752 | 0.6465 | none | none | make reports, build/lef/DDFF_ELM_NAND2.lef, build/gds/DDFF_ELM_NAND2.gds |
+| DDFF_ELM_NAND2 | 23 | 37.0944 | sg13g2_nand2_1 + sg13g2_dfrbp_1 | 59.8752 | 0.6195 | none | none | make reports, build/lef/DDFF_ELM_NAND2.lef, build/gds/DDFF_ELM_NAND2.gds |
 | ELFF_MUX2 | 37 | 59.6736 | sg13g2_mux2_1 + sg13g2_dfrbp_1 | 70.7616 | 0.8433 | 53.0712 | -5 | make reports, build/lef/ELFF_MUX2.lef, build/gds/ELFF_MUX2.gds |
 
 ## 2. Spare Sites and Misses
@@ -32,29 +32,42 @@ The cells below exceed their limit. Each is listed in signoff/pending under its 
 
 Every cell is one row of gate columns. A column holds one device or an NMOS and a PMOS on one gate net, and neighbouring columns share a contacted diffusion where they meet on a net. The width of each drawn cell is taken apart by placing its column order again with one change at a time. The changes are, in turn, the removal of the spread that the router asked for, every device at the shortest gate length of 0.13 um, and every diffusion break priced as a shared contact. Each part is the width that its change takes off, so the parts add up to the cell's width.
 
-The columns, breaks and placements of the cells are given in the table below. A break is a gap between two columns where a row starts a new diffusion. The narrowest placement is the narrowest of the layout search's first candidates, before any spread, and the placements tried are those whose routing began.
+Each cell is given twice. The order search column is the cell as the beam search over a pairing fixed before the search drew it on main e865618, from the placement record of that build. The drawn column is the cell of this build, the narrower of the exact placer's and the order search's placements that routed, the exact placer's where both are as wide. The exact placer's narrowest width and the lower bound that its solver proved are given in whole sites, and the two are equal only where the width is proven narrowest.
 
-| Figure | ELFF_NAND2 | DDFF_ELM_NAND2 | ELFF_MUX2 |
-|---|---|---|---|
-| gate columns | 21 | 18 | 24 |
-| devices | 35 | 29 | 39 |
-| gaps with a diffusion break | 5 | 5 | 9 |
-| narrowest placement (sites) | 28 | 23 | 35 |
-| drawn (sites) | 28 | 24 | 37 |
-| placements tried | 4 | 14 | 20 |
+The columns, breaks and placements of the cells are given in the table below. A break is a gap between two columns where a row starts a new diffusion. The narrowest placement is the narrowest that the search found, whether or not it routed, and the placements tried are those whose routing began.
+
+| Figure | ELFF_NAND2, order search | ELFF_NAND2, drawn | DDFF_ELM_NAND2, order search | DDFF_ELM_NAND2, drawn | ELFF_MUX2, order search | ELFF_MUX2, drawn |
+|---|---|---|---|---|---|---|
+| gate columns | 21 | 21 | 18 | 18 | 24 | 24 |
+| devices | 35 | 35 | 29 | 29 | 39 | 39 |
+| gaps with a diffusion break | 5 | 5 | 5 | 5 | 9 | 9 |
+| narrowest placement (sites) | 28 | 28 | 23 | 23 | 35 | 35 |
+| exact placer, narrowest (sites) | none | 28 | none | 23 | none | 35 |
+| exact placer, proven lower bound (sites) | none | 25 | none | 23 | none | 31 |
+| drawn (sites) | 28 | 28 | 24 | 23 | 37 | 37 |
+| drawn from | order search | order search | order search | exact placer | order search | order search |
+| placements tried | 4 | 5 | 14 | 16 | 20 | 22 |
 
 The parts of each drawn width are given in sites in the table below, a site being 0.48 um. The last two rows give the limit in whole sites and the sites that each cell must still lose to meet it.
 
-| Part (sites) | ELFF_NAND2 | DDFF_ELM_NAND2 | ELFF_MUX2 |
-|---|---|---|---|
-| device columns at the shortest length with shared contacts, sides included | 21.94 | 18.75 | 25.12 |
-| diffusion breaks, over a shared contact | 2.36 | 2.36 | 5.79 |
-| long-channel devices, over the shortest length | 3.41 | 1.96 | 4.65 |
-| gate pitches spread for routing | 0.00 | 0.67 | 0.96 |
-| rounding up to a whole site | 0.29 | 0.26 | 0.48 |
-| drawn width | 28.00 | 24.00 | 37.00 |
-| limit, whole sites | 27 | none | 32 |
-| sites to lose | 1 | none | 5 |
+| Part (sites) | ELFF_NAND2, order search | ELFF_NAND2, drawn | DDFF_ELM_NAND2, order search | DDFF_ELM_NAND2, drawn | ELFF_MUX2, order search | ELFF_MUX2, drawn |
+|---|---|---|---|---|---|---|
+| device columns at the shortest length with shared contacts, sides included | 21.94 | 21.94 | 18.75 | 18.75 | 25.12 | 25.12 |
+| diffusion breaks, over a shared contact | 2.36 | 2.36 | 2.36 | 2.36 | 5.79 | 5.79 |
+| long-channel devices, over the shortest length | 3.41 | 3.41 | 1.96 | 1.73 | 4.65 | 4.65 |
+| gate pitches spread for routing | 0.00 | 0.00 | 0.67 | 0.00 | 0.96 | 0.96 |
+| rounding up to a whole site | 0.29 | 0.29 | 0.26 | 0.16 | 0.48 | 0.48 |
+| drawn width | 28.00 | 28.00 | 24.00 | 23.00 | 37.00 | 37.00 |
+| limit, whole sites | 27 | 27 | none | none | 32 | 32 |
+| sites to lose | 1 | 1 | none | none | 5 | 5 |
+
+The narrowest placement of this build that the router could not finish is given for each cell in the table below, with the router's error.
+
+| Cell | Sites | Router error |
+|---|---|---|
+| ELFF_NAND2 | 28 | net QB not routed (still shared after 150 rounds) at columns [10800, 11185] |
+| DDFF_ELM_NAND2 | 23 | net CLK not routed (still shared after 150 rounds) at columns [2640, 3025, 6000, 6220, 7440, 7520] |
+| ELFF_MUX2 | 35 | net CLK not routed (still shared after 150 rounds) at columns [255, 510, 720, 4560, 4830, 5040, 5085, 5480, 5990, 6000, 6385, 6480, 6640, 6960, 7150, 7405, 7440, 7920, 8170, 9360, 9840, 10285, 10540, 10800] |
 
 ## 4. Transistor Count
 

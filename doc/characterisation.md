@@ -458,6 +458,30 @@ characterisation is the stage that holds it back, ELFF_MUX4's setup and hold
 searches first. In the run of faf02b0 the characterisation of the six
 cells took 1056 s of the 1804 s, and every other stage together 748 s.
 
+### 9.5 Placer Cost
+
+The exact placer of the layout generator (the muster ELFF cell document,
+section 5) runs before characterisation, in the cells stage. Its CPU time
+per cell is given in the table below. Each cell was generated once by the
+order search alone and once with the exact placer, eight runs side by side on
+8 cores from the tree of this change, and the CPU time counts the generator
+and its worker processes. The difference is the placer's cost, its routing
+and the second spread routed ahead of time included.
+
+| Cell | CPU (s), order search | CPU (s), with the exact placer | Added (s) | Sites |
+|---|---|---|---|---|
+| INV_1 | 0.0 | 1.0 | 1.0 | 3 |
+| ELFF_NAND2 | 7.1 | 54.9 | 47.8 | 28 |
+| DDFF_ELM_NAND2 | 16.7 | 59.1 | 42.4 | 23 |
+| ELFF_MUX2 | 73.5 | 124.1 | 50.6 | 37 |
+
+The four cells add 142 s of CPU time, or about 71 s on two workers. Set
+against the full list with ELFF_NOR2 and DOMINO_AND2 as ELFF_NAND2, ELFF_MUX4
+as 1.3 times ELFF_MUX2 and each static cell as INV_1, the placer adds about
+306 s of CPU time, or 153 s on two workers, which moves the projection of
+section 9.4 from 7400 to 7553 s, or 126 minutes. The stage wall times on 8
+cores are given in the muster ELFF cell document, section 5.
+
 ## 10. Failures
 
 The stage stops with a message naming the job when the netlist is missing or

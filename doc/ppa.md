@@ -30,16 +30,16 @@ The table below sets ELFF_NAND2 beside nand2_1 + dfrbp_1 at typ_1p20V_25C. The w
 
 | Figure | ELFF_NAND2 | nand2_1 + dfrbp_1 | Ratio |
 |---|---|---|---|
-| CLK to output, rise (ps) | 744.3 | 252.6 | 2.95 |
-| CLK to output, fall (ps) | 373.2 | 231.9 | 1.61 |
-| data to output, rise (ps) | 589.1 | 414.1 | 1.42 |
-| data to output, fall (ps) | 351.9 | 403.0 | 0.87 |
-| hold, data rise (ps after CLK) | 246.9 | -76.4 | +323.4 ps |
+| CLK to output, rise (ps) | 748.9 | 252.6 | 2.96 |
+| CLK to output, fall (ps) | 371.8 | 231.9 | 1.60 |
+| data to output, rise (ps) | 593.6 | 414.1 | 1.43 |
+| data to output, fall (ps) | 350.4 | 403.0 | 0.87 |
+| hold, data rise (ps after CLK) | 254.0 | -76.4 | +330.5 ps |
 | hold, data fall (ps after CLK) | 204.3 | -96.9 | +301.2 ps |
 | energy per cycle, clock only, data 0 (fJ) | 33.9 | 31.1 | 1.09 |
-| energy per cycle, clock only, data 1 (fJ) | 70.3 | 20.8 | 3.38 |
-| energy per cycle, output toggling (fJ) | 83.0 | 103.3 | 0.80 |
-| energy per cycle, activity 0.5 (fJ) | 57.8 | 61.4 | 0.94 |
+| energy per cycle, clock only, data 1 (fJ) | 69.6 | 20.8 | 3.34 |
+| energy per cycle, output toggling (fJ) | 83.3 | 103.3 | 0.81 |
+| energy per cycle, activity 0.5 (fJ) | 57.9 | 61.4 | 0.94 |
 | leakage, greatest (pW) | 447.32 | 816.90 | 0.55 |
 | leakage, mean (pW) | 419.41 | 699.37 | 0.60 |
 
@@ -47,16 +47,16 @@ The table below sets DDFF_ELM_NAND2 beside nand2_1 + dfrbp_1 at typ_1p20V_25C. T
 
 | Figure | DDFF_ELM_NAND2 | nand2_1 + dfrbp_1 | Ratio |
 |---|---|---|---|
-| CLK to output, rise (ps) | 802.2 | 252.6 | 3.18 |
-| CLK to output, fall (ps) | 371.5 | 231.9 | 1.60 |
-| data to output, rise (ps) | 647.0 | 414.1 | 1.56 |
-| data to output, fall (ps) | 350.1 | 403.0 | 0.87 |
-| hold, data rise (ps after CLK) | 236.7 | -76.4 | +313.2 ps |
+| CLK to output, rise (ps) | 784.5 | 252.6 | 3.11 |
+| CLK to output, fall (ps) | 369.8 | 231.9 | 1.59 |
+| data to output, rise (ps) | 629.2 | 414.1 | 1.52 |
+| data to output, fall (ps) | 349.2 | 403.0 | 0.87 |
+| hold, data rise (ps after CLK) | 222.7 | -76.4 | +299.1 ps |
 | hold, data fall (ps after CLK) | 204.3 | -96.9 | +301.2 ps |
-| energy per cycle, clock only, data 0 (fJ) | 33.4 | 31.1 | 1.08 |
-| energy per cycle, clock only, data 1 (fJ) | 124.8 | 20.8 | 5.99 |
-| energy per cycle, output toggling (fJ) | 102.3 | 103.3 | 0.99 |
-| energy per cycle, activity 0.5 (fJ) | 72.2 | 61.4 | 1.18 |
+| energy per cycle, clock only, data 0 (fJ) | 33.1 | 31.1 | 1.07 |
+| energy per cycle, clock only, data 1 (fJ) | 108.2 | 20.8 | 5.19 |
+| energy per cycle, output toggling (fJ) | 97.0 | 103.3 | 0.94 |
+| energy per cycle, activity 0.5 (fJ) | 67.7 | 61.4 | 1.10 |
 | leakage, greatest (pW) | 446.07 | 816.90 | 0.55 |
 | leakage, mean (pW) | 416.61 | 699.37 | 0.60 |
 
@@ -64,15 +64,15 @@ The table below sets ELFF_MUX2 beside mux2_1 + dfrbp_1 at typ_1p20V_25C. The wor
 
 | Figure | ELFF_MUX2 | mux2_1 + dfrbp_1 | Ratio |
 |---|---|---|---|
-| CLK to output, rise (ps) | 550.8 | 252.6 | 2.18 |
-| CLK to output, fall (ps) | 780.4 | 231.9 | 3.37 |
-| data to output, rise (ps) | 554.6 | 530.8 | 1.04 |
-| data to output, fall (ps) | 784.3 | 510.1 | 1.54 |
+| CLK to output, rise (ps) | 549.7 | 252.6 | 2.18 |
+| CLK to output, fall (ps) | 779.8 | 231.9 | 3.36 |
+| data to output, rise (ps) | 555.9 | 530.8 | 1.05 |
+| data to output, fall (ps) | 785.9 | 510.1 | 1.54 |
 | hold, data rise (ps after CLK) | 271.9 | -157.4 | +429.3 ps |
 | hold, data fall (ps after CLK) | 252.2 | -149.6 | +401.8 ps |
 | energy per cycle, clock only, data 0 (fJ) | 30.5 | 20.8 | 1.46 |
 | energy per cycle, clock only, data 1 (fJ) | 83.2 | 31.1 | 2.68 |
-| energy per cycle, output toggling (fJ) | 101.0 | 113.9 | 0.89 |
+| energy per cycle, output toggling (fJ) | 100.9 | 113.9 | 0.89 |
 | energy per cycle, activity 0.5 (fJ) | 81.8 | 80.4 | 1.02 |
 | leakage, greatest (pW) | 596.72 | 923.40 | 0.65 |
 | leakage, mean (pW) | 517.82 | 852.61 | 0.61 |
@@ -83,15 +83,15 @@ The table below sets ELFF_NAND2 beside nand2_1 + dfrbp_1 at slow_1p08V_125C. The
 
 | Figure | ELFF_NAND2 | nand2_1 + dfrbp_1 | Ratio |
 |---|---|---|---|
-| CLK to output, rise (ps) | 1215.3 | 375.8 | 3.23 |
-| CLK to output, fall (ps) | 602.5 | 349.2 | 1.73 |
-| data to output, rise (ps) | 986.0 | 632.4 | 1.56 |
-| data to output, fall (ps) | 548.4 | 618.3 | 0.89 |
-| hold, data rise (ps after CLK) | 400.0 | -111.6 | +511.6 ps |
+| CLK to output, rise (ps) | 1222.7 | 375.8 | 3.25 |
+| CLK to output, fall (ps) | 600.4 | 349.2 | 1.72 |
+| data to output, rise (ps) | 996.5 | 632.4 | 1.58 |
+| data to output, fall (ps) | 546.4 | 618.3 | 0.88 |
+| hold, data rise (ps after CLK) | 412.5 | -111.6 | +524.1 ps |
 | hold, data fall (ps after CLK) | 283.1 | -150.8 | +433.9 ps |
-| energy per cycle, clock only, data 0 (fJ) | 27.1 | 26.0 | 1.05 |
-| energy per cycle, clock only, data 1 (fJ) | 54.4 | 16.8 | 3.24 |
-| energy per cycle, output toggling (fJ) | 66.3 | 82.0 | 0.81 |
+| energy per cycle, clock only, data 0 (fJ) | 27.1 | 26.0 | 1.04 |
+| energy per cycle, clock only, data 1 (fJ) | 53.4 | 16.8 | 3.18 |
+| energy per cycle, output toggling (fJ) | 66.5 | 82.0 | 0.81 |
 | energy per cycle, activity 0.5 (fJ) | 46.1 | 48.6 | 0.95 |
 | leakage, greatest (pW) | 2894.68 | 4132.41 | 0.70 |
 | leakage, mean (pW) | 2104.57 | 3204.05 | 0.66 |
@@ -100,33 +100,33 @@ The table below sets DDFF_ELM_NAND2 beside nand2_1 + dfrbp_1 at slow_1p08V_125C.
 
 | Figure | DDFF_ELM_NAND2 | nand2_1 + dfrbp_1 | Ratio |
 |---|---|---|---|
-| CLK to output, rise (ps) | 1282.8 | 375.8 | 3.41 |
-| CLK to output, fall (ps) | 597.3 | 349.2 | 1.71 |
-| data to output, rise (ps) | 1056.6 | 632.4 | 1.67 |
-| data to output, fall (ps) | 540.2 | 618.3 | 0.87 |
-| hold, data rise (ps after CLK) | 385.2 | -111.6 | +496.8 ps |
+| CLK to output, rise (ps) | 1255.6 | 375.8 | 3.34 |
+| CLK to output, fall (ps) | 596.4 | 349.2 | 1.71 |
+| data to output, rise (ps) | 1029.3 | 632.4 | 1.63 |
+| data to output, fall (ps) | 542.3 | 618.3 | 0.88 |
+| hold, data rise (ps after CLK) | 353.1 | -111.6 | +464.7 ps |
 | hold, data fall (ps after CLK) | 285.4 | -150.8 | +436.2 ps |
-| energy per cycle, clock only, data 0 (fJ) | 26.3 | 26.0 | 1.01 |
-| energy per cycle, clock only, data 1 (fJ) | 93.1 | 16.8 | 5.55 |
-| energy per cycle, output toggling (fJ) | 79.1 | 82.0 | 0.96 |
-| energy per cycle, activity 0.5 (fJ) | 55.4 | 48.6 | 1.14 |
-| leakage, greatest (pW) | 2748.16 | 4132.41 | 0.67 |
-| leakage, mean (pW) | 2011.95 | 3204.05 | 0.63 |
+| energy per cycle, clock only, data 0 (fJ) | 27.3 | 26.0 | 1.05 |
+| energy per cycle, clock only, data 1 (fJ) | 79.0 | 16.8 | 4.71 |
+| energy per cycle, output toggling (fJ) | 76.0 | 82.0 | 0.93 |
+| energy per cycle, activity 0.5 (fJ) | 52.9 | 48.6 | 1.09 |
+| leakage, greatest (pW) | 2748.08 | 4132.41 | 0.67 |
+| leakage, mean (pW) | 2011.93 | 3204.05 | 0.63 |
 
 The table below sets ELFF_MUX2 beside mux2_1 + dfrbp_1 at slow_1p08V_125C. The worst data to output of ELFF_MUX2 comes from S falling for the output rise and S falling for the output fall.
 
 | Figure | ELFF_MUX2 | mux2_1 + dfrbp_1 | Ratio |
 |---|---|---|---|
-| CLK to output, rise (ps) | 923.9 | 375.8 | 2.46 |
-| CLK to output, fall (ps) | 1269.8 | 349.2 | 3.64 |
-| data to output, rise (ps) | 917.5 | 810.8 | 1.13 |
-| data to output, fall (ps) | 1263.4 | 784.2 | 1.61 |
+| CLK to output, rise (ps) | 921.7 | 375.8 | 2.45 |
+| CLK to output, fall (ps) | 1268.8 | 349.2 | 3.63 |
+| data to output, rise (ps) | 922.4 | 810.8 | 1.14 |
+| data to output, fall (ps) | 1269.6 | 784.2 | 1.62 |
 | hold, data rise (ps after CLK) | 437.5 | -236.1 | +673.6 ps |
 | hold, data fall (ps after CLK) | 367.0 | -218.7 | +585.7 ps |
 | energy per cycle, clock only, data 0 (fJ) | 24.5 | 16.8 | 1.46 |
 | energy per cycle, clock only, data 1 (fJ) | 64.0 | 26.0 | 2.46 |
-| energy per cycle, output toggling (fJ) | 80.0 | 90.2 | 0.89 |
-| energy per cycle, activity 0.5 (fJ) | 64.8 | 63.6 | 1.02 |
+| energy per cycle, output toggling (fJ) | 79.9 | 90.2 | 0.89 |
+| energy per cycle, activity 0.5 (fJ) | 64.7 | 63.6 | 1.02 |
 | leakage, greatest (pW) | 3414.31 | 4530.18 | 0.75 |
 | leakage, mean (pW) | 2516.82 | 3879.66 | 0.65 |
 

@@ -205,6 +205,39 @@ spans so far to the width of an order, at half the weight of the width, so
 that a column order which strings X1 along the cell loses to a slightly wider
 one that gathers it.
 
+An exact placer stands beside the beam search. Column order, the pairing of
+any NMOS with any PMOS on one gate net or a device alone, flips and diffusion
+breaks are the variables of one constraint model, solved with OR-Tools
+CP-SAT (`muster/layout/placer.py`, class `Exact`). The spans of X1, X1B and
+X2 are hard constraints, no longer than in the cells drawn on main e865618
+(`muster/circuits/elff.py`), because their capacitance sets the window. A
+private net, which joins only two neighbouring devices, must share its
+diffusion, so that splitting it keeps its cost. The solve has two stages.
+The width stage minimises the width alone, hinted with the best beam
+placement that keeps the spans, and prints the solver's status, the width
+and the proven lower bound. The shape stage keeps that width and minimises
+the channel density, at 1000 nm of span per net across a gap, plus the spans
+of every net, and hands its four best column orders to the router. The
+solver runs with one worker, seed 7 and a limit of deterministic time, 10
+solver seconds for the width stage and 3 for the shape stage, so every build
+gives the same placement. A width that is not proven narrowest is printed
+with its bound and is never called optimal.
+
+The shape stage was first run at the narrowest width and at one and two
+sites more. At the wider widths it returned only orders that are drawn at
+the narrowest width again, because a placement is drawn from its order,
+pairing and flips at the least pitches, so only the narrowest width is
+solved. The exact placer places and routes in a process of its own beside
+the beam search, and a third process routes the beam search's second spread
+ahead of time, which is dropped where the first spread routes. The narrower
+cell is kept, the exact placer's where both are as wide.
+
+The layout stage of CI, `make -j8 layout` from an empty build folder, was
+timed on one 8-core machine, twice for main e865618 and twice for this
+change, in turns. It took 58.0 and 60.8 s on main e865618 and 50.7 and
+63.8 s with this change. The CPU time that the exact placer adds to each
+cell is given in the muster Characterisation document, section 9.5.
+
 The channel router of the library has two Metal1 and Metal2 layers of five
 tracks each and fits INV_1, but neither ELFF cell. The channel density of
 ELFF_NAND2 is eight nets at its narrowest placement. Both cells are therefore
@@ -221,8 +254,92 @@ negotiation rounds in turns of 25, so that a placement that routes in few
 rounds is not kept behind one that never routes. Where several finish in the
 same turn, the better ranked is taken. When no placement routes, every gate
 pitch is widened by 20, 40, 80, 120 and then 240 nm and the placements are
-tried again. `make layout` prints how many placements each cell tried, 4
-for ELFF_NAND2, 14 for DDFF_ELM_NAND2 and 20 for ELFF_MUX2.
+tried again. `make layout` prints how many placements each cell tried, 5
+for ELFF_NAND2, 16 for DDFF_ELM_NAND2 and 22 for ELFF_MUX2, the exact
+placer's and the second spread's included. For each cell it also prints the exact placer's width
+with its status and bound, the narrowest placement that routed, and the
+narrowest that did not, with the router's error.
+
+A Via1 pad is drawn in one of two shapes. The first takes its 50 nm end caps
+of M2.c1 along the Metal2 track, 290 by 200 nm. The second, the upright pad,
+takes them across the track, 200 by 290 nm, which M2.c1 allows on either
+pair of opposite sides. Two pads along the track on neighbouring site
+centres, 480 nm apart, leave 190 nm of Metal2 between them, under the
+210 nm of M2.b, while two upright pads leave 280 nm. An upright end cap
+comes within 175 nm of a wire on the next Metal2 track, so the maze search
+holds the Metal2 nodes above and below an upright pad for its net, unless
+the net's own riser covers that side. It prices both shapes at every via
+site and takes the upright pad only where it costs less. A Metal1 piece
+under the area rule M1.d that has no room along its track grows across it,
+up to M1.b from the neighbouring tracks' shapes and the rails.
+
+The router was changed where its own error pointed. The order search's
+35-site ELFF_MUX2 order stopped on main e865618 with net CLKI still shared
+after 150 rounds. The router of e865618 and the router of this change were
+run on that order and on the placements of the exact placer's shape stage
+that did not route, and the nodes that were still shared in the last round
+were counted by the shape that holds them, one count for each net at a
+node. The probe that counted them is not kept in the repository. Its counts
+are given in the table below.
+
+| Placement | Router | Net named | Shared nodes | Via1 pads | Metal1 wires, strips and contacts | Metal2 wires and stubs | Gate pads |
+|---|---|---|---|---|---|---|---|
+| DDFF_ELM_NAND2, exact, 23 sites, first | e865618 | QK | 4 | 2 | 2 | 0 | 0 |
+| DDFF_ELM_NAND2, exact, 23 sites, first | this change | routed | 0 | 0 | 0 | 0 | 0 |
+| DDFF_ELM_NAND2, exact, 23 sites, second | e865618 | CLK | 4 | 2 | 2 | 0 | 0 |
+| DDFF_ELM_NAND2, exact, 23 sites, second | this change | CLK | 4 | 2 | 2 | 0 | 0 |
+| ELFF_MUX2, exact, 35 sites, first | e865618 | CLK | 23 | 8 | 13 | 4 | 2 |
+| ELFF_MUX2, exact, 35 sites, first | this change | QK | 16 | 4 | 9 | 5 | 2 |
+| ELFF_MUX2, exact, 35 sites, second | e865618 | SB | 2 | 2 | 0 | 0 | 0 |
+| ELFF_MUX2, exact, 35 sites, second | this change | FOOT | 11 | 3 | 5 | 6 | 0 |
+| ELFF_MUX2, order search, 35 sites | e865618 | CLKI | 30 | 5 | 26 | 10 | 0 |
+| ELFF_MUX2, order search, 35 sites | this change | CLK | 34 | 12 | 26 | 9 | 2 |
+
+The resource that ran short in the near misses is the Via1 site. Each of
+the four runs that ended with 4 shared nodes or fewer held two Via1 pads on
+neighbouring site centres of one Metal2 track, and the second ELFF_MUX2
+placement failed on that clash alone. The upright pad
+routes the first DDFF_ELM_NAND2 placement, so that cell is drawn at 23 sites
+instead of 24. The other clash of the near misses is a pin strip on Metal1
+track 2 that crosses the column of a bottom diffusion contact, which reaches
+the maze only through track 2. The 35-site placements of ELFF_MUX2 end with
+shared nodes on every kind of shape and on most lines, so no single rule
+holds them, and the negotiation takes a different course on every change.
+With this change the second ELFF_MUX2 placement ends with 11 shared nodes
+instead of 2. Two further changes were run on the same placements and not
+kept. Turning Via1 pads at the last shared nodes of a round routed no
+further placement. Keeping pins off tracks 2 and 6 routed the 28-site exact
+placement of ELFF_NAND2 and the second DDFF_ELM_NAND2 placement, but lost
+the first and routed no ELFF_MUX2 placement, so no cell grew narrower.
+
+The width of every cell before and after the exact placer and the upright
+Via1 pad is given in sites in the table below. The before column is the
+placement record of `make layout` on main e865618, and the after column,
+with the exact placer's width and bound, is `make layout` on this change.
+The exact placer does not place TAP and FILL1, which hold no transistor.
+
+| Cell | Before | After | Exact placer | Proven lower bound | Limit |
+|---|---|---|---|---|---|
+| INV_1 | 3 | 3 | 3 | 3 | none |
+| TAP | 2 | 2 | none | none | none |
+| FILL1 | 1 | 1 | none | none | none |
+| ELFF_NAND2 | 28 | 28 | 28 | 25 | 27 |
+| DDFF_ELM_NAND2 | 24 | 23 | 23 | 23 | none |
+| ELFF_MUX2 | 37 | 37 | 35 | 31 | 32 |
+
+The router change redraws ELFF_NAND2 and ELFF_MUX2 at their old widths with
+other wiring, so the window rows were run again on the new layouts. The spec
+check of `signoff run signoff/elff.toml` on this change gave the figures in
+the table below, each the lowest of its values, all at typ_1p20V_25C.
+
+| Row | Figure | Limit |
+|---|---|---|
+| nand2_window | 1.792 | at least 1.5 |
+| nand2_window_mismatch, lowest of 30 samples | 1.672 | at least 1.2 |
+| mux2_window | 1.623 | at least 1.5 |
+| mux2_window_mismatch, lowest of 30 samples | 1.490 | at least 1.2 |
+| mux2_chain_hold | 65.39 ps | at least 10 ps |
+| mux2_chain_hold_mismatch, lowest of 30 samples | 46.21 ps | at least 0 ps |
 
 The drawn cells are given in the table below, from `make layout` and
 `signoff run signoff/elff.toml`.
@@ -230,7 +347,7 @@ The drawn cells are given in the table below, from `make layout` and
 | Cell | Devices | Gate columns | Width (um) | Sites | Area (um2) | Limit (um2) |
 |---|---|---|---|---|---|---|
 | ELFF_NAND2 | 35 | 21 | 13.44 | 28 | 45.158 | 44.906 |
-| DDFF_ELM_NAND2 | 29 | 18 | 11.52 | 24 | 38.707 | none |
+| DDFF_ELM_NAND2 | 29 | 18 | 11.04 | 23 | 37.094 | none |
 | ELFF_MUX2 | 39 | 24 | 17.76 | 37 | 59.674 | 53.071 |
 
 The placer pairs the NMOS and PMOS of one gate net by the diffusion nets
@@ -283,11 +400,14 @@ in sites in the table below.
 | rounding up to a whole site | 0.29 | 0.48 |
 | drawn width | 28 | 37 |
 
-The narrowest placement of ELFF_NAND2 routes at 28 sites. That of ELFF_MUX2,
-35 sites, does not route, and it draws 37. The columns alone at the
-shortest length take 22 and 25 sites, within both limits. The breaks and
-the long-channel devices of the window generator and the keepers hold the
-cells above their limits.
+The narrowest placement of ELFF_NAND2 routes at 28 sites, and the exact
+placer proves no width below 25. The narrowest of ELFF_MUX2 is 35 sites from
+both placers, with a proven bound of 31, and no placement of 35 or 36 sites
+routes, so it draws 37. The columns alone at the shortest length take 22
+and 25 sites, within both limits. The breaks and the long-channel devices
+of the window generator and the keepers hold the cells above their limits,
+and of the 5 sites that ELFF_MUX2 must lose, 2 are the narrower placement
+that the router does not finish.
 
 ## 6. Results on the Extracted Cell
 

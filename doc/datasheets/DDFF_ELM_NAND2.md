@@ -5,7 +5,7 @@
 
 The register stores A&B at the rising edge of CLK, and the output QN is the inverse of the stored value (IQN). The cell has no clear.
 
-The cell is 24 sites wide, 38.7072 um2.
+The cell is 23 sites wide, 37.0944 um2.
 
 ## 2. Pins
 
@@ -24,12 +24,12 @@ Input capacitance is charge over swing at the point of section 3.
 
 | Pin | Corner | Rise capacitance (fF) | Fall capacitance (fF) | Run |
 |---|---|---|---|---|
-| A | typ_1p20V_25C | 1.412 | 1.459 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| A | slow_1p08V_125C | 1.408 | 1.448 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| B | typ_1p20V_25C | 1.127 | 1.161 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| B | slow_1p08V_125C | 1.126 | 1.165 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| CLK | typ_1p20V_25C | 6.140 | 5.926 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| CLK | slow_1p08V_125C | 6.007 | 5.760 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| A | typ_1p20V_25C | 1.456 | 1.504 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| A | slow_1p08V_125C | 1.453 | 1.494 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| B | typ_1p20V_25C | 1.499 | 1.532 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| B | slow_1p08V_125C | 1.497 | 1.536 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK | typ_1p20V_25C | 6.312 | 6.154 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK | slow_1p08V_125C | 6.097 | 6.010 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
 
 ## 3. Delay and Energy
 
@@ -37,10 +37,10 @@ Delays, slews and energies are read at an input slew of 0.1 ns and a load of 0.0
 
 | Arc | Output edge | Corner | Delay (ps) | Slew (ps) | Energy (fJ) | Run |
 |---|---|---|---|---|---|---|
-| CLK to QN | rise | typ_1p20V_25C | 802.2 | 55.7 | 45.346 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| CLK to QN | fall | typ_1p20V_25C | 371.5 | 45.5 | 46.522 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| CLK to QN | rise | slow_1p08V_125C | 1282.8 | 86.1 | 34.738 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| CLK to QN | fall | slow_1p08V_125C | 597.3 | 73.7 | 37.903 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK to QN | rise | typ_1p20V_25C | 784.5 | 56.1 | 46.189 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK to QN | fall | typ_1p20V_25C | 369.8 | 45.6 | 45.143 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK to QN | rise | slow_1p08V_125C | 1255.6 | 86.8 | 35.454 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK to QN | fall | slow_1p08V_125C | 596.4 | 73.8 | 36.744 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
 
 ## 4. Timing Checks
 
@@ -50,12 +50,12 @@ Setup and hold of each data pin are taken to the rising edge of CLK. The Liberty
 |---|---|---|---|---|
 | Setup | A | typ_1p20V_25C | -37.5 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
 | Setup | B | typ_1p20V_25C | -37.5 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| Setup | A | slow_1p08V_125C | -75.0 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| Setup | A | slow_1p08V_125C | -62.5 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
 | Setup | B | slow_1p08V_125C | -62.5 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| Hold | A | typ_1p20V_25C | 237.5 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| Hold | B | typ_1p20V_25C | 237.5 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| Hold | A | slow_1p08V_125C | 387.5 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| Hold | B | slow_1p08V_125C | 375.0 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| Hold | A | typ_1p20V_25C | 225.0 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| Hold | B | typ_1p20V_25C | 225.0 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| Hold | A | slow_1p08V_125C | 350.0 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| Hold | B | slow_1p08V_125C | 350.0 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
 
 ## 5. Clock Energy
 
@@ -63,10 +63,10 @@ The table below gives the energy of one whole CLK cycle at a CLK slew of 0.1 ns 
 
 | Stored value | Data | Corner | Energy per cycle (fJ) | Run |
 |---|---|---|---|---|
-| 0 | A = 0, B = 1 | typ_1p20V_25C | 33.3 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| 0 | A = 0, B = 1 | slow_1p08V_125C | 26.1 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| 1 | A = 1, B = 1 | typ_1p20V_25C | 124.8 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| 1 | A = 1, B = 1 | slow_1p08V_125C | 93.1 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| 0 | A = 0, B = 1 | typ_1p20V_25C | 33.0 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| 0 | A = 0, B = 1 | slow_1p08V_125C | 27.1 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| 1 | A = 1, B = 1 | typ_1p20V_25C | 108.2 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| 1 | A = 1, B = 1 | slow_1p08V_125C | 79.0 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
 
 ## 6. Pulse Widths
 
@@ -74,14 +74,14 @@ The minimum pulse widths below are found with the pin's edges at the sharpest sl
 
 | Pulse | Pin | Corner | Edge slew (ns) | Width (ps) | Run |
 |---|---|---|---|---|---|
-| high | CLK | typ_1p20V_25C | 0.0186 | 542.4 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| high | CLK | typ_1p20V_25C | 0.0186 | 523.2 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
 | high | CLK | typ_1p20V_25C | 0.35 | 768.8 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| high | CLK | slow_1p08V_125C | 0.0186 | 888.6 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| high | CLK | slow_1p08V_125C | 0.0186 | 869.4 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
 | high | CLK | slow_1p08V_125C | 0.35 | 1158.9 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| low | CLK | typ_1p20V_25C | 0.0186 | 523.2 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| low | CLK | typ_1p20V_25C | 0.35 | 880.2 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| low | CLK | slow_1p08V_125C | 0.0186 | 657.8 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| low | CLK | slow_1p08V_125C | 0.35 | 1103.1 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| low | CLK | typ_1p20V_25C | 0.0186 | 388.5 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| low | CLK | typ_1p20V_25C | 0.35 | 796.6 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| low | CLK | slow_1p08V_125C | 0.0186 | 484.7 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| low | CLK | slow_1p08V_125C | 0.35 | 880.2 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
 
 ## 7. Leakage
 
@@ -117,12 +117,12 @@ Leakage power in each input state is given below.
 | CLK=1 A=0 B=0 QN=0 | slow_1p08V_125C | 1669.3 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
 | CLK=0 A=0 B=0 QN=0 | slow_1p08V_125C | 2649.0 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
 | CLK=1 A=0 B=1 QN=0 | slow_1p08V_125C | 1669.3 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| CLK=0 A=0 B=1 QN=0 | slow_1p08V_125C | 2660.7 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=0 A=0 B=1 QN=0 | slow_1p08V_125C | 2660.6 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
 | CLK=1 A=1 B=0 QN=0 | slow_1p08V_125C | 1669.3 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
 | CLK=0 A=1 B=0 QN=0 | slow_1p08V_125C | 2662.7 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
 | CLK=1 A=1 B=1 QN=0 | slow_1p08V_125C | 1669.3 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| CLK=0 A=1 B=1 QN=0 | slow_1p08V_125C | 2748.2 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| greatest | slow_1p08V_125C | 2748.2 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| CLK=0 A=1 B=1 QN=0 | slow_1p08V_125C | 2748.1 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| greatest | slow_1p08V_125C | 2748.1 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
 
 ## 8. X2 Retention
 

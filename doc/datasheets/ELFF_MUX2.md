@@ -26,16 +26,16 @@ Input capacitance is charge over swing at the point of section 3.
 
 | Pin | Corner | Rise capacitance (fF) | Fall capacitance (fF) | Run |
 |---|---|---|---|---|
-| D0 | typ_1p20V_25C | 1.438 | 1.438 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| D0 | typ_1p20V_25C | 1.439 | 1.438 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
 | D0 | slow_1p08V_125C | 1.432 | 1.432 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
 | D1 | typ_1p20V_25C | 1.393 | 1.448 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
 | D1 | slow_1p08V_125C | 1.389 | 1.439 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| S | typ_1p20V_25C | 2.681 | 2.694 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| S | slow_1p08V_125C | 2.634 | 2.650 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| S | typ_1p20V_25C | 2.684 | 2.697 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| S | slow_1p08V_125C | 2.636 | 2.653 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
 | CLK | typ_1p20V_25C | 8.376 | 8.160 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
 | CLK | slow_1p08V_125C | 8.244 | 8.030 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| RN | typ_1p20V_25C | 8.873 | 8.885 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| RN | slow_1p08V_125C | 8.614 | 8.625 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| RN | typ_1p20V_25C | 8.864 | 8.870 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| RN | slow_1p08V_125C | 8.605 | 8.610 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
 
 ## 3. Delay and Energy
 
@@ -43,12 +43,12 @@ Delays, slews and energies are read at an input slew of 0.1 ns and a load of 0.0
 
 | Arc | Output edge | Corner | Delay (ps) | Slew (ps) | Energy (fJ) | Run |
 |---|---|---|---|---|---|---|
-| CLK to Q | rise | typ_1p20V_25C | 550.8 | 130.5 | 48.126 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| CLK to Q | fall | typ_1p20V_25C | 780.4 | 59.5 | 37.227 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| RN to Q | fall | typ_1p20V_25C | 703.5 | 54.6 | 56.759 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| CLK to Q | rise | slow_1p08V_125C | 923.9 | 206.3 | 39.037 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| CLK to Q | fall | slow_1p08V_125C | 1269.8 | 95.5 | 29.162 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| RN to Q | fall | slow_1p08V_125C | 1108.4 | 88.3 | 44.892 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK to Q | rise | typ_1p20V_25C | 549.7 | 130.4 | 48.038 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK to Q | fall | typ_1p20V_25C | 779.8 | 59.3 | 37.123 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| RN to Q | fall | typ_1p20V_25C | 703.4 | 54.5 | 56.730 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| CLK to Q | rise | slow_1p08V_125C | 921.7 | 205.8 | 38.961 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| CLK to Q | fall | slow_1p08V_125C | 1268.8 | 95.1 | 29.081 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| RN to Q | fall | slow_1p08V_125C | 1108.2 | 88.1 | 44.868 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
 
 ## 4. Timing Checks
 
@@ -61,7 +61,7 @@ Setup and hold of each data pin are taken to the rising edge of CLK, and recover
 | Setup | S | typ_1p20V_25C | 0.0 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
 | Setup | D0 | slow_1p08V_125C | -125.0 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
 | Setup | D1 | slow_1p08V_125C | -112.5 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| Setup | S | slow_1p08V_125C | -12.5 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| Setup | S | slow_1p08V_125C | 0.0 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
 | Hold | D0 | typ_1p20V_25C | 275.0 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
 | Hold | D1 | typ_1p20V_25C | 275.0 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
 | Hold | S | typ_1p20V_25C | 275.0 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
@@ -90,7 +90,7 @@ The minimum pulse widths below are found with the pin's edges at the sharpest sl
 
 | Pulse | Pin | Corner | Edge slew (ns) | Width (ps) | Run |
 |---|---|---|---|---|---|
-| high | CLK | typ_1p20V_25C | 0.0186 | 580.9 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| high | CLK | typ_1p20V_25C | 0.0186 | 561.6 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
 | high | CLK | typ_1p20V_25C | 0.35 | 796.6 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
 | high | CLK | slow_1p08V_125C | 0.0186 | 946.3 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
 | high | CLK | slow_1p08V_125C | 0.35 | 1214.6 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |

@@ -25,14 +25,14 @@ Input capacitance is charge over swing at the point of section 3.
 
 | Pin | Corner | Rise capacitance (fF) | Fall capacitance (fF) | Run |
 |---|---|---|---|---|
-| A | typ_1p20V_25C | 1.336 | 1.384 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| A | slow_1p08V_125C | 1.333 | 1.373 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| B | typ_1p20V_25C | 0.990 | 1.026 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| B | slow_1p08V_125C | 0.989 | 1.031 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| CLK | typ_1p20V_25C | 5.981 | 5.692 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| CLK | slow_1p08V_125C | 5.848 | 5.557 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| RN | typ_1p20V_25C | 7.719 | 8.333 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| RN | slow_1p08V_125C | 7.458 | 8.071 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| A | typ_1p20V_25C | 1.287 | 1.334 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| A | slow_1p08V_125C | 1.283 | 1.324 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| B | typ_1p20V_25C | 0.963 | 0.999 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| B | slow_1p08V_125C | 0.962 | 1.003 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK | typ_1p20V_25C | 5.998 | 5.700 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK | slow_1p08V_125C | 5.864 | 5.564 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| RN | typ_1p20V_25C | 7.466 | 7.825 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| RN | slow_1p08V_125C | 7.205 | 7.564 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
 
 ## 3. Delay and Energy
 
@@ -40,12 +40,12 @@ Delays, slews and energies are read at an input slew of 0.1 ns and a load of 0.0
 
 | Arc | Output edge | Corner | Delay (ps) | Slew (ps) | Energy (fJ) | Run |
 |---|---|---|---|---|---|---|
-| CLK to QN | rise | typ_1p20V_25C | 744.3 | 55.5 | 36.605 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| CLK to QN | fall | typ_1p20V_25C | 373.2 | 45.1 | 42.762 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| RN to QN | rise | typ_1p20V_25C | 590.8 | 55.1 | 49.630 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| CLK to QN | rise | slow_1p08V_125C | 1215.3 | 85.8 | 28.985 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| CLK to QN | fall | slow_1p08V_125C | 602.5 | 72.9 | 34.690 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| RN to QN | rise | slow_1p08V_125C | 926.7 | 85.2 | 39.397 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK to QN | rise | typ_1p20V_25C | 748.9 | 58.3 | 37.132 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK to QN | fall | typ_1p20V_25C | 371.8 | 47.1 | 43.217 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| RN to QN | rise | typ_1p20V_25C | 590.0 | 57.8 | 49.047 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| CLK to QN | rise | slow_1p08V_125C | 1222.7 | 90.0 | 29.417 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| CLK to QN | fall | slow_1p08V_125C | 600.4 | 76.6 | 35.079 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| RN to QN | rise | slow_1p08V_125C | 925.5 | 89.4 | 38.933 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
 
 ## 4. Timing Checks
 
@@ -57,9 +57,9 @@ Setup and hold of each data pin are taken to the rising edge of CLK, and recover
 | Setup | B | typ_1p20V_25C | -37.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
 | Setup | A | slow_1p08V_125C | -75.0 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
 | Setup | B | slow_1p08V_125C | -62.5 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| Hold | A | typ_1p20V_25C | 250.0 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| Hold | A | typ_1p20V_25C | 262.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
 | Hold | B | typ_1p20V_25C | 250.0 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| Hold | A | slow_1p08V_125C | 400.0 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| Hold | A | slow_1p08V_125C | 412.5 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
 | Hold | B | slow_1p08V_125C | 400.0 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
 | Recovery | RN | typ_1p20V_25C | 212.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
 | Recovery | RN | slow_1p08V_125C | 337.5 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
@@ -74,8 +74,8 @@ The table below gives the energy of one whole CLK cycle at a CLK slew of 0.1 ns 
 |---|---|---|---|---|
 | 0 | A = 0, B = 1 | typ_1p20V_25C | 33.8 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
 | 0 | A = 0, B = 1 | slow_1p08V_125C | 27.0 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| 1 | A = 1, B = 1 | typ_1p20V_25C | 70.3 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| 1 | A = 1, B = 1 | slow_1p08V_125C | 54.4 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| 1 | A = 1, B = 1 | typ_1p20V_25C | 69.6 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| 1 | A = 1, B = 1 | slow_1p08V_125C | 53.3 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
 
 ## 6. Pulse Widths
 
