@@ -4,39 +4,12 @@
 
 import pytest
 
-from muster.circuits.topology import NMOS, PMOS, SUPPLIES, Device, Port, Topology
 from muster.layout import placer
 from muster.layout.placer import PlacementError, Solve
 from muster.tech.template import TEMPLATE
 from tests.cases import topologies
 
 SITE = TEMPLATE.site
-
-# NAND2 driving an inverter on Y
-NAND2_INVERTER = Topology(
-    name="NAND2_INVERTER",
-    ports=[Port("A", "input"), Port("B", "input"), Port("Z", "output")] + SUPPLIES,
-    devices=topologies.NAND2.devices + [
-        Device("MN2", NMOS, "Z", "Y", "VSS", 740),
-        Device("MP2", PMOS, "Z", "Y", "VDD", 1120),
-    ],
-)
-
-# The order search pairs MN3 with MP4, the first of two PMOS that share one
-# net with it, and reaches 6 sites. Paired with MP5 it reaches 5.
-REPAIRED = Topology(
-    name="REPAIRED",
-    ports=[Port("A", "input"), Port("B", "input")] + SUPPLIES,
-    devices=[
-        Device("MN0", NMOS, "c",   "A", "b",   300),
-        Device("MN1", NMOS, "a",   "A", "VSS", 300),
-        Device("MP2", PMOS, "c",   "A", "VDD", 300),
-        Device("MN3", NMOS, "c",   "B", "a",   300),
-        Device("MP4", PMOS, "b",   "B", "c",   300),
-        Device("MP5", PMOS, "VDD", "B", "c",   300),
-    ],
-)
-
 
 def edge(placement):
     return max(node.x for node in placement.nodes) + placer.Pitches(TEMPLATE).end + TEMPLATE.activ_margin
@@ -54,7 +27,7 @@ def test_nand_and_inverter_share_every_diffusion_by_hand():
     # Every column pairs, both rows run Y mid VSS Z and VDD Y VDD Z without a
     # break, and the wide fingers keep the pads beside each other, so every
     # gap is a contacted pitch of 510 nm after a first gate at 510 nm.
-    solve, placement = placer.narrowest(NAND2_INVERTER, work=5.0)
+    solve, placement = placer.narrowest(topologies.NAND2_INVERTER, work=5.0)
     assert [gate.x for gate in placement.gates] == [510, 1020, 1530]
     assert edge(placement) == 2040
     assert placement.width == 5 * SITE
@@ -68,12 +41,12 @@ def test_narrowest_order_pairs_past_the_order_search_by_hand():
     # fingers leave pads two tracks apart, so MN1 takes the plain pitch.
     # Gates at 510, 1020, 1415 and 1810 end the cell at 2320 nm, 5 sites.
     # Four columns at the plain pitch of 395 nm need 2205 nm, so 5 is least.
-    solve, placement = placer.narrowest(REPAIRED, work=5.0)
+    solve, placement = placer.narrowest(topologies.REPAIRED, work=5.0)
     assert [gate.x for gate in placement.gates] == [510, 1020, 1415, 1810]
     assert edge(placement) == 2320
     assert solve.sites == 5 and solve.bound == 5
     assert ("B", "MN3", "MP5") in members(placement)
-    assert min(found.width for found in placer.placements(REPAIRED, count=8)) == 6 * SITE
+    assert min(found.width for found in placer.placements(topologies.REPAIRED, count=8)) == 6 * SITE
 
 
 # ------------------------------------------------------------------------------
@@ -103,13 +76,10 @@ def test_span_limit_at_one_pitch_is_met():
 
 
 def test_exact_placer_refuses_an_empty_cell():
-    empty = Topology(name="EMPTY", ports=list(SUPPLIES))
     with pytest.raises(PlacementError, match="EMPTY: no devices"):
-        placer.narrowest(empty)
+        placer.narrowest(topologies.EMPTY)
 
 
 def test_device_without_a_gate_contact_track_is_refused():
-    wide = Topology(name="WIDE", ports=[Port("A", "input"), Port("Y", "output")] + SUPPLIES,
-                    devices=[Device("MP0", PMOS, "Y", "A", "VDD", 3000)])
     with pytest.raises(PlacementError, match="WIDE: device MP0 leaves no gate contact track"):
-        placer.narrowest(wide)
+        placer.narrowest(topologies.WIDE)

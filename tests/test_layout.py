@@ -2,6 +2,7 @@
 # test_layout.py  Placement, routing and views of the generated cells
 # ==============================================================================
 
+import dataclasses
 import os
 import pickle
 import re
@@ -400,14 +401,15 @@ def test_search_keeps_each_cell_as_narrow(name, drawn):
 DYNAMIC = ("X1", "X1B", "X2")
 
 
-def spans_of(placement):
-    xs = {}
-    for gate in placement.gates:
-        for device in (gate.column.n, gate.column.p):
-            if device is not None:
-                for net in (device.gate, device.drain, device.source):
-                    xs.setdefault(net, []).append(gate.x)
-    return {net: max(x) - min(x) for net, x in xs.items()}
+# Three inverters at gate columns 510, 1530 and 2040 nm: VSS and VDD reach
+# from the first column to the last, each input and output stays in one.
+@pytest.mark.parametrize("limit, within", [(1530, True), (1529, False)])
+def test_net_spans_by_hand(limit, within):
+    found = place(topologies.THREE_INVERTERS)
+    assert [gate.x for gate in found.gates] == [510, 1530, 2040]
+    assert cell.net_spans(found) == {"A": 0, "B": 0, "C": 0, "X": 0, "Y": 0, "Z": 0, "VSS": 1530, "VDD": 1530}
+    limited = dataclasses.replace(topologies.THREE_INVERTERS, spans={"VSS": limit, "A": 0})
+    assert cell.within_spans(limited, found) is within
 
 
 @pytest.mark.parametrize("name", ["INV_1", "ELFF_NAND2", "DDFF_ELM_NAND2", "ELFF_MUX2"])
@@ -420,7 +422,7 @@ def test_exact_placer_is_never_wider_than_the_order_search(name, drawn):
 
 @pytest.mark.parametrize("name", ["ELFF_NAND2", "ELFF_MUX2"])
 def test_dynamic_spans_never_exceed_the_order_search(name, drawn):
-    exact, order_search = spans_of(drawn(name).placement), spans_of(drawn.by_search(name).placement)
+    exact, order_search = cell.net_spans(drawn(name).placement), cell.net_spans(drawn.by_search(name).placement)
     for net in DYNAMIC:
         assert exact[net] <= order_search[net], net
         assert exact[net] <= library.get(name).spans[net], net

@@ -80,15 +80,21 @@ def key(placement):
     return placement.columns, placement.order, placement.spread
 
 
-def within_spans(topology, placement):
-    """Whether a placement keeps every dynamic net inside its span limit."""
+def net_spans(placement):
+    """Each net's span in nm, from its first to its last gate column."""
     xs = {}
     for gate in placement.gates:
         for device in (gate.column.n, gate.column.p):
             if device is not None:
                 for net in (device.gate, device.drain, device.source):
                     xs.setdefault(net, []).append(gate.x)
-    return all(max(xs[net]) - min(xs[net]) <= limit for net, limit in topology.spans.items() if net in xs)
+    return {net: max(found) - min(found) for net, found in xs.items()}
+
+
+def within_spans(topology, placement):
+    """Whether a placement keeps every dynamic net inside its span limit."""
+    spans = net_spans(placement)
+    return all(spans[net] <= limit for net, limit in topology.spans.items() if net in spans)
 
 
 def generate(topology, t=TEMPLATE, exact=True):

@@ -128,3 +128,39 @@ STRAY = Device("MNX", NMOS, "P", "G", "Q", 300)
 INVERTER = [Device("MNI", NMOS, "O", "G", "VSS", 300), Device("MPI", PMOS, "O", "G", "VDD", 300)]
 STRAY_FIRST = hand("STRAY_FIRST", [STRAY] + INVERTER)
 STRAY_LAST  = hand("STRAY_LAST", INVERTER + [STRAY])
+
+# ------------------------------------------------------------------------------
+# Exact placer
+# ------------------------------------------------------------------------------
+
+# NAND2 driving an inverter on Y
+NAND2_INVERTER = Topology(
+    name="NAND2_INVERTER",
+    ports=[Port("A", "input"), Port("B", "input"), Port("Z", "output")] + SUPPLIES,
+    devices=NAND2.devices + [
+        Device("MN2", NMOS, "Z", "Y", "VSS", 740),
+        Device("MP2", PMOS, "Z", "Y", "VDD", 1120),
+    ],
+)
+
+# The order search pairs MN3 with MP4, the first of two PMOS that share one
+# net with it, and reaches 6 sites. Paired with MP5 it reaches 5.
+REPAIRED = Topology(
+    name="REPAIRED",
+    ports=[Port("A", "input"), Port("B", "input")] + SUPPLIES,
+    devices=[
+        Device("MN0", NMOS, "c",   "A", "b",   300),
+        Device("MN1", NMOS, "a",   "A", "VSS", 300),
+        Device("MP2", PMOS, "c",   "A", "VDD", 300),
+        Device("MN3", NMOS, "c",   "B", "a",   300),
+        Device("MP4", PMOS, "b",   "B", "c",   300),
+        Device("MP5", PMOS, "VDD", "B", "c",   300),
+    ],
+)
+
+# a PMOS too wide to leave any gate contact track
+WIDE = Topology(
+    name="WIDE",
+    ports=[Port("A", "input"), Port("Y", "output")] + SUPPLIES,
+    devices=[Device("MP0", PMOS, "Y", "A", "VDD", 3000)],
+)
