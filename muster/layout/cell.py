@@ -38,7 +38,6 @@ class Layout:
 SPREADS    = (0, 20, 40, 80, 120, 240)   # nm added to every gate pitch when a cell does not route
 CANDIDATES = 5               # placements tried at each spread
 TURN       = 25              # negotiation rounds a placement takes before the next one's turn
-WIDTHS     = 1               # widths of the exact placer tried, from its narrowest up
 
 
 class Search:
@@ -59,7 +58,6 @@ class Search:
             layout, error, started = race([rounds(self.topology, placement, self.t) for placement in group])
             self.tried += started
             if layout is not None:
-                layout.tried = self.tried
                 return layout
             self.first_error = self.first_error or error
             if not self.failed or width < self.failed[0]:
@@ -151,11 +149,7 @@ def exact_stage(topology, t, start, seen=()):
     search = Search(topology, t)
     search.seen = set(seen)
     solve, first = placer.narrowest(topology, t, start=start)
-    layout = None
-    for sites in range(solve.sites, solve.sites + WIDTHS):
-        layout = search.race_widths(placer.shaped(topology, sites, first, t))
-        if layout is not None:
-            break
+    layout = search.race_widths(placer.shaped(topology, solve.sites, first, t))
     return solve, first.width, layout, search.tried, search.failed, search.first_error
 
 

@@ -179,12 +179,7 @@ def step_cost(kind, a, b, costs):
 
 def congestion(node, net, holders, history, weight, half, grid):
     """How many other nets a shape of this half width at the node comes too close to."""
-    # the look-up of Holders.near, written out because the search asks it most
-    key = (node, half)
-    count = holders.known.get(key)
-    if count is None:
-        count = holders.known[key] = len(holders.names(node, half, net))
-    return (1 + history.get(node, 0)) * (1 + weight * count)
+    return (1 + history.get(node, 0)) * (1 + weight * holders.near(node, half, net))
 
 
 def entry(node, net, grid, holders, history, weight, costs, target, via=False):
@@ -200,11 +195,9 @@ def taking(node, net, grid, holders, history, weight, costs, target, via):
     space = grid.spacing
     if via == "upright":
         half = space.via if node[0] == 1 else space.wire2
-        _, x, k = node
-        caps = [(2, x, j) for j in (k - 1, k + 1) if j in M2_TRACKS]
         return costs.node * (congestion(node, net, holders, history, weight, half, grid)
                              + sum(congestion(cap, net, holders, history, weight, space.wire2, grid)
-                                   for cap in caps))
+                                   for cap in endcaps(node, ())))
     if via:
         half = space.via
     elif target and node[0] == 1 and node[1] in grid.gates:

@@ -402,7 +402,8 @@ def breakdown_section(entries, records, number):
     cells = [by_cell[r.cell] for _, r in pairs]
     lines.append(row("limit, whole sites", [str(math.floor(entry.limit / entry.site.area)) if entry.target
                                             else "none" for entry in cells]))
-    lose = lambda entry, r: max(0, r.width // r.site - math.floor(entry.limit / entry.site.area))
+    # the drawn cell's spare sites, shifted by the width a column differs from it
+    lose = lambda entry, r: max(0, (r.width - entry.size.width) // r.site - entry.spare)
     lines.append(row("sites to lose", [str(lose(entry, r)) if entry.target else "none"
                                        for entry, (_, r) in zip(cells, pairs)]))
     lines.append("")
