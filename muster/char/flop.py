@@ -385,10 +385,9 @@ class Trial:
     fixed:   dict = field(default_factory=dict)
 
 
-def trial_deck(cell, ports, netlist, c, output, trial):
-    """A reference trial, both ends of the range and a fixed bisection."""
+def trial_opening(cell, ports, netlist, c, output, trial):
+    """Header, instance, supplies, held pins, sources and load of one trial."""
     vdd, y = c.vdd, output.lower()
-    mid, rail = vdd * C.DELAY_AT, vdd * RAIL_SHARE
     lines = header(f"{cell} {trial.kind}, {c.name}", c, netlist)
     lines += [f".param sep={trial.far:.6e}", instance(ports).replace("DUT", cell)]
     lines += supplies(c)
@@ -397,20 +396,52 @@ def trial_deck(cell, ports, netlist, c, output, trial):
     for pin, points in trial.sources.items():
         lines.append(pwl(pin, points, vdd))
     lines.append(f"cload {y} 0 {C.LOADS[C.CAP_LOAD_INDEX] * 1e-12:.6e}")
+    return lines
 
-    # the verdict of one trial at separation $&sep into vector pass
+
+def verdict(trial, output, c, timely=True):
+    """Control lines that judge one run into vector verdict, -1 where unjudged.
+
+    An expected edge must end settled at its rail and, where timely, be past
+    the midpoint at $&limit. An expected level must hold from 0.5 ns before
+    the judged edge to the end.
+    """
+    vdd, y = c.vdd, output.lower()
+    mid, rail = vdd * C.DELAY_AT, vdd * RAIL_SHARE
     if trial.expect in ("rise", "fall"):
         late = "gt" if trial.expect == "rise" else "lt"
         settled = f"(vend gt {vdd - rail:.4f})" if trial.expect == "rise" else f"(vend lt {rail:.4f})"
-        judge = ["  let verdict = -1",
-                 f"  meas tran vcheck find v({y}) at=$&limit",
-                 f"  meas tran vend find v({y}) at={trial.stop - SETTLE:.6e}",
-                 f"  let verdict = (vcheck {late} {mid:.4f}) & {settled}"]
-    else:
-        extreme, compare = ("min", f"gt {vdd - rail:.4f}") if trial.expect == "high" else ("max", f"lt {rail:.4f}")
-        judge = ["  let verdict = -1",
-                 f"  meas tran vext {extreme} v({y}) from={trial.at - 0.5e-9:.6e} to={trial.stop - SETTLE:.6e}",
-                 f"  let verdict = vext {compare}"]
+        lines = ["  let verdict = -1"]
+        if timely:
+            lines.append(f"  meas tran vcheck find v({y}) at=$&limit")
+        lines.append(f"  meas tran vend find v({y}) at={trial.stop - SETTLE:.6e}")
+        lines.append(f"  let verdict = (vcheck {late} {mid:.4f}) & {settled}" if timely else
+                     f"  let verdict = {settled}")
+        return lines
+    extreme, compare = ("min", f"gt {vdd - rail:.4f}") if trial.expect == "high" else ("max", f"lt {rail:.4f}")
+    return ["  let verdict = -1",
+            f"  meas tran vext {extreme} v({y}) from={trial.at - 0.5e-9:.6e} to={trial.stop - SETTLE:.6e}",
+            f"  let verdict = vext {compare}"]
+
+
+def placed_deck(cell, ports, netlist, c, output, trial, sep):
+    """One run with the judged edge at a given separation (s), judged on the value it leaves."""
+    lines = trial_opening(cell, ports, netlist, c, output, trial)
+    lines += [".control",
+              f"alterparam sep = {sep:.6e}",
+              "reset",
+              f"tran {trial.step:.4e} {whole_steps(trial.stop, trial.step):.6e}",
+              *[line.strip() for line in verdict(trial, output, c, timely=False)],
+              "echo RESULT verdict=$&verdict",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n", ["verdict"], 1
+
+
+def trial_deck(cell, ports, netlist, c, output, trial):
+    """A reference trial, both ends of the range and a fixed bisection."""
+    vdd, y = c.vdd, output.lower()
+    lines = trial_opening(cell, ports, netlist, c, output, trial)
+    judge = verdict(trial, output, c)
 
     # Vectors made while a transient plot is current vanish with the next
     # run, so the search state is kept in the const plot.
