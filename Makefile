@@ -27,13 +27,15 @@ LIBS        := $(CORNERS:%=build/lib/muster_%.lib)
 export PDK  := ihp-sg13g2
 
 LAYOUT_SOURCES := $(shell find muster/tech muster/layout muster/circuits -name '*.py') muster/build.py
-# The method comparison and the cost table read results and change none.
-CHAR_SOURCES   := $(filter-out muster/char/compare.py muster/char/cost.py,$(shell find muster/char -name '*.py'))
+# The method comparison, the cost table and the two constraint checks read
+# results and change none.
+CHAR_CHECKS    := muster/char/compare.py muster/char/cost.py muster/char/readback.py muster/char/between.py
+CHAR_SOURCES   := $(filter-out $(CHAR_CHECKS),$(shell find muster/char -name '*.py'))
 VIEW_SOURCES   := $(shell find muster/views -name '*.py')
 REPORT_SOURCES := $(shell find muster/reports -name '*.py') muster/circuits/elff.py
 KIT_LEF        := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 
-.PHONY: all build layout reports extracted char compare study models views block function check test signoff clean
+.PHONY: all build layout reports extracted char compare between study models views block function check test signoff clean
 
 all: views
 
@@ -139,6 +141,11 @@ build/doc/method_comparison.md: $(LIBS) $(REFERENCE_LIBS)
 	$(PYTHON) -m muster.char.compare build/reference/lib build/lib --out $@
 
 compare: build/doc/method_comparison.md
+
+# Constraint tables read by OpenSTA between their points against searches
+# there, once outside CI, as it takes about as long as the characterisation.
+between: $(LIBS)
+	$(PYTHON) -m muster.char.between --liberty build/lib --out build/between
 
 # Sizing study on the schematic and the extraction, and the shared generator
 study: $(VENV)/ready $(CELLS:%=build/extracted/%.spice)

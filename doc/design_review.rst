@@ -533,3 +533,30 @@ have no row here yet.
        unit tests of the upright pad in ``tests/test_layout.py``. The
        35-site order still fails, so its test is the listed miss
        ``miss:draw:mux2_order_35`` with the router's error.
+
+6. Findings of the Fifth Review
+===============================
+
+The fifth review is recorded in the muster-rows Design Review, section 6. It
+read the plan's characterisation section, which gained constraint tables that
+reach each pin's max_transition. Finding 5 is covered as the table below
+states. Findings 1, 3 and 4 wait for the side-state screen, the kit cells'
+own characterisation and ELFF_MUX4. Finding 2 is met by the sweeps of the
+muster Characterisation document, section 4, which centre the bracket of
+each later point on the points before it, and has no row of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 26 24 24
+
+   * - No.
+     - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - 5
+     - A middle data point alone leaves the 18% hold reading.
+     - Tables ending at 0.35 ns left 78 of 176 slow edges wrong.
+     - Five data points to 2.5 ns, and CLK keeps two.
+     - ``tests/test_readback.py``, and ``make between`` with its misses on
+       ``miss:liberty:constraint_between``.

@@ -34,9 +34,12 @@ def record(corner, output="QN", clear_type="preset", holds=True):
     for number, (pin, kind) in enumerate([("A", "setup_rising"), ("A", "hold_rising"), ("B", "setup_rising"),
                                           ("B", "hold_rising"), ("RN", "recovery_rising"),
                                           ("RN", "removal_rising")]):
-        edges = {"rise": [[0.1 * number, 0.5], [0.5, 0.5]], "fall": [[0.1 * number + 0.02, 0.5], [0.5, 0.5]]}
+        # the sharpest data edge in the first row, the max_transition 1 ns later in the last
+        middle = [[0.5, 0.5]] * (len(C.CONSTRAINT_DATA_SLEWS) - 2)
+        edges = {"rise": [[0.1 * number, 0.5], *middle, [0.1 * number + 1.0, 0.6]],
+                 "fall": [[0.1 * number + 0.02, 0.5], *middle, [0.1 * number + 1.02, 0.6]]}
         constraints.append({"pin": pin, "related_pin": "CLK", "timing_type": kind, "edges": edges,
-                            "worst": [[0.1 * number + 0.02, 0.5], [0.5, 0.5]]})
+                            "worst": [[0.1 * number + 0.02, 0.5], *middle, [0.1 * number + 1.02, 0.6]]})
     retention = {"balance_v": 1.062, "trip_v": 0.286, "holds": True, "span_ns": 1e7, "fall_ns": None,
                  "min_clock_khz": None}
     if not holds:
@@ -56,7 +59,8 @@ def record(corner, output="QN", clear_type="preset", holds=True):
             "pins": {pin: {"rise_capacitance_pf": 0.002, "fall_capacitance_pf": 0.0021} for pin in inputs},
             "leakage": [{"when": {"A": 0, "CLK": 0}, "power_pw": 300.0},
                         {"when": {"A": 1, "CLK": 1}, "power_pw": 450.0}],
-            "constraint_slews_ns": list(C.CONSTRAINT_SLEWS), "constraints": constraints,
+            "constraint_data_slews_ns": list(C.CONSTRAINT_DATA_SLEWS),
+            "constraint_clock_slews_ns": list(C.CONSTRAINT_CLOCK_SLEWS), "constraints": constraints,
             "pulse_widths": {"clock_high": pulse("CLK", "clock", 0.513), "clock_low": pulse("CLK", "clock", 0.419),
                              "clear_low": pulse("RN", "clear", 0.438)},
             "clock_power": clock_power(), "input_power": input_power(),
@@ -123,10 +127,10 @@ def test_clocked_record_renders(tmp_path):
     assert row(text, "| RN to QN | rise | slow_1p08V_125C")[3] == "810.0"
     assert "| RN to QN | fall" not in text
 
-    # worse data edge at the first grid point
-    assert row(text, "| Setup | A | typ_1p20V_25C")[3] == "20.0"
-    assert row(text, "| Hold | B | slow_1p08V_125C")[3] == "320.0"
-    assert row(text, "| Removal | RN | slow_1p08V_125C")[3] == "520.0"
+    # worse data edge at the sharpest data edge and at its max_transition
+    assert row(text, "| Setup | A | typ_1p20V_25C")[3:5] == ["20.0", "1020.0"]
+    assert row(text, "| Hold | B | slow_1p08V_125C")[3:5] == ["320.0", "1320.0"]
+    assert row(text, "| Removal | RN | slow_1p08V_125C")[3:5] == ["520.0", "1520.0"]
     assert row(text, "| high | CLK | typ_1p20V_25C | 0.35")[4] == "513.0"
     assert row(text, "| high | CLK | typ_1p20V_25C | 0.0186")[4] == "313.0"
     assert row(text, "| low | RN | slow_1p08V_125C | 2.5")[4] == "438.0"

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from muster.char import compare as K
-from muster.char import cost, engine, flop, pool, sequential
+from muster.char import cost, engine, flop, measure, pool, sequential
 from muster.char.pool import CharError
 from muster.circuits import library
 
@@ -17,7 +17,7 @@ from muster.circuits import library
 # Liberty comparison
 # ------------------------------------------------------------------------------
 
-SETUP_STEP = 0.8 / 64     # ns, the setup search range over 2 ** 6
+SETUP_STEP = flop.bracket(0.1)     # ns, the widest final bracket of a 0.1 ns setup
 
 
 def liberty(delay=0.5, setup=0.1, energy=0.02, capacitance=0.003, leakage=700.0, pulse=0.5, extra=""):
@@ -241,7 +241,9 @@ def test_effort_of_a_variable_transient_is_unknown():
                                         ("ELFF_NAND2/typ_1p20V_25C/RN_QN_slew0_load0", "clear arc"),
                                         ("ELFF_NAND2/slow_1p08V_125C/clock_low_1_slew1", "pulse width"),
                                         ("ELFF_NAND2/slow_1p08V_125C/clock_power_slew1", "clock energy"),
-                                        ("INV_1/typ_1p20V_25C/A_Y_side0_slew4", "logic arc")])
+                                        ("INV_1/typ_1p20V_25C/A_Y_side0_slew4", "logic arc"),
+                                        ("ELFF_MUX2/typ_1p20V_25C/setup_S_side1_fall_clock1", "setup and hold"),
+                                        ("ELFF_NAND2/slow_1p08V_125C/removal_RN_clock0", "recovery and removal")])
 def test_job_kind_from_its_name(name, kind):
     assert engine.kind(name) == kind
 
@@ -339,6 +341,13 @@ def test_one_whole_step_lies_at_the_tolerance(tmp_path):
     assert missed(tmp_path, setup=0.1 + SETUP_STEP) == []
 
 
+def test_tolerance_of_a_long_constraint_follows_its_value(tmp_path):
+    # a 1.5 ns setup ends its search within 1% of itself and half a fine step, about 15.9 ps
+    reference = entries_of(liberty(setup=1.5), tmp_path, "reference.lib")
+    assert K.compare(reference, entries_of(liberty(setup=1.5155), tmp_path, "inside.lib"))[0] == []
+    assert K.compare(reference, entries_of(liberty(setup=1.5165), tmp_path, "past.lib"))[0]
+
+
 # ------------------------------------------------------------------------------
 # The built Liberty
 # ------------------------------------------------------------------------------
@@ -364,3 +373,34 @@ def test_built_liberty_is_there():
 @pytest.mark.parametrize("stop, whole", [(82.03333e-9, 82.04e-9), (82.04e-9, 82.04e-9), (82.0401e-9, 82.06e-9)])
 def test_stop_is_raised_to_whole_steps(stop, whole):
     assert flop.whole_steps(stop, 20e-12) == pytest.approx(whole, abs=1e-18)
+
+
+# ------------------------------------------------------------------------------
+# One constraint by both methods
+# ------------------------------------------------------------------------------
+
+ROOT = Path(__file__).parents[1]
+MISS = "miss:compare:constraint"
+
+
+def pending_rows():
+    return [row.split()[0] for row in (ROOT / "signoff" / "pending").read_text().splitlines() if row.strip()]
+
+
+def test_setup_of_both_methods_within_one_bracket(tmp_path, request):
+    # the largest share of the make compare run: a rising A of ELFF_NAND2 at 1 ns data and 0.35 ns CLK
+    if MISS in pending_rows():
+        request.applymarker(pytest.mark.xfail(strict=True, reason=MISS))
+    cell, slews = "ELFF_NAND2", (0.0186, 0.1, 0.35, 1.0)
+    netlist = (ROOT / "build" / "extracted" / f"{cell}.spice").resolve()
+    ff = flop.Flop.of(library.get(cell))
+    c = flop.C.corner("typ_1p20V_25C")
+    jobs = []
+    for method in (flop.REFERENCE, flop.DEFAULT):
+        made, _ = sequential.constraint_jobs(cell, ff, c, engine.netlist_ports(netlist, cell), netlist,
+                                             tmp_path / method.name, method, slews, (0.35,))
+        jobs += [job for job in made if job.folder.name == "setup_A_side0_rise_clock0"]
+    reference, default = (measure.bisection(flop.sweep_point(rows[0], 3), "setup")
+                          for rows in pool.run(jobs))
+    assert abs(default - reference) <= max(flop.bracket(reference), flop.bracket(default)), \
+        f"default {default * 1000:.1f} ps against reference {reference * 1000:.1f} ps"

@@ -2,6 +2,7 @@
 # test_sequential.py  Characterisation of the clocked cells
 # ==============================================================================
 
+import dataclasses
 import json
 import re
 import subprocess
@@ -83,6 +84,108 @@ def test_grid_step_is_a_sixty_fourth_of_the_range():
     origin, step = flop.grid(trial)
     assert origin == pytest.approx(-0.6)
     assert step == pytest.approx(0.8 / 64)
+
+
+# ------------------------------------------------------------------------------
+# Sweeps over the data slew on the same cell
+# ------------------------------------------------------------------------------
+
+def toy_sweep(tmp_path, boundaries):
+    """Results (ns) of one sweep whose point k has its boundary at boundaries[k] (ns)."""
+    netlist = tmp_path / "TOY.spice"
+    netlist.write_text(TOY)
+    at = 2e-9
+    slews = C.CONSTRAINT_DATA_SLEWS[:len(boundaries)]
+    trials = [flop.Trial("toy", {"D": flop.waveform(0, [(f"{at:.6e} + sep", 1e-12, 1)])}, at,
+                         at + flop.SETTLE + boundary * 1e-9, "high", 0.0, 0.8e-9, step=30e-12)
+              for boundary in boundaries]
+    text, keys, count = flop.sweep_deck("TOY", ["D", "Q", "VDD", "VSS"], netlist, C.corner(TYPICAL), "Q", trials,
+                                        slews)
+    row, = run_job("toy", text, keys, count, tmp_path / "run")
+    return [measure.on_grid(measure.bisection(flop.sweep_point(row, k), f"point {k}"), 0.0, flop.FINE * 1e9)
+            for k in range(len(boundaries))], row
+
+
+@pytest.mark.parametrize("boundaries, shifts", [
+    (tuple(0.4 + 0.2 * (slew - 0.0186) for slew in C.CONSTRAINT_DATA_SLEWS[:4]), 0),   # on the predicted line
+    ((0.4, 0.4, 0.4, 1.2),   8),        # a kink the bracket moves up to
+    ((0.4, 0.4, 0.4, 0.1),   3),        # and down to
+    ((0.4, 0.4, 0.4, 2.0),   16),       # the farthest move allowed
+])
+def test_sweep_finds_each_boundary(tmp_path, boundaries, shifts):
+    values, row = toy_sweep(tmp_path, boundaries)
+    for value, boundary in zip(values, boundaries):
+        assert boundary <= value <= boundary + flop.bracket(boundary)
+    assert row[f"shifts{len(boundaries) - 1}"] == shifts
+
+
+def test_sweep_past_its_farthest_move_fails(tmp_path):
+    with pytest.raises(ValueError, match="point 3: fails even at 2.05 ns"):
+        toy_sweep(tmp_path, (0.4, 0.4, 0.4, 2.1))
+
+
+def test_sweep_bisection_ends_at_its_resolution(tmp_path):
+    # 1% of 1.6 ns is 16 ps, so the bracket ends at 12.5 ps, where 0.8 ns needs 6.25 ps
+    values, row = toy_sweep(tmp_path, (0.4, 0.6, 0.8, 1.6))
+    assert (row["highcount3"] - row["lowcount3"]) * flop.FINE * 1e9 == pytest.approx(0.0125)
+    assert (row["highcount2"] - row["lowcount2"]) * flop.FINE * 1e9 == pytest.approx(0.00625)
+    assert (row["highcount0"] - row["lowcount0"]) * flop.FINE * 1e9 == pytest.approx(0.0031250)
+
+
+@pytest.mark.parametrize("time, expected", [
+    (2e-9,                         (2e-9, 0)),
+    ("2.000000e-09 - sep",          (2e-9, -1)),
+    ("2.000000e-09 + sep + 1e-11",  (2.01e-9, 1)),
+])
+def test_pwl_time_split_into_constant_and_sep(time, expected):
+    constant, coefficient = flop.affine(time)
+    assert constant == pytest.approx(expected[0]) and coefficient == expected[1]
+
+
+@pytest.mark.parametrize("time", ["2e-9 + 2 * sep", "2e-9 + sep * sep * 1e9", "2e-9 - sep / 2"])
+def test_pwl_time_not_plus_or_minus_sep_fails(time):
+    with pytest.raises(ValueError, match="is not a time plus or minus sep"):
+        flop.affine(time)
+
+
+def sweep_trials(kind):
+    return [flop.data_trial(kind, NAND2, "A", {"B": 1}, "rise", slew, 0.0186) for slew in C.CONSTRAINT_DATA_SLEWS]
+
+
+def test_sweep_times_are_parameters():
+    lines, values = flop.sweep_sources(sweep_trials("hold"), 1.2)
+    source, = [line for line in lines if line.startswith("va ")]
+    assert "{t_a_3 + sep}" in source and "{t_a_1}" in source
+    slowest = C.full_ramp(C.CONSTRAINT_DATA_SLEWS[-1]) * 1e-9
+    assert values[-1]["t_a_2"] - values[-1]["t_a_1"] == pytest.approx(slowest)
+
+
+def test_sweep_of_unlike_trials_fails():
+    trials = sweep_trials("setup")
+    trials[2] = flop.data_trial("setup", NAND2, "A", {"B": 1}, "fall", C.CONSTRAINT_DATA_SLEWS[2], 0.0186)
+    with pytest.raises(ValueError, match="the level of A point 0 differs between slews"):
+        flop.sweep_sources(trials, 1.2)
+
+
+@pytest.mark.parametrize("slews, message", [
+    (C.CONSTRAINT_DATA_SLEWS[::-1],  "trials for the rising slews"),
+    (C.CONSTRAINT_DATA_SLEWS[:-1],   "trials for the rising slews"),
+])
+def test_sweep_over_wrong_slews_fails(slews, message):
+    with pytest.raises(ValueError, match=message):
+        flop.sweep_deck(CELL, ["A"], "x.spice", C.corner(TYPICAL), "QN", sweep_trials("setup"), slews)
+
+
+def test_first_bracket_off_the_grid_fails():
+    trials = [dataclasses.replace(trial, low=trial.low + 1e-12) for trial in sweep_trials("setup")]
+    with pytest.raises(ValueError, match="is no whole first bracket"):
+        flop.sweep_deck(CELL, ["A"], "x.spice", C.corner(TYPICAL), "QN", trials, C.CONSTRAINT_DATA_SLEWS)
+
+
+@pytest.mark.parametrize("value, bracket", [(0.0, 0.0015625 * 1.5), (-0.1, 0.0015625 * 1.5),
+                                            (1.0, 0.01 + 0.00078125), (-1.0, 0.01 + 0.00078125)])
+def test_final_bracket_of_a_figure(value, bracket):
+    assert flop.bracket(value) == pytest.approx(bracket)
 
 
 @pytest.mark.parametrize("value, expected", [
@@ -169,7 +272,7 @@ EXPECTED = [
 
 @pytest.mark.parametrize("ff, pin, side, kind, direction, output", EXPECTED)
 def test_expected_output_per_pin_and_edge(ff, pin, side, kind, direction, output):
-    trial = flop.data_trial(kind, ff, pin, side, direction, C.CONSTRAINT_SLEWS[0], C.CONSTRAINT_SLEWS[0])
+    trial = flop.data_trial(kind, ff, pin, side, direction, C.CONSTRAINT_DATA_SLEWS[0], C.CONSTRAINT_CLOCK_SLEWS[0])
     assert trial.expect == output
     assert trial.fixed == {**side, "RN": 1}
     first_level = trial.sources[pin][0][1]
@@ -184,8 +287,9 @@ def test_select_pin_constrained_at_both_levels(tmp_path):
     for number in (0, 1):
         for kind in ("setup", "hold"):
             for direction in ("rise", "fall"):
-                assert f"{kind}_S_side{number}_{direction}_01" in names
-    assert len([name for name in names if name.startswith(("setup_", "hold_"))]) == 3 * 2 * 2 * 2 * 4
+                assert f"{kind}_S_side{number}_{direction}_clock1" in names
+    # three pins in two side states, two kinds, two edges and two CLK slews, each a sweep over the data slew
+    assert len([name for name in names if name.startswith(("setup_", "hold_"))]) == 3 * 2 * 2 * 2 * 2
 
 
 def test_clock_arc_captures_0_1_0_1_0():
@@ -207,7 +311,7 @@ def test_clear_arc_of_q_and_qn():
 @pytest.mark.parametrize("ff, recovery, removal, clear_low", [(MUX2, "rise", "low", "fall"),
                                                               (NAND2, "fall", "high", "rise")])
 def test_clear_trials_of_q_and_qn(ff, recovery, removal, clear_low):
-    slew = C.CONSTRAINT_SLEWS[0]
+    slew = C.CONSTRAINT_DATA_SLEWS[0]
     assert flop.clear_trial("recovery", ff, slew, slew).expect == recovery
     assert flop.clear_trial("removal", ff, slew, slew).expect == removal
     assert flop.pulse_trial("clear_low", ff, 1, slew).expect == clear_low
@@ -286,6 +390,12 @@ def uniform_results(cell, tmp_path):
                 origin, step = flop.grid(reader[3])
                 row.update(broken=0.0, passhigh=1.0, passlow=0.0,
                            high=(origin + round((0.1 - origin) / step) * step) * 1e-9)
+            for k in range(len(C.CONSTRAINT_DATA_SLEWS)):
+                if f"highcount{k}" in row:
+                    # every point of a sweep at the grid count nearest 0.1 ns
+                    count = round(0.1e-9 / flop.FINE)
+                    row.update({"broken": 0.0, f"passhigh{k}": 1.0, f"passlow{k}": 0.0, f"shifts{k}": 0.0,
+                                f"highcount{k}": float(count), f"lowcount{k}": float(count - 1)})
         if reader[0] == "power":
             steady_levels(rows[0], reader[3], flop.Flop.of(topology))
         results.append(rows)
@@ -413,11 +523,34 @@ def test_state_lost_at_the_operating_point_fails(tmp_path):
 ])
 def test_incomplete_power_view_refused(tmp_path, damage, message):
     record = assembled("ELFF_MUX2", tmp_path)
-    record["constraint_slews_ns"] = list(C.CONSTRAINT_SLEWS)
     damage(record)
     path = tmp_path / "ELFF_MUX2.json"
     path.write_text(json.dumps(record))
     with pytest.raises(LibertyError, match=message):
+        liberty.load(path)
+
+
+@pytest.mark.parametrize("key, change, message", [
+    ("constraint_data_slews_ns",  lambda axis: axis[:-1],     "data slew index ends at 1.0, short of the max_trans"),
+    ("constraint_clock_slews_ns", lambda axis: axis[:-1],     "CLK slew index ends at 0.0186, short of the max_tra"),
+    ("constraint_data_slews_ns",  lambda axis: axis + [2.6],  "data slew index 2.6 lies past the stated bound 2.5"),
+    ("constraint_clock_slews_ns", lambda axis: axis + [0.36], "CLK slew index 0.36 lies past the stated bound 0.35"),
+])
+def test_constraint_axis_must_end_at_the_max_transition(tmp_path, key, change, message):
+    record = assembled("ELFF_MUX2", tmp_path)
+    record[key] = change(record[key])
+    path = tmp_path / "ELFF_MUX2.json"
+    path.write_text(json.dumps(record))
+    with pytest.raises(LibertyError, match=message):
+        liberty.load(path)
+
+
+def test_constraint_table_of_the_wrong_size_refused(tmp_path):
+    record = assembled("ELFF_MUX2", tmp_path)
+    record["constraints"][0]["edges"]["rise"].pop()
+    path = tmp_path / "ELFF_MUX2.json"
+    path.write_text(json.dumps(record))
+    with pytest.raises(LibertyError, match="rise is not a 5 x 2 table"):
         liberty.load(path)
 
 
@@ -452,10 +585,10 @@ def test_missing_mux2_netlist_fails(tmp_path):
 
 def test_failed_constraint_search_fails(tmp_path):
     jobs, readers, results = uniform_results("ELFF_MUX2", tmp_path)
-    position = next(k for k, job in enumerate(jobs) if job.folder.name == "setup_S_side1_fall_01")
-    results[position][0]["passhigh"] = 0.0
+    position = next(k for k, job in enumerate(jobs) if job.folder.name == "setup_S_side1_fall_clock1")
+    results[position][0]["passhigh2"] = 0.0
     record = {"pins": {}, "leakage": [], "arcs": []}
-    with pytest.raises(CharError, match="setup_S_side1_fall_01: fails even at 0.1 ns"):
+    with pytest.raises(CharError, match="setup_S_side1_fall_clock1 point 2: fails even at 0.1 ns"):
         sequential.assemble(record, library.get("ELFF_MUX2"), C.corner(TYPICAL), readers, results)
 
 
@@ -468,7 +601,7 @@ def test_record_without_constraints_refused(tmp_path):
               "register": {"next_state": "A&B", "clocked_on": "CLK", "clear": "!RN"}}
     path = tmp_path / f"{CELL}.json"
     path.write_text(json.dumps(record))
-    with pytest.raises(LibertyError, match="has no constraint_slews_ns"):
+    with pytest.raises(LibertyError, match="has no constraint_data_slews_ns"):
         liberty.load(path)
 
 
@@ -517,10 +650,13 @@ def test_setup_against_a_plain_deck(tmp_path):
     ports = engine.netlist_ports(EXTRACTED / f"{CELL}.spice", CELL)
     ff = flop.Flop.of(topology)
     trial = flop.data_trial("setup", ff, "A", {"B": 1}, "rise", C.SLEWS[0], C.SLEWS[0])
-    text, keys, count = flop.trial_deck(CELL, ports, (EXTRACTED / f"{CELL}.spice").resolve(), c, "QN", trial)
-    row, = run_job("setup", text, keys, count, tmp_path / "engine")
+    trial = dataclasses.replace(trial, step=flop.DEFAULT.trial_step)
+    text, keys, count = flop.sweep_deck(CELL, ports, (EXTRACTED / f"{CELL}.spice").resolve(), c, "QN", [trial],
+                                        [C.SLEWS[0]])
+    sweep, = run_job("setup", text, keys, count, tmp_path / "engine")
+    row = flop.sweep_point(sweep, 0)
     setup = measure.bisection(row, "setup")
-    resolution = (trial.high - trial.low) * 1e9 / 2 ** flop.STEPS
+    resolution = flop.bracket(setup)
 
     reference = plain_delay(tmp_path, "reference", 2.0)
     at_setup = plain_delay(tmp_path, "at", setup)

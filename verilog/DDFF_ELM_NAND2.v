@@ -16,9 +16,9 @@ module DDFF_ELM_NAND2 (A, B, CLK, QN);
     // 0.01 pF, checks at 0.0186 ns on both pins, pulse widths at the widest entry
     specify
         (CLK => QN) = (0.7633, 0.3545);
-        $hold(posedge CLK, A, 0.2250);
-        $setup(A, posedge CLK, -0.0375);
-        $hold(posedge CLK, B, 0.2250);
+        $hold(posedge CLK, A, 0.2156);
+        $setup(A, posedge CLK, -0.0453);
+        $hold(posedge CLK, B, 0.2172);
         $setup(B, posedge CLK, -0.0375);
         $width(posedge CLK, 0.7688);
         $width(negedge CLK, 0.7966);

@@ -22,14 +22,14 @@ module ELFF_MUX2 (D0, D1, S, CLK, RN, Q);
         (RN => Q) = (0.7034, 0.7034);
         $width(posedge CLK, 0.7966);
         $width(negedge CLK, 0.6852);
-        $hold(posedge CLK, D0, 0.2750);
-        $setup(D0, posedge CLK, -0.0750);
-        $hold(posedge CLK, D1, 0.2750);
-        $setup(D1, posedge CLK, -0.0625);
-        $recovery(posedge RN, posedge CLK, 0.2375);
+        $hold(posedge CLK, D0, 0.2687);
+        $setup(D0, posedge CLK, -0.0797);
+        $hold(posedge CLK, D1, 0.2656);
+        $setup(D1, posedge CLK, -0.0734);
+        $recovery(posedge RN, posedge CLK, 0.2344);
         $removal(posedge RN, posedge CLK, -0.1719);
         $width(negedge RN, 2.0286);
-        $hold(posedge CLK, S, 0.2750);
-        $setup(S, posedge CLK, 0.0000);
+        $hold(posedge CLK, S, 0.2719);
+        $setup(S, posedge CLK, -0.0047);
     endspecify
 endmodule

@@ -19,14 +19,14 @@ module ELFF_NAND2 (A, B, CLK, RN, QN);
     specify
         (CLK => QN) = (0.7306, 0.3561);
         (RN => QN) = (0.5900, 0.5900);
-        $hold(posedge CLK, A, 0.2625);
-        $setup(A, posedge CLK, -0.0375);
-        $hold(posedge CLK, B, 0.2500);
-        $setup(B, posedge CLK, -0.0375);
+        $hold(posedge CLK, A, 0.2531);
+        $setup(A, posedge CLK, -0.0469);
+        $hold(posedge CLK, B, 0.2469);
+        $setup(B, posedge CLK, -0.0406);
         $width(posedge CLK, 0.7688);
         $width(negedge CLK, 0.5180);
-        $recovery(posedge RN, posedge CLK, 0.2125);
-        $removal(posedge RN, posedge CLK, -0.1250);
+        $recovery(posedge RN, posedge CLK, 0.2016);
+        $removal(posedge RN, posedge CLK, -0.1375);
         $width(negedge RN, 1.7771);
     endspecify
 endmodule

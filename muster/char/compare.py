@@ -157,11 +157,10 @@ def label(name, args, attributes):
     return f"{name}({inside})" + (f"[{';'.join(marks)}]" if marks else "")
 
 
-def search_step(timing_type, index):
-    """Bisection step (ns) of a constraint search at one table slew."""
+def search_step(timing_type, index, value):
+    """Widest final bracket (ns) of the search behind one constraint entry."""
     if timing_type in SEARCHES:
-        low, high = flop.RANGES[SEARCHES[timing_type]]
-        return (high - low) * 1e9 / 2 ** flop.STEPS
+        return flop.bracket(value)
     if timing_type == "min_pulse_width":
         # the clock and the clear pulses share one range, the longest slew widening it
         low, high = flop.search_range("clock_high", C.full_ramp(index) * 1e-9)
@@ -170,7 +169,7 @@ def search_step(timing_type, index):
 
 
 def constraint_step(here, table, timing_type, rows, i, j):
-    """Search step (ns) of one constraint entry, at the slew of its index.
+    """Search step (ns) of one constraint entry, at the slew of its index and its value.
 
     A vector's slews run along its one row, a table's along its rows.
     """
@@ -178,7 +177,7 @@ def constraint_step(here, table, timing_type, rows, i, j):
     position = j if len(rows) == 1 else i
     if position >= len(index):
         raise CompareError(f"{here} has no index_1 value for entry [{i}][{j}]")
-    return search_step(timing_type, index[position])
+    return search_step(timing_type, index[position], rows[i][j])
 
 
 def entries(tree):
@@ -256,7 +255,7 @@ def deviation(entry, other):
     if entry.kind == "delay":
         return abs(b - a) / max(DELAY_SHARE * abs(a), DELAY_FLOOR)
     if entry.kind == "constraint":
-        return abs(b - a) / entry.step
+        return abs(b - a) / max(entry.step, other.step)
     if abs(a) == 0.0:
         return 0.0 if b == 0.0 else float("inf")
     return abs(b - a) / (OTHER_SHARE * abs(a))
@@ -290,7 +289,7 @@ def compare(reference, new):
     return misses, summary
 
 
-TOLERANCE = {"delay": "5% or 2 ps", "constraint": "one bisection step", "energy": "5%",
+TOLERANCE = {"delay": "5% or 2 ps", "constraint": "one final search bracket", "energy": "5%",
              "capacitance": "5%", "leakage": "5%"}
 
 

@@ -34,9 +34,12 @@ LOAD_MAX = 0.3
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 DELAY_AT = 0.5
 
-# constraints of sequential cells: data (or RN) slew by CLK slew (ns)
-CONSTRAINT_SLEWS = (0.0186, 0.35)
-CLOCK_MAX        = 0.35
+# Constraints of sequential cells over the data (or RN) slew, which reaches
+# the pin's max_transition because OpenSTA extrapolates past the last point,
+# by the CLK slew (ns).
+CONSTRAINT_DATA_SLEWS  = (0.0186, 0.1, 0.35, 1.0, 2.5)
+CONSTRAINT_CLOCK_SLEWS = (0.0186, 0.35)
+CLOCK_MAX              = 0.35
 
 # Energy of the input pins with the output steady, over the pin's slew
 POWER_SLEWS      = {"clock": (0.0186, 0.1, CLOCK_MAX), "input": (0.0186, 0.35, SLEW_MAX)}

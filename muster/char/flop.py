@@ -13,6 +13,7 @@ from muster.circuits.topology import Register
 
 # each phase of CLK leaves the output time to settle
 PHASE_BASE  = 3e-9     # s
+TRIAL_BASE  = 2e-9     # s, of a setup, hold, recovery or removal trial
 PHASE_LOAD  = 1e4      # s per F of load
 LEAD        = 1e-9     # s before the first CLK edge
 DATA_SLEW   = 0.1      # ns, data edges away from the constraint
@@ -437,26 +438,32 @@ def placed_deck(cell, ports, netlist, c, output, trial, sep):
     return "\n".join(lines) + "\n", ["verdict"], 1
 
 
+def search_run(trial, judge, value, indent="  "):
+    """Control lines of one trial at separation value, its verdict into vector pass."""
+    # Vectors made while a transient plot is current vanish with the next
+    # run, so the search state is kept in the const plot.
+    lines = [f"let sep = {value}",
+             "alterparam sep = $&sep",
+             "reset",
+             f"tran {trial.step:.4e} {whole_steps(trial.stop, trial.step):.6e}",
+             *[line[2:] for line in judge],
+             "set outcome = $&verdict",
+             "setplot const",
+             "let pass = $outcome",
+             "if pass lt 0",
+             "  let broken = broken + 1",
+             "end"]
+    return [indent + line for line in lines]
+
+
 def trial_deck(cell, ports, netlist, c, output, trial):
     """A reference trial, both ends of the range and a fixed bisection."""
     vdd, y = c.vdd, output.lower()
     lines = trial_opening(cell, ports, netlist, c, output, trial)
     judge = verdict(trial, output, c)
 
-    # Vectors made while a transient plot is current vanish with the next
-    # run, so the search state is kept in the const plot.
     def run(value):
-        return [f"  let sep = {value}",
-                "  alterparam sep = $&sep",
-                "  reset",
-                f"  tran {trial.step:.4e} {whole_steps(trial.stop, trial.step):.6e}",
-                *judge,
-                "  set outcome = $&verdict",
-                "  setplot const",
-                "  let pass = $outcome",
-                "  if pass lt 0",
-                "    let broken = broken + 1",
-                "  end"]
+        return search_run(trial, judge, value)
 
     lines += [".control", "let broken = 0"]
     if trial.expect in ("rise", "fall"):
@@ -487,6 +494,154 @@ def trial_deck(cell, ports, netlist, c, output, trial):
 
 
 # ------------------------------------------------------------------------------
+# Constraints swept over the data slew
+# ------------------------------------------------------------------------------
+
+# The first point of a sweep searches its whole range, and each later point a
+# narrow bracket centred on the line through the two points before it, moved
+# by whole widths until its ends fail and pass. Every result lies on one grid
+# of FINE from 0, and a bisection ends early once its bracket is within
+# RESOLUTION of the figure, because a slow edge's constraint of over 1 ns
+# needs no picosecond.
+FIRST_STEPS = 9
+SWEEP_WIDTH = 0.1e-9   # s, bracket of a later point
+SWEEP_STEPS = 6
+SHIFTS      = 16       # largest count of bracket moves at one point
+FINE        = SWEEP_WIDTH / 2 ** SWEEP_STEPS
+RESOLUTION  = 0.01     # share of the figure
+
+
+def affine(time):
+    """(constant, sep coefficient) of a pwl time that is a number or an expression in sep."""
+    if not isinstance(time, str):
+        return float(time), 0
+    value = lambda sep: eval(time, {"__builtins__": {}}, {"sep": sep})
+    constant = value(0.0)
+    coefficient = round((value(1e-9) - constant) / 1e-9)
+    if coefficient not in (-1, 0, 1) or abs(value(2e-9) - constant - 2e-9 * coefficient) > 1e-18:
+        raise ValueError(f"pwl time {time!r} is not a time plus or minus sep")
+    return constant, coefficient
+
+
+def sweep_sources(trials, vdd):
+    """pwl sources whose times are deck parameters, and each trial's values of them."""
+    first = trials[0]
+    lines, values = [], [dict() for _ in trials]
+    for pin, points in first.sources.items():
+        parts = []
+        for number, (time, level) in enumerate(points):
+            name = f"t_{pin.lower()}_{number}"
+            terms = [affine(trial.sources[pin][number][0]) for trial in trials]
+            if any(trial.sources[pin][number][1] != level for trial in trials):
+                raise ValueError(f"{first.kind}: the level of {pin} point {number} differs between slews")
+            if len({coefficient for _, coefficient in terms}) != 1:
+                raise ValueError(f"{first.kind}: the sep term of {pin} point {number} differs between slews")
+            coefficient = terms[0][1]
+            sep = {1: " + sep", -1: " - sep", 0: ""}[coefficient]
+            parts.append((f"{name}{sep}", level))
+            for k, (constant, _) in enumerate(terms):
+                values[k][name] = constant
+        lines.append(pwl(pin, parts, vdd))
+    return lines, values
+
+
+def sweep_deck(cell, ports, netlist, c, output, trials, slews):
+    """One constraint searched at each data slew in turn, a point's bracket predicted from the points before."""
+    vdd, y = c.vdd, output.lower()
+    first = trials[0]
+    if len(trials) != len(slews) or list(slews) != sorted(slews):
+        raise ValueError(f"{first.kind}: {len(trials)} trials for the rising slews {list(slews)}")
+    sources, values = sweep_sources(trials, vdd)
+    lines = header(f"{cell} {first.kind} over {len(slews)} data slews, {c.name}", c, netlist)
+    lines += [f".param sep={first.far:.6e}",
+              ".param " + " ".join(f"{name}={value:.6e}" for name, value in values[0].items()),
+              instance(ports).replace("DUT", cell)]
+    lines += supplies(c)
+    for pin, level in first.fixed.items():
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 {vdd if level else 0}")
+    lines += sources
+    lines.append(f"cload {y} 0 {C.LOADS[C.CAP_LOAD_INDEX] * 1e-12:.6e}")
+
+    lines += [".control", "let broken = 0"]
+    keys = ["broken"]
+    for k, (trial, slew) in enumerate(zip(trials, slews)):
+        tran = f"tran {trial.step:.4e} {whole_steps(trial.stop, trial.step):.6e}"
+        judge = verdict(trial, output, c)
+
+        def run(value, indent="  "):
+            return search_run(trial, judge, value, indent)
+
+        lines.append(f"* data slew {slew} ns")
+        lines += [f"alterparam {name} = {value:.6e}" for name, value in values[k].items()]
+        if trial.expect in ("rise", "fall"):
+            lines += [f"alterparam sep = {trial.far:.6e}", "reset", tran,
+                      delay_measure("delay", trial.at, y, trial.expect, vdd),
+                      "set found = $&delay", "setplot const", "let reference = $found",
+                      f"let limit = {trial.at:.6e} + {GROWTH} * reference"]
+        else:
+            lines.append("let reference = 0")
+
+        # bracket, predicted after the first point
+        if k == 0:
+            steps = FIRST_STEPS
+            if abs(trial.high - trial.low - FINE * 2 ** FIRST_STEPS) > 1e-18 or \
+                    abs(trial.low / FINE - round(trial.low / FINE)) > 1e-6:
+                raise ValueError(f"{first.kind}: range {trial.low} to {trial.high} s is no whole first bracket")
+            lines += [f"let low = {trial.low:.6e}", f"let width = {trial.high - trial.low:.6e}"]
+        else:
+            steps = SWEEP_STEPS
+            if k == 1:
+                guess = "high0"
+            else:
+                ratio = (slew - slews[k - 1]) / (slews[k - 1] - slews[k - 2])
+                guess = f"high{k - 1} + (high{k - 1} - high{k - 2}) * {ratio:.6g}"
+            lines += [f"let guess = {guess}",
+                      f"let low = (floor(guess / {FINE:.6e} + 0.5) - {2 ** (SWEEP_STEPS - 1)}) * {FINE:.6e}",
+                      f"let width = {SWEEP_WIDTH:.6e}"]
+        lines += ["let high = low + width", "let shifts = 0"]
+        lines += run("high", "") + ["let passhigh = pass",
+                                    f"while (passhigh eq 0) and (shifts lt {SHIFTS})",
+                                    "  let low = high", "  let high = high + width"]
+        lines += run("high") + ["  let passhigh = pass", "  let shifts = shifts + 1", "end",
+                                "if shifts eq 0"]
+        lines += run("low") + ["  let passlow = pass",
+                               f"  while (passlow eq 1) and (shifts lt {SHIFTS})",
+                               "    let high = low", "    let low = low - width"]
+        lines += run("low", "    ") + ["    let passlow = pass", "    let shifts = shifts + 1", "  end",
+                                       "else", "  let passlow = 0", "end"]
+
+        # bisection, to the finer of FINE and RESOLUTION of the figure
+        lines += ["let count = 0", f"while count < {steps}",
+                  f"  let res = {RESOLUTION} * abs(high)",
+                  f"  if res lt {FINE:.6e}", f"    let res = {FINE:.6e}", "  end",
+                  f"  if (high - low) gt (res + {FINE / 2:.6e})"]
+        lines += run("(low + high) / 2", "    ")
+        lines += ["    if pass", "      let high = sep", "    else", "      let low = sep", "    end",
+                  "  end", "  let count = count + 1", "end"]
+
+        # The grid counts are printed, as echo keeps six digits.
+        names = ("reference", "passhigh", "passlow", "low", "high", "shifts")
+        lines += [f"let {name}{k} = {name}" for name in names]
+        lines += [f"let lowcount{k} = low / {FINE:.6e}", f"let highcount{k} = high / {FINE:.6e}"]
+        keys += [f"{name}{k}" for name in ("reference", "passhigh", "passlow", "lowcount", "highcount", "shifts")]
+    lines += ["echo RESULT " + " ".join(f"{key}=$&{key}" for key in keys), ".endc", ".end"]
+    return "\n".join(lines) + "\n", keys, 1
+
+
+def bracket(value_ns):
+    """Widest final bracket (ns) of a sweep's search that ends at value_ns."""
+    fine = FINE * 1e9
+    return max(fine, RESOLUTION * abs(value_ns)) + fine / 2
+
+
+def sweep_point(row, k):
+    """The search row of point k of a sweep, in the form of a single search's."""
+    found = {name: row[f"{name}{k}"] for name in ("reference", "passhigh", "passlow")}
+    found.update(low=row[f"lowcount{k}"] * FINE, high=row[f"highcount{k}"] * FINE, broken=row["broken"])
+    return found
+
+
+# ------------------------------------------------------------------------------
 # Trials of each constraint
 # ------------------------------------------------------------------------------
 
@@ -495,7 +650,7 @@ RANGES = {
     "setup":       (-0.6e-9,  0.2e-9),
     "hold":        ( 0.0,     0.8e-9),
     "recovery":    ( 0.1e-9,  0.9e-9),
-    "removal":     (-1.0e-9,  0.0),
+    "removal":     (-0.8e-9,  0.0),
     "clock_high":  ( 0.1e-9,  1.3e-9),
     "clock_low":   ( 0.1e-9,  1.3e-9),
     "clear_low":   ( 0.1e-9,  1.3e-9),
@@ -522,19 +677,34 @@ def timeline(clock_ramp, data_ramp):
     return phase, first, first + 2 * phase
 
 
+def trial_timeline(clock_ramp, data_ramp):
+    """CLK high, CLK low and judged phases of a setup, hold, recovery or removal trial, and the two rises.
+
+    No data edge falls in the first CLK-high phase, so only the two later
+    phases make room for a data ramp.
+    """
+    high_phase = TRIAL_BASE + clock_ramp
+    phase = TRIAL_BASE + clock_ramp + data_ramp
+    first = START + LEAD + clock_ramp / 2
+    return high_phase, phase, first, first + high_phase + phase
+
+
 def data_trial(kind, ff, pin, side, direction, data_slew, clock_slew):
     """Setup or hold of one data pin, in one side state, for its rising or falling edge."""
     clock = ff.clock
     clock_ramp, data_ramp = C.full_ramp(clock_slew) * 1e-9, C.full_ramp(data_slew) * 1e-9
-    phase, first, second = timeline(clock_ramp, data_ramp)
-    clock_points = waveform(0, [(first, clock_ramp, 1), (first + phase, clock_ramp, 0), (second, clock_ramp, 1)])
+    high_phase, phase, first, second = trial_timeline(clock_ramp, data_ramp)
+    clock_points = waveform(0, [(first, clock_ramp, 1), (first + high_phase, clock_ramp, 0),
+                                (second, clock_ramp, 1)])
     final = 1 if direction == "rise" else 0
     if kind == "setup":
         judged = final
         points = waveform(1 - final, [(f"{second:.6e} - sep", data_ramp, final)])
     else:
         judged = 1 - final
-        points = waveform(final, [(first + phase, data_ramp, judged), (f"{second:.6e} + sep", data_ramp, final)])
+        # the judged level starts with the CLK fall, so a slow edge leaves the first capture alone
+        points = waveform(final, [(first + high_phase + data_ramp / 2, data_ramp, judged),
+                                  (f"{second:.6e} + sep", data_ramp, final)])
     fixed = dict(side)
     if ff.reset:
         fixed[ff.reset] = 1
@@ -548,8 +718,9 @@ def clear_trial(kind, ff, reset_slew, clock_slew):
     """Recovery or removal of the clear pin against the CLK rise, a 1 waiting at the data pins."""
     clock, reset = ff.clock, ff.reset
     clock_ramp, reset_ramp = C.full_ramp(clock_slew) * 1e-9, C.full_ramp(reset_slew) * 1e-9
-    phase, first, second = timeline(clock_ramp, reset_ramp)
-    clock_points = waveform(0, [(first, clock_ramp, 1), (first + phase, clock_ramp, 0), (second, clock_ramp, 1)])
+    high_phase, phase, first, second = trial_timeline(clock_ramp, reset_ramp)
+    clock_points = waveform(0, [(first, clock_ramp, 1), (first + high_phase, clock_ramp, 0),
+                                (second, clock_ramp, 1)])
     release = f"{second:.6e} - sep" if kind == "recovery" else f"{second:.6e} + sep"
     points = waveform(0, [(release, reset_ramp, 1)])
     low, high = RANGES[kind]

@@ -82,25 +82,13 @@ def plan(cell, topology, c, ports, netlist, folder, method=flop.DEFAULT):
                 text, keys, count = build(cell, ports, netlist, c, ff, slew, loads, step, method.phase_load)
                 add(f"{pin}_{output}_slew{k}{suffix}", text, keys, count, (which, output, pin, k, method))
 
-    # setup and hold in every side state of each data pin, recovery and removal
-    grid = [(i, j) for i in range(len(C.CONSTRAINT_SLEWS)) for j in range(len(C.CONSTRAINT_SLEWS))]
-    trials = []
-    for pin in ff.data:
-        for number, (side, _) in enumerate(ff.sides(pin)):
-            for kind in ("setup", "hold"):
-                for direction in EDGES:
-                    for i, j in grid:
-                        trial = flop.data_trial(kind, ff, pin, side, direction, C.CONSTRAINT_SLEWS[i],
-                                                C.CONSTRAINT_SLEWS[j])
-                        trials.append((f"{kind}_{pin}_side{number}_{direction}_{i}{j}", trial,
-                                       (kind, pin, direction, i, j)))
-    if reset:
-        for kind in ("recovery", "removal"):
-            for i, j in grid:
-                trial = flop.clear_trial(kind, ff, C.CONSTRAINT_SLEWS[i], C.CONSTRAINT_SLEWS[j])
-                trials.append((f"{kind}_{reset}_{i}{j}", trial, (kind, reset, "rise", i, j)))
+    # setup, hold, recovery and removal, each swept over the data slew
+    swept, swept_readers = constraint_jobs(cell, ff, c, ports, netlist, folder, method)
+    for job, reader in zip(swept, swept_readers):
+        add(job.folder.name, job.deck, job.keys, job.count, reader)
 
     # pulse widths at each pulse slew, each with either stored level
+    trials = []
     for k, slew in enumerate(C.PULSE_SLEWS["clock"]):
         for kind in ("clock_high", "clock_low"):
             for stored in (0, 1):
@@ -116,6 +104,50 @@ def plan(cell, topology, c, ports, netlist, folder, method=flop.DEFAULT):
         text, keys, count = flop.trial_deck(cell, ports, netlist, c, output, trial)
         add(name, text, keys, count, ("constraint", key, f"{cell}/{c.name}/{name}", trial))
     return jobs, readers
+
+
+def constraint_jobs(cell, ff, c, ports, netlist, folder, method=flop.DEFAULT,
+                    data_slews=C.CONSTRAINT_DATA_SLEWS, clock_slews=C.CONSTRAINT_CLOCK_SLEWS):
+    """One sweep over the data slews for each side state, edge and CLK slew of every constraint.
+
+    Each reader holds (kind, pin, edge, CLK slew index, the sweep's name).
+    """
+    sweeps = []
+    for j, clock_slew in enumerate(clock_slews):
+        for pin in ff.data:
+            for number, (side, _) in enumerate(ff.sides(pin)):
+                for kind in ("setup", "hold"):
+                    for direction in EDGES:
+                        trials = [flop.data_trial(kind, ff, pin, side, direction, slew, clock_slew)
+                                  for slew in data_slews]
+                        sweeps.append((f"{kind}_{pin}_side{number}_{direction}_clock{j}", trials,
+                                       (kind, pin, direction, j)))
+        if ff.reset:
+            for kind in ("recovery", "removal"):
+                trials = [flop.clear_trial(kind, ff, slew, clock_slew) for slew in data_slews]
+                sweeps.append((f"{kind}_{ff.reset}_clock{j}", trials, (kind, ff.reset, "rise", j)))
+    jobs, readers = [], []
+    for name, trials, key in sweeps:
+        trials = [dataclasses.replace(trial, step=method.trial_step) for trial in trials]
+        text, keys, count = flop.sweep_deck(cell, ports, netlist, c, ff.output, trials, data_slews)
+        jobs.append(Job(f"{cell}/{c.name}/{name}", folder / name, text, keys, count))
+        readers.append(("sweep", *key, f"{cell}/{c.name}/{name}"))
+    return jobs, readers
+
+
+def constraint_values(readers, results, count):
+    """(kind, pin) -> edge -> (data slew index, CLK slew index) -> values of every side state (ns)."""
+    found = {}
+    for reader, rows in zip(readers, results):
+        _, kind, pin, edge, j, name = reader
+        for i in range(count):
+            try:
+                value = measure.on_grid(measure.bisection(flop.sweep_point(rows[0], i), f"{name} point {i}"),
+                                        0.0, flop.FINE * 1e9)
+            except ValueError as error:
+                raise CharError(str(error)) from None
+            found.setdefault((kind, pin), {}).setdefault(edge, {}).setdefault((i, j), []).append(value)
+    return found
 
 
 # ------------------------------------------------------------------------------
@@ -135,10 +167,17 @@ def assemble(record, topology, c, readers, results):
     """Fill the record's pins, leakage, arcs, constraints and pulse widths."""
     ff = flop.Flop.of(topology)
     clock, reset, output = ff.clock, ff.reset, ff.output
-    clock_rows, clear_rows, power_rows, found, pulses = {}, {}, {}, {}, {}
+    clock_rows, clear_rows, power_rows, pulses = {}, {}, {}, {}
+    sweep_readers, sweep_results = [], []
     trials, method = 0, None
     for reader, rows in zip(readers, results):
-        if reader[0] == "capacitance":
+        if reader[0] == "sweep":
+            sweep_readers.append(reader)
+            sweep_results.append(rows)
+            size = len(C.CONSTRAINT_DATA_SLEWS)
+            trials += sum(3 + int(rows[0][f"shifts{k}"]) + (flop.SWEEP_STEPS if k else flop.FIRST_STEPS)
+                          for k in range(size))
+        elif reader[0] == "capacitance":
             row = rows[0]
             for pin, (rise, fall) in reader[1].items():
                 record["pins"][pin] = {"rise_capacitance_pf": -row[rise] / c.vdd * 1e12,
@@ -162,10 +201,7 @@ def assemble(record, topology, c, readers, results):
             except ValueError as error:
                 raise CharError(str(error)) from None
             trials += 3 + flop.STEPS
-            if kind in TYPES:
-                found.setdefault((kind, pin), {}).setdefault(level, {}).setdefault((i, j), []).append(value)
-            else:
-                pulses.setdefault((kind, pin), {}).setdefault(i, []).append(value)
+            pulses.setdefault((kind, pin), {}).setdefault(i, []).append(value)
 
     if method is None:
         raise CharError(f"{record['cell']}/{c.name}: no clock arc run")
@@ -190,11 +226,13 @@ def assemble(record, topology, c, readers, results):
 
     # Each data edge keeps its own table, with the worst side state at each
     # point. The worse of the two edges serves the Verilog checks.
-    size = len(C.CONSTRAINT_SLEWS)
-    record["constraint_slews_ns"] = list(C.CONSTRAINT_SLEWS)
+    rows, columns = len(C.CONSTRAINT_DATA_SLEWS), len(C.CONSTRAINT_CLOCK_SLEWS)
+    found = constraint_values(sweep_readers, sweep_results, rows)
+    record["constraint_data_slews_ns"] = list(C.CONSTRAINT_DATA_SLEWS)
+    record["constraint_clock_slews_ns"] = list(C.CONSTRAINT_CLOCK_SLEWS)
     record["constraints"] = []
     for (kind, pin), by_edge in found.items():
-        tables = {edge: [[measure.worst(by_edge[edge][(i, j)]) for j in range(size)] for i in range(size)]
+        tables = {edge: [[measure.worst(by_edge[edge][(i, j)]) for j in range(columns)] for i in range(rows)]
                   for edge in by_edge}
         record["constraints"].append({"pin": pin, "related_pin": clock, "timing_type": TYPES[kind],
                                       "side_states": len(ff.sides(pin)) if pin in ff.data else 1,

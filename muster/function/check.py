@@ -20,7 +20,8 @@ LOW     = 0.1       # of VDD, greatest level read as 0
 
 # Recovery and removal are read at both pins' 0.35 ns slew, the edge that the
 # sequence drives.
-SLEW_INDEX = C.CONSTRAINT_SLEWS.index(sequence.SLEW / 1000)
+DATA_INDEX  = C.CONSTRAINT_DATA_SLEWS.index(sequence.SLEW / 1000)
+CLOCK_INDEX = C.CONSTRAINT_CLOCK_SLEWS.index(sequence.SLEW / 1000)
 
 FAILURES = (extract.ExtractionError, model.ModelError, sequence.SequenceError, pool.CharError,
             LibertyReadError, OSError)
@@ -41,7 +42,7 @@ def clear_limits(liberty, topology):
         key = (pin, topology.register.clocked_on, kind)
         if key not in found or "rise_constraint" not in found[key]:
             raise sequence.SequenceError(f"{liberty} has no {kind} of {topology.name} {pin}")
-        limits.append(found[key]["rise_constraint"][SLEW_INDEX][SLEW_INDEX] * 1000)
+        limits.append(found[key]["rise_constraint"][DATA_INDEX][CLOCK_INDEX] * 1000)
     return tuple(limits)
 
 

@@ -191,23 +191,28 @@ def clocked(cell, records):
     lines.append("")
 
     # setup, hold, recovery and removal
-    k = C.CONSTRAINT_INDEX
-    slews = first["constraint_slews_ns"]
+    data_slews, clock_slews = first["constraint_data_slews_ns"], first["constraint_clock_slews_ns"]
+    sharp, slowest = data_slews[0], data_slews[-1]
+    k = index_of(clock_slews, sharp, f"{cell} constraint CLK slew index")
     against = f"recovery and removal of {reset} to the {clock} rise" if reset else ""
     lines += ["## 4. Timing Checks", "",
               f"Setup and hold of each data pin are taken to the rising edge of {clock}"
               + (f", and {against}." if reset else ".")
-              + f" The Liberty view holds each check as a {len(slews)} x {len(slews)} table over the input slew "
-              f"and the {clock} slew ({' and '.join(f'{value} ns' for value in slews)}), with the rising and "
-              "falling data edges apart. The table below gives the worse data edge with both slews at "
-              f"{slews[k]} ns. A negative time means that the input may change after the {clock} rise.",
-              "", "| Check | Pin | Corner | Time (ps) | Run |", "|---|---|---|---|---|"]
+              + f" The Liberty view holds each check as a {len(data_slews)} x {len(clock_slews)} table over the "
+              f"input slew ({', '.join(f'{value:g}' for value in data_slews)} ns, up to the pin's max_transition) "
+              f"and the {clock} slew ({' and '.join(f'{value:g}' for value in clock_slews)} ns), with the rising "
+              f"and falling data edges apart. The table below gives the worse data edge at a {clock} slew of "
+              f"{clock_slews[k]:g} ns, with the input edge at {sharp:g} ns and at {slowest:g} ns. A negative time "
+              f"means that the input may change after the {clock} rise.",
+              "", f"| Check | Pin | Corner | Time at {sharp:g} ns (ps) | Time at {slowest:g} ns (ps) | Run |",
+              "|---|---|---|---|---|---|"]
     for kind, title in CHECKS:
         for record in records:
             for entry in record["constraints"]:
                 if entry["timing_type"] == kind:
                     lines.append(f"| {title} | {entry['pin']} | {record['corner']} | "
-                                 f"{entry['worst'][k][k] * 1000:.1f} | {run_name(record)} |")
+                                 f"{entry['worst'][0][k] * 1000:.1f} | {entry['worst'][-1][k] * 1000:.1f} | "
+                                 f"{run_name(record)} |")
     lines.append("")
 
     # clock energy

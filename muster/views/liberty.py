@@ -13,7 +13,7 @@ from muster.char.measure import worst
 
 TEMPLATE_DELAY      = "delay_5x5"
 TEMPLATE_ENERGY     = "energy_5x5"
-TEMPLATE_CONSTRAINT = "constraint_2x2"
+TEMPLATE_CONSTRAINT = f"constraint_{len(C.CONSTRAINT_DATA_SLEWS)}x{len(C.CONSTRAINT_CLOCK_SLEWS)}"
 TEMPLATE_PASSIVE    = {"clock": "passive_clock", "input": "passive_input"}
 TEMPLATE_PULSE      = {"clock": "pulse_clock", "clear": "pulse_clear"}
 TABLES = {
@@ -74,11 +74,16 @@ def clear_pin(register):
 
 
 def check_sequential(record, path):
-    for key in ("constraint_slews_ns", "constraints", "pulse_widths"):
+    for key in ("constraint_data_slews_ns", "constraint_clock_slews_ns", "constraints", "pulse_widths"):
         if key not in record:
             raise LibertyError(f"{path} has no {key}")
-    size = len(record["constraint_slews_ns"])
-    check_index(record["constraint_slews_ns"], C.SLEW_MAX, f"{path} constraint slew")
+    rows, columns = len(record["constraint_data_slews_ns"]), len(record["constraint_clock_slews_ns"])
+    # OpenSTA extrapolates past the last point, so each axis must reach its pin's max_transition.
+    for key, bound, what in (("constraint_data_slews_ns", C.SLEW_MAX, "constraint data slew"),
+                             ("constraint_clock_slews_ns", C.CLOCK_MAX, "constraint CLK slew")):
+        check_index(record[key], bound, f"{path} {what}")
+        if abs(record[key][-1] - bound) > 1e-9:
+            raise LibertyError(f"{path} {what} index ends at {record[key][-1]}, short of the max_transition {bound}")
     register = record["register"]
     data = [p["name"] for p in record["ports"] if p["direction"] == "input" and p["use"] == "signal"
             and p["name"] not in (register["clocked_on"], clear_pin(register))]
@@ -88,7 +93,11 @@ def check_sequential(record, path):
             if (pin, kind) not in kinds:
                 raise LibertyError(f"{path} has no {kind} of {pin}")
     for entry in record["constraints"]:
-        check_table(entry.get("worst"), size, size, f"{path} {entry['pin']} {entry['timing_type']}", positive=False)
+        check_table(entry.get("worst"), rows, columns, f"{path} {entry['pin']} {entry['timing_type']}",
+                    positive=False)
+        for edge, values in entry.get("edges", {}).items():
+            check_table(values, rows, columns, f"{path} {entry['pin']} {entry['timing_type']} {edge}",
+                        positive=False)
     for kind in ("clock_high", "clock_low") + (("clear_low",) if register["clear"] else ()):
         entry = record["pulse_widths"].get(kind, {})
         slews = C.PULSE_SLEWS["clear" if kind == "clear_low" else "clock"]
@@ -231,8 +240,8 @@ def header(name, first):
              f"  lu_table_template ({TEMPLATE_CONSTRAINT}) {{",
              "    variable_1 : constrained_pin_transition;",
              "    variable_2 : related_pin_transition;",
-             f'    index_1 ("{numbers(C.CONSTRAINT_SLEWS)}");',
-             f'    index_2 ("{numbers(C.CONSTRAINT_SLEWS)}");',
+             f'    index_1 ("{numbers(C.CONSTRAINT_DATA_SLEWS)}");',
+             f'    index_2 ("{numbers(C.CONSTRAINT_CLOCK_SLEWS)}");',
              "  }",
              *[line for which, name in TEMPLATE_PASSIVE.items() for line in
                (f"  power_lut_template ({name}) {{",
@@ -336,7 +345,7 @@ def cell(record):
 
 def constraint_groups(record, pin):
     """Setup, hold, recovery, removal and pulse width groups of one input."""
-    slews = record["constraint_slews_ns"]
+    data_slews, clock_slews = record["constraint_data_slews_ns"], record["constraint_clock_slews_ns"]
     register = record["register"]
     lines = []
     for entry in record["constraints"]:
@@ -351,7 +360,7 @@ def constraint_groups(record, pin):
             values = entry["edges"].get(edge.split("_")[0])
             if values is None:
                 raise LibertyError(f"{record['cell']}: {entry['timing_type']} of {pin} has no {edge}")
-            lines += table(edge, TEMPLATE_CONSTRAINT, values, slews, slews, 8)
+            lines += table(edge, TEMPLATE_CONSTRAINT, values, data_slews, clock_slews, 8)
         lines.append("      }")
     widths = record["pulse_widths"]
     groups = []

@@ -30,7 +30,9 @@ def register_specify(topology, liberty):
     i, j = C.CAP_SLEW_INDEX, C.CAP_LOAD_INDEX
     k = C.CONSTRAINT_INDEX
     slew, load = C.CLOCK_SLEWS[i], C.LOADS[j]
-    checked = C.CONSTRAINT_SLEWS[k]
+    checked = C.CONSTRAINT_DATA_SLEWS[k]
+    if checked != C.CONSTRAINT_CLOCK_SLEWS[k]:
+        raise ValueError(f"the checks' data and CLK slews differ at table point {k}")
     clear = f" or {C.SLEWS[i]} ns ({flop.clear_pin})" if flop.clear else ""
     lines = [f"    // muster_{TYPICAL}: paths at input slew {slew} ns ({clock}){clear} and load",
              f"    // {load} pF, checks at {checked} ns on both pins, pulse widths at the widest entry",

@@ -57,6 +57,7 @@ virtual environment and its pinned packages.
 | `make function` | runs the function check of the ELFF cells on their klayout-pex extractions |
 | `make check` | runs the unit tests, the function check and `signoff run signoff/elff.toml` |
 | `make compare` | characterises every cell by the reference and the default method and compares their Liberty files |
+| `make between` | reads each setup, hold, recovery and removal table with OpenSTA between its points and compares it with searches there |
 
 `.ci/run` installs what the build uses, builds from source, runs `make check`
 and prints the pending list with the wall time of each stage.

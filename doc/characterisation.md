@@ -63,28 +63,57 @@ table below.
 | QN | IQN | rise | preset | negative_unate | cell_rise, rise_transition, rise_power |
 | Q | IQ | fall | clear | positive_unate | cell_fall, fall_transition, fall_power |
 
-Setup, hold, recovery and removal are found on a 2 by 2 grid of data (or RN)
-slew and CLK slew, both 0.0186 and 0.35 ns. A constraint is the shortest
-separation, between the 50% points, at which the output is right and its
-clock-to-output delay is at most 1.1 times that of the same edge with the data
-2 ns away. Recovery and removal are found with data that store a 1. Removal is
-the shortest release after the CLK rise that leaves the output within 10% of
-VDD of its cleared level (VDD for QN, VSS for Q) throughout. Each search is
-one ngspice process: a reference run, a run at each end of the range, and a
-fixed bisection of six steps. The range ends must fail and pass, so a boundary
-outside the range, or a run that cannot be judged, stops the stage. The ranges
-are given in the table below, with a resolution of 1/64 of their span. Each
-result is stored as its grid point, the range's failing end plus a whole
-number of steps, so that no view prints float noise. A result more than a
-thousandth of a step off its grid stops the stage.
+Setup, hold, recovery and removal are held as 5 x 2 tables over the data (or
+RN) slew and the CLK slew. The data index reaches the pin's max_transition,
+because OpenSTA extrapolates a table past its last point, and the extrapolated
+constraints of a 2.5 ns data edge were wrong by hundreds of picoseconds on the
+optimistic side. The index values are given in the table below.
+
+| Index | Values (ns) | Bound |
+|---|---|---|
+| data or RN slew | 0.0186, 0.1, 0.35, 1.0, 2.5 | max_transition 2.5 |
+| CLK slew | 0.0186, 0.35 | max_transition 0.35 |
+
+A constraint is the shortest separation, between the 50% points, at which the
+output is right and its clock-to-output delay is at most 1.1 times that of the
+same edge with the data 2 ns away. Recovery and removal are found with data
+that store a 1. Removal is the shortest release after the CLK rise that
+leaves the output within 10% of VDD of its cleared level (VDD for QN, VSS for
+Q) throughout.
+
+Each trial holds one CLK cycle that stores the opposite value and a second CLK
+rise that is judged. CLK is high for 2 ns plus its ramp, and the CLK-low phase
+and the judged phase after the second rise each last 2 ns plus the CLK ramp
+and the data ramp, so that a 2.5 ns data edge, which ramps over 4.17 ns, fits
+inside them. No data edge falls in the first CLK-high phase. In a hold trial
+the data move to the judged level from the CLK fall on.
+
+Each table is searched as sweeps over the data slew. One ngspice process takes
+one data pin in one side state, one data edge and one CLK slew, and searches
+the five data slews in rising order. Every result lies on a grid of
+1.5625 ps from 0, and each is printed as its whole count of that step, so
+that no view prints float noise. The search at each point is given in the
+table below.
+
+| Point | Bracket | Halvings |
+|---|---|---|
+| 0.0186 ns | the range of the constraint below, 0.8 ns wide | 9 |
+| 0.1 ns | 0.1 ns centred on the result at 0.0186 ns | 6 |
+| 0.35 to 2.5 ns | 0.1 ns centred on the line through the two results before | 6 |
+
+The search first runs the reference trial, then each end of the bracket. Where
+the passing end fails or the failing end passes, the bracket moves by its
+width, at most 16 times, and a bracket still not found stops the stage. The
+halvings end early once the bracket is within 1% of the figure, because a
+setup of over 1 ns at a 2.5 ns data edge needs no picosecond. The ranges of the
+first point are given in the table below.
 
 | Constraint | Range (ns) |
 |---|---|
 | setup | -0.6 to 0.2 |
 | hold | 0 to 0.8 |
 | recovery | 0.1 to 0.9 |
-| removal | -1.0 to 0 |
-| pulse widths | 0.1 to 1.3 |
+| removal | -0.8 to 0 |
 
 The side states of a data pin are the levels of the other data pins in which
 the pin decides the stored value, taken from the register function. Setup and
@@ -114,10 +143,12 @@ stands at each slew. The Liberty holds each width as a table over the two
 slews. A slow edge writes a 0 only once CLKD has risen while CLK is still high,
 so the width at the max_transition is the one that a block must meet. Where
 the width is shorter than the ramp, the two edges of the pulse meet before the
-other rail and the pulse is drawn as a triangle. A pulse search runs from
-0.1 ns to 1.3 ns plus one full ramp, and its delays are taken from the start
-of the judged edge, because a 2.5 ns RN edge clears the cell before its 50%
-point. CLK keeps a 0.1 ns edge in the RN search. Pin capacitance is found for
+other rail and the pulse is drawn as a triangle. A pulse search is one ngspice
+process over 0.1 ns to 1.3 ns plus one full ramp, with a reference trial, a
+trial at each end and six halvings. Its range ends must fail and pass, so a
+boundary outside the range, or a run that cannot be judged, stops the stage.
+Its delays are taken from the start of the judged edge, because a 2.5 ns RN
+edge clears the cell before its 50% point. CLK keeps a 0.1 ns edge in the RN search. Pin capacitance is found for
 every input, CLK and RN included, as for the combinational cells.
 
 ## 5. Power Groups and Leakage
@@ -153,31 +184,41 @@ from plain operating points. In one trial at typ_1p20V_25C the two methods gave
 
 ## 6. Sequential Results
 
-The figures below come from `make char` on eight workers, at an input slew of
-0.1 ns and a load of 0.01 pF for the delays, and at data and CLK slews of
-0.0186 ns for the constraints (ns). Setup and hold are given for the rising
-and the falling data edge of the first data pin (A, or D0 of ELFF_MUX2). The
-pulse widths are given with the pin's edges at 0.0186 ns and at its
-max_transition. The output is QN for the NAND2 cells and Q for ELFF_MUX2.
+The figures below come from the `make char` run on eight workers that built
+the committed views, at an input slew of 0.1 ns and a load of 0.01 pF for the
+delays, and at data and CLK slews of 0.0186 ns for the constraints (ns). Setup
+and hold are given for the rising and the falling data edge of the first data
+pin (A, or D0 of ELFF_MUX2). The pulse widths are given with the pin's edges at
+0.0186 ns and at its max_transition. The output is QN for the NAND2 cells and
+Q for ELFF_MUX2, and the RN arc is the QN rise of the NAND2 cells and the Q
+fall of ELFF_MUX2.
 
 | Cell | Corner | CLK to output rise | CLK to output fall | RN to output | Setup | Hold | Recovery | Removal | CLK high | CLK low | RN low |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ELFF_NAND2 | typ_1p20V_25C | 0.738 | 0.379 | 0.614 | -0.037 / -0.113 | 0.238 / 0.150 | 0.362 | -0.250 | 0.542 / 0.769 | 0.446 / 0.518 | 0.427 / 1.777 |
-| ELFF_NAND2 | slow_1p08V_125C | 1.188 | 0.613 | 0.968 | -0.075 / -0.188 | 0.388 / 0.238 | 0.625 | -0.453 | 0.889 / 1.131 | 0.716 / 0.685 | 0.696 / 2.364 |
-| DDFF_ELM_NAND2 | typ_1p20V_25C | 0.792 | 0.348 | none | -0.037 / -0.100 | 0.250 / 0.125 | none | none | 0.542 / 0.769 | 0.331 / 0.713 | none |
-| DDFF_ELM_NAND2 | slow_1p08V_125C | 1.259 | 0.560 | none | -0.075 / -0.175 | 0.388 / 0.212 | none | none | 0.869 / 1.131 | 0.523 / 0.797 | none |
-| ELFF_MUX2 | typ_1p20V_25C | 0.544 | 0.796 | 0.706 | -0.075 / -0.137 | 0.275 / 0.175 | 0.388 | -0.266 | 0.619 / 0.824 | 0.465 / 0.713 | 0.542 / 2.029 |
-| ELFF_MUX2 | slow_1p08V_125C | 0.908 | 1.286 | 1.114 | -0.125 / -0.225 | 0.450 / 0.275 | 0.650 | -0.469 | 1.004 / 1.242 | 0.773 / 0.824 | 0.850 / 2.699 |
+| ELFF_NAND2 | typ_1p20V_25C | 0.749 | 0.372 | 0.590 | -0.047 / -0.113 | 0.253 / 0.128 | 0.202 | -0.138 | 0.542 / 0.769 | 0.273 / 0.518 | 0.408 / 1.777 |
+| ELFF_NAND2 | slow_1p08V_125C | 1.223 | 0.600 | 0.926 | -0.078 / -0.181 | 0.403 / 0.211 | 0.334 | -0.237 | 0.908 / 1.159 | 0.446 / 0.574 | 0.639 / 2.280 |
+| DDFF_ELM_NAND2 | typ_1p20V_25C | 0.784 | 0.370 | none | -0.045 / -0.113 | 0.216 / 0.130 | none | none | 0.523 / 0.769 | 0.389 / 0.797 | none |
+| DDFF_ELM_NAND2 | slow_1p08V_125C | 1.256 | 0.596 | none | -0.073 / -0.181 | 0.344 / 0.212 | none | none | 0.869 / 1.159 | 0.485 / 0.880 | none |
+| ELFF_MUX2 | typ_1p20V_25C | 0.550 | 0.780 | 0.703 | -0.080 / -0.142 | 0.269 / 0.169 | 0.234 | -0.172 | 0.562 / 0.797 | 0.312 / 0.685 | 0.542 / 2.029 |
+| ELFF_MUX2 | slow_1p08V_125C | 0.922 | 1.269 | 1.108 | -0.133 / -0.231 | 0.428 / 0.278 | 0.375 | -0.281 | 0.946 / 1.215 | 0.485 / 0.797 | 0.850 / 2.699 |
 
-The RN arc of the NAND2 cells is the QN rise and that of ELFF_MUX2 the Q
-fall. The pulse and RN columns are taken from the `make views` run of the
-change that added the pulse widths at the max_transition, and the other
-columns from the earlier run of the same cells. That run took 522 jobs with
-808 table points over both corners and 1836 bisection trials at each corner,
-in 782 s of wall time for the whole stage on eight workers. These figures were
-made by the reference method of section 9.1. The default method, which builds
-the views now, gives every figure of this table within the tolerances of
-section 9.2, and the datasheets carry its figures.
+The same run gives the constraints below with the data (or RN) edge at its
+max_transition of 2.5 ns and CLK at 0.0186 ns (ns), in the same order. A
+rising A of ELFF_NAND2 must cross its 50% point about 1.4 ns ahead of CLK, so
+that it has passed 84% of VDD when CLK rises.
+
+| Cell | Corner | Setup | Hold | Recovery | Removal |
+|---|---|---|---|---|---|
+| ELFF_NAND2 | typ_1p20V_25C | 1.411 / -0.867 | -0.470 / 1.548 | 0.622 | -0.567 |
+| ELFF_NAND2 | slow_1p08V_125C | 1.408 / -1.052 | -0.414 / 1.630 | 0.970 | -0.886 |
+| DDFF_ELM_NAND2 | typ_1p20V_25C | 1.414 / -0.900 | -0.544 / 1.562 | none | none |
+| DDFF_ELM_NAND2 | slow_1p08V_125C | 1.422 / -1.084 | -0.511 / 1.634 | none | none |
+| ELFF_MUX2 | typ_1p20V_25C | 1.319 / -0.934 | -0.480 / 1.539 | 0.661 | -0.595 |
+| ELFF_MUX2 | slow_1p08V_125C | 1.278 / -1.136 | -0.408 / 1.627 | 1.008 | -0.914 |
+
+That run took 546 jobs with 632 table points over both corners, in 466 s of
+wall time for the whole stage on eight workers and 3694 s of ngspice CPU time.
+The setup, hold, recovery and removal sweeps took 2789 s of it.
 
 The table below gives the energy of one whole CLK cycle at a CLK slew of
 0.1 ns with the output steady, from the CLK power groups of the same run, in
@@ -185,12 +226,12 @@ fJ. The data store 0 or 1 again through the first data pin.
 
 | Cell | Corner | Storing 0 | Storing 1 |
 |---|---|---|---|
-| ELFF_NAND2 | typ_1p20V_25C | 47.5 | 83.9 |
-| ELFF_NAND2 | slow_1p08V_125C | 37.1 | 66.5 |
-| DDFF_ELM_NAND2 | typ_1p20V_25C | 45.8 | 102.1 |
-| DDFF_ELM_NAND2 | slow_1p08V_125C | 34.9 | 75.3 |
-| ELFF_MUX2 | typ_1p20V_25C | 51.7 | 106.7 |
-| ELFF_MUX2 | slow_1p08V_125C | 40.1 | 81.4 |
+| ELFF_NAND2 | typ_1p20V_25C | 33.8 | 69.6 |
+| ELFF_NAND2 | slow_1p08V_125C | 27.0 | 53.3 |
+| DDFF_ELM_NAND2 | typ_1p20V_25C | 33.0 | 108.2 |
+| DDFF_ELM_NAND2 | slow_1p08V_125C | 27.1 | 79.0 |
+| ELFF_MUX2 | typ_1p20V_25C | 30.5 | 80.7 |
+| ELFF_MUX2 | slow_1p08V_125C | 24.5 | 62.4 |
 
 ## 7. Energy Against a Second Simulation
 
@@ -237,7 +278,63 @@ The planted fault `liberty_drops_clock_power` leaves out every CLK power group
 in a copy of the Liberty writer, and the test finds ELFF_MUX2 outside the 20%
 at typ_1p20V_25C with that Liberty.
 
-## 8. Runs
+## 8. Constraints Against a Second Simulation
+
+The constraint tables are compared with ngspice twice, once in every CI run at
+the data max_transition and once by a study between the table points.
+
+`tests/test_readback.py` reads every setup, hold, recovery and removal of the
+committed Liberty with OpenSTA, for both edges of every data pin and the RN
+release, with the data (or RN) edge at its max_transition of 2.5 ns and CLK at
+0.0186 and 0.35 ns, at both corners. `python -m muster.char.readback` then
+places that edge at the separation read on each extracted cell, in every side
+state of the pin, and runs the trial in ngspice. A placement fails where the
+output ends at the wrong level, or where it leaves its cleared level after a
+removal. The test holds 176 placements, and every one leaves the right value
+on the views of this change. On the Liberty of the earlier 2 by 2 grid, which
+OpenSTA extrapolated from 0.35 to 2.5 ns, 78 of the 176 placements left the
+wrong value. The test also compares OpenSTA's reading of a hand-written
+2 by 2 table past its last point with a bilinear extrapolation worked by
+hand.
+
+`make between` reads each table with OpenSTA at the middle of every interval
+of both indexes, at data slews of 0.0593, 0.225, 0.675 and 1.75 ns and a CLK
+slew of 0.1843 ns, and searches the constraint there by the characterisation's
+own sweep, with the worst side state standing. A reading agrees where it lies
+within 5% or 2 ps of the search. The table below gives the readings past that
+tolerance from the run on the views of this change, apart for the data axis
+at the two CLK grid slews and for the CLK middle, with the largest reading
+over and under the search (ps, with the check and the data and CLK slews in
+ns). That run took 264 sweeps and 5328 s of ngspice CPU time on eight workers.
+At every grid point the Liberty equals the search.
+
+| Cell | Corner | Past on the data axis | Past at the CLK middle | Past and under the search | Largest over | Largest under |
+|---|---|---|---|---|---|---|
+| ELFF_NAND2 | typ_1p20V_25C | 6 of 80 | 27 of 90 | 15 | +16.4 (removal RN rise, 1.75 / 0.0186) | -42.6 (hold A fall, 1.75 / 0.1843) |
+| ELFF_NAND2 | slow_1p08V_125C | 5 of 80 | 13 of 90 | 5 | +16.4 (removal RN rise, 1.75 / 0.0186) | -60.5 (hold A fall, 1.75 / 0.1843) |
+| DDFF_ELM_NAND2 | typ_1p20V_25C | 6 of 64 | 19 of 72 | 8 | +24.2 (hold B fall, 2.5 / 0.1843) | -31.2 (hold A fall, 1.75 / 0.1843) |
+| DDFF_ELM_NAND2 | slow_1p08V_125C | 2 of 64 | 8 of 72 | 2 | +10.5 (setup A rise, 1.75 / 0.1843) | -56.3 (hold A fall, 1.75 / 0.1843) |
+| ELFF_MUX2 | typ_1p20V_25C | 11 of 112 | 39 of 126 | 14 | +36.7 (hold S rise, 0.675 / 0.35) | -50.0 (hold D1 fall, 1.75 / 0.35) |
+| ELFF_MUX2 | slow_1p08V_125C | 13 of 112 | 16 of 126 | 10 | +50.0 (hold S rise, 0.675 / 0.0186) | -80.5 (hold D0 fall, 1.75 / 0.35) |
+
+165 of the 1088 readings lie past the tolerance, 43 of the 512 on the data
+axis and 122 of the 576 at the CLK middle, where the CLK axis keeps two
+points. 54 of the 165 lie under the search, on the side that lets a slow path
+pass, and 34 lie within 40 ps of 0, where the 2 ps floor holds. On the data
+axis, 35 of the 43 lie at 0.225 and 0.675 ns, on either side of the knee
+between 0.1 and 1 ns. The largest reading under
+the search is the hold of a falling D0 of ELFF_MUX2 at slow_1p08V_125C with a
+1.75 ns data edge and a 0.35 ns CLK edge, 1280.5 ps against 1360.9 ps (5.9%).
+The readings past the tolerance stand on the pending row
+`miss:liberty:constraint_between`, and two of them, that hold of ELFF_MUX2 and
+the hold of a rising A of ELFF_NAND2 at typ_1p20V_25C with a 1 ns data edge
+and the 0.1843 ns CLK middle (-10.2 ps read against 1.6 ps searched), are
+searched again in `tests/test_between.py` as expected failures. On the same searches, a grid of six data
+points and three CLK points would still leave 60 of 576 readings past it,
+while the five data points with a third CLK point would add half of the
+sweeps' CPU time, 1390 s, to CI.
+
+## 9. Runs
 
 Each job is one single-threaded ngspice process in its own folder under
 `build/char/CORNER/CELL/JOB/`, with the kit's .spiceinit. The pool runs as
@@ -252,9 +349,9 @@ stage writes the job kind, simulated time, count of largest steps and CPU
 time of every job to `build/char/cost.json`. The results are written as JSON,
 and the Liberty, Verilog and datasheet writers read only those files.
 
-## 9. Method and Cost
+## 10. Method and Cost
 
-### 9.1 Methods
+### 10.1 Methods
 
 The characterisation has two methods. The default method builds the views.
 The reference method is the method that built them until this change, and it
@@ -265,6 +362,7 @@ settings of the two methods are given in the table below.
 | Setting | Reference | Default |
 |---|---|---|
 | largest step of a constraint or pulse search | 5 ps | 30 ps |
+| constraint search | sweep over the data slew (section 4) | sweep over the data slew (section 4) |
 | largest step of an arc run at 1 and 10 fF | 5 ps | 10 ps |
 | largest step of an arc run at 40 to 300 fF | 5 ps | 20 ps |
 | arc runs of one slew | one over all five loads | one for each load |
@@ -273,10 +371,12 @@ settings of the two methods are given in the table below.
 | largest step of the energy runs | 20 ps | 20 ps |
 
 A search judges an output crossing against a time limit, and ngspice's
-truncation control sets the step inside the edges. In 24 searches drawn at
-random from the reference run, a 30 ps step gave the same result as 5 ps in
-every one, and a 40 ps step differed by one bisection step in one of them. An
-arc run measures slews, and at 1 fF a 20 ps step moved a 37 ps slew of
+truncation control sets the step inside the edges. In 24 searches of 12.5 ps
+resolution drawn at random from an earlier reference run, a 30 ps step gave
+the same result as 5 ps in every one, and a 40 ps step differed by one
+bisection step in one of them. At the 1.5625 ps grid of the sweeps, the 30 ps
+step moves a constraint from the 5 ps reference by up to 6.2 ps below 1 ns
+and by up to 15.6 ps (1.2%) at a setup of 1.33 ns (section 10.2). An arc run measures slews, and at 1 fF a 20 ps step moved a 37 ps slew of
 ELFF_MUX2 by 3.8 ps where 10 ps moved it by 0.7 ps.
 
 The reference method's arc phase ends too early for the largest loads at the
@@ -291,44 +391,56 @@ Liberty to be positive. The leakage over an arc phase comes from the
 operating point of the held state (section 5), because the supply current
 just before an edge still holds the tail of a slow output edge.
 
-### 9.2 Comparison
+### 10.2 Comparison
 
 `make compare` characterises every cell with the reference method into
 `build/reference/` and with the default method into `build/`, on the same
 extracted netlists in one run, and `python -m muster.char.compare` compares
 every entry of the two Liberty files of each corner. Delays and slews must
-agree within 5% or 2 ps, constraints within one bisection step of their
-search, and energy, capacitance and leakage within 5%. Any other attribute
-must be equal, and an entry on one side only is a miss. The comparison, with
-every miss and both its values, is the generated muster Characterisation
-Method Comparison document (doc/method_comparison.md). Its figures are
-summarised in the table below, which gives the largest deviation of each kind
-as a share of its tolerance.
+agree within 5% or 2 ps, constraints within the wider of the two final search
+brackets (1.5625 ps or 1% of the figure, and half a grid step more), and
+energy, capacitance and leakage within 5%. Any other attribute must be equal,
+and an entry on one side only is a miss. The comparison, with every miss and
+both its values, is the generated muster Characterisation Method Comparison
+document (doc/method_comparison.md). Its figures from the run on the views of
+this change are summarised in the table below, which gives the largest
+deviation of each kind as a share of its tolerance.
 
 | Corner | Kind | Tolerance | Entries | Largest share | Past tolerance |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | delay | 5% or 2 ps | 500 | 0.72 | 0 |
-| typ_1p20V_25C | constraint | one bisection step | 144 | 1.00 | 0 |
-| typ_1p20V_25C | energy | 5% | 530 | 8.27 | 5 |
+| typ_1p20V_25C | delay | 5% or 2 ps | 500 | 0.85 | 0 |
+| typ_1p20V_25C | constraint | one final search bracket | 336 | 1.50 | 24 |
+| typ_1p20V_25C | energy | 5% | 530 | 9.83 | 5 |
 | typ_1p20V_25C | capacitance | 5% | 39 | 0.00 | 0 |
 | typ_1p20V_25C | leakage | 5% | 94 | 0.00 | 0 |
-| slow_1p08V_125C | delay | 5% or 2 ps | 500 | 0.53 | 0 |
-| slow_1p08V_125C | constraint | one bisection step | 144 | 1.00 | 0 |
-| slow_1p08V_125C | energy | 5% | 530 | 98.56 | 23 |
+| slow_1p08V_125C | delay | 5% or 2 ps | 500 | 0.54 | 0 |
+| slow_1p08V_125C | constraint | one final search bracket | 336 | 1.09 | 4 |
+| slow_1p08V_125C | energy | 5% | 530 | 66.25 | 23 |
 | slow_1p08V_125C | capacitance | 5% | 39 | 0.00 | 0 |
 | slow_1p08V_125C | leakage | 5% | 94 | 0.00 | 0 |
 
-Every entry past its tolerance is an arc energy at 0.3 pF, 5 at
+Every energy past its tolerance is an arc energy at 0.3 pF, 5 at
 typ_1p20V_25C and 23 at slow_1p08V_125C, where the reference method's phase
-ends before the output has settled (section 9.1). They include the CLK-to-Q
+ends before the output has settled (section 10.1). They include the CLK-to-Q
 rise energies of ELFF_MUX2 at slow_1p08V_125C, which the reference gives as
--24.3 to -11.3 fJ and the default as 44.4 to 45.1 fJ, and the phase study of
-section 9.1 found 45.4 fJ at a settled point. Every other energy agrees
-within 5%, every delay and slew within 0.72 of its tolerance, and every
-constraint within one bisection step. Capacitance and leakage come from the
-same runs under both methods and agree exactly.
+-30.4 to -16.9 fJ and the default as 39.0 to 39.4 fJ. Every other energy
+agrees within 5%, and every delay and slew within 0.85 of its tolerance.
+Capacitance and leakage come from the same runs under both methods and agree
+exactly.
 
-### 9.3 Cost
+28 of the 672 constraints lie past one final search bracket of the reference,
+by at most 1.50 of it. 24 of them differ by two grid steps (3.1 ps). The
+largest share is the setup of a rising A of ELFF_NAND2 at typ_1p20V_25C with
+a 1 ns data edge and a 0.35 ns CLK edge, 332.8 ps against 339.1 ps (6.2 ps
+against a bracket of 4.2 ps), and the largest difference is 15.6 ps (1.2%)
+in the 1.33 ns setups of a rising B of DDFF_ELM_NAND2 and a rising D0 of
+ELFF_MUX2 with a 2.5 ns data edge. The 30 ps step therefore places a
+constraint less closely than the 1.5625 ps grid of its search.
+These entries stand on the pending row `miss:compare:constraint`, and
+`tests/test_method.py` searches that setup by both methods as an expected
+failure.
+
+### 10.3 Cost
 
 The CPU time of each cell over both corners, in the same run, is given in the
 table below. The share is the default method's CPU time over the
@@ -336,104 +448,106 @@ reference's.
 
 | Cell | CPU (s), reference | CPU (s), default | Share |
 |---|---|---|---|
-| DDFF_ELM_NAND2 | 877.1 | 287.5 | 0.328 |
-| ELFF_MUX2 | 2989.9 | 910.0 | 0.304 |
-| ELFF_NAND2 | 1388.3 | 458.2 | 0.330 |
-| INV_1 | 10.4 | 12.2 | 1.171 |
-| all | 5265.7 | 1668.0 | 0.317 |
+| DDFF_ELM_NAND2 | 1429.5 | 601.1 | 0.421 |
+| ELFF_MUX2 | 5350.6 | 2153.6 | 0.402 |
+| ELFF_NAND2 | 2192.8 | 926.1 | 0.422 |
+| INV_1 | 13.8 | 12.9 | 0.938 |
+| all | 8986.7 | 3693.8 | 0.411 |
 
 The cost of each job kind of each clocked cell at each corner is given in the
 table below, printed by `python -m muster.char.cost
 build/reference/char/cost.json build/char/cost.json` from that run. The
 simulated time counts every transient of every job, the repeated runs of a
-search included, and a retention job simulates 10 ms with a coarse step.
+search included, and a retention job simulates 10 ms with a coarse step. For
+a sweep it counts each bracket move once and every bisection at its full
+count of halvings, so it bounds the transients that the sweep runs.
 
 | Cell | Corner | Job kind | Jobs | Simulated (ns), reference | CPU (s), reference | Jobs, default | Simulated (ns), default | CPU (s), default |
 |---|---|---|---|---|---|---|---|---|
-| DDFF_ELM_NAND2 | typ_1p20V_25C | capacitance | 1 | 18 | 1.1 | 1 | 18 | 1.2 |
-| DDFF_ELM_NAND2 | typ_1p20V_25C | clock energy | 3 | 502 | 9.0 | 3 | 502 | 9.7 |
-| DDFF_ELM_NAND2 | typ_1p20V_25C | input energy | 3 | 233 | 3.7 | 3 | 233 | 4.0 |
-| DDFF_ELM_NAND2 | typ_1p20V_25C | clock arc | 5 | 1620 | 100.4 | 25 | 1812 | 38.1 |
-| DDFF_ELM_NAND2 | typ_1p20V_25C | setup and hold | 32 | 3513 | 242.4 | 32 | 3516 | 68.5 |
-| DDFF_ELM_NAND2 | typ_1p20V_25C | pulse width | 8 | 975 | 65.7 | 8 | 976 | 17.9 |
-| DDFF_ELM_NAND2 | typ_1p20V_25C | retention | 1 | 10000000 | 2.3 | 1 | 10000000 | 2.5 |
-| DDFF_ELM_NAND2 | slow_1p08V_125C | capacitance | 1 | 18 | 1.1 | 1 | 18 | 1.9 |
-| DDFF_ELM_NAND2 | slow_1p08V_125C | clock energy | 3 | 502 | 9.0 | 3 | 502 | 9.7 |
-| DDFF_ELM_NAND2 | slow_1p08V_125C | input energy | 3 | 233 | 3.7 | 3 | 233 | 3.9 |
-| DDFF_ELM_NAND2 | slow_1p08V_125C | clock arc | 5 | 1620 | 108.7 | 25 | 1812 | 40.0 |
-| DDFF_ELM_NAND2 | slow_1p08V_125C | setup and hold | 32 | 3513 | 259.8 | 32 | 3516 | 70.2 |
-| DDFF_ELM_NAND2 | slow_1p08V_125C | pulse width | 8 | 975 | 68.0 | 8 | 976 | 17.6 |
-| DDFF_ELM_NAND2 | slow_1p08V_125C | retention | 1 | 10000000 | 2.1 | 1 | 10000000 | 2.3 |
-| ELFF_MUX2 | typ_1p20V_25C | capacitance | 1 | 30 | 2.5 | 1 | 30 | 2.5 |
+| DDFF_ELM_NAND2 | typ_1p20V_25C | capacitance | 1 | 18 | 2.3 | 1 | 18 | 1.3 |
+| DDFF_ELM_NAND2 | typ_1p20V_25C | clock energy | 3 | 502 | 11.5 | 3 | 502 | 9.8 |
+| DDFF_ELM_NAND2 | typ_1p20V_25C | input energy | 3 | 233 | 5.0 | 3 | 233 | 6.8 |
+| DDFF_ELM_NAND2 | typ_1p20V_25C | clock arc | 5 | 1620 | 100.0 | 25 | 1812 | 48.4 |
+| DDFF_ELM_NAND2 | typ_1p20V_25C | setup and hold | 16 | 10013 | 519.9 | 16 | 10024 | 224.8 |
+| DDFF_ELM_NAND2 | typ_1p20V_25C | pulse width | 8 | 975 | 75.8 | 8 | 976 | 21.5 |
+| DDFF_ELM_NAND2 | typ_1p20V_25C | retention | 1 | 10000000 | 2.5 | 1 | 10000000 | 2.6 |
+| DDFF_ELM_NAND2 | slow_1p08V_125C | capacitance | 1 | 18 | 2.3 | 1 | 18 | 1.2 |
+| DDFF_ELM_NAND2 | slow_1p08V_125C | clock energy | 3 | 502 | 11.7 | 3 | 502 | 10.5 |
+| DDFF_ELM_NAND2 | slow_1p08V_125C | input energy | 3 | 233 | 5.6 | 3 | 233 | 4.1 |
+| DDFF_ELM_NAND2 | slow_1p08V_125C | clock arc | 5 | 1620 | 99.7 | 25 | 1812 | 51.4 |
+| DDFF_ELM_NAND2 | slow_1p08V_125C | setup and hold | 16 | 10013 | 519.8 | 16 | 10024 | 193.6 |
+| DDFF_ELM_NAND2 | slow_1p08V_125C | pulse width | 8 | 975 | 69.5 | 8 | 976 | 21.7 |
+| DDFF_ELM_NAND2 | slow_1p08V_125C | retention | 1 | 10000000 | 4.0 | 1 | 10000000 | 3.5 |
+| ELFF_MUX2 | typ_1p20V_25C | capacitance | 1 | 30 | 2.7 | 1 | 30 | 4.3 |
 | ELFF_MUX2 | typ_1p20V_25C | leakage | 1 | 0 | 0.6 | 1 | 0 | 0.7 |
-| ELFF_MUX2 | typ_1p20V_25C | clock energy | 3 | 1041 | 25.6 | 3 | 1041 | 31.5 |
-| ELFF_MUX2 | typ_1p20V_25C | input energy | 3 | 495 | 10.4 | 3 | 495 | 12.1 |
-| ELFF_MUX2 | typ_1p20V_25C | clock arc | 5 | 1620 | 140.8 | 25 | 1812 | 52.8 |
-| ELFF_MUX2 | typ_1p20V_25C | clear arc | 5 | 795 | 66.8 | 25 | 872 | 27.3 |
-| ELFF_MUX2 | typ_1p20V_25C | setup and hold | 96 | 10540 | 998.7 | 96 | 10549 | 266.4 |
-| ELFF_MUX2 | typ_1p20V_25C | recovery and removal | 8 | 830 | 78.4 | 8 | 830 | 20.5 |
-| ELFF_MUX2 | typ_1p20V_25C | pulse width | 10 | 1380 | 125.4 | 10 | 1382 | 34.0 |
-| ELFF_MUX2 | typ_1p20V_25C | retention | 1 | 10000000 | 3.0 | 1 | 10000000 | 3.1 |
-| ELFF_MUX2 | slow_1p08V_125C | capacitance | 1 | 30 | 2.5 | 1 | 30 | 3.3 |
-| ELFF_MUX2 | slow_1p08V_125C | leakage | 1 | 0 | 0.5 | 1 | 0 | 0.7 |
-| ELFF_MUX2 | slow_1p08V_125C | clock energy | 3 | 1041 | 27.4 | 3 | 1041 | 36.9 |
-| ELFF_MUX2 | slow_1p08V_125C | input energy | 3 | 495 | 10.5 | 3 | 495 | 12.5 |
-| ELFF_MUX2 | slow_1p08V_125C | clock arc | 5 | 1620 | 149.0 | 25 | 1812 | 54.3 |
-| ELFF_MUX2 | slow_1p08V_125C | clear arc | 5 | 795 | 68.6 | 25 | 872 | 26.8 |
-| ELFF_MUX2 | slow_1p08V_125C | setup and hold | 96 | 10540 | 1075.5 | 96 | 10549 | 271.2 |
-| ELFF_MUX2 | slow_1p08V_125C | recovery and removal | 8 | 830 | 73.7 | 8 | 830 | 18.6 |
-| ELFF_MUX2 | slow_1p08V_125C | pulse width | 10 | 1380 | 127.1 | 10 | 1382 | 32.0 |
-| ELFF_MUX2 | slow_1p08V_125C | retention | 1 | 10000000 | 2.9 | 1 | 10000000 | 2.9 |
-| ELFF_NAND2 | typ_1p20V_25C | capacitance | 1 | 24 | 1.7 | 1 | 24 | 1.9 |
-| ELFF_NAND2 | typ_1p20V_25C | leakage | 1 | 0 | 0.4 | 1 | 0 | 0.5 |
-| ELFF_NAND2 | typ_1p20V_25C | clock energy | 3 | 543 | 11.7 | 3 | 543 | 12.8 |
-| ELFF_NAND2 | typ_1p20V_25C | input energy | 3 | 380 | 7.3 | 3 | 380 | 8.0 |
-| ELFF_NAND2 | typ_1p20V_25C | clock arc | 5 | 1620 | 133.5 | 25 | 1812 | 46.5 |
-| ELFF_NAND2 | typ_1p20V_25C | clear arc | 5 | 795 | 61.0 | 25 | 872 | 24.2 |
-| ELFF_NAND2 | typ_1p20V_25C | setup and hold | 32 | 3513 | 288.4 | 32 | 3516 | 80.3 |
-| ELFF_NAND2 | typ_1p20V_25C | recovery and removal | 8 | 830 | 66.1 | 8 | 830 | 17.7 |
-| ELFF_NAND2 | typ_1p20V_25C | pulse width | 10 | 1380 | 112.4 | 10 | 1382 | 29.8 |
-| ELFF_NAND2 | typ_1p20V_25C | retention | 1 | 10000000 | 2.7 | 1 | 10000000 | 3.4 |
-| ELFF_NAND2 | slow_1p08V_125C | capacitance | 1 | 24 | 1.8 | 1 | 24 | 1.9 |
-| ELFF_NAND2 | slow_1p08V_125C | leakage | 1 | 0 | 0.3 | 1 | 0 | 0.3 |
-| ELFF_NAND2 | slow_1p08V_125C | clock energy | 3 | 543 | 12.4 | 3 | 543 | 15.3 |
-| ELFF_NAND2 | slow_1p08V_125C | input energy | 3 | 380 | 7.2 | 3 | 380 | 8.4 |
-| ELFF_NAND2 | slow_1p08V_125C | clock arc | 5 | 1620 | 130.6 | 25 | 1812 | 46.9 |
-| ELFF_NAND2 | slow_1p08V_125C | clear arc | 5 | 795 | 61.6 | 25 | 872 | 24.5 |
-| ELFF_NAND2 | slow_1p08V_125C | setup and hold | 32 | 3513 | 309.0 | 32 | 3516 | 84.3 |
-| ELFF_NAND2 | slow_1p08V_125C | recovery and removal | 8 | 830 | 68.2 | 8 | 830 | 17.9 |
-| ELFF_NAND2 | slow_1p08V_125C | pulse width | 10 | 1380 | 109.4 | 10 | 1382 | 30.8 |
-| ELFF_NAND2 | slow_1p08V_125C | retention | 1 | 10000000 | 2.6 | 1 | 10000000 | 2.7 |
-| INV_1 | typ_1p20V_25C | leakage | 1 | 0 | 0.1 | 1 | 0 | 0.1 |
-| INV_1 | slow_1p08V_125C | leakage | 1 | 0 | 0.1 | 1 | 0 | 0.2 |
+| ELFF_MUX2 | typ_1p20V_25C | clock energy | 3 | 1041 | 27.1 | 3 | 1041 | 30.4 |
+| ELFF_MUX2 | typ_1p20V_25C | input energy | 3 | 495 | 11.5 | 3 | 495 | 13.4 |
+| ELFF_MUX2 | typ_1p20V_25C | clock arc | 5 | 1620 | 130.1 | 25 | 1812 | 66.5 |
+| ELFF_MUX2 | typ_1p20V_25C | clear arc | 5 | 795 | 68.6 | 25 | 872 | 37.5 |
+| ELFF_MUX2 | typ_1p20V_25C | setup and hold | 48 | 30038 | 2128.5 | 48 | 30072 | 840.6 |
+| ELFF_MUX2 | typ_1p20V_25C | recovery and removal | 4 | 2394 | 167.1 | 4 | 2397 | 56.4 |
+| ELFF_MUX2 | typ_1p20V_25C | pulse width | 10 | 1380 | 128.6 | 10 | 1382 | 34.6 |
+| ELFF_MUX2 | typ_1p20V_25C | retention | 1 | 10000000 | 6.3 | 1 | 10000000 | 3.8 |
+| ELFF_MUX2 | slow_1p08V_125C | capacitance | 1 | 30 | 4.0 | 1 | 30 | 2.9 |
+| ELFF_MUX2 | slow_1p08V_125C | leakage | 1 | 0 | 0.8 | 1 | 0 | 0.4 |
+| ELFF_MUX2 | slow_1p08V_125C | clock energy | 3 | 1041 | 30.2 | 3 | 1041 | 40.8 |
+| ELFF_MUX2 | slow_1p08V_125C | input energy | 3 | 495 | 12.6 | 3 | 495 | 16.7 |
+| ELFF_MUX2 | slow_1p08V_125C | clock arc | 5 | 1620 | 132.7 | 25 | 1812 | 61.7 |
+| ELFF_MUX2 | slow_1p08V_125C | clear arc | 5 | 795 | 67.6 | 25 | 872 | 35.2 |
+| ELFF_MUX2 | slow_1p08V_125C | setup and hold | 48 | 30038 | 2124.6 | 48 | 30072 | 818.7 |
+| ELFF_MUX2 | slow_1p08V_125C | recovery and removal | 4 | 2394 | 154.8 | 4 | 2397 | 49.0 |
+| ELFF_MUX2 | slow_1p08V_125C | pulse width | 10 | 1380 | 146.8 | 10 | 1382 | 36.8 |
+| ELFF_MUX2 | slow_1p08V_125C | retention | 1 | 10000000 | 5.5 | 1 | 10000000 | 3.2 |
+| ELFF_NAND2 | typ_1p20V_25C | capacitance | 1 | 24 | 3.3 | 1 | 24 | 2.5 |
+| ELFF_NAND2 | typ_1p20V_25C | leakage | 1 | 0 | 0.7 | 1 | 0 | 0.4 |
+| ELFF_NAND2 | typ_1p20V_25C | clock energy | 3 | 543 | 12.6 | 3 | 543 | 14.7 |
+| ELFF_NAND2 | typ_1p20V_25C | input energy | 3 | 380 | 7.7 | 3 | 380 | 9.1 |
+| ELFF_NAND2 | typ_1p20V_25C | clock arc | 5 | 1620 | 112.9 | 25 | 1812 | 62.4 |
+| ELFF_NAND2 | typ_1p20V_25C | clear arc | 5 | 795 | 57.0 | 25 | 872 | 34.2 |
+| ELFF_NAND2 | typ_1p20V_25C | setup and hold | 16 | 10013 | 599.7 | 16 | 10024 | 256.2 |
+| ELFF_NAND2 | typ_1p20V_25C | recovery and removal | 4 | 2394 | 149.5 | 4 | 2397 | 54.0 |
+| ELFF_NAND2 | typ_1p20V_25C | pulse width | 10 | 1380 | 114.4 | 10 | 1382 | 34.8 |
+| ELFF_NAND2 | typ_1p20V_25C | retention | 1 | 10000000 | 2.8 | 1 | 10000000 | 4.6 |
+| ELFF_NAND2 | slow_1p08V_125C | capacitance | 1 | 24 | 2.0 | 1 | 24 | 2.4 |
+| ELFF_NAND2 | slow_1p08V_125C | leakage | 1 | 0 | 0.4 | 1 | 0 | 0.4 |
+| ELFF_NAND2 | slow_1p08V_125C | clock energy | 3 | 543 | 14.5 | 3 | 543 | 14.8 |
+| ELFF_NAND2 | slow_1p08V_125C | input energy | 3 | 380 | 7.7 | 3 | 380 | 7.7 |
+| ELFF_NAND2 | slow_1p08V_125C | clock arc | 5 | 1620 | 121.5 | 25 | 1812 | 59.8 |
+| ELFF_NAND2 | slow_1p08V_125C | clear arc | 5 | 795 | 58.4 | 25 | 872 | 30.9 |
+| ELFF_NAND2 | slow_1p08V_125C | setup and hold | 16 | 10013 | 658.3 | 16 | 10024 | 241.9 |
+| ELFF_NAND2 | slow_1p08V_125C | recovery and removal | 4 | 2394 | 143.5 | 4 | 2397 | 53.3 |
+| ELFF_NAND2 | slow_1p08V_125C | pulse width | 10 | 1380 | 123.4 | 10 | 1382 | 37.1 |
+| ELFF_NAND2 | slow_1p08V_125C | retention | 1 | 10000000 | 2.7 | 1 | 10000000 | 5.0 |
+| INV_1 | typ_1p20V_25C | leakage | 1 | 0 | 0.2 | 1 | 0 | 0.1 |
+| INV_1 | slow_1p08V_125C | leakage | 1 | 0 | 0.2 | 1 | 0 | 0.2 |
 
-### 9.4 Projection
+### 10.4 Projection
 
 The projection below sets the full cell list of the muster-rows
 Architecture, section 2, the die's core and the own checks against the
 specification's 60 minutes under `taskset -c 0,1`, which must hold a margin
 of 10 minutes. The characterisation figures are CPU seconds of the default
-method over both corners, from the `make compare` run of section 9.2, and a
+method over both corners, from the `make compare` run of section 10.2, and a
 cell not yet drawn is estimated from a drawn one as the table below states.
 
 | Cell | CPU (s) | Basis |
 |---|---|---|
-| INV_1 | 12 | measured |
+| INV_1 | 13 | measured |
 | TAP | 0 | not characterised |
 | FILL1 | 0 | not characterised |
-| ELFF_NAND2 | 458 | measured |
-| DDFF_ELM_NAND2 | 288 | measured |
-| ELFF_MUX2 | 910 | measured |
-| BUF_2 | 12 | as INV_1 |
-| NAND2_1 | 24 | twice INV_1, one arc per input |
+| ELFF_NAND2 | 926 | measured |
+| DDFF_ELM_NAND2 | 601 | measured |
+| ELFF_MUX2 | 2154 | measured |
+| BUF_2 | 13 | as INV_1 |
+| NAND2_1 | 26 | twice INV_1, one arc per input |
 | TIEHL | 0 | INV_1's leakage job alone |
-| ELFF_NOR2 | 458 | as ELFF_NAND2 |
-| DOMINO_AND2 | 142 | ELFF_NAND2's capacitance, leakage, clock arcs and energies, no searches |
-| ELFF_MUX4 | 8593 | ELFF_MUX2 x 1.3 for its larger netlist, with 1024 setup and hold searches per corner against 96, 8 times the CLK energy states and twice the data pins |
+| ELFF_NOR2 | 926 | as ELFF_NAND2 |
+| DOMINO_AND2 | 174 | ELFF_NAND2's capacitance, leakage, clock arcs and energies, no searches |
+| ELFF_MUX4 | 24338 | ELFF_MUX2 x 1.3 for its larger netlist, with 512 constraint sweeps per corner against 48, 8 times the CLK energy states and twice the data pins |
 
-The characterisation of the full list takes 10898 s of CPU time, or
-5449 s on two workers. ELFF_MUX4 is most of it,
-because the planner searches setup and hold in every side state of each data
+The characterisation of the full list takes 29171 s of CPU time, or
+14586 s on two workers. ELFF_MUX4 is most of it,
+because the planner sweeps setup and hold in every side state of each data
 pin. Its D0 to D3 have 8 side states each and S0 and S1 have 16 each, 64 in
 all against 6 for ELFF_MUX2.
 
@@ -449,24 +563,26 @@ The other stages of CI are taken from the 2-core run of faf02b0, alone under
 | unit tests | 542 | 250 s for 6 cells, scaled to 13 |
 | signoff run | 778 | 359 s for 6 cells, scaled to 13 |
 
-The projection ends at 7400 s, or 123 minutes, against the target of
+The projection ends at 16537 s, or 276 minutes, against the target of
 50 minutes. With the side states of ELFF_MUX4 cut to two for each pin, 12 in
-all, its characterisation would take about 2537 s of CPU time and the
-whole list 4842 s, which ends the projection at 4372 s, or
-73 minutes. The projection therefore does not fit. The
-characterisation is the stage that holds it back, ELFF_MUX4's setup and hold
-searches first. In the run of faf02b0 the characterisation of the six
-cells took 1056 s of the 1804 s, and every other stage together 748 s.
+all, its characterisation would take about 5644 s of CPU time and the
+whole list 10477 s, which ends the projection at 7189 s, or
+120 minutes. The projection therefore does not fit. The
+characterisation is the stage that holds it back, ELFF_MUX4's constraint
+sweeps first. The sweeps that carry the constraint tables to the data
+max_transition raised the constraint CPU time of the six drawn cells from
+1178 s to 2789 s, measured in the `make char` runs before and after that
+change on eight workers.
 
-### 9.5 Placer Cost
+### 10.5 Placer Cost
 
 The exact placer of the layout generator (the muster ELFF cell document,
-section 5) runs before characterisation, in the cells stage. Its CPU time
-per cell is given in the table below. Each cell was generated once by the
-order search alone and once with the exact placer, eight runs side by side on
-8 cores from the tree of this change, and the CPU time counts the generator
-and its worker processes. The difference is the placer's cost, its routing
-and the second spread routed ahead of time included.
+section 5) runs before characterisation, in the cells stage. Its CPU time per
+cell is given in the table below. Each cell was generated once by the order
+search alone and once with the exact placer, eight runs side by side on 8
+cores from the tree of the change that added the placer, and the CPU time
+counts the generator and its worker processes. The difference is the placer's
+cost, its routing and the second spread routed ahead of time included.
 
 | Cell | CPU (s), order search | CPU (s), with the exact placer | Added (s) | Sites |
 |---|---|---|---|---|
@@ -478,23 +594,25 @@ and the second spread routed ahead of time included.
 The four cells add 142 s of CPU time, or about 71 s on two workers. Set
 against the full list with ELFF_NOR2 and DOMINO_AND2 as ELFF_NAND2, ELFF_MUX4
 as 1.3 times ELFF_MUX2 and each static cell as INV_1, the placer adds about
-306 s of CPU time, or 153 s on two workers, which moves the projection of
-section 9.4 from 7400 to 7553 s, or 126 minutes. The stage wall times on 8
-cores are given in the muster ELFF cell document, section 5.
+306 s of CPU time, or 153 s on two workers, which the projection of section
+10.4 does not hold, as it counts the cells stage from faf02b0. The stage wall
+times on 8 cores are given in the muster ELFF cell document, section 5.
 
-## 10. Failures
+## 11. Failures
 
 The stage stops with a message naming the job when the netlist is missing or
 incomplete, when ngspice is missing or exits with an error, or when a point
 lacks a measurement. A constraint search stops it as well when its safe end
-fails, when its failing end already works, or when a trial cannot be judged,
-so no search bound is ever written as a constraint. An energy run stops it
-where the output moves in a phase that must leave it, where a CLK rise that
-should store a new value leaves the output, where an operating point loses
-the stored value, or where a search result lies off its grid. The Liberty writer refuses
-a missing or truncated result file, a table of the wrong size, an index past
-its stated bound, a clocked cell without its constraints, its pulse widths at
-each pulse slew, a CLK power group in every stored value and data state, a
-data or RN power group at either CLK level or leakage at both CLK levels, and
-an RN arc whose timing type does not match the output's polarity.
-It writes no Liberty file unless every corner is complete.
+fails or its failing end already works, after up to 16 moves of a sweep's
+bracket, or when a trial cannot be judged, so no search bound is ever written
+as a constraint. An energy run stops it where the output moves in a phase that
+must leave it, where a CLK rise that should store a new value leaves the
+output, where an operating point loses the stored value, or where a search
+result lies off its grid. The Liberty writer refuses a missing or truncated
+result file, a table of the wrong size, an index past its stated bound, a
+constraint index that ends short of its pin's max_transition, a clocked cell
+without its constraints, its pulse widths at each pulse slew, a CLK power
+group in every stored value and data state, a data or RN power group at either
+CLK level or leakage at both CLK levels, and an RN arc whose timing type does
+not match the output's polarity. It writes no Liberty file unless every corner
+is complete.

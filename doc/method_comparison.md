@@ -5,15 +5,15 @@
 
 Each corner's Liberty of the default method is compared entry by entry with that of the reference method, both characterised on the same extracted netlists in one `make compare`. This document was written by `python -m muster.char.compare build/reference/lib build/lib --out build/doc/method_comparison.md`.
 
-The reference method took 5266 s of ngspice CPU time, 661 s on 8 workers. The default method took 1668 s, 211 s on 8 workers, a share of 0.317. The table below gives each cell's CPU time under both methods.
+The reference method took 8987 s of ngspice CPU time, 1158 s on 8 workers. The default method took 3694 s, 465 s on 8 workers, a share of 0.411. The table below gives each cell's CPU time under both methods.
 
 | Cell | CPU (s), reference | CPU (s), default | Share |
 |---|---|---|---|
-| DDFF_ELM_NAND2 | 877.1 | 287.5 | 0.328 |
-| ELFF_MUX2 | 2989.9 | 910.0 | 0.304 |
-| ELFF_NAND2 | 1388.3 | 458.2 | 0.330 |
-| INV_1 | 10.4 | 12.2 | 1.171 |
-| all | 5265.7 | 1668.0 | 0.317 |
+| DDFF_ELM_NAND2 | 1429.5 | 601.1 | 0.421 |
+| ELFF_MUX2 | 5350.6 | 2153.6 | 0.402 |
+| ELFF_NAND2 | 2192.8 | 926.1 | 0.422 |
+| INV_1 | 13.8 | 12.9 | 0.938 |
+| all | 8986.7 | 3693.8 | 0.411 |
 
 ## 2. typ_1p20V_25C
 
@@ -21,21 +21,45 @@ The table below gives, for each kind of figure of typ_1p20V_25C, how many entrie
 
 | Kind | Tolerance | Entries | Largest share | Entry |
 |---|---|---|---|---|
-| delay | 5% or 2 ps | 500 | 0.72 | cell(ELFF_NAND2)/pin(QN)/timing()[related_pin=CLK;timing_type=rising_edge]/rise_transition(delay_5x5)/values[3][0] |
-| constraint | one bisection step | 144 | 1.00 | cell(DDFF_ELM_NAND2)/pin(A)/timing()[related_pin=CLK;timing_type=hold_rising]/fall_constraint(constraint_2x2)/values[1][0] |
-| energy | 5% | 530 | 8.27 | cell(ELFF_MUX2)/pin(Q)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/rise_power(energy_5x5)/values[0][4] |
+| delay | 5% or 2 ps | 500 | 0.85 | cell(ELFF_NAND2)/pin(QN)/timing()[related_pin=CLK;timing_type=rising_edge]/rise_transition(delay_5x5)/values[3][0] |
+| constraint | one final search bracket | 336 | 1.50 | cell(ELFF_NAND2)/pin(A)/timing()[related_pin=CLK;timing_type=setup_rising]/rise_constraint(constraint_5x2)/values[3][1] |
+| energy | 5% | 530 | 9.83 | cell(ELFF_MUX2)/pin(Q)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/rise_power(energy_5x5)/values[0][4] |
 | capacitance | 5% | 39 | 0.00 | cell(DDFF_ELM_NAND2)/pin(A)/capacitance |
 | leakage | 5% | 94 | 0.00 | cell(DDFF_ELM_NAND2)/cell_leakage_power |
 
-The 5 entries below lie past their tolerance or stand on one side only.
+The 29 entries below lie past their tolerance or stand on one side only.
 
 | Entry | Kind | Reference | Default | Why |
 |---|---|---|---|---|
-| cell(ELFF_MUX2)/pin(Q)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/rise_power(energy_5x5)/values[0][4] | energy | 0.039879 | 0.0563788 | 8.27 of its tolerance |
-| cell(ELFF_MUX2)/pin(Q)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/rise_power(energy_5x5)/values[1][4] | energy | 0.0398254 | 0.0558315 | 8.04 of its tolerance |
-| cell(ELFF_MUX2)/pin(Q)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/rise_power(energy_5x5)/values[2][4] | energy | 0.0403002 | 0.0554678 | 7.53 of its tolerance |
-| cell(ELFF_MUX2)/pin(Q)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/rise_power(energy_5x5)/values[3][4] | energy | 0.0420263 | 0.0554964 | 6.41 of its tolerance |
-| cell(ELFF_MUX2)/pin(Q)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/rise_power(energy_5x5)/values[4][4] | energy | 0.0446703 | 0.0559461 | 5.05 of its tolerance |
+| cell(DDFF_ELM_NAND2)/pin(A)/timing()[related_pin=CLK;timing_type=hold_rising]/fall_constraint(constraint_5x2)/values[0][0] | constraint | 0.132812 | 0.129688 | 1.33 of its tolerance |
+| cell(DDFF_ELM_NAND2)/pin(B)/timing()[related_pin=CLK;timing_type=hold_rising]/fall_constraint(constraint_5x2)/values[0][0] | constraint | 0.129688 | 0.126562 | 1.33 of its tolerance |
+| cell(DDFF_ELM_NAND2)/pin(B)/timing()[related_pin=CLK;timing_type=setup_rising]/fall_constraint(constraint_5x2)/values[0][0] | constraint | -0.107813 | -0.104688 | 1.33 of its tolerance |
+| cell(DDFF_ELM_NAND2)/pin(B)/timing()[related_pin=CLK;timing_type=setup_rising]/rise_constraint(constraint_5x2)/values[1][0] | constraint | -0.0078125 | -0.0046875 | 1.33 of its tolerance |
+| cell(DDFF_ELM_NAND2)/pin(B)/timing()[related_pin=CLK;timing_type=setup_rising]/rise_constraint(constraint_5x2)/values[4][0] | constraint | 1.33438 | 1.31875 | 1.11 of its tolerance |
+| cell(ELFF_MUX2)/pin(D0)/timing()[related_pin=CLK;timing_type=hold_rising]/fall_constraint(constraint_5x2)/values[0][0] | constraint | 0.171875 | 0.16875 | 1.25 of its tolerance |
+| cell(ELFF_MUX2)/pin(D0)/timing()[related_pin=CLK;timing_type=hold_rising]/fall_constraint(constraint_5x2)/values[1][0] | constraint | 0.209375 | 0.20625 | 1.09 of its tolerance |
+| cell(ELFF_MUX2)/pin(D0)/timing()[related_pin=CLK;timing_type=setup_rising]/rise_constraint(constraint_5x2)/values[2][1] | constraint | -0.0484375 | -0.0453125 | 1.33 of its tolerance |
+| cell(ELFF_MUX2)/pin(D0)/timing()[related_pin=CLK;timing_type=setup_rising]/rise_constraint(constraint_5x2)/values[4][0] | constraint | 1.33438 | 1.31875 | 1.11 of its tolerance |
+| cell(ELFF_MUX2)/pin(D1)/timing()[related_pin=CLK;timing_type=hold_rising]/fall_constraint(constraint_5x2)/values[0][0] | constraint | 0.16875 | 0.165625 | 1.27 of its tolerance |
+| cell(ELFF_MUX2)/pin(D1)/timing()[related_pin=CLK;timing_type=setup_rising]/fall_constraint(constraint_5x2)/values[0][0] | constraint | -0.142187 | -0.139063 | 1.33 of its tolerance |
+| cell(ELFF_MUX2)/pin(D1)/timing()[related_pin=CLK;timing_type=setup_rising]/rise_constraint(constraint_5x2)/values[1][0] | constraint | -0.0453125 | -0.0421875 | 1.33 of its tolerance |
+| cell(ELFF_MUX2)/pin(D1)/timing()[related_pin=CLK;timing_type=setup_rising]/rise_constraint(constraint_5x2)/values[1][1] | constraint | -0.157812 | -0.154688 | 1.32 of its tolerance |
+| cell(ELFF_MUX2)/pin(Q)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/rise_power(energy_5x5)/values[0][4] | energy | 0.032985 | 0.0491978 | 9.83 of its tolerance |
+| cell(ELFF_MUX2)/pin(Q)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/rise_power(energy_5x5)/values[1][4] | energy | 0.0329394 | 0.0489061 | 9.69 of its tolerance |
+| cell(ELFF_MUX2)/pin(Q)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/rise_power(energy_5x5)/values[2][4] | energy | 0.0342794 | 0.0484729 | 8.28 of its tolerance |
+| cell(ELFF_MUX2)/pin(Q)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/rise_power(energy_5x5)/values[3][4] | energy | 0.0352572 | 0.0487428 | 7.65 of its tolerance |
+| cell(ELFF_MUX2)/pin(Q)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/rise_power(energy_5x5)/values[4][4] | energy | 0.0379705 | 0.0493318 | 5.98 of its tolerance |
+| cell(ELFF_MUX2)/pin(RN)/timing()[related_pin=CLK;timing_type=recovery_rising]/rise_constraint(constraint_5x2)/values[2][1] | constraint | 0.265625 | 0.270313 | 1.35 of its tolerance |
+| cell(ELFF_MUX2)/pin(S)/timing()[related_pin=CLK;timing_type=setup_rising]/fall_constraint(constraint_5x2)/values[0][1] | constraint | -0.110937 | -0.107813 | 1.33 of its tolerance |
+| cell(ELFF_MUX2)/pin(S)/timing()[related_pin=CLK;timing_type=setup_rising]/fall_constraint(constraint_5x2)/values[2][0] | constraint | 0.110937 | 0.114062 | 1.33 of its tolerance |
+| cell(ELFF_MUX2)/pin(S)/timing()[related_pin=CLK;timing_type=setup_rising]/fall_constraint(constraint_5x2)/values[2][1] | constraint | 0.0125 | 0.015625 | 1.33 of its tolerance |
+| cell(ELFF_MUX2)/pin(S)/timing()[related_pin=CLK;timing_type=setup_rising]/fall_constraint(constraint_5x2)/values[3][1] | constraint | 0.139063 | 0.142187 | 1.33 of its tolerance |
+| cell(ELFF_MUX2)/pin(S)/timing()[related_pin=CLK;timing_type=setup_rising]/rise_constraint(constraint_5x2)/values[1][0] | constraint | -0.046875 | -0.04375 | 1.33 of its tolerance |
+| cell(ELFF_NAND2)/pin(A)/timing()[related_pin=CLK;timing_type=hold_rising]/fall_constraint(constraint_5x2)/values[0][0] | constraint | 0.13125 | 0.128125 | 1.33 of its tolerance |
+| cell(ELFF_NAND2)/pin(A)/timing()[related_pin=CLK;timing_type=setup_rising]/rise_constraint(constraint_5x2)/values[1][0] | constraint | -0.01875 | -0.015625 | 1.33 of its tolerance |
+| cell(ELFF_NAND2)/pin(A)/timing()[related_pin=CLK;timing_type=setup_rising]/rise_constraint(constraint_5x2)/values[3][1] | constraint | 0.339062 | 0.332813 | 1.50 of its tolerance |
+| cell(ELFF_NAND2)/pin(B)/timing()[related_pin=CLK;timing_type=hold_rising]/fall_constraint(constraint_5x2)/values[0][0] | constraint | 0.128125 | 0.125 | 1.33 of its tolerance |
+| cell(ELFF_NAND2)/pin(B)/timing()[related_pin=CLK;timing_type=setup_rising]/rise_constraint(constraint_5x2)/values[1][0] | constraint | -0.009375 | -0.00625 | 1.33 of its tolerance |
 
 ## 3. slow_1p08V_125C
 
@@ -43,36 +67,40 @@ The table below gives, for each kind of figure of slow_1p08V_125C, how many entr
 
 | Kind | Tolerance | Entries | Largest share | Entry |
 |---|---|---|---|---|
-| delay | 5% or 2 ps | 500 | 0.53 | cell(DDFF_ELM_NAND2)/pin(QN)/timing()[related_pin=CLK;timing_type=rising_edge]/rise_transition(delay_5x5)/values[2][0] |
-| constraint | one bisection step | 144 | 1.00 | cell(ELFF_NAND2)/pin(RN)/timing()[related_pin=RN;timing_type=min_pulse_width]/fall_constraint(pulse_clear)/values[0][0] |
-| energy | 5% | 530 | 98.56 | cell(ELFF_MUX2)/pin(Q)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/rise_power(energy_5x5)/values[4][4] |
+| delay | 5% or 2 ps | 500 | 0.54 | cell(DDFF_ELM_NAND2)/pin(QN)/timing()[related_pin=CLK;timing_type=rising_edge]/rise_transition(delay_5x5)/values[3][0] |
+| constraint | one final search bracket | 336 | 1.09 | cell(ELFF_NAND2)/pin(B)/timing()[related_pin=CLK;timing_type=hold_rising]/fall_constraint(constraint_5x2)/values[0][0] |
+| energy | 5% | 530 | 66.25 | cell(ELFF_MUX2)/pin(Q)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/rise_power(energy_5x5)/values[4][4] |
 | capacitance | 5% | 39 | 0.00 | cell(DDFF_ELM_NAND2)/pin(A)/capacitance |
 | leakage | 5% | 94 | 0.00 | cell(DDFF_ELM_NAND2)/cell_leakage_power |
 
-The 23 entries below lie past their tolerance or stand on one side only.
+The 27 entries below lie past their tolerance or stand on one side only.
 
 | Entry | Kind | Reference | Default | Why |
 |---|---|---|---|---|
-| cell(DDFF_ELM_NAND2)/pin(QN)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/rise_power(energy_5x5)/values[0][4] | energy | 0.0336702 | 0.0374703 | 2.26 of its tolerance |
-| cell(DDFF_ELM_NAND2)/pin(QN)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/rise_power(energy_5x5)/values[1][4] | energy | 0.0336674 | 0.037253 | 2.13 of its tolerance |
-| cell(DDFF_ELM_NAND2)/pin(QN)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/rise_power(energy_5x5)/values[2][4] | energy | 0.0337484 | 0.0370214 | 1.94 of its tolerance |
-| cell(DDFF_ELM_NAND2)/pin(QN)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/rise_power(energy_5x5)/values[3][4] | energy | 0.0341256 | 0.0368597 | 1.60 of its tolerance |
-| cell(DDFF_ELM_NAND2)/pin(QN)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/rise_power(energy_5x5)/values[4][4] | energy | 0.0345956 | 0.0367493 | 1.25 of its tolerance |
-| cell(ELFF_MUX2)/pin(Q)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/fall_power(energy_5x5)/values[0][4] | energy | 0.0268715 | 0.0338958 | 5.23 of its tolerance |
-| cell(ELFF_MUX2)/pin(Q)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/fall_power(energy_5x5)/values[1][4] | energy | 0.0270685 | 0.0336887 | 4.89 of its tolerance |
-| cell(ELFF_MUX2)/pin(Q)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/fall_power(energy_5x5)/values[2][4] | energy | 0.0274442 | 0.0334656 | 4.39 of its tolerance |
-| cell(ELFF_MUX2)/pin(Q)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/fall_power(energy_5x5)/values[3][4] | energy | 0.0283425 | 0.0333114 | 3.51 of its tolerance |
-| cell(ELFF_MUX2)/pin(Q)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/fall_power(energy_5x5)/values[4][4] | energy | 0.0294187 | 0.0331855 | 2.56 of its tolerance |
-| cell(ELFF_MUX2)/pin(Q)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/rise_power(energy_5x5)/values[0][4] | energy | -0.0243033 | 0.0451236 | 57.13 of its tolerance |
-| cell(ELFF_MUX2)/pin(Q)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/rise_power(energy_5x5)/values[1][4] | energy | -0.0232464 | 0.0447755 | 58.52 of its tolerance |
-| cell(ELFF_MUX2)/pin(Q)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/rise_power(energy_5x5)/values[2][4] | energy | -0.0213752 | 0.044533 | 61.67 of its tolerance |
-| cell(ELFF_MUX2)/pin(Q)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/rise_power(energy_5x5)/values[3][4] | energy | -0.017283 | 0.0443667 | 71.34 of its tolerance |
-| cell(ELFF_MUX2)/pin(Q)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/rise_power(energy_5x5)/values[4][4] | energy | -0.0113156 | 0.0444503 | 98.56 of its tolerance |
-| cell(ELFF_MUX2)/pin(Q)/internal_power()[related_pin=RN;related_pg_pin=VDD]/fall_power(energy_5x5)/values[0][4] | energy | 0.0328741 | 0.0486426 | 9.59 of its tolerance |
-| cell(ELFF_MUX2)/pin(Q)/internal_power()[related_pin=RN;related_pg_pin=VDD]/fall_power(energy_5x5)/values[1][4] | energy | 0.0350371 | 0.0483326 | 7.59 of its tolerance |
-| cell(ELFF_MUX2)/pin(Q)/internal_power()[related_pin=RN;related_pg_pin=VDD]/fall_power(energy_5x5)/values[2][4] | energy | 0.040269 | 0.0480393 | 3.86 of its tolerance |
-| cell(ELFF_NAND2)/pin(QN)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/rise_power(energy_5x5)/values[0][4] | energy | 0.0279516 | 0.0315207 | 2.55 of its tolerance |
-| cell(ELFF_NAND2)/pin(QN)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/rise_power(energy_5x5)/values[1][4] | energy | 0.0279273 | 0.0312742 | 2.40 of its tolerance |
-| cell(ELFF_NAND2)/pin(QN)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/rise_power(energy_5x5)/values[2][4] | energy | 0.0279821 | 0.0310685 | 2.21 of its tolerance |
-| cell(ELFF_NAND2)/pin(QN)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/rise_power(energy_5x5)/values[3][4] | energy | 0.0283625 | 0.0309217 | 1.80 of its tolerance |
-| cell(ELFF_NAND2)/pin(QN)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/rise_power(energy_5x5)/values[4][4] | energy | 0.0287614 | 0.0308285 | 1.44 of its tolerance |
+| cell(DDFF_ELM_NAND2)/pin(A)/timing()[related_pin=CLK;timing_type=hold_rising]/fall_constraint(constraint_5x2)/values[0][0] | constraint | 0.215625 | 0.2125 | 1.06 of its tolerance |
+| cell(DDFF_ELM_NAND2)/pin(A)/timing()[related_pin=CLK;timing_type=hold_rising]/rise_constraint(constraint_5x2)/values[2][0] | constraint | 0.220312 | 0.217188 | 1.05 of its tolerance |
+| cell(DDFF_ELM_NAND2)/pin(B)/timing()[related_pin=CLK;timing_type=hold_rising]/fall_constraint(constraint_5x2)/values[0][0] | constraint | 0.210938 | 0.207813 | 1.08 of its tolerance |
+| cell(DDFF_ELM_NAND2)/pin(QN)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/rise_power(energy_5x5)/values[0][4] | energy | 0.0318114 | 0.0355092 | 2.32 of its tolerance |
+| cell(DDFF_ELM_NAND2)/pin(QN)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/rise_power(energy_5x5)/values[1][4] | energy | 0.0319528 | 0.0354496 | 2.19 of its tolerance |
+| cell(DDFF_ELM_NAND2)/pin(QN)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/rise_power(energy_5x5)/values[2][4] | energy | 0.0321166 | 0.0353683 | 2.02 of its tolerance |
+| cell(DDFF_ELM_NAND2)/pin(QN)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/rise_power(energy_5x5)/values[3][4] | energy | 0.0325698 | 0.0353406 | 1.70 of its tolerance |
+| cell(DDFF_ELM_NAND2)/pin(QN)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/rise_power(energy_5x5)/values[4][4] | energy | 0.0330895 | 0.0353148 | 1.35 of its tolerance |
+| cell(ELFF_MUX2)/pin(Q)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/fall_power(energy_5x5)/values[0][4] | energy | 0.0229968 | 0.029742 | 5.87 of its tolerance |
+| cell(ELFF_MUX2)/pin(Q)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/fall_power(energy_5x5)/values[1][4] | energy | 0.0233276 | 0.0298626 | 5.60 of its tolerance |
+| cell(ELFF_MUX2)/pin(Q)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/fall_power(energy_5x5)/values[2][4] | energy | 0.0238357 | 0.0295507 | 4.80 of its tolerance |
+| cell(ELFF_MUX2)/pin(Q)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/fall_power(energy_5x5)/values[3][4] | energy | 0.024832 | 0.0297458 | 3.96 of its tolerance |
+| cell(ELFF_MUX2)/pin(Q)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/fall_power(energy_5x5)/values[4][4] | energy | 0.0258374 | 0.0296985 | 2.99 of its tolerance |
+| cell(ELFF_MUX2)/pin(Q)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/rise_power(energy_5x5)/values[0][4] | energy | -0.0303784 | 0.0394399 | 45.97 of its tolerance |
+| cell(ELFF_MUX2)/pin(Q)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/rise_power(energy_5x5)/values[1][4] | energy | -0.0292329 | 0.039216 | 46.83 of its tolerance |
+| cell(ELFF_MUX2)/pin(Q)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/rise_power(energy_5x5)/values[2][4] | energy | -0.0272626 | 0.0390612 | 48.66 of its tolerance |
+| cell(ELFF_MUX2)/pin(Q)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/rise_power(energy_5x5)/values[3][4] | energy | -0.0230736 | 0.0390096 | 53.81 of its tolerance |
+| cell(ELFF_MUX2)/pin(Q)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/rise_power(energy_5x5)/values[4][4] | energy | -0.0169422 | 0.03918 | 66.25 of its tolerance |
+| cell(ELFF_MUX2)/pin(Q)/internal_power()[related_pin=RN;related_pg_pin=VDD]/fall_power(energy_5x5)/values[0][4] | energy | 0.0301394 | 0.0457303 | 10.35 of its tolerance |
+| cell(ELFF_MUX2)/pin(Q)/internal_power()[related_pin=RN;related_pg_pin=VDD]/fall_power(energy_5x5)/values[1][4] | energy | 0.0324254 | 0.0455665 | 8.11 of its tolerance |
+| cell(ELFF_MUX2)/pin(Q)/internal_power()[related_pin=RN;related_pg_pin=VDD]/fall_power(energy_5x5)/values[2][4] | energy | 0.0377444 | 0.0453706 | 4.04 of its tolerance |
+| cell(ELFF_NAND2)/pin(B)/timing()[related_pin=CLK;timing_type=hold_rising]/fall_constraint(constraint_5x2)/values[0][0] | constraint | 0.209375 | 0.20625 | 1.09 of its tolerance |
+| cell(ELFF_NAND2)/pin(QN)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/rise_power(energy_5x5)/values[0][4] | energy | 0.0257664 | 0.0293338 | 2.77 of its tolerance |
+| cell(ELFF_NAND2)/pin(QN)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/rise_power(energy_5x5)/values[1][4] | energy | 0.025863 | 0.0292655 | 2.63 of its tolerance |
+| cell(ELFF_NAND2)/pin(QN)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/rise_power(energy_5x5)/values[2][4] | energy | 0.0260383 | 0.0292176 | 2.44 of its tolerance |
+| cell(ELFF_NAND2)/pin(QN)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/rise_power(energy_5x5)/values[3][4] | energy | 0.0264367 | 0.0291284 | 2.04 of its tolerance |
+| cell(ELFF_NAND2)/pin(QN)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/rise_power(energy_5x5)/values[4][4] | energy | 0.0269834 | 0.0291122 | 1.58 of its tolerance |

@@ -32,10 +32,10 @@ The table below sets ELFF_NAND2 beside nand2_1 + dfrbp_1 at typ_1p20V_25C. The w
 |---|---|---|---|
 | CLK to output, rise (ps) | 748.9 | 252.6 | 2.96 |
 | CLK to output, fall (ps) | 371.8 | 231.9 | 1.60 |
-| data to output, rise (ps) | 593.6 | 414.1 | 1.43 |
-| data to output, fall (ps) | 350.4 | 403.0 | 0.87 |
-| hold, data rise (ps after CLK) | 254.0 | -76.4 | +330.5 ps |
-| hold, data fall (ps after CLK) | 204.3 | -96.9 | +301.2 ps |
+| data to output, rise (ps) | 586.8 | 414.1 | 1.42 |
+| data to output, fall (ps) | 340.6 | 403.0 | 0.85 |
+| hold, data rise (ps after CLK) | 246.4 | -76.4 | +322.9 ps |
+| hold, data fall (ps after CLK) | 192.1 | -96.9 | +289.1 ps |
 | energy per cycle, clock only, data 0 (fJ) | 33.9 | 31.1 | 1.09 |
 | energy per cycle, clock only, data 1 (fJ) | 69.6 | 20.8 | 3.34 |
 | energy per cycle, output toggling (fJ) | 83.3 | 103.3 | 0.81 |
@@ -49,10 +49,10 @@ The table below sets DDFF_ELM_NAND2 beside nand2_1 + dfrbp_1 at typ_1p20V_25C. T
 |---|---|---|---|
 | CLK to output, rise (ps) | 784.5 | 252.6 | 3.11 |
 | CLK to output, fall (ps) | 369.8 | 231.9 | 1.59 |
-| data to output, rise (ps) | 629.2 | 414.1 | 1.52 |
-| data to output, fall (ps) | 349.2 | 403.0 | 0.87 |
-| hold, data rise (ps after CLK) | 222.7 | -76.4 | +299.1 ps |
-| hold, data fall (ps after CLK) | 204.3 | -96.9 | +301.2 ps |
+| data to output, rise (ps) | 622.8 | 414.1 | 1.50 |
+| data to output, fall (ps) | 340.9 | 403.0 | 0.85 |
+| hold, data rise (ps after CLK) | 215.9 | -76.4 | +292.3 ps |
+| hold, data fall (ps after CLK) | 193.7 | -96.9 | +290.6 ps |
 | energy per cycle, clock only, data 0 (fJ) | 33.1 | 31.1 | 1.07 |
 | energy per cycle, clock only, data 1 (fJ) | 108.2 | 20.8 | 5.19 |
 | energy per cycle, output toggling (fJ) | 97.0 | 103.3 | 0.94 |
@@ -66,10 +66,10 @@ The table below sets ELFF_MUX2 beside mux2_1 + dfrbp_1 at typ_1p20V_25C. The wor
 |---|---|---|---|
 | CLK to output, rise (ps) | 549.7 | 252.6 | 2.18 |
 | CLK to output, fall (ps) | 779.8 | 231.9 | 3.36 |
-| data to output, rise (ps) | 555.9 | 530.8 | 1.05 |
-| data to output, fall (ps) | 785.9 | 510.1 | 1.54 |
-| hold, data rise (ps after CLK) | 271.9 | -157.4 | +429.3 ps |
-| hold, data fall (ps after CLK) | 252.2 | -149.6 | +401.8 ps |
+| data to output, rise (ps) | 554.1 | 530.8 | 1.04 |
+| data to output, fall (ps) | 784.1 | 510.1 | 1.54 |
+| hold, data rise (ps after CLK) | 267.5 | -157.4 | +424.9 ps |
+| hold, data fall (ps after CLK) | 232.3 | -149.6 | +382.0 ps |
 | energy per cycle, clock only, data 0 (fJ) | 30.5 | 20.8 | 1.46 |
 | energy per cycle, clock only, data 1 (fJ) | 83.2 | 31.1 | 2.68 |
 | energy per cycle, output toggling (fJ) | 100.9 | 113.9 | 0.89 |
@@ -85,10 +85,10 @@ The table below sets ELFF_NAND2 beside nand2_1 + dfrbp_1 at slow_1p08V_125C. The
 |---|---|---|---|
 | CLK to output, rise (ps) | 1222.7 | 375.8 | 3.25 |
 | CLK to output, fall (ps) | 600.4 | 349.2 | 1.72 |
-| data to output, rise (ps) | 996.5 | 632.4 | 1.58 |
-| data to output, fall (ps) | 546.4 | 618.3 | 0.88 |
-| hold, data rise (ps after CLK) | 412.5 | -111.6 | +524.1 ps |
-| hold, data fall (ps after CLK) | 283.1 | -150.8 | +433.9 ps |
+| data to output, rise (ps) | 989.2 | 632.4 | 1.56 |
+| data to output, fall (ps) | 536.1 | 618.3 | 0.87 |
+| hold, data rise (ps after CLK) | 406.5 | -111.6 | +518.1 ps |
+| hold, data fall (ps after CLK) | 276.5 | -150.8 | +427.2 ps |
 | energy per cycle, clock only, data 0 (fJ) | 27.1 | 26.0 | 1.04 |
 | energy per cycle, clock only, data 1 (fJ) | 53.4 | 16.8 | 3.18 |
 | energy per cycle, output toggling (fJ) | 66.5 | 82.0 | 0.81 |
@@ -102,10 +102,10 @@ The table below sets DDFF_ELM_NAND2 beside nand2_1 + dfrbp_1 at slow_1p08V_125C.
 |---|---|---|---|
 | CLK to output, rise (ps) | 1255.6 | 375.8 | 3.34 |
 | CLK to output, fall (ps) | 596.4 | 349.2 | 1.71 |
-| data to output, rise (ps) | 1029.3 | 632.4 | 1.63 |
-| data to output, fall (ps) | 542.3 | 618.3 | 0.88 |
-| hold, data rise (ps after CLK) | 353.1 | -111.6 | +464.7 ps |
-| hold, data fall (ps after CLK) | 285.4 | -150.8 | +436.2 ps |
+| data to output, rise (ps) | 1022.9 | 632.4 | 1.62 |
+| data to output, fall (ps) | 535.9 | 618.3 | 0.87 |
+| hold, data rise (ps after CLK) | 350.9 | -111.6 | +462.6 ps |
+| hold, data fall (ps after CLK) | 280.8 | -150.8 | +431.6 ps |
 | energy per cycle, clock only, data 0 (fJ) | 27.3 | 26.0 | 1.05 |
 | energy per cycle, clock only, data 1 (fJ) | 79.0 | 16.8 | 4.71 |
 | energy per cycle, output toggling (fJ) | 76.0 | 82.0 | 0.93 |
@@ -119,10 +119,10 @@ The table below sets ELFF_MUX2 beside mux2_1 + dfrbp_1 at slow_1p08V_125C. The w
 |---|---|---|---|
 | CLK to output, rise (ps) | 921.7 | 375.8 | 2.45 |
 | CLK to output, fall (ps) | 1268.8 | 349.2 | 3.63 |
-| data to output, rise (ps) | 922.4 | 810.8 | 1.14 |
-| data to output, fall (ps) | 1269.6 | 784.2 | 1.62 |
-| hold, data rise (ps after CLK) | 437.5 | -236.1 | +673.6 ps |
-| hold, data fall (ps after CLK) | 367.0 | -218.7 | +585.7 ps |
+| data to output, rise (ps) | 914.0 | 810.8 | 1.13 |
+| data to output, fall (ps) | 1261.2 | 784.2 | 1.61 |
+| hold, data rise (ps after CLK) | 433.8 | -236.1 | +669.9 ps |
+| hold, data fall (ps after CLK) | 344.0 | -218.7 | +562.7 ps |
 | energy per cycle, clock only, data 0 (fJ) | 24.5 | 16.8 | 1.46 |
 | energy per cycle, clock only, data 1 (fJ) | 64.0 | 26.0 | 2.46 |
 | energy per cycle, output toggling (fJ) | 79.9 | 90.2 | 0.89 |

@@ -44,18 +44,18 @@ Delays, slews and energies are read at an input slew of 0.1 ns and a load of 0.0
 
 ## 4. Timing Checks
 
-Setup and hold of each data pin are taken to the rising edge of CLK. The Liberty view holds each check as a 2 x 2 table over the input slew and the CLK slew (0.0186 ns and 0.35 ns), with the rising and falling data edges apart. The table below gives the worse data edge with both slews at 0.0186 ns. A negative time means that the input may change after the CLK rise.
+Setup and hold of each data pin are taken to the rising edge of CLK. The Liberty view holds each check as a 5 x 2 table over the input slew (0.0186, 0.1, 0.35, 1, 2.5 ns, up to the pin's max_transition) and the CLK slew (0.0186 and 0.35 ns), with the rising and falling data edges apart. The table below gives the worse data edge at a CLK slew of 0.0186 ns, with the input edge at 0.0186 ns and at 2.5 ns. A negative time means that the input may change after the CLK rise.
 
-| Check | Pin | Corner | Time (ps) | Run |
-|---|---|---|---|---|
-| Setup | A | typ_1p20V_25C | -37.5 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| Setup | B | typ_1p20V_25C | -37.5 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| Setup | A | slow_1p08V_125C | -62.5 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| Setup | B | slow_1p08V_125C | -62.5 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| Hold | A | typ_1p20V_25C | 225.0 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| Hold | B | typ_1p20V_25C | 225.0 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| Hold | A | slow_1p08V_125C | 350.0 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| Hold | B | slow_1p08V_125C | 350.0 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| Check | Pin | Corner | Time at 0.0186 ns (ps) | Time at 2.5 ns (ps) | Run |
+|---|---|---|---|---|---|
+| Setup | A | typ_1p20V_25C | -45.3 | 1414.1 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| Setup | B | typ_1p20V_25C | -37.5 | 1318.8 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| Setup | A | slow_1p08V_125C | -73.4 | 1421.9 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| Setup | B | slow_1p08V_125C | -64.1 | 1342.2 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| Hold | A | typ_1p20V_25C | 215.6 | 1562.5 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| Hold | B | typ_1p20V_25C | 217.2 | 1456.2 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| Hold | A | slow_1p08V_125C | 343.8 | 1634.4 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| Hold | B | slow_1p08V_125C | 350.0 | 1562.5 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
 
 ## 5. Clock Energy
 

@@ -52,26 +52,26 @@ Delays, slews and energies are read at an input slew of 0.1 ns and a load of 0.0
 
 ## 4. Timing Checks
 
-Setup and hold of each data pin are taken to the rising edge of CLK, and recovery and removal of RN to the CLK rise. The Liberty view holds each check as a 2 x 2 table over the input slew and the CLK slew (0.0186 ns and 0.35 ns), with the rising and falling data edges apart. The table below gives the worse data edge with both slews at 0.0186 ns. A negative time means that the input may change after the CLK rise.
+Setup and hold of each data pin are taken to the rising edge of CLK, and recovery and removal of RN to the CLK rise. The Liberty view holds each check as a 5 x 2 table over the input slew (0.0186, 0.1, 0.35, 1, 2.5 ns, up to the pin's max_transition) and the CLK slew (0.0186 and 0.35 ns), with the rising and falling data edges apart. The table below gives the worse data edge at a CLK slew of 0.0186 ns, with the input edge at 0.0186 ns and at 2.5 ns. A negative time means that the input may change after the CLK rise.
 
-| Check | Pin | Corner | Time (ps) | Run |
-|---|---|---|---|---|
-| Setup | D0 | typ_1p20V_25C | -75.0 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| Setup | D1 | typ_1p20V_25C | -62.5 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| Setup | S | typ_1p20V_25C | 0.0 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| Setup | D0 | slow_1p08V_125C | -125.0 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| Setup | D1 | slow_1p08V_125C | -112.5 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| Setup | S | slow_1p08V_125C | 0.0 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| Hold | D0 | typ_1p20V_25C | 275.0 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| Hold | D1 | typ_1p20V_25C | 275.0 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| Hold | S | typ_1p20V_25C | 275.0 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| Hold | D0 | slow_1p08V_125C | 437.5 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| Hold | D1 | slow_1p08V_125C | 425.0 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| Hold | S | slow_1p08V_125C | 437.5 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| Recovery | RN | typ_1p20V_25C | 237.5 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| Recovery | RN | slow_1p08V_125C | 375.0 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| Removal | RN | typ_1p20V_25C | -171.9 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| Removal | RN | slow_1p08V_125C | -281.2 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| Check | Pin | Corner | Time at 0.0186 ns (ps) | Time at 2.5 ns (ps) | Run |
+|---|---|---|---|---|---|
+| Setup | D0 | typ_1p20V_25C | -79.7 | 1318.8 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| Setup | D1 | typ_1p20V_25C | -73.4 | 1335.9 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| Setup | S | typ_1p20V_25C | -4.7 | 1214.1 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| Setup | D0 | slow_1p08V_125C | -132.8 | 1278.1 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| Setup | D1 | slow_1p08V_125C | -121.9 | 1298.4 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| Setup | S | slow_1p08V_125C | -10.9 | 1210.9 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| Hold | D0 | typ_1p20V_25C | 268.8 | 1539.1 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| Hold | D1 | typ_1p20V_25C | 265.6 | 1535.9 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| Hold | S | typ_1p20V_25C | 271.9 | 1415.6 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| Hold | D0 | slow_1p08V_125C | 428.1 | 1626.6 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| Hold | D1 | slow_1p08V_125C | 421.9 | 1620.3 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| Hold | S | slow_1p08V_125C | 434.4 | 1531.2 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| Recovery | RN | typ_1p20V_25C | 234.4 | 660.9 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| Recovery | RN | slow_1p08V_125C | 375.0 | 1007.8 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| Removal | RN | typ_1p20V_25C | -171.9 | -595.3 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| Removal | RN | slow_1p08V_125C | -281.2 | -914.1 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
 
 ## 5. Clock Energy
 

@@ -49,22 +49,22 @@ Delays, slews and energies are read at an input slew of 0.1 ns and a load of 0.0
 
 ## 4. Timing Checks
 
-Setup and hold of each data pin are taken to the rising edge of CLK, and recovery and removal of RN to the CLK rise. The Liberty view holds each check as a 2 x 2 table over the input slew and the CLK slew (0.0186 ns and 0.35 ns), with the rising and falling data edges apart. The table below gives the worse data edge with both slews at 0.0186 ns. A negative time means that the input may change after the CLK rise.
+Setup and hold of each data pin are taken to the rising edge of CLK, and recovery and removal of RN to the CLK rise. The Liberty view holds each check as a 5 x 2 table over the input slew (0.0186, 0.1, 0.35, 1, 2.5 ns, up to the pin's max_transition) and the CLK slew (0.0186 and 0.35 ns), with the rising and falling data edges apart. The table below gives the worse data edge at a CLK slew of 0.0186 ns, with the input edge at 0.0186 ns and at 2.5 ns. A negative time means that the input may change after the CLK rise.
 
-| Check | Pin | Corner | Time (ps) | Run |
-|---|---|---|---|---|
-| Setup | A | typ_1p20V_25C | -37.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| Setup | B | typ_1p20V_25C | -37.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| Setup | A | slow_1p08V_125C | -75.0 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| Setup | B | slow_1p08V_125C | -62.5 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| Hold | A | typ_1p20V_25C | 262.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| Hold | B | typ_1p20V_25C | 250.0 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| Hold | A | slow_1p08V_125C | 412.5 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| Hold | B | slow_1p08V_125C | 400.0 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| Recovery | RN | typ_1p20V_25C | 212.5 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| Recovery | RN | slow_1p08V_125C | 337.5 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| Removal | RN | typ_1p20V_25C | -125.0 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| Removal | RN | slow_1p08V_125C | -234.4 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| Check | Pin | Corner | Time at 0.0186 ns (ps) | Time at 2.5 ns (ps) | Run |
+|---|---|---|---|---|---|
+| Setup | A | typ_1p20V_25C | -46.9 | 1410.9 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| Setup | B | typ_1p20V_25C | -40.6 | 1320.3 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| Setup | A | slow_1p08V_125C | -78.1 | 1407.8 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| Setup | B | slow_1p08V_125C | -67.2 | 1339.1 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| Hold | A | typ_1p20V_25C | 253.1 | 1548.4 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| Hold | B | typ_1p20V_25C | 246.9 | 1454.7 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| Hold | A | slow_1p08V_125C | 403.1 | 1629.7 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| Hold | B | slow_1p08V_125C | 393.8 | 1551.6 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| Recovery | RN | typ_1p20V_25C | 201.6 | 621.9 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| Recovery | RN | slow_1p08V_125C | 334.4 | 970.3 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| Removal | RN | typ_1p20V_25C | -137.5 | -567.2 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| Removal | RN | slow_1p08V_125C | -237.5 | -885.9 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
 
 ## 5. Clock Energy
 
