@@ -98,11 +98,13 @@ def input_power():
     return {"slews_ns": slews, "groups": groups}
 
 
-def render(tmp_path, change=lambda entry: entry, **options):
+def render(tmp_path, change=lambda entry: entry, cell="FLOP", **options):
     for corner in CORNERS:
         (tmp_path / corner).mkdir(exist_ok=True)
-        (tmp_path / corner / "FLOP.json").write_text(json.dumps(change(record(corner, **options))))
-    return datasheet.write("FLOP", tmp_path, list(CORNERS))
+        entry = change(record(corner, **options))
+        entry["cell"] = cell
+        (tmp_path / corner / f"{cell}.json").write_text(json.dumps(entry))
+    return datasheet.write(cell, tmp_path, list(CORNERS))
 
 
 def row(text, start):
@@ -156,6 +158,42 @@ def test_clear_with_output_falling(tmp_path):
     assert "so Q goes low" in text
     assert row(text, "| RN to Q | fall | slow_1p08V_125C")[3] == "810.0"
     assert "| RN to Q | rise" not in text
+
+
+def without_clear(entry):
+    """The record of a register without RN."""
+    entry["register"]["clear"] = None
+    entry["ports"] = [port for port in entry["ports"] if port["name"] != "RN"]
+    entry["arcs"] = [arc for arc in entry["arcs"] if arc["related_pin"] != "RN"]
+    entry["constraints"] = [item for item in entry["constraints"] if item["pin"] != "RN"]
+    entry["clock_power"]["groups"] = [group for group in entry["clock_power"]["groups"]
+                                      if group["when"].get("RN") != 0]
+    entry["input_power"]["groups"] = [group for group in entry["input_power"]["groups"] if group["pin"] != "RN"]
+    del entry["pulse_widths"]["clear_low"]
+    return entry
+
+
+@pytest.mark.parametrize("change, note", [
+    (lambda entry: entry, "below. The states with RN high leave out the gate leakage that the input drivers give."),
+    (without_clear,       "below. Every state leaves out the gate leakage that the input drivers give."),
+])
+def test_leakage_names_the_states_without_gate_leakage(tmp_path, change, note):
+    assert note in render(tmp_path, change=change)
+
+
+@pytest.mark.parametrize("cell, function, retention", [
+    ("DDFF_ELM_NAND2", True,  False),
+    ("ELFF_NAND2",     False, True),
+    ("ELFF_MUX2",      False, True),
+    ("FLOP",           False, False),
+])
+def test_failures_at_the_fs_corner_stand_where_they_apply(tmp_path, cell, function, retention):
+    text = render(tmp_path, cell=cell)
+    section_1 = text.split("## 2.")[0]
+    section_8 = text.split("## 8.")[1]
+    assert ("MPM0 cannot precharge X1 against the keeper MNK2" in section_1) == function
+    assert ("At the fs corner at 125 C, X2 leaks below the MPM2 trip level" in section_8) == retention
+    assert text.count("fs corner") == function + retention
 
 
 def test_leaking_x2_gives_a_clock_rate(tmp_path):

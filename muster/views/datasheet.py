@@ -78,8 +78,9 @@ def pin_lines(records, number):
     return lines
 
 
-def leakage_lines(records, number):
-    lines = [f"## {number}. Leakage", "", "Leakage power in each input state is given below.", "",
+def leakage_lines(records, number, note=None):
+    lines = [f"## {number}. Leakage", "",
+             " ".join(["Leakage power in each input state is given below.", *([note] if note else [])]), "",
              "| State | Corner | Leakage (pW) | Run |", "|---|---|---|---|"]
     for record in records:
         for entry in record["leakage"]:
@@ -99,6 +100,15 @@ def leakage_lines(records, number):
 # ------------------------------------------------------------------------------
 
 RETENTION_CORNER = "slow_1p08V_125C"
+
+# failures at the fs corner, which is not characterised
+FS_FUNCTION = {
+    "DDFF_ELM_NAND2": "At the fs corner at 25 C the cell fails: after a stored 1, MPM0 cannot precharge X1 "
+                      "against the keeper MNK2, and every later capture stores 1.",
+}
+FS_RETENTION = "At the fs corner at 125 C, X2 leaks below the MPM2 trip level with CLK stopped low and a " \
+               "stored 1 is lost, so the cell has a lowest clock rate there. It is not characterised."
+FS_RETENTION_CELLS = ("ELFF_NAND2", "ELFF_MUX2")
 
 # output edge that each arc type gives
 EDGES = {"rising_edge": ("rise", "fall"), "preset": ("rise",), "clear": ("fall",)}
@@ -167,6 +177,8 @@ def clocked(cell, records):
     else:
         lines[-1] += " The cell has no clear."
     lines += ["", f"The cell is {first['sites']} sites wide, {first['area_um2']:.4f} um2.", ""]
+    if cell in FS_FUNCTION:
+        lines += [FS_FUNCTION[cell], ""]
     lines += pin_lines(records, 2)
 
     # delay, slew and energy
@@ -245,7 +257,9 @@ def clocked(cell, records):
                     lines.append(f"| {phase} | {width['pin']} | {record['corner']} | {slew_ns} | "
                                  f"{value * 1000:.1f} | {run_name(record)} |")
     lines.append("")
-    lines += leakage_lines(records, 7)
+    # Only the states with RN low come from the input drivers as well as the supply.
+    left_out = f"The states with {reset} high leave out" if reset else "Every state leaves out"
+    lines += leakage_lines(records, 7, f"{left_out} the gate leakage that the input drivers give.")
     lines += retention_lines(cell, records, clock, 8)
     return "\n".join(lines)
 
@@ -278,6 +292,8 @@ def retention_lines(cell, records, clock, number):
         lines.append(f"At {RETENTION_CORNER} X2 falls from VDD to the MPM2 trip level of {entry['trip_v']:.3f} V "
                      f"in {entry['fall_ns'] / 1000:.3g} us of {clock} low, so the lowest clock rate at 50% duty "
                      f"is {entry['min_clock_khz']:.3g} kHz.")
+    if cell in FS_RETENTION_CELLS:
+        lines += ["", FS_RETENTION]
     lines.append("")
     return lines
 

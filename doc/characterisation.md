@@ -11,6 +11,10 @@ The corners are given in the table below.
 | typ_1p20V_25C | mos_tt | 1.20 V | 25 C |
 | slow_1p08V_125C | mos_ss | 1.08 V | 125 C |
 
+The library is characterised and verified at these two corners only. No
+skewed process corner is covered, and at the fs corner the cases that the
+datasheets name fail.
+
 Input edges are straight ramps. The table index is the 20% to 80% time, so a
 ramp runs from rail to rail in 1/0.6 of it. Delays are measured between the
 50% points and slews between the 20% and 80% points of the output.
@@ -34,9 +38,12 @@ leakage over the same window and, on an output rise, the load's C V^2.
 
 Input capacitance is the charge that the input driver gives over one edge,
 divided by the swing, at an input slew of 0.1 ns and a load of 0.01 pF.
-Leakage is read in every input state from the supply and the input drivers
-together, because gate leakage flows from the drivers. The cell's leakage
-figure is the greatest state.
+A combinational cell's leakage is read in every input state from the supply
+and the input drivers together, because gate leakage flows from the drivers.
+Leakage is read from the supply and the input drivers together in the states
+with RN low, and from the supply alone in the states with RN high and in every
+state of DDFF_ELM_NAND2, where the gate leakage that the input drivers give is
+left out. The cell's leakage figure is the greatest state.
 
 ## 4. Sequential Cells
 
@@ -54,9 +61,10 @@ and B with A high in the NAND2 cells, D0 with S low and D1 with S high in
 ELFF_MUX2).
 
 The RN tables hold the output edge that the reset forces, over RN slew and
-load, with CLK high, which is the slower state. The Liberty ff group of every
-ELFF cell states clear "!RN", and the RN arc of each output is given in the
-table below.
+load, with CLK high, where the delay is largest. With CLK low the reset acts
+sooner, but its output edge is slower than these tables state. The Liberty ff
+group of every ELFF cell states clear "!RN", and the RN arc of each output is
+given in the table below.
 
 | Output | Function | RN forces | Timing type | Sense | Tables |
 |---|---|---|---|---|---|

@@ -7,6 +7,8 @@ The register stores A&B at the rising edge of CLK, and the output QN is the inve
 
 The cell is 23 sites wide, 37.0944 um2.
 
+At the fs corner at 25 C the cell fails: after a stored 1, MPM0 cannot precharge X1 against the keeper MNK2, and every later capture stores 1.
+
 ## 2. Pins
 
 The cell has the pins below.
@@ -85,7 +87,7 @@ The minimum pulse widths below are found with the pin's edges at the sharpest sl
 
 ## 7. Leakage
 
-Leakage power in each input state is given below.
+Leakage power in each input state is given below. Every state leaves out the gate leakage that the input drivers give.
 
 | State | Corner | Leakage (pW) | Run |
 |---|---|---|---|

@@ -105,7 +105,7 @@ The minimum pulse widths below are found with the pin's edges at the sharpest sl
 
 ## 7. Leakage
 
-Leakage power in each input state is given below.
+Leakage power in each input state is given below. The states with RN high leave out the gate leakage that the input drivers give.
 
 | State | Corner | Leakage (pW) | Run |
 |---|---|---|---|
@@ -218,3 +218,5 @@ While CLK is low, X2 floats with a stored 1 and is moved only by leakage, throug
 | slow_1p08V_125C | 1.062 | 0.286 | none | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
 
 At slow_1p08V_125C the X2 leakage balance of 1.062 V lies above the MPM2 trip level of 0.286 V, so X2 holds a stored 1 with CLK stopped low and the cell has no lowest clock rate.
+
+At the fs corner at 125 C, X2 leaks below the MPM2 trip level with CLK stopped low and a stored 1 is lost, so the cell has a lowest clock rate there. It is not characterised.
