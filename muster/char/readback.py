@@ -18,7 +18,7 @@ from muster.circuits import library
 PERIOD      = 10.0                        # ns
 DATA_SLEWS  = (C.SLEW_MAX,)               # ns, data and RN edges
 CLOCK_SLEWS = (0.0186, C.CLOCK_MAX)       # ns, CLK edges
-CELLS       = ("ELFF_NAND2", "DDFF_ELM_NAND2", "ELFF_MUX2")
+CELLS       = tuple(name for name, cell in library.CELLS.items() if cell.role == "sequential")
 EDGES       = ("rise", "fall")
 
 
@@ -60,8 +60,8 @@ def cases(cell, data_slews=DATA_SLEWS, clock_slews=CLOCK_SLEWS):
 
 def top_verilog(cell):
     """One instance of the cell with a port on every signal pin."""
-    pins = [port.name for port in library.get(cell).ports if port.use == "signal"]
     topology = library.get(cell)
+    pins = [port.name for port in topology.ports if port.use == "signal"]
     lines = [f"module top ({', '.join(pins)});"]
     lines += [f"  {'output' if name in topology.outputs else 'input'} {name};" for name in pins]
     lines += [f"  {cell} u0 ({', '.join(f'.{name}({name})' for name in pins)});", "endmodule"]
