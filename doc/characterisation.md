@@ -327,20 +327,22 @@ At every grid point the Liberty equals the search.
 
 165 of the 1088 readings lie past the tolerance, 43 of the 512 on the data
 axis and 122 of the 576 at the CLK middle, where the CLK axis keeps two
-points. 54 of the 165 lie under the search, on the side that lets a slow path
-pass, and 34 lie within 40 ps of 0, where the 2 ps floor holds. On the data
-axis, 35 of the 43 lie at 0.225 and 0.675 ns, on either side of the knee
-between 0.1 and 1 ns. The largest reading under
-the search is the hold of a falling D0 of ELFF_MUX2 at slow_1p08V_125C with a
-1.75 ns data edge and a 0.35 ns CLK edge, 1280.5 ps against 1360.9 ps (5.9%).
-The readings past the tolerance stand on the pending row
+points. 54 of the 165 lie under the search, on the optimistic side, where a
+timer passes a path that fails, and 34 lie within 40 ps of 0, where the 2 ps
+floor holds. On the data axis, 35 of the 43 lie at 0.225 and 0.675 ns, on
+either side of the knee between 0.1 and 1 ns. The largest reading under the
+search is the hold of a falling D0 of ELFF_MUX2 at slow_1p08V_125C with a 1.75
+ns data edge and a 0.35 ns CLK edge, 1280.5 ps against 1360.9 ps (5.9%). The
+readings past the tolerance stand on the pending row
 `miss:liberty:constraint_between`, and two of them, that hold of ELFF_MUX2 and
 the hold of a rising A of ELFF_NAND2 at typ_1p20V_25C with a 1 ns data edge
 and the 0.1843 ns CLK middle (-10.2 ps read against 1.6 ps searched), are
-searched again in `tests/test_between.py` as expected failures. On the same searches, a grid of six data
-points and three CLK points would still leave 60 of 576 readings past it,
-while the five data points with a third CLK point would add half of the
-sweeps' CPU time, 1390 s, to CI.
+searched again in `tests/test_between.py` as expected failures.
+
+A grid of six data points and three CLK points, read bilinearly from the
+searches of the same run, would still leave 60 of its 576 middle readings past
+the tolerance. A third CLK point alone would add half of the sweeps' CPU time,
+about 1390 s, or about 700 s of wall time to a CI run on two cores.
 
 ## 9. Runs
 
