@@ -387,20 +387,19 @@ def pending_rows():
     return [row.split()[0] for row in (ROOT / "signoff" / "pending").read_text().splitlines() if row.strip()]
 
 
-def test_setup_of_both_methods_within_one_bracket(tmp_path, request):
-    # the largest share of the make compare run: a rising A of ELFF_NAND2 at 1 ns data and 0.35 ns CLK
+def test_hold_of_both_methods_within_one_bracket(tmp_path, request):
+    # make compare found this hold of a falling A of ELFF_NAND2 at 0.0186 ns edges two grid steps apart
     if MISS in pending_rows():
         request.applymarker(pytest.mark.xfail(strict=True, reason=MISS))
-    cell, slews = "ELFF_NAND2", (0.0186, 0.1, 0.35, 1.0)
+    cell, slews = "ELFF_NAND2", (0.0186,)
     netlist = (ROOT / "build" / "extracted" / f"{cell}.spice").resolve()
     ff = flop.Flop.of(library.get(cell))
     c = flop.C.corner("typ_1p20V_25C")
     jobs = []
     for method in (flop.REFERENCE, flop.DEFAULT):
         made, _ = sequential.constraint_jobs(cell, ff, c, engine.netlist_ports(netlist, cell), netlist,
-                                             tmp_path / method.name, method, slews, (0.35,))
-        jobs += [job for job in made if job.folder.name == "setup_A_side0_rise_clock0"]
-    reference, default = (measure.bisection(flop.sweep_point(rows[0], 3), "setup")
-                          for rows in pool.run(jobs))
+                                             tmp_path / method.name, method, slews, (0.0186,))
+        jobs += [job for job in made if job.folder.name == "hold_A_side0_fall_clock0"]
+    reference, default = (measure.bisection(flop.sweep_point(rows[0], 0), "hold") for rows in pool.run(jobs))
     assert abs(default - reference) <= max(flop.bracket(reference), flop.bracket(default)), \
         f"default {default * 1000:.1f} ps against reference {reference * 1000:.1f} ps"

@@ -447,8 +447,9 @@ in the 1.33 ns setups of a rising B of DDFF_ELM_NAND2 and a rising D0 of
 ELFF_MUX2 with a 2.5 ns data edge. The 30 ps step therefore places a
 constraint less closely than the 1.5625 ps grid of its search.
 These entries stand on the pending row `miss:compare:constraint`, and
-`tests/test_method.py` searches that setup by both methods as an expected
-failure.
+`tests/test_method.py` searches one of them by both methods as an expected
+failure, the hold of a falling A of ELFF_NAND2 at typ_1p20V_25C with 0.0186 ns
+data and CLK edges, 128.1 ps against 131.2 ps.
 
 ### 10.3 Cost
 
