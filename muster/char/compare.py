@@ -25,9 +25,8 @@ ENERGIES     = ("rise_power", "fall_power")
 CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
 LEAKAGES     = ("cell_leakage_power", "value")
 
-# timing types of the constraint searches, as the characterisation names them
-SEARCHES = {"setup_rising": "setup", "hold_rising": "hold", "recovery_rising": "recovery",
-            "removal_rising": "removal"}
+# timing types of the constraint searches
+SEARCHES = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising")
 
 
 class CompareError(ValueError):

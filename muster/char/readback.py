@@ -12,6 +12,7 @@ from pathlib import Path
 
 from muster.char import corners as C
 from muster.char import engine, flop, pool
+from muster.char.sequential import EDGES
 from muster.char.pool import CharError, Job
 from muster.circuits import library
 
@@ -19,7 +20,6 @@ PERIOD      = 10.0                        # ns
 DATA_SLEWS  = (C.SLEW_MAX,)               # ns, data and RN edges
 CLOCK_SLEWS = (0.0186, C.CLOCK_MAX)       # ns, CLK edges
 CELLS       = tuple(name for name, cell in library.CELLS.items() if cell.role == "sequential")
-EDGES       = ("rise", "fall")
 
 
 class ReadbackError(ValueError):
@@ -164,15 +164,12 @@ def placements(cell, readings):
     found = []
     for case, value in readings.items():
         if case.kind in ("recovery", "removal"):
-            sides = [{}]
+            trials = [({}, flop.clear_trial(case.kind, ff, case.data_slew, case.clock_slew))]
         else:
-            sides = [side for side, _ in ff.sides(case.pin)]
-        for side in sides:
-            if case.kind in ("recovery", "removal"):
-                trial = flop.clear_trial(case.kind, ff, case.data_slew, case.clock_slew)
-            else:
-                trial = flop.data_trial(case.kind, ff, case.pin, side, case.edge, case.data_slew, case.clock_slew)
-            found.append(Placement(case, side, value, replace(trial, step=flop.DEFAULT.trial_step)))
+            trials = [(side, flop.data_trial(case.kind, ff, case.pin, side, case.edge, case.data_slew,
+                                             case.clock_slew)) for side, _ in ff.sides(case.pin)]
+        found += [Placement(case, side, value, replace(trial, step=flop.DEFAULT.trial_step))
+                  for side, trial in trials]
     return found
 
 
