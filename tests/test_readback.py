@@ -16,6 +16,7 @@ EXTRACTED = ROOT / "build" / "extracted"
 HAND      = ROOT / "tests" / "cases" / "readback_nand2.lib"
 TYPICAL   = "typ_1p20V_25C"
 MISS      = "miss:liberty:constraint_range"
+SETTLED   = "miss:liberty:hold_settled"
 
 
 def pending_rows():
@@ -33,6 +34,19 @@ def test_committed_liberty_holds_at_the_data_max_transition(corner, tmp_path, re
     found = readback.check(readback.CELLS, [corner], ROOT / "lib", EXTRACTED, tmp_path)
     wrong = [readback.line(*entry) for entry in found if entry[-1] != 1]
     assert len(found) == 88
+    assert not wrong, "\n".join(wrong)
+
+
+# Each hold at 2.5 ns data is placed 5% or 2 ps beyond its reading and
+# judged against a run whose data keep their level to the end.
+@pytest.mark.parametrize("corner", list(C.CORNERS))
+def test_committed_hold_against_a_settled_reference(corner, tmp_path, request):
+    if SETTLED in pending_rows():
+        request.applymarker(pytest.mark.xfail(strict=True, reason=SETTLED))
+    found = readback.settled(readback.CELLS, [corner], ROOT / "lib", EXTRACTED, tmp_path)
+    wrong = [readback.settled_line(*entry) for entry in found if entry[-1] != 1]
+    assert len(found) == 40
+    assert {entry[2].case.kind for entry in found} == {"hold"}
     assert not wrong, "\n".join(wrong)
 
 
@@ -171,3 +185,83 @@ def test_edge_must_end_at_its_level(tmp_path, sep, verdict):
 @pytest.mark.parametrize("sep, verdict", [(0.39, 0), (0.41, 1)])
 def test_level_must_hold_to_the_end(tmp_path, sep, verdict):
     assert placed(tmp_path, STEADY, "high", sep) == verdict
+
+
+# ------------------------------------------------------------------------------
+# Settled reference on a cell with a known delay
+# ------------------------------------------------------------------------------
+
+# Q charges toward D through 1 mS while E is high and 0.5 mS after E falls,
+# into 90 fF and the 10 fF load: 100 ps, then 200 ps. D rises at at and E
+# falls at at + sep, so for sep below 69.3 ps Q crosses half way at
+# sep + 200 (0.6931 - sep / 100) ps = 138.6 - sep ps, against 69.3 ps with
+# E held. The run's delay reaches 1.1 times the reference at sep = 62.4 ps.
+SLOWED = """.subckt TOY D E Q VDD VSS
+bq vss q i = ((v(d) > 0.5 * v(vdd)) ? v(vdd) - v(q) : -v(q)) * ((v(e) > 0.5 * v(vdd)) ? 1e-3 : 0.5e-3)
+cq q vss 90f
+.ends
+"""
+
+
+def slowed(tmp_path, sep):
+    netlist = tmp_path / "TOY.spice"
+    netlist.write_text(SLOWED)
+    at, stop = 2e-9, 4e-9
+    sources = {"D": flop.waveform(0, [(at, 1e-12, 1)]),
+               "E": flop.waveform(1, [(f"{at:.6e} + sep", 1e-12, 0)])}
+    trial = flop.Trial("toy", sources, at, stop, "rise", 0.0, 1e-9, step=0.5e-12)
+    text, keys, count = flop.settled_deck("TOY", ["D", "E", "Q", "VDD", "VSS"], netlist, C.corner(TYPICAL), "Q",
+                                          trial, sep * 1e-12, readback.STILL)
+    row, = pool.run_one(Job("toy", tmp_path / f"run_{sep}", text, keys, count), pool.ngspice(),
+                        C.spiceinit_text())
+    return row
+
+
+def test_settled_reference_against_a_hand_calculation(tmp_path):
+    row = slowed(tmp_path, 50)
+    assert row["reference"] * 1e12 == pytest.approx(69.31, abs=0.5)
+    assert row["ratio"] == pytest.approx((138.63 - 50) / 69.31, abs=0.01)
+    assert row["verdict"] == 0
+
+
+@pytest.mark.parametrize("sep, verdict", [(61, 0), (64, 1)])
+def test_settled_run_just_past_the_growth_limit(tmp_path, sep, verdict):
+    assert slowed(tmp_path, sep)["verdict"] == verdict
+
+
+def test_level_has_no_settled_reference(tmp_path):
+    trial = flop.Trial("toy", {}, 2e-9, 3e-9, "high", 0.0, 1e-9)
+    with pytest.raises(ValueError, match="no reference delay"):
+        flop.settled_deck("TOY", ["D", "Q", "VDD", "VSS"], tmp_path / "TOY.spice", C.corner(TYPICAL), "Q",
+                          trial, 1e-10, readback.STILL)
+
+
+@pytest.mark.parametrize("value, placed", [
+    (1.0,    1.05),      # share larger
+    (0.02,   0.022),     # floor larger
+    (0.0404, 0.04242),   # share just past the floor
+    (0.0396, 0.0416),    # floor just past the share
+    (-0.47,  -0.4465),   # a negative hold moves later
+])
+def test_tolerance_beyond_a_reading(value, placed):
+    assert readback.tolerated(value) == pytest.approx(placed, abs=1e-9)
+
+
+def test_settled_holds_of_each_cell():
+    found = readback.cases("ELFF_MUX2")
+    holds = [case for case in found if case.kind == "hold"]
+    assert len(readback.placements("ELFF_MUX2", {case: 0.1 for case in holds})) == 24
+
+
+def test_settled_missing_netlist_fails(tmp_path):
+    found = readback.placements("ELFF_NAND2", {HOLD: 0.1})
+    with pytest.raises(CharError, match="is missing"):
+        readback.settled_jobs("ELFF_NAND2", TYPICAL, tmp_path / "ELFF_NAND2.spice", found, tmp_path)
+
+
+def test_settled_result_count_must_match(tmp_path, monkeypatch):
+    monkeypatch.setattr(readback, "planned", lambda *args: [("ELFF_NAND2", TYPICAL, [])])
+    monkeypatch.setattr(readback.pool, "run", lambda jobs, workers=None: [[{"reference": 1e-9, "ratio": 1.0,
+                                                                             "verdict": 1.0}]])
+    with pytest.raises(ReadbackError, match="1 results for 0 placements"):
+        readback.settled(["ELFF_NAND2"], [TYPICAL], HAND, EXTRACTED, tmp_path)

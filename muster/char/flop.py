@@ -438,6 +438,32 @@ def placed_deck(cell, ports, netlist, c, output, trial, sep):
     return "\n".join(lines) + "\n", ["verdict"], 1
 
 
+def settled_deck(cell, ports, netlist, c, output, trial, sep, still):
+    """One run at a separation sep (s), judged against a reference run at still (s).
+
+    It reports the reference delay, the run's delay over it (-1 where the
+    output did not cross) and the verdict.
+    """
+    if trial.expect not in ("rise", "fall"):
+        raise ValueError(f"{trial.kind}: a {trial.expect} level has no reference delay")
+    vdd, y = c.vdd, output.lower()
+    tran = f"tran {trial.step:.4e} {whole_steps(trial.stop, trial.step):.6e}"
+    lines = trial_opening(cell, ports, netlist, c, output, trial)
+    lines += [".control",
+              f"alterparam sep = {still:.6e}", "reset", tran,
+              delay_measure("delay", trial.at, y, trial.expect, vdd),
+              "set found = $&delay", "setplot const", "let reference = $found",
+              f"let limit = {trial.at:.6e} + {GROWTH} * reference",
+              f"alterparam sep = {sep:.6e}", "reset", tran,
+              "let ratio = -1",
+              delay_measure("placed", trial.at, y, trial.expect, vdd),
+              "let ratio = placed / reference",
+              *[line.strip() for line in verdict(trial, output, c)],
+              "echo RESULT reference=$&reference ratio=$&ratio verdict=$&verdict",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n", ["reference", "ratio", "verdict"], 1
+
+
 def search_run(trial, judge, value, indent="  "):
     """Control lines of one trial at separation value, its verdict into vector pass."""
     # Vectors made while a transient plot is current vanish with the next

@@ -20,6 +20,7 @@ PERIOD      = 10.0                        # ns
 DATA_SLEWS  = (C.SLEW_MAX,)               # ns, data and RN edges
 CLOCK_SLEWS = (0.0186, C.CLOCK_MAX)       # ns, CLK edges
 CELLS       = tuple(name for name, cell in library.CELLS.items() if cell.role == "sequential")
+KINDS       = ("setup", "hold", "recovery", "removal")
 
 
 class ReadbackError(ValueError):
@@ -194,22 +195,28 @@ def outcomes(found, results):
     return [(placement, int(rows[0]["verdict"])) for placement, rows in zip(found, results)]
 
 
+def planned(cells, corners, liberty_folder, out, data_slews=DATA_SLEWS, clock_slews=CLOCK_SLEWS,
+            kinds=KINDS):
+    """(cell, corner, placements) of each cell at each corner, every side state of every case read."""
+    found = []
+    for corner in corners:
+        for cell in cells:
+            chosen = [case for case in cases(cell, data_slews, clock_slews) if case.kind in kinds]
+            readings = read(cell, Path(liberty_folder) / f"muster_{corner}.lib", chosen,
+                            Path(out) / corner / cell / "sta")
+            found.append((cell, corner, placements(cell, readings)))
+    return found
+
+
 def check(cells, corners, liberty_folder, extracted, out, data_slews=DATA_SLEWS, clock_slews=CLOCK_SLEWS,
           workers=None):
     """Every placement of every cell at every corner, with its verdict."""
-    planned, made = [], []
-    for corner in corners:
-        for cell in cells:
-            found = cases(cell, data_slews, clock_slews)
-            readings = read(cell, Path(liberty_folder) / f"muster_{corner}.lib", found,
-                            Path(out) / corner / cell / "sta")
-            cell_placements = placements(cell, readings)
-            netlist = Path(extracted) / f"{cell}.spice"
-            made += jobs(cell, corner, netlist, cell_placements, Path(out) / corner / cell)
-            planned += [(cell, corner, placement) for placement in cell_placements]
-    results = pool.run(made, workers)
-    verdicts = outcomes([placement for _, _, placement in planned], results)
-    return [(cell, corner, placement, verdict) for (cell, corner, _), (placement, verdict) in zip(planned, verdicts)]
+    found, made = [], []
+    for cell, corner, group in planned(cells, corners, liberty_folder, out, data_slews, clock_slews):
+        made += jobs(cell, corner, Path(extracted) / f"{cell}.spice", group, Path(out) / corner / cell)
+        found += [(cell, corner, placement) for placement in group]
+    verdicts = outcomes([placement for *_, placement in found], pool.run(made, workers))
+    return [(cell, corner, placement, verdict) for (cell, corner, _), (placement, verdict) in zip(found, verdicts)]
 
 
 def line(cell, corner, placement, verdict):
@@ -220,6 +227,61 @@ def line(cell, corner, placement, verdict):
             f"data {case.data_slew:<6g} CLK {case.clock_slew:<7g} side {side:<10} at {placement.value:8.4f} ns")
 
 
+# ------------------------------------------------------------------------------
+# Hold against a settled reference
+# ------------------------------------------------------------------------------
+
+# tolerance of a table reading
+SHARE = 0.05     # of the reading
+FLOOR = 0.002    # ns
+
+# The reference run keeps the judged data level to its end, as its returning
+# edge is set 1 s out, far past the stop time.
+STILL = 1.0      # s
+
+
+def tolerated(value):
+    """The separation (ns) at the tolerance beyond a reading."""
+    return value + max(SHARE * abs(value), FLOOR)
+
+
+def settled_jobs(cell, corner, netlist, found, folder):
+    """One ngspice run for each hold placement, its edge at the tolerance beyond the reading."""
+    c = C.corner(corner)
+    ports = engine.netlist_ports(netlist, cell)
+    output = flop.Flop.of(library.get(cell)).output
+    made = []
+    for number, placement in enumerate(found):
+        text, keys, count = flop.settled_deck(cell, ports, Path(netlist).resolve(), c, output, placement.trial,
+                                              tolerated(placement.value) * 1e-9, STILL)
+        name = f"settled_{placement.case.name}_side{number}"
+        made.append(Job(f"{cell}/{corner}/{name}", Path(folder) / name, text, keys, count))
+    return made
+
+
+def settled(cells, corners, liberty_folder, extracted, out, clock_slews=CLOCK_SLEWS, workers=None):
+    """Each hold at the data max_transition placed at its tolerance, against a settled reference.
+
+    Each entry holds the cell, the corner, the placement, the reference
+    delay (ns), the placed run's delay over it and the verdict.
+    """
+    found, made = [], []
+    for cell, corner, group in planned(cells, corners, liberty_folder, out, DATA_SLEWS, clock_slews, ("hold",)):
+        made += settled_jobs(cell, corner, Path(extracted) / f"{cell}.spice", group, Path(out) / corner / cell)
+        found += [(cell, corner, placement) for placement in group]
+    results = pool.run(made, workers)
+    if len(results) != len(found):
+        raise ReadbackError(f"{len(results)} results for {len(found)} placements")
+    return [(cell, corner, placement, rows[0]["reference"] * 1e9, rows[0]["ratio"], int(rows[0]["verdict"]))
+            for (cell, corner, placement), rows in zip(found, results)]
+
+
+def settled_line(cell, corner, placement, reference, ratio, verdict):
+    sep = tolerated(placement.value)
+    return (f"{line(cell, corner, placement, verdict)} placed {sep:8.4f} ns "
+            f"delay {ratio:6.3f} of {reference:7.4f} ns")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="place data and RN edges at the constraints OpenSTA reads")
     parser.add_argument("cells", nargs="*", default=list(CELLS))
@@ -228,7 +290,11 @@ def main(argv=None):
     parser.add_argument("--out", default="build/readback")
     parser.add_argument("--corner", action="append", choices=sorted(C.CORNERS))
     parser.add_argument("--data-slew", action="append", type=float)
+    parser.add_argument("--settled", action="store_true",
+                        help="place each hold at its tolerance against a settled reference")
     args = parser.parse_args(argv)
+    if args.settled:
+        return main_settled(args)
     try:
         found = check(args.cells, args.corner or list(C.CORNERS), args.liberty, args.extracted, args.out,
                       tuple(args.data_slew or DATA_SLEWS))
@@ -239,6 +305,19 @@ def main(argv=None):
         print(line(*entry))
     wrong = sum(verdict != 1 for *_, verdict in found)
     print(f"{wrong} of {len(found)} placements leave the wrong value or could not be judged")
+    return 1 if wrong else 0
+
+
+def main_settled(args):
+    try:
+        found = settled(args.cells, args.corner or list(C.CORNERS), args.liberty, args.extracted, args.out)
+    except (ReadbackError, CharError) as error:
+        print(f"readback failed: {error}", file=sys.stderr)
+        return 1
+    for entry in found:
+        print(settled_line(*entry))
+    wrong = sum(entry[-1] != 1 for entry in found)
+    print(f"{wrong} of {len(found)} holds placed at the tolerance fail against a settled reference")
     return 1 if wrong else 0
 
 

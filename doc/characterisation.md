@@ -305,6 +305,18 @@ wrong value. The test also compares OpenSTA's reading of a hand-written
 2 by 2 table past its last point with a bilinear extrapolation worked by
 hand.
 
+The same test judges each hold at the 2.5 ns data point against a settled
+reference. `python -m muster.char.readback --settled` places the returning
+data edge 5% or 2 ps beyond the hold that OpenSTA reads, in every side state,
+at both CLK slews and both corners. A reference run at the same corner keeps
+the judged data level to its end, and the placement fails where the output
+ends at the wrong level or crosses its midpoint later than 1.1 times the
+reference's delay. On the views of this change 13 of the 80 placements fail,
+with delays of 1.100 to 1.119 times the reference, all of them falling data
+edges. They stand on the row miss:liberty:hold_settled. The test also runs a
+behavioural cell whose delay is worked by hand, on both sides of the growth
+limit.
+
 `make between` reads each table with OpenSTA at the middle of every interval
 of both indexes, at data slews of 0.0593, 0.225, 0.675 and 1.75 ns and a CLK
 slew of 0.1843 ns, and searches the constraint there by the characterisation's
