@@ -127,18 +127,20 @@ ROOT      = Path(__file__).parents[1]
 EXTRACTED = ROOT / "build" / "extracted"
 MISS      = "miss:liberty:constraint_between"
 
-# the largest reading under the search on the data axis, and one at the CLK middle
-BETWEEN = [("ELFF_MUX2",  "slow_1p08V_125C", Case("hold", "D0", "fall", 1.75, 0.35)),
-           ("ELFF_NAND2", "typ_1p20V_25C",   Case("hold", "A",  "rise", 1.0, 0.1843))]
+# Two readings past the tolerance, the largest under the search on the data
+# axis and one at the CLK middle, and a slow hold within it.
+BETWEEN = [("ELFF_MUX2",  "slow_1p08V_125C", Case("setup", "S",  "fall", 0.675, 0.35),  True),
+           ("ELFF_NAND2", "typ_1p20V_25C",   Case("hold",  "A",  "rise", 1.0,   0.1843), True),
+           ("ELFF_MUX2",  "slow_1p08V_125C", Case("hold",  "D0", "fall", 1.75,  0.35),  False)]
 
 
 def pending_rows():
     return [row.split()[0] for row in (ROOT / "signoff" / "pending").read_text().splitlines() if row.strip()]
 
 
-@pytest.mark.parametrize("cell, corner, case", BETWEEN, ids=[f"{c}:{k}:{x.name}" for c, k, x in BETWEEN])
-def test_reading_between_points_agrees_with_a_search(cell, corner, case, tmp_path, request):
-    if MISS in pending_rows():
+@pytest.mark.parametrize("cell, corner, case, past", BETWEEN, ids=[f"{c}:{k}:{x.name}" for c, k, x, _ in BETWEEN])
+def test_reading_between_points_agrees_with_a_search(cell, corner, case, past, tmp_path, request):
+    if past and MISS in pending_rows():
         request.applymarker(pytest.mark.xfail(strict=True, reason=MISS))
     data_slews = (*[slew for slew in C.CONSTRAINT_DATA_SLEWS if slew < case.data_slew], case.data_slew)
     jobs, blocks = between.plan([cell], [corner], EXTRACTED, tmp_path, data_slews, (case.clock_slew,))

@@ -169,7 +169,7 @@ def placed(tmp_path, body, expect, sep):
     netlist.write_text(body)
     at, stop = 2e-9, 2.5e-9
     trial = flop.Trial("toy", {"D": flop.waveform(0, [(f"{at:.6e} + sep", 1e-12, 1)])}, at, stop, expect,
-                       0.0, 1e-9)
+                       0.0, 1e-9, 1e-9)
     text, keys, count = flop.placed_deck("TOY", ["D", "Q", "VDD", "VSS"], netlist, C.corner(TYPICAL), "Q",
                                          trial, sep * 1e-9)
     row, = pool.run_one(Job("toy", tmp_path / f"run_{sep}", text, keys, count), pool.ngspice(),
@@ -209,7 +209,7 @@ def slowed(tmp_path, sep):
     at, stop = 2e-9, 4e-9
     sources = {"D": flop.waveform(0, [(at, 1e-12, 1)]),
                "E": flop.waveform(1, [(f"{at:.6e} + sep", 1e-12, 0)])}
-    trial = flop.Trial("toy", sources, at, stop, "rise", 0.0, 1e-9, step=0.5e-12)
+    trial = flop.Trial("toy", sources, at, stop, "rise", 0.0, 1e-9, 1e-9, step=0.5e-12)
     text, keys, count = flop.settled_deck("TOY", ["D", "E", "Q", "VDD", "VSS"], netlist, C.corner(TYPICAL), "Q",
                                           trial, sep * 1e-12, readback.STILL)
     row, = pool.run_one(Job("toy", tmp_path / f"run_{sep}", text, keys, count), pool.ngspice(),
@@ -230,7 +230,7 @@ def test_settled_run_just_past_the_growth_limit(tmp_path, sep, verdict):
 
 
 def test_level_has_no_settled_reference(tmp_path):
-    trial = flop.Trial("toy", {}, 2e-9, 3e-9, "high", 0.0, 1e-9)
+    trial = flop.Trial("toy", {}, 2e-9, 3e-9, "high", 0.0, 1e-9, 1e-9)
     with pytest.raises(ValueError, match="no reference delay"):
         flop.settled_deck("TOY", ["D", "Q", "VDD", "VSS"], tmp_path / "TOY.spice", C.corner(TYPICAL), "Q",
                           trial, 1e-10, readback.STILL)
@@ -256,7 +256,7 @@ def test_settled_holds_of_each_cell():
 def test_settled_missing_netlist_fails(tmp_path):
     found = readback.placements("ELFF_NAND2", {HOLD: 0.1})
     with pytest.raises(CharError, match="is missing"):
-        readback.settled_jobs("ELFF_NAND2", TYPICAL, tmp_path / "ELFF_NAND2.spice", found, tmp_path)
+        readback.jobs("ELFF_NAND2", TYPICAL, tmp_path / "ELFF_NAND2.spice", found, tmp_path, readback.settled_placed)
 
 
 def test_settled_result_count_must_match(tmp_path, monkeypatch):

@@ -45,7 +45,7 @@ def toy_search(tmp_path, low, high):
     netlist.write_text(TOY)
     at, stop = 2e-9, 2.5e-9
     trial = flop.Trial("toy", {"D": flop.waveform(0, [(f"{at:.6e} + sep", 1e-12, 1)])}, at, stop, "high",
-                       low, high)
+                       low, high, high)
     c = C.corner(TYPICAL)
     text, keys, count = flop.trial_deck("TOY", ["D", "Q", "VDD", "VSS"], netlist, c, "Q", trial)
     row, = run_job("toy", text, keys, count, tmp_path / "run")
@@ -80,7 +80,7 @@ def test_search_result_lies_on_its_grid(tmp_path):
 
 
 def test_grid_step_is_a_sixty_fourth_of_the_range():
-    trial = flop.Trial("toy", {}, 0.0, 1e-9, "high", -0.6e-9, 0.2e-9)
+    trial = flop.Trial("toy", {}, 0.0, 1e-9, "high", -0.6e-9, 0.2e-9, 0.2e-9)
     origin, step = flop.grid(trial)
     assert origin == pytest.approx(-0.6)
     assert step == pytest.approx(0.8 / 64)
@@ -97,7 +97,7 @@ def toy_sweep(tmp_path, boundaries):
     at = 2e-9
     slews = C.CONSTRAINT_DATA_SLEWS[:len(boundaries)]
     trials = [flop.Trial("toy", {"D": flop.waveform(0, [(f"{at:.6e} + sep", 1e-12, 1)])}, at,
-                         at + flop.SETTLE + boundary * 1e-9, "high", 0.0, 0.8e-9, step=30e-12)
+                         at + flop.SETTLE + boundary * 1e-9, "high", 0.0, 0.8e-9, 0.8e-9, step=30e-12)
               for boundary in boundaries]
     text, keys, count = flop.sweep_deck("TOY", ["D", "Q", "VDD", "VSS"], netlist, C.corner(TYPICAL), "Q", trials,
                                         slews)
@@ -366,6 +366,47 @@ def test_pulse_search_reaches_a_ramp_past_its_range(kind, slews):
     assert trial.low == pytest.approx(flop.RANGES[kind][0])
     assert trial.high == pytest.approx(flop.RANGES[kind][1] + C.full_ramp(slew) * 1e-9)
     assert trial.far == trial.high and trial.stop > trial.at + trial.high
+
+
+def ramp_of(points, sep, rising):
+    """Start and end (ns) of the last edge of a drawn source."""
+    points = drawn(points, sep)
+    moves = [(t0, t1) for (t0, v0), (t1, v1) in zip(points, points[1:]) if (v1 > v0) == rising and v1 != v0]
+    return moves[-1]
+
+
+def reference_trials():
+    for data_slew in (C.CONSTRAINT_DATA_SLEWS[0], C.SLEW_MAX):
+        for clock_slew in (C.CONSTRAINT_CLOCK_SLEWS[0], C.CLOCK_MAX):
+            for kind in ("setup", "hold"):
+                for direction in ("rise", "fall"):
+                    yield flop.data_trial(kind, NAND2, "A", {"B": 1}, direction, data_slew, clock_slew), \
+                          "A", direction == "rise", clock_slew
+            for kind in ("recovery", "removal"):
+                yield flop.clear_trial(kind, NAND2, data_slew, clock_slew), "RN", True, clock_slew
+
+
+# A CLK ramp of 0.0186 ns spans 0.031 ns, and one of 0.35 ns 0.5833 ns.
+@pytest.mark.parametrize("trial, pin, rising, clock_slew", list(reference_trials()),
+                         ids=lambda item: item.kind.replace(" ", "_") if isinstance(item, flop.Trial) else None)
+def test_reference_edge_clear_of_the_clock_ramps(trial, pin, rising, clock_slew):
+    start, end = ramp_of(trial.sources[pin], trial.far * 1e9, rising)
+    clock = drawn(trial.sources["CLK"], 0.0)
+    half = C.full_ramp(clock_slew) / 2
+    second = trial.at * 1e9
+    fall = crossing(clock, 0.5, False)
+    base = flop.TRIAL_BASE * 1e9
+    if trial.kind.split()[0] in ("setup", "recovery"):
+        assert start - (fall + half) == pytest.approx(base / 2, abs=1e-6)
+        assert (second - half) - end == pytest.approx(base / 2, abs=1e-6)
+    else:
+        assert start - (second + half) == pytest.approx(base, abs=1e-6)
+        assert end < trial.stop * 1e9
+
+
+def test_reference_of_a_pulse_refused():
+    with pytest.raises(ValueError, match="clock_high has no reference trial"):
+        flop.reference_separation("clock_high", 0.031e-9, 0.031e-9)
 
 
 # ------------------------------------------------------------------------------

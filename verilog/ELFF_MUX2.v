@@ -30,6 +30,6 @@ module ELFF_MUX2 (D0, D1, S, CLK, RN, Q);
         $removal(posedge RN, posedge CLK, -0.1719);
         $width(negedge RN, 2.0286);
         $hold(posedge CLK, S, 0.2719);
-        $setup(S, posedge CLK, -0.0047);
+        $setup(S, posedge CLK, -0.0031);
     endspecify
 endmodule

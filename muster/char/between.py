@@ -11,11 +11,8 @@ from pathlib import Path
 from muster.char import corners as C
 from muster.char import engine, flop, measure, pool, readback, sequential
 from muster.char.pool import CharError
-from muster.char.readback import Case, ReadbackError
+from muster.char.readback import FLOOR, SHARE, Case, ReadbackError
 from muster.circuits import library
-
-SHARE = 0.05     # of the search there
-FLOOR = 0.002    # ns
 
 
 class BetweenError(ValueError):
@@ -30,6 +27,7 @@ def midpoints(axis):
 
 
 def tolerance(searched):
+    """The specification's tolerance at a search there (ns)."""
     return max(SHARE * abs(searched), FLOOR)
 
 

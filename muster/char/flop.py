@@ -20,7 +20,6 @@ DATA_SLEW   = 0.1      # ns, data edges away from the constraint
 
 # bisection
 STEPS       = 6
-FAR         = 2e-9     # s, separation of the reference trial
 GROWTH      = 1.1      # largest clock-to-output delay over the reference
 RAIL_SHARE  = 0.1      # settled output within this share of the swing
 STEP        = 5e-12    # s, largest time step
@@ -381,7 +380,7 @@ class Trial:
     expect:  str
     low:     float              # s, separation expected to fail
     high:    float              # s, separation expected to pass
-    far:     float = FAR        # s, reference separation
+    far:     float              # s, reference separation
     step:    float = 5e-12      # s
     fixed:   dict = field(default_factory=dict)
 
@@ -715,6 +714,22 @@ def trial_timeline(clock_ramp, data_ramp):
     return high_phase, phase, first, first + high_phase + phase
 
 
+def reference_separation(kind, clock_ramp, data_ramp):
+    """Separation (s) of a reference trial, its whole data or RN ramp clear of the CLK ramps.
+
+    A setup or recovery edge is centred in the CLK-low phase, half of
+    TRIAL_BASE from either CLK ramp. A hold or removal edge begins TRIAL_BASE
+    after the CLK ramp ends, where the output has settled. A removal trial
+    judges a level and runs no reference, so there the separation only opens
+    the deck.
+    """
+    if kind in ("setup", "recovery"):
+        return (TRIAL_BASE + clock_ramp + data_ramp) / 2
+    if kind in ("hold", "removal"):
+        return TRIAL_BASE + (clock_ramp + data_ramp) / 2
+    raise ValueError(f"{kind} has no reference trial of a data or RN edge")
+
+
 def data_trial(kind, ff, pin, side, direction, data_slew, clock_slew):
     """Setup or hold of one data pin, in one side state, for its rising or falling edge."""
     clock = ff.clock
@@ -737,7 +752,8 @@ def data_trial(kind, ff, pin, side, direction, data_slew, clock_slew):
     low, high = RANGES[kind]
     state = " ".join(f"{name}={level}" for name, level in side.items())
     return Trial(f"{kind} {pin} {direction} {state}".strip(), {clock: clock_points, pin: points}, second,
-                 second + phase, ff.edge(ff.stored({**side, pin: judged})), low, high, fixed=fixed)
+                 second + phase, ff.edge(ff.stored({**side, pin: judged})), low, high,
+                 reference_separation(kind, clock_ramp, data_ramp), fixed=fixed)
 
 
 def clear_trial(kind, ff, reset_slew, clock_slew):
@@ -752,7 +768,7 @@ def clear_trial(kind, ff, reset_slew, clock_slew):
     low, high = RANGES[kind]
     expect = ff.edge(1) if kind == "recovery" else ff.steady(0)
     return Trial(f"{kind} {reset}", {clock: clock_points, reset: points}, second, second + phase,
-                 expect, low, high, fixed=ff.one_state())
+                 expect, low, high, reference_separation(kind, clock_ramp, reset_ramp), fixed=ff.one_state())
 
 
 def pulse_trial(kind, ff, stored, clock_slew):
@@ -783,8 +799,8 @@ def pulse_trial(kind, ff, stored, clock_slew):
     # A slow RN edge clears the cell before its 50% point, so delays are
     # taken from the start of the judged edge.
     stop = second + high + ramp / 2 + phase
-    return Trial(f"{kind} {stored} {clock_slew}", sources, second - ramp / 2, stop, expect, low, high,
-                 far=high, fixed=fixed)
+    return Trial(f"{kind} {stored} {clock_slew}", sources, second - ramp / 2, stop, expect, low, high, high,
+                 fixed=fixed)
 
 
 # ------------------------------------------------------------------------------

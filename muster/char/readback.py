@@ -174,16 +174,20 @@ def placements(cell, readings):
     return found
 
 
-def jobs(cell, corner, netlist, found, folder):
+def placed(cell, ports, netlist, c, output, placement):
+    """Deck of a placement with its edge at the reading."""
+    return flop.placed_deck(cell, ports, netlist, c, output, placement.trial, placement.value * 1e-9)
+
+
+def jobs(cell, corner, netlist, found, folder, deck=placed, prefix=""):
     """One ngspice run for each placement."""
     c = C.corner(corner)
     ports = engine.netlist_ports(netlist, cell)
     output = flop.Flop.of(library.get(cell)).output
     made = []
     for number, placement in enumerate(found):
-        text, keys, count = flop.placed_deck(cell, ports, Path(netlist).resolve(), c, output, placement.trial,
-                                             placement.value * 1e-9)
-        name = f"{placement.case.name}_side{number}"
+        text, keys, count = deck(cell, ports, Path(netlist).resolve(), c, output, placement)
+        name = f"{prefix}{placement.case.name}_side{number}"
         made.append(Job(f"{cell}/{corner}/{name}", Path(folder) / name, text, keys, count))
     return made
 
@@ -231,8 +235,8 @@ def line(cell, corner, placement, verdict):
 # Hold against a settled reference
 # ------------------------------------------------------------------------------
 
-# tolerance of a table reading
-SHARE = 0.05     # of the reading
+# tolerance of a table reading, 5% or 2 ps
+SHARE = 0.05
 FLOOR = 0.002    # ns
 
 # The reference run keeps the judged data level to its end, as its returning
@@ -245,18 +249,10 @@ def tolerated(value):
     return value + max(SHARE * abs(value), FLOOR)
 
 
-def settled_jobs(cell, corner, netlist, found, folder):
-    """One ngspice run for each hold placement, its edge at the tolerance beyond the reading."""
-    c = C.corner(corner)
-    ports = engine.netlist_ports(netlist, cell)
-    output = flop.Flop.of(library.get(cell)).output
-    made = []
-    for number, placement in enumerate(found):
-        text, keys, count = flop.settled_deck(cell, ports, Path(netlist).resolve(), c, output, placement.trial,
-                                              tolerated(placement.value) * 1e-9, STILL)
-        name = f"settled_{placement.case.name}_side{number}"
-        made.append(Job(f"{cell}/{corner}/{name}", Path(folder) / name, text, keys, count))
-    return made
+def settled_placed(cell, ports, netlist, c, output, placement):
+    """Deck of a hold placement at the tolerance beyond its reading, against a settled reference."""
+    return flop.settled_deck(cell, ports, netlist, c, output, placement.trial,
+                             tolerated(placement.value) * 1e-9, STILL)
 
 
 def settled(cells, corners, liberty_folder, extracted, out, clock_slews=CLOCK_SLEWS, workers=None):
@@ -267,7 +263,8 @@ def settled(cells, corners, liberty_folder, extracted, out, clock_slews=CLOCK_SL
     """
     found, made = [], []
     for cell, corner, group in planned(cells, corners, liberty_folder, out, DATA_SLEWS, clock_slews, ("hold",)):
-        made += settled_jobs(cell, corner, Path(extracted) / f"{cell}.spice", group, Path(out) / corner / cell)
+        made += jobs(cell, corner, Path(extracted) / f"{cell}.spice", group, Path(out) / corner / cell,
+                     settled_placed, "settled_")
         found += [(cell, corner, placement) for placement in group]
     results = pool.run(made, workers)
     if len(results) != len(found):

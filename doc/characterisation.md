@@ -83,9 +83,13 @@ optimistic side. The index values are given in the table below.
 | CLK slew | 0.0186, 0.35 | max_transition 0.35 |
 
 A constraint is the shortest separation, between the 50% points, at which the
-output is right and its clock-to-output delay is at most 1.1 times that of the
-same edge with the data 2 ns away. Recovery and removal are found with data
-that store a 1. Removal is the shortest release after the CLK rise that
+output is right and its clock-to-output delay is at most 1.1 times that of a
+reference trial. The reference trial stores the same value with the whole data
+(or RN) ramp clear of the CLK ramps, at every data slew. It centres a setup or
+recovery edge in the CLK-low phase, 1 ns from either CLK ramp, and starts a
+hold edge 2 ns after the CLK ramp ends, when the output has settled. Removal
+is judged on the cleared level alone and has no reference trial. Recovery and
+removal are found with data that store a 1. Removal is the shortest release after the CLK rise that
 leaves the output within 10% of VDD of its cleared level (VDD for QN, VSS for
 Q) throughout.
 
@@ -204,11 +208,11 @@ fall of ELFF_MUX2.
 | Cell | Corner | CLK to output rise | CLK to output fall | RN to output | Setup | Hold | Recovery | Removal | CLK high | CLK low | RN low |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | ELFF_NAND2 | typ_1p20V_25C | 0.749 | 0.372 | 0.590 | -0.047 / -0.113 | 0.253 / 0.128 | 0.202 | -0.138 | 0.542 / 0.769 | 0.273 / 0.518 | 0.408 / 1.777 |
-| ELFF_NAND2 | slow_1p08V_125C | 1.223 | 0.600 | 0.926 | -0.078 / -0.181 | 0.403 / 0.211 | 0.334 | -0.237 | 0.908 / 1.159 | 0.446 / 0.574 | 0.639 / 2.280 |
+| ELFF_NAND2 | slow_1p08V_125C | 1.223 | 0.600 | 0.926 | -0.077 / -0.181 | 0.403 / 0.211 | 0.334 | -0.237 | 0.908 / 1.159 | 0.446 / 0.574 | 0.639 / 2.280 |
 | DDFF_ELM_NAND2 | typ_1p20V_25C | 0.784 | 0.370 | none | -0.045 / -0.113 | 0.216 / 0.130 | none | none | 0.523 / 0.769 | 0.389 / 0.797 | none |
 | DDFF_ELM_NAND2 | slow_1p08V_125C | 1.256 | 0.596 | none | -0.073 / -0.181 | 0.344 / 0.212 | none | none | 0.869 / 1.159 | 0.485 / 0.880 | none |
 | ELFF_MUX2 | typ_1p20V_25C | 0.550 | 0.780 | 0.703 | -0.080 / -0.142 | 0.269 / 0.169 | 0.234 | -0.172 | 0.562 / 0.797 | 0.312 / 0.685 | 0.542 / 2.029 |
-| ELFF_MUX2 | slow_1p08V_125C | 0.922 | 1.269 | 1.108 | -0.133 / -0.231 | 0.428 / 0.278 | 0.375 | -0.281 | 0.946 / 1.215 | 0.485 / 0.797 | 0.850 / 2.699 |
+| ELFF_MUX2 | slow_1p08V_125C | 0.922 | 1.269 | 1.108 | -0.131 / -0.231 | 0.428 / 0.278 | 0.375 | -0.281 | 0.946 / 1.215 | 0.485 / 0.797 | 0.850 / 2.699 |
 
 The same run gives the constraints below with the data (or RN) edge at its
 max_transition of 2.5 ns and CLK at 0.0186 ns (ns), in the same order. A
@@ -217,16 +221,16 @@ that it has passed 84% of VDD when CLK rises.
 
 | Cell | Corner | Setup | Hold | Recovery | Removal |
 |---|---|---|---|---|---|
-| ELFF_NAND2 | typ_1p20V_25C | 1.411 / -0.867 | -0.470 / 1.548 | 0.622 | -0.567 |
-| ELFF_NAND2 | slow_1p08V_125C | 1.408 / -1.052 | -0.414 / 1.630 | 0.970 | -0.886 |
-| DDFF_ELM_NAND2 | typ_1p20V_25C | 1.414 / -0.900 | -0.544 / 1.562 | none | none |
-| DDFF_ELM_NAND2 | slow_1p08V_125C | 1.422 / -1.084 | -0.511 / 1.634 | none | none |
-| ELFF_MUX2 | typ_1p20V_25C | 1.319 / -0.934 | -0.480 / 1.539 | 0.661 | -0.595 |
-| ELFF_MUX2 | slow_1p08V_125C | 1.278 / -1.136 | -0.408 / 1.627 | 1.008 | -0.914 |
+| ELFF_NAND2 | typ_1p20V_25C | 1.423 / -0.867 | -0.470 / 1.623 | 0.628 | -0.567 |
+| ELFF_NAND2 | slow_1p08V_125C | 1.397 / -1.052 | -0.416 / 1.717 | 0.970 | -0.886 |
+| DDFF_ELM_NAND2 | typ_1p20V_25C | 1.427 / -0.900 | -0.544 / 1.625 | none | none |
+| DDFF_ELM_NAND2 | slow_1p08V_125C | 1.413 / -1.084 | -0.511 / 1.722 | none | none |
+| ELFF_MUX2 | typ_1p20V_25C | 1.312 / -0.934 | -0.480 / 1.614 | 0.661 | -0.595 |
+| ELFF_MUX2 | slow_1p08V_125C | 1.269 / -1.136 | -0.408 / 1.727 | 1.008 | -0.914 |
 
-That run took 546 jobs with 632 table points over both corners, in 466 s of
-wall time for the whole stage on eight workers and 3694 s of ngspice CPU time.
-The setup, hold, recovery and removal sweeps took 2789 s of it.
+That run took 546 jobs with 632 table points over both corners, in 559 s of
+wall time for the whole stage on eight workers and 4424 s of ngspice CPU time.
+The setup, hold, recovery and removal sweeps took 3256 s of it.
 
 The table below gives the energy of one whole CLK cycle at a CLK slew of
 0.1 ns with the output steady, from the CLK power groups of the same run, in
@@ -311,11 +315,12 @@ data edge 5% or 2 ps beyond the hold that OpenSTA reads, in every side state,
 at both CLK slews and both corners. A reference run at the same corner keeps
 the judged data level to its end, and the placement fails where the output
 ends at the wrong level or crosses its midpoint later than 1.1 times the
-reference's delay. On the views of this change 13 of the 80 placements fail,
-with delays of 1.100 to 1.119 times the reference, all of them falling data
-edges. They stand on the row miss:liberty:hold_settled. The test also runs a
-behavioural cell whose delay is worked by hand, on both sides of the growth
-limit.
+reference's delay. On the views of this change every one of the 80 placements
+passes, the largest delay being 1.090 times the reference's (ELFF_MUX2, rising
+S with D0 = 1 and D1 = 0, typ_1p20V_25C, 0.0186 ns CLK). This reference is
+independent of the characterisation's, whose returning data edge starts 2 ns
+after the CLK ramp. The test also runs a behavioural cell whose delay is
+worked by hand, on both sides of the growth limit.
 
 `make between` reads each table with OpenSTA at the middle of every interval
 of both indexes, at data slews of 0.0593, 0.225, 0.675 and 1.75 ns and a CLK
@@ -325,36 +330,42 @@ within 5% or 2 ps of the search. The table below gives the readings past that
 tolerance from the run on the views of this change, apart for the data axis
 at the two CLK grid slews and for the CLK middle, with the largest reading
 over and under the search (ps, with the check and the data and CLK slews in
-ns). That run took 264 sweeps and 5328 s of ngspice CPU time on eight workers.
+ns). That run took 264 sweeps and 8167 s of ngspice CPU time on eight workers.
 At every grid point the Liberty equals the search.
 
 | Cell | Corner | Past on the data axis | Past at the CLK middle | Past and under the search | Largest over | Largest under |
 |---|---|---|---|---|---|---|
-| ELFF_NAND2 | typ_1p20V_25C | 6 of 80 | 27 of 90 | 15 | +16.4 (removal RN rise, 1.75 / 0.0186) | -42.6 (hold A fall, 1.75 / 0.1843) |
-| ELFF_NAND2 | slow_1p08V_125C | 5 of 80 | 13 of 90 | 5 | +16.4 (removal RN rise, 1.75 / 0.0186) | -60.5 (hold A fall, 1.75 / 0.1843) |
-| DDFF_ELM_NAND2 | typ_1p20V_25C | 6 of 64 | 19 of 72 | 8 | +24.2 (hold B fall, 2.5 / 0.1843) | -31.2 (hold A fall, 1.75 / 0.1843) |
-| DDFF_ELM_NAND2 | slow_1p08V_125C | 2 of 64 | 8 of 72 | 2 | +10.5 (setup A rise, 1.75 / 0.1843) | -56.3 (hold A fall, 1.75 / 0.1843) |
-| ELFF_MUX2 | typ_1p20V_25C | 11 of 112 | 39 of 126 | 14 | +36.7 (hold S rise, 0.675 / 0.35) | -50.0 (hold D1 fall, 1.75 / 0.35) |
-| ELFF_MUX2 | slow_1p08V_125C | 13 of 112 | 16 of 126 | 10 | +50.0 (hold S rise, 0.675 / 0.0186) | -80.5 (hold D0 fall, 1.75 / 0.35) |
+| ELFF_NAND2 | typ_1p20V_25C | 5 of 80 | 26 of 90 | 14 | +16.4 (setup B rise, 2.5 / 0.1843) | -20.3 (hold B rise, 2.5 / 0.1843) |
+| ELFF_NAND2 | slow_1p08V_125C | 4 of 80 | 12 of 90 | 5 | +16.4 (removal RN rise, 1.75 / 0.0186) | -21.1 (recovery RN rise, 1.75 / 0.0186) |
+| DDFF_ELM_NAND2 | typ_1p20V_25C | 6 of 64 | 19 of 72 | 8 | +21.9 (setup B rise, 1.75 / 0.1843) | -20.3 (hold B rise, 2.5 / 0.1843) |
+| DDFF_ELM_NAND2 | slow_1p08V_125C | 2 of 64 | 6 of 72 | 2 | +12.9 (setup B rise, 1.75 / 0.1843) | -10.9 (hold A fall, 2.5 / 0.1843) |
+| ELFF_MUX2 | typ_1p20V_25C | 11 of 112 | 39 of 126 | 14 | +36.7 (hold S rise, 0.675 / 0.35) | -18.0 (hold D1 rise, 2.5 / 0.1843) |
+| ELFF_MUX2 | slow_1p08V_125C | 11 of 112 | 14 of 126 | 5 | +50.0 (hold S rise, 0.675 / 0.0186) | -19.5 (recovery RN rise, 1.75 / 0.0186) |
 
-165 of the 1088 readings lie past the tolerance, 43 of the 512 on the data
-axis and 122 of the 576 at the CLK middle, where the CLK axis keeps two
-points. 54 of the 165 lie under the search, on the optimistic side, where a
-timer passes a path that fails, and 34 lie within 40 ps of 0, where the 2 ps
-floor holds. On the data axis, 35 of the 43 lie at 0.225 and 0.675 ns, on
-either side of the knee between 0.1 and 1 ns. The largest reading under the
-search is the hold of a falling D0 of ELFF_MUX2 at slow_1p08V_125C with a 1.75
-ns data edge and a 0.35 ns CLK edge, 1280.5 ps against 1360.9 ps (5.9%). The
-readings past the tolerance stand on the pending row
-`miss:liberty:constraint_between`, and two of them, that hold of ELFF_MUX2 and
-the hold of a rising A of ELFF_NAND2 at typ_1p20V_25C with a 1 ns data edge
-and the 0.1843 ns CLK middle (-10.2 ps read against 1.6 ps searched), are
-searched again in `tests/test_between.py` as expected failures.
+155 of the 1088 readings lie past the tolerance, 39 of the 512 on the data
+axis and 116 of the 576 at the CLK middle, where the CLK axis keeps two
+points. 48 of the 155 lie under the search, on the optimistic side, where a
+timer passes a path that fails, and 36 lie within 40 ps of 0, where the 2 ps
+floor holds. On the data axis, 33 of the 39 lie at 0.225 and 0.675 ns, on
+either side of the knee between 0.1 and 1 ns. The reading past the tolerance
+that lies furthest under the search is the hold of a rising B of ELFF_NAND2 at
+typ_1p20V_25C with a 2.5 ns data edge and the 0.1843 ns CLK middle, -387.5 ps
+against -367.2 ps (5.5%). On the data axis it is the setup of a falling S of
+ELFF_MUX2 at slow_1p08V_125C with a 0.675 ns data edge and a 0.35 ns CLK edge,
+100.8 ps against 112.5 ps. The readings past the tolerance stand on the
+pending row `miss:liberty:constraint_between`. Two of them, that setup of
+ELFF_MUX2 and the hold of a rising A of ELFF_NAND2 at typ_1p20V_25C with a 1
+ns data edge and the 0.1843 ns CLK middle (-10.2 ps read against 1.6 ps
+searched), are searched again in `tests/test_between.py` as expected failures.
+The same test searches the hold of a falling D0 of ELFF_MUX2 at
+slow_1p08V_125C with a 1.75 ns data edge and a 0.35 ns CLK edge, read 1355.5
+ps against 1360.9 ps searched, and requires it to agree.
 
-A grid of six data points and three CLK points, read bilinearly from the
-searches of the same run, would still leave 60 of its 576 middle readings past
-the tolerance. A third CLK point alone would add half of the sweeps' CPU time,
-about 1390 s, or about 700 s of wall time to a CI run on two cores.
+A grid of six data points, with 0.675 ns added, and three CLK points, read
+bilinearly from the searches of the same run, would still leave 36 of its 576
+middle readings past the tolerance. A third CLK point alone would add half of
+the sweeps' CPU time, about 1630 s in the run of section 6, or about 800 s of
+wall time to a CI run on two cores.
 
 ## 9. Runs
 
@@ -397,9 +408,10 @@ truncation control sets the step inside the edges. In 24 searches of 12.5 ps
 resolution drawn at random from an earlier reference run, a 30 ps step gave
 the same result as 5 ps in every one, and a 40 ps step differed by one
 bisection step in one of them. At the 1.5625 ps grid of the sweeps, the 30 ps
-step moves a constraint from the 5 ps reference by up to 6.2 ps below 1 ns
-and by up to 15.6 ps (1.2%) at a setup of 1.33 ns (section 10.2). An arc run measures slews, and at 1 fF a 20 ps step moved a 37 ps slew of
-ELFF_MUX2 by 3.8 ps where 10 ps moved it by 0.7 ps.
+step moves a constraint from the 5 ps reference by up to 7.8 ps below 1 ns and
+by up to 14.1 ps (0.9%) at a hold of 1.61 ns (section 10.2). An arc run
+measures slews, and at 1 fF a 20 ps step moved a 37 ps slew of ELFF_MUX2 by
+3.8 ps where 10 ps moved it by 0.7 ps.
 
 The reference method's arc phase ends too early for the largest loads at the
 slow corner. The 0.3 pF rise of ELFF_MUX2 at slow_1p08V_125C settles about
@@ -431,7 +443,7 @@ deviation of each kind as a share of its tolerance.
 | Corner | Kind | Tolerance | Entries | Largest share | Past tolerance |
 |---|---|---|---|---|---|
 | typ_1p20V_25C | delay | 5% or 2 ps | 500 | 0.85 | 0 |
-| typ_1p20V_25C | constraint | one final search bracket | 336 | 1.50 | 24 |
+| typ_1p20V_25C | constraint | one final search bracket | 336 | 1.35 | 19 |
 | typ_1p20V_25C | energy | 5% | 530 | 9.83 | 5 |
 | typ_1p20V_25C | capacitance | 5% | 39 | 0.00 | 0 |
 | typ_1p20V_25C | leakage | 5% | 94 | 0.00 | 0 |
@@ -450,15 +462,15 @@ agrees within 5%, and every delay and slew within 0.85 of its tolerance.
 Capacitance and leakage come from the same runs under both methods and agree
 exactly.
 
-28 of the 672 constraints lie past one final search bracket of the reference,
-by at most 1.50 of it. 24 of them differ by two grid steps (3.1 ps). The
-largest share is the setup of a rising A of ELFF_NAND2 at typ_1p20V_25C with
-a 1 ns data edge and a 0.35 ns CLK edge, 332.8 ps against 339.1 ps (6.2 ps
-against a bracket of 4.2 ps), and the largest difference is 15.6 ps (1.2%)
-in the 1.33 ns setups of a rising B of DDFF_ELM_NAND2 and a rising D0 of
-ELFF_MUX2 with a 2.5 ns data edge. The 30 ps step therefore places a
-constraint less closely than the 1.5625 ps grid of its search.
-These entries stand on the pending row `miss:compare:constraint`, and
+23 of the 672 constraints lie past one final search bracket of the reference,
+by at most 1.35 of it. 22 of them differ by two grid steps (3.1 ps). The
+largest share and the largest difference among them are the recovery of
+ELFF_MUX2 at typ_1p20V_25C with RN and CLK edges of 0.35 ns, 270.3 ps against
+265.6 ps (4.7 ps against a bracket of 3.4 ps). The largest difference of any
+constraint is 14.1 ps (0.9%), in the 1.61 ns hold of a falling D1 of ELFF_MUX2
+at typ_1p20V_25C with a 2.5 ns data edge, within its bracket. The 30 ps step
+therefore places a constraint less closely than the 1.5625 ps grid of its
+search. These entries stand on the pending row `miss:compare:constraint`, and
 `tests/test_method.py` searches one of them by both methods as an expected
 failure, the hold of a falling A of ELFF_NAND2 at typ_1p20V_25C with 0.0186 ns
 data and CLK edges, 128.1 ps against 131.2 ps.
@@ -471,11 +483,11 @@ reference's.
 
 | Cell | CPU (s), reference | CPU (s), default | Share |
 |---|---|---|---|
-| DDFF_ELM_NAND2 | 1429.5 | 601.1 | 0.421 |
-| ELFF_MUX2 | 5350.6 | 2153.6 | 0.402 |
-| ELFF_NAND2 | 2192.8 | 926.1 | 0.422 |
-| INV_1 | 13.8 | 12.9 | 0.938 |
-| all | 8986.7 | 3693.8 | 0.411 |
+| DDFF_ELM_NAND2 | 1790.2 | 733.7 | 0.410 |
+| ELFF_MUX2 | 6531.8 | 2587.0 | 0.396 |
+| ELFF_NAND2 | 2717.7 | 1133.1 | 0.417 |
+| INV_1 | 13.5 | 18.1 | 1.336 |
+| all | 11053.2 | 4471.8 | 0.405 |
 
 The cost of each job kind of each clocked cell at each corner is given in the
 table below, printed by `python -m muster.char.cost
@@ -487,62 +499,72 @@ count of halvings, so it bounds the transients that the sweep runs.
 
 | Cell | Corner | Job kind | Jobs | Simulated (ns), reference | CPU (s), reference | Jobs, default | Simulated (ns), default | CPU (s), default |
 |---|---|---|---|---|---|---|---|---|
-| DDFF_ELM_NAND2 | typ_1p20V_25C | capacitance | 1 | 18 | 2.3 | 1 | 18 | 1.3 |
-| DDFF_ELM_NAND2 | typ_1p20V_25C | clock energy | 3 | 502 | 11.5 | 3 | 502 | 9.8 |
-| DDFF_ELM_NAND2 | typ_1p20V_25C | input energy | 3 | 233 | 5.0 | 3 | 233 | 6.8 |
-| DDFF_ELM_NAND2 | typ_1p20V_25C | clock arc | 5 | 1620 | 100.0 | 25 | 1812 | 48.4 |
-| DDFF_ELM_NAND2 | typ_1p20V_25C | setup and hold | 16 | 10013 | 519.9 | 16 | 10024 | 224.8 |
-| DDFF_ELM_NAND2 | typ_1p20V_25C | pulse width | 8 | 975 | 75.8 | 8 | 976 | 21.5 |
-| DDFF_ELM_NAND2 | typ_1p20V_25C | retention | 1 | 10000000 | 2.5 | 1 | 10000000 | 2.6 |
-| DDFF_ELM_NAND2 | slow_1p08V_125C | capacitance | 1 | 18 | 2.3 | 1 | 18 | 1.2 |
-| DDFF_ELM_NAND2 | slow_1p08V_125C | clock energy | 3 | 502 | 11.7 | 3 | 502 | 10.5 |
-| DDFF_ELM_NAND2 | slow_1p08V_125C | input energy | 3 | 233 | 5.6 | 3 | 233 | 4.1 |
-| DDFF_ELM_NAND2 | slow_1p08V_125C | clock arc | 5 | 1620 | 99.7 | 25 | 1812 | 51.4 |
-| DDFF_ELM_NAND2 | slow_1p08V_125C | setup and hold | 16 | 10013 | 519.8 | 16 | 10024 | 193.6 |
-| DDFF_ELM_NAND2 | slow_1p08V_125C | pulse width | 8 | 975 | 69.5 | 8 | 976 | 21.7 |
-| DDFF_ELM_NAND2 | slow_1p08V_125C | retention | 1 | 10000000 | 4.0 | 1 | 10000000 | 3.5 |
-| ELFF_MUX2 | typ_1p20V_25C | capacitance | 1 | 30 | 2.7 | 1 | 30 | 4.3 |
-| ELFF_MUX2 | typ_1p20V_25C | leakage | 1 | 0 | 0.6 | 1 | 0 | 0.7 |
-| ELFF_MUX2 | typ_1p20V_25C | clock energy | 3 | 1041 | 27.1 | 3 | 1041 | 30.4 |
-| ELFF_MUX2 | typ_1p20V_25C | input energy | 3 | 495 | 11.5 | 3 | 495 | 13.4 |
-| ELFF_MUX2 | typ_1p20V_25C | clock arc | 5 | 1620 | 130.1 | 25 | 1812 | 66.5 |
-| ELFF_MUX2 | typ_1p20V_25C | clear arc | 5 | 795 | 68.6 | 25 | 872 | 37.5 |
-| ELFF_MUX2 | typ_1p20V_25C | setup and hold | 48 | 30038 | 2128.5 | 48 | 30072 | 840.6 |
-| ELFF_MUX2 | typ_1p20V_25C | recovery and removal | 4 | 2394 | 167.1 | 4 | 2397 | 56.4 |
-| ELFF_MUX2 | typ_1p20V_25C | pulse width | 10 | 1380 | 128.6 | 10 | 1382 | 34.6 |
-| ELFF_MUX2 | typ_1p20V_25C | retention | 1 | 10000000 | 6.3 | 1 | 10000000 | 3.8 |
-| ELFF_MUX2 | slow_1p08V_125C | capacitance | 1 | 30 | 4.0 | 1 | 30 | 2.9 |
-| ELFF_MUX2 | slow_1p08V_125C | leakage | 1 | 0 | 0.8 | 1 | 0 | 0.4 |
-| ELFF_MUX2 | slow_1p08V_125C | clock energy | 3 | 1041 | 30.2 | 3 | 1041 | 40.8 |
-| ELFF_MUX2 | slow_1p08V_125C | input energy | 3 | 495 | 12.6 | 3 | 495 | 16.7 |
-| ELFF_MUX2 | slow_1p08V_125C | clock arc | 5 | 1620 | 132.7 | 25 | 1812 | 61.7 |
-| ELFF_MUX2 | slow_1p08V_125C | clear arc | 5 | 795 | 67.6 | 25 | 872 | 35.2 |
-| ELFF_MUX2 | slow_1p08V_125C | setup and hold | 48 | 30038 | 2124.6 | 48 | 30072 | 818.7 |
-| ELFF_MUX2 | slow_1p08V_125C | recovery and removal | 4 | 2394 | 154.8 | 4 | 2397 | 49.0 |
-| ELFF_MUX2 | slow_1p08V_125C | pulse width | 10 | 1380 | 146.8 | 10 | 1382 | 36.8 |
-| ELFF_MUX2 | slow_1p08V_125C | retention | 1 | 10000000 | 5.5 | 1 | 10000000 | 3.2 |
-| ELFF_NAND2 | typ_1p20V_25C | capacitance | 1 | 24 | 3.3 | 1 | 24 | 2.5 |
-| ELFF_NAND2 | typ_1p20V_25C | leakage | 1 | 0 | 0.7 | 1 | 0 | 0.4 |
-| ELFF_NAND2 | typ_1p20V_25C | clock energy | 3 | 543 | 12.6 | 3 | 543 | 14.7 |
-| ELFF_NAND2 | typ_1p20V_25C | input energy | 3 | 380 | 7.7 | 3 | 380 | 9.1 |
-| ELFF_NAND2 | typ_1p20V_25C | clock arc | 5 | 1620 | 112.9 | 25 | 1812 | 62.4 |
-| ELFF_NAND2 | typ_1p20V_25C | clear arc | 5 | 795 | 57.0 | 25 | 872 | 34.2 |
-| ELFF_NAND2 | typ_1p20V_25C | setup and hold | 16 | 10013 | 599.7 | 16 | 10024 | 256.2 |
-| ELFF_NAND2 | typ_1p20V_25C | recovery and removal | 4 | 2394 | 149.5 | 4 | 2397 | 54.0 |
-| ELFF_NAND2 | typ_1p20V_25C | pulse width | 10 | 1380 | 114.4 | 10 | 1382 | 34.8 |
-| ELFF_NAND2 | typ_1p20V_25C | retention | 1 | 10000000 | 2.8 | 1 | 10000000 | 4.6 |
-| ELFF_NAND2 | slow_1p08V_125C | capacitance | 1 | 24 | 2.0 | 1 | 24 | 2.4 |
-| ELFF_NAND2 | slow_1p08V_125C | leakage | 1 | 0 | 0.4 | 1 | 0 | 0.4 |
-| ELFF_NAND2 | slow_1p08V_125C | clock energy | 3 | 543 | 14.5 | 3 | 543 | 14.8 |
-| ELFF_NAND2 | slow_1p08V_125C | input energy | 3 | 380 | 7.7 | 3 | 380 | 7.7 |
-| ELFF_NAND2 | slow_1p08V_125C | clock arc | 5 | 1620 | 121.5 | 25 | 1812 | 59.8 |
-| ELFF_NAND2 | slow_1p08V_125C | clear arc | 5 | 795 | 58.4 | 25 | 872 | 30.9 |
-| ELFF_NAND2 | slow_1p08V_125C | setup and hold | 16 | 10013 | 658.3 | 16 | 10024 | 241.9 |
-| ELFF_NAND2 | slow_1p08V_125C | recovery and removal | 4 | 2394 | 143.5 | 4 | 2397 | 53.3 |
-| ELFF_NAND2 | slow_1p08V_125C | pulse width | 10 | 1380 | 123.4 | 10 | 1382 | 37.1 |
-| ELFF_NAND2 | slow_1p08V_125C | retention | 1 | 10000000 | 2.7 | 1 | 10000000 | 5.0 |
-| INV_1 | typ_1p20V_25C | leakage | 1 | 0 | 0.2 | 1 | 0 | 0.1 |
-| INV_1 | slow_1p08V_125C | leakage | 1 | 0 | 0.2 | 1 | 0 | 0.2 |
+| DDFF_ELM_NAND2 | typ_1p20V_25C | capacitance | 1 | 18 | 1.3 | 1 | 18 | 1.9 |
+| DDFF_ELM_NAND2 | typ_1p20V_25C | clock energy | 3 | 502 | 11.6 | 3 | 502 | 15.8 |
+| DDFF_ELM_NAND2 | typ_1p20V_25C | input energy | 3 | 233 | 4.1 | 3 | 233 | 6.8 |
+| DDFF_ELM_NAND2 | typ_1p20V_25C | clock arc | 5 | 1620 | 100.3 | 25 | 1812 | 61.9 |
+| DDFF_ELM_NAND2 | typ_1p20V_25C | setup and hold | 16 | 10013 | 790.3 | 16 | 10024 | 258.6 |
+| DDFF_ELM_NAND2 | typ_1p20V_25C | pulse width | 8 | 975 | 68.6 | 8 | 976 | 29.4 |
+| DDFF_ELM_NAND2 | typ_1p20V_25C | retention | 1 | 10000000 | 2.9 | 1 | 10000000 | 4.2 |
+| DDFF_ELM_NAND2 | slow_1p08V_125C | capacitance | 1 | 18 | 1.2 | 1 | 18 | 2.2 |
+| DDFF_ELM_NAND2 | slow_1p08V_125C | clock energy | 3 | 502 | 10.4 | 3 | 502 | 16.2 |
+| DDFF_ELM_NAND2 | slow_1p08V_125C | input energy | 3 | 233 | 4.6 | 3 | 233 | 7.0 |
+| DDFF_ELM_NAND2 | slow_1p08V_125C | clock arc | 5 | 1620 | 104.6 | 25 | 1812 | 65.7 |
+| DDFF_ELM_NAND2 | slow_1p08V_125C | setup and hold | 16 | 10013 | 619.1 | 16 | 10024 | 232.6 |
+| DDFF_ELM_NAND2 | slow_1p08V_125C | pulse width | 8 | 975 | 69.0 | 8 | 976 | 27.0 |
+| DDFF_ELM_NAND2 | slow_1p08V_125C | retention | 1 | 10000000 | 2.3 | 1 | 10000000 | 4.3 |
+| ELFF_MUX2 | typ_1p20V_25C | capacitance | 1 | 30 | 2.7 | 1 | 30 | 4.7 |
+| ELFF_MUX2 | typ_1p20V_25C | leakage | 1 | 0 | 0.4 | 1 | 0 | 0.5 |
+| ELFF_MUX2 | typ_1p20V_25C | clock energy | 3 | 1041 | 28.1 | 3 | 1041 | 45.9 |
+| ELFF_MUX2 | typ_1p20V_25C | input energy | 3 | 495 | 11.8 | 3 | 495 | 19.5 |
+| ELFF_MUX2 | typ_1p20V_25C | clock arc | 5 | 1620 | 136.7 | 25 | 1812 | 85.9 |
+| ELFF_MUX2 | typ_1p20V_25C | clear arc | 5 | 795 | 63.6 | 25 | 872 | 43.9 |
+| ELFF_MUX2 | typ_1p20V_25C | setup and hold | 48 | 30038 | 2805.7 | 48 | 30072 | 991.0 |
+| ELFF_MUX2 | typ_1p20V_25C | recovery and removal | 4 | 2394 | 198.7 | 4 | 2397 | 71.4 |
+| ELFF_MUX2 | typ_1p20V_25C | pulse width | 10 | 1380 | 134.9 | 10 | 1382 | 46.7 |
+| ELFF_MUX2 | typ_1p20V_25C | retention | 1 | 10000000 | 3.2 | 1 | 10000000 | 4.1 |
+| ELFF_MUX2 | slow_1p08V_125C | capacitance | 1 | 30 | 2.7 | 1 | 30 | 4.1 |
+| ELFF_MUX2 | slow_1p08V_125C | leakage | 1 | 0 | 0.4 | 1 | 0 | 0.7 |
+| ELFF_MUX2 | slow_1p08V_125C | clock energy | 3 | 1041 | 37.2 | 3 | 1041 | 45.1 |
+| ELFF_MUX2 | slow_1p08V_125C | input energy | 3 | 495 | 15.4 | 3 | 495 | 18.7 |
+| ELFF_MUX2 | slow_1p08V_125C | clock arc | 5 | 1620 | 148.9 | 25 | 1812 | 89.4 |
+| ELFF_MUX2 | slow_1p08V_125C | clear arc | 5 | 795 | 66.2 | 25 | 872 | 43.1 |
+| ELFF_MUX2 | slow_1p08V_125C | setup and hold | 48 | 30038 | 2529.6 | 48 | 30072 | 947.4 |
+| ELFF_MUX2 | slow_1p08V_125C | recovery and removal | 4 | 2394 | 202.3 | 4 | 2397 | 69.1 |
+| ELFF_MUX2 | slow_1p08V_125C | pulse width | 10 | 1380 | 139.8 | 10 | 1382 | 50.5 |
+| ELFF_MUX2 | slow_1p08V_125C | retention | 1 | 10000000 | 3.5 | 1 | 10000000 | 5.3 |
+| ELFF_NAND2 | typ_1p20V_25C | capacitance | 1 | 24 | 2.0 | 1 | 24 | 3.1 |
+| ELFF_NAND2 | typ_1p20V_25C | leakage | 1 | 0 | 0.4 | 1 | 0 | 0.6 |
+| ELFF_NAND2 | typ_1p20V_25C | clock energy | 3 | 543 | 13.6 | 3 | 543 | 22.0 |
+| ELFF_NAND2 | typ_1p20V_25C | input energy | 3 | 380 | 7.4 | 3 | 380 | 13.7 |
+| ELFF_NAND2 | typ_1p20V_25C | clock arc | 5 | 1620 | 122.2 | 25 | 1812 | 75.7 |
+| ELFF_NAND2 | typ_1p20V_25C | clear arc | 5 | 795 | 57.3 | 25 | 872 | 37.2 |
+| ELFF_NAND2 | typ_1p20V_25C | setup and hold | 16 | 10013 | 885.8 | 16 | 10024 | 294.6 |
+| ELFF_NAND2 | typ_1p20V_25C | recovery and removal | 4 | 2394 | 202.9 | 4 | 2397 | 70.3 |
+| ELFF_NAND2 | typ_1p20V_25C | pulse width | 10 | 1380 | 114.0 | 10 | 1382 | 43.9 |
+| ELFF_NAND2 | typ_1p20V_25C | retention | 1 | 10000000 | 3.2 | 1 | 10000000 | 3.7 |
+| ELFF_NAND2 | slow_1p08V_125C | capacitance | 1 | 24 | 2.0 | 1 | 24 | 3.4 |
+| ELFF_NAND2 | slow_1p08V_125C | leakage | 1 | 0 | 0.3 | 1 | 0 | 0.3 |
+| ELFF_NAND2 | slow_1p08V_125C | clock energy | 3 | 543 | 13.0 | 3 | 543 | 22.2 |
+| ELFF_NAND2 | slow_1p08V_125C | input energy | 3 | 380 | 10.8 | 3 | 380 | 14.3 |
+| ELFF_NAND2 | slow_1p08V_125C | clock arc | 5 | 1620 | 125.5 | 25 | 1812 | 79.0 |
+| ELFF_NAND2 | slow_1p08V_125C | clear arc | 5 | 795 | 65.5 | 25 | 872 | 36.6 |
+| ELFF_NAND2 | slow_1p08V_125C | setup and hold | 16 | 10013 | 781.5 | 16 | 10024 | 295.8 |
+| ELFF_NAND2 | slow_1p08V_125C | recovery and removal | 4 | 2394 | 188.1 | 4 | 2397 | 66.3 |
+| ELFF_NAND2 | slow_1p08V_125C | pulse width | 10 | 1380 | 119.3 | 10 | 1382 | 46.1 |
+| ELFF_NAND2 | slow_1p08V_125C | retention | 1 | 10000000 | 2.8 | 1 | 10000000 | 4.2 |
+| INV_1 | typ_1p20V_25C | leakage | 1 | 0 | 0.1 | 1 | 0 | 0.1 |
+| INV_1 | slow_1p08V_125C | leakage | 1 | 0 | 0.1 | 1 | 0 | 0.2 |
+
+The placement of the reference trial's edge (section 4) leaves the cost of a
+sweep as it was. Three sweeps of the reference method at slow_1p08V_125C, a
+hold of DDFF_ELM_NAND2, the RN recovery of ELFF_NAND2 and a setup of
+ELFF_MUX2, were run in turn with the reference edge 2 ns from CLK and at its
+placement, three pairs each, and gave median ratios of CPU time of 1.04, 0.98
+and 1.07. CPU readings on this machine vary more than that between runs. The
+arc, energy and pulse decks of this run, byte-equal to those of the `make
+compare` run on the views of 3c8b47a, took 0.82 to 1.86 times their CPU time
+there.
 
 ### 10.4 Projection
 
@@ -550,8 +572,9 @@ The projection below sets the full cell list of the muster-rows
 Architecture, section 2, the die's core and the own checks against the
 specification's 60 minutes under `taskset -c 0,1`, which must hold a margin
 of 10 minutes. The characterisation figures are CPU seconds of the default
-method over both corners, from the `make compare` run of section 10.2, and a
-cell not yet drawn is estimated from a drawn one as the table below states.
+method over both corners, from the `make compare` run on the views of 3c8b47a,
+in which the default method took 3694 s, and a cell not yet drawn is
+estimated from a drawn one as the table below states.
 
 | Cell | CPU (s) | Basis |
 |---|---|---|

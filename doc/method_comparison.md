@@ -5,15 +5,15 @@
 
 Each corner's Liberty of the default method is compared entry by entry with that of the reference method, both characterised on the same extracted netlists in one `make compare`. This document was written by `python -m muster.char.compare build/reference/lib build/lib --out build/doc/method_comparison.md`.
 
-The reference method took 8987 s of ngspice CPU time, 1158 s on 8 workers. The default method took 3694 s, 465 s on 8 workers, a share of 0.411. The table below gives each cell's CPU time under both methods.
+The reference method took 11053 s of ngspice CPU time, 1388 s on 8 workers. The default method took 4472 s, 566 s on 8 workers, a share of 0.405. The table below gives each cell's CPU time under both methods.
 
 | Cell | CPU (s), reference | CPU (s), default | Share |
 |---|---|---|---|
-| DDFF_ELM_NAND2 | 1429.5 | 601.1 | 0.421 |
-| ELFF_MUX2 | 5350.6 | 2153.6 | 0.402 |
-| ELFF_NAND2 | 2192.8 | 926.1 | 0.422 |
-| INV_1 | 13.8 | 12.9 | 0.938 |
-| all | 8986.7 | 3693.8 | 0.411 |
+| DDFF_ELM_NAND2 | 1790.2 | 733.7 | 0.410 |
+| ELFF_MUX2 | 6531.8 | 2587.0 | 0.396 |
+| ELFF_NAND2 | 2717.7 | 1133.1 | 0.417 |
+| INV_1 | 13.5 | 18.1 | 1.336 |
+| all | 11053.2 | 4471.8 | 0.405 |
 
 ## 2. typ_1p20V_25C
 
@@ -22,12 +22,12 @@ The table below gives, for each kind of figure of typ_1p20V_25C, how many entrie
 | Kind | Tolerance | Entries | Largest share | Entry |
 |---|---|---|---|---|
 | delay | 5% or 2 ps | 500 | 0.85 | cell(ELFF_NAND2)/pin(QN)/timing()[related_pin=CLK;timing_type=rising_edge]/rise_transition(delay_5x5)/values[3][0] |
-| constraint | one final search bracket | 336 | 1.50 | cell(ELFF_NAND2)/pin(A)/timing()[related_pin=CLK;timing_type=setup_rising]/rise_constraint(constraint_5x2)/values[3][1] |
+| constraint | one final search bracket | 336 | 1.35 | cell(ELFF_MUX2)/pin(RN)/timing()[related_pin=CLK;timing_type=recovery_rising]/rise_constraint(constraint_5x2)/values[2][1] |
 | energy | 5% | 530 | 9.83 | cell(ELFF_MUX2)/pin(Q)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/rise_power(energy_5x5)/values[0][4] |
 | capacitance | 5% | 39 | 0.00 | cell(DDFF_ELM_NAND2)/pin(A)/capacitance |
 | leakage | 5% | 94 | 0.00 | cell(DDFF_ELM_NAND2)/cell_leakage_power |
 
-The 29 entries below lie past their tolerance or stand on one side only.
+The 24 entries below lie past their tolerance or stand on one side only.
 
 | Entry | Kind | Reference | Default | Why |
 |---|---|---|---|---|
@@ -35,15 +35,12 @@ The 29 entries below lie past their tolerance or stand on one side only.
 | cell(DDFF_ELM_NAND2)/pin(B)/timing()[related_pin=CLK;timing_type=hold_rising]/fall_constraint(constraint_5x2)/values[0][0] | constraint | 0.129688 | 0.126562 | 1.33 of its tolerance |
 | cell(DDFF_ELM_NAND2)/pin(B)/timing()[related_pin=CLK;timing_type=setup_rising]/fall_constraint(constraint_5x2)/values[0][0] | constraint | -0.107813 | -0.104688 | 1.33 of its tolerance |
 | cell(DDFF_ELM_NAND2)/pin(B)/timing()[related_pin=CLK;timing_type=setup_rising]/rise_constraint(constraint_5x2)/values[1][0] | constraint | -0.0078125 | -0.0046875 | 1.33 of its tolerance |
-| cell(DDFF_ELM_NAND2)/pin(B)/timing()[related_pin=CLK;timing_type=setup_rising]/rise_constraint(constraint_5x2)/values[4][0] | constraint | 1.33438 | 1.31875 | 1.11 of its tolerance |
 | cell(ELFF_MUX2)/pin(D0)/timing()[related_pin=CLK;timing_type=hold_rising]/fall_constraint(constraint_5x2)/values[0][0] | constraint | 0.171875 | 0.16875 | 1.25 of its tolerance |
 | cell(ELFF_MUX2)/pin(D0)/timing()[related_pin=CLK;timing_type=hold_rising]/fall_constraint(constraint_5x2)/values[1][0] | constraint | 0.209375 | 0.20625 | 1.09 of its tolerance |
+| cell(ELFF_MUX2)/pin(D0)/timing()[related_pin=CLK;timing_type=setup_rising]/rise_constraint(constraint_5x2)/values[1][0] | constraint | -0.05 | -0.046875 | 1.33 of its tolerance |
 | cell(ELFF_MUX2)/pin(D0)/timing()[related_pin=CLK;timing_type=setup_rising]/rise_constraint(constraint_5x2)/values[2][1] | constraint | -0.0484375 | -0.0453125 | 1.33 of its tolerance |
-| cell(ELFF_MUX2)/pin(D0)/timing()[related_pin=CLK;timing_type=setup_rising]/rise_constraint(constraint_5x2)/values[4][0] | constraint | 1.33438 | 1.31875 | 1.11 of its tolerance |
 | cell(ELFF_MUX2)/pin(D1)/timing()[related_pin=CLK;timing_type=hold_rising]/fall_constraint(constraint_5x2)/values[0][0] | constraint | 0.16875 | 0.165625 | 1.27 of its tolerance |
 | cell(ELFF_MUX2)/pin(D1)/timing()[related_pin=CLK;timing_type=setup_rising]/fall_constraint(constraint_5x2)/values[0][0] | constraint | -0.142187 | -0.139063 | 1.33 of its tolerance |
-| cell(ELFF_MUX2)/pin(D1)/timing()[related_pin=CLK;timing_type=setup_rising]/rise_constraint(constraint_5x2)/values[1][0] | constraint | -0.0453125 | -0.0421875 | 1.33 of its tolerance |
-| cell(ELFF_MUX2)/pin(D1)/timing()[related_pin=CLK;timing_type=setup_rising]/rise_constraint(constraint_5x2)/values[1][1] | constraint | -0.157812 | -0.154688 | 1.32 of its tolerance |
 | cell(ELFF_MUX2)/pin(Q)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/rise_power(energy_5x5)/values[0][4] | energy | 0.032985 | 0.0491978 | 9.83 of its tolerance |
 | cell(ELFF_MUX2)/pin(Q)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/rise_power(energy_5x5)/values[1][4] | energy | 0.0329394 | 0.0489061 | 9.69 of its tolerance |
 | cell(ELFF_MUX2)/pin(Q)/internal_power()[related_pin=CLK;related_pg_pin=VDD]/rise_power(energy_5x5)/values[2][4] | energy | 0.0342794 | 0.0484729 | 8.28 of its tolerance |
@@ -56,8 +53,6 @@ The 29 entries below lie past their tolerance or stand on one side only.
 | cell(ELFF_MUX2)/pin(S)/timing()[related_pin=CLK;timing_type=setup_rising]/fall_constraint(constraint_5x2)/values[3][1] | constraint | 0.139063 | 0.142187 | 1.33 of its tolerance |
 | cell(ELFF_MUX2)/pin(S)/timing()[related_pin=CLK;timing_type=setup_rising]/rise_constraint(constraint_5x2)/values[1][0] | constraint | -0.046875 | -0.04375 | 1.33 of its tolerance |
 | cell(ELFF_NAND2)/pin(A)/timing()[related_pin=CLK;timing_type=hold_rising]/fall_constraint(constraint_5x2)/values[0][0] | constraint | 0.13125 | 0.128125 | 1.33 of its tolerance |
-| cell(ELFF_NAND2)/pin(A)/timing()[related_pin=CLK;timing_type=setup_rising]/rise_constraint(constraint_5x2)/values[1][0] | constraint | -0.01875 | -0.015625 | 1.33 of its tolerance |
-| cell(ELFF_NAND2)/pin(A)/timing()[related_pin=CLK;timing_type=setup_rising]/rise_constraint(constraint_5x2)/values[3][1] | constraint | 0.339062 | 0.332813 | 1.50 of its tolerance |
 | cell(ELFF_NAND2)/pin(B)/timing()[related_pin=CLK;timing_type=hold_rising]/fall_constraint(constraint_5x2)/values[0][0] | constraint | 0.128125 | 0.125 | 1.33 of its tolerance |
 | cell(ELFF_NAND2)/pin(B)/timing()[related_pin=CLK;timing_type=setup_rising]/rise_constraint(constraint_5x2)/values[1][0] | constraint | -0.009375 | -0.00625 | 1.33 of its tolerance |
 

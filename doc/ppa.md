@@ -119,8 +119,8 @@ The table below sets ELFF_MUX2 beside mux2_1 + dfrbp_1 at slow_1p08V_125C. The w
 |---|---|---|---|
 | CLK to output, rise (ps) | 921.7 | 375.8 | 2.45 |
 | CLK to output, fall (ps) | 1268.8 | 349.2 | 3.63 |
-| data to output, rise (ps) | 914.0 | 810.8 | 1.13 |
-| data to output, fall (ps) | 1261.2 | 784.2 | 1.61 |
+| data to output, rise (ps) | 915.6 | 810.8 | 1.13 |
+| data to output, fall (ps) | 1262.7 | 784.2 | 1.61 |
 | hold, data rise (ps after CLK) | 433.8 | -236.1 | +669.9 ps |
 | hold, data fall (ps after CLK) | 344.0 | -218.7 | +562.7 ps |
 | energy per cycle, clock only, data 0 (fJ) | 24.5 | 16.8 | 1.46 |

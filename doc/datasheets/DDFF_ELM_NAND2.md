@@ -50,14 +50,14 @@ Setup and hold of each data pin are taken to the rising edge of CLK. The Liberty
 
 | Check | Pin | Corner | Time at 0.0186 ns (ps) | Time at 2.5 ns (ps) | Run |
 |---|---|---|---|---|---|
-| Setup | A | typ_1p20V_25C | -45.3 | 1414.1 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| Setup | B | typ_1p20V_25C | -37.5 | 1318.8 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| Setup | A | slow_1p08V_125C | -73.4 | 1421.9 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| Setup | B | slow_1p08V_125C | -64.1 | 1342.2 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| Hold | A | typ_1p20V_25C | 215.6 | 1562.5 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| Hold | B | typ_1p20V_25C | 217.2 | 1456.2 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
-| Hold | A | slow_1p08V_125C | 343.8 | 1634.4 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
-| Hold | B | slow_1p08V_125C | 350.0 | 1562.5 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| Setup | A | typ_1p20V_25C | -45.3 | 1426.6 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| Setup | B | typ_1p20V_25C | -37.5 | 1340.6 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| Setup | A | slow_1p08V_125C | -73.4 | 1412.5 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| Setup | B | slow_1p08V_125C | -62.5 | 1353.1 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| Hold | A | typ_1p20V_25C | 215.6 | 1625.0 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| Hold | B | typ_1p20V_25C | 217.2 | 1506.2 | make char, typ_1p20V_25C, build/extracted/DDFF_ELM_NAND2.spice |
+| Hold | A | slow_1p08V_125C | 343.8 | 1721.9 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
+| Hold | B | slow_1p08V_125C | 350.0 | 1625.0 | make char, slow_1p08V_125C, build/extracted/DDFF_ELM_NAND2.spice |
 
 ## 5. Clock Energy
 

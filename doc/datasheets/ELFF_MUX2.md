@@ -56,18 +56,18 @@ Setup and hold of each data pin are taken to the rising edge of CLK, and recover
 
 | Check | Pin | Corner | Time at 0.0186 ns (ps) | Time at 2.5 ns (ps) | Run |
 |---|---|---|---|---|---|
-| Setup | D0 | typ_1p20V_25C | -79.7 | 1318.8 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| Setup | D1 | typ_1p20V_25C | -73.4 | 1335.9 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| Setup | S | typ_1p20V_25C | -4.7 | 1214.1 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| Setup | D0 | slow_1p08V_125C | -132.8 | 1278.1 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| Setup | D1 | slow_1p08V_125C | -121.9 | 1298.4 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| Setup | S | slow_1p08V_125C | -10.9 | 1210.9 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| Hold | D0 | typ_1p20V_25C | 268.8 | 1539.1 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| Hold | D1 | typ_1p20V_25C | 265.6 | 1535.9 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| Hold | S | typ_1p20V_25C | 271.9 | 1415.6 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
-| Hold | D0 | slow_1p08V_125C | 428.1 | 1626.6 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| Hold | D1 | slow_1p08V_125C | 421.9 | 1620.3 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
-| Hold | S | slow_1p08V_125C | 434.4 | 1531.2 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| Setup | D0 | typ_1p20V_25C | -79.7 | 1312.5 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| Setup | D1 | typ_1p20V_25C | -73.4 | 1328.1 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| Setup | S | typ_1p20V_25C | -3.1 | 1210.9 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| Setup | D0 | slow_1p08V_125C | -131.2 | 1268.8 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| Setup | D1 | slow_1p08V_125C | -120.3 | 1278.1 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| Setup | S | slow_1p08V_125C | -9.4 | 1200.0 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| Hold | D0 | typ_1p20V_25C | 268.8 | 1614.1 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| Hold | D1 | typ_1p20V_25C | 265.6 | 1610.9 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| Hold | S | typ_1p20V_25C | 271.9 | 1465.6 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
+| Hold | D0 | slow_1p08V_125C | 428.1 | 1726.6 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| Hold | D1 | slow_1p08V_125C | 421.9 | 1732.8 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
+| Hold | S | slow_1p08V_125C | 434.4 | 1593.8 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
 | Recovery | RN | typ_1p20V_25C | 234.4 | 660.9 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |
 | Recovery | RN | slow_1p08V_125C | 375.0 | 1007.8 | make char, slow_1p08V_125C, build/extracted/ELFF_MUX2.spice |
 | Removal | RN | typ_1p20V_25C | -171.9 | -595.3 | make char, typ_1p20V_25C, build/extracted/ELFF_MUX2.spice |

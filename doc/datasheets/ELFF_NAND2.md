@@ -53,15 +53,15 @@ Setup and hold of each data pin are taken to the rising edge of CLK, and recover
 
 | Check | Pin | Corner | Time at 0.0186 ns (ps) | Time at 2.5 ns (ps) | Run |
 |---|---|---|---|---|---|
-| Setup | A | typ_1p20V_25C | -46.9 | 1410.9 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| Setup | B | typ_1p20V_25C | -40.6 | 1320.3 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| Setup | A | slow_1p08V_125C | -78.1 | 1407.8 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| Setup | A | typ_1p20V_25C | -46.9 | 1423.4 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| Setup | B | typ_1p20V_25C | -40.6 | 1332.8 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| Setup | A | slow_1p08V_125C | -76.6 | 1396.9 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
 | Setup | B | slow_1p08V_125C | -67.2 | 1339.1 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| Hold | A | typ_1p20V_25C | 253.1 | 1548.4 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| Hold | B | typ_1p20V_25C | 246.9 | 1454.7 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
-| Hold | A | slow_1p08V_125C | 403.1 | 1629.7 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| Hold | B | slow_1p08V_125C | 393.8 | 1551.6 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
-| Recovery | RN | typ_1p20V_25C | 201.6 | 621.9 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| Hold | A | typ_1p20V_25C | 253.1 | 1623.4 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| Hold | B | typ_1p20V_25C | 246.9 | 1492.2 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
+| Hold | A | slow_1p08V_125C | 403.1 | 1717.2 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| Hold | B | slow_1p08V_125C | 393.8 | 1614.1 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
+| Recovery | RN | typ_1p20V_25C | 201.6 | 628.1 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
 | Recovery | RN | slow_1p08V_125C | 334.4 | 970.3 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
 | Removal | RN | typ_1p20V_25C | -137.5 | -567.2 | make char, typ_1p20V_25C, build/extracted/ELFF_NAND2.spice |
 | Removal | RN | slow_1p08V_125C | -237.5 | -885.9 | make char, slow_1p08V_125C, build/extracted/ELFF_NAND2.spice |
