@@ -247,10 +247,10 @@ def test_tolerance_beyond_a_reading(value, placed):
     assert readback.tolerated(value) == pytest.approx(placed, abs=1e-9)
 
 
-def test_settled_holds_of_each_cell():
-    found = readback.cases("ELFF_MUX2")
-    holds = [case for case in found if case.kind == "hold"]
-    assert len(readback.placements("ELFF_MUX2", {case: 0.1 for case in holds})) == 24
+def test_settled_bench_reads_the_holds_alone(tmp_path):
+    (cell, corner, group), = readback.planned(["ELFF_MUX2"], [TYPICAL], ROOT / "lib", tmp_path, kinds=("hold",))
+    assert len(group) == 24 and {placement.case.kind for placement in group} == {"hold"}
+    assert {placement.case.data_slew for placement in group} == {C.SLEW_MAX}
 
 
 def test_settled_missing_netlist_fails(tmp_path):

@@ -255,14 +255,15 @@ def settled_placed(cell, ports, netlist, c, output, placement):
                              tolerated(placement.value) * 1e-9, STILL)
 
 
-def settled(cells, corners, liberty_folder, extracted, out, clock_slews=CLOCK_SLEWS, workers=None):
-    """Each hold at the data max_transition placed at its tolerance, against a settled reference.
+def settled(cells, corners, liberty_folder, extracted, out, data_slews=DATA_SLEWS, clock_slews=CLOCK_SLEWS,
+            workers=None):
+    """Each hold at the given slews placed at its tolerance, against a settled reference.
 
     Each entry holds the cell, the corner, the placement, the reference
     delay (ns), the placed run's delay over it and the verdict.
     """
     found, made = [], []
-    for cell, corner, group in planned(cells, corners, liberty_folder, out, DATA_SLEWS, clock_slews, ("hold",)):
+    for cell, corner, group in planned(cells, corners, liberty_folder, out, data_slews, clock_slews, ("hold",)):
         made += jobs(cell, corner, Path(extracted) / f"{cell}.spice", group, Path(out) / corner / cell,
                      settled_placed, "settled_")
         found += [(cell, corner, placement) for placement in group]
@@ -307,7 +308,8 @@ def main(argv=None):
 
 def main_settled(args):
     try:
-        found = settled(args.cells, args.corner or list(C.CORNERS), args.liberty, args.extracted, args.out)
+        found = settled(args.cells, args.corner or list(C.CORNERS), args.liberty, args.extracted, args.out,
+                        tuple(args.data_slew or DATA_SLEWS))
     except (ReadbackError, CharError) as error:
         print(f"readback failed: {error}", file=sys.stderr)
         return 1
