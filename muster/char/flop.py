@@ -437,6 +437,15 @@ def placed_deck(cell, ports, netlist, c, output, trial, sep):
     return "\n".join(lines) + "\n", ["verdict"], 1
 
 
+def reference_run(trial, output, vdd, sep):
+    """Control lines of a reference run at separation sep (s), its delay grown into the limit."""
+    return [f"alterparam sep = {sep:.6e}", "reset",
+            f"tran {trial.step:.4e} {whole_steps(trial.stop, trial.step):.6e}",
+            delay_measure("delay", trial.at, output.lower(), trial.expect, vdd),
+            "set found = $&delay", "setplot const", "let reference = $found",
+            f"let limit = {trial.at:.6e} + {GROWTH} * reference"]
+
+
 def settled_deck(cell, ports, netlist, c, output, trial, sep, still):
     """One run at a separation sep (s), judged against a reference run at still (s).
 
@@ -448,11 +457,7 @@ def settled_deck(cell, ports, netlist, c, output, trial, sep, still):
     vdd, y = c.vdd, output.lower()
     tran = f"tran {trial.step:.4e} {whole_steps(trial.stop, trial.step):.6e}"
     lines = trial_opening(cell, ports, netlist, c, output, trial)
-    lines += [".control",
-              f"alterparam sep = {still:.6e}", "reset", tran,
-              delay_measure("delay", trial.at, y, trial.expect, vdd),
-              "set found = $&delay", "setplot const", "let reference = $found",
-              f"let limit = {trial.at:.6e} + {GROWTH} * reference",
+    lines += [".control", *reference_run(trial, output, vdd, still),
               f"alterparam sep = {sep:.6e}", "reset", tran,
               "let ratio = -1",
               delay_measure("placed", trial.at, y, trial.expect, vdd),
@@ -483,7 +488,7 @@ def search_run(trial, judge, value, indent="  "):
 
 def trial_deck(cell, ports, netlist, c, output, trial):
     """A reference trial, both ends of the range and a fixed bisection."""
-    vdd, y = c.vdd, output.lower()
+    vdd = c.vdd
     lines = trial_opening(cell, ports, netlist, c, output, trial)
     judge = verdict(trial, output, c)
 
@@ -492,14 +497,7 @@ def trial_deck(cell, ports, netlist, c, output, trial):
 
     lines += [".control", "let broken = 0"]
     if trial.expect in ("rise", "fall"):
-        lines += [f"alterparam sep = {trial.far:.6e}",
-                  "reset",
-                  f"tran {trial.step:.4e} {whole_steps(trial.stop, trial.step):.6e}",
-                  delay_measure("delay", trial.at, y, trial.expect, vdd),
-                  "set found = $&delay",
-                  "setplot const",
-                  "let reference = $found",
-                  f"let limit = {trial.at:.6e} + {GROWTH} * reference"]
+        lines += reference_run(trial, output, vdd, trial.far)
     else:
         lines.append("let reference = 0")
     lines += run(f"{trial.high:.6e}") + ["  let passhigh = pass"]
@@ -599,10 +597,7 @@ def sweep_deck(cell, ports, netlist, c, output, trials, slews):
         lines.append(f"* data slew {slew} ns")
         lines += [f"alterparam {name} = {value:.6e}" for name, value in values[k].items()]
         if trial.expect in ("rise", "fall"):
-            lines += [f"alterparam sep = {trial.far:.6e}", "reset", tran,
-                      delay_measure("delay", trial.at, y, trial.expect, vdd),
-                      "set found = $&delay", "setplot const", "let reference = $found",
-                      f"let limit = {trial.at:.6e} + {GROWTH} * reference"]
+            lines += reference_run(trial, output, vdd, trial.far)
         else:
             lines.append("let reference = 0")
 

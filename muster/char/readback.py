@@ -212,14 +212,25 @@ def planned(cells, corners, liberty_folder, out, data_slews=DATA_SLEWS, clock_sl
     return found
 
 
+def run(cells, corners, liberty_folder, extracted, out, data_slews, clock_slews, kinds=KINDS, deck=placed,
+        prefix="", workers=None):
+    """(cell, corner, placement) of every placement read, and its result rows."""
+    found, made = [], []
+    for cell, corner, group in planned(cells, corners, liberty_folder, out, data_slews, clock_slews, kinds):
+        made += jobs(cell, corner, Path(extracted) / f"{cell}.spice", group, Path(out) / corner / cell,
+                     deck, prefix)
+        found += [(cell, corner, placement) for placement in group]
+    results = pool.run(made, workers)
+    if len(results) != len(found):
+        raise ReadbackError(f"{len(results)} results for {len(found)} placements")
+    return found, results
+
+
 def check(cells, corners, liberty_folder, extracted, out, data_slews=DATA_SLEWS, clock_slews=CLOCK_SLEWS,
           workers=None):
     """Every placement of every cell at every corner, with its verdict."""
-    found, made = [], []
-    for cell, corner, group in planned(cells, corners, liberty_folder, out, data_slews, clock_slews):
-        made += jobs(cell, corner, Path(extracted) / f"{cell}.spice", group, Path(out) / corner / cell)
-        found += [(cell, corner, placement) for placement in group]
-    verdicts = outcomes([placement for *_, placement in found], pool.run(made, workers))
+    found, results = run(cells, corners, liberty_folder, extracted, out, data_slews, clock_slews, workers=workers)
+    verdicts = outcomes([placement for *_, placement in found], results)
     return [(cell, corner, placement, verdict) for (cell, corner, _), (placement, verdict) in zip(found, verdicts)]
 
 
@@ -262,14 +273,8 @@ def settled(cells, corners, liberty_folder, extracted, out, data_slews=DATA_SLEW
     Each entry holds the cell, the corner, the placement, the reference
     delay (ns), the placed run's delay over it and the verdict.
     """
-    found, made = [], []
-    for cell, corner, group in planned(cells, corners, liberty_folder, out, data_slews, clock_slews, ("hold",)):
-        made += jobs(cell, corner, Path(extracted) / f"{cell}.spice", group, Path(out) / corner / cell,
-                     settled_placed, "settled_")
-        found += [(cell, corner, placement) for placement in group]
-    results = pool.run(made, workers)
-    if len(results) != len(found):
-        raise ReadbackError(f"{len(results)} results for {len(found)} placements")
+    found, results = run(cells, corners, liberty_folder, extracted, out, data_slews, clock_slews, ("hold",),
+                         settled_placed, "settled_", workers)
     return [(cell, corner, placement, rows[0]["reference"] * 1e9, rows[0]["ratio"], int(rows[0]["verdict"]))
             for (cell, corner, placement), rows in zip(found, results)]
 
@@ -292,31 +297,21 @@ def main(argv=None):
                         help="place each hold at its tolerance against a settled reference")
     args = parser.parse_args(argv)
     if args.settled:
-        return main_settled(args)
+        bench, describe = settled, settled_line
+        failing = "holds placed at the tolerance fail against a settled reference"
+    else:
+        bench, describe = check, line
+        failing = "placements leave the wrong value or could not be judged"
     try:
-        found = check(args.cells, args.corner or list(C.CORNERS), args.liberty, args.extracted, args.out,
+        found = bench(args.cells, args.corner or list(C.CORNERS), args.liberty, args.extracted, args.out,
                       tuple(args.data_slew or DATA_SLEWS))
     except (ReadbackError, CharError) as error:
         print(f"readback failed: {error}", file=sys.stderr)
         return 1
     for entry in found:
-        print(line(*entry))
-    wrong = sum(verdict != 1 for *_, verdict in found)
-    print(f"{wrong} of {len(found)} placements leave the wrong value or could not be judged")
-    return 1 if wrong else 0
-
-
-def main_settled(args):
-    try:
-        found = settled(args.cells, args.corner or list(C.CORNERS), args.liberty, args.extracted, args.out,
-                        tuple(args.data_slew or DATA_SLEWS))
-    except (ReadbackError, CharError) as error:
-        print(f"readback failed: {error}", file=sys.stderr)
-        return 1
-    for entry in found:
-        print(settled_line(*entry))
+        print(describe(*entry))
     wrong = sum(entry[-1] != 1 for entry in found)
-    print(f"{wrong} of {len(found)} holds placed at the tolerance fail against a settled reference")
+    print(f"{wrong} of {len(found)} {failing}")
     return 1 if wrong else 0
 
 
